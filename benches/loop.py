@@ -1,0 +1,477 @@
+"""Loop bench: block fits, the whole transistor loop at 2.4 GHz, and the model against it.
+
+Under signoff it reads the corner from the environment; with --corner it
+runs on its own into build/dev/loop/CORNER.
+"""
+
+import argparse
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "model"))
+
+import measure  # noqa: E402
+import spice  # noqa: E402
+from pulses import pulse_positions  # noqa: E402
+from linear import Loop, phase_step  # noqa: E402
+
+CELLS = ["pfd", "cp", "lf", "ring", "tspc", "cntdiv", "ebrm", "bias", "outbuf"]
+BEHAVIOURAL = ("ring", "tspc", "ebrm", "cntdiv")
+F_REF = 250e6
+S_WORD, R_WORD = 5, -19
+RATIO = 2 * (S_WORD - R_WORD) / S_WORD
+F_TARGET = F_REF * RATIO
+ICP_NOMINAL = 5.3e-6
+KVCO_OVER_N = 75e6
+TRIM_CODES = 16
+EDGE = 20e-12
+SETTLE = 0.5e-9  # edges before this come from the start from zero volts
+
+
+def bits(value, width=7):
+    return [(value >> i) & 1 for i in reversed(range(width))]
+
+
+def logic(name, level, vdd):
+    return f"V{name} {name} 0 {vdd if level else 0}\n"
+
+
+# block fits
+
+def ring_deck(inc, band, vctrl, stop):
+    band_bits = bits(band, 5)
+    sources = "".join(logic(f"b{i}", b, "{vdd}") for i, b in zip(range(4, -1, -1), band_bits))
+    return f"""ring at one band and control voltage
+{inc}
+Vdd vdd 0 {{vdd}}
+Vc vc 0 {vctrl}
+{sources}
+xring vc b4 b3 b2 b1 b0 p n vdd 0 ring
+* two tspc inputs and the output buffer a side
+Cp p 0 2f
+Cn n 0 2f
+.tran 1p {stop}
+.control
+option method=trap
+run
+wrdata ring.dat v(p)
+echo DECK_DONE
+.endc
+.end
+"""
+
+
+def ring_frequency(inc, band, vctrl, folder, stop=4e-9):
+    folder = Path(folder)
+    spice.run("ring", ring_deck(inc, band, vctrl, stop), folder)
+    wave = spice.read_wrdata(folder / "ring.dat", ["p"])
+    edges = measure.edge_times(wave["time"], wave["p"], float(spice.env("SIGNOFF_VDD")) / 2)
+    return measure.mean_frequency(edges, stop / 3, stop)
+
+
+def fit_ring(inc, folder, workers=2):
+    """Band whose frequency at 0.35 V is nearest the target from above, and its gain."""
+    cache = {}
+
+    def freq(band, vctrl):
+        key = (band, vctrl)
+        if key not in cache:
+            cache[key] = ring_frequency(inc, band, vctrl, Path(folder) / f"ring_b{band}_{vctrl:.3f}")
+        return cache[key]
+
+    # slower bands have higher codes: bisect for the fastest band below target at 0.35 V
+    low, high = 0, 31
+    if freq(low, 0.35) < F_TARGET or freq(high, 0.35) > F_TARGET:
+        f0, f31 = freq(0, 0.35), freq(31, 0.35)
+        if (f0 - F_TARGET) * (f31 - F_TARGET) > 0:
+            raise spice.SimulationError(
+                f"no band brackets {F_TARGET/1e9:.2f} GHz at 0.35 V: band 0 {f0/1e9:.3f}, band 31 {f31/1e9:.3f} GHz")
+        low, high = (0, 31) if f0 > f31 else (31, 0)
+    while abs(high - low) > 1:
+        mid = (low + high) // 2
+        if freq(mid, 0.35) > F_TARGET:
+            low = mid
+        else:
+            high = mid
+    candidates = [low, high]
+    band = min(candidates, key=lambda b: abs(freq(b, 0.35) - F_TARGET))
+    with ThreadPoolExecutor(workers) as pool:
+        f_lo, f_hi = pool.map(lambda v: freq(band, v), [0.30, 0.40])
+    kvco = (f_hi - f_lo) / 0.10
+    v0 = 0.30 + (F_TARGET - f_lo) / kvco
+    return {"band": band, "kvco": kvco, "v0": v0, "f_030": f_lo, "f_040": f_hi}
+
+
+def pump_deck(inc, vctrl, trim):
+    trim_bits = bits(trim, 4)
+    sources = "".join(logic(f"t{i}", b, "{vdd}") for i, b in zip(range(3, -1, -1), trim_bits))
+    return f"""pump currents at one control voltage, every trim code
+{inc}
+Vdd vdd 0 {{vdd}}
+Ven en 0 {{vdd}}
+Vpe pe 0 0
+Vs1 ps1 0 0
+Vs0 ps0 0 {{vdd}}
+{sources}
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Vout out 0 {vctrl}
+xbias en iref pe ps1 ps0 out vdd 0 bias
+xcp up upb dn dnb t3 t2 t1 t0 iref out vdd 0 cp
+.control
+op
+let idle = i(vout)
+echo "idle = $&idle"
+alter vup dc={{vdd}}
+alter vupb dc=0
+op
+let iup = i(vout)
+echo "iup = $&iup"
+alter vup dc=0
+alter vupb dc={{vdd}}
+alter vdn dc={{vdd}}
+alter vdnb dc=0
+op
+let idn = -i(vout)
+echo "idn = $&idn"
+echo DECK_DONE
+.endc
+.end
+"""
+
+
+def fit_pump(inc, folder, vctrl, kvco, workers=2):
+    """Mean pump current at each trim code, and the code that sets the loop gain nearest nominal."""
+
+    def currents(code):
+        sub = Path(folder) / f"pump_t{code}"
+        deck = pump_deck(inc, vctrl, code).replace("{vdd}", str(float(spice.env("SIGNOFF_VDD"))))
+        log = spice.run("pump", deck, sub)
+        return spice.measured(log, "iup"), spice.measured(log, "idn"), spice.measured(log, "idle")
+
+    with ThreadPoolExecutor(workers) as pool:
+        table = list(pool.map(currents, range(TRIM_CODES)))
+    target = ICP_NOMINAL * KVCO_OVER_N / (kvco / RATIO)
+    means = [0.5 * (up + dn) for up, dn, _ in table]
+    code = int(np.argmin([abs(np.log(m / target)) for m in means]))
+    up, dn, idle = table[code]
+    return {"trim": code, "icp": means[code], "icp_up": up, "icp_dn": dn, "icp_idle": idle,
+            "icp_target": target}
+
+
+def analog_state(inc, folder, vctrl, trim):
+    """Operating point of bias and pump, idle, with the filter at VCTRL.
+
+    The loop starts with uic, and the pump's replica amplifier settles in
+    hundreds of nanoseconds from zero volts, so its nodes are preset too.
+    """
+    vdd = float(spice.env("SIGNOFF_VDD"))
+    deck = pump_deck(inc, vctrl, trim).replace("{vdd}", str(vdd))
+    deck = deck[: deck.index(".control")] + ".control\nop\nprint all\necho DECK_DONE\n.endc\n.end\n"
+    log = spice.run("state", deck, Path(folder) / "state")
+    state = {}
+    for name, value in re.findall(r"^(x(?:cp|bias)\.\w+) = ([-+0-9.eE]+)$", log, re.M):
+        state[name] = float(value)
+    if not any(k.startswith("xcp.") for k in state) or not any(k.startswith("xbias.") for k in state):
+        raise spice.SimulationError("no pump or bias node in the operating point")
+    return state
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip(), re.I)
+    if not match:
+        raise spice.SimulationError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+def filter_values(netlist, params):
+    """R1, C1, C2, R3, C3 of the lf subcircuit, evaluated with the corner's parameters."""
+    body = re.search(r"^\.subckt\s+lf\b(.*?)^\.ends", netlist, re.S | re.M | re.I)
+    if not body:
+        raise spice.SimulationError("no lf subcircuit in the netlist")
+    values = {}
+    for line in body.group(1).splitlines():
+        parts = line.split()
+        if len(parts) < 4 or parts[0][0].upper() not in "RC" or parts[0].lower().startswith("cw"):
+            continue
+        expr = parts[3].strip("{}'")
+        terms = expr.split("*")
+        value = 1.0
+        for term in terms:
+            term = term.strip()
+            value *= params[term] if term in params else spice_number(term)
+        values[parts[0].upper()] = (parts[1].lower(), parts[2].lower(), value)
+    return values
+
+
+def loop_filter(netlist, corner):
+    params = {k: corner[k] for k in ("rscale", "cscale", "cwire")}
+    values = filter_values(netlist, params)
+    found = {}
+    for name, (a, b, value) in values.items():
+        pins = {a, b}
+        if name.startswith("R") and pins == {"icp", "c1"}:
+            found["r1"] = value
+        elif name.startswith("R") and pins == {"icp", "vctrl"}:
+            found["r3"] = value
+        elif name.startswith("C") and "c1" in pins:
+            found["c1"] = value
+        elif name.startswith("C") and "icp" in pins:
+            found["c2"] = value
+        elif name.startswith("C") and "vctrl" in pins:
+            found["c3"] = value
+    missing = {"r1", "r3", "c1", "c2", "c3"} - set(found)
+    if missing:
+        raise spice.SimulationError(f"lf subcircuit lacks {sorted(missing)}")
+    return found
+
+
+# the whole loop
+
+def behavioural_core(f0, kvco, v0):
+    """pll_core with the ring and dividers replaced by the behavioural oscillator."""
+    lines = []
+    for line in (spice.ROOT / "blocks/pll_core.sp").read_text().splitlines():
+        head = line.split()[0] if line.split() else ""
+        if head in ("xtspc", "xebrm", "xtspc_count", "xcount", "Cw_ck", "Cw_ckb", "Cw_ckc", "Cw_ckcb"):
+            continue
+        if head == "xring":
+            line = (f"xring VCTRL P N FB VDD VSS osc_behav f0={f0:.6e} kvco={kvco:.6e} v0={v0:.6f} "
+                    f"ratio={RATIO}")
+        if line.startswith(".ends"):
+            lines.append("Rcount CNTCLK VSS 1meg")
+        lines.append(line)
+    return "\n".join(lines) + "\n.include " + str(spice.ROOT / "model/oscillator.sp") + "\n"
+
+
+def ref_pwl(edges, stop, vdd):
+    """A 250 MHz square wave whose rising edges are EDGES, with 20 ps edges."""
+    points = [(0.0, 0.0)]
+    for t in edges:
+        fall = t + 0.5 / F_REF
+        points += [(t - EDGE / 2, 0.0), (t + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    points = [(t, v) for t, v in points if 0 <= t < stop]
+    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return f"Vref refsrc 0 pwl({text})\n"
+
+
+def core_deck(inc, setup, ref_edges, stop, pfd_on, tmax=3e-12, options=""):
+    vdd = setup["vdd"]
+    if setup.get("behavioural"):
+        core = behavioural_core(F_TARGET, setup["kvco"], setup["v0"])
+        (Path(spice.env("SIGNOFF_DIR")) / "core_behavioural.sp").write_text(core)
+        core_include = spice.env("SIGNOFF_DIR") + "/core_behavioural.sp"
+        probes = "v(ref) v(refsrc) v(xcore.fb) v(clkout) v(xcore.vctrl) v(xcore.xlf.c1) v(xcore.icp) v(xcore.p)"
+    else:
+        core_include = str(spice.ROOT / "blocks/pll_core.sp")
+        probes = "v(ref) v(refsrc) v(xcore.fb) v(clkout) v(xcore.vctrl) v(xcore.xlf.c1) v(xcore.icp) v(xcore.ck)"
+    controls = {
+        "rstb_cnt": 1, "bias_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1, "load": 1,
+        "rstb_pfd": 1 if pfd_on else 0,
+    }
+    for name, bit in zip(["trim3", "trim2", "trim1", "trim0"], bits(setup["trim"], 4)):
+        controls[name] = bit
+    for name, bit in zip(["band4", "band3", "band2", "band1", "band0"], bits(setup["band"], 5)):
+        controls[name] = bit
+    for i, bit in zip(range(6, -1, -1), bits(S_WORD & 127)):
+        controls[f"s{i}"] = bit
+    for i, bit in zip(range(6, -1, -1), bits(R_WORD & 127)):
+        controls[f"r{i}"] = bit
+    sources = "".join(logic(name, bit, vdd) for name, bit in controls.items())
+    v0 = setup["v0"]
+    # the ring starts from one stage set apart, never from common mode
+    ring_start = "" if setup.get("behavioural") else f".ic v(xcore.xring.p0)={vdd} v(xcore.xring.n0)=0\n"
+    ring_start += "".join(f".ic v(xcore.{name})={value:.6g}\n" for name, value in setup["analog"].items())
+    ports = ("ref rstb_pfd rstb_ebrm rstb_cnt bias_en preset_en preset_sel1 preset_sel0 "
+             "trim3 trim2 trim1 trim0 band4 band3 band2 band1 band0 "
+             "s6 s5 s4 s3 s2 s1 s0 r6 r5 r4 r3 r2 r1 r0 load clkout cntclk vdd 0")
+    return f"""dawrim loop on transistors
+{inc}
+.include {core_include}
+Vdd vdd 0 {vdd}
+{sources}
+* ebrm reset held over the first clock edges so the data register holds S and R
+Vrst rstb_ebrm 0 pwl(0 0 {setup['ebrm_release']:.4e} 0 {setup['ebrm_release'] + EDGE:.4e} {vdd})
+{ref_pwl(ref_edges, stop, vdd)}
+* reference through a real driver, two inverters
+Nr1n refb refsrc 0 0 nmos_slvt l=20n nfin=2
+Nr1p refb refsrc vdd vdd pmos_slvt l=20n nfin=2
+Nr2n ref refb 0 0 nmos_slvt l=20n nfin=4
+Nr2p ref refb vdd vdd pmos_slvt l=20n nfin=4
+Cw_refb refb 0 {{cwire}}
+xcore {ports} pll_core
+Cload clkout 0 50f
+.ic v(xcore.xlf.c1)={v0:.5f} v(xcore.icp)={v0:.5f} v(xcore.vctrl)={v0:.5f}
+{ring_start}.tran 10p {stop:.4e} 0 {tmax:.1e} uic
+.control
+option method=trap klu {options}
+save {probes}
+run
+wrdata core.dat {probes}
+rusage trantime tranpoints traniter
+echo DECK_DONE
+.endc
+.end
+"""
+
+
+COLUMNS = ["ref", "refsrc", "fb", "out", "vctrl", "c1", "icp", "ck"]
+
+
+def run_core(inc, setup, ref_edges, stop, pfd_on, folder, options=""):
+    """Run the core; a collapsed time step at 3 ps is retried once at 2 ps."""
+    started = time.time()
+    try:
+        log = spice.run("core", core_deck(inc, setup, ref_edges, stop, pfd_on, options=options), folder)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"* {error}; retried with a 2 ps maximum step")
+        log = spice.run("core", core_deck(inc, setup, ref_edges, stop, pfd_on, 2e-12, options), folder)
+    wave = spice.read_wrdata(Path(folder) / "core.dat", COLUMNS)
+    wave["seconds"] = time.time() - started
+    wave["points"] = spice.measured(log, "Transient timepoints") if "Transient timepoints" in log else np.nan
+    return wave
+
+
+def edges(wave, name, threshold):
+    found = measure.edge_times(wave["time"], wave[name], threshold)
+    return found[found > SETTLE]
+
+
+def prerun(inc, setup, folder, stop=6.5e-9):
+    """Open loop (detector held in reset): oscillator frequency under full load, the first FB
+    edges, and the delay of the reference driver."""
+    probe_ref = np.arange(1, 3) / F_REF
+    wave = run_core(inc, setup, probe_ref, stop, False, folder)
+    half = setup["vdd"] / 2
+    out, fb, ref, src = (edges(wave, name, half) for name in ("out", "fb", "ref", "refsrc"))
+    if fb.size < 1 or ref.size != src.size or ref.size < 1:
+        raise spice.SimulationError("open-loop run lacks FB or reference edges")
+    return {"f": measure.mean_frequency(out, stop / 3, stop), "fb": fb, "ref_delay": np.mean(ref - src)}
+
+
+def aligned_ref(first_fb, f_vco, count, uniform=False, pattern=S_WORD):
+    """Reference edges whose mean time error against the predicted FB train is zero."""
+    if uniform:
+        positions = np.arange(count) * RATIO / 2
+    else:
+        positions = pulse_positions(S_WORD, R_WORD, count)
+    clock = 2.0 / f_vco
+    fb = first_fb + (positions - positions[0]) * clock
+    ref = np.arange(count) / F_REF
+    return ref + np.mean(fb[:pattern] - ref[:pattern])
+
+
+def setup_loop(args, inc, folder, corner):
+    if args.behavioural:
+        ring = {"band": 0, "kvco": 720e6, "v0": 0.35}
+    else:
+        ring = fit_ring(inc, folder / "fit")
+    pump = fit_pump(inc, folder / "fit", ring["v0"], ring["kvco"])
+    setup = {"vdd": corner["vdd"], "band": ring["band"], "trim": pump["trim"], "v0": ring["v0"],
+             "kvco": ring["kvco"], "icp": pump["icp"], "ebrm_release": 3.0e-9,
+             "behavioural": args.behavioural}
+    setup["analog"] = analog_state(inc, folder / "fit", setup["v0"], setup["trim"])
+    for key, value in {**ring, **pump}.items():
+        print(f"* fit {key} = {value:.6g}")
+
+    if args.behavioural:
+        # the behavioural divider's first edge is at theta*ratio/f0
+        setup["first_fb"], setup["f"] = 0.25 * RATIO / F_TARGET, F_TARGET
+        pre = prerun(inc, setup, folder / "open")
+        setup["ref_delay"] = pre["ref_delay"]
+        return setup
+    # open loop twice; the second run's slope under full load sets the final preset
+    points = []
+    for attempt in range(2):
+        pre = prerun(inc, setup, folder / f"open{attempt}")
+        points.append((setup["v0"], pre["f"]))
+        print(f"* open loop at {setup['v0']:.5f} V: {pre['f']/1e9:.6f} GHz")
+        slope = ring["kvco"]
+        if attempt == 1 and abs(points[1][0] - points[0][0]) > 1e-4:
+            slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+        setup["v0"] += (F_TARGET - pre["f"]) / slope
+    print(f"* preset {setup['v0']:.5f} V")
+    setup.update(first_fb=pre["fb"][0], f=pre["f"], ref_delay=pre["ref_delay"])
+    return setup
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run on its own at this corner")
+    parser.add_argument("--behavioural", action="store_true",
+                        help="behavioural oscillator and divider in place of ring, TSPC and EBRM")
+    parser.add_argument("--stop", type=float, default=150e-9)
+    parser.add_argument("--step-time", type=float, default=20e-9)
+    parser.add_argument("--step", type=float, default=100e-12)
+    parser.add_argument("--hold", type=float, default=40e-9)
+    parser.add_argument("--options", default="", help="extra ngspice options for the loop run")
+    args = parser.parse_args()
+
+    if args.corner:
+        folder = spice.ROOT / "build/dev/loop" / (args.corner + ("_behavioural" if args.behavioural else ""))
+        cells = [c for c in CELLS if c not in BEHAVIOURAL] if args.behavioural else CELLS
+        inc = spice.standalone(folder, args.corner, cells)
+    else:
+        folder = spice.workdir()
+        inc = spice.includes()
+    corner = spice.corner()
+    netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
+    lf = loop_filter(netlist, corner)
+    setup = setup_loop(args, inc, folder, corner)
+
+    count = int(args.stop * F_REF) + 2
+    ref = aligned_ref(setup["first_fb"], setup["f"], count, uniform=args.behavioural)
+    ref = np.where(ref >= args.step_time, ref + args.step, ref)
+    ref = ref[(ref > 0) & (ref < args.stop)]
+    wave = run_core(inc, setup, ref - setup["ref_delay"], args.stop, True, folder / "closed", args.options)
+
+    half = corner["vdd"] / 2
+    t = wave["time"]
+    ref_edges, fb_edges, out_edges = (edges(wave, name, half) for name in ("ref", "fb", "out"))
+    hold_start = args.stop - args.hold
+    step_at = args.step_time
+    lock = measure.lock_figures(ref_edges, fb_edges, out_edges, F_TARGET, step_at, hold_start, args.stop)
+
+    # the model starts from the transistor state over the pattern period before the step
+    window = (t >= step_at - 20e-9) & (t < step_at)
+    state = [wave["c1"][window].mean(), wave["icp"][window].mean(), wave["vctrl"][window].mean(), 0.0]
+    f_step = measure.mean_frequency(out_edges, step_at - 20e-9, step_at)
+    v_rest = state[2] - (f_step - F_TARGET) / setup["kvco"]
+    model = Loop(icp=setup["icp"], kvco=setup["kvco"], r1=lf["r1"], c1=lf["c1"], c2=lf["c2"],
+                 r3=lf["r3"], c3=lf["c3"], f_ref=F_REF, ratio=RATIO)
+    after = ref_edges >= step_at
+    times = ref_edges[after]
+    modelled = np.full(ref_edges.size, np.nan)
+    modelled[after] = lock["baseline"] + phase_step(model, state, v_rest, args.step, times - times[0])
+    step_error = measure.step_error_pct(times, lock["error"][after], modelled[after],
+                                        args.step, step_at, args.stop)
+
+    np.savez_compressed(folder / "loop.npz", time=t[::4], vctrl=wave["vctrl"][::4], ref=ref_edges,
+                        error=lock["error"], model=modelled, step_time=step_at, hold_start=hold_start,
+                        stop=args.stop, corner=corner["name"], behavioural=args.behavioural)
+    points = wave["points"]
+    bandwidth, peaking = model.bandwidth()
+    print(f"* loop run {wave['seconds']:.0f} s for {args.stop*1e9:.0f} ns, {points:.0f} points, "
+          f"{points / max(wave['seconds'], 1e-9):.1f} points/s")
+    print(f"* model bandwidth {bandwidth/1e6:.3f} MHz, peaking {peaking:.2f} dB")
+    spice.figure("freq_error_pct", lock["freq_error_pct"])
+    spice.figure("phase_error_ps", lock["phase_error_ps"])
+    spice.figure("step_error_pct", step_error)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,135 @@
+"""Edge times and lock figures from simulated waveforms."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("waveform needs matching time and value vectors")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds NaN or infinite values")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time axis is not monotonic")
+    return t, v
+
+
+def edge_times(t, v, threshold, rising=True):
+    """Interpolated times at which V crosses THRESHOLD in one direction."""
+    t, v = _checked(t, v)
+    above = v >= threshold
+    if rising:
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[idx], v[idx + 1]
+    frac = (threshold - v0) / (v1 - v0)
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def mean_frequency(edges, start, stop):
+    """Mean frequency of the edges inside [start, stop], from first to last."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 2:
+        raise MeasureError(f"fewer than two edges between {start:g} and {stop:g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def pair_errors(ref_edges, fb_edges):
+    """Time error FB - REF for each REF edge, pairing every REF edge with the nearest FB edge.
+
+    Positive means FB lags REF. A REF edge with no FB edge within half a
+    reference period on either side is an error: the loop has slipped.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    if ref.size < 2 or fb.size < 1:
+        raise MeasureError("too few edges to pair")
+    period = np.median(np.diff(ref))
+    pos = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1) if fb.size > 1 else np.zeros(ref.size, int)
+    left = fb[pos - 1] if fb.size > 1 else fb[pos]
+    right = fb[pos] if fb.size > 1 else fb[pos]
+    nearest = np.where(np.abs(left - ref) <= np.abs(right - ref), left, right)
+    error = nearest - ref
+    if np.any(np.abs(error) > period / 2):
+        raise MeasureError("a reference edge has no feedback edge within half a period")
+    return error
+
+
+def block_means(values, size):
+    """Means of consecutive, non-overlapping blocks of SIZE values (a partial block is dropped)."""
+    values = np.asarray(values, dtype=float)
+    count = values.size // size
+    if count < 1:
+        raise MeasureError(f"fewer than {size} values for one block")
+    return values[: count * size].reshape(count, size).mean(axis=1)
+
+
+def lock_figures(ref_edges, fb_edges, out_edges, f_target, step_time, hold_start, hold_stop,
+                 pattern=5):
+    """Frequency error, phase error and the phase-error trace of a loop run.
+
+    freq_error_pct: mean output frequency over the hold window against F_TARGET.
+    phase_error_ps: the larger of the peak-to-peak of the five-cycle means of the
+    PFD time error inside the hold window and their largest departure from the
+    five-cycle mean before the step, so a loop that never corrects the step fails.
+    """
+    ref = np.asarray(ref_edges, dtype=float)
+    error = pair_errors(ref, fb_edges)
+
+    f_out = mean_frequency(out_edges, hold_start, hold_stop)
+    freq_error_pct = 100.0 * (f_out - f_target) / f_target
+
+    before = error[ref < step_time]
+    before = before[-pattern * (before.size // pattern):] if before.size >= pattern else before
+    hold = error[(ref >= hold_start) & (ref <= hold_stop)]
+    if hold.size < 2 * pattern:
+        raise MeasureError("hold window holds fewer than two pattern periods of reference edges")
+    if before.size < pattern:
+        raise MeasureError("fewer than one pattern period of reference edges before the step")
+
+    hold_means = block_means(hold, pattern)
+    baseline = block_means(before, pattern)[-1]
+    spread = hold_means.max() - hold_means.min()
+    departure = np.max(np.abs(hold_means - baseline))
+    return {
+        "freq_error_pct": freq_error_pct,
+        "phase_error_ps": 1e12 * max(spread, departure),
+        "error": error,
+        "baseline": baseline,
+    }
+
+
+def sliding_means(values, size):
+    """Means of every run of SIZE consecutive values."""
+    values = np.asarray(values, dtype=float)
+    if values.size < size:
+        raise MeasureError(f"fewer than {size} values")
+    kernel = np.ones(size) / size
+    return np.convolve(values, kernel, mode="valid")
+
+
+def step_error_pct(ref_times, measured, modelled, step, step_time, stop, pattern=5):
+    """Largest difference of the five-cycle means of two phase-error traces, relative to the step.
+
+    MEASURED and MODELLED are time errors at the same reference edges
+    REF_TIMES; only edges from STEP_TIME to STOP count.
+    """
+    ref = np.asarray(ref_times, dtype=float)
+    a = np.asarray(measured, dtype=float)
+    b = np.asarray(modelled, dtype=float)
+    if not (ref.shape == a.shape == b.shape):
+        raise MeasureError("traces differ in length")
+    if step == 0:
+        raise MeasureError("step is zero")
+    keep = (ref >= step_time) & (ref <= stop)
+    if keep.sum() < pattern:
+        raise MeasureError("fewer than one pattern period after the step")
+    diff = sliding_means(a[keep], pattern) - sliding_means(b[keep], pattern)
+    return 100.0 * np.max(np.abs(diff)) / abs(step)

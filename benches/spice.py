@@ -1,0 +1,178 @@
+"""Run ngspice decks inside a signoff run folder and read their results."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def corner():
+    """Corner values that signoff sets for a command bench."""
+    return {
+        "name": env("SIGNOFF_CORNER"),
+        "vdd": float(env("SIGNOFF_VDD")),
+        "temp": float(env("SIGNOFF_TEMP")),
+        "rscale": float(env("SIGNOFF_RSCALE")),
+        "cscale": float(env("SIGNOFF_CSCALE")),
+        "cwire": float(env("SIGNOFF_CWIRE")),
+    }
+
+
+def spiceinit(path):
+    # one thread a run, and the kit's devices through OSDI
+    path.mkdir(parents=True, exist_ok=True)
+    (path / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        f"osdi {OSDI}\n"
+    )
+    return path
+
+
+def workdir():
+    return spiceinit(Path(env("SIGNOFF_DIR")))
+
+
+def includes():
+    return f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+
+
+def run(name, deck, folder=None):
+    """Write DECK as NAME.sp, run it in batch mode and return its log.
+
+    The kit's models can abort a transient with exit code 0, so the log
+    must carry the deck's own end marker as well.
+    """
+    folder = spiceinit(Path(folder)) if folder else workdir()
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    if "echo DECK_DONE" not in deck:
+        raise SimulationError(f"deck {name} has no end marker")
+    path.write_text(deck)
+    with open(log, "w") as out:
+        status = subprocess.run(
+            ["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT
+        ).returncode
+    text = log.read_text(errors="replace")
+    if status != 0 or "DECK_DONE" not in text:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SimulationError(f"ngspice run {name} did not finish (exit {status}):\n{tail}")
+    for bad in ("simulation(s) aborted", "Timestep too small", "timestep too small",
+                "Transient op failed", "could not be simulated"):
+        if bad in text:
+            raise SimulationError(f"ngspice run {name}: {bad}")
+    return text
+
+
+def read_wrdata(path, columns):
+    """Read a wrdata file whose vectors share one time axis.
+
+    wrdata writes a time column before every vector, so the file has
+    2*len(columns) numbers a row.
+    """
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"no waveform in {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns):
+        raise SimulationError(
+            f"{path}: {data.shape[1]} columns for {len(columns)} vectors"
+        )
+    out = {"time": data[:, 0]}
+    for i, name in enumerate(columns):
+        out[name] = data[:, 2 * i + 1]
+    return out
+
+
+def measured(log, name):
+    """Value of a .meas or print line 'name = value' in an ngspice log."""
+    match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not match:
+        raise SimulationError(f"no value for {name} in the log")
+    return float(match.group(1))
+
+
+def figure(name, value, fmt="{:.6g}"):
+    print(f"{name} = {fmt.format(value)}")
+    sys.stdout.flush()
+
+
+# decks outside signoff: the project's tests and make targets
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+KIT_CELLS = KIT / "netlist/asap7sc7p5t_28_SL.sp"
+LIMITS = ROOT / "signoff/dawrim.limits.toml"
+
+
+def corners():
+    import tomllib
+
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def kit_subckts(names):
+    """Kit cell subcircuits, their parasitic nets included, with N device names."""
+    wanted = set(names)
+    blocks, current, keep = [], [], False
+    for line in KIT_CELLS.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            name = line.split()[1]
+            keep = name in wanted or name.split("%")[0].removeprefix("PM_") in wanted
+            current = []
+        if keep:
+            if line[:1] in ("M", "m"):
+                line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+            current.append(line)
+            if line.lower().startswith(".ends"):
+                blocks.append("\n".join(current))
+                keep = False
+    found = {b.split()[1] for b in blocks}
+    missing = wanted - found
+    if missing:
+        raise SimulationError(f"kit cells not found: {sorted(missing)}")
+    return "\n".join(blocks) + "\n"
+
+
+def standalone(folder, corner_name, cells, extra=None):
+    """Header and netlist for a deck run outside signoff; returns includes."""
+    folder = spiceinit(Path(folder))
+    spec = corners()[corner_name]
+    params = dict(spec["params"], vdd=spec["vdd"])
+    params.update(extra or {})
+    header = [
+        f"* {corner_name}",
+        f".include {KIT / 'models/ngspice'}/7nm_{spec['process'].upper()}.pm",
+        f".temp {spec['temp']}",
+    ] + [f".param {k}={v}" for k, v in params.items()]
+    (folder / "header.spice").write_text("\n".join(header) + "\n")
+
+    text = "".join((ROOT / "blocks" / f"{c}.sp").read_text() for c in cells)
+    used = set(re.findall(r"\b(\w+_ASAP7_75t_SL)\b", text))
+    (folder / "cells.spice").write_text(text + (kit_subckts(used) if used else ""))
+    os.environ.update(
+        SIGNOFF_HEADER=str(folder / "header.spice"),
+        SIGNOFF_NETLIST=str(folder / "cells.spice"),
+        SIGNOFF_DIR=str(folder),
+        SIGNOFF_CORNER=corner_name,
+        SIGNOFF_VDD=str(spec["vdd"]),
+        SIGNOFF_TEMP=str(spec["temp"]),
+        **{f"SIGNOFF_{k.upper()}": str(v) for k, v in spec["params"].items()},
+    )
+    return includes()

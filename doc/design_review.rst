@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, and the findings below changed it.
+A second reading of the plan added the cases R-1 to R-3. Each row names the failing case, its severity,
+the fix, and the test or run that covers it. "Not built yet" means the part that carries the fix comes
+later, and the row stays in ``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - A register between the word multiplexer and the adder drives ACC to -2|R| and wraps 7 bits for
+       |R| >= 36, so R = -36 to -43 give a wrong ratio.
+     - high
+     - One-cycle select loop: the multiplexer feeds the adder, and ACC stays in [-43, 4].
+     - ``tb/ebrm_tb.sv`` (R from -19 to -43, S pulses per S+|R| cycles, ACC never wraps), run by
+       ``make unit``.
+   * - DR-2
+     - A pass enable retimed on the rising clock edge and ANDed with the clock lets a 25 to 45 ps runt
+       through at the next rising edge, which the detector takes as a second edge.
+     - high
+     - Each clock phase is gated by a latch-based clock gate (kit ICG cell) and the two are ORed. The RTL
+       models the half-period edge.
+     - ``benches/ebrm.py`` at tt: FB minimum pulse width and pulse train against ``rtl/ebrm.sv``. The
+       cycles bench is not built yet.
+   * - DR-3
+     - A ripple select loop of RVT cells takes about 450 ps at the slow corner against 417 ps at
+       4.8 GHz, and the fastest bands at ff miscount.
+     - high
+     - SLVT cells, select loop within 308 ps at ss (85% of the period at 2.76 GHz). Bands are counted
+       through their own TSPC and divide-by-eight.
+     - ``benches/ebrm.py`` at 2.76 GHz at tt. The ss run comes with the corners (pending).
+   * - DR-4
+     - The logic sampled FB on REF: edges within 417 ps of REF alias and go metastable.
+     - high
+     - CNTCLK (f_VCO/16) is counted in its own domain and read in Gray code through two flip-flops.
+     - Not built yet (logic bench, flow crossing report).
+   * - DR-5
+     - Five binary band bits over a 3.4:1 span give steps up to 7.7%, so low codes overlap by under 3%
+       at ss.
+     - high
+     - Band code decoded onto graded capacitors, steps at most 4.5% over 3.95:1, fine range at least
+       9%, overlap at least 4%.
+     - Ring bench (``benches/ring.py``); not yet a sign-off bench.
+   * - DR-6
+     - Gain from two 64-cycle counts is known to 29%, so the trim can set 1.9 or 4.4 MHz.
+     - high
+     - Gain from two 2048-cycle windows (2.5%), once at start-up into a gain table.
+     - Not built yet (model bench, logic bench case at both trim limits).
+   * - DR-7
+     - R3 = 300 kOhm adds 70 nV/rtHz on VCTRL, taking jitter to 5.1 ps.
+     - high
+     - R3 = 60 kOhm and C3 = 0.28 pF, both resistors budgeted at 1.5 ps.
+     - ``blocks/lf.sp`` carries the values. Jitter budget not built yet.
+   * - DR-8
+     - The whole transistor loop for 500 ns takes 170 to 200 minutes a corner.
+     - high
+     - Presets of all filter nodes and of the oscillator, prescaler and EBRM states, about 150 ns, the
+       step rate measured, corners run side by side, no planted fault on the loop rows.
+     - Loop bench run time in the README and the CI time.
+   * - DR-9
+     - A preset behind R3 charges C1 through 330 kOhm (8.7 us) with the pump live.
+     - medium
+     - PRESET drives the C1 node from a buffer of at least 50 uA, and the detector is held in reset
+       during calibration and preset.
+     - ``benches/cp.py`` (preset settling). Relock rows not built yet.
+   * - DR-10
+     - A lock detector of +-1 pulse in 32 cycles accepts 3.1% error.
+     - medium
+     - +-1 CNTCLK count over 2560 cycles, and every write of R clears lock.
+     - Not built yet (logic bench case).
+   * - DR-11
+     - A model comparison dominated by the preset: 1 mV of preset error makes 20 ps.
+     - medium
+     - A 100 ps step, with preset residues under 5% of the response, and the model starts from the
+       transistor run's filter state and frequency at the step.
+     - Loop bench (``step_error_pct``).
+   * - DR-12
+     - Loop gain at 50 MHz of -40 dB at ff, and a full input period of EBRM error, give -34 dBc.
+     - medium
+     - C2 pole at 6x, third pole at 5x, and the residue picks CLK or CLKB, halving the error.
+     - Not built yet (model bench ``spur_dbc``).
+   * - DR-13
+     - The listed values gave a 2.18 MHz crossover, reaching 3.98 MHz at ss with 15% trim error.
+     - medium
+     - Crossover 1.9 MHz, I_CP 5.3 uA at 75 MHz/V, trim within 8%.
+     - Not built yet (model bench bandwidth rows).
+   * - R-1
+     - After a supply or temperature drop, recovery re-measures only the present band, and stale
+       entries of the other bands keep it choosing bands that can't lock.
+     - high
+     - In recovery, every band-table entry is scaled by the present band's new-to-old frequency ratio
+       before a band is chosen.
+     - Not built yet (pll_ctrl); pending.
+   * - R-2
+     - A band-changing write of R after the supply or temperature has moved uses a stale table, so the
+       chosen band can be 7% low with a 4.5% control range, and relock misses 6 us.
+     - high
+     - A band-changing write first measures the present band at 0.35 V for 256 cycles and scales the
+       whole band table (about 1.2 us more).
+     - Not built yet (pll_ctrl); pending.
+   * - R-3
+     - The lock rows judged only movement inside the hold window, so a loop with the pump cut off keeps
+       a flat 150 ps error and passes, while a good loop still settling fails for steps above 165 ps.
+     - high
+     - ``phase_error_ps`` is the larger of the hold window's peak-to-peak of five-cycle means and their
+       largest departure from the five-cycle mean before the step. The step is 100 ps.
+     - ``tests/test_measure.py`` (a flat, uncorrected step reads 100 ps) and
+       ``tests/test_loop_cases.py`` (the behavioural loop with the pump output left open, a patch
+       applied to a copy, reads over 80 ps while the clean loop passes).

@@ -1,0 +1,239 @@
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ebrm  # noqa: E402
+import spice  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+RTL = ROOT / "rtl/ebrm.sv"
+TB = ROOT / "tb/ebrm_tb.sv"
+
+
+def run_dr1(rtl_text, folder):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog is not installed")
+    rtl = folder / "ebrm.sv"
+    rtl.write_text(rtl_text)
+    binary = folder / "ebrm_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(rtl), str(TB)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    return subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
+
+
+# DR-1 on the RTL
+
+def test_dr1_sweep_passes(tmp_path):
+    result = run_dr1(RTL.read_text(), tmp_path)
+    assert result.returncode == 0, result.stdout[-3000:]
+    assert "ebrm_tb: PASS" in result.stdout
+    assert result.stdout.count("phase error within half a period") == 33
+
+
+MUTANTS = {
+    # a register between the word select and the adder, the two-cycle loop
+    "registered addend": (
+        "  assign acc_next = acc + addend;",
+        "  logic [6:0] addend_q;\n"
+        "  always_ff @(posedge clk or negedge rst_n) addend_q <= !rst_n ? 7'd0 : addend;\n"
+        "  assign acc_next = acc + addend_q;",
+    ),
+    "phase choice inverted": (
+        "& (&acc[5:2]) & half_carry;",
+        "& (&acc[5:2]) & ~half_carry;",
+    ),
+    "pass on the wrong sign": (
+        "  assign enable_clk = ~sel & ~early;",
+        "  assign enable_clk = sel & ~early;",
+    ),
+    "phase choice not registered": (
+        "  always_ff @(posedge clk) early <= early_next;",
+        "  assign early = early_next;",
+    ),
+}
+
+
+@pytest.mark.parametrize("name", sorted(MUTANTS))
+def test_dr1_catches_broken_rtl(tmp_path, name):
+    old, new = MUTANTS[name]
+    text = RTL.read_text()
+    assert old in text
+    result = run_dr1(text.replace(old, new), tmp_path)
+    assert result.returncode != 0
+    assert "FAIL" in result.stdout
+
+
+# pulse train to cycle sequence
+
+CLK = np.arange(0, 12) * 1e-9
+CLKB = CLK + 0.5e-9
+
+
+def test_sequence_known_answer():
+    fb = np.array([2.03e-9, 4.56e-9, 7.04e-9])
+    got = ebrm.cycle_sequence(CLK, CLKB, fb, 0.0, 10)
+    assert list(got) == [0, 0, 1, 0, 2, 0, 0, 1, 0, 0]
+
+
+def test_sequence_swapped_phase_caught():
+    right = ebrm.cycle_sequence(CLK, CLKB, np.array([4.56e-9]), 0.0, 10)
+    swapped = ebrm.cycle_sequence(CLK, CLKB, np.array([5.03e-9]), 0.0, 10)
+    assert right[4] == ebrm.CLKB_PHASE
+    assert swapped[5] == ebrm.CLK_PHASE
+    assert ebrm.count_errors(swapped, right) == 2
+
+
+def test_sequence_two_edges_in_a_cycle():
+    got = ebrm.cycle_sequence(CLK, CLKB, np.array([3.02e-9, 3.53e-9]), 0.0, 10)
+    assert got[3] == ebrm.SEVERAL
+
+
+def test_sequence_starts_at_first_edge_after_start():
+    got = ebrm.cycle_sequence(CLK, CLKB, np.array([2.03e-9, 3.03e-9]), 2.7e-9, 5)
+    assert list(got) == [1, 0, 0, 0, 0]
+
+
+def test_sequence_needs_enough_clock_edges():
+    with pytest.raises(MeasureError):
+        ebrm.cycle_sequence(CLK, CLKB, np.array([1.03e-9]), 0.0, 20)
+    with pytest.raises(MeasureError):
+        ebrm.cycle_sequence(CLK, np.array([]), np.array([1.03e-9]), 0.0, 5)
+
+
+def test_count_errors():
+    assert ebrm.count_errors([0, 1, 2, 0], [0, 1, 2, 0]) == 0
+    assert ebrm.count_errors([0, 1, 2, 0], [0, 2, 1, 0]) == 2
+    with pytest.raises(MeasureError):
+        ebrm.count_errors([0, 1], [0, 1, 0])
+    with pytest.raises(MeasureError):
+        ebrm.count_errors([], [])
+
+
+# widths and delays
+
+def square(edges, step=1e-12, stop=None):
+    """Waveform that is 1 between each (rise, fall) pair, linear 10 ps edges."""
+    stop = stop or edges[-1][1] + 100e-12
+    t = np.arange(0, stop, step)
+    v = np.zeros_like(t)
+    for rise, fall in edges:
+        v = np.maximum(v, np.clip((t - rise) / 10e-12 + 0.5, 0, 1) * np.clip((fall - t) / 10e-12 + 0.5, 0, 1))
+    return t, v
+
+
+@pytest.mark.parametrize("pairs", [
+    [(100e-12, 280e-12), (600e-12, 1000e-12)],
+    [(100e-12, 500e-12), (600e-12, 780e-12)],
+])
+def test_pulse_widths_narrowest_either_order(pairs):
+    t, v = square(pairs)
+    widths = ebrm.pulse_widths(t, v, 0.5)
+    assert widths.min() == pytest.approx(180e-12, abs=1e-12)
+    assert widths.max() == pytest.approx(400e-12, abs=1e-12)
+
+
+def test_runt_count():
+    t, v = square([(100e-12, 300e-12), (500e-12, 700e-12)])
+    assert ebrm.runt_count(t, v, 1.0) == 0
+    v_runt = v.copy()
+    v_runt[t > 450e-12] *= 0.5
+    assert ebrm.runt_count(t, v_runt, 1.0) == 1
+
+
+def test_pulse_widths_need_a_pulse():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        ebrm.pulse_widths(t, np.zeros_like(t), 0.5)
+
+
+@pytest.mark.parametrize("late", [0, 1])
+def test_settle_delay_worst_cycle_either_order(late):
+    clk = np.array([0, 1e-9, 2e-9, 3e-9])
+    settles = [150e-12, 150e-12]
+    settles[late] = 310e-12
+    pairs = [(clk[k] + 50e-12, clk[k] + settles[k]) for k in range(2)]
+    t, v = square(pairs, stop=3e-9)
+    assert ebrm.settle_delay(t, v, 0.5, clk, 0, 2) == pytest.approx(310e-12, abs=1e-12)
+
+
+def setup_sweep(offsets_ps, captured_ps, slow_ps=()):
+    """Clock edges at 0.2 and 1 ns; data moves OFFSET before the second one."""
+    t = np.arange(0, 1.3e-9, 1e-12)
+    clk = np.clip((t - 0.2e-9) / 10e-12 + 0.5, 0, 1) * np.clip((0.6e-9 - t) / 10e-12 + 0.5, 0, 1)
+    clk = np.maximum(clk, np.clip((t - 1e-9) / 10e-12 + 0.5, 0, 1))
+    data, outputs = [], []
+    for offset in offsets_ps:
+        at = 1e-9 - offset * 1e-12
+        data.append(np.clip((t - at) / 10e-12 + 0.5, 0, 1))
+        delay = 45e-12 if offset not in slow_ps else 90e-12
+        moved = np.clip((t - 1e-9 - delay) / 10e-12 + 0.5, 0, 1)
+        outputs.append(moved if offset in captured_ps else np.zeros_like(t))
+    return t, clk, data, outputs
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_setup_time_known_answer(order):
+    offsets = [-10, 0, 10, 20, 30][::order]
+    t, clk, data, outputs = setup_sweep(offsets, captured_ps={10, 20, 30})
+    assert ebrm.setup_time(t, clk, data, outputs, 0.5) == pytest.approx(10e-12, abs=0.5e-12)
+
+
+def test_setup_time_slow_capture_counts_as_miss():
+    t, clk, data, outputs = setup_sweep([0, 10, 20, 30], captured_ps={0, 10, 20, 30}, slow_ps={0, 10})
+    assert ebrm.setup_time(t, clk, data, outputs, 0.5) == pytest.approx(20e-12, abs=0.5e-12)
+
+
+def test_setup_time_fails_without_capture():
+    t, clk, data, outputs = setup_sweep([0, 10, 20], captured_ps=set())
+    with pytest.raises(MeasureError):
+        ebrm.setup_time(t, clk, data, outputs, 0.5)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    t = np.linspace(0, 1e-9, 50)
+    v = np.where(t > 0.5e-9, 1.0, 0.0)
+    v[10] = np.nan
+    with pytest.raises(MeasureError):
+        ebrm.pulse_widths(t, v, 0.5)
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "missing.dat", ["clk", "fb"])
+    (tmp_path / "short.dat").write_text("0 0 0\n1e-12 0 0\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_wrdata(tmp_path / "short.dat", ["clk", "fb"])
+
+
+def test_rtl_sequence_pattern(tmp_path):
+    seq = ebrm.rtl_sequence(tmp_path, 5, -43, 60, 7, 48)
+    assert np.count_nonzero(seq) == 5
+    assert np.count_nonzero(seq == ebrm.CLKB_PHASE) == 2
+
+
+# DR-2 and DR-3 on transistors at tt
+
+def bench(rate):
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "benches/ebrm.py"), "--corner", "tt", "--rate", str(rate)],
+        capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    return {k: float(v) for k, v in figures.items()}
+
+
+@pytest.mark.parametrize("rate", [1.2, 2.76])
+def test_transistor_bench_tt(rate):
+    figures = bench(rate)
+    # each FB pulse is one gated clock phase, so it lasts half a period less edge distortion
+    bound_ps = 0.4e3 / rate
+    assert figures["count_errors"] == 0
+    assert figures["fb_runts"] == 0
+    assert figures["fb_min_width_ps"] >= bound_ps
+    assert figures["loop_margin_ps"] > 0

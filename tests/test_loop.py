@@ -1,0 +1,108 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop as bench  # noqa: E402
+import spice  # noqa: E402
+from pulses import ideal_error, pattern, pulse_positions  # noqa: E402
+from linear import Loop, phase_step  # noqa: E402
+
+NOMINAL = dict(icp=5.3e-6, kvco=720e6, r1=30e3, c1=28e-12, c2=0.47e-12, r3=60e3, c3=0.28e-12)
+
+FILTER = """
+.subckt lf ICP PRESET VCTRL VSS
+C2 ICP VSS {0.47p*cscale}
+R1 ICP c1 {30k*rscale}
+C1 c1 VSS {28p*cscale}
+R3 ICP VCTRL {60k*rscale}
+C3 VCTRL VSS {0.28p*cscale}
+Rpreset PRESET c1 {10*rscale}
+Cw_c1 c1 VSS {cwire}
+.ends
+"""
+
+
+def test_spice_numbers():
+    assert bench.spice_number("30k") == pytest.approx(3e4)
+    assert bench.spice_number("0.47p") == pytest.approx(0.47e-12)
+    assert bench.spice_number("1meg") == pytest.approx(1e6)
+    assert bench.spice_number("2.5") == pytest.approx(2.5)
+    with pytest.raises(spice.SimulationError):
+        bench.spice_number("3x")
+
+
+def test_filter_values_follow_the_corner_spread():
+    corner = {"rscale": 1.2, "cscale": 0.8, "cwire": 0.15e-15}
+    values = bench.loop_filter(FILTER, corner)
+    assert values["r1"] == pytest.approx(36e3)
+    assert values["r3"] == pytest.approx(72e3)
+    assert values["c1"] == pytest.approx(22.4e-12)
+    assert values["c2"] == pytest.approx(0.376e-12)
+    assert values["c3"] == pytest.approx(0.224e-12)
+
+
+def test_filter_values_missing_element_fails():
+    corner = {"rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15}
+    with pytest.raises(spice.SimulationError):
+        bench.loop_filter(FILTER.replace("R3 ICP VCTRL {60k*rscale}\n", ""), corner)
+    with pytest.raises(spice.SimulationError):
+        bench.loop_filter("* nothing here\n", corner)
+
+
+def test_aligned_reference_has_zero_mean_error():
+    first, f_vco = 3.9e-9, 2.4e9
+    ref = bench.aligned_ref(first, f_vco, 10)
+    fb = first + (pulse_positions(5, -19, 10) - pulse_positions(5, -19, 1)[0]) * 2 / f_vco
+    assert np.mean(fb[:5] - ref[:5]) == pytest.approx(0, abs=1e-15)
+    assert np.allclose(np.diff(ref), 4e-9)
+    uniform = bench.aligned_ref(first, f_vco, 10, uniform=True)
+    assert uniform[0] == pytest.approx(first)
+
+
+def test_ebrm_pattern_counts_and_range():
+    for r in range(-19, -44, -1):
+        passes, early, acc = pattern(5, r, 4 * (5 - r))
+        assert passes.sum() == 20
+        assert acc.min() >= r and acc.max() <= 4
+        assert not np.any(early & ~passes)
+
+
+def test_ebrm_pattern_error_within_half_a_period():
+    for r in (-19, -24, -43):
+        error = ideal_error(5, r, 40)
+        assert np.ptp(error) < 0.5
+    # an integer ratio has no pattern
+    assert np.ptp(ideal_error(5, -20, 20)) == pytest.approx(0, abs=1e-12)
+
+
+def test_model_crossover_and_bandwidth():
+    loop = Loop(**NOMINAL)
+    assert 1.6e6 < loop.crossover() < 2.0e6
+    bandwidth, peaking = loop.bandwidth()
+    assert 2.6e6 < bandwidth < 3.3e6
+    assert 0 < peaking < 1.5
+    # half the pump current moves the crossover by about half
+    assert Loop(**dict(NOMINAL, icp=2.65e-6)).crossover() < 0.65 * loop.crossover()
+
+
+def test_model_phase_step_sign_and_decay():
+    loop = Loop(**NOMINAL)
+    times = np.array([0.0, 90e-9, 130e-9, 2e-6])
+    error = phase_step(loop, [0.35, 0.35, 0.35, 0.0], 0.35, 100e-12, times)
+    # a delayed reference leaves FB early: the error starts at minus the step
+    assert error[0] == pytest.approx(-100e-12)
+    assert -50e-12 < error[1] < -35e-12
+    assert -25e-12 < error[2] < -10e-12
+    assert abs(error[3]) < 5e-12
+
+
+def test_model_rest_state_stays_put():
+    loop = Loop(**NOMINAL)
+    out = loop.response([0.3, 0.3, 0.3, 0.0], 0.3, np.array([0.0, 1e-6]))
+    assert np.allclose(out[-1], [0.3, 0.3, 0.3, 0.0], atol=1e-12)

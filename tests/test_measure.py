@@ -1,0 +1,126 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def square(freq, stop, phase=0.0, step=1e-12, vdd=0.7):
+    t = np.arange(0, stop, step)
+    v = np.where(((t - phase) * freq) % 1.0 < 0.5, vdd, 0.0)
+    return t, v
+
+
+def test_edge_times_known_frequency():
+    t, v = square(2.4e9, 5e-9, phase=0.1e-9)
+    rising = measure.edge_times(t, v, 0.35)
+    falling = measure.edge_times(t, v, 0.35, rising=False)
+    assert np.allclose(np.diff(rising), 1 / 2.4e9, atol=1.5e-12)
+    # falling edges sit half a period after rising ones
+    assert falling[0] - rising[0] == pytest.approx(0.5 / 2.4e9, abs=2e-12)
+    assert abs(measure.mean_frequency(rising, 0, 5e-9) / 2.4e9 - 1) < 1e-3
+
+
+def test_edge_interpolation_is_linear():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 0.0, 1.0])
+    assert measure.edge_times(t, v, 0.25)[0] == pytest.approx(1.25)
+    assert measure.edge_times(t, 1 - v, 0.25, rising=False)[0] == pytest.approx(1.75)
+    assert measure.edge_times(t, 1 - v, 0.25).size == 0
+
+
+def test_mean_frequency_needs_two_edges():
+    with pytest.raises(MeasureError):
+        measure.mean_frequency([1e-9], 0, 2e-9)
+
+
+def test_garbled_waveforms_fail():
+    with pytest.raises(MeasureError):
+        measure.edge_times([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(MeasureError):
+        measure.edge_times([0, 2, 1], [0, 1, 0], 0.5)
+    with pytest.raises(MeasureError):
+        measure.edge_times([], [], 0.5)
+    with pytest.raises(MeasureError):
+        measure.edge_times([0, 1, 2], [0, 1], 0.5)
+
+
+def test_pair_errors_sign_and_slip():
+    ref = np.arange(10) * 4e-9
+    fb = ref + 30e-12
+    assert np.allclose(measure.pair_errors(ref, fb), 30e-12)
+    assert np.allclose(measure.pair_errors(ref, ref - 20e-12), -20e-12)
+    # a missing feedback edge leaves a reference edge 4 ns from the nearest one
+    with pytest.raises(MeasureError):
+        measure.pair_errors(ref, np.delete(fb, 5)[:3])
+
+
+def lock_case(step, settle_tau, offset=0.0, f_out=2.4e9, pattern=None):
+    ref = np.arange(0, 150e-9, 4e-9)
+    error = np.full(ref.size, offset)
+    after = ref >= 20e-9
+    error[after] += -step * np.exp(-(ref[after] - 20e-9) / settle_tau)
+    if pattern is not None:
+        error += np.resize(pattern, ref.size)
+    fb = ref + error
+    out = np.arange(0, 150e-9, 1 / f_out)
+    return measure.lock_figures(ref, fb, out, 2.4e9, 20e-9, 110e-9, 150e-9)
+
+
+def test_lock_figures_settled_loop_passes():
+    figures = lock_case(100e-12, 10e-9, pattern=[0, 80e-12, 160e-12, 240e-12, 320e-12])
+    assert abs(figures["freq_error_pct"]) < 1e-6
+    assert figures["phase_error_ps"] < 1.0
+
+
+def test_lock_figures_catch_a_loop_that_never_corrects():
+    # no pump: the step stays whole, and the hold window is flat
+    figures = lock_case(100e-12, 1.0)
+    assert figures["phase_error_ps"] == pytest.approx(100, abs=1)
+
+
+def test_lock_figures_slow_loop_departure():
+    # tau 100 ns: about 41% left 90 ns after the step, first block mean near 37 ps
+    figures = lock_case(100e-12, 100e-9)
+    assert 30 < figures["phase_error_ps"] < 45
+
+
+def test_lock_figures_frequency_error_sign():
+    high = lock_case(0, 1.0, f_out=2.4024e9)
+    low = lock_case(0, 1.0, f_out=2.3976e9)
+    assert high["freq_error_pct"] == pytest.approx(0.1, rel=0.01)
+    assert low["freq_error_pct"] == pytest.approx(-0.1, rel=0.01)
+
+
+def test_lock_figures_need_edges_before_step():
+    ref = np.arange(0, 150e-9, 4e-9)
+    out = np.arange(0, 150e-9, 1 / 2.4e9)
+    with pytest.raises(MeasureError):
+        measure.lock_figures(ref, ref, out, 2.4e9, 10e-9, 110e-9, 150e-9)
+
+
+def test_block_means_drop_partial_block():
+    assert np.allclose(measure.block_means([1, 2, 3, 4, 5, 6, 7], 3), [2, 5])
+
+
+def test_step_error_picks_the_worst_either_order():
+    ref = np.arange(0, 100e-9, 4e-9)
+    a = np.zeros(ref.size)
+    b = np.zeros(ref.size)
+    a[10:15] = 20e-12   # one block 20 ps above
+    b[18:23] = 10e-12   # another block 10 ps above on the other trace
+    assert measure.step_error_pct(ref, a, b, 100e-12, 0, 1) == pytest.approx(20)
+    assert measure.step_error_pct(ref, b, a, 100e-12, 0, 1) == pytest.approx(20)
+    assert measure.step_error_pct(ref, a, b, -100e-12, 0, 1) == pytest.approx(20)
+
+
+def test_step_error_rejects_bad_input():
+    ref = np.arange(10) * 4e-9
+    with pytest.raises(MeasureError):
+        measure.step_error_pct(ref, np.zeros(10), np.zeros(9), 1e-10, 0, 1)
+    with pytest.raises(MeasureError):
+        measure.step_error_pct(ref, np.zeros(10), np.zeros(10), 0.0, 0, 1)

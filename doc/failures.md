@@ -1,0 +1,85 @@
+# Design failures
+
+Each entry names what failed, its cause and the fix. Runs are the loop bench (`benches/loop.py`)
+and the block benches, at tt unless stated.
+
+## Loop bench
+
+**Operating point of the closed loop did not converge.** Gmin and source stepping both failed on the
+whole core, and on the phase detector, oscillator and output buffer together, while each converged
+alone. Cause: the kit flip-flops and the mid-rail output of the behavioural oscillator at time zero.
+Fix: the loop starts with `uic`, all three filter nodes set by `.ic`, and the edges of the first
+0.5 ns are ignored by the measurement.
+
+**Transient aborted with "timestep too small" near the first detector event.** With a maximum step
+of 5 or 10 ps the step collapsed to 1e-23 s at a flip-flop of the phase detector or at the reference
+driver; gear integration, a larger iteration limit, rshunt, gmin and a tighter reltol did not help.
+Cause: the kit's extracted cell netlists with BSIM-CMG need small steps through their internal
+transitions. Fix: a maximum step of 2 ps for every loop run.
+
+**Behavioural loop drifted away from lock.** The first behavioural closure aligned the reference
+with the EBRM's pulse pattern while the behavioural divider is uniform, which left a 167 ps offset
+at the start. Fix: the reference is aligned with a uniform train for the behavioural divider.
+
+**Transistor loop started with the pump's down current off.** The behavioural loop ran away from
+lock: VCTRL rose while FB led the reference. Cause: with `uic` the pump's replica amplifier starts
+from zero volts, and its 0.5 pF output node charges from a sub-microamp tail for hundreds of
+nanoseconds, so the down current was missing for the whole run. Fix: the bench solves the
+operating point of bias and pump at the preset control voltage and presets all their nodes.
+
+**Ring could start in common mode from zero volts.** Fix in the loop bench: one ring stage is
+preset apart (p0 high, n0 low). The ring's own start-up is listed under the ring.
+
+## Phase detector (`benches/digital.py`)
+
+**Reset pulse too long.** Clearing the flip-flops through RESETN behind a delay chain gave 86 ps,
+and 61 ps even with one inverter, because reset to QN alone takes about 41 ps in this cell. Fix: D
+is tied low and the state is cleared through SETN, so QN is the state, and one AOI21 gives 50 ps.
+
+**RSTB did not hold the detector idle.** As the third input of a NAND3, RSTB low drove SETN high,
+so UP and DN sat high during reset. Fix: RSTB is inverted into the OR input of the AOI21.
+
+**The deck stalled at ss and -40 C.** With abstol 1e-12 the detector deck crawled with steps
+under 1e-16 s while its output devices moved nanovolts. Fix: `abstol=1e-10` in those decks, which
+moves the tt figures by under 0.01 ps.
+
+**TSPC output skew of 5 to 10 ps** with 3-fin nmos in the retiming latches. Fix: 2 fins, 2 ps or
+less.
+
+## Charge pump and bias (`benches/cp.py`)
+
+**Matching from output resistance alone failed:** the current moves about 9% over 0.3 V at ss,
+even at l = 200 nm. Fix: the replica loop that sets the sink gate.
+
+**IREF came out at 2.3 uA instead of 5.3 uA.** The bias amplifier's output could not go below its
+nmos pair's common source. Fix: an lvt, l = 100 nm pair and a wide slvt output device.
+
+**The replica tracked only up to 0.32 V.** A simple amplifier's output sat 0.1 V above the sink
+gate voltage that was needed. Fix: an amplifier with a mirrored output.
+
+**Trim factors 10% low at ss.** SLVT switches leaked about 60 nA into the extra devices that were
+off at 125 C. Fix: rvt switches.
+
+**No operating point at ff.** Switch nodes held only by leakage get no gmin from the OSDI models
+at -40 C. Fix: a keeper device on each nmos trim bit.
+
+**The replica loop rang with 25 to 90% overshoot** at code 0, tt and ff. Fix: a 5 kOhm series
+zero, 1.5 pF, and a smaller amplifier tail.
+
+**Preset taps 20 to 60 mV off** from the 600 Ohm switches. Fix: 16-fin switches and ladder values
+that allow for them.
+
+**IREF leaked 237 nA with EN low at ss.** Fix: an EN-gated series switch, 5.7 nA.
+
+## Ring (`benches/ring.py`)
+
+**Corner spread from the ideal capacitors.** The band capacitors scale with the passive spread,
+so the first ring spread about 3:1 from ff to ss: ss topped out at 4.69 GHz and ff bottomed out
+at 2.41 GHz. Fix: no fixed capacitor, l = 60 nm ring devices set the top frequency, and 12% more
+band capacitance.
+
+**Common-mode start.** From an all-zero start P and N sometimes oscillated in phase (ss bands 14,
+19 and 23, ff band 9, and tt band 25 at 0.2 V). A stronger latch removed the ss cases but not all.
+
+**Band weights not geometric.** Weights from an additive fit gave 8.5% steps in simulation where
+6.7% was predicted.
