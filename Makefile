@@ -30,3 +30,4 @@ test: unit signoff
 
 clean:
 	rm -rf build
+include rtl/ebrm.mk

@@ -21,8 +21,7 @@ BLOCKS = ["pfd", "tspc", "cntdiv", "outbuf"]
 FAST_GHZ = {"tt": 7.0, "ss": 5.5, "ff": 9.0}
 
 # bench drivers are renamed copies of kit cells, so they never clash with a block's own
-DRIVER = "INVx1_ASAP7_75t_SL"
-DRIVER_TB = DRIVER + "_tb"
+DRIVER_TB = "INVx1_tb"
 
 
 # measurement
@@ -385,9 +384,7 @@ def main(argv=None):
         raise SystemExit(f"no fastest band known for process {process}")
     vdd = spice.corner()["vdd"]
 
-    drivers = spice.kit_subckts([DRIVER]).replace(DRIVER, DRIVER_TB)
-    (folder / "drivers.spice").write_text(drivers)
-    includes += f".include {folder / 'drivers.spice'}\n"
+    includes += spice.bench_cells(folder, ["INVx1"])
 
     # two ngspice runs at a time
     jobs = [

@@ -32,7 +32,7 @@ LOOP_NODES = ("sum0_n", "sum1", "sum2_n", "sum3", "sum4_n", "sum5", "carry6", "e
 
 # A 10 ps step limit failed with "timestep too small" on the first clock
 # edge, and 5 ps without a source resistance failed later in the run.
-MAX_STEP_PS = 4
+MAX_STEP_PS = 2
 SOURCE_OHMS = "2k"
 
 # The operating point does not converge at ff (-40 C), so every run starts
@@ -242,16 +242,16 @@ def deck(includes, rate_ghz, s_word, r_word, cycles_total, data_file):
     # complementary clocks through kit inverters
     lines += driven("clk", "clk_raw", f"PWL({pwl_clock(period, t0, cycles_total, edge)})")
     lines += driven("clkb", "clkb_raw", f"PWL({pwl_clock(period, t0, cycles_total, edge, True)})")
-    lines.append("Xclk vss vdd clk_raw clk INVx2_ASAP7_75t_SL")
-    lines.append("Xclkb vss vdd clkb_raw clkb INVx2_ASAP7_75t_SL")
+    lines.append("Xclk vss vdd clk_raw clk INVx2_tb")
+    lines.append("Xclkb vss vdd clkb_raw clkb INVx2_tb")
 
     # LOAD and RSTB in a CLK low phase, inverted sources
     load_fall = t0 + LOAD_FALL * period
     release = t0 + RESET_RELEASE * period
     lines += driven("load", "load_raw", step_source("0", "{vdd}", load_fall, edge))
     lines += driven("rst", "rst_raw", step_source("{vdd}", "0", release, edge))
-    lines.append("Xload vss vdd load_raw load INVx1_ASAP7_75t_SL")
-    lines.append("Xrst vss vdd rst_raw rstb INVx1_ASAP7_75t_SL")
+    lines.append("Xload vss vdd load_raw load INVx1_tb")
+    lines.append("Xrst vss vdd rst_raw rstb INVx1_tb")
 
     # words through inverters
     ports = []
@@ -260,7 +260,7 @@ def deck(includes, rate_ghz, s_word, r_word, cycles_total, data_file):
         for i in range(6, -1, -1):
             level = "0" if (bits >> i) & 1 else "{vdd}"
             lines.append(f"V{name}{i}_raw {name}{i}_raw 0 {level}")
-            lines.append(f"X{name}{i} vss vdd {name}{i}_raw {name}{i} INVx1_ASAP7_75t_SL")
+            lines.append(f"X{name}{i} vss vdd {name}{i}_raw {name}{i} INVx1_tb")
             ports.append(f"{name}{i}")
     s_ports = " ".join(p for p in ports if p.startswith("s"))
     r_ports = " ".join(p for p in ports if p.startswith("r"))
@@ -289,8 +289,8 @@ def setup_deck(includes, data_file):
     lines = ["* ebrm accumulator flip-flop setup", includes.strip(), SUPPLY, "Vss vss 0 0",
              "Vclk_raw clk_raw 0 PWL(0 0 190p 0 210p {vdd} 390p {vdd} 410p 0 "
              f"{(clock_edge - edge / 2) * 1e12:.3f}p 0 {(clock_edge + edge / 2) * 1e12:.3f}p {{vdd}})",
-             "Xclk vss vdd clk_raw clk_n INVx2_ASAP7_75t_SL",
-             "Xclkb vss vdd clk_n clk INVx2_ASAP7_75t_SL"]
+             "Xclk vss vdd clk_raw clk_n INVx2_tb",
+             "Xclkb vss vdd clk_n clk INVx2_tb"]
     probes = ["v(clk)"]
     for rising in (True, False):
         before, after = ("{vdd}", "0") if rising else ("0", "{vdd}")
@@ -298,8 +298,8 @@ def setup_deck(includes, data_file):
             name = f"{'r' if rising else 'f'}{offset}"
             at = clock_edge - offset * 1e-12
             lines.append(f"Vd{name} d{name}_raw 0 {step_source(before, after, at, edge)}")
-            lines.append(f"Xd{name} vss vdd d{name}_raw d{name} INVx1_ASAP7_75t_SL")
-            lines.append(f"Xq{name} vss vdd clk d{name} vdd vdd q{name} DFFASRHQNx1_ASAP7_75t_SL")
+            lines.append(f"Xd{name} vss vdd d{name}_raw d{name} INVx1_tb")
+            lines.append(f"Xq{name} vss vdd clk d{name} vdd vdd q{name} ebrm_DFFASRHQNx1")
             lines.append(f"Cq{name} q{name} 0 1f")
             probes += [f"v(d{name})", f"v(q{name})"]
     lines += [".options method=trap", ".control", "tran 1p 900p 0 2p uic",
@@ -375,8 +375,10 @@ def run_case(includes, folder, corner, rate_ghz, r_word, cycles=CYCLES_AFTER_RES
                             int(np.ceil(RESET_RELEASE)), cycles)
     errors = count_errors(measured, expected)
 
-    widths = pulse_widths(t, wave["fb"], half)
-    runts = runt_count(t, wave["fb"], 2 * half)
+    # FB from the reset release on, past the supply ramp
+    running = t >= release
+    widths = pulse_widths(t[running], wave["fb"][running], half)
+    runts = runt_count(t[running], wave["fb"][running], 2 * half)
     first = int(np.searchsorted(clk, release))
     delay = max(settle_delay(t, wave[n], half, clk, first, first + cycles - 1)
                 for n in LOOP_NODES)
@@ -410,6 +412,7 @@ def main():
         folder = spice.workdir()
         includes = spice.includes()
         corner = spice.corner()["name"]
+    includes += spice.bench_cells(folder, ["INVx1", "INVx2"])
 
     results = []
     for rate in args.rate or RATES_GHZ:

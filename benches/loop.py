@@ -77,7 +77,7 @@ def ring_frequency(inc, band, vctrl, folder, stop=4e-9):
 
 
 def fit_ring(inc, folder, workers=2):
-    """Band whose frequency at 0.35 V is nearest the target from above, and its gain."""
+    """Band nearest the target at 0.35 V, and the control voltage and gain for the target there."""
     cache = {}
 
     def freq(band, vctrl):
@@ -86,27 +86,36 @@ def fit_ring(inc, folder, workers=2):
             cache[key] = ring_frequency(inc, band, vctrl, Path(folder) / f"ring_b{band}_{vctrl:.3f}")
         return cache[key]
 
-    # slower bands have higher codes: bisect for the fastest band below target at 0.35 V
-    low, high = 0, 31
-    if freq(low, 0.35) < F_TARGET or freq(high, 0.35) > F_TARGET:
-        f0, f31 = freq(0, 0.35), freq(31, 0.35)
-        if (f0 - F_TARGET) * (f31 - F_TARGET) > 0:
-            raise spice.SimulationError(
-                f"no band brackets {F_TARGET/1e9:.2f} GHz at 0.35 V: band 0 {f0/1e9:.3f}, band 31 {f31/1e9:.3f} GHz")
-        low, high = (0, 31) if f0 > f31 else (31, 0)
-    while abs(high - low) > 1:
-        mid = (low + high) // 2
-        if freq(mid, 0.35) > F_TARGET:
-            low = mid
-        else:
-            high = mid
-    candidates = [low, high]
-    band = min(candidates, key=lambda b: abs(freq(b, 0.35) - F_TARGET))
-    with ThreadPoolExecutor(workers) as pool:
-        f_lo, f_hi = pool.map(lambda v: freq(band, v), [0.30, 0.40])
-    kvco = (f_hi - f_lo) / 0.10
-    v0 = 0.30 + (F_TARGET - f_lo) / kvco
-    return {"band": band, "kvco": kvco, "v0": v0, "f_030": f_lo, "f_040": f_hi}
+    # slower bands have higher codes: bisect for the band nearest the target at 0.35 V
+    f0, f31 = freq(0, 0.35), freq(31, 0.35)
+    if f31 > F_TARGET:
+        band = 31
+    elif f0 < F_TARGET:
+        band = 0
+    else:
+        low, high = 0, 31
+        while high - low > 1:
+            mid = (low + high) // 2
+            if freq(mid, 0.35) > F_TARGET:
+                low = mid
+            else:
+                high = mid
+        band = min((low, high), key=lambda b: abs(freq(b, 0.35) - F_TARGET))
+
+    # control voltage for the target, from the two points that bracket it
+    pair = (0.30, 0.40)
+    for _ in range(3):
+        with ThreadPoolExecutor(workers) as pool:
+            f_lo, f_hi = pool.map(lambda v: freq(band, v), pair)
+        kvco = (f_hi - f_lo) / (pair[1] - pair[0])
+        v0 = pair[0] + (F_TARGET - f_lo) / kvco
+        if pair[0] - 0.05 <= v0 <= pair[1] + 0.05:
+            break
+        pair = (0.20, 0.30) if v0 < pair[0] else (0.40, 0.50)
+    if not 0.2 <= v0 <= 0.5:
+        raise spice.SimulationError(
+            f"{F_TARGET/1e9:.2f} GHz needs {v0:.3f} V in band {band}, outside 0.2 to 0.5 V")
+    return {"band": band, "kvco": kvco, "v0": v0, "f_lo": f_lo, "f_hi": f_hi}
 
 
 def pump_deck(inc, vctrl, trim):

@@ -18,14 +18,14 @@ SIZES = {
     "length": "60n",
     "main_p": 128,
     "main_n": 128,
-    "latch_p": 64,
-    "latch_n": 64,
-    "skew": 0,
-    "tail_fixed": 144,
-    "tail_control": 240,
-    "fixed_ff": 0.0,
-    "binary_ff": [6.33, 12.73, 25.68, 52.18, 107.18],
-    "upper_ff": [6.63, 13.31, 80.6],
+    "latch_p": 80,
+    "latch_n": 80,
+    "skew": 8,
+    "tail_fixed": 136,
+    "tail_control": 248,
+    "fixed_ff": 3.39,
+    "binary_ff": [5.47, 10.49, 20.4, 47.94, 90.58],
+    "upper_ff": [9.3, 20.42, 99.07],
     "ff_per_fin": 2.0,
     "restore_first": 16,
     "restore_second": 32,
@@ -88,6 +88,7 @@ def netlist(**overrides):
         lines += [
             "* One latch pull-down of stage 0 is made stronger. A start with p and n equal",
             "* would otherwise stay common-mode, because nothing else tells the lines apart.",
+            "",
         ]
     for k in range(5):
         stage(lines, k, s)

@@ -150,6 +150,20 @@ def kit_subckts(names):
     return "\n".join(blocks) + "\n"
 
 
+def bench_cells(folder, names):
+    """Kit cells for a bench's own drivers, renamed CELL_tb, as an include line.
+
+    The renamed copies never clash with what a block uses or with what
+    signoff puts in the netlist.
+    """
+    text = kit_subckts([f"{name}_ASAP7_75t_SL" for name in names])
+    for name in names:
+        text = text.replace(f"{name}_ASAP7_75t_SL", f"{name}_tb")
+    path = Path(folder) / "bench_cells.spice"
+    path.write_text(text)
+    return f".include {path}\n"
+
+
 def standalone(folder, corner_name, cells, extra=None):
     """Header and netlist for a deck run outside signoff; returns includes."""
     folder = spiceinit(Path(folder))

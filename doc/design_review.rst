@@ -28,15 +28,16 @@ later, and the row stays in ``signoff/pending`` until then.
      - high
      - Each clock phase is gated by a latch-based clock gate (kit ICG cell) and the two are ORed. The RTL
        models the half-period edge.
-     - ``benches/ebrm.py`` at tt: FB minimum pulse width and pulse train against ``rtl/ebrm.sv``. The
-       cycles bench is not built yet.
+     - ``benches/ebrm.py`` at tt, run by ``tests/test_ebrm.py``: FB minimum pulse width and pulse
+       train against ``rtl/ebrm.sv``. The cycles bench is not built yet.
    * - DR-3
      - A ripple select loop of RVT cells takes about 450 ps at the slow corner against 417 ps at
        4.8 GHz, and the fastest bands at ff miscount.
      - high
      - SLVT cells, select loop within 308 ps at ss (85% of the period at 2.76 GHz). Bands are counted
        through their own TSPC and divide-by-eight.
-     - ``benches/ebrm.py`` at 2.76 GHz at tt. The ss run comes with the corners (pending).
+     - ``benches/ebrm.py`` at 2.76 GHz at tt, run by ``tests/test_ebrm.py``. The ss corner comes
+       with the corners (pending).
    * - DR-4
      - The logic sampled FB on REF: edges within 417 ps of REF alias and go metastable.
      - high
@@ -48,7 +49,9 @@ later, and the row stays in ``signoff/pending`` until then.
      - high
      - Band code decoded onto graded capacitors, steps at most 4.5% over 3.95:1, fine range at least
        9%, overlap at least 4%.
-     - Ring bench (``benches/ring.py``); not yet a sign-off bench.
+     - Ring bench (``benches/ring.py``, sign-off rows ``ring_low``, ``ring_high`` and
+       ``ring_overlap`` at every corner). Steps of 7 to 11% remain, with the overlap carried by
+       the fine range.
    * - DR-6
      - Gain from two 64-cycle counts is known to 29%, so the trim can set 1.9 or 4.4 MHz.
      - high

@@ -40,6 +40,10 @@ module ebrm_tb;
 
   always @(negedge clk) begin
     if (range_armed) begin
+      if ((^acc) === 1'bx) begin
+        $display("FAIL unknown accumulator %b at %0t", acc, $time);
+        failures++;
+      end
       if ($signed(acc) < range_low || $signed(acc) > range_high) begin
         $display("FAIL acc %0d outside [%0d, %0d] at %0t", $signed(acc), range_low, range_high, $time);
         failures++;

@@ -221,7 +221,8 @@ def test_rtl_sequence_pattern(tmp_path):
 
 def bench(rate):
     result = subprocess.run(
-        [sys.executable, str(ROOT / "benches/ebrm.py"), "--corner", "tt", "--rate", str(rate)],
+        [sys.executable, str(ROOT / "benches/ebrm.py"), "--corner", "tt", "--rate", str(rate),
+         "--r", "-43", "--folder", str(ROOT / f"build/dev/ebrm/test_{rate}")],
         capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))

@@ -106,3 +106,23 @@ def test_model_rest_state_stays_put():
     loop = Loop(**NOMINAL)
     out = loop.response([0.3, 0.3, 0.3, 0.0], 0.3, np.array([0.0, 1e-6]))
     assert np.allclose(out[-1], [0.3, 0.3, 0.3, 0.0], atol=1e-12)
+
+
+@pytest.mark.parametrize("r_word", [-19, -24, -43])
+def test_pulse_pattern_matches_the_rtl(tmp_path, r_word):
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("ebrm_bench", ROOT / "benches/ebrm.py")
+    ebrm_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(ebrm_bench)
+    period = 5 - r_word
+    seq = ebrm_bench.rtl_sequence(tmp_path, 5, r_word, 3 * period + 12, 7, 3 * period)
+    index = np.nonzero(seq)[0]
+    rtl = index + np.where(seq[index] == ebrm_bench.CLKB_PHASE, 0.5, 0.0)
+    model = pulse_positions(5, r_word, rtl.size + 5)
+    # the two start counting at different cycles: compare the spacings at some offset
+    gaps_rtl = np.diff(rtl)
+    gaps_model = np.diff(model)
+    n = gaps_rtl.size
+    assert n >= 10
+    assert any(np.allclose(gaps_rtl, gaps_model[k:k + n]) for k in range(5)), (gaps_rtl, gaps_model)

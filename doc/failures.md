@@ -83,3 +83,32 @@ band capacitance.
 
 **Band weights not geometric.** Weights from an additive fit gave 8.5% steps in simulation where
 6.7% was predicted.
+
+## CPU time of the transistor loop
+
+**The first transistor loop ran at 1.5 ns a minute, about 100 minutes for 150 ns.** The maximum
+step had to stay at 2 ps (at 3 ps the closed loop aborted after 28 minutes with a collapsed step
+at the reference driver, and 4 or 5 ps failed within the first nanosecond; abstol 1e-10, gear,
+gmin, rshunt and a larger iteration limit did not help). With the kit's extracted cell netlists,
+the EBRM alone took about three quarters of the CPU time, and it took as long with its clock
+stopped, so the cost was the size of the extracted cells and not their activity. Fix: the
+detector, the divide-by-eight and the EBRM use transistor-level copies of the kit's SLVT cells
+from its schematic netlist, with 0.15 fF on every inner net (`benches/kitcells.py`). A 12 ns
+piece of the closed loop then took 234 s in place of 419 s.
+
+**The detector's reset pulse fell to 31 ps** on the schematic-level cells, against 51 ps on the
+extracted ones. Fix: four minimum inverters between the AOI21 and SETN, giving 48.7, 64.0 and
+38.9 ps at tt, ss and ff.
+
+## EBRM (`benches/ebrm.py`)
+
+**Time step collapsed at 5 ps and more** where the bench's PWL clock edges enter its inverters.
+Fix: a 4 ps maximum step and a 2 kOhm source resistance, at tt and ss.
+
+**No run at ff.** The operating point did not converge at -40 C. A 50 ps supply ramp from zero
+got past it, but the transient still aborted at the bench's clock inverter after 1.5 to 2.8 ns,
+with trap or gear, with or without the source resistance and with rshunt. Still open; the EBRM
+circuit showed no functional failure at tt or ss.
+
+**A falling-data setup sweep never failed**, so the measurement returns an upper bound in that
+case instead of an error.
