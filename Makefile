@@ -2,7 +2,7 @@ PYTHON_VENV := build/venv
 PY := $(PYTHON_VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv loop loop-behavioural unit signoff test plots clean
+.PHONY: all venv loop loop-behavioural tolerance unit signoff test clean
 
 all: loop
 
@@ -19,6 +19,11 @@ loop: $(PY)
 
 loop-behavioural: $(PY)
 	$(PY) benches/loop.py --corner $(CORNER) --behavioural
+
+# the loop's tolerances against a tight run over its first 60 ns
+tolerance: $(PY)
+	$(PY) benches/loop.py --corner $(CORNER) --stop 60e-9 --tmax 1e-12 --options reltol=1e-4 --tag _tight
+	$(PY) benches/compare_runs.py build/dev/loop/$(CORNER)/loop.npz build/dev/loop/$(CORNER)_tight/loop.npz
 
 unit: $(PY)
 	$(PY) -m pytest -q tests

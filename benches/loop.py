@@ -18,6 +18,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "model"))
 
 import measure  # noqa: E402
+import ring as ring_bench  # noqa: E402
 import spice  # noqa: E402
 from pulses import pulse_positions  # noqa: E402
 from linear import Loop, phase_step  # noqa: E402
@@ -35,6 +36,10 @@ EDGE = 20e-12
 SETTLE = 0.5e-9  # edges before this come from the start from zero volts
 
 
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
 def bits(value, width=7):
     return [(value >> i) & 1 for i in reversed(range(width))]
 
@@ -45,35 +50,9 @@ def logic(name, level, vdd):
 
 # block fits
 
-def ring_deck(inc, band, vctrl, stop):
-    band_bits = bits(band, 5)
-    sources = "".join(logic(f"b{i}", b, "{vdd}") for i, b in zip(range(4, -1, -1), band_bits))
-    return f"""ring at one band and control voltage
-{inc}
-Vdd vdd 0 {{vdd}}
-Vc vc 0 {vctrl}
-{sources}
-xring vc b4 b3 b2 b1 b0 p n vdd 0 ring
-* two tspc inputs and the output buffer a side
-Cp p 0 2f
-Cn n 0 2f
-.tran 1p {stop}
-.control
-option method=trap
-run
-wrdata ring.dat v(p)
-echo DECK_DONE
-.endc
-.end
-"""
-
-
-def ring_frequency(inc, band, vctrl, folder, stop=4e-9):
-    folder = Path(folder)
-    spice.run("ring", ring_deck(inc, band, vctrl, stop), folder)
-    wave = spice.read_wrdata(folder / "ring.dat", ["p"])
-    edges = measure.edge_times(wave["time"], wave["p"], float(spice.env("SIGNOFF_VDD")) / 2)
-    return measure.mean_frequency(edges, stop / 3, stop)
+def ring_frequency(inc, band, vctrl, folder):
+    f, _ = ring_bench.measure(inc, band, vctrl, folder, float(spice.env("SIGNOFF_VDD")))
+    return f
 
 
 def fit_ring(inc, folder, workers=2):
@@ -288,7 +267,6 @@ def core_deck(inc, setup, ref_edges, stop, pfd_on, tmax=3e-12, options=""):
         probes = "v(ref) v(refsrc) v(xcore.fb) v(clkout) v(xcore.vctrl) v(xcore.xlf.c1) v(xcore.icp) v(xcore.ck)"
     controls = {
         "rstb_cnt": 1, "bias_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1, "load": 1,
-        "rstb_pfd": 1 if pfd_on else 0,
     }
     for name, bit in zip(["trim3", "trim2", "trim1", "trim0"], bits(setup["trim"], 4)):
         controls[name] = bit
@@ -300,6 +278,11 @@ def core_deck(inc, setup, ref_edges, stop, pfd_on, tmax=3e-12, options=""):
         controls[f"r{i}"] = bit
     sources = "".join(logic(name, bit, vdd) for name, bit in controls.items())
     v0 = setup["v0"]
+    release = setup.get("pfd_release")
+    if pfd_on and release is not None:
+        pfd_reset = f"Vrstb_pfd rstb_pfd 0 pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {vdd})"
+    else:
+        pfd_reset = logic("rstb_pfd", pfd_on, vdd).strip()
     # the ring starts from one stage set apart, never from common mode
     ring_start = "" if setup.get("behavioural") else f".ic v(xcore.xring.p0)={vdd} v(xcore.xring.n0)=0\n"
     ring_start += "".join(f".ic v(xcore.{name})={value:.6g}\n" for name, value in setup["analog"].items())
@@ -313,6 +296,8 @@ Vdd vdd 0 {vdd}
 {sources}
 * ebrm reset held over the first clock edges so the data register holds S and R
 Vrst rstb_ebrm 0 pwl(0 0 {setup['ebrm_release']:.4e} 0 {setup['ebrm_release'] + EDGE:.4e} {vdd})
+* the ebrm passes a pulse every cycle while in reset, so the detector waits for its first real one
+{pfd_reset}
 {ref_pwl(ref_edges, stop, vdd)}
 * reference through a real driver, two inverters
 Nr1n refb refsrc 0 0 nmos_slvt l=20n nfin=2
@@ -339,15 +324,15 @@ echo DECK_DONE
 COLUMNS = ["ref", "refsrc", "fb", "out", "vctrl", "c1", "icp", "ck"]
 
 
-def run_core(inc, setup, ref_edges, stop, pfd_on, folder, options=""):
-    """Run the core; a collapsed time step at 3 ps is retried once at 2 ps."""
+def run_core(inc, setup, ref_edges, stop, pfd_on, folder, options="", tmax=3e-12):
+    """Run the core; a collapsed time step is retried once with a 2 ps maximum step."""
     started = time.time()
     try:
-        log = spice.run("core", core_deck(inc, setup, ref_edges, stop, pfd_on, options=options), folder)
+        log = spice.run("core", core_deck(inc, setup, ref_edges, stop, pfd_on, tmax, options), folder)
     except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
+        if "timestep too small" not in str(error).lower() or tmax <= 2e-12:
             raise
-        print(f"* {error}; retried with a 2 ps maximum step")
+        note(f"time step collapsed at {tmax*1e12:.0f} ps; retried with a 2 ps maximum step")
         log = spice.run("core", core_deck(inc, setup, ref_edges, stop, pfd_on, 2e-12, options), folder)
     wave = spice.read_wrdata(Path(folder) / "core.dat", COLUMNS)
     wave["seconds"] = time.time() - started
@@ -360,7 +345,7 @@ def edges(wave, name, threshold):
     return found[found > SETTLE]
 
 
-def prerun(inc, setup, folder, stop=6.5e-9):
+def prerun(inc, setup, folder, stop=12e-9):
     """Open loop (detector held in reset): oscillator frequency under full load, the first FB
     edges, and the delay of the reference driver."""
     probe_ref = np.arange(1, 3) / F_REF
@@ -369,7 +354,8 @@ def prerun(inc, setup, folder, stop=6.5e-9):
     out, fb, ref, src = (edges(wave, name, half) for name in ("out", "fb", "ref", "refsrc"))
     if fb.size < 1 or ref.size != src.size or ref.size < 1:
         raise spice.SimulationError("open-loop run lacks FB or reference edges")
-    return {"f": measure.mean_frequency(out, stop / 3, stop), "fb": fb, "ref_delay": np.mean(ref - src)}
+    # the ring's band capacitors take a few nanoseconds to settle from zero volts
+    return {"f": measure.mean_frequency(out, stop / 2, stop), "fb": fb, "ref_delay": np.mean(ref - src)}
 
 
 def aligned_ref(first_fb, f_vco, count, uniform=False, pattern=S_WORD):
@@ -395,11 +381,12 @@ def setup_loop(args, inc, folder, corner):
              "behavioural": args.behavioural}
     setup["analog"] = analog_state(inc, folder / "fit", setup["v0"], setup["trim"])
     for key, value in {**ring, **pump}.items():
-        print(f"* fit {key} = {value:.6g}")
+        note(f"fit {key}: {value:.6g}")
 
     if args.behavioural:
         # the behavioural divider's first edge is at theta*ratio/f0
         setup["first_fb"], setup["f"] = 0.25 * RATIO / F_TARGET, F_TARGET
+        setup["pfd_release"] = setup["first_fb"] - 0.25e-9
         pre = prerun(inc, setup, folder / "open")
         setup["ref_delay"] = pre["ref_delay"]
         return setup
@@ -408,13 +395,20 @@ def setup_loop(args, inc, folder, corner):
     for attempt in range(2):
         pre = prerun(inc, setup, folder / f"open{attempt}")
         points.append((setup["v0"], pre["f"]))
-        print(f"* open loop at {setup['v0']:.5f} V: {pre['f']/1e9:.6f} GHz")
+        note(f"open loop at {setup['v0']:.5f} V: {pre['f']/1e9:.6f} GHz")
         slope = ring["kvco"]
-        if attempt == 1 and abs(points[1][0] - points[0][0]) > 1e-4:
+        if attempt == 1 and abs(points[1][0] - points[0][0]) > 2e-3:
             slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
+            # the oscillator's gain under the loop's own load, for the model
+            setup["kvco"] = slope
         setup["v0"] += (F_TARGET - pre["f"]) / slope
-    print(f"* preset {setup['v0']:.5f} V")
-    setup.update(first_fb=pre["fb"][0], f=pre["f"], ref_delay=pre["ref_delay"])
+    note(f"preset {setup['v0']:.5f} V, gain under load {setup['kvco']/1e9:.4f} GHz/V")
+    setup["analog"] = analog_state(inc, folder / "fit", setup["v0"], setup["trim"])
+    real = pre["fb"][pre["fb"] > setup["ebrm_release"]]
+    if real.size < 1:
+        raise spice.SimulationError("no FB edge after the EBRM reset in the open-loop run")
+    setup.update(first_fb=real[0], f=pre["f"], ref_delay=pre["ref_delay"],
+                 pfd_release=real[0] - 0.25e-9)
     return setup
 
 
@@ -428,10 +422,13 @@ def main():
     parser.add_argument("--step", type=float, default=100e-12)
     parser.add_argument("--hold", type=float, default=40e-9)
     parser.add_argument("--options", default="", help="extra ngspice options for the loop run")
+    parser.add_argument("--tmax", type=float, default=3e-12, help="maximum time step of the loop run")
+    parser.add_argument("--tag", default="", help="suffix of the run folder")
     args = parser.parse_args()
 
     if args.corner:
-        folder = spice.ROOT / "build/dev/loop" / (args.corner + ("_behavioural" if args.behavioural else ""))
+        name = args.corner + ("_behavioural" if args.behavioural else "") + args.tag
+        folder = spice.ROOT / "build/dev/loop" / name
         cells = [c for c in CELLS if c not in BEHAVIOURAL] if args.behavioural else CELLS
         inc = spice.standalone(folder, args.corner, cells)
     else:
@@ -446,7 +443,8 @@ def main():
     ref = aligned_ref(setup["first_fb"], setup["f"], count, uniform=args.behavioural)
     ref = np.where(ref >= args.step_time, ref + args.step, ref)
     ref = ref[(ref > 0) & (ref < args.stop)]
-    wave = run_core(inc, setup, ref - setup["ref_delay"], args.stop, True, folder / "closed", args.options)
+    wave = run_core(inc, setup, ref - setup["ref_delay"], args.stop, True, folder / "closed", args.options,
+                    args.tmax)
 
     half = corner["vdd"] / 2
     t = wave["time"]
@@ -455,8 +453,8 @@ def main():
     step_at = args.step_time
     lock = measure.lock_figures(ref_edges, fb_edges, out_edges, F_TARGET, step_at, hold_start, args.stop)
 
-    # the model starts from the transistor state over the pattern period before the step
-    window = (t >= step_at - 20e-9) & (t < step_at)
+    # the model starts from the transistor state over the last reference cycle before the step
+    window = (t >= step_at - 1 / F_REF) & (t < step_at)
     state = [wave["c1"][window].mean(), wave["icp"][window].mean(), wave["vctrl"][window].mean(), 0.0]
     f_step = measure.mean_frequency(out_edges, step_at - 20e-9, step_at)
     v_rest = state[2] - (f_step - F_TARGET) / setup["kvco"]
@@ -474,9 +472,9 @@ def main():
                         stop=args.stop, corner=corner["name"], behavioural=args.behavioural)
     points = wave["points"]
     bandwidth, peaking = model.bandwidth()
-    print(f"* loop run {wave['seconds']:.0f} s for {args.stop*1e9:.0f} ns, {points:.0f} points, "
+    note(f"loop run {wave['seconds']:.0f} s for {args.stop*1e9:.0f} ns, {points:.0f} points, "
           f"{points / max(wave['seconds'], 1e-9):.1f} points/s")
-    print(f"* model bandwidth {bandwidth/1e6:.3f} MHz, peaking {peaking:.2f} dB")
+    note(f"model bandwidth {bandwidth/1e6:.3f} MHz, peaking {peaking:.2f} dB")
     spice.figure("freq_error_pct", lock["freq_error_pct"])
     spice.figure("phase_error_ps", lock["phase_error_ps"])
     spice.figure("step_error_pct", step_error)

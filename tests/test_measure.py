@@ -124,3 +124,24 @@ def test_step_error_rejects_bad_input():
         measure.step_error_pct(ref, np.zeros(10), np.zeros(9), 1e-10, 0, 1)
     with pytest.raises(MeasureError):
         measure.step_error_pct(ref, np.zeros(10), np.zeros(10), 0.0, 0, 1)
+
+
+def test_compare_runs_known_difference():
+    import compare_runs
+
+    ref = np.arange(20) * 4e-9
+    base = np.zeros(20)
+    other = base.copy()
+    other[10] = 10e-12  # one edge 10 ps off moves a five-cycle mean by 2 ps
+    assert compare_runs.difference_ps((ref, base), (ref, other), 1.0) == pytest.approx(2.0)
+    assert compare_runs.difference_ps((ref, other), (ref, base), 1.0) == pytest.approx(2.0)
+    # a run cut short is compared up to the stop only
+    assert compare_runs.difference_ps((ref, base), (ref[:15], other[:15]), 56e-9) == pytest.approx(2.0)
+
+
+def test_compare_runs_rejects_other_edges():
+    import compare_runs
+
+    ref = np.arange(20) * 4e-9
+    with pytest.raises(MeasureError):
+        compare_runs.difference_ps((ref, np.zeros(20)), (ref + 1e-9, np.zeros(20)), 1.0)

@@ -17,19 +17,37 @@ the kit's predictive FinFET models, and is pre-layout.
 
 ## Results
 
-Each figure names the run that made it and what was simulated. "Transistors" means every analog block
-and the EBRM as transistor netlists on the kit's BSIM-CMG models, with the kit's extracted cell
-netlists where standard cells are used.
+Each figure names the run that made it and what was simulated. "Transistors" means every analog
+block and the EBRM as transistor netlists on the kit's BSIM-CMG models. The EBRM, the detector's
+flip-flops and the divide-by-eight use transistor-level copies of the kit's SLVT cells from its
+schematic netlist, with 0.15 fF on every net, in place of the kit's extracted cell netlists (see
+the CPU time below).
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Frequency error over the hold window, tt | see below | 0.1 % | `make loop`, and `signoff run` bench loop | transistors |
-| Five-cycle phase error over the hold window, tt | see below | 50 ps | same run | transistors |
-| Model against transistors on the phase step, tt | see below | 20 % | same run | linear model and transistors |
+| Loop at tt: frequency error over the hold window | LOOP_FREQ | 0.1 % | LOOP_RUN | transistors |
+| Loop at tt: five-cycle phase error, hold window | LOOP_PHASE | 50 ps | LOOP_RUN | transistors |
+| Loop at tt: model against transistors on the step | LOOP_STEP | 20 % | LOOP_RUN | linear model, transistors |
+| Loop at ss and ff | LOOP_CORNERS | as above | CORNER_RUN | transistors |
+| Ring, slowest band at 0.2 V (tt / ss / ff) | 1.20 / 0.70 / 2.10 GHz | at most 2.4 | `benches/ring.py --corner CORNER` | transistors |
+| Ring, fastest band at 0.5 V (tt / ss / ff) | 6.90 / 5.13 / 8.74 GHz | at least 4.8 | same | transistors |
+| Ring, worst overlap of adjacent bands (tt / ss / ff) | 5.8 / 4.4 / 6.4 % | at least 3 | same | transistors |
+| Ring, worst band step (tt / ss / ff) | 8.7 / 10.9 / 7.3 % | 4.5 % planned | same | transistors |
+| Ring, fine range over 0.2 to 0.5 V | 10.0 to 20.5 % | at least 9 % planned | same | transistors |
+| EBRM against `rtl/ebrm.sv`, tt, R = -43, 1.2 and 2.76 GHz | 0 cycle errors | 0 | `benches/ebrm.py --corner tt` | transistors |
+| EBRM, narrowest FB pulse, tt, 1.2 / 2.76 GHz | 416.7 / 181.2 ps | no runt | same | transistors |
+| EBRM select loop with setup, tt | 102 ps | 308 ps at ss, 2.76 GHz | same | transistors |
+| Detector reset pulse (tt / ss / ff) | 48.7 / 64.0 / 38.9 ps | 40 to 60 ps planned | `benches/digital.py --corner CORNER` | transistors |
+| Pump up/down mismatch, 0.2 to 0.5 V, codes 0, 8, 15 (tt / ss / ff) | 0.33 / 0.31 / 0.32 % | 5 % planned | `benches/cp.py --corner CORNER` | transistors |
+| Pump trim range, tt | 0.498 to 2.02 | 0.5 to 2 planned | same | transistors |
 
-The remaining rows of the specification are not built yet or not met, and stand in `signoff/pending`
-with their reasons. The block benches (`benches/ring.py`, `benches/cp.py`, `benches/digital.py`,
-`benches/ebrm.py`) print their own figures, listed in the datasheet once it exists.
+The ring, pump and detector figures come from runs of their benches on the present netlists
+outside the sign-off; the sign-off repeats the ring bench at every corner. The other rows of the
+specification are not built yet, and stand in `signoff/pending` with their reasons.
+
+### CPU time of the loop run
+
+STEP_RATE
 
 ## Commands
 
@@ -59,10 +77,12 @@ supplies, fits a linear phase-domain model (`model/linear.py`), runs the whole t
    control voltage for 2.4 GHz. The pump is measured at every trim code, and the code nearest
    I_CP K_VCO/N = 5.3 uA x 75 MHz/V is chosen. The filter values come from the `lf` netlist at the
    corner's spread.
-2. Two open-loop runs of the core (detector held in reset, 6.5 ns) measure the frequency under full
-   load and correct the preset, and give the first FB edge.
+2. Two open-loop runs of the core (detector held in reset, 12 ns) measure the frequency under full
+   load over their second half, correct the preset, and give the first FB edge after the EBRM
+   reset. The pump and bias nodes are then solved at the final preset.
 3. The closed loop starts with all three filter nodes, the pump and bias nodes and one ring stage
-   preset. The reference is aligned with the predicted FB train, and it steps by 100 ps at 20 ns.
+   preset, and the detector is held in reset until just before the first FB edge after the EBRM
+   reset. The reference is aligned with the predicted FB train, and it steps by 100 ps at 20 ns.
    The run lasts 150 ns.
 4. `freq_error_pct` is the mean CLKOUT frequency over the last 40 ns against 2.4 GHz.
    `phase_error_ps` is the larger of the peak-to-peak of the five-cycle means of the PFD time

@@ -112,3 +112,10 @@ circuit showed no functional failure at tt or ss.
 
 **A falling-data setup sweep never failed**, so the measurement returns an upper bound in that
 case instead of an error.
+
+**First transistor closure missed lock by 0.9%.** The run at tt ended with the CLKOUT frequency
+0.91% low and a phase error of 1.4 ns. Cause: the EBRM passes a pulse every cycle while its reset
+is held, and the bench took the first of those pulses, at 0.7 ns, for the first FB edge. The
+reference was aligned 2.5 ns away from the real pulse train, and the detector, already running,
+pumped down on the reset pulses. Fix: the reference is aligned with the first FB edge after the
+EBRM reset, and the detector is held in reset until 0.25 ns before that edge.
