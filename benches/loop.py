@@ -354,8 +354,11 @@ def prerun(inc, setup, folder, stop=12e-9):
     out, fb, ref, src = (edges(wave, name, half) for name in ("out", "fb", "ref", "refsrc"))
     if fb.size < 1 or ref.size != src.size or ref.size < 1:
         raise spice.SimulationError("open-loop run lacks FB or reference edges")
-    # the ring's band capacitors take a few nanoseconds to settle from zero volts
-    return {"f": measure.mean_frequency(out, stop / 2, stop), "fb": fb, "ref_delay": np.mean(ref - src)}
+    # the ring's start kicks VCTRL by a few millivolts, which decays over tens of nanoseconds,
+    # so the frequency is taken against the control voltage it was measured at
+    window = wave["time"] >= stop / 2
+    return {"f": measure.mean_frequency(out, stop / 2, stop), "vctrl": wave["vctrl"][window].mean(),
+            "fb": fb, "ref_delay": np.mean(ref - src)}
 
 
 def aligned_ref(first_fb, f_vco, count, uniform=False, pattern=S_WORD):
@@ -394,14 +397,14 @@ def setup_loop(args, inc, folder, corner):
     points = []
     for attempt in range(2):
         pre = prerun(inc, setup, folder / f"open{attempt}")
-        points.append((setup["v0"], pre["f"]))
-        note(f"open loop at {setup['v0']:.5f} V: {pre['f']/1e9:.6f} GHz")
+        points.append((pre["vctrl"], pre["f"]))
+        note(f"open loop preset {setup['v0']:.5f} V, VCTRL {pre['vctrl']:.5f} V: {pre['f']/1e9:.6f} GHz")
         slope = ring["kvco"]
         if attempt == 1 and abs(points[1][0] - points[0][0]) > 2e-3:
             slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
             # the oscillator's gain under the loop's own load, for the model
             setup["kvco"] = slope
-        setup["v0"] += (F_TARGET - pre["f"]) / slope
+        setup["v0"] = pre["vctrl"] + (F_TARGET - pre["f"]) / slope
     note(f"preset {setup['v0']:.5f} V, gain under load {setup['kvco']/1e9:.4f} GHz/V")
     setup["analog"] = analog_state(inc, folder / "fit", setup["v0"], setup["trim"])
     real = pre["fb"][pre["fb"] > setup["ebrm_release"]]

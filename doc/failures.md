@@ -119,3 +119,14 @@ is held, and the bench took the first of those pulses, at 0.7 ns, for the first 
 reference was aligned 2.5 ns away from the real pulse train, and the detector, already running,
 pumped down on the reset pulses. Fix: the reference is aligned with the first FB edge after the
 EBRM reset, and the detector is held in reset until 0.25 ns before that edge.
+
+**Second transistor closure: close, but not locked at 150 ns.** The sign-off run of the loop bench
+with the fix above ended at tt with -0.109% and 104 ps, and at ss with -0.287% and 509 ps. In both
+runs VCTRL first falls by 3 to 4 mV as the ring's start-up kick on VCTRL decays, and then ramps up
+steadily to the end of the run (tt 325.7 to 327.5 mV, ss 343 to 351 mV) while FB keeps lagging,
+so the oscillator's frequency falls through the run at a fixed control voltage. The likely cause,
+not yet confirmed, is the ring's band capacitors, whose bottom plates float when their switch is
+off and start from zero volts in the run. Two fixes follow. The open-loop runs now measure the
+frequency against the control voltage of their window, not against the C1 preset, since the
+start-up kick had not decayed there (about 2 mV, or 0.15%). The ring needs its off plates held
+(a weak pull-up, or a preset of those nodes from a long ring run), which is not done yet.
