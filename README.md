@@ -28,7 +28,9 @@ the CPU time below).
 | Loop at tt: frequency error over the hold window | LOOP_FREQ | 0.1 % | LOOP_RUN | transistors |
 | Loop at tt: five-cycle phase error, hold window | LOOP_PHASE | 50 ps | LOOP_RUN | transistors |
 | Loop at tt: model against transistors on the step | LOOP_STEP | 20 % | LOOP_RUN | linear model, transistors |
-| Loop at ss and ff | LOOP_CORNERS | as above | CORNER_RUN | transistors |
+| Loop at ss: frequency error, phase error, model | LOOP_SS | as above | LOOP_RUN | transistors |
+| Loop at ff: frequency error, phase error, model | LOOP_FF | as above | LOOP_RUN | transistors |
+| Behavioural loop at tt: frequency error, phase error, model | -0.051 %, 28.2 ps, 6.0 % | as above | `make loop-behavioural` | behavioural oscillator and divider, other blocks transistors |
 | Ring, slowest band at 0.2 V (tt / ss / ff) | 1.20 / 0.70 / 2.10 GHz | at most 2.4 | `benches/ring.py --corner CORNER` | transistors |
 | Ring, fastest band at 0.5 V (tt / ss / ff) | 6.90 / 5.13 / 8.74 GHz | at least 4.8 | same | transistors |
 | Ring, worst overlap of adjacent bands (tt / ss / ff) | 5.8 / 4.4 / 6.4 % | at least 3 | same | transistors |
@@ -47,7 +49,12 @@ specification are not built yet, and stand in `signoff/pending` with their reaso
 
 ### CPU time of the loop run
 
-STEP_RATE
+The closed loop at tt took 1702 s of CPU for 150 ns, 50,508 time points at 29.7 points a second,
+with a 3 ps maximum step, in the sign-off run of commit a4fd913 (three corners side by side on
+eight cores). The fits and the two open-loop runs add about 6 minutes. At ff the step collapses
+at 3 ps and the run is repeated at 2 ps, about 1.5 times as long. The tolerances have not yet been
+checked against a tight run over the whole loop; `make tolerance` runs the first 60 ns with a 1 ps
+step and reltol 1e-4 and compares the five-cycle means, and has not been run yet.
 
 ## Commands
 

@@ -123,10 +123,9 @@ EBRM reset, and the detector is held in reset until 0.25 ns before that edge.
 **Second transistor closure: close, but not locked at 150 ns.** The sign-off run of the loop bench
 with the fix above ended at tt with -0.109% and 104 ps, and at ss with -0.287% and 509 ps. In both
 runs VCTRL first falls by 3 to 4 mV as the ring's start-up kick on VCTRL decays, and then ramps up
-steadily to the end of the run (tt 325.7 to 327.5 mV, ss 343 to 351 mV) while FB keeps lagging,
-so the oscillator's frequency falls through the run at a fixed control voltage. The likely cause,
-not yet confirmed, is the ring's band capacitors, whose bottom plates float when their switch is
-off and start from zero volts in the run. Two fixes follow. The open-loop runs now measure the
-frequency against the control voltage of their window, not against the C1 preset, since the
-start-up kick had not decayed there (about 2 mV, or 0.15%). The ring needs its off plates held
-(a weak pull-up, or a preset of those nodes from a long ring run), which is not done yet.
+to the end of the run (tt 325.7 to 327.5 mV, ss 343 to 351 mV) while FB keeps lagging. A slow
+drift of the ring was ruled out: the ring alone at 0.3265 V in band 19 at tt ran 2.39663 GHz over
+its first 20 ns and 2.39642 GHz over its last, 200 ns later (0.009%). Cause: the open-loop runs
+measured the frequency against the C1 preset while the start-up kick still held VCTRL about 2 mV
+higher, so C1 was preset about 2 mV low, and moving 28 pF by 2 mV at 2.6 uA takes microseconds.
+Fix: the open-loop runs take the frequency against the mean control voltage of their window.
