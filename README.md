@@ -25,11 +25,11 @@ the CPU time below).
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Loop at tt: frequency error over the hold window | LOOP_FREQ | 0.1 % | LOOP_RUN | transistors |
-| Loop at tt: five-cycle phase error, hold window | LOOP_PHASE | 50 ps | LOOP_RUN | transistors |
-| Loop at tt: model against transistors on the step | LOOP_STEP | 20 % | LOOP_RUN | linear model, transistors |
-| Loop at ss: frequency error, phase error, model | LOOP_SS | as above | LOOP_RUN | transistors |
-| Loop at ff: frequency error, phase error, model | LOOP_FF | as above | LOOP_RUN | transistors |
+| Loop at tt: frequency error over the hold window | -0.091 % | 0.1 % | `signoff run` of commit e775d65, bench loop | transistors |
+| Loop at tt: five-cycle phase error, hold window | 22.5 ps | 50 ps | `signoff run` of commit e775d65, bench loop | transistors |
+| Loop at tt: model against transistors on the step | 58.3 % (unmet) | 20 % | `signoff run` of commit e775d65, bench loop | linear model, transistors |
+| Loop at ss: frequency error, phase error, model | -0.268 %, 428 ps, 451 % (unmet) | as above | `signoff run` of commit e775d65, bench loop | transistors |
+| Loop at ff: frequency error, phase error, model | -0.071 %, 35.2 ps, 46.2 % (model unmet) | as above | `signoff run` of commit e775d65, bench loop | transistors |
 | Behavioural loop at tt: frequency error, phase error, model | -0.051 %, 28.2 ps, 6.0 % | as above | `make loop-behavioural` | behavioural oscillator and divider, other blocks transistors |
 | Ring, slowest band at 0.2 V (tt / ss / ff) | 1.20 / 0.70 / 2.10 GHz | at most 2.4 | `benches/ring.py --corner CORNER` | transistors |
 | Ring, fastest band at 0.5 V (tt / ss / ff) | 6.90 / 5.13 / 8.74 GHz | at least 4.8 | same | transistors |
@@ -43,18 +43,30 @@ the CPU time below).
 | Pump up/down mismatch, 0.2 to 0.5 V, codes 0, 8, 15 (tt / ss / ff) | 0.33 / 0.31 / 0.32 % | 5 % planned | `benches/cp.py --corner CORNER` | transistors |
 | Pump trim range, tt | 0.498 to 2.02 | 0.5 to 2 planned | same | transistors |
 
+The lock transient at tt is `doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
+`loop.npz` of that sign-off run. The ff run locks; the ss run misses lock: at 125 C the ring's frequency falls
+by 0.73% over its first 60 ns at a fixed control voltage (ring alone, band 12, 0.3449 V), after
+the open-loop runs that set the preset have ended, and the loop is still pulling in at 150 ns.
+The model misses 20% at tt: the transistor loop recovers from the step faster than the model, not
+yet explained. Both are in `signoff/pending` and `doc/failures.md`.
+
 The ring, pump and detector figures come from runs of their benches on the present netlists
 outside the sign-off; the sign-off repeats the ring bench at every corner. The other rows of the
 specification are not built yet, and stand in `signoff/pending` with their reasons.
 
 ### CPU time of the loop run
 
-The closed loop at tt took 1702 s of CPU for 150 ns, 50,508 time points at 29.7 points a second,
-with a 3 ps maximum step, in the sign-off run of commit a4fd913 (three corners side by side on
-eight cores). The fits and the two open-loop runs add about 6 minutes. At ff the step collapses
-at 3 ps and the run is repeated at 2 ps, about 1.5 times as long. The tolerances have not yet been
-checked against a tight run over the whole loop; `make tolerance` runs the first 60 ns with a 1 ps
-step and reltol 1e-4 and compares the five-cycle means, and has not been run yet.
+The closed loop at tt took 1652 s (27.5 minutes) for 150 ns, 50,504 time points at 30.6 points a
+second, with a 3 ps maximum step, in the sign-off run of commit e775d65 (three corners side by
+side on eight cores). The fits and the two open-loop runs add about 8 minutes. At ff the step
+collapses at 3 ps and the run is repeated at 2 ps, about 1.5 times as long, which takes ff past
+40 minutes (2244 s for the closed loop in that run).
+
+The tolerances were checked once against a tight run at tt (`benches/loop.py --corner tt --stop
+60e-9 --tmax 1e-12 --options reltol=1e-4`, 1729 s for 60 ns, compared by
+`benches/compare_runs.py` with the sign-off run; `make tolerance` runs the same pair). Its
+five-cycle mean error differs from the sign-off run by up to 14.7 ps, so phase figures from the 3 ps runs carry about 15 ps of numerical error.
+Tightening the loop run to the tight settings would take about 72 minutes a corner.
 
 ## Commands
 

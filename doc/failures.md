@@ -129,3 +129,21 @@ its first 20 ns and 2.39642 GHz over its last, 200 ns later (0.009%). Cause: the
 measured the frequency against the C1 preset while the start-up kick still held VCTRL about 2 mV
 higher, so C1 was preset about 2 mV low, and moving 28 pF by 2 mV at 2.6 uA takes microseconds.
 Fix: the open-loop runs take the frequency against the mean control voltage of their window.
+
+**Third transistor closure: tt locks, ss and ff do not.** With the preset taken against the
+window's control voltage, the sign-off run of commit e775d65 met both lock rows at tt (-0.091%,
+22.5 ps) but not ss (-0.268%, 428 ps). At ss the frequency at a given control voltage falls by
+0.55% in the first 50 ns of the closed loop. The ring alone shows the same at ss (band 12 at a
+fixed 0.3449 V: 2.4042 GHz over 1 to 10 ns, 2.3866 GHz over 81 to 90 ns) and not at tt, so the
+ring has a start-up settling of tens of nanoseconds at 125 C that the 12 ns open-loop runs do not
+see. Next fix: preset the ring's nodes from a settled ring run, or measure the open-loop
+frequency after the ring has settled.
+
+**Model against transistors misses 20% at tt (58.3%).** Both start from the same five-cycle
+mean after the step (-117 ps), but the transistor loop recovers faster: at 140 ns it reads -15 ps
+against the model's -73 ps. Not yet explained. Suspects: the start-up kick on VCTRL, still decaying
+at the step, which biases the rest voltage that the model takes from the 20 ns before the step,
+and the pump current, which the fit takes at its first control voltage rather than at lock.
+
+**Tolerances.** A tight run at tt (1 ps maximum step, reltol 1e-4) differs from the 3 ps run by up
+to 14.7 ps in the five-cycle mean error over the first 60 ns.
