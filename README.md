@@ -30,7 +30,7 @@ the CPU time below).
 | Loop at tt: model against transistors on the step | 58.3 % (unmet) | 20 % | `signoff run` of commit e775d65, bench loop | linear model, transistors |
 | Loop at ss: frequency error, phase error, model | -0.268 %, 428 ps, 451 % (unmet) | as above | `signoff run` of commit e775d65, bench loop | transistors |
 | Loop at ff: frequency error, phase error, model | -0.071 %, 35.2 ps, 46.2 % (model unmet) | as above | `signoff run` of commit e775d65, bench loop | transistors |
-| Behavioural loop at tt: frequency error, phase error, model | -0.051 %, 28.2 ps, 6.0 % | as above | `make loop-behavioural` | behavioural oscillator and divider, other blocks transistors |
+| Behavioural loop at tt: frequency error, phase error, model | -0.051 %, 28.2 ps, 6.0 % | as above | `make loop-behavioural`, run before the open-loop and detector-release changes of the loop bench, not repeated since | behavioural oscillator and divider, other blocks transistors |
 | Ring, slowest band at 0.2 V (tt / ss / ff) | 1.20 / 0.70 / 2.10 GHz | at most 2.4 | `benches/ring.py --corner CORNER` | transistors |
 | Ring, fastest band at 0.5 V (tt / ss / ff) | 6.90 / 5.13 / 8.74 GHz | at least 4.8 | same | transistors |
 | Ring, worst overlap of adjacent bands (tt / ss / ff) | 5.8 / 4.4 / 6.4 % | at least 3 | same | transistors |
