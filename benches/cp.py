@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
+from dawrim import spice
+from dawrim.measure import MeasureError, window_mean, worst
+from dawrim.stimulus import level
 
 LEVELS = (0.20, 0.35, 0.50)
 CODES = (0, 8, 15)
@@ -29,43 +30,14 @@ OFF_STOP = 200e-9
 LOCK_PERIOD, LOCK_WIDTH, LOCK_CYCLES = 4e-9, 60e-12, 12
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # measurement helpers
-
-def window_mean(t, v, start, stop):
-    """Time-weighted mean of V over [start, stop], by the trapezoid rule."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise BenchError("waveform needs matching time and value vectors")
-    if not np.all(np.isfinite(v)):
-        raise BenchError("waveform holds NaN or infinite values")
-    if np.any(np.diff(t) < 0):
-        raise BenchError("time axis is not monotonic")
-    if not (t[0] <= start < stop <= t[-1]):
-        raise BenchError(f"window {start:g} to {stop:g} s is outside the run")
-    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
-    values = np.interp(grid, t, v)
-    return float(np.trapezoid(values, grid) / (stop - start))
-
 
 def mismatch_pct(up, down):
     """Difference of the up and down currents against their mean, in percent (signed)."""
     up, down = float(up), float(down)
     if up <= 0 or down <= 0:
-        raise BenchError(f"pump currents must be positive: up {up:g}, down {down:g}")
+        raise MeasureError(f"pump currents must be positive: up {up:g}, down {down:g}")
     return 100.0 * (up - down) / (0.5 * (up + down))
-
-
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    values = list(values)
-    if not values:
-        raise BenchError("no values to judge")
-    return max(values, key=abs)
 
 
 def settle_time(t, v, final, tol, start):
@@ -76,10 +48,10 @@ def settle_time(t, v, final, tol, start):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)):
-        raise BenchError("bad waveform")
+        raise MeasureError("bad waveform")
     outside = np.nonzero((np.abs(v - final) > tol) & (t >= start))[0]
     if outside.size and outside[-1] == t.size - 1:
-        raise BenchError("waveform ends outside the settling band")
+        raise MeasureError("waveform ends outside the settling band")
     if not outside.size:
         return 0.0
     k = outside[-1]
@@ -95,7 +67,7 @@ def trim_ratio(current, nominal_current):
     The trim runs I = I_1x * 2^((2*code - 15)/15), so code 8 lies 2^(1/15) above 1x.
     """
     if nominal_current <= 0:
-        raise BenchError("code 8 current must be positive")
+        raise MeasureError("code 8 current must be positive")
     return current / (nominal_current / 2 ** (1 / 15))
 
 
@@ -105,7 +77,7 @@ def pulse_pwl(starts, width, edge, high, inverted=False):
     points = [(0.0, low)]
     for start in starts:
         if start <= points[-1][0]:
-            raise BenchError("pulses overlap or are out of order")
+            raise MeasureError("pulses overlap or are out of order")
         points += [(start, low), (start + edge, top), (start + width, top), (start + width + edge, low)]
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
@@ -120,12 +92,8 @@ Cy Y VSS 0.5f
 """
 
 
-def logic(name, value, vdd):
-    return f"V{name} {name} 0 {value * vdd:.4f}"
-
-
-def pump_deck(includes, vdd, code, level, out, up=None, down=None, stop=STOP):
-    """Pump with ICP held at LEVEL; UP and DOWN are lists of pulse starts and widths."""
+def pump_deck(includes, vdd, code, vicp, out, up=None, down=None, stop=STOP):
+    """Pump with ICP held at VICP; UP and DOWN are lists of pulse starts and widths."""
     bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
     edge = 20e-12
     up = up or ([UP_ON], UP_OFF - UP_ON)
@@ -134,16 +102,16 @@ def pump_deck(includes, vdd, code, level, out, up=None, down=None, stop=STOP):
     upb_pwl = pulse_pwl(up[0], up[1], edge, vdd, inverted=True)
     dn_pwl = pulse_pwl(down[0], down[1], edge, vdd)
     dnb_pwl = pulse_pwl(down[0], down[1], edge, vdd, inverted=True)
-    return f"""* pump currents, code {code}, icp {level} V
+    return f"""* pump currents, code {code}, icp {vicp} V
 {includes}
 {DRIVER}
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
-{logic("EN", 1, vdd)}
-{logic("T3", bits[0], vdd)}
-{logic("T2", bits[1], vdd)}
-{logic("T1", bits[2], vdd)}
-{logic("T0", bits[3], vdd)}
+{level("EN", 1, vdd)}
+{level("T3", bits[0], vdd)}
+{level("T2", bits[1], vdd)}
+{level("T1", bits[2], vdd)}
+{level("T0", bits[3], vdd)}
 Vup upin 0 pwl({up_pwl})
 Vupb upbin 0 pwl({upb_pwl})
 Vdn dnin 0 pwl({dn_pwl})
@@ -160,7 +128,7 @@ xd4 dnb_mid DNB VDD VSS drive
 xb EN IREF 0 0 0 PRESET VDD VSS bias
 xc UP UPB DN DNB T3 T2 T1 T0 IREF ICP VDD VSS cp
 Vpreset PRESET 0 0.35
-VICP hold 0 {level}
+VICP hold 0 {vicp}
 Rhold hold ICP 100
 Chold ICP 0 0.47p
 .options method=trap reltol=1e-4
@@ -181,9 +149,9 @@ def preset_deck(includes, vdd, code, out):
 {DRIVER}
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
-{logic("EN", 1, vdd)}
-{logic("S1", s1, vdd)}
-{logic("S0", s0, vdd)}
+{level("EN", 1, vdd)}
+{level("S1", s1, vdd)}
+{level("S0", s0, vdd)}
 Vpe pein 0 pwl(0 0 {PRESET_ON} 0 {PRESET_ON + edge} {vdd})
 xp1 pein peb VDD VSS drive
 xp2 peb PE VDD VSS drive
@@ -213,7 +181,7 @@ def static_deck(includes, vdd, enable):
         f"alter Vhold dc={tap}\nop\necho leak{k} $&i(Vhold)" for k, tap in enumerate(TAPS)
     )
     if enable:
-        source = logic("EN", 1, vdd)
+        source = level("EN", 1, vdd)
         run = f"op\necho iref $&i(Vmeter)\n{holds}"
     else:
         source = f"Ven enin 0 pwl(0 {vdd} 5n {vdd} 5.02n 0)\nxe1 enin en_mid VDD VSS drive\nxe2 en_mid EN VDD VSS drive"
@@ -225,17 +193,17 @@ def static_deck(includes, vdd, enable):
 VDD VDD 0 {{vdd}}
 VSS VSS 0 0
 {source}
-{logic("PE", 0, vdd)}
-{logic("S1", 1, vdd)}
-{logic("S0", 0, vdd)}
-{logic("T3", 1, vdd)}
-{logic("T2", 0, vdd)}
-{logic("T1", 0, vdd)}
-{logic("T0", 0, vdd)}
-{logic("UP", 0, vdd)}
-{logic("UPB", 1, vdd)}
-{logic("DN", 0, vdd)}
-{logic("DNB", 1, vdd)}
+{level("PE", 0, vdd)}
+{level("S1", 1, vdd)}
+{level("S0", 0, vdd)}
+{level("T3", 1, vdd)}
+{level("T2", 0, vdd)}
+{level("T1", 0, vdd)}
+{level("T0", 0, vdd)}
+{level("UP", 0, vdd)}
+{level("UPB", 1, vdd)}
+{level("DN", 0, vdd)}
+{level("DNB", 1, vdd)}
 xb EN IREF PE S1 S0 PRESET VDD VSS bias
 Vmeter IREF IREFC 0
 xc UP UPB DN DNB T3 T2 T1 T0 IREFC ICP VDD VSS cp
@@ -257,8 +225,8 @@ def echoed(log, name):
             try:
                 return float(parts[1])
             except ValueError:
-                raise BenchError(f"{name}: unreadable value {parts[1]!r}") from None
-    raise BenchError(f"no value for {name} in the log")
+                raise MeasureError(f"{name}: unreadable value {parts[1]!r}") from None
+    raise MeasureError(f"no value for {name} in the log")
 
 
 # measurements
@@ -306,7 +274,7 @@ def preset_runs(includes, vdd, folder):
         settle = settle_time(t, wave["v"], final, SETTLE_TOL, PRESET_ON)
         start = (t >= PRESET_ON) & (t <= PRESET_ON + 2e-9)
         if not np.any(start):
-            raise BenchError("no samples just after the preset enable")
+            raise MeasureError("no samples just after the preset enable")
         drive = float(np.max(wave["i"][start]))
         results[code] = (final, settle, drive)
     return results
@@ -363,6 +331,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, spice.SimulationError) as error:
+    except (MeasureError, spice.SimulationError) as error:
         print(f"cp bench failed: {error}", file=sys.stderr)
         sys.exit(1)

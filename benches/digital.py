@@ -10,18 +10,14 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
-from measure import MeasureError, edge_times  # noqa: E402
+from dawrim import spice
+from dawrim.measure import MeasureError, edge_times, window_mean, worst
+from dawrim.stimulus import clock, driven, pwl
 
-ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["pfd", "tspc", "cntdiv", "outbuf"]
 
 # fastest band at each process corner
 FAST_GHZ = {"tt": 7.0, "ss": 5.5, "ff": 9.0}
-
-# bench drivers are renamed copies of kit cells, so they never clash with a block's own
-DRIVER_TB = "INVx1_tb"
 
 
 # measurement
@@ -113,14 +109,6 @@ def skews(first, second):
     return difference
 
 
-def worst(values):
-    """The value of largest magnitude, sign kept."""
-    values = np.asarray(values, dtype=float)
-    if values.size == 0:
-        raise MeasureError("no values")
-    return float(values[np.argmax(np.abs(values))])
-
-
 def transition_times(t, v, low, high, rising=True):
     """Time from LOW to HIGH (rising) or HIGH to LOW (falling) for every full edge."""
     start = edge_times(t, v, low if rising else high, rising)
@@ -133,42 +121,6 @@ def transition_times(t, v, low, high, rising=True):
     if durations.size == 0:
         raise MeasureError("no full edge")
     return durations
-
-
-def mean_over(t, y, start, stop):
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    keep = (t >= start) & (t <= stop)
-    if stop <= start or np.count_nonzero(keep) < 2:
-        raise MeasureError("averaging window is empty")
-    return float(np.trapezoid(y[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
-
-
-# stimulus
-
-def pwl(rises, high, rise, vdd, invert=False):
-    """PWL text of pulses that start at RISES and stay high for HIGH, with edges of RISE.
-
-    A HIGH of None leaves the last pulse high.
-    """
-    low_level, high_level = (vdd, 0.0) if invert else (0.0, vdd)
-    points = [(0.0, low_level)]
-    for start in rises:
-        points += [(start, low_level), (start + rise, high_level)]
-        if high is not None:
-            points += [(start + high, high_level), (start + high + rise, low_level)]
-    return "PWL(" + " ".join(f"{a:.6e} {b:.4g}" for a, b in points) + ")"
-
-
-def clock(period, count, delay=50e-12):
-    return delay + period * np.arange(count)
-
-
-def driven(name, source, net):
-    """A PWL source reaching NET through two kit inverters."""
-    return (f"V{name} {name}_src 0 {source}\n"
-            f"X{name}1 VSS VDD {name}_src {name}_mid {DRIVER_TB}\n"
-            f"X{name}2 VSS VDD {name}_mid {net} {DRIVER_TB}\n")
 
 
 def deck(title, includes, body, stop, vectors, output, step):
@@ -281,7 +233,7 @@ def bench_tspc(folder, includes, vdd, label, frequency, periods):
     swing = min(np.ptp(wave["Q"][late]), np.ptp(wave["QB"][late]))
     figures.append((f"tspc_swing_{label}_pct", 100 * swing / vdd))
     window = (settled, settled + 2 * period * ((periods - 6) // 2))
-    figures.append((f"tspc_power_{label}_uw", -1e6 * vdd * mean_over(t, wave["i(Vdiv)"], *window)))
+    figures.append((f"tspc_power_{label}_uw", -1e6 * vdd * window_mean(t, wave["i(Vdiv)"], *window)))
     figures.append((f"tspc_load_skew_{label}_ps",
                     1e12 * (driver_delay(t, wave, "CLK", "ck_mid", half)
                             - driver_delay(t, wave, "CLKB", "ckb_mid", half))))
@@ -322,7 +274,7 @@ def bench_cntdiv(folder, includes, vdd, frequency=4.5e9, periods=40):
     if not errors:
         first = out[out > release][0]
         window = (first, first + 8 * period * ((periods - 8) // 8))
-        figures.append(("cntdiv_power_uw", -1e6 * vdd * mean_over(t, wave["i(Vdiv)"], *window)))
+        figures.append(("cntdiv_power_uw", -1e6 * vdd * window_mean(t, wave["i(Vdiv)"], *window)))
     return figures
 
 
@@ -344,7 +296,7 @@ def bench_outbuf(folder, includes, vdd, frequency=4.8e9, periods=24):
     figures.append(("outbuf_fall_ps", 1e12 * np.max(transition_times(t[late], wave["CLKOUT"][late], low, high, False))))
 
     start, stop_window = rises[4], rises[4] + 16 * period
-    power = -vdd * mean_over(t, wave["i(Vbuf)"], start, stop_window)
+    power = -vdd * window_mean(t, wave["i(Vbuf)"], start, stop_window)
     figures.append(("outbuf_power_uw", 1e6 * power))
 
     half = vdd / 2
@@ -365,7 +317,7 @@ def main(argv=None):
     if args.corner:
         name = args.corner + "".join(f"_{k}{v:g}" for k, v in (("t", args.temp), ("v", args.vdd))
                                      if v is not None)
-        folder = (ROOT / "build/dev/digital" / name).resolve()
+        folder = (spice.ROOT / "build/dev/digital" / name).resolve()
         includes = spice.standalone(folder, args.corner, BLOCKS,
                                     None if args.vdd is None else {"vdd": args.vdd})
         if args.vdd is not None:

@@ -4,18 +4,15 @@
 import argparse
 import shutil
 import subprocess
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
-from measure import MeasureError, edge_times  # noqa: E402
+from dawrim import spice
+from dawrim.measure import MeasureError, edge_times
 
-ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl/ebrm.sv"
+RTL = spice.ROOT / "rtl/ebrm.sv"
 
 S_WORD = 5
 RATES_GHZ = (1.2, 2.76)
@@ -40,10 +37,6 @@ SOURCE_OHMS = "2k"
 SUPPLY = "Vdd vdd 0 PWL(0 0 50p {vdd})"
 
 NO_PULSE, CLK_PHASE, CLKB_PHASE, SEVERAL = 0, 1, 2, 3
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # pulse train to cycle sequence
@@ -180,7 +173,7 @@ endmodule
 def rtl_sequence(folder, s_word, r_word, cycles_total, start_cycle, cycles):
     """Cycle sequence of rtl/ebrm.sv under the bench's stimulus, counted in cycles."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        raise BenchError("iverilog is not installed")
+        raise MeasureError("iverilog is not installed")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ebrm_cycles.sv").write_text(RTL_BENCH)
@@ -193,7 +186,7 @@ def rtl_sequence(folder, s_word, r_word, cycles_total, start_cycle, cycles):
          f"+s={s_word}", f"+r={r_word}", f"+load_fall={LOAD_FALL}", f"+release={RESET_RELEASE}"],
         check=True, capture_output=True, text=True).stdout
     if "done" not in out:
-        raise BenchError("RTL run did not finish")
+        raise MeasureError("RTL run did not finish")
     events = {"clk": [], "clkb": [], "fb": []}
     for line in out.splitlines():
         parts = line.split()
@@ -405,7 +398,7 @@ def main():
     args = parser.parse_args()
 
     if args.corner:
-        folder = Path(args.folder).resolve() if args.folder else ROOT / "build/dev/ebrm" / args.corner
+        folder = Path(args.folder).resolve() if args.folder else spice.ROOT / "build/dev/ebrm" / args.corner
         includes = spice.standalone(folder, args.corner, ["ebrm"])
         corner = args.corner
     else:

@@ -13,15 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
-sys.path.insert(0, str(HERE))
-sys.path.insert(0, str(HERE.parent / "model"))
-
-import measure  # noqa: E402
-import ring as ring_bench  # noqa: E402
-import spice  # noqa: E402
-from pulses import pulse_positions  # noqa: E402
-from linear import Loop, phase_step  # noqa: E402
+from benches import ring as ring_bench
+from dawrim import measure, spice
+from dawrim.stimulus import bits, level
+from model.linear import Loop, phase_step
+from model.pulses import pulse_positions
 
 CELLS = ["pfd", "cp", "lf", "ring", "tspc", "cntdiv", "ebrm", "bias", "outbuf"]
 BEHAVIOURAL = ("ring", "tspc", "ebrm", "cntdiv")
@@ -38,14 +34,6 @@ SETTLE = 0.5e-9  # edges before this come from the start from zero volts
 
 def note(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def bits(value, width=7):
-    return [(value >> i) & 1 for i in reversed(range(width))]
-
-
-def logic(name, level, vdd):
-    return f"V{name} {name} 0 {vdd if level else 0}\n"
 
 
 # block fits
@@ -99,7 +87,7 @@ def fit_ring(inc, folder, workers=2):
 
 def pump_deck(inc, vctrl, trim):
     trim_bits = bits(trim, 4)
-    sources = "".join(logic(f"t{i}", b, "{vdd}") for i, b in zip(range(3, -1, -1), trim_bits))
+    sources = "".join(level(f"t{i}", b, "{vdd}") for i, b in zip(range(3, -1, -1), trim_bits))
     return f"""pump currents at one control voltage, every trim code
 {inc}
 Vdd vdd 0 {{vdd}}
@@ -272,17 +260,17 @@ def core_deck(inc, setup, ref_edges, stop, pfd_on, tmax=3e-12, options=""):
         controls[name] = bit
     for name, bit in zip(["band4", "band3", "band2", "band1", "band0"], bits(setup["band"], 5)):
         controls[name] = bit
-    for i, bit in zip(range(6, -1, -1), bits(S_WORD & 127)):
+    for i, bit in zip(range(6, -1, -1), bits(S_WORD & 127, 7)):
         controls[f"s{i}"] = bit
-    for i, bit in zip(range(6, -1, -1), bits(R_WORD & 127)):
+    for i, bit in zip(range(6, -1, -1), bits(R_WORD & 127, 7)):
         controls[f"r{i}"] = bit
-    sources = "".join(logic(name, bit, vdd) for name, bit in controls.items())
+    sources = "".join(level(name, bit, vdd) for name, bit in controls.items())
     v0 = setup["v0"]
     release = setup.get("pfd_release")
     if pfd_on and release is not None:
         pfd_reset = f"Vrstb_pfd rstb_pfd 0 pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {vdd})"
     else:
-        pfd_reset = logic("rstb_pfd", pfd_on, vdd).strip()
+        pfd_reset = level("rstb_pfd", pfd_on, vdd).strip()
     # the ring starts from one stage set apart, never from common mode
     ring_start = "" if setup.get("behavioural") else f".ic v(xcore.xring.p0)={vdd} v(xcore.xring.n0)=0\n"
     ring_start += "".join(f".ic v(xcore.{name})={value:.6g}\n" for name, value in setup["analog"].items())

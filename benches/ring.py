@@ -9,9 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import spice  # noqa: E402
-from measure import MeasureError, edge_times  # noqa: E402
+from dawrim import spice
+from dawrim.measure import MeasureError, edge_times
 
 BANDS = range(32)
 VCTRL_LOW = 0.2

@@ -1,50 +1,15 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import cp  # noqa: E402
-
-
-def test_window_mean_of_a_ramp():
-    t = np.linspace(0.0, 10e-9, 11)
-    v = t * 1e9
-    assert cp.window_mean(t, v, 2e-9, 6e-9) == pytest.approx(4.0)
-
-
-def test_window_mean_weights_by_time():
-    # uneven samples: a step from 1 to 3 at 1 ns, held to 4 ns
-    t = np.array([0.0, 1e-9, 1.001e-9, 4e-9])
-    v = np.array([1.0, 1.0, 3.0, 3.0])
-    assert cp.window_mean(t, v, 0.0, 4e-9) == pytest.approx(2.5, rel=1e-3)
-
-
-def test_window_mean_rejects_bad_input():
-    t = np.linspace(0.0, 1e-9, 5)
-    with pytest.raises(cp.BenchError):
-        cp.window_mean(t, np.ones(4), 0.0, 1e-9)
-    with pytest.raises(cp.BenchError):
-        cp.window_mean(t, np.ones(5), 0.0, 2e-9)
-    with pytest.raises(cp.BenchError):
-        cp.window_mean(t, np.array([1, 1, np.nan, 1, 1.0]), 0.0, 1e-9)
+from benches import cp
+from dawrim.measure import MeasureError
 
 
 def test_mismatch_sign_and_size():
     assert cp.mismatch_pct(5.5e-6, 5.0e-6) == pytest.approx(100 * 0.5 / 5.25)
     assert cp.mismatch_pct(5.0e-6, 5.5e-6) == pytest.approx(-100 * 0.5 / 5.25)
-    with pytest.raises(cp.BenchError):
+    with pytest.raises(MeasureError):
         cp.mismatch_pct(5e-6, -5e-6)
-
-
-def test_worst_keeps_sign_in_either_order():
-    assert cp.worst([1.0, -3.0, 2.0]) == -3.0
-    assert cp.worst([2.0, -3.0, 1.0]) == -3.0
-    assert cp.worst([3.0, -2.0]) == 3.0
-    assert cp.worst([-2.0, 3.0]) == 3.0
-    with pytest.raises(cp.BenchError):
-        cp.worst([])
 
 
 def test_settle_time_of_an_exponential():
@@ -64,7 +29,7 @@ def test_settle_time_from_above():
 def test_settle_time_fails_when_unsettled():
     t = np.linspace(0.0, 1e-6, 1001)
     v = 0.45 * (1 - np.exp(-t / 500e-9))
-    with pytest.raises(cp.BenchError):
+    with pytest.raises(MeasureError):
         cp.settle_time(t, v, 0.45, 0.005, 0.0)
 
 
@@ -73,7 +38,7 @@ def test_trim_ratio_of_ideal_codes():
     code = {c: one * 2 ** ((2 * c - 15) / 15) for c in (0, 8, 15)}
     assert cp.trim_ratio(code[0], code[8]) == pytest.approx(0.5)
     assert cp.trim_ratio(code[15], code[8]) == pytest.approx(2.0)
-    with pytest.raises(cp.BenchError):
+    with pytest.raises(MeasureError):
         cp.trim_ratio(code[0], 0.0)
 
 
@@ -81,9 +46,9 @@ def test_echoed_value_and_missing_name():
     log = "noise\niref 4.8e-06\nleak0 -9.1e-11\n"
     assert cp.echoed(log, "iref") == pytest.approx(4.8e-6)
     assert cp.echoed(log, "leak0") == pytest.approx(-9.1e-11)
-    with pytest.raises(cp.BenchError):
+    with pytest.raises(MeasureError):
         cp.echoed(log, "leak1")
-    with pytest.raises(cp.BenchError):
+    with pytest.raises(MeasureError):
         cp.echoed("iref garbled\n", "iref")
 
 
@@ -95,5 +60,5 @@ def test_pulse_pwl_and_its_complement():
     assert levels == pytest.approx([0, 0, 0.7, 0.7, 0, 0, 0.7, 0.7, 0])
     inverted = [float(x) for x in cp.pulse_pwl([1e-9], 60e-12, 20e-12, 0.7, inverted=True).split()[1::2]]
     assert inverted == pytest.approx([0.7, 0.7, 0, 0, 0.7])
-    with pytest.raises(cp.BenchError):
+    with pytest.raises(MeasureError):
         cp.pulse_pwl([5e-9, 1e-9], 60e-12, 20e-12, 0.7)

@@ -1,12 +1,9 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import digital  # noqa: E402
-from measure import MeasureError, edge_times  # noqa: E402
+from benches import digital
+from dawrim import stimulus
+from dawrim.measure import MeasureError, edge_times
 
 STEP = 0.1e-12
 
@@ -85,14 +82,6 @@ def test_skews_sign_and_pairing():
         digital.skews(first, np.array([103e-12, 505e-12, 700e-12]))
 
 
-def test_worst_keeps_sign_in_both_orders():
-    assert digital.worst([1.0, -3.0, 2.0]) == -3.0
-    assert digital.worst([2.0, -3.0, 1.0][::-1]) == -3.0
-    assert digital.worst([-1.0, 3.0]) == 3.0
-    with pytest.raises(MeasureError):
-        digital.worst([])
-
-
 def test_transition_times_of_a_ramp():
     t = np.arange(0, 200e-12, STEP)
     rise = np.clip((t - 50e-12) / 20e-12, 0, 1) * 0.7
@@ -104,24 +93,20 @@ def test_transition_times_of_a_ramp():
         digital.transition_times(t, np.zeros_like(t), 0.14, 0.56)
 
 
-def test_mean_over_and_garbled_input():
+def test_pulses_reject_garbled_input():
     t = np.linspace(0, 1e-9, 101)
-    assert digital.mean_over(t, np.full_like(t, 2e-4), 0, 1e-9) == pytest.approx(2e-4)
-    assert digital.mean_over(t, t / 1e-9, 0, 1e-9) == pytest.approx(0.5)
-    with pytest.raises(MeasureError):
-        digital.mean_over(t, t, 0.5e-9, 0.5e-9)
     garbled = np.full_like(t, np.nan)
     with pytest.raises(MeasureError):
         digital.pulses(t, garbled, 0.35, 0, 1e-9)
 
 
 def test_pwl_levels_and_inversion():
-    text = digital.pwl([1e-9], 0.5e-9, 10e-12, 0.7)
+    text = stimulus.pwl([1e-9], 0.5e-9, 10e-12, 0.7)
     values = [float(x) for x in text[4:-1].split()]
     times, levels = values[0::2], values[1::2]
     assert levels == [0.0, 0.0, 0.7, 0.7, 0.0]
     assert times[2] == pytest.approx(1.01e-9) and times[4] == pytest.approx(1.51e-9)
-    inverted = digital.pwl([1e-9], 0.5e-9, 10e-12, 0.7, invert=True)
+    inverted = stimulus.pwl([1e-9], 0.5e-9, 10e-12, 0.7, invert=True)
     assert [float(x) for x in inverted[4:-1].split()][1::2] == [0.7, 0.7, 0.0, 0.0, 0.7]
 
 
@@ -147,7 +132,7 @@ def test_driver_delay_compares_loads_in_both_orders():
 
 
 def test_pwl_step_stays_high():
-    text = digital.pwl([0.8e-9], None, 15e-12, 0.665)
+    text = stimulus.pwl([0.8e-9], None, 15e-12, 0.665)
     values = [float(x) for x in text[4:-1].split()]
     assert values[1::2] == [0.0, 0.0, 0.665]
     assert np.all(np.diff(values[0::2]) > 0)

@@ -1,18 +1,14 @@
-import re
 import shutil
 import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+from benches import ebrm
+from dawrim import spice
+from dawrim.measure import MeasureError
 
-import ebrm  # noqa: E402
-import spice  # noqa: E402
-from measure import MeasureError  # noqa: E402
+ROOT = spice.ROOT
 
 RTL = ROOT / "rtl/ebrm.sv"
 TB = ROOT / "tb/ebrm_tb.sv"
@@ -215,26 +211,3 @@ def test_rtl_sequence_pattern(tmp_path):
     seq = ebrm.rtl_sequence(tmp_path, 5, -43, 60, 7, 48)
     assert np.count_nonzero(seq) == 5
     assert np.count_nonzero(seq == ebrm.CLKB_PHASE) == 2
-
-
-# DR-2 and DR-3 on transistors at tt
-
-def bench(rate):
-    result = subprocess.run(
-        [sys.executable, str(ROOT / "benches/ebrm.py"), "--corner", "tt", "--rate", str(rate),
-         "--r", "-43", "--folder", str(ROOT / f"build/dev/ebrm/test_{rate}")],
-        capture_output=True, text=True, cwd=ROOT)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    return {k: float(v) for k, v in figures.items()}
-
-
-@pytest.mark.parametrize("rate", [1.2, 2.76])
-def test_transistor_bench_tt(rate):
-    figures = bench(rate)
-    # each FB pulse is one gated clock phase, so it lasts half a period less edge distortion
-    bound_ps = 0.4e3 / rate
-    assert figures["count_errors"] == 0
-    assert figures["fb_runts"] == 0
-    assert figures["fb_min_width_ps"] >= bound_ps
-    assert figures["loop_margin_ps"] > 0

@@ -1,17 +1,11 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
-
-import loop as bench  # noqa: E402
-import spice  # noqa: E402
-from pulses import ideal_error, pattern, pulse_positions  # noqa: E402
-from linear import Loop, phase_step  # noqa: E402
+from benches import ebrm as ebrm_bench
+from benches import loop as bench
+from dawrim import spice
+from model.linear import Loop, phase_step
+from model.pulses import ideal_error, pattern, pulse_positions
 
 NOMINAL = dict(icp=5.3e-6, kvco=720e6, r1=30e3, c1=28e-12, c2=0.47e-12, r3=60e3, c3=0.28e-12)
 
@@ -110,11 +104,6 @@ def test_model_rest_state_stays_put():
 
 @pytest.mark.parametrize("r_word", [-19, -24, -43])
 def test_pulse_pattern_matches_the_rtl(tmp_path, r_word):
-    import importlib.util
-
-    spec = importlib.util.spec_from_file_location("ebrm_bench", ROOT / "benches/ebrm.py")
-    ebrm_bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(ebrm_bench)
     period = 5 - r_word
     seq = ebrm_bench.rtl_sequence(tmp_path, 5, r_word, 3 * period + 12, 7, 3 * period)
     index = np.nonzero(seq)[0]

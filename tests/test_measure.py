@@ -1,12 +1,9 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-import measure  # noqa: E402
-from measure import MeasureError  # noqa: E402
+from dawrim import measure
+from dawrim.measure import MeasureError
+from tools import compare_runs
 
 
 def square(freq, stop, phase=0.0, step=1e-12, vdd=0.7):
@@ -127,8 +124,6 @@ def test_step_error_rejects_bad_input():
 
 
 def test_compare_runs_known_difference():
-    import compare_runs
-
     ref = np.arange(20) * 4e-9
     base = np.zeros(20)
     other = base.copy()
@@ -140,8 +135,41 @@ def test_compare_runs_known_difference():
 
 
 def test_compare_runs_rejects_other_edges():
-    import compare_runs
-
     ref = np.arange(20) * 4e-9
     with pytest.raises(MeasureError):
         compare_runs.difference_ps((ref, np.zeros(20)), (ref + 1e-9, np.zeros(20)), 1.0)
+
+
+def test_worst_keeps_sign_in_either_order():
+    assert measure.worst([1.0, -3.0, 2.0]) == -3.0
+    assert measure.worst([2.0, -3.0, 1.0]) == -3.0
+    assert measure.worst([3.0, -2.0]) == 3.0
+    assert measure.worst([-2.0, 3.0]) == 3.0
+    with pytest.raises(MeasureError):
+        measure.worst([])
+
+
+def test_window_mean_of_a_ramp():
+    t = np.linspace(0.0, 10e-9, 11)
+    v = t * 1e9
+    assert measure.window_mean(t, v, 2e-9, 6e-9) == pytest.approx(4.0)
+    assert measure.window_mean(t, np.full_like(t, 2e-4), 0, 10e-9) == pytest.approx(2e-4)
+
+
+def test_window_mean_weights_by_time():
+    # uneven samples: a step from 1 to 3 at 1 ns, held to 4 ns
+    t = np.array([0.0, 1e-9, 1.001e-9, 4e-9])
+    v = np.array([1.0, 1.0, 3.0, 3.0])
+    assert measure.window_mean(t, v, 0.0, 4e-9) == pytest.approx(2.5, rel=1e-3)
+
+
+def test_window_mean_rejects_bad_input():
+    t = np.linspace(0.0, 1e-9, 5)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, np.ones(4), 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, np.ones(5), 0.0, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, np.ones(5), 0.5e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, np.array([1, 1, np.nan, 1, 1.0]), 0.0, 1e-9)

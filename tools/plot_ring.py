@@ -3,16 +3,14 @@
 
 import json
 import sys
-from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ring  # noqa: E402
-import spice  # noqa: E402
+from benches import ring  # noqa: E402
+from dawrim import spice  # noqa: E402
 
 VCTRLS = (0.2, 0.35, 0.5)
 

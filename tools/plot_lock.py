@@ -8,8 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, __file__.rsplit("/", 1)[0])
-from measure import sliding_means  # noqa: E402
+from dawrim.measure import sliding_means  # noqa: E402
 
 
 def main(source, target):

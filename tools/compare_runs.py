@@ -4,8 +4,7 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, __file__.rsplit("/", 1)[0])
-from measure import MeasureError, sliding_means  # noqa: E402
+from dawrim.measure import MeasureError, sliding_means
 
 
 def difference_ps(first, second, stop, tolerance=20e-12, pattern=5):

@@ -19,6 +19,24 @@ def _checked(t, v):
     return t, v
 
 
+def worst(values):
+    """The value of largest magnitude, sign kept."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to judge")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def window_mean(t, v, start, stop):
+    """Time-weighted mean of V over [start, stop], by the trapezoid rule."""
+    t, v = _checked(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the run")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    values = np.interp(grid, t, v)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
 def edge_times(t, v, threshold, rising=True):
     """Interpolated times at which V crosses THRESHOLD in one direction."""
     t, v = _checked(t, v)

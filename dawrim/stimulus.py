@@ -1,0 +1,41 @@
+"""Bench stimulus: logic levels, pulse trains and drivers of kit cells."""
+
+import numpy as np
+
+# bench drivers are renamed copies of kit cells, so they never clash with a block's own
+DRIVER_TB = "INVx1_tb"
+
+
+def level(name, bit, vdd):
+    """A DC source that holds node NAME at logic BIT."""
+    return f"V{name} {name} 0 {vdd if bit else 0}\n"
+
+
+def bits(value, width):
+    """The WIDTH low bits of VALUE, most significant first."""
+    return [(value >> i) & 1 for i in reversed(range(width))]
+
+
+def pwl(rises, high, rise, vdd, invert=False):
+    """PWL text of pulses that start at RISES and stay high for HIGH, with edges of RISE.
+
+    A HIGH of None leaves the last pulse high.
+    """
+    low_level, high_level = (vdd, 0.0) if invert else (0.0, vdd)
+    points = [(0.0, low_level)]
+    for start in rises:
+        points += [(start, low_level), (start + rise, high_level)]
+        if high is not None:
+            points += [(start + high, high_level), (start + high + rise, low_level)]
+    return "PWL(" + " ".join(f"{a:.6e} {b:.4g}" for a, b in points) + ")"
+
+
+def clock(period, count, delay=50e-12):
+    return delay + period * np.arange(count)
+
+
+def driven(name, source, net):
+    """A PWL source reaching NET through two kit inverters."""
+    return (f"V{name} {name}_src 0 {source}\n"
+            f"X{name}1 VSS VDD {name}_src {name}_mid {DRIVER_TB}\n"
+            f"X{name}2 VSS VDD {name}_mid {net} {DRIVER_TB}\n")
