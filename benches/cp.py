@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""Pump currents, trim range and preset figures of the charge pump, bias and filter.
+"""Pump currents, trim range and preset figures of the charge pump, bias and filter."""
 
-Runs under signoff as a command bench, or standalone with --corner NAME,
-which writes its decks into build/dev/cp/NAME/.
-"""
-
-import argparse
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -280,57 +274,35 @@ def preset_runs(includes, vdd, folder):
     return results
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", help="run standalone at this corner into build/dev/cp/")
-    args = parser.parse_args(argv)
-
-    if args.corner:
-        folder = spice.ROOT / "build/dev/cp" / args.corner
-        includes = spice.standalone(folder, args.corner, ["cp", "bias", "lf"])
-    else:
-        includes = spice.includes()
-        folder = spice.workdir()
-    corner = spice.corner()
+def figures(folder, includes, corner):
+    """Pump, bias and preset figures as (name, value) pairs."""
     vdd = corner["vdd"]
-
+    out = []
     pump = pump_currents(includes, vdd, folder)
     up, down, _ = pump[NOMINAL_CODE, 0.35]
-    spice.figure("up_ua", up * 1e6)
-    spice.figure("dn_ua", down * 1e6)
-    for level in LEVELS:
-        u, d, _ = pump[NOMINAL_CODE, level]
-        tag = f"{int(round(level * 100)):03d}"
-        spice.figure(f"up_ua_{tag}", u * 1e6)
-        spice.figure(f"dn_ua_{tag}", d * 1e6)
-    spice.figure("mismatch_pct", worst(mismatch_pct(u, d) for u, d, _ in pump.values()))
-    spice.figure("idle_na", worst(i for *_, i in pump.values()) * 1e9)
+    out += [("up_ua", up * 1e6), ("dn_ua", down * 1e6)]
+    for vicp in LEVELS:
+        u, d, _ = pump[NOMINAL_CODE, vicp]
+        tag = f"{int(round(vicp * 100)):03d}"
+        out += [(f"up_ua_{tag}", u * 1e6), (f"dn_ua_{tag}", d * 1e6)]
+    out.append(("mismatch_pct", worst(mismatch_pct(u, d) for u, d, _ in pump.values())))
+    out.append(("idle_na", worst(i for *_, i in pump.values()) * 1e9))
     nominal = pump[NOMINAL_CODE, 0.35][0]
-    spice.figure("trim_min_ratio", trim_ratio(pump[0, 0.35][0], nominal))
-    spice.figure("trim_max_ratio", trim_ratio(pump[15, 0.35][0], nominal))
-    spice.figure("icp_r1_mv", nominal * R1 * corner["rscale"] * 1e3)
+    out.append(("trim_min_ratio", trim_ratio(pump[0, 0.35][0], nominal)))
+    out.append(("trim_max_ratio", trim_ratio(pump[15, 0.35][0], nominal)))
+    out.append(("icp_r1_mv", nominal * R1 * corner["rscale"] * 1e3))
     charge = lock_offset(includes, vdd, folder)
-    spice.figure("lock_charge_ac", charge * 1e18)
-    spice.figure("lock_offset_ps", charge / nominal * 1e12)
+    out += [("lock_charge_ac", charge * 1e18), ("lock_offset_ps", charge / nominal * 1e12)]
 
     log = spice.run("static_on", static_deck(includes, vdd, 1), folder)
-    spice.figure("iref_ua", echoed(log, "iref") * 1e6)
-    spice.figure("preset_leak_na", worst(echoed(log, f"leak{k}") for k in range(len(TAPS))) * 1e9)
+    out.append(("iref_ua", echoed(log, "iref") * 1e6))
+    out.append(("preset_leak_na", worst(echoed(log, f"leak{k}") for k in range(len(TAPS))) * 1e9))
     log = spice.run("static_off", static_deck(includes, vdd, 0), folder)
-    spice.figure("iref_off_na", spice.measured(log, "iref") * 1e9)
+    out.append(("iref_off_na", spice.measured(log, "iref") * 1e9))
 
     preset = preset_runs(includes, vdd, folder)
-    spice.figure("preset_settle_ns", max(preset[k][1] for k in range(3)) * 1e9)
-    spice.figure("preset_error_mv", worst(preset[k][0] - TAPS[k] for k in range(3)) * 1e3)
-    spice.figure("preset_drive_ua", min(preset[k][2] for k in range(3)) * 1e6)
-    for k in range(4):
-        spice.figure(f"preset_v{k}", preset[k][0])
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, spice.SimulationError) as error:
-        print(f"cp bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    out.append(("preset_settle_ns", max(preset[k][1] for k in range(3)) * 1e9))
+    out.append(("preset_error_mv", worst(preset[k][0] - TAPS[k] for k in range(3)) * 1e3))
+    out.append(("preset_drive_ua", min(preset[k][2] for k in range(3)) * 1e6))
+    out += [(f"preset_v{k}", preset[k][0]) for k in range(4)]
+    return out

@@ -1,12 +1,7 @@
 #!/usr/bin/env python3
 """Testbenches of the phase detector, the prescaler, the count divider and the output buffer."""
 
-import argparse
-import os
-import re
-import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -305,37 +300,12 @@ def bench_outbuf(folder, includes, vdd, frequency=4.8e9, periods=24):
     return figures
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--temp", type=float, help="temperature of a crossing run, with --corner")
-    parser.add_argument("--vdd", type=float, help="supply of a crossing run, with --corner")
-    args = parser.parse_args(argv)
-    if (args.temp is not None or args.vdd is not None) and not args.corner:
-        parser.error("--temp and --vdd need --corner")
-
-    if args.corner:
-        name = args.corner + "".join(f"_{k}{v:g}" for k, v in (("t", args.temp), ("v", args.vdd))
-                                     if v is not None)
-        folder = (spice.ROOT / "build/dev/digital" / name).resolve()
-        includes = spice.standalone(folder, args.corner, BLOCKS,
-                                    None if args.vdd is None else {"vdd": args.vdd})
-        if args.vdd is not None:
-            os.environ["SIGNOFF_VDD"] = str(args.vdd)
-        if args.temp is not None:
-            header = folder / "header.spice"
-            header.write_text(re.sub(r"^\.temp .*$", f".temp {args.temp:g}", header.read_text(), flags=re.M))
-            os.environ["SIGNOFF_TEMP"] = str(args.temp)
-        process = spice.corners()[args.corner]["process"]
-    else:
-        folder = spice.workdir()
-        includes = spice.includes()
-        process = os.environ.get("SIGNOFF_PROCESS") or spice.corner()["name"]
-    folder = Path(folder)
+def figures(folder, includes, corner):
+    """Detector, prescaler, divider and buffer figures as (name, value) pairs."""
+    process = corner["process"]
     if process not in FAST_GHZ:
-        raise SystemExit(f"no fastest band known for process {process}")
-    vdd = spice.corner()["vdd"]
-
+        raise MeasureError(f"no fastest band known for process {process}")
+    vdd = corner["vdd"]
     includes += spice.bench_cells(folder, ["INVx1"])
 
     # two ngspice runs at a time
@@ -348,19 +318,9 @@ def main(argv=None):
     ]
     with ThreadPoolExecutor(max_workers=2) as pool:
         running = [pool.submit(job, folder, includes, vdd, *extra) for job, extra in jobs]
-        figures = [item for job in running for item in job.result()]
-    skew = [abs(value) for name, value in figures if name.startswith("tspc_skew_")]
-    if len(skew) == 2:
-        figures.append(("tspc_skew_ps", max(skew)))
-    for name, value in figures:
-        spice.figure(name, value)
+        out = [item for job in running for item in job.result()]
+    skew = [abs(value) for name, value in out if name.startswith("tspc_skew_")]
     if len(skew) != 2:
         raise MeasureError("a prescaler run did not divide, so its skew is unknown")
-
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (MeasureError, spice.SimulationError) as error:
-        print(f"digital bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    out.append(("tspc_skew_ps", max(skew)))
+    return out

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """EBRM on transistors against its RTL: pulse train, FB pulse width and select-loop delay."""
 
-import argparse
 import shutil
 import subprocess
 import time
@@ -387,53 +386,32 @@ def run_case(includes, folder, corner, rate_ghz, r_word, cycles=CYCLES_AFTER_RES
     }
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="run standalone at this corner")
-    parser.add_argument("--rate", type=float, action="append", help="clock rate in GHz")
-    parser.add_argument("--r", type=int, action="append", help="R word")
-    parser.add_argument("--folder", help="run folder for a standalone run")
-    parser.add_argument("--cycles", type=int, default=CYCLES_AFTER_RESET,
-                        help="cycles compared after reset")
-    args = parser.parse_args()
-
-    if args.corner:
-        folder = Path(args.folder).resolve() if args.folder else spice.ROOT / "build/dev/ebrm" / args.corner
-        includes = spice.standalone(folder, args.corner, ["ebrm"])
-        corner = args.corner
-    else:
-        folder = spice.workdir()
-        includes = spice.includes()
-        corner = spice.corner()["name"]
+def figures(folder, includes, corner, rates=RATES_GHZ, r_words=R_WORDS, cycles=CYCLES_AFTER_RESET):
+    """EBRM figures against the RTL as (name, value) pairs."""
     includes += spice.bench_cells(folder, ["INVx1", "INVx2"])
-
-    results = []
-    for rate in args.rate or RATES_GHZ:
-        for r_word in args.r or R_WORDS:
-            result = run_case(includes, folder, corner, rate, r_word, args.cycles)
+    out, results = [], []
+    for rate in rates:
+        for r_word in r_words:
+            result = run_case(includes, folder, corner["name"], rate, r_word, cycles)
             results.append((rate, result))
             tag = f"{str(rate).replace('.', 'g')}_r{-r_word}"
-            spice.figure(f"count_errors_{tag}", result["errors"])
-            spice.figure(f"fb_min_width_ps_{tag}", result["min_width"] * 1e12)
-            spice.figure(f"fb_runts_{tag}", result["runts"])
-            spice.figure(f"loop_delay_ps_{tag}", result["delay"] * 1e12)
-            spice.figure(f"run_seconds_{tag}", result["seconds"], "{:.0f}")
+            out += [(f"count_errors_{tag}", result["errors"]),
+                    (f"fb_min_width_ps_{tag}", result["min_width"] * 1e12),
+                    (f"fb_runts_{tag}", result["runts"]),
+                    (f"loop_delay_ps_{tag}", result["delay"] * 1e12),
+                    (f"run_seconds_{tag}", result["seconds"])]
             if result["errors"]:
                 print(f"measured {''.join(map(str, result['measured']))}")
                 print(f"expected {''.join(map(str, result['expected']))}")
 
-    spice.figure("count_errors", sum(r["errors"] for _, r in results))
-    spice.figure("fb_min_width_ps", 1e12 * min(r["min_width"] for _, r in results))
-    spice.figure("fb_runts", sum(r["runts"] for _, r in results))
+    out.append(("count_errors", sum(r["errors"] for _, r in results)))
+    out.append(("fb_min_width_ps", 1e12 * min(r["min_width"] for _, r in results)))
+    out.append(("fb_runts", sum(r["runts"] for _, r in results)))
     for rate in sorted({rate for rate, _ in results}):
         widths = [r["min_width"] for q, r in results if q == rate]
-        spice.figure(f"fb_min_width_ps_{str(rate).replace('.', 'g')}", 1e12 * min(widths))
+        out.append((f"fb_min_width_ps_{str(rate).replace('.', 'g')}", 1e12 * min(widths)))
     delay = max(r["delay"] for _, r in results)
     setup = accumulator_setup(includes, folder)
-    spice.figure("loop_delay_ps", 1e12 * delay)
-    spice.figure("setup_ps", 1e12 * setup)
-    spice.figure("loop_margin_ps", LOOP_BUDGET_PS - 1e12 * (delay + setup))
-
-
-if __name__ == "__main__":
-    main()
+    out += [("loop_delay_ps", 1e12 * delay), ("setup_ps", 1e12 * setup),
+            ("loop_margin_ps", LOOP_BUDGET_PS - 1e12 * (delay + setup))]
+    return out

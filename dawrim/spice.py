@@ -27,6 +27,7 @@ def corner():
     """Corner values that signoff sets for a command bench."""
     return {
         "name": env("SIGNOFF_CORNER"),
+        "process": env("SIGNOFF_PROCESS"),
         "vdd": float(env("SIGNOFF_VDD")),
         "temp": float(env("SIGNOFF_TEMP")),
         "rscale": float(env("SIGNOFF_RSCALE")),
@@ -185,6 +186,7 @@ def standalone(folder, corner_name, cells, extra=None):
         SIGNOFF_NETLIST=str(folder / "cells.spice"),
         SIGNOFF_DIR=str(folder),
         SIGNOFF_CORNER=corner_name,
+        SIGNOFF_PROCESS=spec["process"],
         SIGNOFF_VDD=str(spec["vdd"]),
         SIGNOFF_TEMP=str(spec["temp"]),
         **{f"SIGNOFF_{k.upper()}": str(v) for k, v in spec["params"].items()},

@@ -110,12 +110,10 @@ def test_pwl_levels_and_inversion():
     assert [float(x) for x in inverted[4:-1].split()][1::2] == [0.7, 0.7, 0.0, 0.0, 0.7]
 
 
-def test_unknown_process_is_refused(monkeypatch, tmp_path):
-    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
-                        "SIGNOFF_CORNER": "nokit", "SIGNOFF_PROCESS": "nokit"}.items():
-        monkeypatch.setenv(name, value)
-    with pytest.raises(SystemExit):
-        digital.main([])
+def test_unknown_process_is_refused(tmp_path):
+    corner = {"name": "nokit", "process": "nokit", "vdd": 0.7}
+    with pytest.raises(MeasureError):
+        digital.figures(tmp_path, "", corner)
 
 
 def test_driver_delay_compares_loads_in_both_orders():
