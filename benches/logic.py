@@ -1,0 +1,136 @@
+"""Logic bench: Icarus reset test of pll_ctrl with the EBRM RTL."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from dawrim import spice
+
+ROOT = spice.ROOT
+FILE_LIST = ROOT / "rtl/pll_ctrl.f"
+EBRM = ROOT / "rtl/ebrm.sv"
+RESET_TB = ROOT / "tb/pll_ctrl_reset_tb.sv"
+CTRL_TB = ROOT / "tb/pll_ctrl_tb.sv"
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def sources(replace=None):
+    """The pll_ctrl files in compile order; REPLACE maps a file name to another path."""
+    if not FILE_LIST.is_file():
+        raise LogicError(f"{FILE_LIST} is missing")
+    names = [line.strip() for line in FILE_LIST.read_text().splitlines() if line.strip()]
+    if not names:
+        raise LogicError(f"{FILE_LIST} lists no files")
+    paths = [ROOT / name for name in names]
+    for path in paths:
+        if not path.is_file():
+            raise LogicError(f"{path} is missing")
+    replace = replace or {}
+    return [Path(replace.get(path.name, path)) for path in paths]
+
+
+def tool(name):
+    path = shutil.which(name)
+    if path is None:
+        raise LogicError(f"{name} is not installed")
+    return path
+
+
+def icarus(folder, name, files, parameters=None):
+    """Compile FILES with Icarus into FOLDER and return what the simulation printed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / f"{name}.vvp"
+    command = [tool("iverilog"), "-g2012", "-Wall", "-o", str(binary)]
+    for key, value in (parameters or {}).items():
+        command.append(f"-P{key}={value}")
+    build = subprocess.run(command + [str(f) for f in files], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise LogicError(f"iverilog failed for {name}:\n{build.stderr[-3000:]}")
+    run = subprocess.run([tool("vvp"), "-n", str(binary)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise LogicError(f"vvp failed for {name} (exit {run.returncode}):\n{run.stdout[-3000:]}")
+    if "$finish called" not in run.stdout and "$finish called" not in run.stderr:
+        raise LogicError(f"{name} did not reach its end")
+    return run.stdout
+
+
+def verilator(folder, name, top, files):
+    """Build FILES with Verilator (--binary --timing) into FOLDER, run it, return its output."""
+    folder = Path(folder)
+    build_dir = folder / f"{name}_verilator"
+    # the testbench is not linted here; the RTL is linted on its own with -Wall
+    command = [tool("verilator"), "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "-Wno-ZERODLY", "--top-module", top, "-Mdir", str(build_dir), "-o", name,
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"] + [str(f) for f in files]
+    build = subprocess.run(command, capture_output=True, text=True)
+    if build.returncode != 0:
+        raise LogicError(f"verilator failed for {name}:\n{build.stderr[-3000:]}")
+    run = subprocess.run([str(build_dir / name)], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}_verilator.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise LogicError(f"{name} failed in Verilator (exit {run.returncode}):\n{run.stdout[-3000:]}")
+    return run.stdout
+
+
+def value(text, name):
+    """The integer printed once as 'NAME = N' in TEXT."""
+    found = re.findall(rf"^{re.escape(name)} = (.*)$", text, re.M)
+    if len(found) != 1:
+        raise LogicError(f"{name} printed {len(found)} times")
+    if not re.fullmatch(r"\d+", found[0].strip()):
+        raise LogicError(f"{name} = {found[0]!r} is not a count")
+    return int(found[0])
+
+
+def reset_unknowns(folder, replace=None):
+    text = icarus(folder, "pll_ctrl_reset", sources(replace) + [EBRM, RESET_TB])
+    return value(text, "reset_unknowns")
+
+
+def transcript(text):
+    """Lines of a testbench's own output, sorted, so that two simulators can be compared.
+
+    Lines at one simulated time may come in either order, and each
+    simulator prints its own closing lines.
+    """
+    own = [line for line in text.splitlines()
+           if line.strip() and not line.startswith("- ") and "$finish" not in line]
+    return sorted(own)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--simulators", action="store_true",
+                        help="run the sequencer testbench in Icarus and Verilator and compare them")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build/dev/logic"
+
+    if args.simulators:
+        files = sources() + [CTRL_TB]
+        first = transcript(icarus(folder, "pll_ctrl_tb", files))
+        second = transcript(verilator(folder, "pll_ctrl_tb", "pll_ctrl_tb", files))
+        if "pll_ctrl_tb: PASS" not in first or first != second:
+            raise LogicError("the sequencer testbench differs between Icarus and Verilator, "
+                             f"or fails; logs in {folder}")
+        print(f"pll_ctrl_tb: the same {len(first)} lines in Icarus and Verilator")
+        return
+
+    spice.figure("reset_unknowns", reset_unknowns(folder), "{:d}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except LogicError as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,134 @@
+`timescale 1ps / 1fs
+
+module pll_pick_tb;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic start = 1'b0;
+  logic [5:0] turns = 6'd24;
+  logic [4:0] read_index, band;
+  logic [9:0] band_count, gain;
+  logic busy, done, out_of_reach;
+  logic [1:0] tap;
+
+  logic [9:0] band_table [32];
+  logic [9:0] gain_table [32];
+
+  always #2000 clk = ~clk;
+
+  assign band_count = band_table[read_index];
+  assign gain       = gain_table[read_index];
+
+  pll_pick dut (
+    .clk(clk), .rst_n(rst_n), .start(start), .turns(turns), .read_index(read_index),
+    .band_count(band_count), .gain(gain), .busy(busy), .done(done), .band(band), .tap(tap),
+    .out_of_reach(out_of_reach)
+  );
+
+  // Ring of 32 bands, 5.2% apart from `slowest` GHz at 0.35 V, K_VCO/f of
+  // `slope` per volt; `order` places band k at code k (0), 31 - k (1) or a
+  // scrambled code (2). Entries are counts: 16 f/f_ref over 256 cycles and
+  // 128 f/f_ref over 2048 cycles at 0.25 and 0.45 V.
+  task automatic fill(real slowest, real slope, int order);
+    int code;
+    real f;
+    for (int k = 0; k < 32; k++) begin
+      code = order == 0 ? k : order == 1 ? 31 - k : (k * 13 + 7) % 32;
+      f = slowest * 1.052 ** k;
+      band_table[code] = 10'(int'($floor(16.0 * f / 0.25)));
+      gain_table[code] = 10'(int'($floor(128.0 * f * (1.0 + 0.1 * slope) / 0.25))
+                           - int'($floor(128.0 * f * (1.0 - 0.1 * slope) / 0.25)));
+    end
+  endtask
+
+  int failures = 0;
+  int picks = 0, refusals = 0;
+  int taps [3] = '{0, 0, 0};
+
+  // reference: the first code of least |5 count - 32 (S+|R|)|, and the
+  // control voltage that its gain predicts
+  task automatic check(int n, string name);
+    int miss, best_miss, best;
+    real offset;
+    bit want_reach;
+    logic [1:0] want_tap;
+
+    @(negedge clk);
+    turns = 6'(n);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    while (!done) @(negedge clk);
+
+    best = 0;
+    best_miss = 1 << 30;
+    for (int b = 0; b < 32; b++) begin
+      miss = 5 * band_table[b] - 32 * n;
+      if (miss < 0) miss = -miss;
+      if (miss < best_miss) begin
+        best_miss = miss;
+        best = b;
+      end
+    end
+    offset = gain_table[best] == 0 ? 1e9 :
+             0.2 * (256.0 * n / 5.0 - 8.0 * band_table[best]) / gain_table[best];
+    want_reach = offset >= -0.15 && offset <= 0.15;
+    want_tap = offset > 0.05 ? 2'd2 : offset < -0.05 ? 2'd0 : 2'd1;
+
+    if (band != 5'(best) || out_of_reach != !want_reach || (want_reach && tap != want_tap)) begin
+      $display("FAIL %s, S+|R| = %0d: band %0d tap %0d refused %b, expected %0d %0d %b (%0.4f V)",
+               name, n, band, tap, out_of_reach, best, want_tap, !want_reach, offset);
+      failures++;
+    end
+    if (want_reach) begin
+      picks++;
+      taps[want_tap]++;
+    end
+    else            refusals++;
+  endtask
+
+  initial begin
+    repeat (3) @(posedge clk);
+    rst_n = 1'b1;
+
+    for (int order = 0; order < 3; order++) begin
+      fill(1.2, 0.4, order);
+      for (int n = 24; n <= 48; n++) check(n, order == 0 ? "rising codes" : order == 1 ? "falling codes" : "scrambled codes");
+    end
+    $display("every order: %0d picks at taps 0.25, 0.35 and 0.45 V: %0d, %0d, %0d", picks, taps[0],
+             taps[1], taps[2]);
+    if (taps[0] == 0 || taps[1] == 0 || taps[2] == 0) begin
+      $display("FAIL a preset tap never chosen");
+      failures++;
+    end
+
+    // no band reaches: ring too slow, then too fast
+    fill(0.5, 0.4, 0);
+    check(48, "ring too slow");
+    fill(3.0, 0.4, 1);
+    check(24, "ring too fast");
+
+    // a band with no gain is refused unless it sits on the target
+    fill(1.2, 0.4, 0);
+    for (int b = 0; b < 32; b++) gain_table[b] = '0;
+    check(36, "no gain");
+    band_table[20] = 10'(32 * 36 / 5);
+    check(36, "no gain, count off by a fraction");
+
+    // ties go to the first code searched
+    fill(1.2, 0.4, 0);
+    band_table[3] = 10'd154;
+    band_table[9] = 10'd154;
+    check(24, "tie");
+
+    $display("refused: %0d", refusals);
+    if (picks == 0 || refusals < 4) begin
+      $display("FAIL picks %0d, refusals %0d", picks, refusals);
+      failures++;
+    end
+    if (failures == 0) $display("pll_pick_tb: PASS");
+    else               $display("pll_pick_tb: %0d failures", failures);
+    $finish;
+  end
+
+endmodule
