@@ -31,7 +31,7 @@ unit: $(PY)
 signoff: $(PY)
 	signoff run signoff/dawrim.toml
 
-test: unit signoff
+test: unit logic-lint logic-yosys signoff
 
 clean:
 	rm -rf build

@@ -42,7 +42,8 @@ later, and the row stays in ``signoff/pending`` until then.
      - The logic sampled FB on REF: edges within 417 ps of REF alias and go metastable.
      - high
      - CNTCLK (f_VCO/16) is counted in its own domain and read in Gray code through two flip-flops.
-     - Not built yet (logic bench, flow crossing report).
+     - ``tb/pll_gray_tb.sv`` (CNTCLK from 10.3 to 598.6 MHz with bit skews, a binary crossing planted
+       as a fault fails), run by ``tests/test_logic.py``. The flow's crossing report is not built yet.
    * - DR-5
      - Five binary band bits over a 3.4:1 span give steps up to 7.7%, so low codes overlap by under 3%
        at ss.
@@ -56,7 +57,8 @@ later, and the row stays in ``signoff/pending`` until then.
      - Gain from two 64-cycle counts is known to 29%, so the trim can set 1.9 or 4.4 MHz.
      - high
      - Gain from two 2048-cycle windows (2.5%), once at start-up into a gain table.
-     - Not built yet (model bench, logic bench case at both trim limits).
+     - ``tb/pll_trim_tb.sv`` (every gain entry, both ends of the trim range and outside it), run by
+       ``tests/test_logic.py``. Model bench not built yet.
    * - DR-7
      - R3 = 300 kOhm adds 70 nV/rtHz on VCTRL, taking jitter to 5.1 ps.
      - high
@@ -73,12 +75,16 @@ later, and the row stays in ``signoff/pending`` until then.
      - medium
      - PRESET drives the C1 node from a buffer of at least 50 uA, and the detector is held in reset
        during calibration and preset.
-     - ``benches/cp.py`` (preset settling). Relock rows not built yet.
+     - ``benches/cp.py`` (preset settling). ``tb/pll_ctrl_tb.sv`` fails on a preset with the detector
+       running. Relock rows not built yet.
    * - DR-10
      - A lock detector of +-1 pulse in 32 cycles accepts 3.1% error.
      - medium
-     - +-1 CNTCLK count over 2560 cycles, and every write of R clears lock.
-     - Not built yet (logic bench case).
+     - +-1 CNTCLK count over 5120 cycles (2560 in the first plan, doubled because a reading is the floor
+       or ceiling of the true count), counted only with the loop closed, and every write of R clears lock.
+     - ``tb/pll_lock_tb.sv`` (5120-cycle window, +-1 accepted, +-2 and 0.12% low refused, lost after two
+       missed windows) and ``tb/pll_ctrl_tb.sv`` (lock cleared by every accepted word, lock lost with
+       the stand-in ring 1% off). Logic bench around the model not built yet.
    * - DR-11
      - A model comparison dominated by the preset: 1 mV of preset error makes 20 ps.
      - medium
@@ -101,14 +107,16 @@ later, and the row stays in ``signoff/pending`` until then.
      - high
      - In recovery, every band-table entry is scaled by the present band's new-to-old frequency ratio
        before a band is chosen.
-     - Not built yet (pll_ctrl); pending.
+     - ``tb/pll_ctrl_tb.sv`` (stand-in ring moved 10% down while locked: lock lost, table scaled,
+       lock regained), run by ``tests/test_logic.py``.
    * - R-2
      - A band-changing write of R after the supply or temperature has moved uses a stale table, so the
        chosen band can be 7% low with a 4.5% control range, and relock misses 6 us.
      - high
      - A band-changing write first measures the present band at 0.35 V for 256 cycles and scales the
        whole band table (about 1.2 us more).
-     - Not built yet (pll_ctrl); pending.
+     - ``tb/pll_ctrl_tb.sv`` (a band-changing word after a 3 to 4% move of the stand-in ring reopens
+       the loop and picks from the rescaled table).
    * - R-3
      - The lock rows judged only movement inside the hold window, so a loop with the pump cut off keeps
        a flat 150 ps error and passes, while a good loop still settling fails for steps above 165 ps.

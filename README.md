@@ -78,9 +78,10 @@ make test     # tests: unit tests, then signoff run signoff/dawrim.toml, whole
 ```
 
 `make loop CORNER=ss` runs another corner. `make loop-behavioural` runs the same loop with a
-behavioural oscillator and divider. `bash .ci/run` is what CI runs.
+behavioural oscillator and divider. `make logic` lints the control logic, reads it in Yosys, runs
+its testbenches and compares Icarus with Verilator. `bash .ci/run` is what CI runs.
 
-The project needs ngspice 45 with OSDI, Icarus Verilog, Verilator, Python 3.11 with venv (the
+The project needs ngspice 45 with OSDI, Icarus Verilog, Verilator, Yosys, Python 3.11 with venv (the
 Makefile installs numpy, scipy, matplotlib and pytest into `build/venv`), the ASAP7 kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. The last line of `signoff run`
 gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
@@ -121,7 +122,7 @@ must be zero and R[6] one. This covers the frequency plan (S = 5, R = -19 to -43
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, `pll_core.sp` on top |
 | `benches/` | bench scripts and the measurement code |
-| `rtl/` | `ebrm.sv` |
+| `rtl/` | `ebrm.sv`, the control logic `pll_ctrl.sv` and its parts |
 | `model/` | linear loop model, EBRM pulse pattern, behavioural oscillator |
 | `tb/` | RTL testbenches |
 | `signoff/` | `dawrim.toml`, the locked limits, `pending` |

@@ -100,6 +100,33 @@ piece of the closed loop then took 234 s in place of 419 s.
 extracted ones. Fix: four minimum inverters between the AOI21 and SETN, giving 48.7, 64.0 and
 38.9 ps at tt, ss and ff.
 
+## Logic (`rtl/pll_ctrl.sv`)
+
+Every unit testbench of the logic passes in Icarus, the sequencer testbench prints the same transcript in
+Verilator, and the reset test finds no unknown output bit. Open: the trim error at the supply's ends,
+which the tap scaling adds, and the 2.2 us from a cross-band write to the closing of the loop against
+1.35 us in the relock budget (both in Control logic, section Limitations). The logic
+bench around the model is not built yet.
+
+**Table entries written one band late.** The sequencer raised the write strobe and moved to the next
+band on the same edge, and the table took its index from the band output, so entry n held band n-1
+and entry 0 held band 31. The cold start in the sequencer testbench picked a band 149 MHz off the
+target. Fix: the sequencer registers the index with the data.
+
+**Table checks passed on unknown values.** In the first sequencer testbench rst_n was low from time
+zero, so the asynchronous reset saw no edge, and with CNTCLK stopped the CNTCLK counter stayed
+unknown. The window counts and both tables were unknown, and range checks on unknown values did not
+fail. Fix: testbenches start with rst_n unknown and assert it later, as the reset test does, and the
+sequencer testbench fails on any unknown output bit.
+
+**Table scaling took 8,141 generic cells.** Scaling the entry chosen by a running index put a read
+multiplexer and a multiplier in the update path of every entry. Fix: each table rotates once through
+entry 0 past one 10 by 12 bit multiplier (64 cycles for both), with the ratio in Q2.10. The tables
+now take 5,664 cells (Yosys `synth` on generic cells).
+
+**The Gray decoder was slow in Icarus.** Written as a loop in `always_comb`, the counter and its
+crossing took 7.3 s for 500 us of REF. Fix: one `assign` a bit, 1.3 s.
+
 ## EBRM (`benches/ebrm.py`)
 
 **Time step collapsed at 5 ps and more** where the bench's PWL clock edges enter its inverters.
