@@ -36,3 +36,4 @@ test: unit signoff
 clean:
 	rm -rf build
 include rtl/ebrm.mk
+include model/model.mk

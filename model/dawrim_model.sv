@@ -1,0 +1,81 @@
+`timescale 1ps / 1fs
+
+module dawrim_model (
+  input  logic        REF,
+  input  logic        rst_n,
+  input  logic [2:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+  output logic        CLKOUT,
+  output real         VCTRL,
+  output real         frequency,
+  output real         time_error
+);
+
+  localparam logic [2:0] STATUS = 3'd2;
+  localparam int WINDOW = 5;
+
+  logic CNTCLK, bias_en, preset_en, pfd_rst_n, cnt_rst_n, ebrm_load, ebrm_rst_n;
+  logic [1:0] preset_sel;
+  logic [4:0] band;
+  logic [3:0] trim;
+  logic [6:0] ebrm_s, ebrm_r;
+
+  pll_ctrl control (
+    .clk(REF), .rst_n(rst_n), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we),
+    .reg_rdata(reg_rdata), .cntclk(CNTCLK), .bias_en(bias_en), .preset_en(preset_en),
+    .preset_sel(preset_sel), .pfd_rst_n(pfd_rst_n), .cnt_rst_n(cnt_rst_n), .band(band),
+    .trim(trim), .ebrm_s(ebrm_s), .ebrm_r(ebrm_r), .ebrm_load(ebrm_load),
+    .ebrm_rst_n(ebrm_rst_n)
+  );
+
+  dawrim_core core (
+    .REF(REF), .RSTB_PFD(pfd_rst_n), .RSTB_EBRM(ebrm_rst_n), .RSTB_CNT(cnt_rst_n),
+    .BIAS_EN(bias_en), .PRESET_EN(preset_en), .PRESET_SEL(preset_sel), .TRIM(trim),
+    .BAND(band), .S(ebrm_s), .R(ebrm_r), .LOAD(ebrm_load), .CLKOUT(CLKOUT), .CNTCLK(CNTCLK),
+    .VCTRL(VCTRL), .frequency(frequency), .time_error(time_error)
+  );
+
+  // mean output frequency over one fractional period, at every REF edge
+  real phase_history [WINDOW + 1];
+  real time_history [WINDOW + 1];
+  real mean_frequency;
+  int filled;
+
+  initial begin
+    filled = 0;
+    mean_frequency = 0.0;
+  end
+
+  always @(posedge REF) begin
+    for (int k = WINDOW; k > 0; k--) begin
+      phase_history[k] = phase_history[k - 1];
+      time_history[k] = time_history[k - 1];
+    end
+    phase_history[0] = core.ring.phase + ($realtime - core.ring.edge_time) * 1e-12 * core.ring.frequency;
+    time_history[0] = $realtime;
+    if (filled < WINDOW + 1) filled++;
+    if (filled > WINDOW)
+      mean_frequency = (phase_history[0] - phase_history[WINDOW])
+                     / ((time_history[0] - time_history[WINDOW]) * 1e-12);
+  end
+
+  // lock only within 0.1% of the target
+  // STATUS is judged only after the address has stayed on it for a cycle,
+  // so a registered read port is judged on its own data.
+  logic status_held;
+  real target;
+
+  always @(posedge REF) begin
+    status_held <= (reg_addr == STATUS);
+    if (status_held && reg_addr == STATUS && reg_rdata[0] && filled > WINDOW) begin
+      target = 2.0 * dawrim_params::F_REF * real'(int'(ebrm_s) + 128 - int'(ebrm_r))
+             / real'(int'(ebrm_s));
+      assert (mean_frequency > 0.999 * target && mean_frequency < 1.001 * target)
+        else dawrim_params::failed($sformatf("LOCKED at %.6f GHz against %.6f GHz",
+                                             mean_frequency / 1e9, target / 1e9));
+    end
+  end
+
+endmodule

@@ -1,0 +1,309 @@
+`timescale 1ps / 1fs
+
+package dawrim_params;
+
+  localparam int BANDS = 32;
+  localparam int CODES = 16;
+  localparam int MAX_POINTS = 8;
+  localparam int NETWORKS = 5;
+  localparam real F_REF = 250e6;
+
+  // fitted block values, SI units
+  real vdd;
+  real pfd_reset;
+  real r1, c1, c2, r3, c3;
+  real preset_tap [4];
+  real preset_resistance [4];
+  int  ring_points;
+  real ring_vctrl [MAX_POINTS];
+  real ring_table [BANDS][MAX_POINTS];
+  int  pump_points;
+  real pump_vctrl [MAX_POINTS];
+  real pump_up [CODES][MAX_POINTS];
+  real pump_dn [CODES][MAX_POINTS];
+  bit  loaded = 1'b0;
+
+  // run-time settings of a testbench
+  real ring_scale = 1.0;
+  real ring_correction = 1.0;
+  real ring_ceiling = 0.0;
+  real pump_step = 250.0;
+  int  assertion_failures = 0;
+
+  // filter modes of each network: 0 without preset, 1 + PRESET_SEL with it
+  real mode_rate [NETWORKS][3];
+  real mode_shape [NETWORKS][3][3];
+  real mode_inverse [NETWORKS][3][3];
+
+  typedef struct {
+    bit  valid;
+    real start;
+    int  network;
+    real state [3];
+    real drive [3];
+  } filter_segment_t;
+
+  function automatic void failed(string what);
+    assertion_failures++;
+    $display("assertion failed at %0.3f ps: %s", $realtime, what);
+  endfunction
+
+  // reader
+  // The file is a list of records separated by white space. Each record is
+  // a key, an index, a count and that many numbers in SI units:
+  //   vdd 0 1 V             pfd_reset 0 1 s
+  //   filter 0 5 R1 C1 C2 R3 C3
+  //   preset SEL 2 Vtap Rsource            for SEL 0 to 3
+  //   ring_vctrl 0 N V...   ring BAND N Hz...
+  //   pump_vctrl 0 N V...   pump_up CODE N A...   pump_dn CODE N A...
+  // Every band and code must be given on the grid of its table.
+  function automatic void load(string path);
+    int fd, found, index, count, seen;
+    string key;
+    real values [MAX_POINTS];
+
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model parameters: cannot open %s", path);
+    seen = 0;
+    ring_points = 0;
+    pump_points = 0;
+    forever begin
+      found = $fscanf(fd, "%s", key);
+      if (found != 1) break;
+      found = $fscanf(fd, "%d %d", index, count);
+      if (found != 2 || count < 1 || count > MAX_POINTS)
+        $fatal(1, "model parameters: bad record header after %s", key);
+      for (int i = 0; i < count; i++) begin
+        found = $fscanf(fd, "%f", values[i]);
+        if (found != 1) $fatal(1, "model parameters: %s %0d lacks a number", key, index);
+      end
+
+      case (key)
+        "vdd": vdd = values[0];
+        "pfd_reset": pfd_reset = values[0];
+        "filter": begin
+          if (count != 5) $fatal(1, "model parameters: filter needs 5 values");
+          r1 = values[0]; c1 = values[1]; c2 = values[2]; r3 = values[3]; c3 = values[4];
+        end
+        "preset": begin
+          if (index < 0 || index > 3 || count != 2) $fatal(1, "model parameters: bad preset record");
+          preset_tap[index] = values[0];
+          preset_resistance[index] = values[1];
+        end
+        "ring_vctrl": begin
+          ring_points = count;
+          for (int i = 0; i < count; i++) ring_vctrl[i] = values[i];
+        end
+        "ring": begin
+          if (index < 0 || index >= BANDS || count != ring_points)
+            $fatal(1, "model parameters: ring band %0d off the grid", index);
+          for (int i = 0; i < count; i++) ring_table[index][i] = values[i];
+        end
+        "pump_vctrl": begin
+          pump_points = count;
+          for (int i = 0; i < count; i++) pump_vctrl[i] = values[i];
+        end
+        "pump_up", "pump_dn": begin
+          if (index < 0 || index >= CODES || count != pump_points)
+            $fatal(1, "model parameters: %s code %0d off the grid", key, index);
+          for (int i = 0; i < count; i++) begin
+            if (key == "pump_up") pump_up[index][i] = values[i];
+            else pump_dn[index][i] = values[i];
+          end
+        end
+        default: $fatal(1, "model parameters: unknown key %s", key);
+      endcase
+      seen++;
+    end
+    $fclose(fd);
+
+    // 3 scalars, 4 preset taps, 2 grids, 32 bands, 32 pump rows
+    if (seen != 3 + 4 + 2 + BANDS + 2 * CODES)
+      $fatal(1, "model parameters: %0d records in %s, %0d expected", seen, path,
+             3 + 4 + 2 + BANDS + 2 * CODES);
+    if (ring_points < 3) $fatal(1, "model parameters: the ring needs three control voltages");
+    if (pump_points < 2) $fatal(1, "model parameters: the pump needs two control voltages");
+    for (int k = 0; k < NETWORKS; k++) filter_modes(k);
+    loaded = 1'b1;
+  endfunction
+
+  // ring table
+  // Each interval uses the quadratic through its own two points and the next
+  // one (the last interval looks back), and the ends extend along that
+  // quadratic's slope.
+  function automatic real quadratic(real x0, real x1, real x2, real y0, real y1, real y2,
+                                    real x, output real slope);
+    real l0, l1, l2;
+    l0 = (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2));
+    l1 = (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2));
+    l2 = (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1));
+    slope = y0 * (2 * x - x1 - x2) / ((x0 - x1) * (x0 - x2))
+          + y1 * (2 * x - x0 - x2) / ((x1 - x0) * (x1 - x2))
+          + y2 * (2 * x - x0 - x1) / ((x2 - x0) * (x2 - x1));
+    return y0 * l0 + y1 * l1 + y2 * l2;
+  endfunction
+
+  function automatic real ring_frequency(int band, real vctrl);
+    int last, first;
+    real x, value, slope;
+
+    last = ring_points - 1;
+    x = vctrl;
+    if (x < ring_vctrl[0]) x = ring_vctrl[0];
+    if (x > ring_vctrl[last]) x = ring_vctrl[last];
+    first = 0;
+    while (first < last - 2 && x > ring_vctrl[first + 1]) first++;
+    value = quadratic(ring_vctrl[first], ring_vctrl[first + 1], ring_vctrl[first + 2],
+                      ring_table[band][first], ring_table[band][first + 1],
+                      ring_table[band][first + 2], x, slope);
+    value += slope * (vctrl - x);
+    if (value < 0.1 * ring_table[band][0]) value = 0.1 * ring_table[band][0];
+    return value;
+  endfunction
+
+  function automatic real ring_output(int band, real vctrl);
+    real value;
+    value = ring_scale * ring_correction * ring_frequency(band, vctrl);
+    if (ring_ceiling > 0.0 && value > ring_ceiling) value = ring_ceiling;
+    return value;
+  endfunction
+
+  // pump table
+  // The up current falls to zero at VDD and the down current at ground,
+  // linearly from the grid's ends, so a railed loop stops at the rail.
+  function automatic real pump_current(int code, real vctrl, bit down);
+    int last, k;
+    real a, b, frac;
+
+    last = pump_points - 1;
+    a = down ? pump_dn[code][0] : pump_up[code][0];
+    b = down ? pump_dn[code][last] : pump_up[code][last];
+    if (vctrl <= pump_vctrl[0]) begin
+      if (!down) return a;
+      return (vctrl <= 0.0) ? 0.0 : a * vctrl / pump_vctrl[0];
+    end
+    if (vctrl >= pump_vctrl[last]) begin
+      if (down) return b;
+      return (vctrl >= vdd) ? 0.0 : b * (vdd - vctrl) / (vdd - pump_vctrl[last]);
+    end
+    k = 0;
+    while (vctrl > pump_vctrl[k + 1]) k++;
+    frac = (vctrl - pump_vctrl[k]) / (pump_vctrl[k + 1] - pump_vctrl[k]);
+    a = down ? pump_dn[code][k] : pump_up[code][k];
+    b = down ? pump_dn[code][k + 1] : pump_up[code][k + 1];
+    return a + frac * (b - a);
+  endfunction
+
+  // filter modes
+  // C dv/dt = -G v + u is made symmetric as M = C^-1/2 G C^-1/2 and
+  // diagonalised by Jacobi rotations, so v = C^-1/2 Q z with z decaying
+  // at the eigenvalues of M. One rate is zero without the preset.
+  function automatic void filter_modes(int network);
+    real m [3][3], q [3][3], root [3], g1, g3, gs, theta, t, c, s, mpq, mqp;
+    int p, r;
+
+    g1 = 1.0 / r1;
+    g3 = 1.0 / r3;
+    gs = (network == 0) ? 0.0 : 1.0 / preset_resistance[network - 1];
+    root[0] = $sqrt(c1);
+    root[1] = $sqrt(c2);
+    root[2] = $sqrt(c3);
+    m[0][0] = (g1 + gs) / c1;
+    m[1][1] = (g1 + g3) / c2;
+    m[2][2] = g3 / c3;
+    m[0][1] = -g1 / (root[0] * root[1]);
+    m[1][0] = m[0][1];
+    m[1][2] = -g3 / (root[1] * root[2]);
+    m[2][1] = m[1][2];
+    m[0][2] = 0.0;
+    m[2][0] = 0.0;
+    for (int i = 0; i < 3; i++)
+      for (int j = 0; j < 3; j++) q[i][j] = (i == j) ? 1.0 : 0.0;
+
+    for (int sweep = 0; sweep < 50; sweep++) begin
+      if (m[0][1] * m[0][1] + m[0][2] * m[0][2] + m[1][2] * m[1][2]
+          <= 1e-30 * (m[0][0] * m[0][0] + m[1][1] * m[1][1] + m[2][2] * m[2][2])) break;
+      for (int pair = 0; pair < 3; pair++) begin
+        p = (pair == 2) ? 1 : 0;
+        r = (pair == 0) ? 1 : 2;
+        if (m[p][r] != 0.0) begin
+          theta = (m[r][r] - m[p][p]) / (2.0 * m[p][r]);
+          t = ((theta >= 0.0) ? 1.0 : -1.0) / (((theta < 0.0) ? -theta : theta) + $sqrt(theta * theta + 1.0));
+          c = 1.0 / $sqrt(t * t + 1.0);
+          s = t * c;
+          for (int k = 0; k < 3; k++) begin
+            mpq = m[k][p];
+            mqp = m[k][r];
+            m[k][p] = c * mpq - s * mqp;
+            m[k][r] = s * mpq + c * mqp;
+          end
+          for (int k = 0; k < 3; k++) begin
+            mpq = m[p][k];
+            mqp = m[r][k];
+            m[p][k] = c * mpq - s * mqp;
+            m[r][k] = s * mpq + c * mqp;
+          end
+          for (int k = 0; k < 3; k++) begin
+            mpq = q[k][p];
+            mqp = q[k][r];
+            q[k][p] = c * mpq - s * mqp;
+            q[k][r] = s * mpq + c * mqp;
+          end
+        end
+      end
+    end
+
+    for (int k = 0; k < 3; k++) begin
+      mode_rate[network][k] = m[k][k];
+      for (int i = 0; i < 3; i++) begin
+        mode_shape[network][i][k] = q[i][k] / root[i];
+        mode_inverse[network][k][i] = q[i][k] * root[i];
+      end
+    end
+  endfunction
+
+  // (exp(x) - 1) / x, exact near zero
+  function automatic real growth(real x);
+    if (x > -1e-6 && x < 1e-6) return 1.0 + x / 2.0 + x * x / 6.0;
+    return ($exp(x) - 1.0) / x;
+  endfunction
+
+  // segment of constant inputs from START (ps): pump current into the
+  // ICP node, and the preset tap through its source resistance when on
+  function automatic filter_segment_t filter_segment(real start, int network, real voltage [3],
+                                                     real current);
+    filter_segment_t segment;
+    real input_rate [3];
+
+    input_rate[0] = (network == 0) ? 0.0
+                  : preset_tap[network - 1] / (preset_resistance[network - 1] * c1);
+    input_rate[1] = current / c2;
+    input_rate[2] = 0.0;
+    segment.valid = 1'b1;
+    segment.start = start;
+    segment.network = network;
+    for (int k = 0; k < 3; k++) begin
+      segment.state[k] = 0.0;
+      segment.drive[k] = 0.0;
+      for (int i = 0; i < 3; i++) begin
+        segment.state[k] += mode_inverse[network][k][i] * voltage[i];
+        segment.drive[k] += mode_inverse[network][k][i] * input_rate[i];
+      end
+    end
+    return segment;
+  endfunction
+
+  function automatic real filter_voltage(filter_segment_t segment, int node, real now);
+    real span, x, value;
+
+    span = (now - segment.start) * 1e-12;
+    value = 0.0;
+    for (int k = 0; k < 3; k++) begin
+      x = -mode_rate[segment.network][k] * span;
+      value += mode_shape[segment.network][node][k]
+             * ($exp(x) * segment.state[k] + segment.drive[k] * span * growth(x));
+    end
+    return value;
+  endfunction
+
+endpackage

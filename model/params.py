@@ -1,0 +1,181 @@
+"""Parameter file of the real-number model, and the same tables in Python.
+
+The interpolation here must match model/dawrim_params.sv, where the file's
+format is given.
+"""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 32
+CODES = 16
+MAX_POINTS = 8
+F_REF = 250e6
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass
+class ModelParameters:
+    vdd: float
+    pfd_reset: float                 # s
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+    preset_tap: list                 # V, PRESET_SEL 0 to 3
+    preset_resistance: list          # Ohm, same order
+    ring_vctrl: np.ndarray           # V
+    ring: np.ndarray                 # Hz, [band, point]
+    pump_vctrl: np.ndarray           # V
+    pump_up: np.ndarray              # A, [code, point]
+    pump_dn: np.ndarray              # A, [code, point]
+
+    def __post_init__(self):
+        self.ring_vctrl = np.asarray(self.ring_vctrl, dtype=float)
+        self.ring = np.asarray(self.ring, dtype=float)
+        self.pump_vctrl = np.asarray(self.pump_vctrl, dtype=float)
+        self.pump_up = np.asarray(self.pump_up, dtype=float)
+        self.pump_dn = np.asarray(self.pump_dn, dtype=float)
+        self.check()
+
+    def check(self):
+        if not 3 <= self.ring_vctrl.size <= MAX_POINTS or np.any(np.diff(self.ring_vctrl) <= 0):
+            raise ParameterError("ring grid needs 3 to 8 rising control voltages")
+        if not 2 <= self.pump_vctrl.size <= MAX_POINTS or np.any(np.diff(self.pump_vctrl) <= 0):
+            raise ParameterError("pump grid needs 2 to 8 rising control voltages")
+        if self.ring.shape != (BANDS, self.ring_vctrl.size):
+            raise ParameterError(f"ring table is {self.ring.shape}, not {BANDS} bands on the grid")
+        for name in ("pump_up", "pump_dn"):
+            if getattr(self, name).shape != (CODES, self.pump_vctrl.size):
+                raise ParameterError(f"{name} is not {CODES} codes on the grid")
+        if len(self.preset_tap) != 4 or len(self.preset_resistance) != 4:
+            raise ParameterError("four preset taps and resistances are needed")
+        values = [self.vdd, self.pfd_reset, self.r1, self.c1, self.c2, self.r3, self.c3,
+                  *self.preset_resistance]
+        tables = [self.ring, self.pump_up, self.pump_dn]
+        if not all(np.isfinite(v) and v > 0 for v in values) or not all(np.all(t > 0) for t in tables):
+            raise ParameterError("a value is missing, zero or negative")
+
+    # file
+
+    def write(self, path):
+        lines = [f"vdd 0 1 {self.vdd:.9g}", f"pfd_reset 0 1 {self.pfd_reset:.9g}",
+                 "filter 0 5 " + " ".join(f"{v:.9g}" for v in (self.r1, self.c1, self.c2, self.r3, self.c3))]
+        for sel in range(4):
+            lines.append(f"preset {sel} 2 {self.preset_tap[sel]:.9g} {self.preset_resistance[sel]:.9g}")
+        lines.append(_row("ring_vctrl", 0, self.ring_vctrl))
+        lines += [_row("ring", band, self.ring[band]) for band in range(BANDS)]
+        lines.append(_row("pump_vctrl", 0, self.pump_vctrl))
+        lines += [_row("pump_up", code, self.pump_up[code]) for code in range(CODES)]
+        lines += [_row("pump_dn", code, self.pump_dn[code]) for code in range(CODES)]
+        Path(path).write_text("\n".join(lines) + "\n")
+        return Path(path)
+
+    @classmethod
+    def read(cls, path):
+        tokens = Path(path).read_text().split()
+        records = {}
+        pos = 0
+        try:
+            while pos < len(tokens):
+                key, index, count = tokens[pos], int(tokens[pos + 1]), int(tokens[pos + 2])
+                if not 1 <= count <= MAX_POINTS:
+                    raise ParameterError(f"{path}: bad count in record {key}")
+                values = [float(v) for v in tokens[pos + 3:pos + 3 + count]]
+                if len(values) != count:
+                    raise ParameterError(f"{path}: record {key} {index} is cut short")
+                if (key, index) in records:
+                    raise ParameterError(f"{path}: record {key} {index} given twice")
+                records[key, index] = values
+                pos += 3 + count
+        except (IndexError, ValueError) as error:
+            raise ParameterError(f"{path}: unreadable record near token {pos}: {error}") from None
+
+        def take(key, index=0):
+            if (key, index) not in records:
+                raise ParameterError(f"{path}: no record {key} {index}")
+            return records.pop((key, index))
+
+        r1, c1, c2, r3, c3 = take("filter")
+        presets = [take("preset", sel) for sel in range(4)]
+        params = cls(
+            vdd=take("vdd")[0], pfd_reset=take("pfd_reset")[0], r1=r1, c1=c1, c2=c2, r3=r3, c3=c3,
+            preset_tap=[p[0] for p in presets], preset_resistance=[p[1] for p in presets],
+            ring_vctrl=take("ring_vctrl"), ring=[take("ring", b) for b in range(BANDS)],
+            pump_vctrl=take("pump_vctrl"), pump_up=[take("pump_up", c) for c in range(CODES)],
+            pump_dn=[take("pump_dn", c) for c in range(CODES)])
+        if records:
+            raise ParameterError(f"{path}: unknown records {sorted(records)[:3]}")
+        return params
+
+    # tables
+
+    def ring_frequency(self, band, vctrl):
+        """Frequency of BAND at VCTRL from the table (no scale or correction), in Hz."""
+        grid, row = self.ring_vctrl, self.ring[band]
+        last = grid.size - 1
+        x = min(max(vctrl, grid[0]), grid[last])
+        first = 0
+        while first < last - 2 and x > grid[first + 1]:
+            first += 1
+        points = slice(first, first + 3)
+        value, slope = _quadratic(grid[points], row[points], x)
+        value += slope * (vctrl - x)
+        return max(value, 0.1 * row[0])
+
+    def ring_gain(self, band, vctrl, step=1e-4):
+        """Slope of the ring's frequency at VCTRL, in Hz/V."""
+        return (self.ring_frequency(band, vctrl + step) - self.ring_frequency(band, vctrl - step)) / (2 * step)
+
+    def rest_voltage(self, band, frequency):
+        """Control voltage at which BAND runs at FREQUENCY, by bisection over 0 to VDD."""
+        low, high = 0.0, self.vdd
+        if not self.ring_frequency(band, low) <= frequency <= self.ring_frequency(band, high):
+            raise ParameterError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if self.ring_frequency(band, middle) < frequency:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def pump_current(self, code, vctrl, down=False):
+        grid = self.pump_vctrl
+        row = self.pump_dn[code] if down else self.pump_up[code]
+        if vctrl <= grid[0]:
+            if not down:
+                return row[0]
+            return 0.0 if vctrl <= 0 else row[0] * vctrl / grid[0]
+        if vctrl >= grid[-1]:
+            if down:
+                return row[-1]
+            return 0.0 if vctrl >= self.vdd else row[-1] * (self.vdd - vctrl) / (self.vdd - grid[-1])
+        return float(np.interp(vctrl, grid, row))
+
+    def icp(self, code, vctrl):
+        """Mean of the up and down currents, the pump's gain in the linear model."""
+        return 0.5 * (self.pump_current(code, vctrl) + self.pump_current(code, vctrl, down=True))
+
+
+def _row(key, index, values):
+    values = np.asarray(values, dtype=float)
+    return f"{key} {index} {values.size} " + " ".join(f"{v:.9g}" for v in values)
+
+
+def _quadratic(x, y, at):
+    x0, x1, x2 = x
+    y0, y1, y2 = y
+    value = (y0 * (at - x1) * (at - x2) / ((x0 - x1) * (x0 - x2))
+             + y1 * (at - x0) * (at - x2) / ((x1 - x0) * (x1 - x2))
+             + y2 * (at - x0) * (at - x1) / ((x2 - x0) * (x2 - x1)))
+    slope = (y0 * (2 * at - x1 - x2) / ((x0 - x1) * (x0 - x2))
+             + y1 * (2 * at - x0 - x2) / ((x1 - x0) * (x1 - x2))
+             + y2 * (2 * at - x0 - x1) / ((x2 - x0) * (x2 - x1)))
+    return value, slope
