@@ -83,6 +83,8 @@ module loop_tb;
     reset_max = -1.0;
 
     wait (dut.segment.valid);
+    void'($value$plusargs("scale=%f", dawrim_params::ring_scale));
+    void'($value$plusargs("ceiling=%f", dawrim_params::ring_ceiling));
     if ($value$plusargs("rest=%f", rest))
       dawrim_params::ring_correction = target() / dawrim_params::ring_frequency(band_code, rest);
 

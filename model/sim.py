@@ -72,7 +72,7 @@ def read_summary(path):
 
 
 def run_loop(params, folder, band, trim, vctrl, stop, s=5, r=-19, c1=None, icp=None, rest=None,
-             ref=None, edges=None, release=3e-9, timeout=600):
+             ref=None, edges=None, release=3e-9, scale=None, ceiling=None, timeout=600):
     """Run the closed-loop testbench once.
 
     PARAMS is a parameter file. REF holds the reference edges (s) from the
@@ -94,6 +94,10 @@ def run_loop(params, folder, band, trim, vctrl, stop, s=5, r=-19, c1=None, icp=N
         args.append(f"+icp={icp:.9g}")
     if rest is not None:
         args.append(f"+rest={rest:.9g}")
+    if scale is not None:
+        args.append(f"+scale={scale:.9g}")
+    if ceiling is not None:
+        args.append(f"+ceiling={ceiling:.9g}")
     if edges is not None:
         args += [f"+edges_from={edges[0] / PS:.4f}", f"+edges_to={edges[1] / PS:.4f}"]
     if ref is not None:

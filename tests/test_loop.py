@@ -4,6 +4,7 @@ import pytest
 from benches import ebrm as ebrm_bench
 from benches import loop as bench
 from dawrim import spice
+from model import fit
 from model.linear import Loop, phase_step
 from model.pulses import ideal_error, pattern, pulse_positions
 
@@ -23,17 +24,17 @@ Cw_c1 c1 VSS {cwire}
 
 
 def test_spice_numbers():
-    assert bench.spice_number("30k") == pytest.approx(3e4)
-    assert bench.spice_number("0.47p") == pytest.approx(0.47e-12)
-    assert bench.spice_number("1meg") == pytest.approx(1e6)
-    assert bench.spice_number("2.5") == pytest.approx(2.5)
+    assert fit.spice_number("30k") == pytest.approx(3e4)
+    assert fit.spice_number("0.47p") == pytest.approx(0.47e-12)
+    assert fit.spice_number("1meg") == pytest.approx(1e6)
+    assert fit.spice_number("2.5") == pytest.approx(2.5)
     with pytest.raises(spice.SimulationError):
-        bench.spice_number("3x")
+        fit.spice_number("3x")
 
 
 def test_filter_values_follow_the_corner_spread():
     corner = {"rscale": 1.2, "cscale": 0.8, "cwire": 0.15e-15}
-    values = bench.loop_filter(FILTER, corner)
+    values = fit.loop_filter(FILTER, corner)
     assert values["r1"] == pytest.approx(36e3)
     assert values["r3"] == pytest.approx(72e3)
     assert values["c1"] == pytest.approx(22.4e-12)
@@ -44,9 +45,9 @@ def test_filter_values_follow_the_corner_spread():
 def test_filter_values_missing_element_fails():
     corner = {"rscale": 1.0, "cscale": 1.0, "cwire": 0.15e-15}
     with pytest.raises(spice.SimulationError):
-        bench.loop_filter(FILTER.replace("R3 ICP VCTRL {60k*rscale}\n", ""), corner)
+        fit.loop_filter(FILTER.replace("R3 ICP VCTRL {60k*rscale}\n", ""), corner)
     with pytest.raises(spice.SimulationError):
-        bench.loop_filter("* nothing here\n", corner)
+        fit.loop_filter("* nothing here\n", corner)
 
 
 def test_aligned_reference_has_zero_mean_error():

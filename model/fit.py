@@ -1,0 +1,370 @@
+"""Block measurements at one corner and the model's parameter file.
+
+Under signoff it reads the corner from the environment and writes into the
+run folder; with --corner it runs on its own into build/dev/model/CORNER.
+"""
+
+import argparse
+import re
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches import digital
+from benches import ring as ring_bench
+from dawrim import spice
+from dawrim.measure import MeasureError, edge_times
+from dawrim.stimulus import driven
+from model.params import BANDS, CODES, ModelParameters
+
+CELLS = ["pfd", "cp", "lf", "ring", "tspc", "cntdiv", "ebrm", "bias", "outbuf"]
+RING_VCTRL = (0.2, 0.35, 0.5)
+PUMP_VCTRL = (0.1, 0.2, 0.35, 0.5, 0.6)
+PRESET_PROBE = (0.2, 0.4)
+WORKERS = 2
+
+# ring staircase (s)
+RING_START = 1.5e-9
+RING_SETTLE = 0.3e-9
+RING_PERIODS = 3
+RING_STEP = "2p"
+RING_EDGE = 50e-12
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+# filter values from the netlist
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip(), re.I)
+    if not match:
+        raise spice.SimulationError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SUFFIX.get((match.group(2) or "").lower(), 1.0)
+
+
+def filter_values(netlist, params):
+    """Resistors and capacitors of the lf subcircuit, evaluated with the corner's parameters."""
+    body = re.search(r"^\.subckt\s+lf\b(.*?)^\.ends", netlist, re.S | re.M | re.I)
+    if not body:
+        raise spice.SimulationError("no lf subcircuit in the netlist")
+    values = {}
+    for line in body.group(1).splitlines():
+        parts = line.split()
+        if len(parts) < 4 or parts[0][0].upper() not in "RC" or parts[0].lower().startswith("cw"):
+            continue
+        value = 1.0
+        for term in parts[3].strip("{}'").split("*"):
+            term = term.strip()
+            value *= params[term] if term in params else spice_number(term)
+        values[parts[0].upper()] = (parts[1].lower(), parts[2].lower(), value)
+    return values
+
+
+def loop_filter(netlist, corner):
+    """R1, C1, C2, R3, C3 and the preset's series resistance (0 when there is none)."""
+    params = {k: corner[k] for k in ("rscale", "cscale", "cwire")}
+    found = {"rpreset": 0.0}
+    for name, (a, b, value) in filter_values(netlist, params).items():
+        pins = {a, b}
+        if name.startswith("R") and pins == {"icp", "c1"}:
+            found["r1"] = value
+        elif name.startswith("R") and pins == {"icp", "vctrl"}:
+            found["r3"] = value
+        elif name.startswith("R") and pins == {"preset", "c1"}:
+            found["rpreset"] = value
+        elif name.startswith("C") and "c1" in pins:
+            found["c1"] = value
+        elif name.startswith("C") and "icp" in pins:
+            found["c2"] = value
+        elif name.startswith("C") and "vctrl" in pins:
+            found["c3"] = value
+    missing = {"r1", "r3", "c1", "c2", "c3"} - set(found)
+    if missing:
+        raise spice.SimulationError(f"lf subcircuit lacks {sorted(missing)}")
+    return found
+
+
+# ring: every band over a staircase of control voltages
+
+def staircase(plateau):
+    """PWL points of VCTRL and the (start, stop) of each plateau's measurement."""
+    points = [(0.0, RING_VCTRL[0])]
+    windows = []
+    start = RING_START
+    for k, vctrl in enumerate(RING_VCTRL):
+        if k:
+            points += [(start, RING_VCTRL[k - 1]), (start + RING_EDGE, vctrl)]
+            start += RING_EDGE
+        windows.append((start, start + plateau))
+        start += plateau
+    return points, windows
+
+
+def ring_deck(includes, band, vdd, plateau, name):
+    points, windows = staircase(plateau)
+    pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    bits = "".join(f"Vband{i} band{i} 0 {vdd if band >> i & 1 else 0}\n" for i in range(5))
+    deck = f"""* ring band {band} over its control staircase, with its own loads
+{includes}
+Vdd vdd 0 {vdd}
+Vctrl vctrl 0 pwl({pwl})
+{bits}
+xring vctrl band4 band3 band2 band1 band0 p n vdd 0 ring
+xout p n clkout vdd 0 outbuf
+Cload clkout 0 50f
+xtspc p n ck ckb vdd 0 tspc
+xtspc_count p n ckc ckcb vdd 0 tspc
+Cck ck 0 3f
+Cckb ckb 0 3f
+Cckc ckc 0 3f
+Cckcb ckcb 0 3f
+Cw_p p 0 {{cwire}}
+Cw_n n 0 {{cwire}}
+Cw_ck ck 0 {{cwire}}
+Cw_ckb ckb 0 {{cwire}}
+Cw_ckc ckc 0 {{cwire}}
+Cw_ckcb ckcb 0 {{cwire}}
+.option method=trap
+.tran 1p {windows[-1][1]:.6e} 0 {RING_STEP} uic
+.control
+run
+wrdata {name}.data v(p)
+echo DECK_DONE
+.endc
+.end
+"""
+    return deck, windows
+
+
+def ring_row(includes, band, vdd, folder, guess):
+    """Frequency of BAND at every staircase voltage.
+
+    GUESS (Hz) sets the plateau length; a plateau with too few periods is
+    run again, longer, from the slowest frequency seen.
+    """
+    for _ in range(3):
+        plateau = RING_SETTLE + (RING_PERIODS + 1.5) / guess
+        name = f"ring_b{band}"
+        deck, windows = ring_deck(includes, band, vdd, plateau, name)
+        spice.run(name, deck, folder)
+        wave = spice.read_wrdata(Path(folder) / f"{name}.data", ["p"])
+        t, v = wave["time"], wave["p"]
+        row, short = [], False
+        for start, stop in windows:
+            inside = (t >= start) & (t <= stop)
+            edges = edge_times(t[inside], v[inside], vdd / 2)
+            edges = edges[edges >= start + RING_SETTLE]
+            if edges.size < RING_PERIODS + 1:
+                short = True
+                if edges.size >= 2:
+                    guess = min(guess, (edges.size - 1) / (edges[-1] - edges[0]))
+                else:
+                    guess /= 3
+                break
+            row.append(ring_frequency(t[inside], v[inside], vdd, start + RING_SETTLE))
+        if not short:
+            return np.array(row)
+        note(f"ring band {band}: a plateau was short, run again for {guess / 1e9:.2f} GHz")
+    raise MeasureError(f"band {band}: too few periods on a plateau after three runs")
+
+
+def ring_table(includes, vdd, folder, pool):
+    """Frequency of every band at RING_VCTRL.
+
+    Higher codes are mostly slower, so a band's plateaus are sized from the
+    band below it, or from the slowest band measured so far.
+    """
+    done = {}
+
+    def job(band):
+        if band - 1 in done:
+            guess = 0.85 * done[band - 1][0]
+        else:
+            guess = 0.85 * min((row[0] for row in done.values()), default=4.7e9)
+        done[band] = ring_row(includes, band, vdd, folder, guess)
+        return done[band]
+
+    rows = list(pool.map(job, range(BANDS)))
+    return np.array(rows)
+
+
+def ring_frequency(t, v, vdd, settle):
+    """The ring bench's own frequency measurement over one plateau."""
+    return ring_bench.frequency(t, v, vdd, settle=settle, periods=RING_PERIODS)
+
+
+# pump: up and down current of every code at every control voltage
+
+def pump_deck(includes, vdd):
+    controls = {"en": ("EN", 1), "pe": ("PE", 0), "ps1": ("PS1", 0), "ps0": ("PS0", 1),
+                "up": ("UP", 0), "upb": ("UPB", 1), "dn": ("DN", 0), "dnb": ("DNB", 1)}
+    controls.update({f"t{i}": (f"T{i}", 0) for i in range(4)})
+    sources = "".join(driven(name, f"dc {vdd * bit}", net) for name, (net, bit) in controls.items())
+    lines = []
+    for point, vctrl in enumerate(PUMP_VCTRL):
+        lines.append(f"alter vicp dc={vctrl}")
+        for code in range(CODES):
+            for i in range(4):
+                lines.append(f"alter vt{i} dc={vdd if code >> i & 1 else 0}")
+            lines += [f"alter vup dc={vdd}", f"alter vupb dc=0", "op",
+                      f"let iup = i(vicp)", f'echo "up_{code}_{point} = $&iup"',
+                      f"alter vup dc=0", f"alter vupb dc={vdd}",
+                      f"alter vdn dc={vdd}", f"alter vdnb dc=0", "op",
+                      f"let idn = -i(vicp)", f'echo "dn_{code}_{point} = $&idn"',
+                      f"alter vdn dc=0", f"alter vdnb dc={vdd}"]
+    body = "\n".join(lines)
+    return f"""* pump currents, every trim code at every control voltage
+{includes}
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+{sources}
+xbias EN IREF PE PS1 PS0 PRESET VDD VSS bias
+xcp UP UPB DN DNB T3 T2 T1 T0 IREF ICP VDD VSS cp
+Vpreset PRESET 0 0.35
+Vicp ICP 0 0.35
+Cw_iref IREF VSS {{cwire}}
+.control
+{body}
+echo DECK_DONE
+.endc
+.end
+"""
+
+
+def trim_currents(includes, folder, vdd, vctrls, codes):
+    """Up and down current (A) of every code at every VCTRL, as [code, point] arrays."""
+    if tuple(vctrls) != PUMP_VCTRL or list(codes) != list(range(CODES)):
+        raise MeasureError("the pump deck covers the fixed grid only")
+    includes += spice.bench_cells(folder, ["INVx1"])
+    log = spice.run("pump", pump_deck(includes, vdd), folder)
+    up = np.array([[spice.measured(log, f"up_{c}_{k}") for k in range(len(vctrls))] for c in codes])
+    down = np.array([[spice.measured(log, f"dn_{c}_{k}") for k in range(len(vctrls))] for c in codes])
+    return up, down
+
+
+# preset: Thevenin source of each PRESET_SEL code
+
+def preset_deck(includes, vdd):
+    controls = {"en": ("EN", 1), "pe": ("PE", 1), "ps1": ("PS1", 0), "ps0": ("PS0", 0)}
+    sources = "".join(driven(name, f"dc {vdd * bit}", net) for name, (net, bit) in controls.items())
+    lines = []
+    for code in range(4):
+        lines += [f"alter vps1 dc={vdd if code >> 1 & 1 else 0}", f"alter vps0 dc={vdd if code & 1 else 0}"]
+        for k, level in enumerate(PRESET_PROBE):
+            lines += [f"alter vhold dc={level}", "op", "let drive = i(vhold)",
+                      f'echo "preset_{code}_{k} = $&drive"']
+    body = "\n".join(lines)
+    return f"""* preset taps and their source resistance
+{includes}
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
+{sources}
+xbias EN IREF PE PS1 PS0 PRESET VDD VSS bias
+Viref IREF 0 0.25
+Vhold PRESET 0 0.35
+.control
+{body}
+echo DECK_DONE
+.endc
+.end
+"""
+
+
+def thevenin(levels, currents):
+    """Open-circuit voltage and source resistance from currents drawn at two voltages.
+
+    A current is positive when it flows out of the source into the probe.
+    """
+    (v1, v2), (i1, i2) = levels, currents
+    if i1 == i2:
+        raise MeasureError("the preset draws the same current at both probe voltages")
+    resistance = -(v2 - v1) / (i2 - i1)
+    if resistance <= 0:
+        raise MeasureError(f"preset source resistance is not positive ({resistance:g} Ohm)")
+    return v1 + i1 * resistance, resistance
+
+
+def preset_sources(includes, folder, vdd):
+    includes += spice.bench_cells(folder, ["INVx1"])
+    log = spice.run("preset", preset_deck(includes, vdd), folder)
+    taps, resistances = [], []
+    for code in range(4):
+        currents = [spice.measured(log, f"preset_{code}_{k}") for k in range(len(PRESET_PROBE))]
+        tap, resistance = thevenin(PRESET_PROBE, currents)
+        taps.append(tap)
+        resistances.append(resistance)
+    return taps, resistances
+
+
+# detector
+
+def pfd_reset(includes, folder, vdd):
+    """The detector bench's reset pulse, in seconds."""
+    figures = dict(digital.bench_pfd(folder, includes + spice.bench_cells(folder, ["INVx1"]), vdd))
+    return figures["pfd_reset_ps"] * 1e-12
+
+
+# the fit
+
+def fit(folder, includes, corner, netlist):
+    """Measure every block and return the model's parameters."""
+    folder = Path(folder)
+    vdd = corner["vdd"]
+    lf = loop_filter(netlist, corner)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        pump = pool.submit(trim_currents, includes, spice.spiceinit(folder / "pump"), vdd,
+                           PUMP_VCTRL, range(CODES))
+        preset = pool.submit(preset_sources, includes, spice.spiceinit(folder / "preset"), vdd)
+        detector = pool.submit(pfd_reset, includes, spice.spiceinit(folder / "pfd"), vdd)
+        ring = ring_table(includes, vdd, spice.spiceinit(folder / "ring"), pool)
+        up, down = pump.result()
+        taps, resistances = preset.result()
+        reset = detector.result()
+    return ModelParameters(
+        vdd=vdd, pfd_reset=reset, r1=lf["r1"], c1=lf["c1"], c2=lf["c2"], r3=lf["r3"], c3=lf["c3"],
+        preset_tap=taps, preset_resistance=[r + lf["rpreset"] for r in resistances],
+        ring_vctrl=RING_VCTRL, ring=ring, pump_vctrl=PUMP_VCTRL, pump_up=up, pump_dn=down)
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the real-number model at one corner.")
+    parser.add_argument("--corner", help="run on its own at this corner")
+    args = parser.parse_args()
+
+    if args.corner:
+        folder = spice.ROOT / "build/dev/model" / args.corner
+        includes = spice.standalone(folder, args.corner, CELLS)
+    else:
+        folder = spice.workdir()
+        includes = spice.includes()
+    corner = spice.corner()
+    netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
+
+    started = time.time()
+    params = fit(folder, includes, corner, netlist)
+    path = params.write(folder / "model_parameters.txt")
+    note(f"fit at {corner['name']}: {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU, "
+         f"parameters in {path}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, spice.SimulationError) as error:
+        print(f"model fit failed: {error}", file=sys.stderr)
+        sys.exit(1)

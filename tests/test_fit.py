@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from dawrim.measure import MeasureError
+from model import fit
+
+FILTER = """
+.subckt lf ICP PRESET VCTRL VSS
+C2 ICP VSS {1.2p*cscale}
+R1 ICP c1 {12k*rscale}
+C1 c1 VSS {70p*cscale}
+R3 ICP VCTRL {27k*rscale}
+C3 VCTRL VSS {0.3p*cscale}
+Rpreset PRESET c1 {10*rscale}
+Cw_c1 c1 VSS {cwire}
+.ends
+"""
+
+
+def test_thevenin_of_a_known_source():
+    # 0.35 V behind 2.6 kOhm, probed at 0.2 and 0.4 V
+    currents = [(0.35 - v) / 2.6e3 for v in (0.2, 0.4)]
+    tap, resistance = fit.thevenin((0.2, 0.4), currents)
+    assert tap == pytest.approx(0.35)
+    assert resistance == pytest.approx(2.6e3)
+    tap, resistance = fit.thevenin((0.4, 0.2), currents[::-1])
+    assert (tap, resistance) == pytest.approx((0.35, 2.6e3))
+
+
+def test_thevenin_rejects_a_flat_or_reversed_source():
+    with pytest.raises(MeasureError):
+        fit.thevenin((0.2, 0.4), (1e-5, 1e-5))
+    with pytest.raises(MeasureError):
+        fit.thevenin((0.2, 0.4), (-1e-5, 1e-5))
+
+
+def test_filter_and_preset_resistor_at_the_corner_spread():
+    values = fit.loop_filter(FILTER, {"rscale": 0.8, "cscale": 1.2, "cwire": 0.15e-15})
+    assert values["r1"] == pytest.approx(9.6e3)
+    assert values["c1"] == pytest.approx(84e-12)
+    assert values["c3"] == pytest.approx(0.36e-12)
+    assert values["rpreset"] == pytest.approx(8.0)
+    assert fit.loop_filter(FILTER.replace("Rpreset PRESET c1 {10*rscale}\n", ""),
+                           {"rscale": 1, "cscale": 1, "cwire": 0})["rpreset"] == 0.0
+
+
+def test_staircase_holds_each_voltage_over_its_window():
+    points, windows = fit.staircase(2e-9)
+    assert len(windows) == len(fit.RING_VCTRL)
+    times = np.array([t for t, _ in points])
+    levels = np.array([v for _, v in points])
+    for (start, stop), vctrl in zip(windows, fit.RING_VCTRL):
+        assert stop - start == pytest.approx(2e-9)
+        inside = (times >= start) & (times <= stop)
+        assert np.all(levels[inside] == vctrl)
+        assert np.interp(0.5 * (start + stop), times, levels) == vctrl
+    assert all(a[1] <= b[0] for a, b in zip(windows, windows[1:]))
+
+
+def test_pump_deck_reads_every_code_and_point():
+    deck = fit.pump_deck("* includes", 0.7)
+    for code in (0, 15):
+        for point in range(len(fit.PUMP_VCTRL)):
+            assert f'echo "up_{code}_{point} = $&iup"' in deck
+            assert f'echo "dn_{code}_{point} = $&idn"' in deck
+    assert deck.count("\nop\n") == 2 * 16 * len(fit.PUMP_VCTRL)
+    with pytest.raises(MeasureError):
+        fit.trim_currents("", "/nonexistent", 0.7, (0.2, 0.5), range(16))

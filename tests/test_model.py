@@ -1,0 +1,238 @@
+import numpy as np
+import pytest
+
+from dawrim.measure import MeasureError
+from model import figures, sim
+from model.linear import phase_step
+from model.params import ModelParameters, ParameterError
+
+F_REF = 250e6
+PERIOD = 1 / F_REF
+
+
+def synthetic_parameters():
+    """Loop numbers of the design, with a ring of 4.5% band steps and a 0.4/V gain."""
+    ring_vctrl = np.array([0.2, 0.35, 0.5])
+    centre = 5.2e9 * 0.955 ** np.arange(32)
+    offset = ring_vctrl - 0.35
+    ring = centre[:, None] * (1 + 0.4 * offset - 0.2 * offset**2)[None, :]
+    pump_vctrl = np.array([0.1, 0.2, 0.35, 0.5, 0.6])
+    one_x = 10.5e-6 * 2 ** ((2 * np.arange(16) - 15) / 15)
+    up = one_x[:, None] * (1 - 0.02 * (pump_vctrl - 0.35))[None, :]
+    down = one_x[:, None] * (1 + 0.02 * (pump_vctrl - 0.35))[None, :]
+    return ModelParameters(vdd=0.7, pfd_reset=48.7e-12, r1=12e3, c1=70e-12, c2=1.2e-12, r3=27e3,
+                           c3=0.3e-12, preset_tap=[0.25, 0.35, 0.45, 0.45],
+                           preset_resistance=[1.9e3, 2.6e3, 3.4e3, 3.4e3], ring_vctrl=ring_vctrl,
+                           ring=ring, pump_vctrl=pump_vctrl, pump_up=up, pump_dn=down)
+
+
+def modulated_edges(f_out, phase_peak, spur=50e6, stop=400e-9, extra=None):
+    """Edges of a clock whose phase moves by PHASE_PEAK (rad) at SPUR."""
+    ideal = np.arange(int(stop * f_out)) / f_out
+    phase = phase_peak * np.sin(2 * np.pi * spur * ideal + 0.3)
+    if extra:
+        phase += extra[1] * np.sin(2 * np.pi * extra[0] * ideal)
+    return ideal + phase / (2 * np.pi * f_out)
+
+
+# spur
+
+def test_spur_of_a_known_phase_modulation():
+    edges = modulated_edges(2.4e9, 0.01)
+    assert figures.spur_dbc(edges) == pytest.approx(20 * np.log10(0.005), abs=0.05)
+    # twice the modulation is 6 dB more
+    assert figures.spur_dbc(modulated_edges(2.4e9, 0.02)) == pytest.approx(-40.0, abs=0.05)
+
+
+def test_spur_ignores_frequency_error_and_other_tones():
+    edges = modulated_edges(4.8e9, 0.01, extra=(100e6, 0.05)) * (1 + 1e-4) + 3e-12
+    assert figures.spur_dbc(edges) == pytest.approx(-46.02, abs=0.1)
+    clean = np.arange(2000) / 2.4e9
+    assert figures.spur_dbc(clean) < -150
+
+
+def test_spur_rejects_garbled_edges():
+    with pytest.raises(MeasureError):
+        figures.spur_dbc(np.arange(20) / 2.4e9)
+    edges = modulated_edges(2.4e9, 0.01)
+    edges[10] = np.nan
+    with pytest.raises(MeasureError):
+        figures.spur_dbc(edges)
+    with pytest.raises(MeasureError):
+        figures.spur_dbc(modulated_edges(2.4e9, 0.01)[::-1])
+
+
+def test_highest_in_either_order():
+    assert figures.highest([-47.0, -33.0]) == -33.0
+    assert figures.highest([-33.0, -47.0]) == -33.0
+    with pytest.raises(MeasureError):
+        figures.highest([])
+    with pytest.raises(MeasureError):
+        figures.highest([-40.0, np.nan])
+
+
+# relock
+
+def frequency_step(start, tau, step=0.02, f_target=3.0e9, stop=6e-6):
+    ends = np.arange(1, int(stop / PERIOD)) * PERIOD
+    frequency = f_target * (1 + np.where(ends > start, step * np.exp(-(ends - start) / tau), step))
+    return ends, frequency, f_target
+
+
+def test_relock_time_of_a_known_settling():
+    ends, frequency, target = frequency_step(1e-6, 0.4e-6)
+    expected = 0.4e-6 * np.log(0.02 / 1e-3)
+    assert figures.relock_time(ends, frequency, target, 1e-6) == pytest.approx(expected, abs=PERIOD)
+    # twice the time constant, twice the time
+    ends, frequency, target = frequency_step(1e-6, 0.8e-6)
+    assert figures.relock_time(ends, frequency, target, 1e-6) == pytest.approx(2 * expected, abs=PERIOD)
+
+
+def test_relock_time_counts_from_the_write_and_either_sign():
+    ends, frequency, target = frequency_step(2e-6, 0.4e-6, step=-0.02)
+    assert figures.relock_time(ends, frequency, target, 2e-6) == pytest.approx(
+        0.4e-6 * np.log(20), abs=PERIOD)
+
+
+def test_relock_time_fails_when_the_run_ends_unsettled():
+    ends, frequency, target = frequency_step(1e-6, 3e-6)
+    with pytest.raises(MeasureError):
+        figures.relock_time(ends, frequency, target, 1e-6)
+    with pytest.raises(MeasureError):
+        figures.relock_time(ends[:5], frequency[:4], target, 1e-6)
+    frequency[100] = np.nan
+    with pytest.raises(MeasureError):
+        figures.relock_time(ends, frequency, target, 1e-6)
+
+
+# linear figures of a setting
+
+def test_loop_figures_follow_the_pump_current():
+    params = synthetic_parameters()
+    band = int(np.argmin(np.abs(params.ring[:, 1] - 2.4e9)))
+    bandwidth, peaking = figures.loop_figures(params, band, 8, 5, -19)
+    assert 2e6 < bandwidth < 5e6
+    assert 0 < peaking < 1.5
+    wider, _ = figures.loop_figures(params, band, 15, 5, -19)
+    assert wider > 1.3 * bandwidth
+    with pytest.raises(ParameterError):
+        figures.loop_figures(params, 0, 8, 5, -19)
+
+
+# parameter file
+
+def test_parameter_file_round_trip(tmp_path):
+    params = synthetic_parameters()
+    again = ModelParameters.read(params.write(tmp_path / "p.txt"))
+    assert np.allclose(again.ring, params.ring, rtol=1e-8)
+    assert np.allclose(again.pump_dn, params.pump_dn, rtol=1e-8)
+    assert again.preset_resistance == pytest.approx(params.preset_resistance)
+    assert again.ring_frequency(3, 0.27) == pytest.approx(params.ring_frequency(3, 0.27))
+
+
+def test_parameter_file_garbled_fails(tmp_path):
+    text = synthetic_parameters().write(tmp_path / "p.txt").read_text()
+    cases = {
+        "missing": "\n".join(line for line in text.splitlines() if not line.startswith("ring 7 ")),
+        "unknown": text + "spare 0 1 1.0\n",
+        "short": text.rsplit(" ", 1)[0],
+        "word": text.replace("pfd_reset 0 1", "pfd_reset 0 1 x"),
+    }
+    for name, garbled in cases.items():
+        path = tmp_path / f"{name}.txt"
+        path.write_text(garbled)
+        with pytest.raises(ParameterError):
+            ModelParameters.read(path)
+
+
+def test_ring_table_interpolates_through_its_points():
+    params = synthetic_parameters()
+    for k, vctrl in enumerate(params.ring_vctrl):
+        assert params.ring_frequency(5, vctrl) == pytest.approx(params.ring[5, k])
+    # beyond the grid the curve goes on along its end slope
+    slope = params.ring_gain(5, 0.5 - 1e-3)
+    assert params.ring_frequency(5, 0.6) == pytest.approx(params.ring[5, -1] + 0.1 * slope, rel=1e-4)
+
+
+# the model in Verilator
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    sim.build()
+    folder = tmp_path_factory.mktemp("model")
+    params = synthetic_parameters()
+    return params, params.write(folder / "params.txt"), folder
+
+
+def test_ring_model_runs_at_its_table(model):
+    params, path, folder = model
+    for vctrl in (0.15, 0.27, 0.35, 0.44, 0.55):
+        run = sim.run_loop(path, folder / f"ring_{vctrl}", 16, 8, vctrl, 100e-9, edges=(0, 100e-9))
+        measured = (run.edges.size - 1) / (run.edges[-1] - run.edges[0])
+        assert measured == pytest.approx(params.ring_frequency(16, vctrl), rel=1e-7)
+
+
+def test_ring_scale_and_ceiling(model):
+    params, path, folder = model
+    run = sim.run_loop(path, folder / "scale", 16, 8, 0.35, 50e-9, edges=(0, 50e-9), scale=0.92)
+    measured = (run.edges.size - 1) / (run.edges[-1] - run.edges[0])
+    assert measured == pytest.approx(0.92 * params.ring_frequency(16, 0.35), rel=1e-7)
+    run = sim.run_loop(path, folder / "ceiling", 16, 8, 0.45, 50e-9, edges=(0, 50e-9), ceiling=2.4e9)
+    measured = (run.edges.size - 1) / (run.edges[-1] - run.edges[0])
+    assert measured == pytest.approx(2.4e9, rel=1e-7)
+
+
+@pytest.mark.parametrize("r_word", [-19, -24, -43])
+def test_divide_ratios(model, r_word):
+    params, path, folder = model
+    run = sim.run_loop(path, folder / f"ratio_{r_word}", 16, 8, 0.35, 400e-9, r=r_word,
+                       edges=(0, 400e-9))
+    p, ck, fb, count = (run.summary[k] for k in ("p_rises", "ck_rises", "fb_rises", "cntclk_falls"))
+    # within one edge of the window's ends
+    assert abs(ck - p / 2) <= 1
+    assert abs(fb - ck * 5 / (5 - r_word)) <= 1
+    assert abs(count - p / 16) <= 1
+
+
+def locked_run(model, r_word, step, stop, tag):
+    params, path, folder = model
+    band, trim = 16, 8
+    f_target = figures.target_frequency(5, r_word)
+    rest = params.rest_voltage(band, f_target)
+    ref = np.arange(int(stop * F_REF) + 1) * PERIOD + step
+    run = sim.run_loop(path, folder / tag, band, trim, rest, stop, r=r_word, ref=ref, edges=(0, 1e-9))
+    loop = figures.setting_loop(params, band, trim, 5, r_word)
+    times = run.error_ref - run.error_ref[0]
+    linear = phase_step(loop, [rest, rest, rest, 0.0], rest, step, times)
+    return run, linear
+
+
+def test_detector_reset_pulse_and_rest(model):
+    params, _, _ = model
+    run, _ = locked_run(model, -20, 0.0, 400e-9, "rest")
+    assert run.summary["resets"] >= 99
+    assert run.summary["reset_min"] * 1e-12 == pytest.approx(params.pfd_reset, abs=1e-15)
+    assert run.summary["reset_max"] * 1e-12 == pytest.approx(params.pfd_reset, abs=1e-15)
+    # a loop started at rest stays there, within the pump's own mismatch
+    assert np.max(np.abs(run.error)) < 0.5e-12
+    assert run.summary["assertion_failures"] == 0
+
+
+@pytest.mark.parametrize("r_word, allowed", [(-20, 0.03), (-19, 0.07)])
+def test_phase_step_agrees_with_the_linear_model(model, r_word, allowed):
+    step = 100e-12
+    run, linear = locked_run(model, r_word, step, 1.2e-6, f"step_{r_word}")
+    kernel = np.ones(5) / 5
+    difference = np.convolve(run.error, kernel, "valid") - np.convolve(linear, kernel, "valid")
+    assert np.max(np.abs(difference)) < allowed * step
+    # the delayed reference leaves FB early, and the loop pulls it back
+    assert np.mean(run.error[:5]) < -0.9 * step
+    assert abs(np.mean(run.error[-25:])) < 0.05 * step
+
+
+def test_garbled_parameter_file_stops_the_model(model):
+    _, path, folder = model
+    bad = folder / "bad.txt"
+    bad.write_text(path.read_text().replace("ring 7 3", "ring 7 2"))
+    with pytest.raises(sim.ModelError):
+        sim.run_loop(bad, folder / "bad", 16, 8, 0.35, 20e-9)

@@ -147,3 +147,15 @@ and the pump current, which the fit takes at its first control voltage rather th
 
 **Tolerances.** A tight run at tt (1 ps maximum step, reltol 1e-4) differs from the 3 ps run by up
 to 14.7 ps in the five-cycle mean error over the first 60 ns.
+
+## Real-number model
+
+**The pump stayed on after every detector reset.** In the first closed-loop runs of the model the
+loop settled with a static time error of 1.75 ps at R = -20 and -13.6 ps at R = -19, where the
+pump's own mismatch accounts for 0.02 ps. The pump current recorded at each event showed the
+cause: after the reset pulse both switches were open, but the pump kept the small net current of
+the overlap for the rest of the reference period. Verilator 5.046 lost the falling edges of UP and
+DN when the detector cleared them with a blocking write after its reset delay, inside the process
+that waits on their rising edges, so no other process saw them fall. Fix: the detector clears its
+state with nonblocking writes. The same runs then rest at 0.02 ps, and every reset pulse equals
+the fitted one to 1 fs (`tests/test_model.py`).
