@@ -14,7 +14,7 @@ module loop_tb;
   dawrim_core dut (.*);
 
   string ref_path, out_path;
-  int band_code, trim_code, s_word, r_word;
+  int band_code, trim_code, s_word, r_word, preset_code;
   real start_c1, start_icp, start_vctrl, rest, stop, release_time, edges_from, edges_to;
   real origin, both_high;
   real ref_edges [$];
@@ -70,8 +70,8 @@ module loop_tb;
     RSTB_EBRM = 1'b0;
     RSTB_CNT = 1'b0;
     BIAS_EN = 1'b1;
-    PRESET_EN = 1'b0;
-    PRESET_SEL = 2'd1;
+    PRESET_EN = $value$plusargs("preset=%d", preset_code) != 0;
+    PRESET_SEL = PRESET_EN ? 2'(preset_code) : 2'd1;
     LOAD = 1'b1;
     TRIM = 4'(trim_code);
     BAND = 5'(band_code);
@@ -124,6 +124,7 @@ module loop_tb;
     if (closed) begin
       first = ref_edges[0] < 0.0 ? ref_edges[0] : 0.0;
       #(origin + first - 1000.0 - $realtime);
+      PRESET_EN = 1'b0;
       dut.filter.set_state(start_c1, start_icp, start_vctrl);
       RSTB_PFD = 1'b1;
       foreach (ref_edges[k]) begin

@@ -72,13 +72,17 @@ def read_summary(path):
 
 
 def run_loop(params, folder, band, trim, vctrl, stop, s=5, r=-19, c1=None, icp=None, rest=None,
-             ref=None, edges=None, release=3e-9, scale=None, ceiling=None, timeout=600):
+             ref=None, edges=None, release=3e-9, scale=None, ceiling=None, preset=None,
+             timeout=600):
     """Run the closed-loop testbench once.
 
     PARAMS is a parameter file. REF holds the reference edges (s) from the
     origin, which the testbench sets from the first feedback pulses; without
     REF the detector stays in reset and the loop is open. EDGES is the
-    (start, stop) window of the CLKOUT edges that are written.
+    (start, stop) window of the CLKOUT edges that are written. SCALE and
+    CEILING (Hz) set the ring's supply factor and its top frequency, and
+    PRESET (a PRESET_SEL code) holds the preset on from time zero until the
+    loop closes.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -94,6 +98,8 @@ def run_loop(params, folder, band, trim, vctrl, stop, s=5, r=-19, c1=None, icp=N
         args.append(f"+icp={icp:.9g}")
     if rest is not None:
         args.append(f"+rest={rest:.9g}")
+    if preset is not None:
+        args.append(f"+preset={preset}")
     if scale is not None:
         args.append(f"+scale={scale:.9g}")
     if ceiling is not None:

@@ -236,3 +236,43 @@ def test_garbled_parameter_file_stops_the_model(model):
     bad.write_text(path.read_text().replace("ring 7 3", "ring 7 2"))
     with pytest.raises(sim.ModelError):
         sim.run_loop(bad, folder / "bad", 16, 8, 0.35, 20e-9)
+
+
+def test_preset_pulls_the_filter_through_its_source_resistance(model):
+    params, path, folder = model
+    sel, start, band = 2, 0.2, 16
+    run = sim.run_loop(path, folder / "preset", band, 8, start, 400e-9, edges=(0, 400e-9), preset=sel)
+    edges = run.edges + run.origin
+
+    # the filter's own equations with the tap behind its resistance on C1
+    g1, g3, gs = 1 / params.r1, 1 / params.r3, 1 / params.preset_resistance[sel]
+    conductance = np.array([[g1 + gs, -g1, 0], [-g1, g1 + g3, -g3], [0, -g3, g3]])
+    capacitance = np.array([params.c1, params.c2, params.c3])
+    rate = -conductance / capacitance[:, None]
+    drive = np.array([gs * params.preset_tap[sel] / params.c1, 0, 0])
+    final = np.linalg.solve(rate, -drive)
+    values, vectors = np.linalg.eig(rate)
+    weights = np.linalg.solve(vectors, np.full(3, start) - final)
+
+    def vctrl(t):
+        return final[2] + np.real(vectors[2] @ (weights * np.exp(values * t)))
+
+    for t in (60e-9, 150e-9, 350e-9):
+        near = edges[(edges > t - 2e-9) & (edges < t + 2e-9)]
+        measured = (near.size - 1) / (near[-1] - near[0])
+        assert measured == pytest.approx(params.ring_frequency(band, vctrl(t)), rel=2e-4)
+    assert vctrl(350e-9) - start > 0.5 * (params.preset_tap[sel] - start)
+
+
+def test_testbench_results_garbled_fail(tmp_path):
+    summary = tmp_path / "loop.summary"
+    summary.write_text("origin 35600.0\nresets 12\n")
+    with pytest.raises(sim.ModelError):
+        sim.read_summary(summary)
+    summary.write_text("origin 35600.0\nresets twelve\ndone 1\n")
+    with pytest.raises(sim.ModelError):
+        sim.read_summary(summary)
+    with pytest.raises(sim.ModelError):
+        sim.read_summary(tmp_path / "missing.summary")
+    summary.write_text("origin 35600.0\ndone 1\n")
+    assert sim.read_summary(summary)["origin"] == 35600.0

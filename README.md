@@ -110,6 +110,56 @@ supplies, fits a linear phase-domain model (`model/linear.py`), runs the whole t
    the sliding five-cycle means of the run and of the model, from the step to the end, relative to
    the step. The model starts from the run's filter state and frequency at the step.
 
+## Real-number model
+
+The model in `model/` mirrors `pll_core` block for block in SystemVerilog, around the unmodified
+`rtl/ebrm.sv`, and runs in Verilator 5 with timing at a precision of 1 fs. `dawrim_core` has the
+ports of `blocks/pll_core.sp` and adds VCTRL, the ring's frequency and the detector's time error
+for observation. `dawrim_model` puts `rtl/pll_ctrl.sv` around it, with REF, the reset and the
+register port as its ports.
+
+| Module | Behaviour |
+|---|---|
+| `pfd_model` | Tri-state detector. When both outputs are up they clear after the fitted reset pulse, and RSTB low holds them idle |
+| `pump_filter_model` | Up and down current of the trim code, interpolated against the ICP node, into the three filter nodes. The network is solved exactly between events from its modes, and the current is taken again every 250 ps while a switch stays on. PRESET_EN drives the C1 node from the selected tap through the fitted source resistance. BIAS_EN low stops the pump |
+| `ring_model` | Frequency of the band against VCTRL from the table, taken at the start of every half period, so the filter ripple reaches the output. Each edge is placed at an absolute time |
+| `tspc_model`, `cntdiv_model` | Divide-by-two on the falling edge of P, and the ripple divide-by-eight whose output is high in reset |
+
+The ring table can be scaled at run time (`dawrim_params::ring_scale`, a supply move), corrected
+so that a given control voltage gives the target (`ring_correction`), and capped
+(`ring_ceiling`, in Hz). Assertions count their failures in
+`dawrim_params::assertion_failures`: Select must follow the accumulator's sign, the band code and
+trim must be known and in range, and `dawrim_model` must never read LOCKED while the mean output
+frequency over the last five reference periods lies more than 0.1% from the target.
+
+`model/fit.py` measures the blocks at a corner through the sign-off netlist and writes
+`model_parameters.txt` into the run folder. The ring runs every band over a staircase of VCTRL
+(0.2, 0.35 and 0.5 V) with its own loads (output buffer into 50 fF and both prescalers), and the
+model interpolates each band by quadratics through these points. The pump gives the up and down
+current of every code at 0.1, 0.2, 0.35, 0.5 and 0.6 V, falling linearly to zero at the rail beyond
+them. The detector bench gives the reset pulse, the bias a Thevenin source for each preset code,
+and the filter values come from the `lf` subcircuit at the corner's spread. The format of the file
+is given in `model/dawrim_params.sv`.
+
+`make model` builds the closed-loop testbench `model/loop_tb.sv` into `build/model/`, and
+`model/sim.py` runs it. The testbench holds band, trim and word, starts from given voltages of
+the three filter nodes, aligns the reference file with the first feedback pulses after the EBRM
+reset, and writes the detector's time error at every event, the output phase and VCTRL at every
+REF edge, and the CLKOUT edges of a window. Relock time is taken from the mean frequency over each
+reference period, and the 50 MHz spur from the phase of the output edges against a fitted
+uniform train (`model/figures.py`).
+
+| Figure | Value | Run | Source |
+|---|---|---|---|
+| Phase step of 100 ps against `model/linear.py`, largest difference of the five-cycle means | 1.9 % at R = -20, 5.8 % at R = -19 | `tests/test_model.py`, design loop values | model |
+| Same, with the linear model half a reference period later | 0.12 % at R = -20 | same runs, compared outside the tests | model |
+| Speed of a closed-loop run at 4.8 GHz (R = -43) | 30 simulated us a second | 20 us closed-loop run of `model/loop_tb.sv` from rest, with the parameters of `tests/test_model.py` | model |
+| Build of the testbench | 25 to 28 s, one job | `make model` | |
+
+The pump's charge reaches the filter at the reference edge, while the linear model spreads it over
+the period, which puts the model half a reference period ahead. The EBRM pattern adds its own
+start-up to the step at a fractional R.
+
 ## Limitations
 
 The EBRM stores S[2:0] and R[5:0] only, so it takes S from 1 to 7 and R from -64 to -(S+1); S[6:3]
@@ -122,7 +172,7 @@ must be zero and R[6] one. This covers the frequency plan (S = 5, R = -19 to -43
 | `blocks/` | one SPICE subcircuit a block, `pll_core.sp` on top |
 | `benches/` | bench scripts and the measurement code |
 | `rtl/` | `ebrm.sv` |
-| `model/` | linear loop model, EBRM pulse pattern, behavioural oscillator |
+| `model/` | real-number model, its fit and closed-loop testbench, linear loop model, EBRM pulse pattern, behavioural oscillator |
 | `tb/` | RTL testbenches |
 | `signoff/` | `dawrim.toml`, the locked limits, `pending` |
 | `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |
