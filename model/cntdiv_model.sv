@@ -1,7 +1,5 @@
 `timescale 1ps / 1fs
 
-// Ripple of three toggling flip-flops; CNTCLK is the last one's QN, high in
-// reset, and falls on the fourth clock after the release.
 module cntdiv_model (
   input  logic CLK,
   input  logic RSTB,
@@ -15,6 +13,8 @@ module cntdiv_model (
     else       stages <= stages + 3'd1;
   end
 
+  // The last stage's QN is the output, so CNTCLK is high in reset and falls
+  // on the fourth clock after the release.
   assign CNTCLK = ~stages[2];
 
 endmodule

@@ -1,6 +1,5 @@
 `timescale 1ps / 1fs
 
-// The outputs switch when CLK falls, as in the transistor latches.
 module tspc_model (
   input  logic CLK,
   output logic Q,
@@ -12,6 +11,7 @@ module tspc_model (
     QB = 1'b1;
   end
 
+  // outputs switch when CLK falls, as in the transistor latches
   always @(negedge CLK) begin
     Q <= ~Q;
     QB <= Q;
