@@ -37,3 +37,4 @@ clean:
 	rm -rf build
 include rtl/ebrm.mk
 include rtl/logic.mk
+include model/model.mk
