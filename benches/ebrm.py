@@ -1,41 +1,104 @@
-#!/usr/bin/env python3
-"""EBRM on transistors against its RTL: pulse train, FB pulse width and select-loop delay."""
+"""EBRM on transistors against its RTL: reset release, word change, FB pulse width and select loop."""
 
 import shutil
 import subprocess
-import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from dawrim import spice
 from dawrim.measure import MeasureError, edge_times
+from dawrim.stimulus import bits, clock, driven, held, pwl
 
 RTL = spice.ROOT / "rtl/ebrm.sv"
 
 S_WORD = 5
-RATES_GHZ = (1.2, 2.76)
-R_WORDS = (-43, -19)
+RATE_GHZ = 2.76
+R_FIRST = -43
+R_SECOND = -19
 LOOP_BUDGET_PS = 308.0
+EDGE = 20e-12
 
-# stimulus in clock cycles: LOAD high from the start, RSTB released in a low phase
-LOAD_FALL = 3.75
-RESET_RELEASE = 4.75
-CYCLES_AFTER_RESET = 50
+# The shortest reference period is 4.8 CK cycles (R = -19); the bench takes
+# a reference cycle as 5 CK cycles, the tightest spacing the logic can give.
+REF_CYCLES = 5
+
+# run length and the first cycle compared, in CK cycles
+CYCLES = 64
+FIRST_COMPARED = 1
 
 # nodes that close the select loop and the phase choice, sampled on CLK
 LOOP_NODES = ("sum0_n", "sum1", "sum2_n", "sum3", "sum4_n", "sum5", "carry6", "early_next_n")
 
-# A 10 ps step limit failed with "timestep too small" on the first clock
-# edge, and 5 ps without a source resistance failed later in the run.
-MAX_STEP_PS = 2
-SOURCE_OHMS = "2k"
-
-# The operating point does not converge at ff (-40 C), so every run starts
-# from zero with the supply ramped before the first clock edge.
-SUPPLY = "Vdd vdd 0 PWL(0 0 50p {vdd})"
-
 NO_PULSE, CLK_PHASE, CLKB_PHASE, SEVERAL = 0, 1, 2, 3
+
+
+def word_change_schedule(first, second, ref=REF_CYCLES):
+    """Reset release and one word change by the word protocol, as (cycle, signal, value).
+
+    Cycles count from the first CK rising edge, and every event sits half a
+    cycle after an edge, so the retimers take it on the same edge in the RTL
+    and on transistors. LOAD rises with the first word steady and stays high
+    across the release and for two reference cycles after it. The word then
+    changes two reference cycles after LOAD falls, and LOAD rises one
+    reference cycle later for two more.
+    """
+    release = 0.5 + ref
+    load_fall = release + 2 * ref
+    change = load_fall + 2 * ref
+    return [
+        (0.0, "r", first),
+        (0.5, "load", 1),
+        (release, "rst_n", 1),
+        (load_fall, "load", 0),
+        (change, "r", second),
+        (change + ref, "load", 1),
+        (change + 3 * ref, "load", 0),
+    ]
+
+
+def steady_schedule(word, ref=REF_CYCLES):
+    """Reset release with one word and LOAD left high."""
+    return [(0.0, "r", word), (0.5, "load", 1), (0.5 + ref, "rst_n", 1)]
+
+
+def protocol_violations(schedule, ref=REF_CYCLES):
+    """Ways in which SCHEDULE breaks the word protocol; an empty list when it keeps it."""
+    found = []
+    times = [cycle for cycle, _, _ in schedule]
+    if times != sorted(times):
+        found.append("events out of order")
+    load, rst_n = 0, 0
+    load_rose = load_fell = released = word_changed = None
+    for cycle, signal, value in schedule:
+        if cycle > 0 and abs(cycle % 1 - 0.5) > 1e-9:
+            found.append(f"{signal} at cycle {cycle} is not half a cycle after a CK edge")
+        if signal == "r":
+            if load:
+                found.append(f"word changed at cycle {cycle} while LOAD is high")
+            elif load_fell is not None and cycle - load_fell < 2 * ref:
+                found.append(f"word changed at cycle {cycle}, under two reference cycles after LOAD fell")
+            word_changed = cycle
+        elif signal == "load":
+            if value and not load:
+                if word_changed is not None and word_changed > 0 and cycle - word_changed < ref:
+                    found.append(f"LOAD rose at cycle {cycle}, under a reference cycle after the word changed")
+                load_rose = cycle
+            elif load and not value:
+                if cycle - load_rose < 2 * ref:
+                    found.append(f"LOAD high for under two reference cycles at cycle {cycle}")
+                if not rst_n or cycle - released < 2 * ref:
+                    found.append(f"LOAD fell at cycle {cycle}, under two reference cycles after the release")
+                load_fell = cycle
+            load = value
+        elif signal == "rst_n":
+            if value and not load:
+                found.append(f"reset released at cycle {cycle} with LOAD low")
+            rst_n, released = value, cycle
+    if not any(signal == "rst_n" for _, signal, _ in schedule):
+        found.append("no reset release")
+    return found
 
 
 # pulse train to cycle sequence
@@ -121,16 +184,26 @@ def settle_delay(t, v, threshold, clk_rises, first, last):
 
 # expected pulse train from the RTL
 
-RTL_BENCH = r"""
-`timescale 1ps / 1fs
+RTL_PERIOD_PS = 1000.0
+
+
+def rtl_bench(schedule, s_word, cycles):
+    """Icarus bench of rtl/ebrm.sv under SCHEDULE, CK rising at (k + 1/2) periods."""
+    period = RTL_PERIOD_PS
+    lines, now = [], 0.0
+    for cycle, signal, value in schedule:
+        at = (cycle + 0.5) * period if cycle > 0 else 0.0
+        if at > now:
+            lines.append(f"    #({at - now:.3f});")
+            now = at
+        lines.append(f"    {signal} = 7'({value});" if signal == "r" else f"    {signal} = 1'b{value};")
+    events = "\n".join(lines)
+    return f"""`timescale 1ps / 1fs
 module ebrm_cycles;
-  real period, load_fall, release_at;
-  integer cycles, s_value, r_value;
-  logic clk = 1'b0, load = 1'b1, rst_n = 1'b0;
-  logic [6:0] s, r;
-  logic fb;
+  logic clk = 1'b0, load = 1'b0, rst_n = 1'b0;
+  logic [6:0] s = 7'd{s_word}, r = 7'd0;
+  logic fb, sel;
   logic [6:0] acc;
-  logic sel;
 
   ebrm dut (.clk(clk), .clkb(~clk), .s(s), .r(r), .load(load), .rst_n(rst_n),
             .fb(fb), .acc(acc), .sel(sel));
@@ -138,165 +211,189 @@ module ebrm_cycles;
   always @(posedge clk) $display("clk %0.3f", $realtime);
   always @(negedge clk) $display("clkb %0.3f", $realtime);
   always @(posedge fb) $display("fb %0.3f", $realtime);
+  always @(negedge clk)
+    if ($realtime > {period:.1f} && (^{{fb, acc, sel}}) === 1'bx)
+      $display("unknown %0.3f", $realtime);
+
+  initial forever begin
+    #({period / 2:.3f}) clk = 1'b1;
+    #({period / 2:.3f}) clk = 1'b0;
+  end
 
   initial begin
-    if (!$value$plusargs("period=%f", period)) $fatal(1, "no period");
-    if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "no cycles");
-    if (!$value$plusargs("s=%d", s_value)) $fatal(1, "no s");
-    if (!$value$plusargs("r=%d", r_value)) $fatal(1, "no r");
-    if (!$value$plusargs("load_fall=%f", load_fall)) $fatal(1, "no load_fall");
-    if (!$value$plusargs("release=%f", release_at)) $fatal(1, "no release");
-    s = s_value[6:0];
-    r = r_value[6:0];
-    fork
-      forever begin
-        #(period / 2) clk = 1'b1;
-        #(period / 2) clk = 1'b0;
-      end
-      begin
-        #(load_fall * period + period / 2) load = 1'b0;
-      end
-      begin
-        #(release_at * period + period / 2) rst_n = 1'b1;
-      end
-      begin
-        #((cycles + 1) * period) $display("done");
-        $finish;
-      end
-    join
+{events}
+  end
+
+  initial begin
+    #({(cycles + 1) * period:.3f});
+    $display("done");
+    $finish;
   end
 endmodule
 """
 
 
-def rtl_sequence(folder, s_word, r_word, cycles_total, start_cycle, cycles):
-    """Cycle sequence of rtl/ebrm.sv under the bench's stimulus, counted in cycles."""
+def rtl_events(folder, schedule, s_word, cycles):
+    """CLK, CLKB and FB rising edges of the RTL, in RTL periods."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise MeasureError("iverilog is not installed")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "ebrm_cycles.sv").write_text(RTL_BENCH)
+    (folder / "ebrm_cycles.sv").write_text(rtl_bench(schedule, s_word, cycles))
     binary = folder / "ebrm_cycles.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(RTL), str(folder / "ebrm_cycles.sv")],
-                   check=True, capture_output=True, text=True)
-    period = 1000.0
-    out = subprocess.run(
-        ["vvp", "-n", str(binary), f"+period={period}", f"+cycles={cycles_total}",
-         f"+s={s_word}", f"+r={r_word}", f"+load_fall={LOAD_FALL}", f"+release={RESET_RELEASE}"],
-        check=True, capture_output=True, text=True).stdout
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(RTL),
+                            str(folder / "ebrm_cycles.sv")], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"RTL bench did not build: {build.stderr.strip()}")
+    out = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True).stdout
     if "done" not in out:
         raise MeasureError("RTL run did not finish")
+    if "unknown" in out:
+        raise MeasureError("RTL output unknown after the first clock edge")
     events = {"clk": [], "clkb": [], "fb": []}
     for line in out.splitlines():
         parts = line.split()
         if len(parts) == 2 and parts[0] in events:
-            events[parts[0]].append(float(parts[1]))
-    # the RTL clock rises at (k + 1/2) periods; reset lifts in cycle RESET_RELEASE
-    start = (start_cycle + 0.5) * period - period / 4
-    return cycle_sequence(events["clk"], events["clkb"], events["fb"], start, cycles)
+            events[parts[0]].append(float(parts[1]) / RTL_PERIOD_PS)
+    return {name: np.array(times) for name, times in events.items()}
 
 
-# transistor deck
-
-def pwl_clock(period, t0, cycles, edge, complement=False):
-    """Raw source for a kit inverter whose output rises at t0 + k*period.
-
-    COMPLEMENT gives the same time points with the levels swapped, so the
-    two inverter outputs are complementary from the first point on.
-    """
-    high, low = ("0", "{vdd}") if complement else ("{vdd}", "0")
-    points = [(0.0, high)]
-    for k in range(cycles + 2):
-        fall = t0 + k * period
-        rise = fall + period / 2
-        points += [(fall - edge / 2, high), (fall + edge / 2, low),
-                   (rise - edge / 2, low), (rise + edge / 2, high)]
-    return " ".join(f"{t * 1e12:.3f}p {v}" for t, v in points)
+def rtl_sequence(folder, schedule, s_word, cycles, first=FIRST_COMPARED):
+    events = rtl_events(folder, schedule, s_word, cycles)
+    return cycle_sequence(events["clk"], events["clkb"], events["fb"], first + 0.25, cycles - first - 1)
 
 
-def step_source(level_before, level_after, at, edge):
-    return f"PWL(0 {level_before} {(at - edge / 2) * 1e12:.3f}p {level_before} " \
-           f"{(at + edge / 2) * 1e12:.3f}p {level_after})"
+# transistor decks
+
+def levels_pwl(initial, changes, vdd, invert=False):
+    """PWL of a logic level that starts at INITIAL and moves at each (time, bit) of CHANGES."""
+    def volts(bit):
+        return vdd if bool(bit) != invert else 0.0
+
+    points = [(0.0, volts(initial))]
+    level = initial
+    for at, bit in changes:
+        if bool(bit) == bool(level):
+            continue
+        points += [(at - EDGE / 2, volts(level)), (at + EDGE / 2, volts(bit))]
+        level = bit
+    return "PWL(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def driven(name, node, waveform):
-    """PWL source behind a source resistance, to feed a kit inverter."""
-    return [f"V{name} {node}_src 0 {waveform}", f"R{name} {node}_src {node} {SOURCE_OHMS}"]
+# At -40 C the operating point fails unless every node has a path to ground,
+# which rshunt gives at 1 TOhm (under a picoampere a node).
+OPTIONS = ".option abstol=1e-10 rshunt=1e12 method=trap\n"
 
 
-def deck(includes, rate_ghz, s_word, r_word, cycles_total, data_file):
-    period = 1e-9 / rate_ghz
-    t0 = period / 2
-    edge = 20e-12
-    stop = t0 + (cycles_total + 0.9) * period
-    lines = ["* ebrm bench", includes.strip(), SUPPLY, "Vss vss 0 0"]
+def deck(includes, schedule, vdd, period, cycles, data_file):
+    rises = clock(period, cycles + 2, delay=period / 2 - EDGE / 2)
+    stop = (cycles + 0.9) * period
+    body = [driven("ck", pwl(rises, period / 2, EDGE, vdd), "clk"),
+            driven("ckb", pwl(rises, period / 2, EDGE, vdd, invert=True), "clkb")]
 
-    # complementary clocks through kit inverters
-    lines += driven("clk", "clk_raw", f"PWL({pwl_clock(period, t0, cycles_total, edge)})")
-    lines += driven("clkb", "clkb_raw", f"PWL({pwl_clock(period, t0, cycles_total, edge, True)})")
-    lines.append("Xclk vss vdd clk_raw clk INVx2_tb")
-    lines.append("Xclkb vss vdd clkb_raw clkb INVx2_tb")
+    # control and word inputs through one kit inverter each
+    def at(cycle):
+        return (cycle + 0.5) * period
 
-    # LOAD and RSTB in a CLK low phase, inverted sources
-    load_fall = t0 + LOAD_FALL * period
-    release = t0 + RESET_RELEASE * period
-    lines += driven("load", "load_raw", step_source("0", "{vdd}", load_fall, edge))
-    lines += driven("rst", "rst_raw", step_source("{vdd}", "0", release, edge))
-    lines.append("Xload vss vdd load_raw load INVx1_tb")
-    lines.append("Xrst vss vdd rst_raw rstb INVx1_tb")
+    inputs = {"load": [], "rstb": []}
+    word = {}
+    for cycle, signal, value in schedule:
+        if signal == "r":
+            for i, bit in enumerate(reversed(bits(value & 0x7F, 7))):
+                word.setdefault(f"r{i}", []).append((at(cycle) if cycle > 0 else 0.0, bit))
+        else:
+            inputs["load" if signal == "load" else "rstb"].append((at(cycle), value))
+    for i, bit in enumerate(reversed(bits(S_WORD, 7))):
+        word[f"s{i}"] = [(0.0, bit)]
+    for name, changes in list(inputs.items()) + list(word.items()):
+        initial = changes[0][1] if changes[0][0] == 0.0 else 0
+        source = levels_pwl(initial, changes, vdd, invert=True)
+        body.append(f"V{name}_in {name}_in 0 {source}\nX{name}_in VSS VDD {name}_in {name} INVx1_tb\n")
 
-    # words through inverters
-    ports = []
-    for name, value in (("s", s_word), ("r", r_word)):
-        bits = value & 0x7F
-        for i in range(6, -1, -1):
-            level = "0" if (bits >> i) & 1 else "{vdd}"
-            lines.append(f"V{name}{i}_raw {name}{i}_raw 0 {level}")
-            lines.append(f"X{name}{i} vss vdd {name}{i}_raw {name}{i} INVx1_tb")
-            ports.append(f"{name}{i}")
-    s_ports = " ".join(p for p in ports if p.startswith("s"))
-    r_ports = " ".join(p for p in ports if p.startswith("r"))
-    lines.append(f"Xdut clk clkb {s_ports} {r_ports} load rstb fb vdd vss ebrm")
-    lines.append("Cfb fb 0 1f")
+    s_ports = " ".join(f"s{i}" for i in range(6, -1, -1))
+    r_ports = " ".join(f"r{i}" for i in range(6, -1, -1))
+    body.append(f"Xdut clk clkb {s_ports} {r_ports} load rstb fb VDD VSS ebrm\n")
+
+    # FB into an idle detector
+    body.append(held("ref_idle", 0) + held("rstb_pfd", 0)
+                + "Xpfd ref_idle fb rstb_pfd up upb dn dnb VDD VSS pfd\n")
     probes = " ".join(["v(clk)", "v(clkb)", "v(fb)"] + [f"v(xdut.{n})" for n in LOOP_NODES])
-    lines += [
-        ".options method=trap",
-        ".control",
-        f"tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP_PS}p uic",
-        f"wrdata {data_file} {probes}",
-        "echo DECK_DONE",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n", period, release
+    return (f"* ebrm against its rtl\n{includes}"
+            + OPTIONS +
+            "Vdd VDD 0 {vdd}\nVss VSS 0 0\n"
+            + "".join(body) +
+            ".control\n"
+            f"tran 1p {stop:.6e} 0 2p\n"
+            f"wrdata {data_file} {probes}\n"
+            "rusage time\n"
+            "echo DECK_DONE\n"
+            ".endc\n.end\n")
+
+
+def analysis_seconds(log):
+    return spice.measured(log, "Total analysis time (seconds)")
+
+
+def run_schedule(includes, folder, corner, schedule, rate_ghz=RATE_GHZ, cycles=CYCLES):
+    period = 1e-9 / rate_ghz
+    vdd = corner["vdd"]
+    name = f"ebrm_{corner['name']}"
+    log = spice.run(name, deck(includes, schedule, vdd, period, cycles, f"{name}.dat"), folder)
+    columns = ["clk", "clkb", "fb"] + list(LOOP_NODES)
+    wave = spice.read_wrdata(Path(folder) / f"{name}.dat", columns)
+    t, half = wave["time"], vdd / 2
+
+    clk = edge_times(t, wave["clk"], half, rising=True)
+    clkb = edge_times(t, wave["clkb"], half, rising=True)
+    fb = edge_times(t, wave["fb"], half, rising=True)
+    compared = cycles - FIRST_COMPARED - 1
+    measured = cycle_sequence(clk, clkb, fb, (FIRST_COMPARED + 0.25) * period, compared)
+    expected = rtl_sequence(Path(folder) / "rtl", schedule, S_WORD, cycles)
+    errors = count_errors(measured, expected)
+
+    # FB and the loop nodes from the release on
+    release = next((c + 0.5) * period for c, signal, _ in schedule if signal == "rst_n")
+    running = t >= release
+    widths = pulse_widths(t[running], wave["fb"][running], half)
+    runts = runt_count(t[running], wave["fb"][running], vdd)
+    first = int(np.searchsorted(clk, release))
+    delay = max(settle_delay(t, wave[n], half, clk, first, clk.size - 1) for n in LOOP_NODES)
+    return {
+        "errors": errors,
+        "min_width": float(widths.min()),
+        "runts": runts,
+        "delay": delay,
+        "seconds": analysis_seconds(log),
+        "measured": measured,
+        "expected": expected,
+    }
 
 
 SETUP_OFFSETS_PS = tuple(range(-15, 50, 5))
 
 
-def setup_deck(includes, data_file):
+def setup_deck(includes, vdd, data_file):
     """Accumulator flip-flops with data edges at several offsets before one CLK edge."""
     clock_edge = 600e-12
-    edge = 20e-12
-    lines = ["* ebrm accumulator flip-flop setup", includes.strip(), SUPPLY, "Vss vss 0 0",
-             "Vclk_raw clk_raw 0 PWL(0 0 190p 0 210p {vdd} 390p {vdd} 410p 0 "
-             f"{(clock_edge - edge / 2) * 1e12:.3f}p 0 {(clock_edge + edge / 2) * 1e12:.3f}p {{vdd}})",
-             "Xclk vss vdd clk_raw clk_n INVx2_tb",
-             "Xclkb vss vdd clk_n clk INVx2_tb"]
+    body = [driven("ck", pwl([200e-12, clock_edge], 200e-12, EDGE, vdd), "clk")]
     probes = ["v(clk)"]
     for rising in (True, False):
-        before, after = ("{vdd}", "0") if rising else ("0", "{vdd}")
         for offset in SETUP_OFFSETS_PS:
             name = f"{'r' if rising else 'f'}{offset}"
-            at = clock_edge - offset * 1e-12
-            lines.append(f"Vd{name} d{name}_raw 0 {step_source(before, after, at, edge)}")
-            lines.append(f"Xd{name} vss vdd d{name}_raw d{name} INVx1_tb")
-            lines.append(f"Xq{name} vss vdd clk d{name} vdd vdd q{name} ebrm_DFFASRHQNx1")
-            lines.append(f"Cq{name} q{name} 0 1f")
+            moved = clock_edge + EDGE / 2 - offset * 1e-12
+            source = levels_pwl(not rising, [(moved, rising)], vdd, invert=True)
+            body.append(f"Vd{name} d{name}_in 0 {source}\n"
+                        f"Xd{name} VSS VDD d{name}_in d{name} INVx1_tb\n"
+                        f"Xq{name} VSS VDD clk d{name} VDD VDD q{name} ebrm_DFFASRHQNx1\n"
+                        f"Cq{name} q{name} VSS 1f\n")
             probes += [f"v(d{name})", f"v(q{name})"]
-    lines += [".options method=trap", ".control", "tran 1p 900p 0 2p uic",
-              f"wrdata {data_file} {' '.join(probes)}", "echo DECK_DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", probes
+    return (f"* ebrm accumulator flip-flop setup\n{includes}"
+            + OPTIONS +
+            "Vdd VDD 0 {vdd}\nVss VSS 0 0\n"
+            + "".join(body) +
+            ".control\ntran 1p 900p 0 2p\n"
+            f"wrdata {data_file} {' '.join(probes)}\n"
+            "rusage time\necho DECK_DONE\n.endc\n.end\n"), probes
 
 
 def setup_time(t, clk, data, outputs, threshold, slack=1.2):
@@ -311,7 +408,7 @@ def setup_time(t, clk, data, outputs, threshold, slack=1.2):
     edges = edge_times(t, clk, threshold, rising=True)
     if edges.size < 2:
         raise MeasureError("fewer than two clock edges")
-    clock = edges[-1]
+    clock_edge = edges[-1]
     offsets, delays = [], []
     for d, q in zip(data, outputs):
         d_edges = np.concatenate([edge_times(t, d, threshold, True), edge_times(t, d, threshold, False)])
@@ -319,9 +416,9 @@ def setup_time(t, clk, data, outputs, threshold, slack=1.2):
         if d_edges.size != 1:
             raise MeasureError("a data input must move exactly once between the clock edges")
         q_edges = np.concatenate([edge_times(t, q, threshold, True), edge_times(t, q, threshold, False)])
-        q_edges = q_edges[q_edges > clock]
-        offsets.append(clock - d_edges[0])
-        delays.append(q_edges[0] - clock if q_edges.size == 1 else np.inf)
+        q_edges = q_edges[q_edges > clock_edge]
+        offsets.append(clock_edge - d_edges[0])
+        delays.append(q_edges[0] - clock_edge if q_edges.size == 1 else np.inf)
     order = np.argsort(offsets)[::-1]
     offsets = np.array(offsets)[order]
     delays = np.array(delays)[order]
@@ -333,85 +430,46 @@ def setup_time(t, clk, data, outputs, threshold, slack=1.2):
     return offsets[np.argmin(good) - 1]
 
 
-def accumulator_setup(includes, folder):
+def accumulator_setup(includes, folder, vdd):
     """Setup time of the accumulator flip-flop, the worse of rising and falling data."""
-    text, probes = setup_deck(includes, "ebrm_setup.dat")
-    spice.run("ebrm_setup", text, folder)
+    text, probes = setup_deck(includes, vdd, "ebrm_setup.dat")
+    log = spice.run("ebrm_setup", text, folder)
     names = [p[2:-1] for p in probes]
     wave = spice.read_wrdata(Path(folder) / "ebrm_setup.dat", names)
-    half = 0.5 * spice.corner()["vdd"]
     data = [wave[n] for n in names[1::2]]
     outputs = [wave[n] for n in names[2::2]]
     count = len(SETUP_OFFSETS_PS)
-    return max(setup_time(wave["time"], wave["clk"], data[:count], outputs[:count], half),
-               setup_time(wave["time"], wave["clk"], data[count:], outputs[count:], half))
+    half = vdd / 2
+    setup = max(setup_time(wave["time"], wave["clk"], data[:count], outputs[:count], half),
+                setup_time(wave["time"], wave["clk"], data[count:], outputs[count:], half))
+    return setup, analysis_seconds(log)
 
 
-def run_case(includes, folder, corner, rate_ghz, r_word, cycles=CYCLES_AFTER_RESET):
-    name = f"ebrm_{corner}_{str(rate_ghz).replace('.', 'g')}_r{-r_word}"
-    cycles_total = int(np.ceil(RESET_RELEASE)) + cycles + 1
-    text, _, release = deck(includes, rate_ghz, S_WORD, r_word, cycles_total, f"{name}.dat")
-    began = time.time()
-    spice.run(name, text, folder)
-    seconds = time.time() - began
-    columns = ["clk", "clkb", "fb"] + list(LOOP_NODES)
-    wave = spice.read_wrdata(Path(folder) / f"{name}.dat", columns)
-    t = wave["time"]
-    half = 0.5 * spice.corner()["vdd"]
-
-    clk = edge_times(t, wave["clk"], half, rising=True)
-    clkb = edge_times(t, wave["clkb"], half, rising=True)
-    fb = edge_times(t, wave["fb"], half, rising=True)
-    measured = cycle_sequence(clk, clkb, fb, release, cycles)
-    expected = rtl_sequence(Path(folder) / "rtl", S_WORD, r_word, cycles_total,
-                            int(np.ceil(RESET_RELEASE)), cycles)
-    errors = count_errors(measured, expected)
-
-    # FB from the reset release on, past the supply ramp
-    running = t >= release
-    widths = pulse_widths(t[running], wave["fb"][running], half)
-    runts = runt_count(t[running], wave["fb"][running], 2 * half)
-    first = int(np.searchsorted(clk, release))
-    delay = max(settle_delay(t, wave[n], half, clk, first, first + cycles - 1)
-                for n in LOOP_NODES)
-    return {
-        "name": name,
-        "errors": errors,
-        "min_width": float(widths.min()),
-        "runts": runts,
-        "delay": delay,
-        "seconds": seconds,
-        "measured": measured,
-        "expected": expected,
-    }
-
-
-def figures(folder, includes, corner, rates=RATES_GHZ, r_words=R_WORDS, cycles=CYCLES_AFTER_RESET):
+def figures(folder, includes, corner):
     """EBRM figures against the RTL as (name, value) pairs."""
-    includes += spice.bench_cells(folder, ["INVx1", "INVx2"])
-    out, results = [], []
-    for rate in rates:
-        for r_word in r_words:
-            result = run_case(includes, folder, corner["name"], rate, r_word, cycles)
-            results.append((rate, result))
-            tag = f"{str(rate).replace('.', 'g')}_r{-r_word}"
-            out += [(f"count_errors_{tag}", result["errors"]),
-                    (f"fb_min_width_ps_{tag}", result["min_width"] * 1e12),
-                    (f"fb_runts_{tag}", result["runts"]),
-                    (f"loop_delay_ps_{tag}", result["delay"] * 1e12),
-                    (f"run_seconds_{tag}", result["seconds"])]
-            if result["errors"]:
-                print(f"measured {''.join(map(str, result['measured']))}")
-                print(f"expected {''.join(map(str, result['expected']))}")
+    schedule = word_change_schedule(R_FIRST, R_SECOND)
+    broken = protocol_violations(schedule)
+    if broken:
+        raise MeasureError("; ".join(broken))
+    includes += spice.bench_cells(folder, ["INVx1"])
 
-    out.append(("count_errors", sum(r["errors"] for _, r in results)))
-    out.append(("fb_min_width_ps", 1e12 * min(r["min_width"] for _, r in results)))
-    out.append(("fb_runts", sum(r["runts"] for _, r in results)))
-    for rate in sorted({rate for rate, _ in results}):
-        widths = [r["min_width"] for q, r in results if q == rate]
-        out.append((f"fb_min_width_ps_{str(rate).replace('.', 'g')}", 1e12 * min(widths)))
-    delay = max(r["delay"] for _, r in results)
-    setup = accumulator_setup(includes, folder)
-    out += [("loop_delay_ps", 1e12 * delay), ("setup_ps", 1e12 * setup),
-            ("loop_margin_ps", LOOP_BUDGET_PS - 1e12 * (delay + setup))]
-    return out
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        main = pool.submit(run_schedule, includes, folder, corner, schedule)
+        setup = pool.submit(accumulator_setup, includes, folder, corner["vdd"])
+        result = main.result()
+        setup_s, setup_seconds = setup.result()
+
+    if result["errors"]:
+        print(f"measured {''.join(map(str, result['measured']))}")
+        print(f"expected {''.join(map(str, result['expected']))}")
+    delay = result["delay"]
+    return [
+        ("ebrm_count_errors", result["errors"]),
+        ("ebrm_min_pulse_ps", 1e12 * result["min_width"]),
+        ("ebrm_runts", result["runts"]),
+        ("ebrm_loop_delay_ps", 1e12 * delay),
+        ("ebrm_setup_ps", 1e12 * setup_s),
+        ("ebrm_loop_margin_ps", LOOP_BUDGET_PS - 1e12 * (delay + setup_s)),
+        ("ebrm_run_cpu_s", result["seconds"]),
+        ("ebrm_setup_run_cpu_s", setup_seconds),
+    ]

@@ -1,33 +1,48 @@
 * enhanced bit-rate multiplier of SLVT kit cells, at transistor level
 * Words must keep S from 1 to 7 and R from -64 to -(S+1). Only S[2:0] and
 * R[5:0] are stored, and the sign of the sum is the inverted carry into bit 6.
-* S and R must hold while the retimed LOAD is high, which lasts up to two CLK
-* cycles after LOAD falls.
+* The data latches are open while the retimed LOAD is high, up to two CLK
+* cycles after LOAD falls, so S and R may change only while LOAD has been low
+* for longer than that.
 .subckt ebrm CLK CLKB S6 S5 S4 S3 S2 S1 S0 R6 R5 R4 R3 R2 R1 R0 LOAD RSTB FB VDD VSS
 
-* load retiming
-Xsync0 VSS VDD CLK LOAD load_meta_n ebrm_DFFHQNx1 $ two stages for metastability
-Xsync1 VSS VDD CLK load_meta_n load_sync ebrm_DFFHQNx1 $ minimum flip-flop
+* clock buffers
+* Each phase is taken from the opposite pin through one inverter, and both
+* pins carry the same two inverters, so the prescaler sees equal loads and the
+* two clock gates equal delays.
+Xckgate VSS VDD CLKB clk_gate ebrm_INVx2 $ one clock gate
+Xckbgate VSS VDD CLK clkb_gate ebrm_INVx2 $ one clock gate
+Xckflop VSS VDD CLKB clk_flop ebrm_INVx3 $ twelve flip-flop clock pins
+Xckdummy VSS VDD CLK clk_dummy ebrm_INVx3 $ matches the flip-flop buffer
+
+* reset release, two CLK flip-flops
+Xrel0 VSS VDD clk_flop VSS VDD RSTB release_meta ebrm_DFFASRHQNx1 $ set in reset, minimum flip-flop
+Xrel1 VSS VDD clk_flop release_meta RSTB VDD held ebrm_DFFASRHQNx1 $ cleared in reset, minimum flip-flop
+Xrelbuf VSS VDD held released ebrm_INVx2 $ drives eight reset pins
+
+* load retiming, not reset
+Xsync0 VSS VDD clk_flop LOAD load_meta_n ebrm_DFFHQNx1 $ two stages for metastability
+Xsync1 VSS VDD clk_flop load_meta_n load_sync ebrm_DFFHQNx1 $ minimum flip-flop
 
 * data register
-Xs0 VSS VDD load_sync S0 s0 ebrm_DHLx1 $ static word, minimum latch
-Xs1 VSS VDD load_sync S1 s1 ebrm_DHLx1 $ static word, minimum latch
-Xs2 VSS VDD load_sync S2 s2 ebrm_DHLx1 $ static word, minimum latch
-Xr0 VSS VDD load_sync R0 r0 ebrm_DHLx1 $ static word, minimum latch
-Xr1 VSS VDD load_sync R1 r1 ebrm_DHLx1 $ static word, minimum latch
-Xr2 VSS VDD load_sync R2 r2 ebrm_DHLx1 $ static word, minimum latch
-Xr3 VSS VDD load_sync R3 r3 ebrm_DHLx1 $ static word, minimum latch
-Xr4 VSS VDD load_sync R4 r4 ebrm_DHLx1 $ static word, minimum latch
-Xr5 VSS VDD load_sync R5 r5 ebrm_DHLx1 $ static word, minimum latch
+Xs0 VSS VDD load_sync S0 s_word0 ebrm_DHLx1 $ static word, minimum latch
+Xs1 VSS VDD load_sync S1 s_word1 ebrm_DHLx1 $ static word, minimum latch
+Xs2 VSS VDD load_sync S2 s_word2 ebrm_DHLx1 $ static word, minimum latch
+Xr0 VSS VDD load_sync R0 r_word0 ebrm_DHLx1 $ static word, minimum latch
+Xr1 VSS VDD load_sync R1 r_word1 ebrm_DHLx1 $ static word, minimum latch
+Xr2 VSS VDD load_sync R2 r_word2 ebrm_DHLx1 $ static word, minimum latch
+Xr3 VSS VDD load_sync R3 r_word3 ebrm_DHLx1 $ static word, minimum latch
+Xr4 VSS VDD load_sync R4 r_word4 ebrm_DHLx1 $ static word, minimum latch
+Xr5 VSS VDD load_sync R5 r_word5 ebrm_DHLx1 $ static word, minimum latch
 
 * word select, polarity alternating with the carry chain
 Xpass VSS VDD sel pass ebrm_INVx2 $ fans out to six gates
-Xb0 VSS VDD sel s0 r0 pass b0 ebrm_AO22x1 $ true polarity stage
-Xb1 VSS VDD sel s1 r1 pass b1_n ebrm_AOI22xp33 $ inverted polarity stage
-Xb2 VSS VDD sel s2 r2 pass b2 ebrm_AO22x1 $ true polarity stage
-Xb3 VSS VDD pass r3 b3_n ebrm_NAND2xp33 $ s3 is zero
-Xb4 VSS VDD pass r4 b4 ebrm_AND2x2 $ s4 is zero
-Xb5 VSS VDD pass r5 b5_n ebrm_NAND2xp33 $ s5 is zero
+Xb0 VSS VDD sel s_word0 r_word0 pass b0 ebrm_AO22x1 $ true polarity stage
+Xb1 VSS VDD sel s_word1 r_word1 pass b1_n ebrm_AOI22xp33 $ inverted polarity stage
+Xb2 VSS VDD sel s_word2 r_word2 pass b2 ebrm_AO22x1 $ true polarity stage
+Xb3 VSS VDD pass r_word3 b3_n ebrm_NAND2xp33 $ bit 3 of S is zero
+Xb4 VSS VDD pass r_word4 b4 ebrm_AND2x2 $ bit 4 of S is zero
+Xb5 VSS VDD pass r_word5 b5_n ebrm_NAND2xp33 $ bit 5 of S is zero
 
 * ripple adder, inverting carries
 Xadd0 VSS VDD acc0 b0 carry1_n sum0_n ebrm_HAxp5 $ no carry in
@@ -37,43 +52,52 @@ Xadd3 VSS VDD acc3_n b3_n carry3_n carry4 sum3 ebrm_FAx1 $ inputs inverted
 Xadd4 VSS VDD acc4 b4 carry4 carry5_n sum4_n ebrm_FAx1 $ inputs true
 Xadd5 VSS VDD acc5_n b5_n carry5_n carry6 sum5 ebrm_FAx1 $ inputs inverted
 
-* accumulator, cleared to zero by RSTB
-Xacc0 VSS VDD CLK sum0_n VDD RSTB acc0 ebrm_DFFASRHQNx1 $ stores acc0
-Xacc1 VSS VDD CLK sum1 RSTB VDD acc1_n ebrm_DFFASRHQNx1 $ stores acc1 inverted
-Xacc2 VSS VDD CLK sum2_n VDD RSTB acc2 ebrm_DFFASRHQNx1 $ stores acc2
-Xacc3 VSS VDD CLK sum3 RSTB VDD acc3_n ebrm_DFFASRHQNx1 $ stores acc3 inverted
-Xacc4 VSS VDD CLK sum4_n VDD RSTB acc4 ebrm_DFFASRHQNx1 $ stores acc4
-Xacc5 VSS VDD CLK sum5 RSTB VDD acc5_n ebrm_DFFASRHQNx1 $ stores acc5 inverted
-Xacc6 VSS VDD CLK carry6 VDD RSTB sel ebrm_DFFASRHQNx1 $ sign is the inverted carry
+* accumulator, cleared to zero until the release
+Xacc0 VSS VDD clk_flop sum0_n VDD released acc0 ebrm_DFFASRHQNx1 $ stores acc0
+Xacc1 VSS VDD clk_flop sum1 released VDD acc1_n ebrm_DFFASRHQNx1 $ stores acc1 inverted
+Xacc2 VSS VDD clk_flop sum2_n VDD released acc2 ebrm_DFFASRHQNx1 $ stores acc2
+Xacc3 VSS VDD clk_flop sum3 released VDD acc3_n ebrm_DFFASRHQNx1 $ stores acc3 inverted
+Xacc4 VSS VDD clk_flop sum4_n VDD released acc4 ebrm_DFFASRHQNx1 $ stores acc4
+Xacc5 VSS VDD clk_flop sum5 released VDD acc5_n ebrm_DFFASRHQNx1 $ stores acc5 inverted
+Xacc6 VSS VDD clk_flop carry6 VDD released sel ebrm_DFFASRHQNx1 $ sign is the inverted carry
 
 * phase choice for the next pass
 * A pass follows a negative ACC with ACC + floor(S/2) >= 0; the CLKB phase,
 * half a period earlier, is then the nearer one.
-Xhalf1 VSS VDD acc0 s1 half1_n ebrm_NAND2xp33 $ off the select loop
-Xs2inv VSS VDD s2 s2_n ebrm_INVx1 $ static word
-Xhalf2 VSS VDD s2_n half1_n acc1_n half2 ebrm_MAJIxp5 $ inputs inverted
+Xhalf1 VSS VDD acc0 s_word1 half1_n ebrm_NAND2xp33 $ off the select loop
+Xs2inv VSS VDD s_word2 s_word2_n ebrm_INVx1 $ static word
+Xhalf2 VSS VDD s_word2_n half1_n acc1_n half2 ebrm_MAJIxp5 $ inputs inverted
 Xhigh VSS VDD acc5_n acc3_n high53 ebrm_NOR2xp33 $ off the select loop
 Xearly VSS VDD sel acc4 acc2 half2 high53 early_next_n ebrm_NAND5xp2 $ off the select loop
-Xearlyq VSS VDD CLK early_next_n early ebrm_DFFHQNx1 $ minimum flip-flop
+Xearlyq VSS VDD clk_flop early_next_n VDD released early ebrm_DFFASRHQNx1 $ cleared until the release
 
 * pulse logic
-Xenable VSS VDD sel early enable_clk ebrm_NOR2xp33 $ full cycle to the gate
-Xgate VSS VDD enable_clk VSS CLK gate_clk ebrm_ICGx1 $ latches while CLK low
-Xgateb VSS VDD early VSS CLKB gate_clkb ebrm_ICGx1 $ latches while CLKB low
-Xfb VSS VDD gate_clk gate_clkb FB ebrm_OR2x2 $ drives the PFD alone
+* FB is held low until the release, and the CLK gate stays shut for one more
+* edge, so the first pass is a whole pulse on the third CLK edge.
+Xenable VSS VDD sel early held enable_clk ebrm_NOR3xp33 $ full cycle to the gate
+Xgate VSS VDD enable_clk VSS clk_gate gate_clk ebrm_ICGx1 $ latches while CLK low
+Xgateb VSS VDD early VSS clkb_gate gate_clkb ebrm_ICGx1 $ latches while CLKB low
+Xfb gate_clk VSS VDD gate_clkb released FB ebrm_OA21x2 $ drives the PFD alone
 
 * wire load
+Cw_clk_gate clk_gate VSS {cwire}
+Cw_clkb_gate clkb_gate VSS {cwire}
+Cw_clk_flop clk_flop VSS {cwire}
+Cw_clk_dummy clk_dummy VSS {cwire}
+Cw_release_meta release_meta VSS {cwire}
+Cw_held held VSS {cwire}
+Cw_released released VSS {cwire}
 Cw_load_meta_n load_meta_n VSS {cwire}
 Cw_load_sync load_sync VSS {cwire}
-Cw_s0 s0 VSS {cwire}
-Cw_s1 s1 VSS {cwire}
-Cw_s2 s2 VSS {cwire}
-Cw_r0 r0 VSS {cwire}
-Cw_r1 r1 VSS {cwire}
-Cw_r2 r2 VSS {cwire}
-Cw_r3 r3 VSS {cwire}
-Cw_r4 r4 VSS {cwire}
-Cw_r5 r5 VSS {cwire}
+Cw_s_word0 s_word0 VSS {cwire}
+Cw_s_word1 s_word1 VSS {cwire}
+Cw_s_word2 s_word2 VSS {cwire}
+Cw_r_word0 r_word0 VSS {cwire}
+Cw_r_word1 r_word1 VSS {cwire}
+Cw_r_word2 r_word2 VSS {cwire}
+Cw_r_word3 r_word3 VSS {cwire}
+Cw_r_word4 r_word4 VSS {cwire}
+Cw_r_word5 r_word5 VSS {cwire}
 Cw_pass pass VSS {cwire}
 Cw_b0 b0 VSS {cwire}
 Cw_b1_n b1_n VSS {cwire}
@@ -101,7 +125,7 @@ Cw_acc4 acc4 VSS {cwire}
 Cw_acc5_n acc5_n VSS {cwire}
 Cw_sel sel VSS {cwire}
 Cw_half1_n half1_n VSS {cwire}
-Cw_s2_n s2_n VSS {cwire}
+Cw_s_word2_n s_word2_n VSS {cwire}
 Cw_half2 half2 VSS {cwire}
 Cw_high53 high53 VSS {cwire}
 Cw_early_next_n early_next_n VSS {cwire}
@@ -374,6 +398,11 @@ NM0 Y A VSS VSS nmos_slvt l=20n nfin=6
 NM1 Y A VDD VDD pmos_slvt l=20n nfin=6
 .ends
 
+.subckt ebrm_INVx3 VSS VDD A Y
+NM0 Y A VSS VSS nmos_slvt l=20n nfin=9
+NM1 Y A VDD VDD pmos_slvt l=20n nfin=9
+.ends
+
 .subckt ebrm_MAJIxp5 VSS VDD B C A Y
 NM4 net17 C VSS VSS nmos_slvt l=20n nfin=3
 NM3 Y B net17 VSS nmos_slvt l=20n nfin=3
@@ -424,13 +453,27 @@ NM3 VDD A net16 VDD pmos_slvt l=20n nfin=2
 Cw_NET16 NET16 VSS {cwire}
 .ends
 
-.subckt ebrm_OR2x2 VSS VDD B A Y
-NM5 VSS net7 Y VSS nmos_slvt l=20n nfin=6
-NM1 VSS B net7 VSS nmos_slvt l=20n nfin=2
-NM2 VSS A net7 VSS nmos_slvt l=20n nfin=2
-NM0 VDD net7 Y VDD pmos_slvt l=20n nfin=6
-NM4 net15 B net7 VDD pmos_slvt l=20n nfin=3
-NM3 VDD A net15 VDD pmos_slvt l=20n nfin=3
-Cw_NET15 NET15 VSS {cwire}
-Cw_NET7 NET7 VSS {cwire}
+.subckt ebrm_NOR3xp33 VSS VDD A B C Y
+NM14 Y C VSS VSS nmos_slvt l=20n nfin=2
+NM13 Y B VSS VSS nmos_slvt l=20n nfin=2
+NM12 Y A VSS VSS nmos_slvt l=20n nfin=2
+NM8 net21 C VDD VDD pmos_slvt l=20n nfin=3
+NM10 net22 B net21 VDD pmos_slvt l=20n nfin=3
+NM11 Y A net22 VDD pmos_slvt l=20n nfin=3
+Cw_NET21 NET21 VSS {cwire}
+Cw_NET22 NET22 VSS {cwire}
+.ends
+
+.subckt ebrm_OA21x2 A1 VSS VDD A2 B Y
+NM3 Y net25 VDD VDD pmos_slvt l=20n nfin=6
+NM2 net25 B VDD VDD pmos_slvt l=20n nfin=3
+NM1 net25 A2 net27 VDD pmos_slvt l=20n nfin=3
+NM0 net27 A1 VDD VDD pmos_slvt l=20n nfin=3
+NM7 Y net25 VSS VSS nmos_slvt l=20n nfin=6
+NM6 net11 B VSS VSS nmos_slvt l=20n nfin=3
+NM5 net25 A2 net11 VSS nmos_slvt l=20n nfin=3
+NM4 net25 A1 net11 VSS nmos_slvt l=20n nfin=3
+Cw_NET11 NET11 VSS {cwire}
+Cw_NET25 NET25 VSS {cwire}
+Cw_NET27 NET27 VSS {cwire}
 .ends

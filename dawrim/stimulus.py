@@ -34,8 +34,14 @@ def clock(period, count, delay=50e-12):
     return delay + period * np.arange(count)
 
 
-def driven(name, source, net):
-    """A PWL source reaching NET through two kit inverters."""
+def driven(name, source, net, cells=(DRIVER_TB, DRIVER_TB)):
+    """A PWL source reaching NET through two kit inverters, the cells CELLS in order."""
     return (f"V{name} {name}_src 0 {source}\n"
-            f"X{name}1 VSS VDD {name}_src {name}_mid {DRIVER_TB}\n"
-            f"X{name}2 VSS VDD {name}_mid {net} {DRIVER_TB}\n")
+            f"X{name}1 VSS VDD {name}_src {name}_mid {cells[0]}\n"
+            f"X{name}2 VSS VDD {name}_mid {net} {cells[1]}\n")
+
+
+def held(name, bit):
+    """Node NAME held at logic BIT through a kit inverter, from a DC source."""
+    return (f"V{name}_in {name}_in 0 {{{'0' if bit else 'vdd'}}}\n"
+            f"X{name}_in VSS VDD {name}_in {name} {DRIVER_TB}\n")

@@ -16,7 +16,21 @@ module ebrm (
   output logic       sel
 );
 
+  // reset release, two flip-flops
+  logic release_meta, released;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      release_meta <= 1'b0;
+      released     <= 1'b0;
+    end else begin
+      release_meta <= 1'b1;
+      released     <= release_meta;
+    end
+  end
+
   // load retiming, two flip-flops
+  // Not reset, so a word loaded while rst_n is low still reaches the latches.
   logic load_meta, load_sync;
 
   always_ff @(posedge clk) begin
@@ -50,9 +64,9 @@ module ebrm (
   assign addend   = sel ? {1'b0, 3'b000, s_word} : {1'b1, r_word};
   assign acc_next = acc + addend;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) acc <= 7'd0;
-    else        acc <= acc_next;
+  always_ff @(posedge clk or negedge released) begin
+    if (!released) acc <= 7'd0;
+    else           acc <= acc_next;
   end
 
   // phase choice, one cycle ahead
@@ -66,14 +80,19 @@ module ebrm (
   assign half_carry = (acc[1] & s_word[2]) | ((acc[1] | s_word[2]) & acc[0] & s_word[1]);
   assign early_next = sel & (&acc[5:2]) & half_carry;
 
-  always_ff @(posedge clk) early <= early_next;
+  always_ff @(posedge clk or negedge released) begin
+    if (!released) early <= 1'b0;
+    else           early <= early_next;
+  end
 
   // pulse logic, two latch-based clock gates
   // The CLK gate of the pass in cycle n opens on the CLK edge that ends the
-  // cycle; the CLKB gate opens half a period before it.
+  // cycle; the CLKB gate opens half a period before it. FB stays low until
+  // the release has passed both flip-flops, and the first pass follows on
+  // the next CLK edge with ACC still zero.
   logic enable_clk, gate_clk, gate_clkb;
 
-  assign enable_clk = ~sel & ~early;
+  assign enable_clk = ~sel & ~early & released;
 
   always_latch begin
     if (!clk) gate_clk = enable_clk;
@@ -83,6 +102,6 @@ module ebrm (
     if (!clkb) gate_clkb = early;
   end
 
-  assign fb = (clk & gate_clk) | (clkb & gate_clkb);
+  assign fb = released & ((clk & gate_clk) | (clkb & gate_clkb));
 
 endmodule

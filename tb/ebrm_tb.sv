@@ -6,6 +6,10 @@ module ebrm_tb;
   localparam int PERIODS = 4;
   localparam int MAX_EDGES = 4096;
 
+  // The shortest reference period is 4.8 CK cycles (R = -19), so the word
+  // protocol's reference cycles are taken as 5 CK cycles, its tightest case.
+  localparam int REF = 5;
+
   logic clk = 1'b0;
   int S = 5;
   logic [6:0] s_word = 7'd5;
@@ -32,18 +36,34 @@ module ebrm_tb;
     edge_count++;
   end
 
-  // accumulator range, every cycle
+  function automatic int count_between(longint start, longint stop);
+    int count = 0;
+    for (int i = 0; i < edge_count && i < MAX_EDGES; i++)
+      if (edge_time[i] >= start && edge_time[i] < stop) count++;
+    return count;
+  endfunction
+
+  // outputs every cycle: known from the first edge, idle in reset, ACC in range
   int range_low = -64;
   int range_high = 63;
   bit range_armed = 0;
+  bit started = 0;
   int failures = 0;
 
+  always @(posedge clk) started <= 1'b1;
+
   always @(negedge clk) begin
-    if (range_armed) begin
-      if ((^acc) === 1'bx) begin
-        $display("FAIL unknown accumulator %b at %0t", acc, $time);
+    if (started) begin
+      if ((^{fb, acc, sel}) === 1'bx) begin
+        $display("FAIL unknown output fb %b acc %b sel %b at %0t", fb, acc, sel, $time);
         failures++;
       end
+      if (!rst_n && (fb !== 1'b0 || acc !== 7'd0)) begin
+        $display("FAIL fb %b acc %b in reset at %0t", fb, acc, $time);
+        failures++;
+      end
+    end
+    if (range_armed) begin
       if ($signed(acc) < range_low || $signed(acc) > range_high) begin
         $display("FAIL acc %0d outside [%0d, %0d] at %0t", $signed(acc), range_low, range_high, $time);
         failures++;
@@ -55,48 +75,92 @@ module ebrm_tb;
     end
   end
 
-  function automatic int count_between(longint start, longint stop);
-    int count = 0;
-    for (int i = 0; i < edge_count && i < MAX_EDGES; i++)
-      if (edge_time[i] >= start && edge_time[i] < stop) count++;
-    return count;
-  endfunction
+  // release in a low phase; FB stays low for two edges and passes on the third
+  longint anchor;
 
-  // words taken in with the accumulator held in reset
+  task automatic release_reset(int r);
+    longint released_at, third;
+
+    @(negedge clk);
+    edge_count = 0;
+    rst_n = 1'b1;
+    released_at = $time;
+    repeat (3) @(posedge clk);
+    third = $time;
+    #1;
+    if (count_between(released_at, third) != 0 || count_between(third, third + 1) != 1) begin
+      $display("FAIL R=%0d: %0d pulses before the third edge after the release, %0d on it", r,
+               count_between(released_at, third), count_between(third, third + 1));
+      failures++;
+    end
+    anchor = third;
+    range_low = r;
+    range_high = S - 1;
+    range_armed = 1;
+  endtask
+
+  // cold start: word settled, LOAD raised a reference cycle later and held
+  // for two reference cycles after the release
   task automatic start(int r);
     rst_n = 1'b0;
     range_armed = 0;
     @(negedge clk);
     s_word = 7'(S);
     r_word = 7'(r);
+    repeat (REF) @(negedge clk);
     load = 1'b1;
-    repeat (4) @(negedge clk);
-    load = 1'b0;
-    repeat (2) @(negedge clk);
-    rst_n = 1'b1;
-    range_low = r;
-    range_high = S - 1;
-    range_armed = 1;
+    repeat (2 * REF) @(negedge clk);
+    release_reset(r);
+    fork
+      begin
+        repeat (2 * REF) @(negedge clk);
+        load = 1'b0;
+      end
+    join_none
   endtask
 
-  // count, phase and range over PERIODS pattern periods
+  // a whole LOAD pulse inside the reset, which the retimer must still take in
+  task automatic start_loaded_in_reset(int r);
+    rst_n = 1'b0;
+    range_armed = 0;
+    @(negedge clk);
+    s_word = 7'(S);
+    r_word = 7'(r);
+    repeat (REF) @(negedge clk);
+    load = 1'b1;
+    repeat (2 * REF) @(negedge clk);
+    load = 1'b0;
+    repeat (2 * REF) @(negedge clk);
+    release_reset(r);
+  endtask
+
+  // word protocol: change only with LOAD low for two reference cycles,
+  // raise LOAD one reference cycle later and hold it for two
+  task automatic change_word(int r_new);
+    repeat (2 * REF) @(negedge clk);
+    r_word = 7'(r_new);
+    repeat (REF) @(negedge clk);
+    load = 1'b1;
+    repeat (2 * REF) @(negedge clk);
+    load = 1'b0;
+  endtask
+
+  // count, phase and range over PERIODS pattern periods from the first pulse
   task automatic check_pattern(int r);
     int n = S - r;
-    longint first, error, step;
+    longint error, step;
     int index, count;
     int case_failures = failures;
 
-    @(posedge clk);
-    first = $time;
-    edge_count = 0;
     repeat (PERIODS * n + 1) @(posedge clk);
+    #1;
 
-    // the pulse of cycle 0 (ACC = 0) lands on the first rising edge after reset
     index = 0;
     step = n * PERIOD;
     for (int i = 0; i < edge_count && i < MAX_EDGES; i++) begin
+      if (edge_time[i] < anchor) continue;
       // in units of PERIOD / S, so the ideal times stay integer
-      error = S * (edge_time[i] - first) - index * step;
+      error = S * (edge_time[i] - anchor) - index * step;
       if (error < 0 || error >= S * PERIOD / 2) begin
         $display("FAIL R=%0d edge %0d at %0t: error %0.1f ps", r, i, edge_time[i],
                  real'(error) / S);
@@ -106,20 +170,21 @@ module ebrm_tb;
     end
 
     for (int k = 0; k < PERIODS * n - n; k++) begin
-      count = count_between(first + k * PERIOD - PERIOD / 4, first + (k + n) * PERIOD - PERIOD / 4);
+      count = count_between(anchor + k * PERIOD - PERIOD / 4, anchor + (k + n) * PERIOD - PERIOD / 4);
       if (count != S) begin
         $display("FAIL R=%0d window from cycle %0d: %0d pulses in %0d cycles", r, k, count, n);
         failures++;
       end
     end
 
-    if (edge_count != PERIODS * S + 1) begin
-      $display("FAIL R=%0d: %0d pulses in %0d periods", r, edge_count, PERIODS);
+    count = count_between(anchor, anchor + (PERIODS * n + 1) * PERIOD);
+    if (count != PERIODS * S + 1) begin
+      $display("FAIL R=%0d: %0d pulses in %0d periods", r, count, PERIODS);
       failures++;
     end
     if (failures == case_failures)
       $display("S=%0d R=%0d: %0d pulses in %0d cycles, phase error within half a period", S, r,
-               edge_count - 1, PERIODS * n);
+               count - 1, PERIODS * n);
   endtask
 
   // a word change takes effect only through LOAD
@@ -131,12 +196,12 @@ module ebrm_tb;
     int case_failures = failures;
 
     start(r_old);
-    repeat (n_old) @(posedge clk);
+    repeat (4 * REF) @(negedge clk);
     r_word = 7'(r_new);
     @(posedge clk);
     first = $time;
-    edge_count = 0;
     repeat (2 * n_old) @(posedge clk);
+    #1;
     count = count_between(first - PERIOD / 4, first + 2 * n_old * PERIOD - PERIOD / 4);
     if (count != 2 * S) begin
       $display("FAIL reload: word changed without LOAD gave %0d pulses in %0d cycles", count, 2 * n_old);
@@ -144,16 +209,14 @@ module ebrm_tb;
     end
 
     range_low = (r_new < r_old) ? r_new : r_old;
-    @(negedge clk);
-    load = 1'b1;
-    repeat (4) @(negedge clk);
-    load = 1'b0;
+    r_word = 7'(r_old);
+    change_word(r_new);
     repeat (n_new + n_old) @(posedge clk);
     range_low = r_new;
     @(posedge clk);
     first = $time;
-    edge_count = 0;
     repeat (2 * n_new) @(posedge clk);
+    #1;
     count = count_between(first - PERIOD / 4, first + 2 * n_new * PERIOD - PERIOD / 4);
     if (count != 2 * S) begin
       $display("FAIL reload: R=%0d after LOAD gave %0d pulses in %0d cycles", r_new, count, 2 * n_new);
@@ -162,6 +225,27 @@ module ebrm_tb;
     if (failures == case_failures)
       $display("reload R=%0d to R=%0d: word held until LOAD, then %0d pulses in %0d cycles", r_old,
                r_new, count, 2 * n_new);
+  endtask
+
+  // reset asserted while running: FB idle at once, then a clean release
+  task automatic check_reset_while_running(int r);
+    int case_failures = failures;
+
+    start(r);
+    repeat (3 * REF + 3) @(negedge clk);
+    #(PERIOD / 8);
+    rst_n = 1'b0;
+    range_armed = 0;
+    #1;
+    if (fb !== 1'b0 || acc !== 7'd0) begin
+      $display("FAIL reset while running: fb %b acc %b", fb, acc);
+      failures++;
+    end
+    repeat (REF) @(negedge clk);
+    release_reset(r);
+    check_pattern(r);
+    if (failures == case_failures)
+      $display("reset while running at R=%0d: FB idle in reset, pattern restarted", r);
   endtask
 
   int corner_s [3] = '{1, 4, 7};
@@ -174,6 +258,11 @@ module ebrm_tb;
     end
     check_reload(-19, -43);
     check_reload(-43, -19);
+    check_reload(-43, -31);
+    check_reset_while_running(-37);
+
+    start_loaded_in_reset(-23);
+    check_pattern(-23);
 
     // the rest of the supported words
     foreach (corner_s[i]) begin

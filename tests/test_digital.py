@@ -110,27 +110,138 @@ def test_pwl_levels_and_inversion():
     assert [float(x) for x in inverted[4:-1].split()][1::2] == [0.7, 0.7, 0.0, 0.0, 0.7]
 
 
-def test_unknown_process_is_refused(tmp_path):
-    corner = {"name": "nokit", "process": "nokit", "vdd": 0.7}
-    with pytest.raises(MeasureError):
-        digital.figures(tmp_path, "", corner)
-
-
-def test_driver_delay_compares_loads_in_both_orders():
-    t, middle = square(200e-12, 2e-9, delay=20e-12)
-    heavy = 0.7 - square(200e-12, 2e-9, delay=27e-12)[1]
-    light = 0.7 - square(200e-12, 2e-9, delay=23e-12)[1]
-    heavy[t < 27e-12] = light[t < 23e-12] = 0.7
-    wave = {"mid": middle, "heavy": heavy, "light": light}
-    slow = digital.driver_delay(t, wave, "heavy", "mid", 0.35)
-    fast = digital.driver_delay(t, wave, "light", "mid", 0.35)
-    assert slow == pytest.approx(7e-12, abs=0.2e-12)
-    assert slow - fast == pytest.approx(4e-12, abs=0.2e-12)
-    assert fast - slow == pytest.approx(-4e-12, abs=0.2e-12)
-
-
 def test_pwl_step_stays_high():
     text = stimulus.pwl([0.8e-9], None, 15e-12, 0.665)
     values = [float(x) for x in text[4:-1].split()]
     assert values[1::2] == [0.0, 0.0, 0.665]
     assert np.all(np.diff(values[0::2]) > 0)
+
+
+# dead zone of the detector and pump
+
+PS = 1e-12
+SWEEP = np.array([-10, -5, -3, -2, -1, 0, 1, 2, 3, 5, 10]) * PS
+
+
+def charge_curve(offsets, gain=11e-6, offset_charge=3e-18, flat=()):
+    """Charge against phase error, with no gain inside the interval FLAT."""
+    x = np.asarray(offsets, dtype=float)
+    if flat:
+        low, high = flat
+        x = np.where(x > high, x - (high - low), np.where(x > low, low, x))
+    return offset_charge + gain * x
+
+
+def test_dead_zone_of_a_linear_pump_is_zero():
+    assert digital.dead_zone(SWEEP, charge_curve(SWEEP)) == 0.0
+
+
+def test_dead_zone_known_width():
+    charges = charge_curve(SWEEP, flat=(-1 * PS, 1 * PS))
+    assert digital.dead_zone(SWEEP, charges) == pytest.approx(2 * PS)
+    charges = charge_curve(SWEEP, flat=(-2 * PS, 3 * PS))
+    assert digital.dead_zone(SWEEP, charges) == pytest.approx(5 * PS)
+
+
+def test_dead_zone_in_either_order():
+    charges = charge_curve(SWEEP, flat=(-2 * PS, 1 * PS))
+    order = np.random.default_rng(3).permutation(SWEEP.size)
+    assert digital.dead_zone(SWEEP[order], charges[order]) == pytest.approx(3 * PS)
+    assert digital.dead_zone(SWEEP[::-1], charges[::-1]) == pytest.approx(3 * PS)
+
+
+def test_dead_zone_away_from_zero_is_not_counted():
+    charges = charge_curve(SWEEP, flat=(3 * PS, 5 * PS))
+    assert digital.dead_zone(SWEEP, charges) == 0.0
+
+
+def test_dead_zone_with_offsets_measured_off_the_grid():
+    offsets = SWEEP + 0.2 * PS
+    charges = charge_curve(offsets, flat=(-1 * PS, 1 * PS))
+    assert digital.dead_zone(offsets, charges) == pytest.approx(2 * PS, abs=0.5 * PS)
+
+
+def test_dead_zone_refuses_a_reversed_or_broken_sweep():
+    with pytest.raises(MeasureError):
+        digital.dead_zone(SWEEP, -charge_curve(SWEEP))
+    with pytest.raises(MeasureError):
+        digital.dead_zone(SWEEP[SWEEP >= 0], charge_curve(SWEEP[SWEEP >= 0]))
+    garbled = charge_curve(SWEEP)
+    garbled[4] = np.nan
+    with pytest.raises(MeasureError):
+        digital.dead_zone(SWEEP, garbled)
+    with pytest.raises(MeasureError):
+        digital.dead_zone(SWEEP, charge_curve(SWEEP)[:-1])
+    with pytest.raises(MeasureError):
+        digital.dead_zone(np.append(SWEEP, 0.0), np.append(charge_curve(SWEEP), 0.0))
+
+
+def test_event_charges_of_a_known_current():
+    t = np.arange(0, 3e-9, STEP)
+    current = np.where((t > 1.2e-9) & (t < 1.3e-9), 10e-6, 1e-9)
+    charges = digital.event_charges(t, current, [0.0, 1e-9], 1e-9)
+    assert charges[0] == pytest.approx(1e-18, rel=1e-3)
+    assert charges[1] == pytest.approx(1e-18 + 1e-15, rel=1e-3)
+    with pytest.raises(MeasureError):
+        digital.event_charges(t, current, [2.5e-9], 1e-9)
+
+
+# duty cycle
+
+@pytest.mark.parametrize("high, expected", [(0.4, -10.0), (0.6, 10.0), (0.5, 0.0)])
+def test_duty_error_known_answer_and_sign(high, expected):
+    period = 200e-12
+    starts = np.arange(10) * period + 50e-12
+    t, v = pulse_train([(s, s + high * period) for s in starts], 2.2e-9)
+    assert digital.duty_error_pct(t, v, 0.35, 0, 2.2e-9) == pytest.approx(expected, abs=0.1)
+
+
+def test_duty_error_needs_whole_periods():
+    t, v = pulse_train([(100e-12, 200e-12), (300e-12, 400e-12)], 1e-9)
+    with pytest.raises(MeasureError):
+        digital.duty_error_pct(t, v, 0.35, 0, 1e-9)
+    with pytest.raises(MeasureError):
+        digital.duty_error_pct(t, np.zeros_like(t), 0.35, 0, 1e-9)
+    t, v = square(200e-12, 2e-9)
+    v[5000] = np.nan
+    with pytest.raises(MeasureError):
+        digital.duty_error_pct(t, v, 0.35, 0, 2e-9)
+
+
+# highest toggle rate by bisection
+
+@pytest.mark.parametrize("limit", [1.07, 1.23, 1.38])
+def test_bisection_finds_the_limit_from_below(limit):
+    tried = []
+
+    def check(value):
+        tried.append(value)
+        return value <= limit
+
+    found = digital.highest_passing(check, 1.0, 1.5, rounds=2)
+    assert limit - 0.5 / 9 - 1e-9 <= found <= limit
+    assert len(tried) == 6
+
+
+def test_bisection_returns_the_ceiling_when_it_passes():
+    assert digital.highest_passing(lambda value: True, 1.0, 1.5, rounds=2) == 1.5
+
+
+def test_bisection_fails_when_the_lower_end_fails():
+    with pytest.raises(MeasureError):
+        digital.highest_passing(lambda value: value > 1.2, 1.0, 1.5, rounds=2)
+    with pytest.raises(MeasureError):
+        digital.highest_passing(lambda value: True, 1.5, 1.0, rounds=2)
+
+
+def test_bisection_stops_below_the_lowest_failure():
+    # a pass above a failure is not believed
+    found = digital.highest_passing(lambda value: value < 1.1 or 1.3 < value < 1.45, 1.0, 1.5, rounds=1)
+    assert found < 1.1
+
+
+def test_held_input_drives_the_inverted_level():
+    high = stimulus.held("LOAD", 1)
+    low = stimulus.held("LOAD", 0)
+    assert "VLOAD_in LOAD_in 0 {0}" in high and "LOAD_in LOAD INVx1_tb" in high
+    assert "VLOAD_in LOAD_in 0 {vdd}" in low

@@ -32,7 +32,7 @@ def test_dr1_sweep_passes(tmp_path):
     result = run_dr1(RTL.read_text(), tmp_path)
     assert result.returncode == 0, result.stdout[-3000:]
     assert "ebrm_tb: PASS" in result.stdout
-    assert result.stdout.count("phase error within half a period") == 33
+    assert result.stdout.count("phase error within half a period") == 35
 
 
 MUTANTS = {
@@ -48,12 +48,27 @@ MUTANTS = {
         "& (&acc[5:2]) & ~half_carry;",
     ),
     "pass on the wrong sign": (
-        "  assign enable_clk = ~sel & ~early;",
-        "  assign enable_clk = sel & ~early;",
+        "  assign enable_clk = ~sel & ~early & released;",
+        "  assign enable_clk = sel & ~early & released;",
     ),
     "phase choice not registered": (
-        "  always_ff @(posedge clk) early <= early_next;",
+        "  always_ff @(posedge clk or negedge released) begin\n"
+        "    if (!released) early <= 1'b0;\n"
+        "    else           early <= early_next;\n"
+        "  end",
         "  assign early = early_next;",
+    ),
+    "one release flip-flop": (
+        "      released     <= release_meta;",
+        "      released     <= 1'b1;",
+    ),
+    "pass enabled in reset": (
+        "  assign enable_clk = ~sel & ~early & released;",
+        "  assign enable_clk = ~sel & ~early;",
+    ),
+    "load retimer reset": (
+        "  always_ff @(posedge clk) begin\n    load_meta <= load;",
+        "  always_ff @(posedge clk or negedge rst_n) begin\n    if (!rst_n) load_meta <= 1'b0; else\n    load_meta <= load;",
     ),
 }
 
@@ -207,7 +222,66 @@ def test_garbled_waveform_fails(tmp_path):
         spice.read_wrdata(tmp_path / "short.dat", ["clk", "fb"])
 
 
-def test_rtl_sequence_pattern(tmp_path):
-    seq = ebrm.rtl_sequence(tmp_path, 5, -43, 60, 7, 48)
-    assert np.count_nonzero(seq) == 5
-    assert np.count_nonzero(seq == ebrm.CLKB_PHASE) == 2
+# word protocol and the RTL sequence across a word change
+
+def test_schedules_keep_the_word_protocol():
+    assert ebrm.protocol_violations(ebrm.word_change_schedule(-43, -19)) == []
+    assert ebrm.protocol_violations(ebrm.word_change_schedule(-19, -43)) == []
+    assert ebrm.protocol_violations(ebrm.steady_schedule(-31)) == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda s: [(c, n, v) for c, n, v in s if n != "rst_n"], "no reset release"),
+    (lambda s: [(c - 3 if n == "r" and c > 0 else c, n, v) for c, n, v in s], "under two reference"),
+    (lambda s: [(c + 2 if n == "r" and c > 0 else c, n, v) for c, n, v in s], "under a reference cycle"),
+    (lambda s: [(c - 8 if n == "load" and v == 0 and c < 20 else c, n, v) for c, n, v in s],
+     "after the release"),
+    (lambda s: [(c + 0.5 if n == "rst_n" else c, n, v) for c, n, v in s], "not half a cycle"),
+])
+def test_schedule_breaking_the_protocol_is_caught(change, message):
+    broken = ebrm.protocol_violations(change(ebrm.word_change_schedule(-43, -19)))
+    assert any(message in line for line in broken), broken
+
+
+def test_word_change_while_load_high_is_caught():
+    schedule = ebrm.word_change_schedule(-43, -19)
+    schedule = [(c, n, v) for c, n, v in schedule if not (n == "r" and c > 0)]
+    schedule.append((33.5, "r", -19))
+    schedule.sort(key=lambda event: event[0])
+    assert any("while LOAD is high" in line for line in ebrm.protocol_violations(schedule))
+
+
+def test_rtl_sequence_across_a_word_change(tmp_path):
+    schedule = ebrm.word_change_schedule(-43, -19)
+    sequence = ebrm.rtl_sequence(tmp_path, schedule, 5, 64)
+    # FB silent in reset, first pass on the third edge after the release at 5.5
+    assert list(sequence[:7]) == [0] * 7
+    assert sequence[7] == ebrm.CLK_PHASE
+    # five pulses every 48 cycles before the new word, every 24 after it
+    assert np.count_nonzero(sequence[7:31]) == 3
+    assert np.count_nonzero(sequence[38:62]) == 5
+    assert set(sequence) <= {ebrm.NO_PULSE, ebrm.CLK_PHASE, ebrm.CLKB_PHASE}
+
+
+def test_late_word_change_is_counted(tmp_path):
+    schedule = ebrm.word_change_schedule(-43, -19)
+    late = [(c + 5 if n == "load" and c > 20 else c, n, v) for c, n, v in schedule]
+    right = ebrm.rtl_sequence(tmp_path / "right", schedule, 5, 64)
+    wrong = ebrm.rtl_sequence(tmp_path / "late", late, 5, 64)
+    assert ebrm.count_errors(wrong, right) > 0
+    assert ebrm.count_errors(right, wrong) == ebrm.count_errors(wrong, right)
+
+
+def test_rtl_without_a_loaded_word_fails(tmp_path):
+    schedule = [(c, n, v) for c, n, v in ebrm.word_change_schedule(-43, -19) if n != "load"]
+    with pytest.raises(MeasureError):
+        ebrm.rtl_sequence(tmp_path, schedule, 5, 64)
+
+
+def test_levels_pwl_moves_only_on_change():
+    text = ebrm.levels_pwl(0, [(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], 0.7)
+    values = [float(x) for x in text[4:-1].split()]
+    assert values[1::2] == [0.0, 0.0, 0.7, 0.7, 0.0]
+    assert values[2] == pytest.approx(1e-9 - ebrm.EDGE / 2)
+    inverted = ebrm.levels_pwl(1, [(1e-9, 0)], 0.7, invert=True)
+    assert [float(x) for x in inverted[4:-1].split()][1::2] == [0.0, 0.0, 0.7]

@@ -105,7 +105,7 @@ def test_model_rest_state_stays_put():
 @pytest.mark.parametrize("r_word", [-19, -24, -43])
 def test_pulse_pattern_matches_the_rtl(tmp_path, r_word):
     period = 5 - r_word
-    seq = ebrm_bench.rtl_sequence(tmp_path, 5, r_word, 3 * period + 12, 7, 3 * period)
+    seq = ebrm_bench.rtl_sequence(tmp_path, ebrm_bench.steady_schedule(r_word), 5, 3 * period + 12)
     index = np.nonzero(seq)[0]
     rtl = index + np.where(seq[index] == ebrm_bench.CLKB_PHASE, 0.5, 0.0)
     model = pulse_positions(5, r_word, rtl.size + 5)
