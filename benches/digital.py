@@ -26,6 +26,7 @@ FAST_VCTRL = 0.5
 # prescaler bisection, as multiples of the fastest band's frequency
 TOGGLE_CEILING = 1.5
 TOGGLE_ROUNDS = 2
+FULL_SWING = 0.9
 
 OUTBUF_GHZ = 4.8
 
@@ -372,7 +373,7 @@ def bench_tspc(folder, includes, vdd, frequency, label, periods=14, settle_perio
     late = t > settled
     swing = min(np.ptp(wave["CK"][late]), np.ptp(wave["CKB"][late]))
     result = {"errors": errors, "swing": swing / vdd, "seconds": seconds}
-    if errors or swing < 0.9 * vdd:
+    if errors or swing < FULL_SWING * vdd:
         return result
 
     ck_rise = edge_times(t, wave["CK"], half, True)
@@ -451,7 +452,7 @@ def prescaler_figures(folder, includes, vdd, fast):
     def toggles(ratio):
         result = bench_tspc(folder, includes, vdd, ratio * fast, f"{ratio:.4f}".replace(".", "p"))
         results[ratio] = result
-        return result["errors"] == 0 and result["swing"] >= 0.9
+        return result["errors"] == 0 and result["swing"] >= FULL_SWING
 
     ratio = highest_passing(toggles, 1.0, TOGGLE_CEILING, TOGGLE_ROUNDS)
     at_band = results[1.0]

@@ -28,16 +28,17 @@ later, and the row stays in ``signoff/pending`` until then.
      - high
      - Each clock phase is gated by a latch-based clock gate (kit ICG cell) and the two are ORed. The RTL
        models the half-period edge.
-     - ``benches/ebrm.py`` at tt, run by ``tests/test_ebrm.py``: FB minimum pulse width and pulse
-       train against ``rtl/ebrm.sv``. The cycles bench is not built yet.
+     - Blocks bench at 2.76 GHz at every corner, rows ``ebrm_against_rtl`` (pulse train against
+       ``rtl/ebrm.sv`` through a reset release and a word change) and ``ebrm_pulse`` (narrowest FB
+       pulse). The cycles bench is not built yet.
    * - DR-3
      - A ripple select loop of RVT cells takes about 450 ps at the slow corner against 417 ps at
        4.8 GHz, and the fastest bands at ff miscount.
      - high
      - SLVT cells, select loop within 308 ps at ss (85% of the period at 2.76 GHz). Bands are counted
        through their own TSPC and divide-by-eight.
-     - ``benches/ebrm.py`` at 2.76 GHz at tt, run by ``tests/test_ebrm.py``. The ss corner comes
-       with the corners (pending).
+     - Blocks bench at 2.76 GHz at every corner, which prints the select-loop delay and its margin
+       against 308 ps, and row ``tspc_speed`` for the count path.
    * - DR-4
      - The logic sampled FB on REF: edges within 417 ps of REF alias and go metastable.
      - high

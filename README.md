@@ -36,10 +36,16 @@ the CPU time below).
 | Ring, worst overlap of adjacent bands (tt / ss / ff) | 5.8 / 4.4 / 6.4 % | at least 3 | same | transistors |
 | Ring, worst band step (tt / ss / ff) | 8.7 / 10.9 / 7.3 % | 4.5 % planned | same | transistors |
 | Ring, fine range over 0.2 to 0.5 V | 10.0 to 20.5 % | at least 9 % planned | same | transistors |
-| EBRM against `rtl/ebrm.sv`, tt, R = -43, 1.2 and 2.76 GHz | 0 cycle errors | 0 | `benches/ebrm.py --corner tt` | transistors |
-| EBRM, narrowest FB pulse, tt, 1.2 / 2.76 GHz | 416.7 / 181.2 ps | no runt | same | transistors |
-| EBRM select loop with setup, tt | 102 ps | 308 ps at ss, 2.76 GHz | same | transistors |
-| Detector reset pulse (tt / ss / ff) | 48.7 / 64.0 / 38.9 ps | 40 to 60 ps planned | `benches/digital.py --corner CORNER` | transistors |
+| EBRM against `rtl/ebrm.sv` at 2.76 GHz, reset release and word change from R = -43 to -19 (tt / ss / ff) | 0 / 0 / 0 cycle errors | 0 | tt: `signoff sim signoff/dawrim.toml blocks --corner tt`; ss, ff: `python -m benches.blocks --corner CORNER --only ebrm` | transistors |
+| EBRM, narrowest FB pulse at 2.76 GHz (tt / ss / ff) | 181.1 / 182.4 / 180.3 ps, no runt | at least 120 ps | same | transistors |
+| EBRM select loop with setup (tt / ss / ff) | 106.7 / 135.6 / 86.5 ps | 308 ps at ss | same | transistors |
+| Detector reset pulse, pump as load (tt / ss / ff) | 48.8 / 64.5 / 38.8 ps | 30 to 70 ps | tt as above; ss, ff: `python -m benches.blocks --corner CORNER --only digital` | transistors |
+| Detector dead zone (tt / ss / ff) | 0 / 0 / 0 ps | at most 2 ps | same | transistors |
+| Fastest band at 0.5 V in the prescaler run (tt / ss / ff) | 6.90 / 5.13 / 8.74 GHz | | same | transistors |
+| Prescaler margin above the fastest band (tt / ss / ff) | 50 / 50 / 50 %, the search's ceiling | at least 10 % | same | transistors |
+| Prescaler output skew at the fastest band (tt / ss / ff) | 0.84 / 2.00 / 1.62 ps | 5 ps planned | same | transistors |
+| Divide-by-eight at half the fastest band (tt / ss / ff) | 3.45 / 2.56 / 4.37 GHz in, no error | no error | same | transistors |
+| CLKOUT duty-cycle error at 4.8 GHz into 50 fF (tt / ss / ff) | -1.24 / -2.19 / -0.77 % | -5 to 5 % | same | transistors |
 | Pump up/down mismatch, 0.2 to 0.5 V, codes 0, 8, 15 (tt / ss / ff) | 0.33 / 0.31 / 0.32 % | 5 % planned | `benches/cp.py --corner CORNER` | transistors |
 | Pump trim range, tt | 0.498 to 2.02 | 0.5 to 2 planned | same | transistors |
 
@@ -50,9 +56,12 @@ the open-loop runs that set the preset have ended, and the loop is still pulling
 The model misses 20% at tt: the transistor loop recovers from the step faster than the model, not
 yet explained. Both are in `signoff/pending` and `doc/failures.md`.
 
-The ring, pump and detector figures come from runs of their benches on the present netlists
-outside the sign-off; the sign-off repeats the ring bench at every corner. The other rows of the
-specification are not built yet, and stand in `signoff/pending` with their reasons.
+The ring and pump figures come from runs of their benches on the present netlists outside the
+sign-off, and the EBRM, detector, prescaler, divider and buffer figures from the blocks bench as
+the Run column says; the sign-off repeats the ring and blocks benches at every corner. The
+prescaler search stops at 1.5 times the fastest band, so a margin of 50% means at least 50%. The
+other rows of the specification are not built yet, and stand in `signoff/pending` with their
+reasons.
 
 ### CPU time of the loop run
 
@@ -109,6 +118,22 @@ supplies, fits a linear phase-domain model (`model/linear.py`), runs the whole t
    a loop that never corrects the step fails. `step_error_pct` is the largest difference between
    the sliding five-cycle means of the run and of the model, from the step to the end, relative to
    the step. The model starts from the run's filter state and frequency at the step.
+
+## EBRM reset and word loading
+
+RSTB low clears ACC and the phase choice at once and holds FB low. The release passes two
+flip-flops on CK, so FB stays low for two CK edges after it and the first pulse comes whole on the
+third, in `rtl/ebrm.sv` and on transistors alike. The LOAD retimer is not reset, so a word loaded
+while RSTB is low is taken.
+
+The data latches are open while the retimed LOAD is high, which lasts two CK edges past the fall of
+LOAD. The logic must therefore keep this protocol, in REF cycles:
+
+| Step | Rule |
+|---|---|
+| Cold start | LOAD high with the word steady while RSTB is low and for two cycles after the release |
+| Word change | S and R change only while LOAD is low, at least two cycles after it fell |
+| Load | LOAD rises one cycle after the word has settled and stays high for two cycles |
 
 ## Limitations
 

@@ -32,6 +32,11 @@ preset apart (p0 high, n0 low). The ring's own start-up is listed under the ring
 
 ## Phase detector (`benches/digital.py`)
 
+The detector drives the pump and bias netlists at trim code 8, with ICP held at half the supply,
+and its reset pulse is the overlap of UP and DN at zero phase error. It has no dead zone: the
+pump's net charge rises steadily through phase errors of -10 to 10 ps, with no step between
+neighbouring points under half the mean slope. Figures are in the README's results table.
+
 **Reset pulse too long.** Clearing the flip-flops through RESETN behind a delay chain gave 86 ps,
 and 61 ps even with one inverter, because reset to QN alone takes about 41 ps in this cell. Fix: D
 is tied low and the state is cleared through SETN, so QN is the state, and one AOI21 gives 50 ps.
@@ -42,6 +47,20 @@ so UP and DN sat high during reset. Fix: RSTB is inverted into the OR input of t
 **The deck stalled at ss and -40 C.** With abstol 1e-12 the detector deck crawled with steps
 under 1e-16 s while its output devices moved nanovolts. Fix: `abstol=1e-10` in those decks, which
 moves the tt figures by under 0.01 ps.
+
+## Prescaler and count divider (`benches/digital.py`)
+
+Both prescalers hang on P and N as in `pll_core`, driven like the ring's restored outputs, with the
+EBRM and the count divider as their loads. They divide by two up to the search's ceiling, 1.5 times
+the fastest band at VCTRL 0.5 V, at every corner, so `tspc_margin_pct` reads 50 (at least). The
+fastest band is measured in the same run with the ring loaded as in `pll_core`.
+
+**CK sagged under the EBRM's clock pins.** CK drove twelve flip-flop clock pins and a clock gate,
+CKB one clock gate. In the digital group of the blocks bench at tt (transistors), CK swung only
+85% of the supply at 1.17 times the fastest band (8.05 GHz), so the margin read 5.6%, and CK and
+CKB were 14.2 ps apart at the fastest band. Fix: the EBRM buffers its clocks, and each pin carries
+the same two inverters (one of them a dummy). The same bench then gives full swing at 1.5 times
+the fastest band and a skew of 0.84 ps.
 
 **TSPC output skew of 5 to 10 ps** with 3-fin nmos in the retiming latches. Fix: 2 fins, 2 ps or
 less.
@@ -102,20 +121,39 @@ extracted ones. Fix: four minimum inverters between the AOI21 and SETN, giving 4
 
 ## EBRM (`benches/ebrm.py`)
 
-**Time step collapsed at 5 ps and more** where the bench's PWL clock edges enter its inverters.
-Fix: a 4 ps maximum step and a 2 kOhm source resistance, at tt and ss.
+The transistor EBRM follows its RTL cycle for cycle at 2.76 GHz through an asynchronous reset
+release and a word change from R = -43 to R = -19 made by the word protocol, at tt, ss and ff.
+RSTB low clears ACC and the phase choice and holds FB low, its release passes two flip-flops on
+CK, and the first pulse comes whole on the third CK edge after the release. The LOAD retimer is
+not reset. Figures are in the README's results table.
 
-**No run at ff.** The operating point did not converge at -40 C. A 50 ps supply ramp from zero
-got past it, but the transient still aborted at the bench's clock inverter after 1.5 to 2.8 ns,
-with trap or gear, with or without the source resistance and with rshunt. Still open; the EBRM
-circuit showed no functional failure at tt or ss.
+**The data register was bypassed.** The latch outputs were named s0 to s2 and r0 to r5, which
+SPICE reads as the ports S0 to S2 and R0 to R5, so each data latch drove its own input. Held at
+DC by ideal sources, as in the loop bench, the word looked right. Driven by a kit inverter, a word
+changed while LOAD was low reached the adder in part, and the pulses after the change came three
+cycles late (11 cycles against the RTL, ebrm group of the blocks bench at tt, transistors). Fix:
+the latch outputs are s_word and r_word.
+
+**No operating point at ff.** At -40 C dynamic and true gmin stepping and source stepping failed,
+with NaN from the first bench clock inverter on. The EBRM alone, on ideal sources, converged only
+by source stepping. Earlier attempts from zero with a 50 ps supply ramp got past the operating
+point, but the transient aborted at the bench's clock inverter after 1.5 to 2.8 ns, with trap or
+gear and with or without a 2 kOhm source resistance. Fix: `rshunt=1e12` (1 TOhm from every node to
+ground), after which dynamic gmin stepping converges and the transient runs at ff. The prescaler
+deck, which carries the EBRM as a load, still failed source stepping with that option alone, and
+converges with the KLU solver as well.
+
+**Time step collapsed at 5 ps and more** where the bench's PWL clock edges enter its inverters.
+The bench keeps a 2 ps maximum step.
 
 **A falling-data setup sweep never failed**, so the measurement returns an upper bound in that
 case instead of an error.
 
+## Transistor loop closures
+
 **First transistor closure missed lock by 0.9%.** The run at tt ended with the CLKOUT frequency
-0.91% low and a phase error of 1.4 ns. Cause: the EBRM passes a pulse every cycle while its reset
-is held, and the bench took the first of those pulses, at 0.7 ns, for the first FB edge. The
+0.91% low and a phase error of 1.4 ns. Cause: the EBRM passed a pulse every cycle while its reset
+was held, and the bench took the first of those pulses, at 0.7 ns, for the first FB edge. The
 reference was aligned 2.5 ns away from the real pulse train, and the detector, already running,
 pumped down on the reset pulses. Fix: the reference is aligned with the first FB edge after the
 EBRM reset, and the detector is held in reset until 0.25 ns before that edge.
