@@ -14,15 +14,15 @@ venv: $(PY)
 
 # transistor loop at one corner, with its lock plot
 loop: $(PY)
-	$(PY) -m benches.loop --corner $(CORNER)
+	$(PY) -m benches.loop loop --corner $(CORNER)
 	$(PY) -m tools.plot_lock build/dev/loop/$(CORNER)/loop.npz doc/plots/lock_$(CORNER).png
 
 loop-behavioural: $(PY)
-	$(PY) -m benches.loop --corner $(CORNER) --behavioural
+	$(PY) -m benches.loop loop --corner $(CORNER) --behavioural
 
 # the loop's tolerances against a tight run over its first 60 ns
 tolerance: $(PY)
-	$(PY) -m benches.loop --corner $(CORNER) --stop 60e-9 --tmax 1e-12 --options reltol=1e-4 --tag _tight
+	$(PY) -m benches.loop loop --corner $(CORNER) --stop 60e-9 --tmax 1e-12 --options reltol=1e-4 --tag _tight
 	$(PY) -m tools.compare_runs build/dev/loop/$(CORNER)/loop.npz build/dev/loop/$(CORNER)_tight/loop.npz
 
 unit: $(PY)

@@ -1,4 +1,5 @@
-"""Logic bench: Icarus reset test of pll_ctrl with the EBRM RTL."""
+"""Logic bench: the self-checking testbench of pll_ctrl around the real-number model, and the
+Icarus reset test of pll_ctrl with the EBRM RTL."""
 
 import argparse
 import os
@@ -9,12 +10,18 @@ import sys
 from pathlib import Path
 
 from dawrim import spice
+from model import sim
 
 ROOT = spice.ROOT
 FILE_LIST = ROOT / "rtl/pll_ctrl.f"
 EBRM = ROOT / "rtl/ebrm.sv"
 RESET_TB = ROOT / "tb/pll_ctrl_reset_tb.sv"
 CTRL_TB = ROOT / "tb/pll_ctrl_tb.sv"
+CASES = ROOT / "tests/cases"
+
+# case of tb/dawrim_model_tb.sv and the corner of its parameter set
+MODEL_CASES = [("sequence", "tt"), ("unlockable", "tt"), ("trim_limits", "tt"), ("slow_ring", "ss"),
+               ("supply_move", "ff")]
 
 
 class LogicError(RuntimeError):
@@ -96,6 +103,30 @@ def reset_unknowns(folder, replace=None):
     return value(text, "reset_unknowns")
 
 
+def model_failures(folder):
+    """Failed checks of every case of the testbench around the model, summed."""
+    for _, corner in MODEL_CASES:
+        if not (CASES / f"model_{corner}.txt").is_file():
+            raise LogicError(f"{CASES / f'model_{corner}.txt'} is missing")
+    try:
+        binary = sim.build("dawrim_model_tb", Path(folder) / "model")
+    except sim.ModelError as error:
+        raise LogicError(str(error)) from None
+    total = 0
+    for case, corner in MODEL_CASES:
+        params = CASES / f"model_{corner}.txt"
+        run = subprocess.run([str(binary), f"+params={params}", f"+case={case}"], cwd=folder,
+                             capture_output=True, text=True, timeout=900)
+        log = Path(folder) / f"model_{case}_{corner}.log"
+        log.write_text(run.stdout + run.stderr)
+        if run.returncode != 0 or "$finish" not in run.stdout:
+            raise LogicError(f"case {case} at {corner} did not finish (exit {run.returncode}); log in {log}")
+        failures = value(run.stdout, "failures")
+        print(f"case {case} at {corner}: {failures} failed checks", file=sys.stderr)
+        total += failures
+    return total
+
+
 def transcript(text):
     """Lines of a testbench's own output, sorted, so that two simulators can be compared.
 
@@ -114,6 +145,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build/dev/logic"
+    folder.mkdir(parents=True, exist_ok=True)
 
     if args.simulators:
         files = sources() + [CTRL_TB]
@@ -125,6 +157,7 @@ def main(argv=None):
         print(f"pll_ctrl_tb: the same {len(first)} lines in Icarus and Verilator")
         return
 
+    spice.figure("failures", model_failures(folder), "{:d}")
     spice.figure("reset_unknowns", reset_unknowns(folder), "{:d}")
 
 

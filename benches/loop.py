@@ -1,7 +1,10 @@
-"""Loop bench: block fits, the whole transistor loop at 2.4 GHz, and the model against it.
+"""Loop and model benches.
 
-Under signoff it reads the corner from the environment; with --corner it
-runs on its own into build/dev/loop/CORNER.
+loop: block fits, the whole transistor loop at 2.4 GHz, and the model against it.
+model: the model's fit, then calibration and every R through the logic on the model.
+
+Under signoff each reads the corner from the environment; with --corner it
+runs on its own into build/dev/MODE/CORNER.
 """
 
 import argparse
@@ -16,6 +19,8 @@ import numpy as np
 from benches import ring as ring_bench
 from dawrim import measure, spice
 from dawrim.stimulus import bits, level
+from dawrim.measure import MeasureError
+from model import figures, fit, sim
 from model.fit import loop_filter
 from model.linear import Loop, phase_step
 from model.pulses import pulse_positions
@@ -352,20 +357,96 @@ def setup_loop(args, inc, folder, corner):
     return setup
 
 
+# the model bench
+
+MODEL_WORDS = list(range(-19, -44, -1)) + [-19, -43]
+RELOCK_WAIT = 100e-6
+
+
+def model_bench(args):
+    if args.corner:
+        folder = spice.ROOT / "build/dev/model" / args.corner
+        inc = spice.standalone(folder, args.corner, CELLS)
+    else:
+        folder = spice.workdir()
+        inc = spice.includes()
+    corner = spice.corner()
+    netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
+
+    started = time.time()
+    params = fit.fit(folder / "fit", inc, corner, netlist)
+    path = params.write(folder / "model_parameters.txt")
+    note(f"fit at {corner['name']}: {time.time() - started:.0f} s wall, {fit.cpu_seconds():.0f} s CPU")
+    binary = sim.build("sweep_tb", folder / "model")
+    run = sim.run_sweep(binary, path, folder / "sweep", MODEL_WORDS, wait=RELOCK_WAIT)
+    note(f"model built and run: {time.time() - started:.0f} s wall, {fit.cpu_seconds():.0f} s CPU in all")
+
+    for setting in run.settings:
+        lock = setting["lock_time"]
+        note(f"R {setting['r']}: band {setting['band']}, trim {setting['trim']}, "
+             f"VCTRL {setting['vctrl'] * 1e3:.1f} mV, STATUS {setting['status']:04x}, "
+             + (f"LOCKED {lock * 1e6:.2f} us after the write" if lock is not None else "never LOCKED"))
+    unlocked = [x["r"] for x in run.settings if not x["locked"]]
+    if unlocked:
+        note(f"no LOCKED within the time allowed for R {unlocked}; their relock times are "
+             f"given as {RELOCK_WAIT * 1e6:.0f} us")
+
+    problems = []
+    try:
+        low, high, peaking = figures.bandwidth_figures(params, run.settings)
+        spice.figure("bw_min_mhz", low / 1e6)
+        spice.figure("bw_max_mhz", high / 1e6)
+        spice.figure("peaking_db", peaking)
+    except MeasureError as error:
+        problems.append(f"bandwidth: {error}")
+    writes = {"relock_band_us": (figures.in_band_writes(run.settings), "100 MHz write inside a band"),
+              "relock_range_us": (figures.full_range_writes(run.settings), "full-range write")}
+    for name, (indices, what) in writes.items():
+        try:
+            spice.figure(name, figures.relock_figure(run, indices, RELOCK_WAIT, what) * 1e6)
+        except MeasureError as error:
+            problems.append(f"{name}: {error}")
+    try:
+        spice.figure("spur_dbc", figures.spur_figure(run))
+    except MeasureError as error:
+        problems.append(f"spur_dbc: {error}")
+    spice.figure("assertion_failures", int(run.summary["assertion_failures"]), "{:d}")
+
+    # band, trim and control voltage of every R, as information
+    for setting in run.settings[:len(MODEL_WORDS) - 2]:
+        name = f"r{-setting['r']}"
+        spice.figure(f"band_{name}", setting["band"], "{:d}")
+        spice.figure(f"trim_{name}", setting["trim"], "{:d}")
+        spice.figure(f"vctrl_{name}_mv", setting["vctrl"] * 1e3, "{:.1f}")
+    if problems:
+        raise MeasureError("; ".join(problems))
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", help="run on its own at this corner")
-    parser.add_argument("--behavioural", action="store_true",
-                        help="behavioural oscillator and divider in place of ring, TSPC and EBRM")
-    parser.add_argument("--stop", type=float, default=150e-9)
-    parser.add_argument("--step-time", type=float, default=20e-9)
-    parser.add_argument("--step", type=float, default=100e-12)
-    parser.add_argument("--hold", type=float, default=40e-9)
-    parser.add_argument("--options", default="", help="extra ngspice options for the loop run")
-    parser.add_argument("--tmax", type=float, default=3e-12, help="maximum time step of the loop run")
-    parser.add_argument("--tag", default="", help="suffix of the run folder")
+    modes = parser.add_subparsers(dest="mode", required=True)
+    loop = modes.add_parser("loop", help="the transistor loop at 2.4 GHz and the model against it")
+    loop.add_argument("--corner", help="run on its own at this corner")
+    loop.add_argument("--behavioural", action="store_true",
+                      help="behavioural oscillator and divider in place of ring, TSPC and EBRM")
+    loop.add_argument("--stop", type=float, default=150e-9)
+    loop.add_argument("--step-time", type=float, default=20e-9)
+    loop.add_argument("--step", type=float, default=100e-12)
+    loop.add_argument("--hold", type=float, default=40e-9)
+    loop.add_argument("--options", default="", help="extra ngspice options for the loop run")
+    loop.add_argument("--tmax", type=float, default=3e-12, help="maximum time step of the loop run")
+    loop.add_argument("--tag", default="", help="suffix of the run folder")
+    model = modes.add_parser("model", help="fit, calibration and every R on the real-number model")
+    model.add_argument("--corner", help="run on its own at this corner")
     args = parser.parse_args()
 
+    if args.mode == "model":
+        model_bench(args)
+    else:
+        loop_bench(args)
+
+
+def loop_bench(args):
     if args.corner:
         name = args.corner + ("_behavioural" if args.behavioural else "") + args.tag
         folder = spice.ROOT / "build/dev/loop" / name
@@ -421,4 +502,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (MeasureError, spice.SimulationError, sim.ModelError) as error:
+        print(f"{sys.argv[1] if len(sys.argv) > 1 else 'loop'} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

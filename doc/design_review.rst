@@ -43,7 +43,9 @@ later, and the row stays in ``signoff/pending`` until then.
      - high
      - CNTCLK (f_VCO/16) is counted in its own domain and read in Gray code through two flip-flops.
      - ``tb/pll_gray_tb.sv`` (CNTCLK from 10.3 to 598.6 MHz with bit skews, a binary crossing planted
-       as a fault fails), run by ``tests/test_logic.py``. The flow's crossing report is not built yet.
+       as a fault fails), run by ``tests/test_logic.py``; the logic bench compares every calibration
+       and lock window with the model's CNTCLK edges, 22.5 to 544.9 MHz over its cases. The flow's
+       crossing report is not built yet.
    * - DR-5
      - Five binary band bits over a 3.4:1 span give steps up to 7.7%, so low codes overlap by under 3%
        at ss.
@@ -58,7 +60,8 @@ later, and the row stays in ``signoff/pending`` until then.
      - high
      - Gain from two 2048-cycle windows (2.5%), once at start-up into a gain table.
      - ``tb/pll_trim_tb.sv`` (every gain entry, both ends of the trim range and outside it), run by
-       ``tests/test_logic.py``. Model bench not built yet.
+       ``tests/test_logic.py``; logic bench case ``trim_limits`` (trim 15 and 0 chosen and locked);
+       model bench ``bw_min_mhz`` and ``bw_max_mhz`` after the logic's own trim at every corner.
    * - DR-7
      - R3 = 300 kOhm adds 70 nV/rtHz on VCTRL, taking jitter to 5.1 ps.
      - high
@@ -76,7 +79,7 @@ later, and the row stays in ``signoff/pending`` until then.
      - PRESET drives the C1 node from a buffer of at least 50 uA, and the detector is held in reset
        during calibration and preset.
      - ``benches/cp.py`` (preset settling). ``tb/pll_ctrl_tb.sv`` fails on a preset with the detector
-       running. Relock rows not built yet.
+       running. Model bench ``relock_band_us`` and ``relock_range_us`` at every corner.
    * - DR-10
      - A lock detector of +-1 pulse in 32 cycles accepts 3.1% error.
      - medium
@@ -84,7 +87,9 @@ later, and the row stays in ``signoff/pending`` until then.
        or ceiling of the true count), counted only with the loop closed, and every write of R clears lock.
      - ``tb/pll_lock_tb.sv`` (5120-cycle window, +-1 accepted, +-2 and 0.12% low refused, lost after two
        missed windows) and ``tb/pll_ctrl_tb.sv`` (lock cleared by every accepted word, lock lost with
-       the stand-in ring 1% off). Logic bench around the model not built yet.
+       the stand-in ring 1% off). Logic bench case ``unlockable`` (ring 1%, 0.12% and 0.08% short with
+       VCTRL at the rail, never LOCKED) and case ``sequence`` (ring scaled by 0.92: lock lost and
+       regained).
    * - DR-11
      - A model comparison dominated by the preset: 1 mV of preset error makes 20 ps.
      - medium
@@ -95,12 +100,12 @@ later, and the row stays in ``signoff/pending`` until then.
      - Loop gain at 50 MHz of -40 dB at ff, and a full input period of EBRM error, give -34 dBc.
      - medium
      - C2 pole at 6x, third pole at 5x, and the residue picks CLK or CLKB, halving the error.
-     - Not built yet (model bench ``spur_dbc``).
+     - Model bench ``spur_dbc`` at every corner and fractional R.
    * - DR-13
      - The listed values gave a 2.18 MHz crossover, reaching 3.98 MHz at ss with 15% trim error.
      - medium
      - Crossover 1.9 MHz, I_CP 5.3 uA at 75 MHz/V, trim within 8%.
-     - Not built yet (model bench bandwidth rows).
+     - Model bench ``bw_min_mhz``, ``bw_max_mhz`` and ``peaking_db`` at every corner and R.
    * - R-1
      - After a supply or temperature drop, recovery re-measures only the present band, and stale
        entries of the other bands keep it choosing bands that can't lock.
@@ -116,7 +121,8 @@ later, and the row stays in ``signoff/pending`` until then.
      - A band-changing write first measures the present band at 0.35 V for 256 cycles and scales the
        whole band table (about 1.2 us more).
      - ``tb/pll_ctrl_tb.sv`` (a band-changing word after a 3 to 4% move of the stand-in ring reopens
-       the loop and picks from the rescaled table).
+       the loop and picks from the rescaled table); logic bench case ``supply_move`` (ring scaled by
+       0.93 at ff, full-range word within 0.1% in 6 us).
    * - R-3
      - The lock rows judged only movement inside the hold window, so a loop with the pump cut off keeps
        a flat 150 ps error and passes, while a good loop still settling fails for steps above 165 ps.

@@ -13,7 +13,6 @@ module dawrim_model (
   output real         time_error
 );
 
-  localparam logic [2:0] STATUS = 3'd2;
   localparam int WINDOW = 5;
 
   logic CNTCLK, bias_en, preset_en, pfd_rst_n, cnt_rst_n, ebrm_load, ebrm_rst_n;
@@ -61,21 +60,23 @@ module dawrim_model (
                      / ((time_history[0] - time_history[WINDOW]) * 1e-12);
   end
 
-  // lock only within 0.1% of the target
-  // STATUS is judged only after the address has stayed on it for a cycle,
-  // so a registered read port is judged on its own data.
-  logic status_held;
+  // lock declared only within 0.1% of the target
+  // LOCKED is judged when it rises. A loop that drifts away afterwards
+  // keeps it for up to two lock windows by design.
+  logic locked_before;
   real target;
 
+  initial locked_before = 1'b0;
+
   always @(posedge REF) begin
-    status_held <= (reg_addr == STATUS);
-    if (status_held && reg_addr == STATUS && reg_rdata[0] && filled > WINDOW) begin
+    if (control.locked && !locked_before) begin
       target = 2.0 * dawrim_params::F_REF * real'(int'(ebrm_s) + 128 - int'(ebrm_r))
              / real'(int'(ebrm_s));
-      assert (mean_frequency > 0.999 * target && mean_frequency < 1.001 * target)
+      assert (filled > WINDOW && mean_frequency > 0.999 * target && mean_frequency < 1.001 * target)
         else dawrim_params::failed($sformatf("LOCKED at %.6f GHz against %.6f GHz",
                                              mean_frequency / 1e9, target / 1e9));
     end
+    locked_before = control.locked;
   end
 
 endmodule

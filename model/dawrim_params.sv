@@ -27,6 +27,7 @@ package dawrim_params;
   real ring_scale = 1.0;
   real ring_correction = 1.0;
   real ring_ceiling = 0.0;
+  real ring_slope = 1.0;
   real pump_step = 250.0;
   int  assertion_failures = 0;
 
@@ -48,9 +49,26 @@ package dawrim_params;
     $display("assertion failed at %0.3f ps: %s", $realtime, what);
   endfunction
 
+  // Lines are split into words first, because $sscanf in Verilator 5.046
+  // returns -1, not the count matched, when a line ends before its format.
+  function automatic void split(string line, ref string words [$]);
+    int first;
+
+    words.delete();
+    first = -1;
+    for (int i = 0; i <= line.len(); i++) begin
+      if (i == line.len() || line[i] == " " || line[i] == "\t" || line[i] == "\n" || line[i] == "\r") begin
+        if (first >= 0) words.push_back(line.substr(first, i - 1));
+        first = -1;
+      end else if (first < 0) begin
+        first = i;
+      end
+    end
+  endfunction
+
   // reader
-  // The file is a list of records separated by white space. Each record is
-  // a key, an index, a count and that many numbers in SI units:
+  // One record a line: a key, an index, a count and that many numbers in SI
+  // units. A line that starts with # is a comment.
   //   vdd 0 1 V             pfd_reset 0 1 s
   //   filter 0 5 R1 C1 C2 R3 C3
   //   preset SEL 2 Vtap Rsource            for SEL 0 to 3
@@ -58,25 +76,30 @@ package dawrim_params;
   //   pump_vctrl 0 N V...   pump_up CODE N A...   pump_dn CODE N A...
   // Every band and code must be given on the grid of its table.
   function automatic void load(string path);
-    int fd, found, index, count, seen;
-    string key;
+    int fd, index, count, seen, line_number;
+    string line, key, words [$];
     real values [MAX_POINTS];
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model parameters: cannot open %s", path);
     seen = 0;
+    line_number = 0;
     ring_points = 0;
     pump_points = 0;
-    forever begin
-      found = $fscanf(fd, "%s", key);
-      if (found != 1) break;
-      found = $fscanf(fd, "%d %d", index, count);
-      if (found != 2 || count < 1 || count > MAX_POINTS)
-        $fatal(1, "model parameters: bad record header after %s", key);
-      for (int i = 0; i < count; i++) begin
-        found = $fscanf(fd, "%f", values[i]);
-        if (found != 1) $fatal(1, "model parameters: %s %0d lacks a number", key, index);
-      end
+    while ($fgets(line, fd) != 0) begin
+      line_number++;
+      split(line, words);
+      if (words.size() == 0 || words[0][0] == "#") continue;
+      if (words.size() < 3 || $sscanf(words[1], "%d", index) != 1
+          || $sscanf(words[2], "%d", count) != 1 || count < 1 || count > MAX_POINTS)
+        $fatal(1, "model parameters: bad record header on line %0d", line_number);
+      key = words[0];
+      if (words.size() != 3 + count)
+        $fatal(1, "model parameters: %s %0d holds %0d numbers, not %0d", key, index,
+               words.size() - 3, count);
+      for (int i = 0; i < count; i++)
+        if ($sscanf(words[3 + i], "%f", values[i]) != 1)
+          $fatal(1, "model parameters: %s %0d: %s is not a number", key, index, words[3 + i]);
 
       case (key)
         "vdd": vdd = values[0];
@@ -129,8 +152,9 @@ package dawrim_params;
 
   // ring table
   // Each interval uses the quadratic through its own two points and the next
-  // one (the last interval looks back), and the ends extend along that
-  // quadratic's slope.
+  // one (the last interval looks back). Outside the grid the frequency holds
+  // its end value: the ring is measured and specified over that range only,
+  // and a straight extension let a loop lock at VCTRL up to 0.69 V.
   function automatic real quadratic(real x0, real x1, real x2, real y0, real y1, real y2,
                                     real x, output real slope);
     real l0, l1, l2;
@@ -145,7 +169,7 @@ package dawrim_params;
 
   function automatic real ring_frequency(int band, real vctrl);
     int last, first;
-    real x, value, slope;
+    real x, slope;
 
     last = ring_points - 1;
     x = vctrl;
@@ -153,17 +177,22 @@ package dawrim_params;
     if (x > ring_vctrl[last]) x = ring_vctrl[last];
     first = 0;
     while (first < last - 2 && x > ring_vctrl[first + 1]) first++;
-    value = quadratic(ring_vctrl[first], ring_vctrl[first + 1], ring_vctrl[first + 2],
-                      ring_table[band][first], ring_table[band][first + 1],
-                      ring_table[band][first + 2], x, slope);
-    value += slope * (vctrl - x);
-    if (value < 0.1 * ring_table[band][0]) value = 0.1 * ring_table[band][0];
-    return value;
+    return quadratic(ring_vctrl[first], ring_vctrl[first + 1], ring_vctrl[first + 2],
+                     ring_table[band][first], ring_table[band][first + 1],
+                     ring_table[band][first + 2], x, slope);
   endfunction
 
+  // ring_slope scales the tuning about the middle preset tap, so that the
+  // band table stays as it was and only the gain table moves
   function automatic real ring_output(int band, real vctrl);
-    real value;
-    value = ring_scale * ring_correction * ring_frequency(band, vctrl);
+    real value, middle;
+    value = ring_frequency(band, vctrl);
+    if (ring_slope != 1.0) begin
+      middle = ring_frequency(band, preset_tap[1]);
+      value = middle + ring_slope * (value - middle);
+      if (value < 0.1 * middle) value = 0.1 * middle;
+    end
+    value *= ring_scale * ring_correction;
     if (ring_ceiling > 0.0 && value > ring_ceiling) value = ring_ceiling;
     return value;
   endfunction

@@ -8,6 +8,12 @@ from model.params import F_REF
 
 SPUR = 50e6
 LOCK_TOLERANCE = 1e-3
+PATTERN = 5
+FULL_RANGE = 24
+
+
+class Unsettled(MeasureError):
+    """The frequency had not settled when the record ended."""
 
 
 def target_frequency(s, r):
@@ -20,6 +26,11 @@ def highest(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no values, or a value that is not a number")
     return float(values.max())
+
+
+def lowest(values):
+    """The least of VALUES, for a figure whose worst case is its smallest value."""
+    return -highest(-np.asarray(list(values), dtype=float))
 
 
 def relock_time(ends, frequency, f_target, start, hold=10, tolerance=LOCK_TOLERANCE):
@@ -45,7 +56,7 @@ def relock_time(ends, frequency, f_target, start, hold=10, tolerance=LOCK_TOLERA
         return 0.0
     last = late[-1]
     if ends.size - 1 - last < hold:
-        raise MeasureError("the run ends before the frequency has held in the band")
+        raise Unsettled("the run ends before the frequency has held in the band")
     return float(ends[last] - start)
 
 
@@ -81,15 +92,89 @@ def spur_dbc(edges, spur=SPUR):
     return float(20 * np.log10(max(np.abs(component), 1e-12) / 2))
 
 
-def setting_loop(params, band, trim, s, r):
-    """Linear loop of one setting, at the control voltage where the band meets the target."""
+def setting_loop(params, band, trim, s, r, vctrl=None):
+    """Linear loop of one setting at VCTRL, by default where the band meets the target."""
     f_target = target_frequency(s, r)
-    vctrl = params.rest_voltage(band, f_target)
+    if vctrl is None:
+        vctrl = params.rest_voltage(band, f_target)
     return Loop(icp=params.icp(trim, vctrl), kvco=params.ring_gain(band, vctrl), r1=params.r1,
                 c1=params.c1, c2=params.c2, r3=params.r3, c3=params.c3, f_ref=F_REF,
                 ratio=f_target / F_REF)
 
 
-def loop_figures(params, band, trim, s, r):
+def loop_figures(params, band, trim, s, r, vctrl=None):
     """-3 dB bandwidth (Hz) and peaking (dB) of one setting."""
-    return setting_loop(params, band, trim, s, r).bandwidth()
+    return setting_loop(params, band, trim, s, r, vctrl).bandwidth()
+
+
+# the sweep through the logic's registers
+
+def pattern_frequency(times, phases, pattern=PATTERN):
+    """Mean output frequency over each run of PATTERN reference periods, at the run's end.
+
+    PHASES are output cycles at the reference edges TIMES. Five periods hold
+    the whole EBRM pattern at S = 5, so the pattern itself does not show.
+    """
+    times = np.asarray(times, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if times.ndim != 1 or times.shape != phases.shape or times.size <= pattern:
+        raise MeasureError("the trace needs matching times and phases over more than one pattern")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(phases))) or np.any(np.diff(times) <= 0):
+        raise MeasureError("trace times must rise and every value be a number")
+    return times[pattern:], (phases[pattern:] - phases[:-pattern]) / (times[pattern:] - times[:-pattern])
+
+
+def write_relock(setting, trace, allowed):
+    """Relock time of one write (s), from the write.
+
+    A write that never brought LOCKED, or whose frequency had not settled
+    when its trace ended, is given ALLOWED, the time the sweep waited.
+    """
+    if trace is None:
+        raise MeasureError(f"no trace after the write of R = {setting['r']}")
+    ends, frequency = pattern_frequency(*trace)
+    try:
+        settled = relock_time(ends, frequency, target_frequency(5, setting["r"]), 0.0)
+    except Unsettled:
+        return allowed
+    return settled if setting["locked"] else allowed
+
+
+def in_band_writes(settings):
+    """Indices of the 100 MHz writes that kept the band, without reopening the loop."""
+    return [k for k in range(1, len(settings))
+            if abs(settings[k]["r"] - settings[k - 1]["r"]) == 1 and not settings[k]["reopened"]
+            and settings[k]["band"] == settings[k]["band_before"]]
+
+
+def full_range_writes(settings):
+    """Indices of the writes from one end of the range to the other."""
+    return [k for k in range(1, len(settings))
+            if abs(settings[k]["r"] - settings[k - 1]["r"]) == FULL_RANGE]
+
+
+def relock_figure(run, indices, allowed, what):
+    """Worst relock time (s) over the writes INDICES of RUN; WHAT names them in an error."""
+    if not indices:
+        raise MeasureError(f"the sweep holds no {what}")
+    return highest(write_relock(run.settings[k], run.traces.get(k), allowed) for k in indices)
+
+
+def bandwidth_figures(params, settings):
+    """Least and greatest -3 dB bandwidth (Hz) and the greatest peaking (dB) over SETTINGS."""
+    if not settings:
+        raise MeasureError("no settings")
+    found = [loop_figures(params, x["band"], x["trim"], 5, x["r"], x["vctrl"]) for x in settings]
+    bandwidths = [b for b, _ in found]
+    return lowest(bandwidths), highest(bandwidths), highest(p for _, p in found)
+
+
+def spur_figure(run):
+    """Worst 50 MHz spur (dBc) over the fractional settings."""
+    fractional = [k for k, x in enumerate(run.settings) if x["r"] % PATTERN != 0]
+    if not fractional:
+        raise MeasureError("the sweep holds no fractional setting")
+    missing = [run.settings[k]["r"] for k in fractional if k not in run.edges]
+    if missing:
+        raise MeasureError(f"no output edges at R = {missing}")
+    return highest(spur_dbc(run.edges[k]) for k in fractional)

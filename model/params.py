@@ -64,9 +64,11 @@ class ModelParameters:
 
     # file
 
-    def write(self, path):
-        lines = [f"vdd 0 1 {self.vdd:.9g}", f"pfd_reset 0 1 {self.pfd_reset:.9g}",
-                 "filter 0 5 " + " ".join(f"{v:.9g}" for v in (self.r1, self.c1, self.c2, self.r3, self.c3))]
+    def write(self, path, comments=()):
+        """Write the file; COMMENTS are lines put at its top, each after a #."""
+        lines = [f"# {text}" for text in comments]
+        lines += [f"vdd 0 1 {self.vdd:.9g}", f"pfd_reset 0 1 {self.pfd_reset:.9g}",
+                  "filter 0 5 " + " ".join(f"{v:.9g}" for v in (self.r1, self.c1, self.c2, self.r3, self.c3))]
         for sel in range(4):
             lines.append(f"preset {sel} 2 {self.preset_tap[sel]:.9g} {self.preset_resistance[sel]:.9g}")
         lines.append(_row("ring_vctrl", 0, self.ring_vctrl))
@@ -79,23 +81,22 @@ class ModelParameters:
 
     @classmethod
     def read(cls, path):
-        tokens = Path(path).read_text().split()
         records = {}
-        pos = 0
-        try:
-            while pos < len(tokens):
-                key, index, count = tokens[pos], int(tokens[pos + 1]), int(tokens[pos + 2])
-                if not 1 <= count <= MAX_POINTS:
-                    raise ParameterError(f"{path}: bad count in record {key}")
-                values = [float(v) for v in tokens[pos + 3:pos + 3 + count]]
-                if len(values) != count:
-                    raise ParameterError(f"{path}: record {key} {index} is cut short")
-                if (key, index) in records:
-                    raise ParameterError(f"{path}: record {key} {index} given twice")
-                records[key, index] = values
-                pos += 3 + count
-        except (IndexError, ValueError) as error:
-            raise ParameterError(f"{path}: unreadable record near token {pos}: {error}") from None
+        text = Path(path).read_text()
+        for number, line in enumerate(text.splitlines(), 1):
+            tokens = line.split()
+            if not tokens or tokens[0].startswith("#"):
+                continue
+            try:
+                key, index, count = tokens[0], int(tokens[1]), int(tokens[2])
+                values = [float(v) for v in tokens[3:]]
+            except (IndexError, ValueError) as error:
+                raise ParameterError(f"{path}: unreadable line {number}: {error}") from None
+            if not 1 <= count <= MAX_POINTS or len(values) != count:
+                raise ParameterError(f"{path}: line {number} holds {len(values)} numbers for a count of {count}")
+            if (key, index) in records:
+                raise ParameterError(f"{path}: record {key} {index} given twice")
+            records[key, index] = values
 
         def take(key, index=0):
             if (key, index) not in records:
@@ -125,17 +126,16 @@ class ModelParameters:
         while first < last - 2 and x > grid[first + 1]:
             first += 1
         points = slice(first, first + 3)
-        value, slope = _quadratic(grid[points], row[points], x)
-        value += slope * (vctrl - x)
-        return max(value, 0.1 * row[0])
+        value, _ = _quadratic(grid[points], row[points], x)
+        return value
 
     def ring_gain(self, band, vctrl, step=1e-4):
         """Slope of the ring's frequency at VCTRL, in Hz/V."""
         return (self.ring_frequency(band, vctrl + step) - self.ring_frequency(band, vctrl - step)) / (2 * step)
 
     def rest_voltage(self, band, frequency):
-        """Control voltage at which BAND runs at FREQUENCY, by bisection over 0 to VDD."""
-        low, high = 0.0, self.vdd
+        """Control voltage at which BAND runs at FREQUENCY, by bisection over the grid."""
+        low, high = self.ring_vctrl[0], self.ring_vctrl[-1]
         if not self.ring_frequency(band, low) <= frequency <= self.ring_frequency(band, high):
             raise ParameterError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
         for _ in range(60):

@@ -17,12 +17,15 @@ class ModelError(RuntimeError):
     pass
 
 
-def build():
-    """Bring the model's binaries up to date through make."""
-    result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0 or not LOOP_TB.exists():
-        raise ModelError(f"model build failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return LOOP_TB
+def build(top="loop_tb", folder=BUILD):
+    """Build the testbench TOP from source with Verilator into FOLDER, through make."""
+    folder = Path(folder).resolve()
+    binary = folder / top / top
+    result = subprocess.run(["make", "-s", f"MODEL_BUILD={folder}", str(binary)], cwd=ROOT,
+                            capture_output=True, text=True)
+    if result.returncode != 0 or not binary.exists():
+        raise ModelError(f"model build of {top} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return binary
 
 
 @dataclass
@@ -125,3 +128,65 @@ def run_loop(params, folder, band, trim, vctrl, stop, s=5, r=-19, c1=None, icp=N
     return LoopRun(origin=summary["origin"] * PS, ref=periods[:, 0] * PS, phase=periods[:, 1],
                    vctrl=periods[:, 2], error_ref=errors[:, 0] * PS, error=errors[:, 1] * PS,
                    edges=edge_times * PS, summary=summary)
+
+
+# calibration and every word of a plan, through the logic's registers
+
+SETTING_COLUMNS = ("index", "r", "band_before", "band", "trim", "status", "locked", "reopened",
+                   "write_time", "lock_time", "vctrl")
+
+
+@dataclass
+class SweepRun:
+    settings: list           # one dict a word, in the order of the plan
+    traces: dict             # index: (s from the write, output cycles from the write) at each REF edge
+    edges: dict              # index: CLKOUT rising edges (s) after lock, from the window's start
+    summary: dict
+
+
+def run_sweep(binary, params, folder, words, cold_wait=1000e-6, wait=100e-6, record=12e-6,
+              edges=400e-9, timeout=1800):
+    """Calibrate from cold at WORDS[0], then write every later word of WORDS in turn.
+
+    Each word waits for LOCKED or WAIT (COLD_WAIT from ENABLE for the
+    first). The output phase is recorded over RECORD from each write, and
+    the CLKOUT edges over EDGES from lock, or from the end of the wait.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    prefix = folder / "sweep"
+    for suffix in (".settings", ".trace", ".edges", ".summary"):
+        prefix.with_suffix(suffix).unlink(missing_ok=True)
+    plan = folder / "plan.txt"
+    plan.write_text("".join(f"{int(r)}\n" for r in words))
+    args = [str(binary), f"+params={Path(params).resolve()}", f"+plan={plan}", f"+out={prefix}",
+            f"+cold_wait={cold_wait / PS:.4f}", f"+wait={wait / PS:.4f}", f"+record={record / PS:.4f}",
+            f"+edges={edges / PS:.4f}"]
+    result = subprocess.run(args, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    (folder / "sweep.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"sweep run failed (exit {result.returncode}):\n{result.stdout[-1500:]}{result.stderr[-1500:]}")
+    return read_sweep(prefix, len(words))
+
+
+def read_sweep(prefix, count):
+    """The files of one sweep run, checked against the number of words in its plan."""
+    prefix = Path(prefix)
+    summary = read_summary(prefix.with_suffix(".summary"))
+    rows = _table(prefix.with_suffix(".settings"), len(SETTING_COLUMNS))
+    if rows.shape[0] != count or not np.array_equal(rows[:, 0], np.arange(count)):
+        raise ModelError(f"{prefix.name}.settings holds {rows.shape[0]} settings, not {count} in order")
+    settings = []
+    for row in rows:
+        setting = dict(zip(SETTING_COLUMNS, row))
+        for key in ("index", "r", "band_before", "band", "trim", "status", "locked", "reopened"):
+            setting[key] = int(setting[key])
+        setting["write_time"] *= PS
+        setting["lock_time"] = setting["lock_time"] * PS if setting["locked"] else None
+        settings.append(setting)
+    trace = _table(prefix.with_suffix(".trace"), 3)
+    edge_rows = _table(prefix.with_suffix(".edges"), 2)
+    traces = {int(k): (trace[trace[:, 0] == k, 1] * PS, trace[trace[:, 0] == k, 2])
+              for k in np.unique(trace[:, 0])}
+    edges = {int(k): edge_rows[edge_rows[:, 0] == k, 1] * PS for k in np.unique(edge_rows[:, 0])}
+    return SweepRun(settings=settings, traces=traces, edges=edges, summary=summary)

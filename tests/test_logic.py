@@ -149,3 +149,10 @@ def test_transcript_ignores_order_and_simulator_lines():
     icarus = "b\na\ntb.sv:9: $finish called at 10 (1fs)\n"
     verilator = "a\nb\n- tb.sv:9: Verilog $finish\n- S i m u l a t i o n   R e p o r t\n"
     assert logic.transcript(icarus) == logic.transcript(verilator) == ["a", "b"]
+
+
+def test_model_cases_need_every_parameter_set(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, "CASES", tmp_path)
+    (tmp_path / "model_tt.txt").write_text("vdd 0 1 0.7\n")
+    with pytest.raises(logic.LogicError, match="model_ss.txt is missing"):
+        logic.model_failures(tmp_path)

@@ -62,13 +62,15 @@ def test_spur_rejects_garbled_edges():
         figures.spur_dbc(modulated_edges(2.4e9, 0.01)[::-1])
 
 
-def test_highest_in_either_order():
+def test_highest_and_lowest_in_either_order():
     assert figures.highest([-47.0, -33.0]) == -33.0
     assert figures.highest([-33.0, -47.0]) == -33.0
-    with pytest.raises(MeasureError):
-        figures.highest([])
-    with pytest.raises(MeasureError):
-        figures.highest([-40.0, np.nan])
+    assert figures.lowest([2.6e6, 4.1e6]) == figures.lowest([4.1e6, 2.6e6]) == 2.6e6
+    for worst in (figures.highest, figures.lowest):
+        with pytest.raises(MeasureError):
+            worst([])
+        with pytest.raises(MeasureError):
+            worst([-40.0, np.nan])
 
 
 # relock
@@ -149,9 +151,10 @@ def test_ring_table_interpolates_through_its_points():
     params = synthetic_parameters()
     for k, vctrl in enumerate(params.ring_vctrl):
         assert params.ring_frequency(5, vctrl) == pytest.approx(params.ring[5, k])
-    # beyond the grid the curve goes on along its end slope
-    slope = params.ring_gain(5, 0.5 - 1e-3)
-    assert params.ring_frequency(5, 0.6) == pytest.approx(params.ring[5, -1] + 0.1 * slope, rel=1e-4)
+    # beyond the grid the ring holds its end frequencies
+    assert params.ring_frequency(5, 0.6) == pytest.approx(params.ring[5, -1])
+    assert params.ring_frequency(5, 0.1) == pytest.approx(params.ring[5, 0])
+    assert params.ring_gain(5, 0.55) == 0.0
 
 
 # the model in Verilator
@@ -276,3 +279,144 @@ def test_testbench_results_garbled_fail(tmp_path):
         sim.read_summary(tmp_path / "missing.summary")
     summary.write_text("origin 35600.0\ndone 1\n")
     assert sim.read_summary(summary)["origin"] == 35600.0
+
+
+# the sweep through the logic's registers
+
+def settling_trace(f_target, step, tau, stop=12e-6, pattern=0.0):
+    """Output phase at each REF edge after a write, the frequency settling from F_TARGET*(1+STEP).
+
+    PATTERN (cycles) adds an EBRM-like phase pattern that repeats every five edges.
+    """
+    times = np.arange(1, int(stop / PERIOD)) * PERIOD
+    excess = step * tau * (1 - np.exp(-times / tau))
+    phases = f_target * (times + excess) + pattern * np.tile([0, 0.3, -0.2, 0.1, -0.2], times.size)[:times.size]
+    return times, phases
+
+
+def setting(r, band, trim, vctrl=0.35, locked=True, reopened=False, band_before=None, index=0):
+    return {"index": index, "r": r, "band_before": band if band_before is None else band_before,
+            "band": band, "trim": trim, "status": 0x803, "locked": int(locked), "reopened": int(reopened),
+            "write_time": 0.0, "lock_time": 21e-6 if locked else None, "vctrl": vctrl}
+
+
+def test_pattern_frequency_of_a_known_clock():
+    times, phases = settling_trace(3.0e9, 0.0, 1e-6, stop=1e-6, pattern=0.4)
+    ends, frequency = figures.pattern_frequency(times, phases)
+    assert ends.size == times.size - 5
+    assert np.allclose(frequency, 3.0e9, rtol=1e-12)
+    _, doubled = figures.pattern_frequency(times, 2 * phases)
+    assert np.allclose(doubled, 6.0e9, rtol=1e-12)
+
+
+def test_pattern_frequency_rejects_garbled_traces():
+    times, phases = settling_trace(3.0e9, 0.0, 1e-6, stop=1e-6)
+    with pytest.raises(MeasureError):
+        figures.pattern_frequency(times[:5], phases[:5])
+    with pytest.raises(MeasureError):
+        figures.pattern_frequency(times[::-1], phases)
+    phases[7] = np.nan
+    with pytest.raises(MeasureError):
+        figures.pattern_frequency(times, phases)
+
+
+def test_write_relock_of_a_known_settling():
+    target = figures.target_frequency(5, -30)
+    trace = settling_trace(target, 0.02, 0.4e-6, pattern=0.4)
+    expected = 0.4e-6 * np.log(0.02 / 1e-3)
+    assert figures.write_relock(setting(-30, 3, 8), trace, 100e-6) == pytest.approx(expected, abs=0.1e-6)
+    slower = settling_trace(target, -0.02, 0.8e-6)
+    assert figures.write_relock(setting(-30, 3, 8), slower, 100e-6) == pytest.approx(2 * expected, abs=0.1e-6)
+
+
+def test_write_relock_gives_the_time_allowed_without_lock():
+    target = figures.target_frequency(5, -30)
+    settled = settling_trace(target, 0.02, 0.4e-6)
+    assert figures.write_relock(setting(-30, 3, 8, locked=False), settled, 100e-6) == 100e-6
+    never = settling_trace(target, 0.02, 20e-6)
+    assert figures.write_relock(setting(-30, 3, 8), never, 100e-6) == 100e-6
+    with pytest.raises(MeasureError):
+        figures.write_relock(setting(-30, 3, 8), None, 100e-6)
+
+
+def test_writes_inside_a_band_and_across_the_range():
+    settings = [setting(-19, 20, 8), setting(-20, 20, 8), setting(-21, 18, 8, band_before=20),
+                setting(-22, 18, 8, reopened=True), setting(-23, 18, 8), setting(-43, 3, 8, band_before=18),
+                setting(-19, 20, 8, band_before=3)]
+    assert figures.in_band_writes(settings) == [1, 4]
+    assert figures.full_range_writes(settings) == [6]
+    assert figures.in_band_writes(settings[:1]) == []
+
+
+def sweep_run(settings, traces=None, edges=None):
+    return sim.SweepRun(settings=settings, traces=traces or {}, edges=edges or {}, summary={"done": 1})
+
+
+def test_relock_figure_takes_the_worst_in_either_order():
+    def trace(r, tau):
+        return settling_trace(figures.target_frequency(5, r), 0.02, tau)
+
+    settings = [setting(-19, 20, 8), setting(-20, 20, 8), setting(-21, 20, 8)]
+    forward = figures.relock_figure(sweep_run(settings, {1: trace(-20, 0.2e-6), 2: trace(-21, 0.5e-6)}),
+                                    [1, 2], 100e-6, "writes")
+    backward = figures.relock_figure(sweep_run(settings, {1: trace(-20, 0.5e-6), 2: trace(-21, 0.2e-6)}),
+                                     [1, 2], 100e-6, "writes")
+    assert forward == pytest.approx(0.5e-6 * np.log(20), abs=0.1e-6)
+    assert backward == forward
+    with pytest.raises(MeasureError):
+        figures.relock_figure(sweep_run(settings), [], 100e-6, "writes")
+
+
+def test_bandwidth_figures_in_either_order():
+    params = synthetic_parameters()
+    band = int(np.argmin(np.abs(params.ring[:, 1] - 2.4e9)))
+    vctrl = params.rest_voltage(band, 2.4e9)
+    low = setting(-19, band, 2, vctrl)
+    high = setting(-19, band, 15, vctrl)
+    narrow, _ = figures.loop_figures(params, band, 2, 5, -19, vctrl)
+    wide, peaking = figures.loop_figures(params, band, 15, 5, -19, vctrl)
+    assert figures.bandwidth_figures(params, [low, high])[:2] == (narrow, wide)
+    assert figures.bandwidth_figures(params, [high, low])[:2] == (narrow, wide)
+    assert figures.bandwidth_figures(params, [high, low])[2] >= peaking
+    with pytest.raises(MeasureError):
+        figures.bandwidth_figures(params, [])
+
+
+def test_spur_figure_over_fractional_settings_only():
+    settings = [setting(-19, 20, 8), setting(-20, 20, 8), setting(-21, 18, 8)]
+    strong, weak = modulated_edges(2.4e9, 0.02), modulated_edges(2.4e9, 0.002)
+    loud_integer = {0: weak, 1: modulated_edges(2.5e9, 0.2), 2: strong}
+    assert figures.spur_figure(sweep_run(settings, edges=loud_integer)) == pytest.approx(-40.0, abs=0.05)
+    swapped = {0: strong, 1: weak, 2: weak}
+    assert figures.spur_figure(sweep_run(settings, edges=swapped)) == pytest.approx(-40.0, abs=0.05)
+    with pytest.raises(MeasureError):
+        figures.spur_figure(sweep_run(settings, edges={0: weak, 1: weak}))
+    with pytest.raises(MeasureError):
+        figures.spur_figure(sweep_run(settings[1:2], edges={0: weak}))
+
+
+def write_sweep(prefix, settings_text, summary="calibrated 573900000.0\nassertion_failures 0\ndone 1\n"):
+    prefix.with_suffix(".settings").write_text(settings_text)
+    prefix.with_suffix(".trace").write_text("1 4000.0 9.6\n1 8000.0 19.2\n")
+    prefix.with_suffix(".edges").write_text("0 0.0\n0 416.6667\n1 0.0\n")
+    prefix.with_suffix(".summary").write_text(summary)
+
+
+def test_sweep_files_read_and_garbled_fail(tmp_path):
+    prefix = tmp_path / "sweep"
+    rows = ("0 -19 0 24 5 2051 1 0 40302.0 595000000.0 0.3687\n"
+            "1 -20 24 24 5 2051 1 0 600000000.0 20670000.0 0.40\n")
+    write_sweep(prefix, rows)
+    run = sim.read_sweep(prefix, 2)
+    assert run.settings[1]["r"] == -20 and run.settings[1]["band"] == 24
+    assert run.settings[1]["lock_time"] == pytest.approx(20.67e-6)
+    assert run.traces[1][0] == pytest.approx([4e-9, 8e-9])
+    assert run.edges[0] == pytest.approx([0.0, 416.6667e-12])
+    with pytest.raises(sim.ModelError):
+        sim.read_sweep(prefix, 3)
+    write_sweep(prefix, rows.replace(" 0.40\n", "\n"))
+    with pytest.raises(sim.ModelError):
+        sim.read_sweep(prefix, 2)
+    write_sweep(prefix, rows, summary="assertion_failures 0\n")
+    with pytest.raises(sim.ModelError):
+        sim.read_sweep(prefix, 2)

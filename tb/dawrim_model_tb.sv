@@ -1,0 +1,569 @@
+`timescale 1ps / 1fs
+
+module dawrim_model_tb;
+
+  localparam real REF_PERIOD = 1e12 / dawrim_params::F_REF;
+  localparam real US = 1e6;
+
+  localparam logic [2:0] CTRL = 3'd0;
+  localparam logic [2:0] WORD = 3'd1;
+  localparam logic [2:0] STATUS = 3'd2;
+  localparam logic [2:0] BAND = 3'd3;
+  localparam logic [2:0] TRIM = 3'd4;
+  localparam logic [2:0] TABLE_INDEX = 3'd6;
+  localparam logic [2:0] TABLE_DATA = 3'd7;
+
+  localparam logic [15:0] LOCKED = 16'h0001;
+  localparam logic [15:0] CALIBRATED = 16'h0002;
+  localparam logic [15:0] BUSY = 16'h0004;
+  localparam logic [15:0] ERROR = 16'h0070;
+  localparam logic [15:0] STATE = 16'h0f00;
+
+  localparam int COLD_PRESET = 1;
+  localparam int BAND_SCAN = 2;
+  localparam int GAIN_SCAN = 3;
+  localparam int TRACK = 8;
+  localparam int REOPEN = 9;
+  localparam int HALT = 13;
+
+  logic REF, rst_n, reg_we, CLKOUT;
+  logic [2:0] reg_addr;
+  logic [15:0] reg_wdata, reg_rdata;
+  real VCTRL, frequency, time_error;
+
+  dawrim_model dut (.*);
+
+  typedef class Steps;
+
+  initial REF = 1'b0;
+  always #(REF_PERIOD / 2) REF = ~REF;
+
+  longint cycle;
+  always @(posedge REF) cycle++;
+
+  int failures;
+  string scenario;
+  real write_time;
+
+  function automatic real target(int r);
+    return 2.0 * dawrim_params::F_REF * real'(5 - r) / 5.0;
+  endfunction
+
+  function automatic logic [15:0] word(int r);
+    return {5'b0, 3'd5, 1'b0, 7'(r)};
+  endfunction
+
+  function automatic int state_now();
+    return int'(dut.control.state_code);
+  endfunction
+
+  // every calibration and lock window against the CNTCLK edges of the model
+  // A window that ends at REF edge E counts the crossed count from edge
+  // E - cycles - 4 to E - 4, three cycles of gray crossing behind CNTCLK.
+  localparam longint HISTORY = 8192;
+  longint cntclk_edges;
+  longint edge_history [HISTORY];
+  int windows_checked;
+  real cntclk_lowest, cntclk_highest;
+
+  always @(posedge dut.CNTCLK) cntclk_edges++;
+
+  function automatic logic [12:0] slot(longint edge_number);
+    return 13'(edge_number % HISTORY);
+  endfunction
+
+  task automatic check_window(int span, longint reading, string name);
+    longint counted;
+    real rate;
+
+    if (cycle <= longint'(span) + 8) return;
+    counted = edge_history[slot(cycle - 4)] - edge_history[slot(cycle - 4 - longint'(span))];
+    if (counted - reading > 1 || reading - counted > 1)
+      Steps::fail($sformatf("%0s window of %0d cycles read %0d CNTCLK cycles, the model gave %0d", name,
+                            span, reading, counted));
+    rate = real'(counted) * dawrim_params::F_REF / span;
+    if (rate < cntclk_lowest) cntclk_lowest = rate;
+    if (rate > cntclk_highest) cntclk_highest = rate;
+    windows_checked++;
+  endtask
+
+  always @(posedge REF) begin
+    edge_history[slot(cycle)] = cntclk_edges;
+    if (dut.control.window.done)
+      check_window(int'(dut.control.window.cycles), longint'(dut.control.window.count), "calibration");
+    if (dut.control.lock.window.done)
+      check_window(5120, longint'(dut.control.lock.window.count), "lock");
+  end
+
+  // LOCKED against the frequency of the model
+  // A case that moves the ring under a locked loop marks it disturbed, since
+  // LOCKED then stands for up to two windows by design.
+  bit forbid_lock, disturbed, off_reported, was_locked, watch_reopen, reopened;
+  real last_outside;
+
+  initial begin
+    cycle = 0;
+    failures = 0;
+    cntclk_edges = 0;
+    windows_checked = 0;
+    cntclk_lowest = 1e12;
+    cntclk_highest = 0.0;
+    forbid_lock = 1'b0;
+    disturbed = 1'b0;
+    off_reported = 1'b0;
+    was_locked = 1'b0;
+    watch_reopen = 1'b0;
+    reopened = 1'b0;
+    last_outside = 0.0;
+  end
+
+  function automatic real loop_target();
+    return 2.0 * dawrim_params::F_REF * real'(int'(dut.ebrm_s) + 128 - int'(dut.ebrm_r)) / real'(int'(dut.ebrm_s));
+  endfunction
+
+  function automatic bit on_target(real f, real wanted);
+    return f > 0.999 * wanted && f < 1.001 * wanted;
+  endfunction
+
+  always @(posedge REF) begin
+    if (dut.filled > 5 && !on_target(dut.mean_frequency, loop_target())) last_outside = $realtime;
+    if (dut.control.locked) begin
+      if (forbid_lock && !was_locked) Steps::fail("LOCKED declared where lock is impossible");
+      if (!dut.pfd_rst_n || dut.preset_en) Steps::fail("LOCKED with the loop open");
+      if (!disturbed && !off_reported && !on_target(dut.mean_frequency, loop_target())) begin
+        Steps::fail($sformatf("LOCKED at %0.6f GHz for %0.6f GHz", dut.mean_frequency / 1e9, loop_target() / 1e9));
+        off_reported = 1'b1;
+      end
+    end else begin
+      disturbed = 1'b0;
+      off_reported = 1'b0;
+    end
+    was_locked = dut.control.locked;
+    if (watch_reopen && state_now() == REOPEN) reopened = 1'b1;
+  end
+
+  // band and gain tables as the logic holds them, and its band search
+  int table_band [32], table_gain [32];
+
+  function automatic int search(int r, output bit reach);
+    int turns, best, miss, least, offset;
+    turns = 5 - r;
+    best = 0;
+    least = 1 << 30;
+    /*verilator unroll_disable*/
+    for (int code = 0; code < 32; code++) begin
+      miss = 5 * table_band[code] - 32 * turns;
+      if (miss < 0) miss = -miss;
+      if (miss < least) begin
+        least = miss;
+        best = code;
+      end
+    end
+    offset = 1024 * turns - 160 * table_band[best];
+    if (offset < 0) offset = -offset;
+    reach = offset <= 15 * table_gain[best];
+    return best;
+  endfunction
+
+  // the ring's own gain count between the outer taps, as the gain table takes it
+  function automatic real gain_count(int code);
+    return (dawrim_params::ring_frequency(code, dawrim_params::preset_tap[2])
+          - dawrim_params::ring_frequency(code, dawrim_params::preset_tap[0])) * 2048.0 / (16.0 * dawrim_params::F_REF);
+  endfunction
+
+  // steps of the cases, as class methods so that Verilator builds each once
+  // rather than inlining it at every call
+  class Steps;
+
+    static task automatic fail(string text);
+      $display("FAIL %0.3f us [%0s]: %0s", $realtime / US, scenario, text);
+      failures++;
+    endtask
+
+    // register port
+    static task automatic write_register(logic [2:0] address, logic [15:0] data);
+      @(negedge REF);
+      reg_addr = address;
+      reg_wdata = data;
+      reg_we = 1'b1;
+      write_time = $realtime + REF_PERIOD / 2;
+      @(negedge REF);
+      reg_we = 1'b0;
+      reg_addr = STATUS;
+      #1;
+    endtask
+
+    static task automatic read_register(logic [2:0] address, output logic [15:0] data);
+      @(negedge REF);
+      reg_addr = address;
+      #1;
+      data = reg_rdata;
+      reg_addr = STATUS;
+      #1;
+    endtask
+
+    // STATUS is on the read port between accesses
+    static task automatic wait_status(logic [15:0] mask, logic [15:0] value, real limit_us, string name);
+      real stop = $realtime + limit_us * US;
+      while ((reg_rdata & mask) != value && $realtime < stop) @(negedge REF);
+      if ((reg_rdata & mask) != value)
+        fail($sformatf("%0s: STATUS %h after %0.1f us", name, reg_rdata, limit_us));
+      #1;
+    endtask
+
+    static task automatic expect_status(logic [15:0] mask, logic [15:0] value, string name);
+      @(negedge REF);
+      if ((reg_rdata & mask) != value) fail($sformatf("%0s: STATUS %h", name, reg_rdata));
+      #1;
+    endtask
+
+    static task automatic wait_state(int code, real limit_us, string name);
+      real stop = $realtime + limit_us * US;
+      while (state_now() != code && $realtime < stop) @(negedge REF);
+      if (state_now() != code) fail($sformatf("%0s: state %0d, not %0d", name, state_now(), code));
+    endtask
+
+    // outcome of a word
+    static task automatic check_locked(int r, string name);
+      logic [15:0] data;
+
+      expect_status(LOCKED | CALIBRATED | BUSY | ERROR | STATE, LOCKED | CALIBRATED | 16'(TRACK << 8), name);
+      read_register(WORD, data);
+      if (data != word(r)) fail($sformatf("%0s: WORD reads %h", name, data));
+      if (int'($signed(dut.ebrm_r)) != r || dut.ebrm_s != 7'd5)
+        fail($sformatf("%0s: EBRM word S %0d R %0d", name, dut.ebrm_s, $signed(dut.ebrm_r)));
+      if (!on_target(dut.mean_frequency, target(r)))
+        fail($sformatf("%0s: %0.6f GHz for %0.6f GHz", name, dut.mean_frequency / 1e9, target(r) / 1e9));
+      read_register(BAND, data);
+      if (data > 16'd31) fail($sformatf("%0s: BAND reads %h", name, data));
+      read_register(TRIM, data);
+      if (data > 16'd15) fail($sformatf("%0s: TRIM reads %h", name, data));
+      $display("%0s: R %0d locked, band %0d, trim %0d, VCTRL %0.1f mV, %0.6f GHz", name, r, dut.band,
+               dut.trim, VCTRL * 1e3, dut.mean_frequency / 1e9);
+    endtask
+
+    // a word, then LOCKED; returns the time from the write to 0.1% and to LOCKED
+    static task automatic relock(int r, real limit_us, string name, output real settled_us, output real locked_us);
+      write_register(WORD, word(r));
+      expect_status(LOCKED | ERROR, 16'h0000, {name, ", just after the write"});
+      wait_status(LOCKED, LOCKED, limit_us, name);
+      locked_us = ($realtime - write_time) / US;
+      settled_us = last_outside > write_time ? (last_outside - write_time) / US : 0.0;
+      check_locked(r, name);
+      $display("%0s: within 0.1%% %0.2f us and LOCKED %0.2f us after the write", name, settled_us, locked_us);
+    endtask
+
+    static task automatic cold_start(int r, string name);
+      real enabled;
+
+      write_register(WORD, word(r));
+      write_register(CTRL, 16'h0001);
+      enabled = write_time;
+      repeat (2) @(negedge REF);
+      if (!dut.bias_en || !dut.preset_en || dut.pfd_rst_n || dut.ebrm_rst_n)
+        fail({name, ": outputs at the start of calibration"});
+      if (state_now() != COLD_PRESET) fail($sformatf("%0s: state %0d after ENABLE", name, state_now()));
+      expect_status(BUSY | CALIBRATED | LOCKED | ERROR, BUSY, {name, ", calibrating"});
+      wait_status(CALIBRATED, CALIBRATED, 700.0, {name, ", calibration"});
+      $display("%0s: calibrated %0.1f us after ENABLE", name, ($realtime - enabled) / US);
+      if ($realtime - enabled < 570.0 * US) fail({name, ": calibration shorter than a whole one"});
+      wait_status(LOCKED, LOCKED, 100.0, {name, ", first lock"});
+      check_locked(r, name);
+    endtask
+
+    static task automatic disable_and_check(string name);
+      logic [15:0] data;
+
+      write_register(CTRL, 16'h0000);
+      repeat (2) @(negedge REF);
+      if (dut.pfd_rst_n || dut.ebrm_rst_n || dut.bias_en || dut.preset_en)
+        fail({name, ": loop not opened, or detector or EBRM out of reset"});
+      expect_status(LOCKED | CALIBRATED | BUSY | STATE, 16'h0000, name);
+      read_register(CTRL, data);
+      if (data[0]) fail({name, ": ENABLE still reads 1"});
+    endtask
+
+    static task automatic read_tables();
+      logic [15:0] data;
+      /*verilator unroll_disable*/
+      for (int i = 0; i < 64; i++) begin
+        write_register(TABLE_INDEX, 16'(i));
+        read_register(TABLE_DATA, data);
+        if (i < 32) table_band[i] = int'(data);
+        else table_gain[i - 32] = int'(data);
+      end
+    endtask
+
+    // cases
+
+    static task automatic sequence_case();
+      // S 7 with R -30, R -18, R -44
+      logic [15:0] refused [3] = '{16'h0762, 16'h056e, 16'h0554};
+      logic [15:0] data, band_before;
+      real settled, locked_at, started;
+      bit reach_next, found;
+      int r_now, band_now;
+
+      cold_start(-19, "cold start at R -19");
+
+      // a 100 MHz word that the logic's own tables keep in the band
+      r_now = -19;
+      found = 1'b0;
+      for (int attempt = 0; attempt < 6 && !found; attempt++) begin
+        read_tables();
+        band_now = int'(dut.band);
+        for (int step = -1; step <= 1 && !found; step += 2) begin
+          if (r_now + step > -19 || r_now + step < -43) continue;
+          if (search(r_now + step, reach_next) == band_now && reach_next) begin
+            band_before = 16'(dut.band);
+            reopened = 1'b0;
+            watch_reopen = 1'b1;
+            relock(r_now + step, 60.0, "100 MHz word in the band", settled, locked_at);
+            watch_reopen = 1'b0;
+            if (reopened) fail("in-band word reopened the loop");
+            if (16'(dut.band) != band_before) fail("in-band word changed the band");
+            r_now += step;
+            found = 1'b1;
+          end
+        end
+        if (!found) begin
+          r_now = r_now - 2 < -43 ? -19 : r_now - 2;
+          relock(r_now, 100.0, "word on the way to a band pair", settled, locked_at);
+        end
+      end
+      if (!found) fail("no 100 MHz word stayed in its band");
+
+      // full range both ways
+      if (r_now != -19) relock(-19, 100.0, "back to R -19", settled, locked_at);
+      band_before = 16'(dut.band);
+      relock(-43, 100.0, "full range up", settled, locked_at);
+      if (16'(dut.band) == band_before) fail("full-range word kept the band");
+      relock(-19, 100.0, "full range down", settled, locked_at);
+
+      // the last of two words in consecutive cycles
+      @(negedge REF);
+      reg_addr = WORD;
+      reg_we = 1'b1;
+      reg_wdata = word(-25);
+      @(negedge REF);
+      reg_wdata = word(-37);
+      write_time = $realtime + REF_PERIOD / 2;
+      @(negedge REF);
+      reg_we = 1'b0;
+      reg_addr = STATUS;
+      expect_status(ERROR, 16'h0000, "two words back to back");
+      wait_status(LOCKED, LOCKED, 100.0, "two words back to back");
+      check_locked(-37, "two words back to back");
+
+      // refused words: the old word and the loop stay
+      foreach (refused[i]) begin
+        band_before = 16'(dut.band);
+        write_register(WORD, refused[i]);
+        expect_status(ERROR | LOCKED | STATE, 16'h0031 | 16'(TRACK << 8), $sformatf("word %h refused", refused[i]));
+        read_register(WORD, data);
+        if (data != word(-37)) fail($sformatf("word %h refused: WORD reads %h", refused[i], data));
+        if (int'($signed(dut.ebrm_r)) != -37 || 16'(dut.band) != band_before)
+          fail($sformatf("word %h refused: the loop moved", refused[i]));
+      end
+      relock(-30, 100.0, "accepted word after refused ones", settled, locked_at);
+
+      // RECALIBRATE while locked, and a word during that calibration
+      write_register(CTRL, 16'h0003);
+      started = write_time;
+      repeat (2) @(negedge REF);
+      if (state_now() != COLD_PRESET) fail($sformatf("RECALIBRATE: state %0d", state_now()));
+      expect_status(LOCKED | CALIBRATED | BUSY, BUSY, "RECALIBRATE while locked");
+      wait_state(BAND_SCAN, 2.0, "RECALIBRATE");
+      #(10.0 * US);
+      write_register(WORD, word(-40));
+      expect_status(BUSY | ERROR | LOCKED, BUSY, "word during calibration");
+      if (state_now() != BAND_SCAN) fail("word during calibration: band scan left");
+      wait_status(CALIBRATED, CALIBRATED, 700.0, "calibration with a word waiting");
+      if ($realtime - started > 590.0 * US) fail("word during calibration restarted it");
+      expect_status(BUSY, BUSY, "word during calibration, calibrated");
+      wait_status(LOCKED, LOCKED, 100.0, "word during calibration");
+      check_locked(-40, "word during calibration");
+
+      // ENABLE dropped while locked, a word while disabled, then a cold start
+      disable_and_check("ENABLE dropped while locked");
+      write_register(WORD, word(-31));
+      expect_status(ERROR | BUSY, 16'h0000, "word while disabled");
+      #(2.0 * US);
+      cold_start(-31, "cold start at R -31");
+
+      // ENABLE dropped during the gain scan, then a cold start
+      write_register(CTRL, 16'h0003);
+      wait_state(GAIN_SCAN, 300.0, "calibration to the gain scan");
+      #(50.0 * US);
+      disable_and_check("ENABLE dropped mid-calibration");
+      #(2.0 * US);
+      cold_start(-43, "cold start at R -43");
+
+      // supply 5% down after lock: lock lost, then regained
+      disturbed = 1'b1;
+      dawrim_params::ring_scale = 0.92;
+      wait_status(LOCKED, 16'h0000, 60.0, "supply drop, lock lost");
+      wait_status(LOCKED, LOCKED, 100.0, "supply drop, lock regained");
+      check_locked(-43, "supply drop");
+      dawrim_params::ring_scale = 1.0;
+    endtask
+
+    // lock that can never come: the ring capped under the target
+    // closed loop with the ring capped under the target: VCTRL to the rail,
+    // ERROR 4 200 us after closing, and never LOCKED
+    static task automatic railed_to_halt(string name);
+      real closed_at, highest;
+
+      wait (dut.pfd_rst_n);
+      closed_at = $realtime;
+      highest = 0.0;
+      while (state_now() != HALT && $realtime < closed_at + 220.0 * US) begin
+        @(negedge REF);
+        if (VCTRL > highest) highest = VCTRL;
+      end
+      expect_status(ERROR | LOCKED | BUSY | STATE, 16'h0040 | 16'(HALT << 8), name);
+      $display("%0s: ERROR 4 %0.1f us after closing the loop, VCTRL up to %0.3f V", name,
+               ($realtime - closed_at) / US, highest);
+      if ($realtime - closed_at < 199.0 * US) fail({name, ": ERROR 4 before 200 us"});
+      if (highest < dawrim_params::vdd - 0.1) fail({name, ": VCTRL short of the rail"});
+      if (dut.pfd_rst_n) fail({name, ": loop left closed in HALT"});
+    endtask
+
+    static task automatic unlockable_case();
+      real short_by [2] = '{0.0012, 0.0008};
+
+      forbid_lock = 1'b1;
+
+      // first lock never comes, ring 1% short
+      write_register(WORD, word(-25));
+      write_register(CTRL, 16'h0001);
+      wait_status(CALIBRATED, CALIBRATED, 700.0, "calibration");
+      dawrim_params::ring_ceiling = 0.99 * target(-25);
+      railed_to_halt("ring 1% short, first lock");
+
+      // a ring 0.12% and 0.08% short at 2.4 GHz, where the window is narrowest
+      foreach (short_by[i]) begin
+        dawrim_params::ring_ceiling = (1.0 - short_by[i]) * target(-19);
+        write_register(WORD, word(-19));
+        expect_status(ERROR, 16'h0000, "accepted word clears ERROR 4");
+        wait_state(REOPEN, 1.0, "word in HALT");
+        railed_to_halt($sformatf("ring %0.2f%% short", 100.0 * short_by[i]));
+      end
+
+      // the ring restored, a word brings the loop back from HALT
+      forbid_lock = 1'b0;
+      disturbed = 1'b1;
+      dawrim_params::ring_ceiling = 0.0;
+      write_register(WORD, word(-30));
+      wait_status(LOCKED, LOCKED, 100.0, "from HALT");
+      check_locked(-30, "from HALT");
+    endtask
+
+    static task automatic slow_ring_case();
+      cold_start(-43, "cold start at R -43");
+
+      // a ring that no band can bring to 4.8 GHz
+      forbid_lock = 1'b1;
+      disturbed = 1'b1;
+      dawrim_params::ring_scale = 0.5;
+      write_register(CTRL, 16'h0003);
+      wait_status(CALIBRATED, 16'h0000, 2.0, "slow ring, recalibration");
+      wait_status(CALIBRATED, CALIBRATED, 700.0, "slow ring, calibration");
+      wait_state(HALT, 5.0, "slow ring");
+      expect_status(ERROR | LOCKED | BUSY, 16'h0010, "slow ring, ERROR 1");
+      if (dut.pfd_rst_n) fail("slow ring: loop closed in HALT");
+    endtask
+
+    static task automatic supply_move_case();
+      real settled, locked_at;
+
+      cold_start(-19, "cold start at R -19");
+
+      // the supply moves from 0.735 to 0.665 V after calibration, then a full-range word
+      disturbed = 1'b1;
+      dawrim_params::ring_scale = 0.93;
+      relock(-43, 100.0, "full range on a stale table", settled, locked_at);
+      if (settled > 6.0) fail($sformatf("full range on a stale table: within 0.1%% only after %0.2f us", settled));
+    endtask
+
+    // pump trim at both ends: the ring's slope set for K_VCO/N of 49 and 203 MHz/V
+    static task automatic trim_limits_case();
+      real least, miss, kvn;
+      int r_best, code;
+
+      // the word whose target lies nearest the middle tap of a band
+      least = 1.0;
+      r_best = -19;
+      /*verilator unroll_disable*/
+      for (int r = -19; r >= -43; r--) begin
+        for (int b = 0; b < 32; b++) begin
+          miss = dawrim_params::ring_frequency(b, dawrim_params::preset_tap[1]) / target(r) - 1.0;
+          if (miss < 0.0) miss = -miss;
+          if (miss < least) begin
+            least = miss;
+            r_best = r;
+            code = b;
+          end
+        end
+      end
+      kvn = 24.414 * gain_count(code) / real'(5 - r_best);
+      $display("trim limits at R %0d, band %0d, %0.1f MHz/V as fitted", r_best, code, kvn);
+
+      dawrim_params::ring_slope = 49.0 / kvn;
+      cold_start(r_best, "low gain");
+      if (dut.trim != 4'd15) fail($sformatf("low gain: trim %0d, not 15", dut.trim));
+
+      disturbed = 1'b1;
+      dawrim_params::ring_slope = 203.0 / kvn;
+      write_register(CTRL, 16'h0003);
+      wait_status(CALIBRATED, 16'h0000, 2.0, "high gain, recalibration");
+      wait_status(CALIBRATED, CALIBRATED, 700.0, "high gain, calibration");
+      wait_status(LOCKED, LOCKED, 100.0, "high gain, lock");
+      check_locked(r_best, "high gain");
+      if (dut.trim != 4'd0) fail($sformatf("high gain: trim %0d, not 0", dut.trim));
+      dawrim_params::ring_slope = 1.0;
+    endtask
+
+    static task automatic report();
+      if (windows_checked == 0) fail("no calibration window was checked against CNTCLK");
+      $display("%0d windows checked against CNTCLK at %0.1f to %0.1f MHz", windows_checked,
+               cntclk_lowest / 1e6, cntclk_highest / 1e6);
+      $display("failures = %0d", failures + dawrim_params::assertion_failures);
+      $finish;
+    endtask
+
+  endclass
+
+  // one case a run, the model's own assertions counted with the failures
+  initial begin
+    real limit_us;
+
+    if (!$value$plusargs("limit=%f", limit_us)) limit_us = 5000.0;
+    #(limit_us * US);
+    Steps::fail($sformatf("case still running after %0.0f us", limit_us));
+    Steps::report();
+  end
+
+  initial begin
+    if (!$value$plusargs("case=%s", scenario)) $fatal(1, "dawrim_model_tb: +case= is required");
+    reg_we = 1'b0;
+    reg_addr = STATUS;
+    reg_wdata = '0;
+    rst_n = 1'b0;
+    #(10.5 * REF_PERIOD + 300.0);
+    rst_n = 1'b1;
+    repeat (4) @(negedge REF);
+    Steps::expect_status(16'hffff, 16'h0000, "STATUS after reset");
+
+    case (scenario)
+      "sequence": Steps::sequence_case();
+      "unlockable": Steps::unlockable_case();
+      "slow_ring": Steps::slow_ring_case();
+      "supply_move": Steps::supply_move_case();
+      "trim_limits": Steps::trim_limits_case();
+      default: $fatal(1, "dawrim_model_tb: no case %0s", scenario);
+    endcase
+    Steps::report();
+  end
+
+endmodule

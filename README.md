@@ -42,6 +42,10 @@ the CPU time below).
 | Detector reset pulse (tt / ss / ff) | 48.7 / 64.0 / 38.9 ps | 40 to 60 ps planned | `benches/digital.py --corner CORNER` | transistors |
 | Pump up/down mismatch, 0.2 to 0.5 V, codes 0, 8, 15 (tt / ss / ff) | 0.33 / 0.31 / 0.32 % | 5 % planned | `benches/cp.py --corner CORNER` | transistors |
 | Pump trim range, tt | 0.498 to 2.02 | 0.5 to 2 planned | same | transistors |
+| Model: least and greatest bandwidth after trim (tt / ss / ff) | 2.61, 4.76 / 2.45, 4.94 / 2.72, 4.54 MHz (greatest unmet) | 2 to 4 MHz | `signoff sim signoff/dawrim.toml model --corner CORNER` on this branch | model fitted to the schematic |
+| Model: greatest peaking (tt / ss / ff) | 1.37 / 3.92 (unmet) / 1.11 dB | 1.5 dB | same | model fitted to the schematic |
+| Model: relock in a band, across the range (tt / ss / ff) | 1.34, 2.59 / 1.30, 2.97 / 1.08, 2.65 µs | 2, 6 µs | same | model fitted to the schematic |
+| Model: worst fractional spur (tt / ss / ff) | -51.7 / -55.6 / -45.5 dBc | -30 dBc | same | model fitted to the schematic |
 
 The lock transient at tt is `doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
 `loop.npz` of that sign-off run. The ff run locks; the ss run misses lock: at 125 C the ring's frequency falls
@@ -51,8 +55,9 @@ The model misses 20% at tt: the transistor loop recovers from the step faster th
 yet explained. Both are in `signoff/pending` and `doc/failures.md`.
 
 The ring, pump and detector figures come from runs of their benches on the present netlists
-outside the sign-off; the sign-off repeats the ring bench at every corner. The other rows of the
-specification are not built yet, and stand in `signoff/pending` with their reasons.
+outside the sign-off; the sign-off repeats the ring bench at every corner. The model rows come from
+the model bench below, and the logic bench's result is in the control logic's reference. The other
+rows of the specification are not built yet, and stand in `signoff/pending` with their reasons.
 
 ### CPU time of the loop run
 
@@ -78,8 +83,10 @@ make test     # tests: unit tests, then signoff run signoff/dawrim.toml, whole
 ```
 
 `make loop CORNER=ss` runs another corner. `make loop-behavioural` runs the same loop with a
-behavioural oscillator and divider. `make logic` lints the control logic, reads it in Yosys, runs
-its testbenches and compares Icarus with Verilator. `bash .ci/run` is what CI runs.
+behavioural oscillator and divider. `python -m benches.loop model --corner tt` runs the model bench on
+its own into `build/dev/model/tt`. `make logic` lints the control logic, reads it in Yosys, runs
+its testbenches and compares Icarus with Verilator, and `python -m benches.logic` runs the logic
+bench. `bash .ci/run` is what CI runs.
 
 The project needs ngspice 45 with OSDI, Icarus Verilog, Verilator, Yosys, Python 3.11 with venv (the
 Makefile installs numpy, scipy, matplotlib and pytest into `build/venv`), the ASAP7 kit under
@@ -89,8 +96,8 @@ failed is listed in `signoff/pending`.
 
 ## Loop bench
 
-`benches/loop.py` is one command bench. It measures the blocks through the netlist that signoff
-supplies, fits a linear phase-domain model (`model/linear.py`), runs the whole transistor loop at
+`benches/loop.py` holds two command benches, `loop` and `model` (below). The loop bench
+(`python -m benches.loop loop`) measures the blocks through the netlist that signoff supplies, fits a linear phase-domain model (`model/linear.py`), runs the whole transistor loop at
 2.4 GHz (R = -19) and compares the two.
 
 1. A band search on the ring at 0.35 V and two runs at 0.30 and 0.40 V give the band, K_VCO and the
@@ -127,23 +134,29 @@ register port as its ports.
 | `tspc_model`, `cntdiv_model` | Divide-by-two on the falling edge of P, and the ripple divide-by-eight whose output is high in reset |
 
 The ring table can be scaled at run time (`dawrim_params::ring_scale`, a supply move), corrected
-so that a given control voltage gives the target (`ring_correction`), and capped
-(`ring_ceiling`, in Hz). Assertions count their failures in
+so that a given control voltage gives the target (`ring_correction`), capped (`ring_ceiling`, in
+Hz), and its tuning slope scaled about the middle preset tap (`ring_slope`, which moves the gain
+table and leaves the band table). Assertions count their failures in
 `dawrim_params::assertion_failures`: Select must follow the accumulator's sign, the band code and
-trim must be known and in range, and `dawrim_model` must never read LOCKED while the mean output
-frequency over the last five reference periods lies more than 0.1% from the target.
+trim must be known and in range, and when LOCKED rises the mean output frequency over the last five
+reference periods must lie within 0.1% of the target. LOCKED is judged when it rises and not while
+it stays, because a loop that drifts off keeps LOCKED for up to two lock windows by design.
 
 `model/fit.py` measures the blocks at a corner through the sign-off netlist and writes
 `model_parameters.txt` into the run folder. The ring runs every band over a staircase of VCTRL
 (0.2, 0.35 and 0.5 V) with its own loads (output buffer into 50 fF and both prescalers), and the
-model interpolates each band by quadratics through these points. The pump gives the up and down
+model interpolates each band by quadratics through these points and holds the end values outside
+them. The pump gives the up and down
 current of every code at 0.1, 0.2, 0.35, 0.5 and 0.6 V, falling linearly to zero at the rail beyond
 them. The detector bench gives the reset pulse, the bias a Thevenin source for each preset code,
 and the filter values come from the `lf` subcircuit at the corner's spread. The format of the file
-is given in `model/dawrim_params.sv`.
+is given in `model/dawrim_params.sv`. With `--corner CORNER --out PATH` the fit runs on its own and
+writes PATH with comment lines that name the command, which is how the parameter sets in
+`tests/cases/` are made.
 
 `make model` builds the closed-loop testbench `model/loop_tb.sv` into `build/model/`, and
-`model/sim.py` runs it. The testbench holds band, trim and word, starts from given voltages of
+`model/sim.py` runs it (`make model-sweep` and `make model-logic` build the model bench's and the
+logic bench's testbenches there too, and `model/model.f` lists the model's sources). The testbench holds band, trim and word, starts from given voltages of
 the three filter nodes, aligns the reference file with the first feedback pulses after the EBRM
 reset, and writes the detector's time error at every event, the output phase and VCTRL at every
 REF edge, and the CLKOUT edges of a window. Relock time is taken from the mean frequency over each
@@ -160,6 +173,85 @@ uniform train (`model/figures.py`).
 The pump's charge reaches the filter at the reference edge, while the linear model spreads it over
 the period, which puts the model half a reference period ahead. The EBRM pattern adds its own
 start-up to the step at a fractional R.
+
+### Model bench
+
+`python -m benches.loop model` is the command bench `model`. At its corner it runs the fit into its
+run folder, builds `model/sweep_tb.sv` around `dawrim_model` from source into the same folder, and
+runs it once. The testbench resets the logic, writes WORD (R = -19) and sets ENABLE, so the logic
+calibrates from cold and closes the loop. It then writes every R from -20 to -43 in turn, and after
+them R = -19 and R = -43, the two full-range steps. Each write waits for LOCKED or 100 µs. From each
+write the output phase is kept at every REF edge for 12 µs, and after LOCKED (or the 100 µs) the
+CLKOUT edges and VCTRL for 400 ns. BAND, TRIM and STATUS are read through the register port.
+
+| Figure | Definition |
+|---|---|
+| `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | -3 dB bandwidth and peaking of `model/linear.py` at every write, least, greatest and greatest, with the band and trim that the logic chose, K_VCO of that band at the setting's mean VCTRL from the fitted ring table, the mean up and down current of that trim code at that VCTRL, and the filter at the corner's spread |
+| `relock_band_us` | Worst time from the write until the output frequency, averaged over five reference periods, stays within 0.1% of the target, over the 100 MHz writes that kept the band and did not reopen the loop |
+| `relock_range_us` | The same over the two full-range writes |
+| `spur_dbc` | Worst 50 MHz spur over the fractional settings, from the CLKOUT edges after lock |
+| `assertion_failures` | The model's assertion count |
+| `band_rNN`, `trim_rNN`, `vctrl_rNN_mv` | Band, trim and mean VCTRL after lock at R = -NN, as information |
+
+A write that brings no LOCKED within 100 µs, or whose frequency has not settled when its 12 µs
+record ends, is given 100 µs. A sweep with no in-band write, no full-range write or no fractional
+setting fails the figure, and the bench exits non-zero.
+
+Results of `signoff sim signoff/dawrim.toml model --corner CORNER` on this branch, model fitted to
+the schematic of the first ring, pump and filter:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| `bw_min_mhz` | 2.61 | 2.45 | 2.72 | at least 2 |
+| `bw_max_mhz` | 4.76 (unmet) | 4.94 (unmet) | 4.54 (unmet) | at most 4 |
+| `peaking_db` | 1.37 | 3.92 (unmet) | 1.11 | at most 1.5 |
+| `relock_band_us` | 1.34 | 1.30 | 1.08 | at most 2 |
+| `relock_range_us` | 2.59 | 2.97 | 2.65 | at most 6 |
+| `spur_dbc` | -51.7 | -55.6 | -45.5 | at most -30 |
+| `assertion_failures` | 0 | 0 | 0 | |
+| Wall time, CPU time | 10.6 min, 1124 s | 14.1 min, 1580 s | 8.5 min, 947 s | 15 min |
+
+Every write locked at every corner. Of the 24 writes of 100 MHz, 11 at tt, 11 at ss and 8 at ff kept
+their band.
+The fit takes all but about a minute of each run (583 s of 634 s at tt), and its slowest part is the
+ring at ss, whose slowest bands run near 0.7 GHz. Band, trim and VCTRL after lock at tt:
+
+| R | -19 | -20 | -21 | -22 | -23 | -24 | -25 | -26 | -27 | -28 | -29 | -30 | -31 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Band | 24 | 19 | 18 | 18 | 17 | 17 | 16 | 16 | 15 | 15 | 14 | 14 | 13 |
+| Trim | 5 | 5 | 5 | 5 | 5 | 5 | 6 | 6 | 4 | 4 | 4 | 4 | 4 |
+| VCTRL (mV) | 369 | 406 | 342 | 429 | 332 | 410 | 316 | 386 | 290 | 339 | 323 | 376 | 361 |
+
+| R | -32 | -33 | -34 | -35 | -36 | -37 | -38 | -39 | -40 | -41 | -42 | -43 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Band | 12 | 12 | 11 | 11 | 10 | 9 | 9 | 8 | 8 | 8 | 7 | 7 |
+| Trim | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 5 | 5 |
+| VCTRL (mV) | 335 | 387 | 342 | 391 | 352 | 323 | 366 | 323 | 364 | 413 | 317 | 359 |
+
+The bandwidth rows miss because the first ring's tuning curve bends, so the local K_VCO of a band
+changes by up to 1.7 times over 0.2 to 0.5 V while the trim takes one gain for the band; failure
+notes, Real-number model, has the details.
+
+### Logic bench
+
+`python -m benches.logic` builds `tb/dawrim_model_tb.sv`, a self-checking testbench of `pll_ctrl`
+around the model, runs its cases with the parameter sets of the three corners in `tests/cases/`, and
+prints `failures`, then runs the Icarus reset test and prints `reset_unknowns`. The cases are listed
+in the control logic's reference (`doc/logic.md`, Verification).
+
+### Planted faults
+
+Two `[[fault]]` entries in `signoff/dawrim.toml` apply a patch from `tests/faults/` to a copy of the
+project. Each was checked by hand at tt on a copy with `signoff sim`, against a clean copy.
+
+| Fault | Slip | Row | With the patch | Clean |
+|---|---|---|---|---|
+| `lock_window_wide` | The lock detector accepts a reading two counts off | `logic_bench` | 4 failed checks: the ring 0.08% short of 2.4 GHz is declared locked | 0 |
+| `filter_r1_low` | R1 of the filter a decade low | `bandwidth_low` | 0.89 MHz, and peaking 13.2 dB, relock 7.18 µs in a band and 7.11 µs across the range | 2.61 MHz |
+
+The C2 that was first planned for the circuit fault does not fail the spur row (failure notes,
+Real-number model). The filter patch edits the present R1 line of `blocks/lf.sp`, so it must be
+remade when the filter's values change.
 
 ## Limitations
 

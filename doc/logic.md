@@ -197,7 +197,7 @@ division, the scaling and the trim). The architecture's relock budget allows 1.3
 
 ## Verification
 
-The testbenches run in Icarus 13 without an analog model. `make logic` lints the RTL
+The unit testbenches run in Icarus 13 without an analog model. `make logic` lints the RTL
 (`verilator --lint-only -Wall`), reads and synthesises it in Yosys with `read_slang` and checks that no
 latch is inferred, runs `tests/test_logic.py`, and runs the sequencer testbench in Icarus and in Verilator 5
 and compares their output.
@@ -230,3 +230,40 @@ in Verilator):
 
 In the reset test the EBRM stays in reset, as the loop does not close without calibration. Its release
 is covered by the EBRM bench and, with the model, by the logic bench.
+
+### Logic bench around the model
+
+`tb/dawrim_model_tb.sv` closes the loop around `dawrim_model`, the unmodified `pll_ctrl` driving the
+real-number model, and works through the register port only. It reads one of the committed parameter
+sets in `tests/cases/` and runs one case a simulation. The logic bench (`python -m benches.logic`)
+builds it with Verilator into its run folder, runs every case, and prints the sum of the failed checks
+as `failures`, then the reset test's `reset_unknowns`.
+
+| Case | Parameter set | Contents |
+|---|---|---|
+| `sequence` | tt | Cold start at R = -19; a 100 MHz word that the logic's own tables keep in the band; full-range words both ways; two words in consecutive cycles; S = 7, R = -18 and R = -44 refused; RECALIBRATE while locked with a word written during its band scan; ENABLE dropped while locked, a word while disabled and a cold start at R = -31; ENABLE dropped in the gain scan and a cold start at R = -43; the ring scaled by 0.92 while locked |
+| `unlockable` | tt | The ring capped 1% under the target when the loop first closes, then 0.12% and 0.08% under 2.4 GHz from HALT, each with VCTRL at the rail and ERROR 4 after 200 µs; the cap removed and a word that brings the loop back |
+| `trim_limits` | tt | The ring's slope set for K_VCO/N of 49 and 203 MHz/V at the word nearest a band's middle tap, each through a calibration: TRIM 15 and 0, and lock |
+| `slow_ring` | ss | Cold start at R = -43; the ring scaled by 0.5 and RECALIBRATE: ERROR 1 and no lock |
+| `supply_move` | ff | Cold start at R = -19; the ring scaled by 0.93, as a supply move from 0.735 to 0.665 V, and a full-range word on the stale tables: within 0.1% in at most 6 µs |
+
+Every case checks the STATUS fields, BAND, TRIM and WORD that it is about, and the model's output
+frequency within 0.1% whenever LOCKED is read. Throughout every case the testbench also checks that
+LOCKED never rises where lock is impossible and never stands with the loop open or off the target
+(except for up to two windows after the testbench moves the ring), and it compares every calibration
+and lock window with the CNTCLK edges that the model produced over the same span: the reading must
+lie within one count. The model's own assertions add to the failures.
+
+Results of `python -m benches.logic` on this branch (model, parameter sets fitted to the schematic):
+
+| Figure | Value |
+|---|---|
+| Failed checks, all cases | 0 |
+| Windows compared with CNTCLK, and its range | 1,055 windows, 22.5 to 544.9 MHz |
+| 100 MHz word in the band (tt, R -21 to -22), within 0.1% and LOCKED | 1.34 µs, 20.7 µs |
+| Full-range words (tt), within 0.1% and LOCKED | 2.55 to 2.59 µs, 22.7 µs |
+| Full-range word on tables 7% stale (ff), within 0.1% | 2.39 µs |
+| Ring capped 1%, 0.12% and 0.08% short | never LOCKED, VCTRL at 0.698 V, ERROR 4 after 200.0 µs |
+| Slope set for 49 and 203 MHz/V | TRIM 15 and 0, both locked |
+| Bench time, build of the testbench included | 98 s wall, 88 s CPU |
+
