@@ -42,9 +42,9 @@ the CPU time below).
 | Detector reset pulse (tt / ss / ff) | 48.7 / 64.0 / 38.9 ps | 40 to 60 ps planned | `benches/digital.py --corner CORNER` | transistors |
 | Pump up/down mismatch, 0.2 to 0.5 V, codes 0, 8, 15 (tt / ss / ff) | 0.33 / 0.31 / 0.32 % | 5 % planned | `benches/cp.py --corner CORNER` | transistors |
 | Pump trim range, tt | 0.498 to 2.02 | 0.5 to 2 planned | same | transistors |
-| Model: least and greatest bandwidth after trim (tt / ss / ff) | 2.61, 4.76 / 2.45, 4.94 / 2.72, 4.54 MHz (greatest unmet) | 2 to 4 MHz | `signoff sim signoff/dawrim.toml model --corner CORNER` on this branch | model fitted to the schematic |
+| Model: least and greatest bandwidth after trim (tt / ss / ff) | 2.61, 4.76 / 2.52, 4.94 / 2.74, 4.54 MHz (greatest unmet) | 2 to 4 MHz | `signoff sim signoff/dawrim.toml model --corner CORNER` on this branch | model fitted to the schematic |
 | Model: greatest peaking (tt / ss / ff) | 1.37 / 3.92 (unmet) / 1.11 dB | 1.5 dB | same | model fitted to the schematic |
-| Model: relock in a band, across the range (tt / ss / ff) | 1.34, 2.59 / 1.30, 2.97 / 1.08, 2.65 µs | 2, 6 µs | same | model fitted to the schematic |
+| Model: relock in a band, across the range (tt / ss / ff) | 1.34, 2.59 / 1.30, 3.10 / 1.08, 2.65 µs | 2, 6 µs | same | model fitted to the schematic |
 | Model: worst fractional spur (tt / ss / ff) | -51.7 / -55.6 / -45.5 dBc | -30 dBc | same | model fitted to the schematic |
 
 The lock transient at tt is `doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
@@ -202,25 +202,26 @@ the schematic of the first ring, pump and filter:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `bw_min_mhz` | 2.61 | 2.45 | 2.72 | at least 2 |
+| `bw_min_mhz` | 2.61 | 2.52 | 2.74 | at least 2 |
 | `bw_max_mhz` | 4.76 (unmet) | 4.94 (unmet) | 4.54 (unmet) | at most 4 |
 | `peaking_db` | 1.37 | 3.92 (unmet) | 1.11 | at most 1.5 |
 | `relock_band_us` | 1.34 | 1.30 | 1.08 | at most 2 |
-| `relock_range_us` | 2.59 | 2.97 | 2.65 | at most 6 |
+| `relock_range_us` | 2.59 | 3.10 | 2.65 | at most 6 |
 | `spur_dbc` | -51.7 | -55.6 | -45.5 | at most -30 |
 | `assertion_failures` | 0 | 0 | 0 | |
-| Wall time, CPU time | 10.6 min, 1124 s | 14.1 min, 1580 s | 8.5 min, 947 s | 15 min |
+| Wall time, CPU time | 7.3 min, 775 s | 8.6 min, 974 s | 5.6 min, 619 s | 15 min |
 
-Every write locked at every corner. Of the 24 writes of 100 MHz, 11 at tt, 11 at ss and 8 at ff kept
+Every write locked at every corner. Of the 24 writes of 100 MHz, 11 at tt, 12 at ss and 8 at ff kept
 their band.
-The fit takes all but about a minute of each run (583 s of 634 s at tt), and its slowest part is the
-ring at ss, whose slowest bands run near 0.7 GHz. Band, trim and VCTRL after lock at tt:
+The fit takes all but about half a minute of each run (406 s of 436 s at tt), most of it in the
+ring's slowest bands, near 0.7 GHz at ss. Each run's parameter file equals the committed one of
+its corner in `tests/cases/`. Band, trim and VCTRL after lock at tt:
 
 | R | -19 | -20 | -21 | -22 | -23 | -24 | -25 | -26 | -27 | -28 | -29 | -30 | -31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Band | 24 | 19 | 18 | 18 | 17 | 17 | 16 | 16 | 15 | 15 | 14 | 14 | 13 |
 | Trim | 5 | 5 | 5 | 5 | 5 | 5 | 6 | 6 | 4 | 4 | 4 | 4 | 4 |
-| VCTRL (mV) | 369 | 406 | 342 | 429 | 332 | 410 | 316 | 386 | 290 | 339 | 323 | 376 | 361 |
+| VCTRL (mV) | 369 | 406 | 342 | 429 | 331 | 410 | 316 | 386 | 290 | 339 | 323 | 376 | 361 |
 
 | R | -32 | -33 | -34 | -35 | -36 | -37 | -38 | -39 | -40 | -41 | -42 | -43 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

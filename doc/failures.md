@@ -178,28 +178,30 @@ to 14.7 ps in the five-cycle mean error over the first 60 ns.
 ## Real-number model
 
 The model runs with `pll_ctrl` in the model bench and in the logic bench. Against the current blocks
-(the first ring, pump and filter) the model bench misses bandwidth_high at tt and ss and peaking at
-ss; the figures and their cause are below and in `signoff/pending`.
+(the first ring, pump and filter) the model bench misses bandwidth_high at every corner and peaking
+at ss; the figures and their cause are below and in `signoff/pending`.
 
 **Bandwidth and peaking out of their rows.** Sign-off runs of the model bench (`signoff sim
-signoff/dawrim.toml model --corner CORNER`, model fitted to the schematic): bw_max_mhz 4.76 at tt
-and 4.94 at ss against 4 MHz, peaking_db 3.92 at ss against 1.5 dB. Cause: the first ring's tuning
-curve is bent, so K_VCO within one band changes by up to 1.7 times over 0.2 to 0.5 V (band 15 at tt:
-2.31 GHz/V from 0.2 to 0.35 V, 1.35 GHz/V from 0.35 to 0.5 V), while the trim takes one gain for the
-band from the outer taps. Settings that lock low in their band (R = -27 at tt, 290 mV; R = -43 at
-ss, 261 mV) get the largest loop gain, and at ss the first filter's C3/C2 of 0.6 (LR-10) adds the
-peaking. The ring and filter being redesigned aim at K_VCO/N within 88 to 110 MHz/V at every band
-and corner and C3 at a quarter of C2, and the rows are run again when they land.
+signoff/dawrim.toml model --corner CORNER`, model fitted to the schematic): bw_max_mhz 4.76 at tt,
+4.94 at ss and 4.54 at ff against 4 MHz, peaking_db 3.92 at ss against 1.5 dB. Cause: the first
+ring's tuning curve is bent, so K_VCO within one band changes by up to 1.7 times over 0.2 to 0.5 V
+(band 15 at tt: 2.31 GHz/V from 0.2 to 0.35 V, 1.35 GHz/V from 0.35 to 0.5 V), while the trim takes
+one gain for the band from the outer taps. Settings that lock low in their band (R = -27 at tt, 290
+mV; R = -43 at ss after the full-range step, band 0 at 260 mV) get the largest loop gain, and at ss
+the first filter's C3/C2 of 0.6 (LR-10) adds the peaking. The ring and filter being redesigned aim
+at K_VCO/N within 88 to 110 MHz/V at every band and corner and C3 at a quarter of C2, and the rows
+are run again when they land.
 
 **The fit did not repeat itself.** Two runs of the fit at tt differed by up to 2e-4 in four ring
 entries, because each band's plateau length came from whichever band the other worker had finished
 first, and the plateau length moves the measured frequency slightly. Fix: a band's plateaus are
-sized from the band two codes below it, which always starts first. The parameter file of the
-sign-off run at tt then equals the committed `tests/cases/model_tt.txt` line for line.
+sized from the band two codes below it, which always starts first. The parameter file of each
+sign-off run at tt, ss and ff then equals the committed one of its corner in `tests/cases/` line for
+line.
 
 **The model bench took 14.1 min at ss** (sign-off run, against 15 min), 13.5 of them in the fit,
 most of it the ring's slowest bands near 0.7 GHz, with three periods measured on each plateau. Fix:
-two periods a plateau, which cut the fit at ss from 808 to 491 s (fit run on its own).
+two periods a plateau. The bench then takes 8.6 min at ss (fit 484 s, 974 s CPU in all).
 
 **A ring run at ss stopped with a collapsed time step.** With the shorter plateaus, band 1 at ss
 stopped at 5.125 ns with "Timestep too small" at a 2 ps maximum step. Fix: such a run is repeated
@@ -221,10 +223,10 @@ static methods of a class, which Verilator builds once, and the long loops carry
 `unroll_disable`. The build then takes 44 s.
 
 **C2 left out of the filter does not fail the spur row.** Planned as the circuit fault of the model,
-it moved the worst fractional spur at tt from -51.7 to -42.6 dBc (model with the tt parameter set and
-C2 replaced by the 0.15 fF wire load, every R written through the logic), and C3 left out gave
--37.7 dBc; both stay within -30 dBc, as the spur row has about 20 dB of margin. The circuit fault is
-R1 a decade low instead, caught by bandwidth_low.
+it moved the worst fractional spur at tt from -51.7 to -42.6 dBc (model with the first fit's tt
+parameters and C2 replaced by the 0.15 fF wire load, every R written through the logic), and C3 left
+out gave -37.7 dBc; both stay within -30 dBc, as the spur row has about 20 dB of margin. The circuit
+fault is R1 a decade low instead, caught by bandwidth_low.
 
 **The pump stayed on after every detector reset.** In the first closed-loop runs of the model the
 loop settled with a static time error of 1.75 ps at R = -20 and -13.6 ps at R = -19, where the
