@@ -2,7 +2,7 @@ PYTHON_VENV := build/venv
 PY := $(PYTHON_VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv loop loop-behavioural tolerance unit signoff test clean
+.PHONY: all venv loop tolerance unit signoff test clean
 
 all: loop
 
@@ -17,10 +17,7 @@ loop: $(PY)
 	$(PY) -m benches.loop loop --corner $(CORNER)
 	$(PY) -m tools.plot_lock build/dev/loop/$(CORNER)/loop.npz doc/plots/lock_$(CORNER).png
 
-loop-behavioural: $(PY)
-	$(PY) -m benches.loop loop --corner $(CORNER) --behavioural
-
-# the loop's tolerances against a tight run over its first 60 ns
+# the loop's tolerances: a tight run over the first 60 ns, every transistor run at 1 ps and reltol 1e-4
 tolerance: $(PY)
 	$(PY) -m benches.loop loop --corner $(CORNER) --stop 60e-9 --tmax 1e-12 --options reltol=1e-4 --tag _tight
 	$(PY) -m tools.compare_runs build/dev/loop/$(CORNER)/loop.npz build/dev/loop/$(CORNER)_tight/loop.npz

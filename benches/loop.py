@@ -1,6 +1,6 @@
 """Loop and model benches.
 
-loop: block fits, the whole transistor loop at 2.4 GHz, and the model against it.
+loop: a short fit for one setting, the whole transistor loop at 2.4 GHz, and the model against it.
 model: the model's fit, then calibration and every R through the logic on the model.
 
 Under signoff each reads the corner from the environment; with --corner it
@@ -9,6 +9,7 @@ runs on its own into build/dev/MODE/CORNER.
 
 import argparse
 import re
+import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -18,77 +19,139 @@ import numpy as np
 
 from benches import ring as ring_bench
 from dawrim import measure, spice
-from dawrim.stimulus import bits, level
 from dawrim.measure import MeasureError
+from dawrim.stimulus import bits, driven, held, level, pwl
 from model import figures, fit, sim
 from model.fit import loop_filter
 from model.linear import Loop, phase_step
+from model.params import BANDS, CODES, ModelParameters, ParameterError
 from model.pulses import pulse_positions
 
 CELLS = ["pfd", "cp", "lf", "ring", "tspc", "cntdiv", "ebrm", "bias", "outbuf"]
-BEHAVIOURAL = ("ring", "tspc", "ebrm", "cntdiv")
 F_REF = 250e6
+PERIOD = 1 / F_REF
 S_WORD, R_WORD = 5, -19
 RATIO = 2 * (S_WORD - R_WORD) / S_WORD
 F_TARGET = F_REF * RATIO
-ICP_NOMINAL = 5.3e-6
-KVCO_OVER_N = 75e6
-TRIM_CODES = 16
+PATTERN = 5
+WORKERS = 2
+
+# pump trim of the logic
+# I_1X * 2^((2 code - 15)/15) nearest I_1X * KVN_NOMINAL / (K_VCO/N), where K_VCO/N is the
+# frequency step between the outer preset taps over a nominal 0.2 V, as the logic counts it
+I_1X = 10.5e-6
+KVN_NOMINAL = 100e6
+TAP_STEP = 0.2
+
+# transistor runs (s)
 EDGE = 20e-12
-SETTLE = 0.5e-9  # edges before this come from the start from zero volts
+TMAX = 3e-12
+TMAX_RETRY = 2e-12
+START_STOP = 9e-9
+START_RELEASE = 1.5e-9
+START_REF = (1.0e-9, 3.2e-9)
+GRID = 0.25e-9
+FIRST_FB = 1.25e-9
+OPEN_STOP = 3.5e-9
+OPEN_SETTLE = 0.8e-9
+OPEN_SPREAD = 4e-3
+PFD_LEAD = 0.25e-9
+STOP = 150e-9
+HOLD = 40e-9
+STEP = 100e-12
+STEP_EDGE = PATTERN
+
+# the model's testbench sets the filter and releases its detector this long before its first REF edge
+MODEL_LEAD = 1e-9
+
+PROBES = {"ref": "v(ref)", "refsrc": "v(ref_src)", "fb": "v(xcore.fb)", "out": "v(clkout)",
+          "vctrl": "v(xcore.vctrl)", "c1": "v(xcore.xlf.c1)", "icp": "v(xcore.icp)", "p": "v(xcore.p)",
+          "n": "v(xcore.n)"}
+FILTER = ("xcore.xlf.c1", "xcore.icp", "xcore.vctrl")
 
 
 def note(text):
     print(text, file=sys.stderr, flush=True)
 
 
-# block fits
+# the setting, by the logic's rules
 
-def ring_frequency(inc, band, vctrl, folder):
-    f, _ = ring_bench.measure(inc, band, vctrl, folder, float(spice.env("SIGNOFF_VDD")))
-    return f
+def trim_code(kvco_over_n):
+    """The pump code whose nominal current sets I_CP K_VCO/N nearest to nominal."""
+    if not kvco_over_n > 0:
+        raise MeasureError(f"no trim code for a gain of {kvco_over_n:g} Hz/V")
+    code = np.floor((15 * np.log2(KVN_NOMINAL / kvco_over_n) + 15) / 2 + 0.5)
+    return int(np.clip(code, 0, CODES - 1))
 
 
-def fit_ring(inc, folder, workers=2):
-    """Band nearest the target at 0.35 V, and the control voltage and gain for the target there."""
-    cache = {}
+def scan_bands(inc, folder, vdd, vctrl, pool):
+    """Frequency of every band at VCTRL; NaN for a band whose ring bench run fails."""
 
-    def freq(band, vctrl):
-        key = (band, vctrl)
-        if key not in cache:
-            cache[key] = ring_frequency(inc, band, vctrl, Path(folder) / f"ring_b{band}_{vctrl:.3f}")
-        return cache[key]
+    def one(band):
+        try:
+            return ring_bench.measure(inc, band, vctrl, Path(folder) / f"scan_b{band}", vdd)[0]
+        except MeasureError as error:
+            note(f"band {band} at {vctrl:.4f} V left out: {error}")
+            return np.nan
 
-    # slower bands have higher codes: bisect for the band nearest the target at 0.35 V
-    f0, f31 = freq(0, 0.35), freq(31, 0.35)
-    if f31 > F_TARGET:
-        band = 31
-    elif f0 < F_TARGET:
-        band = 0
-    else:
-        low, high = 0, 31
-        while high - low > 1:
-            mid = (low + high) // 2
-            if freq(mid, 0.35) > F_TARGET:
-                low = mid
-            else:
-                high = mid
-        band = min((low, high), key=lambda b: abs(freq(b, 0.35) - F_TARGET))
+    scan = np.array(list(pool.map(one, range(BANDS))))
+    if not np.any(np.isfinite(scan)):
+        raise MeasureError("no band gave a frequency")
+    return scan
 
-    # control voltage for the target, from the two points that bracket it
-    pair = (0.30, 0.40)
-    for _ in range(3):
-        with ThreadPoolExecutor(workers) as pool:
-            f_lo, f_hi = pool.map(lambda v: freq(band, v), pair)
-        kvco = (f_hi - f_lo) / (pair[1] - pair[0])
-        v0 = pair[0] + (F_TARGET - f_lo) / kvco
-        if pair[0] - 0.05 <= v0 <= pair[1] + 0.05:
-            break
-        pair = (0.20, 0.30) if v0 < pair[0] else (0.40, 0.50)
-    if not 0.2 <= v0 <= 0.5:
-        raise spice.SimulationError(
-            f"{F_TARGET/1e9:.2f} GHz needs {v0:.3f} V in band {band}, outside 0.2 to 0.5 V")
-    return {"band": band, "kvco": kvco, "v0": v0, "f_lo": f_lo, "f_hi": f_hi}
+
+def fit_setting(inc, folder, corner, netlist):
+    """Band, trim, preset and the model's parameters for the target."""
+    folder = Path(folder)
+    vdd = corner["vdd"]
+    lf = loop_filter(netlist, corner)
+    taps, resistances = fit.preset_sources(inc, spice.spiceinit(folder / "preset"), vdd)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        pump = pool.submit(fit.trim_currents, inc, spice.spiceinit(folder / "pump"), vdd, fit.PUMP_VCTRL,
+                           range(CODES))
+        detector = pool.submit(fit.pfd_reset, inc, spice.spiceinit(folder / "pfd"), vdd)
+        scan = scan_bands(inc, folder / "scan", vdd, taps[1], pool)
+        band = int(np.nanargmin(np.abs(scan - F_TARGET)))
+        row = fit.ring_row(inc, band, vdd, spice.spiceinit(folder / "ring"), scan[band])
+        up, down = pump.result()
+        reset = detector.result()
+
+    # The testbench holds the band, so the other rows are the chosen band's row scaled to their
+    # own middle-tap frequency; they are never read.
+    ring = np.array([row * (f / scan[band]) if np.isfinite(f) else row for f in scan])
+    params = ModelParameters(
+        vdd=vdd, pfd_reset=reset, r1=lf["r1"], c1=lf["c1"], c2=lf["c2"], r3=lf["r3"], c3=lf["c3"],
+        preset_tap=taps, preset_resistance=[r + lf["rpreset"] for r in resistances],
+        ring_vctrl=fit.RING_VCTRL, ring=ring, pump_vctrl=fit.PUMP_VCTRL, pump_up=up, pump_dn=down)
+
+    kvco_over_n = (params.ring_frequency(band, taps[2]) - params.ring_frequency(band, taps[0])) / TAP_STEP / RATIO
+    try:
+        v0 = params.rest_voltage(band, F_TARGET)
+    except ParameterError as error:
+        raise MeasureError(str(error)) from None
+    trim = trim_code(kvco_over_n)
+    return {"vdd": vdd, "band": band, "trim": trim, "v0": v0, "kvco": params.ring_gain(band, v0),
+            "kvco_over_n": kvco_over_n, "icp": params.icp(trim, v0), "params": params, "scan": scan,
+            "taps": taps, "band_tap": scan[band]}
+
+
+def analog_state(inc, folder, vctrl, trim):
+    """Operating point of bias and pump, idle, with the filter at VCTRL.
+
+    The loop starts with uic, and the pump's replica amplifier settles in
+    hundreds of nanoseconds from zero volts, so its nodes are preset too.
+    """
+    vdd = float(spice.env("SIGNOFF_VDD"))
+    deck = pump_deck(inc, vctrl, trim).replace("{vdd}", str(vdd))
+    deck = deck[: deck.index(".control")] + ".control\nop\nprint all\necho DECK_DONE\n.endc\n.end\n"
+    log = spice.run("state", deck, Path(folder) / "state")
+    state = {}
+    for name, value in re.findall(r"^(x(?:cp|bias)\.\w+) = ([-+0-9.eE]+)$", log, re.M):
+        state[name] = float(value)
+    if not any(k.startswith("xcp.") for k in state) or not any(k.startswith("xbias.") for k in state):
+        raise spice.SimulationError("no pump or bias node in the operating point")
+    return state
+
 
 
 def pump_deck(inc, vctrl, trim):
@@ -131,230 +194,234 @@ echo DECK_DONE
 """
 
 
-def fit_pump(inc, folder, vctrl, kvco, workers=2):
-    """Mean pump current at each trim code, and the code that sets the loop gain nearest nominal."""
-
-    def currents(code):
-        sub = Path(folder) / f"pump_t{code}"
-        deck = pump_deck(inc, vctrl, code).replace("{vdd}", str(float(spice.env("SIGNOFF_VDD"))))
-        log = spice.run("pump", deck, sub)
-        return spice.measured(log, "iup"), spice.measured(log, "idn"), spice.measured(log, "idle")
-
-    with ThreadPoolExecutor(workers) as pool:
-        table = list(pool.map(currents, range(TRIM_CODES)))
-    target = ICP_NOMINAL * KVCO_OVER_N / (kvco / RATIO)
-    means = [0.5 * (up + dn) for up, dn, _ in table]
-    code = int(np.argmin([abs(np.log(m / target)) for m in means]))
-    up, dn, idle = table[code]
-    return {"trim": code, "icp": means[code], "icp_up": up, "icp_dn": dn, "icp_idle": idle,
-            "icp_target": target}
-
-
-def analog_state(inc, folder, vctrl, trim):
-    """Operating point of bias and pump, idle, with the filter at VCTRL.
-
-    The loop starts with uic, and the pump's replica amplifier settles in
-    hundreds of nanoseconds from zero volts, so its nodes are preset too.
-    """
-    vdd = float(spice.env("SIGNOFF_VDD"))
-    deck = pump_deck(inc, vctrl, trim).replace("{vdd}", str(vdd))
-    deck = deck[: deck.index(".control")] + ".control\nop\nprint all\necho DECK_DONE\n.endc\n.end\n"
-    log = spice.run("state", deck, Path(folder) / "state")
-    state = {}
-    for name, value in re.findall(r"^(x(?:cp|bias)\.\w+) = ([-+0-9.eE]+)$", log, re.M):
-        state[name] = float(value)
-    if not any(k.startswith("xcp.") for k in state) or not any(k.startswith("xbias.") for k in state):
-        raise spice.SimulationError("no pump or bias node in the operating point")
-    return state
-
 
 # the whole loop
 
-def behavioural_core(f0, kvco, v0):
-    """pll_core with the ring and dividers replaced by the behavioural oscillator."""
-    lines = []
-    for line in (spice.ROOT / "blocks/pll_core.sp").read_text().splitlines():
-        head = line.split()[0] if line.split() else ""
-        if head in ("xtspc", "xebrm", "xtspc_count", "xcount", "Cw_ck", "Cw_ckb", "Cw_ckc", "Cw_ckcb"):
-            continue
-        if head == "xring":
-            line = (f"xring VCTRL P N FB VDD VSS osc_behav f0={f0:.6e} kvco={kvco:.6e} v0={v0:.6f} "
-                    f"ratio={RATIO}")
-        if line.startswith(".ends"):
-            lines.append("Rcount CNTCLK VSS 1meg")
-        lines.append(line)
-    return "\n".join(lines) + "\n.include " + str(spice.ROOT / "model/oscillator.sp") + "\n"
+def tie_nets(band, trim):
+    """Core control ports held through kit inverters, one inverter for each group and level."""
+    groups = {"band": dict(zip(["band4", "band3", "band2", "band1", "band0"], bits(band, 5))),
+              "trim": dict(zip(["trim3", "trim2", "trim1", "trim0"], bits(trim, 4))),
+              "word": {**{f"s{i}": b for i, b in zip(range(6, -1, -1), bits(S_WORD & 127, 7))},
+                       **{f"r{i}": b for i, b in zip(range(6, -1, -1), bits(R_WORD & 127, 7))},
+                       "load": 1},
+              "mode": {"rstb_cnt": 1, "bias_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1}}
+    nets, text = {}, ""
+    for group, ports in groups.items():
+        for bit in sorted(set(ports.values())):
+            name = f"{group}_{'hi' if bit else 'lo'}"
+            text += held(name, bit)
+            nets.update({port: name for port, value in ports.items() if value == bit})
+    return nets, text
 
 
-def ref_pwl(edges, stop, vdd):
-    """A 250 MHz square wave whose rising edges are EDGES, with 20 ps edges."""
-    points = [(0.0, 0.0)]
-    for t in edges:
-        fall = t + 0.5 / F_REF
-        points += [(t - EDGE / 2, 0.0), (t + EDGE / 2, vdd), (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
-    points = [(t, v) for t, v in points if 0 <= t < stop]
-    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    return f"Vref refsrc 0 pwl({text})\n"
+def core_deck(inc, cells, setup, stop, tmax, ref=(), pfd_release=None, ebrm_release=None, preset=None,
+              analog=None, state=None, snapshot=False, options=""):
+    """The whole core under the bench's drivers, with the filter's three nodes at PRESET.
 
-
-def core_deck(inc, setup, ref_edges, stop, pfd_on, tmax=3e-12, options=""):
+    Without STATE the run starts from zero volts (uic), the pump and bias at their operating
+    point ANALOG. With STATE, node voltages of an earlier run, it carries on from them, and ANALOG
+    replaces the pump and bias nodes when given. SNAPSHOT writes every node on a GRID for that.
+    """
     vdd = setup["vdd"]
-    if setup.get("behavioural"):
-        core = behavioural_core(F_TARGET, setup["kvco"], setup["v0"])
-        (Path(spice.env("SIGNOFF_DIR")) / "core_behavioural.sp").write_text(core)
-        core_include = spice.env("SIGNOFF_DIR") + "/core_behavioural.sp"
-        probes = "v(ref) v(refsrc) v(xcore.fb) v(clkout) v(xcore.vctrl) v(xcore.xlf.c1) v(xcore.icp) v(xcore.p)"
-    else:
-        core_include = str(spice.ROOT / "blocks/pll_core.sp")
-        probes = "v(ref) v(refsrc) v(xcore.fb) v(clkout) v(xcore.vctrl) v(xcore.xlf.c1) v(xcore.icp) v(xcore.ck)"
-    controls = {
-        "rstb_cnt": 1, "bias_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1, "load": 1,
-    }
-    for name, bit in zip(["trim3", "trim2", "trim1", "trim0"], bits(setup["trim"], 4)):
-        controls[name] = bit
-    for name, bit in zip(["band4", "band3", "band2", "band1", "band0"], bits(setup["band"], 5)):
-        controls[name] = bit
-    for i, bit in zip(range(6, -1, -1), bits(S_WORD & 127, 7)):
-        controls[f"s{i}"] = bit
-    for i, bit in zip(range(6, -1, -1), bits(R_WORD & 127, 7)):
-        controls[f"r{i}"] = bit
-    sources = "".join(level(name, bit, vdd) for name, bit in controls.items())
-    v0 = setup["v0"]
-    release = setup.get("pfd_release")
-    if pfd_on and release is not None:
-        pfd_reset = f"Vrstb_pfd rstb_pfd 0 pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {vdd})"
-    else:
-        pfd_reset = level("rstb_pfd", pfd_on, vdd).strip()
-    # the ring starts from one stage set apart, never from common mode
-    ring_start = "" if setup.get("behavioural") else f".ic v(xcore.xring.p0)={vdd} v(xcore.xring.n0)=0\n"
-    ring_start += "".join(f".ic v(xcore.{name})={value:.6g}\n" for name, value in setup["analog"].items())
-    ports = ("ref rstb_pfd rstb_ebrm rstb_cnt bias_en preset_en preset_sel1 preset_sel0 "
-             "trim3 trim2 trim1 trim0 band4 band3 band2 band1 band0 "
-             "s6 s5 s4 s3 s2 s1 s0 r6 r5 r4 r3 r2 r1 r0 load clkout cntclk vdd 0")
+    nets, ties = tie_nets(setup["band"], setup["trim"])
+    ports = ["ref", "rstb_pfd", "rstb_ebrm", "rstb_cnt", "bias_en", "preset_en", "preset_sel1",
+             "preset_sel0", "trim3", "trim2", "trim1", "trim0", "band4", "band3", "band2", "band1", "band0",
+             *[f"s{i}" for i in range(6, -1, -1)], *[f"r{i}" for i in range(6, -1, -1)], "load",
+             "clkout", "cntclk", "vdd", "vss"]
+    ref_source = pwl(ref, PERIOD / 2, EDGE, vdd) if len(ref) else "dc 0"
+    pfd_source = pwl([pfd_release], None, EDGE, vdd) if pfd_release is not None else "dc 0"
+    ebrm_source = pwl([ebrm_release], None, EDGE, vdd) if ebrm_release is not None else f"dc {vdd}"
+    stimulus = (driven("ref", ref_source, "ref") + driven("rstb_pfd", pfd_source, "rstb_pfd")
+                + driven("rstb_ebrm", ebrm_source, "rstb_ebrm"))
+
+    fixed = {node: preset for node in FILTER}
+    fixed.update({f"xcore.{node}": value for node, value in (analog or {}).items()})
+    kept = {node: value for node, value in (state or {}).items()
+            if node not in fixed and not node.startswith("xcore.xlf.") and node != "xcore.preset"}
+    initial = [f".ic v({node})={value:.9g}" for node, value in {**fixed, **kept}.items()]
+    probes = " ".join(PROBES.values())
+    saving = "" if snapshot else f"save {probes}\n"
+    writing = "linearize\nset filetype=ascii\nwrite snapshot.raw\n" if snapshot else ""
     return f"""dawrim loop on transistors
-{inc}
-.include {core_include}
-Vdd vdd 0 {vdd}
-{sources}
-* ebrm reset held over the first clock edges so the data register holds S and R
-Vrst rstb_ebrm 0 pwl(0 0 {setup['ebrm_release']:.4e} 0 {setup['ebrm_release'] + EDGE:.4e} {vdd})
-* the ebrm passes a pulse every cycle while in reset, so the detector waits for its first real one
-{pfd_reset}
-{ref_pwl(ref_edges, stop, vdd)}
-* reference through a real driver, two inverters
-Nr1n refb refsrc 0 0 nmos_slvt l=20n nfin=2
-Nr1p refb refsrc vdd vdd pmos_slvt l=20n nfin=2
-Nr2n ref refb 0 0 nmos_slvt l=20n nfin=4
-Nr2p ref refb vdd vdd pmos_slvt l=20n nfin=4
-Cw_refb refb 0 {{cwire}}
-xcore {ports} pll_core
-Cload clkout 0 50f
-.ic v(xcore.xlf.c1)={v0:.5f} v(xcore.icp)={v0:.5f} v(xcore.vctrl)={v0:.5f}
-{ring_start}.tran 10p {stop:.4e} 0 {tmax:.1e} uic
+{inc}.include {spice.ROOT / 'blocks/pll_core.sp'}
+{cells}Vdd vdd 0 {vdd}
+Vss vss 0 0
+{ties}{stimulus}xcore {' '.join(nets.get(port, port) for port in ports)} pll_core
+Cload clkout vss 50f
+{chr(10).join(initial)}
+.tran {GRID:.4e} {stop:.4e} 0 {tmax:.1e}{' uic' if state is None else ''}
 .control
 option method=trap klu {options}
-save {probes}
-run
+{saving}run
 wrdata core.dat {probes}
-rusage trantime tranpoints traniter
+{writing}rusage trantime tranpoints
 echo DECK_DONE
 .endc
 .end
 """
 
 
-COLUMNS = ["ref", "refsrc", "fb", "out", "vctrl", "c1", "icp", "ck"]
-
-
-def run_core(inc, setup, ref_edges, stop, pfd_on, folder, options="", tmax=3e-12):
+def run_core(inc, folder, setup, stop, **deck):
     """Run the core; a collapsed time step is retried once with a 2 ps maximum step."""
+    folder = spice.spiceinit(Path(folder))
+    tmax, options = setup["tmax"], setup["options"]
+    cells = spice.bench_cells(folder, ["INVx1"])
     started = time.time()
     try:
-        log = spice.run("core", core_deck(inc, setup, ref_edges, stop, pfd_on, tmax, options), folder)
+        log = spice.run("core", core_deck(inc, cells, setup, stop, tmax, options=options, **deck), folder)
     except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower() or tmax <= 2e-12:
+        if "timestep too small" not in str(error).lower() or tmax <= TMAX_RETRY:
             raise
-        note(f"time step collapsed at {tmax*1e12:.0f} ps; retried with a 2 ps maximum step")
-        log = spice.run("core", core_deck(inc, setup, ref_edges, stop, pfd_on, 2e-12, options), folder)
-    wave = spice.read_wrdata(Path(folder) / "core.dat", COLUMNS)
+        note(f"{folder.name}: time step collapsed at {tmax * 1e12:.0f} ps, run again at "
+             f"{TMAX_RETRY * 1e12:.0f} ps")
+        tmax = TMAX_RETRY
+        log = spice.run("core", core_deck(inc, cells, setup, stop, tmax, options=options, **deck), folder)
+    wave = spice.read_wrdata(folder / "core.dat", list(PROBES))
     wave["seconds"] = time.time() - started
-    wave["points"] = spice.measured(log, "Transient timepoints") if "Transient timepoints" in log else np.nan
+    wave["cpu"] = spice.measured(log, "Transient analysis time")
+    wave["points"] = spice.measured(log, "Transient timepoints")
+    wave["tmax"] = tmax
+    note(f"{folder.name}: {stop * 1e9:.1f} ns in {wave['seconds']:.0f} s, {wave['points']:.0f} points, "
+         f"{wave['points'] / max(wave['cpu'], 1e-9):.1f} points per CPU second")
     return wave
 
 
-def edges(wave, name, threshold):
-    found = measure.edge_times(wave["time"], wave[name], threshold)
-    return found[found > SETTLE]
+def edges(wave, name, vdd):
+    return measure.edge_times(wave["time"], wave[name], vdd / 2)
 
 
-def prerun(inc, setup, folder, stop=12e-9):
-    """Open loop (detector held in reset): oscillator frequency under full load, the first FB
-    edges, and the delay of the reference driver."""
-    probe_ref = np.arange(1, 3) / F_REF
-    wave = run_core(inc, setup, probe_ref, stop, False, folder)
-    half = setup["vdd"] / 2
-    out, fb, ref, src = (edges(wave, name, half) for name in ("out", "fb", "ref", "refsrc"))
-    if fb.size < 1 or ref.size != src.size or ref.size < 1:
-        raise spice.SimulationError("open-loop run lacks FB or reference edges")
-    # the ring's start kicks VCTRL by a few millivolts, which decays over tens of nanoseconds,
-    # so the frequency is taken against the control voltage it was measured at
-    window = wave["time"] >= stop / 2
-    return {"f": measure.mean_frequency(out, stop / 2, stop), "vctrl": wave["vctrl"][window].mean(),
-            "fb": fb, "ref_delay": np.mean(ref - src)}
+def start_run(inc, folder, setup):
+    """From zero volts with the detector held: the ring's start, the EBRM's release, the first FB
+    edges, the delay of the reference driver, and the node voltages to carry on from."""
+    vdd = setup["vdd"]
+    wave = run_core(inc, folder, setup, START_STOP, ref=START_REF, ebrm_release=START_RELEASE,
+                    preset=setup["v0"], analog=analog_state(inc, folder, setup["v0"], setup["trim"]),
+                    snapshot=True)
+    ring_bench.complementary(wave["time"], wave["p"], wave["n"], vdd)
+    fb = edges(wave, "fb", vdd)
+    fb = fb[fb > START_RELEASE]
+    # the driver's own start from zero volts crosses mid-rail once, before the first pulse
+    ref, source = (found[found > START_REF[0] - EDGE] for found in (edges(wave, "ref", vdd), edges(wave, "refsrc", vdd)))
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} FB edges after the EBRM reset in the start run, two needed")
+    if ref.size != len(START_REF) or source.size != len(START_REF):
+        raise MeasureError("the start run lacks its reference edges")
+
+    # carry on from a grid point that puts the next FB edge FIRST_FB to FIRST_FB + GRID ahead
+    snap = np.floor((fb[1] - FIRST_FB) / GRID) * GRID
+    pulses = int(np.count_nonzero(fb <= snap))
+    frequency, vctrl = measure.cycle_means(wave["time"], wave["vctrl"], edges(wave, "out", vdd), fb[0], snap)
+    state = spice.node_state(spice.read_raw(Path(folder) / "snapshot.raw"), snap, "xcore.")
+    note(f"start run: first FB edge {(fb[0] - START_RELEASE) * 1e12:.1f} ps after the EBRM release, "
+         f"{frequency / 1e9:.6f} GHz at {vctrl * 1e3:.3f} mV, carried on from {snap * 1e9:.2f} ns "
+         f"after {pulses} FB pulses, {len(state)} nodes")
+    return {"first_fb": fb[0], "pulses": pulses, "snap": snap, "state": state, "f": frequency,
+            "vctrl": vctrl, "ref_delay": float(np.mean(ref - source)), "wave": wave}
 
 
-def aligned_ref(first_fb, f_vco, count, uniform=False, pattern=S_WORD):
-    """Reference edges whose mean time error against the predicted FB train is zero."""
-    if uniform:
-        positions = np.arange(count) * RATIO / 2
-    else:
-        positions = pulse_positions(S_WORD, R_WORD, count)
-    clock = 2.0 / f_vco
-    fb = first_fb + (positions - positions[0]) * clock
-    ref = np.arange(count) / F_REF
-    return ref + np.mean(fb[:pattern] - ref[:pattern])
+def open_runs(inc, folder, setup, start):
+    """Two short runs from the start run's state, the filter set either side of the preset.
 
-
-def setup_loop(args, inc, folder, corner):
-    if args.behavioural:
-        ring = {"band": 0, "kvco": 720e6, "v0": 0.35}
-    else:
-        ring = fit_ring(inc, folder / "fit")
-    pump = fit_pump(inc, folder / "fit", ring["v0"], ring["kvco"])
-    setup = {"vdd": corner["vdd"], "band": ring["band"], "trim": pump["trim"], "v0": ring["v0"],
-             "kvco": ring["kvco"], "icp": pump["icp"], "ebrm_release": 3.0e-9,
-             "behavioural": args.behavioural}
-    setup["analog"] = analog_state(inc, folder / "fit", setup["v0"], setup["trim"])
-    for key, value in {**ring, **pump}.items():
-        note(f"fit {key}: {value:.6g}")
-
-    if args.behavioural:
-        # the behavioural divider's first edge is at theta*ratio/f0
-        setup["first_fb"], setup["f"] = 0.25 * RATIO / F_TARGET, F_TARGET
-        setup["pfd_release"] = setup["first_fb"] - 0.25e-9
-        pre = prerun(inc, setup, folder / "open")
-        setup["ref_delay"] = pre["ref_delay"]
-        return setup
-    # open loop twice; the second run's slope under full load sets the final preset
+    The ring carries on running, so no start-up kick moves VCTRL, and frequency and VCTRL are
+    taken over the same cycles. The pair gives the ring's gain under the core's own load, the
+    rest voltage and the first FB edge at the target.
+    """
+    vdd = setup["vdd"]
+    centre = start["vctrl"] + (F_TARGET - start["f"]) / setup["kvco"]
+    presets = (centre - OPEN_SPREAD, centre + OPEN_SPREAD)
+    with ThreadPoolExecutor(2) as pool:
+        waves = list(pool.map(lambda k: run_core(inc, Path(folder) / f"open{k}", setup, OPEN_STOP,
+                                                 preset=presets[k], state=start["state"]), range(2)))
     points = []
-    for attempt in range(2):
-        pre = prerun(inc, setup, folder / f"open{attempt}")
-        points.append((pre["vctrl"], pre["f"]))
-        note(f"open loop preset {setup['v0']:.5f} V, VCTRL {pre['vctrl']:.5f} V: {pre['f']/1e9:.6f} GHz")
-        slope = ring["kvco"]
-        if attempt == 1 and abs(points[1][0] - points[0][0]) > 2e-3:
-            slope = (points[1][1] - points[0][1]) / (points[1][0] - points[0][0])
-            # the oscillator's gain under the loop's own load, for the model
-            setup["kvco"] = slope
-        setup["v0"] = pre["vctrl"] + (F_TARGET - pre["f"]) / slope
-    note(f"preset {setup['v0']:.5f} V, gain under load {setup['kvco']/1e9:.4f} GHz/V")
-    setup["analog"] = analog_state(inc, folder / "fit", setup["v0"], setup["trim"])
-    real = pre["fb"][pre["fb"] > setup["ebrm_release"]]
-    if real.size < 1:
-        raise spice.SimulationError("no FB edge after the EBRM reset in the open-loop run")
-    setup.update(first_fb=real[0], f=pre["f"], ref_delay=pre["ref_delay"],
-                 pfd_release=real[0] - 0.25e-9)
-    return setup
+    for wave in waves:
+        frequency, vctrl = measure.cycle_means(wave["time"], wave["vctrl"], edges(wave, "out", vdd),
+                                               OPEN_SETTLE, OPEN_STOP)
+        fb = edges(wave, "fb", vdd)
+        if fb.size < 1:
+            raise MeasureError("no FB edge in an open-loop run")
+        points.append((vctrl, frequency, fb[0]))
+    (v_low, f_low, fb_low), (v_high, f_high, fb_high) = points
+    gain = (f_high - f_low) / (v_high - v_low)
+    if not gain > 0:
+        raise MeasureError(f"the ring's frequency does not rise with VCTRL under load ({gain:g} Hz/V)")
+    share = (F_TARGET - f_low) / (f_high - f_low)
+    rest = v_low + share * (v_high - v_low)
+    first_fb = fb_low + share * (fb_high - fb_low)
+    note(f"open loop: {f_low / 1e9:.6f} GHz at {v_low * 1e3:.3f} mV, {f_high / 1e9:.6f} GHz at "
+         f"{v_high * 1e3:.3f} mV, gain under load {gain / 1e9:.4f} GHz/V, rest {rest * 1e3:.3f} mV")
+    return {"gain": gain, "rest": rest, "first_fb": first_fb, "cpu": sum(w["cpu"] for w in waves)}
+
+
+def aligned_ref(first_fb, f_vco, count, first=0):
+    """Reference edges whose mean time error against the predicted FB train is zero.
+
+    FIRST_FB is the FB edge of pulse FIRST after the EBRM reset, and the train follows the
+    EBRM's pattern from there at F_VCO.
+    """
+    length = max(count, PATTERN)
+    positions = pulse_positions(S_WORD, R_WORD, first + length)[first:]
+    fb = first_fb + (positions - positions[0]) * 2.0 / f_vco
+    ref = np.arange(length) * PERIOD
+    return (ref + np.mean(fb[:PATTERN] - ref[:PATTERN]))[:count]
+
+
+def closed_run(inc, folder, setup, start, opened, stop, step):
+    """The loop closed from the start run's state, the filter at the rest voltage.
+
+    The pump and bias nodes are solved anew at the rest voltage: carried over from the start
+    run, the pump's inner nodes sit at the start run's ICP and share their charge with ICP at
+    the first detector events.
+    """
+    count = int((stop - opened["first_fb"]) * F_REF) + 1
+    ref = aligned_ref(opened["first_fb"], F_TARGET, count, start["pulses"])
+    ref[STEP_EDGE:] += step
+    ref = ref[ref < stop - PERIOD / 4]
+    analog = analog_state(inc, folder, opened["rest"], setup["trim"])
+    # a source edge starts EDGE/2 before it crosses mid-rail
+    wave = run_core(inc, folder, setup, stop, ref=ref - start["ref_delay"] - EDGE / 2,
+                    pfd_release=opened["first_fb"] - PFD_LEAD, preset=opened["rest"], analog=analog,
+                    state=start["state"])
+    wave["planned"] = ref
+    return wave
+
+
+# the model against the run
+
+def filter_state(wave, at):
+    return [float(np.interp(at, wave["time"], wave[name])) for name in ("c1", "icp", "vctrl")]
+
+
+def model_response(binary, params_path, folder, setup, wave, ref_edges, error, v_rest):
+    """Time error of the real-number model at the run's own REF edges.
+
+    The model closes at the run's first REF edge from the run's filter state, with its ring
+    corrected to the target at V_REST. A first run shows the model's EBRM pattern; the second
+    shifts its reference by whole periods and by the mean error so that pattern and time error
+    match the run's over the cycles before the step.
+    """
+    c1, icp, vctrl = filter_state(wave, ref_edges[0] - MODEL_LEAD)
+    relative = ref_edges - ref_edges[0]
+
+    def run(name, ref):
+        return sim.run_loop(params_path, Path(folder) / name, setup["band"], setup["trim"], v_rest,
+                            ref[-1] + PERIOD / 2,
+                            s=S_WORD, r=R_WORD, c1=c1, icp=icp, rest=v_rest, ref=ref, edges=(0.0, 1e-9),
+                            binary=binary)
+
+    first = run("pattern", relative)
+    pattern = measure.at_edges(relative[:PATTERN], first.error_ref, first.error, PERIOD / 4)
+    shift, offset, spread = measure.pattern_phase(error[:STEP_EDGE], pattern)
+    ref = relative + shift * PERIOD - offset
+    second = run("step", ref)
+    modelled = measure.at_edges(ref, second.error_ref, second.error, PERIOD / 4)
+    before = np.max(np.abs(modelled[:STEP_EDGE] - error[:STEP_EDGE]))
+    note(f"model: pattern {shift} periods on, {offset * 1e12:.2f} ps earlier; before the step the "
+         f"errors differ by up to {before * 1e12:.2f} ps, correction {second.summary['correction']:.6f}")
+    if not before < PERIOD / 40:
+        raise MeasureError(f"the model's EBRM pattern does not match the run's ({before * 1e12:.0f} ps "
+                           "before the step)")
+    vctrl_times = ref_edges[0] + second.ref - ref[0]
+    return modelled, vctrl_times, second.vctrl
 
 
 # the model bench
@@ -422,19 +489,127 @@ def model_bench(args):
         raise MeasureError("; ".join(problems))
 
 
+
+def run_label(args, corner):
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=spice.ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "no commit"
+    command = f"benches.loop loop --corner {args.corner}{args.tag}" if args.corner else "signoff bench loop"
+    return f"{command}, {commit}, {corner['name']}"
+
+
+def loop_bench(args):
+    if args.corner:
+        folder = spice.ROOT / "build/dev/loop" / (args.corner + args.tag)
+        inc = spice.standalone(folder, args.corner, CELLS)
+    else:
+        folder = spice.workdir()
+        inc = spice.includes()
+    corner = spice.corner()
+    netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
+    cpu = {}
+    started = fit.cpu_seconds()
+
+    # setting and model parameters
+    setup = fit_setting(inc, folder / "fit", corner, netlist)
+    setup.update(tmax=args.tmax, options=args.options)
+    params_path = setup["params"].write(folder / "model_parameters.txt",
+                                        [f"loop bench fit at {corner['name']}, band {setup['band']}"])
+    note(f"band {setup['band']} ({setup['band_tap'] / 1e9:.4f} GHz at the middle tap), K_VCO/N "
+         f"{setup['kvco_over_n'] / 1e6:.1f} MHz/V, trim {setup['trim']} ({setup['icp'] * 1e6:.2f} uA at "
+         f"{setup['v0'] * 1e3:.2f} mV), K_VCO {setup['kvco'] / 1e9:.4f} GHz/V in the fitted table")
+    cpu["fit"] = fit.cpu_seconds() - started
+
+    # start, open loop, then the closed loop with the model's build beside it
+    mark = fit.cpu_seconds()
+    start = start_run(inc, folder / "start", setup)
+    cpu["start"] = fit.cpu_seconds() - mark
+    mark = fit.cpu_seconds()
+    opened = open_runs(inc, folder, setup, start)
+    cpu["open"] = fit.cpu_seconds() - mark
+    mark = fit.cpu_seconds()
+    with ThreadPoolExecutor(1) as pool:
+        build = pool.submit(sim.build, "loop_tb", folder / "model")
+        wave = closed_run(inc, folder / "closed", setup, start, opened, args.stop, args.step)
+        binary = build.result()
+    cpu["closed"] = fit.cpu_seconds() - mark
+
+    mark = fit.cpu_seconds()
+    figures, trace = judge(folder, setup, opened, wave, params_path, binary, args.stop, args.step, args.hold)
+    cpu["model"] = fit.cpu_seconds() - mark
+    np.savez_compressed(folder / "loop.npz", corner=corner["name"], run=run_label(args, corner), **trace)
+    note("CPU seconds: " + ", ".join(f"{name} {value:.0f}" for name, value in cpu.items())
+         + f"; closed-loop transient {wave['cpu']:.0f} s at a {wave['tmax'] * 1e12:.0f} ps maximum step")
+    for name, value in figures.items():
+        spice.figure(name, value)
+
+
+def judge(folder, setup, opened, wave, params_path, binary, stop, step, hold):
+    """Lock figures of the closed run and the model's step response against it."""
+    vdd = setup["vdd"]
+    ref_edges, fb_edges, out_edges = (edges(wave, name, vdd) for name in ("ref", "fb", "out"))
+    planned = wave["planned"]
+    if ref_edges.size != planned.size:
+        raise MeasureError(f"{ref_edges.size} REF edges at the detector, {planned.size} driven")
+    step_at = ref_edges[STEP_EDGE] - PERIOD / 2
+    hold_start = stop - hold
+    lock = measure.lock_figures(ref_edges, fb_edges, out_edges, F_TARGET, step_at, hold_start, stop)
+    note(f"first FB edge {(fb_edges[0] - opened['first_fb']) * 1e12:+.2f} ps from its prediction, "
+         f"REF at the detector {(ref_edges[0] - planned[0]) * 1e12:+.2f} ps from its plan")
+
+    # rest voltage over the cycles before the step, as the model's ring sees it
+    params, band = setup["params"], setup["band"]
+    f_mean, v_mean = measure.cycle_means(wave["time"], wave["vctrl"], out_edges, ref_edges[0],
+                                         ref_edges[0] + PATTERN * PERIOD)
+    try:
+        v_rest = params.rest_voltage(band, F_TARGET * params.ring_frequency(band, v_mean) / f_mean)
+    except ParameterError as error:
+        raise MeasureError(str(error)) from None
+    note(f"before the step: {f_mean / 1e9:.6f} GHz at {v_mean * 1e3:.3f} mV, rest {v_rest * 1e3:.3f} mV "
+         f"(open loop {opened['rest'] * 1e3:.3f} mV)")
+
+    modelled, model_times, model_vctrl = model_response(binary, params_path, Path(folder) / "model", setup,
+                                                        wave, ref_edges, lock["error"], v_rest)
+    after = ref_edges >= step_at
+    if np.any(np.isnan(modelled[after])):
+        raise MeasureError("the model has no detector event at some REF edge after the step")
+    step_error = measure.step_error_pct(ref_edges[after], lock["error"][after], modelled[after], step,
+                                        step_at, stop)
+
+    # the linear model from the same state, as information
+    correction = F_TARGET / params.ring_frequency(band, v_rest)
+    linear = Loop(icp=params.icp(setup["trim"], v_rest), kvco=correction * params.ring_gain(band, v_rest),
+                  r1=params.r1, c1=params.c1, c2=params.c2, r3=params.r3, c3=params.c3, f_ref=F_REF,
+                  ratio=RATIO)
+    times = ref_edges[after]
+    state = filter_state(wave, times[0] - MODEL_LEAD) + [0.0]
+    guess = lock["baseline"] + phase_step(linear, state, v_rest, step, times - times[0])
+    linear_error = measure.step_error_pct(times, lock["error"][after], guess, step, step_at, stop)
+    bandwidth, peaking = linear.bandwidth()
+    note(f"linear model: {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB, step error {linear_error:.1f}% "
+         f"(information); gain under load {opened['gain'] / 1e9:.4f} GHz/V against "
+         f"{linear.kvco / 1e9:.4f} in the model")
+
+    figures = {"freq_error_pct": lock["freq_error_pct"], "phase_error_ps": lock["phase_error_ps"],
+               "step_error_pct": step_error}
+    trace = {"time": wave["time"][::4], "vctrl": wave["vctrl"][::4], "ref": ref_edges, "error": lock["error"],
+             "model": modelled, "model_time": model_times, "model_vctrl": model_vctrl, "step_time": step_at,
+             "hold_start": hold_start, "stop": stop}
+    return figures, trace
+
+
 def main():
     parser = argparse.ArgumentParser()
     modes = parser.add_subparsers(dest="mode", required=True)
     loop = modes.add_parser("loop", help="the transistor loop at 2.4 GHz and the model against it")
     loop.add_argument("--corner", help="run on its own at this corner")
-    loop.add_argument("--behavioural", action="store_true",
-                      help="behavioural oscillator and divider in place of ring, TSPC and EBRM")
-    loop.add_argument("--stop", type=float, default=150e-9)
-    loop.add_argument("--step-time", type=float, default=20e-9)
-    loop.add_argument("--step", type=float, default=100e-12)
-    loop.add_argument("--hold", type=float, default=40e-9)
-    loop.add_argument("--options", default="", help="extra ngspice options for the loop run")
-    loop.add_argument("--tmax", type=float, default=3e-12, help="maximum time step of the loop run")
+    loop.add_argument("--stop", type=float, default=STOP, help="length of the closed-loop run (s)")
+    loop.add_argument("--step", type=float, default=STEP, help="reference phase step (s)")
+    loop.add_argument("--hold", type=float, default=HOLD, help="hold window at the end of the run (s)")
+    loop.add_argument("--options", default="", help="extra ngspice options of the transistor runs")
+    loop.add_argument("--tmax", type=float, default=TMAX, help="maximum time step of the transistor runs (s)")
     loop.add_argument("--tag", default="", help="suffix of the run folder")
     model = modes.add_parser("model", help="fit, calibration and every R on the real-number model")
     model.add_argument("--corner", help="run on its own at this corner")
@@ -444,61 +619,6 @@ def main():
         model_bench(args)
     else:
         loop_bench(args)
-
-
-def loop_bench(args):
-    if args.corner:
-        name = args.corner + ("_behavioural" if args.behavioural else "") + args.tag
-        folder = spice.ROOT / "build/dev/loop" / name
-        cells = [c for c in CELLS if c not in BEHAVIOURAL] if args.behavioural else CELLS
-        inc = spice.standalone(folder, args.corner, cells)
-    else:
-        folder = spice.workdir()
-        inc = spice.includes()
-    corner = spice.corner()
-    netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
-    lf = loop_filter(netlist, corner)
-    setup = setup_loop(args, inc, folder, corner)
-
-    count = int(args.stop * F_REF) + 2
-    ref = aligned_ref(setup["first_fb"], setup["f"], count, uniform=args.behavioural)
-    ref = np.where(ref >= args.step_time, ref + args.step, ref)
-    ref = ref[(ref > 0) & (ref < args.stop)]
-    wave = run_core(inc, setup, ref - setup["ref_delay"], args.stop, True, folder / "closed", args.options,
-                    args.tmax)
-
-    half = corner["vdd"] / 2
-    t = wave["time"]
-    ref_edges, fb_edges, out_edges = (edges(wave, name, half) for name in ("ref", "fb", "out"))
-    hold_start = args.stop - args.hold
-    step_at = args.step_time
-    lock = measure.lock_figures(ref_edges, fb_edges, out_edges, F_TARGET, step_at, hold_start, args.stop)
-
-    # the model starts from the transistor state over the last reference cycle before the step
-    window = (t >= step_at - 1 / F_REF) & (t < step_at)
-    state = [wave["c1"][window].mean(), wave["icp"][window].mean(), wave["vctrl"][window].mean(), 0.0]
-    f_step = measure.mean_frequency(out_edges, step_at - 20e-9, step_at)
-    v_rest = state[2] - (f_step - F_TARGET) / setup["kvco"]
-    model = Loop(icp=setup["icp"], kvco=setup["kvco"], r1=lf["r1"], c1=lf["c1"], c2=lf["c2"],
-                 r3=lf["r3"], c3=lf["c3"], f_ref=F_REF, ratio=RATIO)
-    after = ref_edges >= step_at
-    times = ref_edges[after]
-    modelled = np.full(ref_edges.size, np.nan)
-    modelled[after] = lock["baseline"] + phase_step(model, state, v_rest, args.step, times - times[0])
-    step_error = measure.step_error_pct(times, lock["error"][after], modelled[after],
-                                        args.step, step_at, args.stop)
-
-    np.savez_compressed(folder / "loop.npz", time=t[::4], vctrl=wave["vctrl"][::4], ref=ref_edges,
-                        error=lock["error"], model=modelled, step_time=step_at, hold_start=hold_start,
-                        stop=args.stop, corner=corner["name"], behavioural=args.behavioural)
-    points = wave["points"]
-    bandwidth, peaking = model.bandwidth()
-    note(f"loop run {wave['seconds']:.0f} s for {args.stop*1e9:.0f} ns, {points:.0f} points, "
-          f"{points / max(wave['seconds'], 1e-9):.1f} points/s")
-    note(f"model bandwidth {bandwidth/1e6:.3f} MHz, peaking {peaking:.2f} dB")
-    spice.figure("freq_error_pct", lock["freq_error_pct"])
-    spice.figure("phase_error_ps", lock["phase_error_ps"])
-    spice.figure("step_error_pct", step_error)
 
 
 if __name__ == "__main__":

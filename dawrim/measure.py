@@ -151,3 +151,59 @@ def step_error_pct(ref_times, measured, modelled, step, step_time, stop, pattern
         raise MeasureError("fewer than one pattern period after the step")
     diff = sliding_means(a[keep], pattern) - sliding_means(b[keep], pattern)
     return 100.0 * np.max(np.abs(diff)) / abs(step)
+
+
+def cycle_means(t, v, edges, start, stop):
+    """Mean frequency of EDGES inside [start, stop], and the time mean of V over the same cycles.
+
+    V is averaged from the first to the last of those edges, so a ripple or a
+    drift reaches both figures alike.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    frequency = mean_frequency(inside, start, stop)
+    return frequency, window_mean(t, v, inside[0], inside[-1])
+
+
+def pattern_phase(measured, pattern):
+    """Shift k that lines PATTERN[(i + k) % P] up best with MEASURED[i], P = len(PATTERN).
+
+    Returns k, the mean offset MEASURED[i] - PATTERN[(i + k) % P] and the
+    peak-to-peak of that difference, which is what the shift is chosen by.
+    """
+    measured = np.asarray(measured, dtype=float)
+    pattern = np.asarray(pattern, dtype=float)
+    if pattern.size < 1 or measured.size < pattern.size:
+        raise MeasureError("fewer measured values than one pattern period")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(pattern))):
+        raise MeasureError("pattern or measured values hold NaN")
+    index = np.arange(measured.size)
+    spreads = []
+    for k in range(pattern.size):
+        spreads.append(np.ptp(measured - pattern[(index + k) % pattern.size]))
+    best = int(np.argmin(spreads))
+    offset = float(np.mean(measured - pattern[(index + best) % pattern.size]))
+    return best, offset, float(spreads[best])
+
+
+def at_edges(ref_times, event_times, values, tolerance):
+    """VALUES of the event nearest each of REF_TIMES, NaN where none lies within TOLERANCE."""
+    ref = np.asarray(ref_times, dtype=float)
+    events = np.asarray(event_times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if events.shape != values.shape or events.ndim != 1:
+        raise MeasureError("event times and values differ in shape")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(events))):
+        raise MeasureError("edge or event times hold NaN")
+    if np.any(np.diff(events) <= 0) or np.any(np.diff(ref) <= 0):
+        raise MeasureError("edge or event times are not rising")
+    out = np.full(ref.size, np.nan)
+    if events.size == 0:
+        return out
+    pos = np.clip(np.searchsorted(events, ref), 1, max(events.size - 1, 1))
+    left = events[pos - 1]
+    right = events[np.minimum(pos, events.size - 1)]
+    pick = np.where(np.abs(left - ref) <= np.abs(right - ref), pos - 1, np.minimum(pos, events.size - 1))
+    near = np.abs(events[pick] - ref) <= tolerance
+    out[near] = values[pick[near]]
+    return out

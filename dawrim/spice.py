@@ -101,6 +101,61 @@ def read_wrdata(path, columns):
     return out
 
 
+def read_raw(path):
+    """Vectors of a real ASCII raw file that ngspice wrote, by name."""
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SimulationError(f"no raw file {path}")
+    head, found, body = path.read_text(errors="replace").partition("Values:\n")
+    if not found:
+        raise SimulationError(f"{path}: no Values section")
+    fields = dict(line.split(":", 1) for line in head.splitlines() if ":" in line and not line[:1].isspace())
+    if fields.get("Flags", "").strip() != "real":
+        raise SimulationError(f"{path}: not a real ASCII raw file")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path}: no variable or point count") from None
+    lines = head.splitlines()
+    listed = lines[lines.index("Variables:") + 1:] if "Variables:" in lines else []
+    names = [line.split()[1] for line in listed if len(line.split()) >= 2]
+    words = body.split()
+    if len(names) != count or len(words) != points * (count + 1):
+        raise SimulationError(f"{path}: {len(names)} names and {len(words)} numbers for "
+                              f"{count} vectors of {points} points")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise SimulationError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(points)):
+        raise SimulationError(f"{path}: points out of order")
+    return {name: table[:, i + 1] for i, name in enumerate(names)}
+
+
+def node_state(raw, at, prefix):
+    """Voltages of the nodes whose names start with PREFIX, at the stored point AT (s).
+
+    Device-internal nodes (names holding #) are left out: they cannot take an
+    initial condition, and the operating point solves them from the rest.
+    """
+    time = raw.get("time")
+    if time is None or time.size == 0:
+        raise SimulationError("raw data without a time vector")
+    index = int(np.argmin(np.abs(time - at)))
+    if abs(time[index] - at) > 1e-13:
+        raise SimulationError(f"no stored point at {at:g} s")
+    state = {}
+    for name, values in raw.items():
+        if name.startswith("v(") and name.endswith(")"):
+            node = name[2:-1]
+            if node.startswith(prefix) and "#" not in node:
+                state[node] = float(values[index])
+    if not state:
+        raise SimulationError(f"no node under {prefix} in the raw data")
+    return state
+
+
 def measured(log, name):
     """Value of a .meas or print line 'name = value' in an ngspice log."""
     match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)

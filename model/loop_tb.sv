@@ -106,7 +106,6 @@ module loop_tb;
   // the target.
   initial begin
     real fb_edges [5];
-    real first;
 
     wait (dawrim_params::loaded);
     #(release_time);
@@ -121,9 +120,9 @@ module loop_tb;
     for (int k = 0; k < 5; k++) origin += (fb_edges[k] - k * REF_PERIOD) / 5.0;
     $fwrite(periods_file, "# origin %0.4f\n", origin);
 
+    // the filter is set and the detector released 1 ns before the first reference edge
     if (closed) begin
-      first = ref_edges[0] < 0.0 ? ref_edges[0] : 0.0;
-      #(origin + first - 1000.0 - $realtime);
+      #(origin + ref_edges[0] - 1000.0 - $realtime);
       PRESET_EN = 1'b0;
       dut.filter.set_state(start_c1, start_icp, start_vctrl);
       RSTB_PFD = 1'b1;

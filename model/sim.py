@@ -76,7 +76,7 @@ def read_summary(path):
 
 def run_loop(params, folder, band, trim, vctrl, stop, s=5, r=-19, c1=None, icp=None, rest=None,
              ref=None, edges=None, release=3e-9, scale=None, ceiling=None, preset=None,
-             timeout=600):
+             timeout=600, binary=LOOP_TB):
     """Run the closed-loop testbench once.
 
     PARAMS is a parameter file. REF holds the reference edges (s) from the
@@ -85,14 +85,14 @@ def run_loop(params, folder, band, trim, vctrl, stop, s=5, r=-19, c1=None, icp=N
     (start, stop) window of the CLKOUT edges that are written. SCALE and
     CEILING (Hz) set the ring's supply factor and its top frequency, and
     PRESET (a PRESET_SEL code) holds the preset on from time zero until the
-    loop closes.
+    loop closes. BINARY is the testbench, as built by build().
     """
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     prefix = folder / "loop"
     for suffix in (".summary", ".errors", ".periods", ".edges"):
         prefix.with_suffix(suffix).unlink(missing_ok=True)
-    args = [str(LOOP_TB), f"+params={Path(params).resolve()}", f"+out={prefix}", f"+band={band}",
+    args = [str(binary), f"+params={Path(params).resolve()}", f"+out={prefix}", f"+band={band}",
             f"+trim={trim}", f"+s={s}", f"+r={r}", f"+vctrl={vctrl:.9g}", f"+stop={stop / PS:.4f}",
             f"+release={release / PS:.4f}"]
     if c1 is not None:
@@ -114,8 +114,8 @@ def run_loop(params, folder, band, trim, vctrl, stop, s=5, r=-19, c1=None, icp=N
         path = folder / "ref.txt"
         path.write_text("".join(f"{t / PS:.4f}\n" for t in ref))
         args.append(f"+ref={path}")
-    if not LOOP_TB.exists():
-        raise ModelError(f"{LOOP_TB} is not built (make model)")
+    if not Path(binary).exists():
+        raise ModelError(f"{binary} is not built (make model)")
     result = subprocess.run(args, cwd=folder, capture_output=True, text=True, timeout=timeout)
     (folder / "loop.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

@@ -4,6 +4,7 @@ import pytest
 from benches import ebrm as ebrm_bench
 from benches import loop as bench
 from dawrim import spice
+from dawrim.measure import MeasureError
 from model import fit
 from model.linear import Loop, phase_step
 from model.pulses import ideal_error, pattern, pulse_positions
@@ -56,8 +57,47 @@ def test_aligned_reference_has_zero_mean_error():
     fb = first + (pulse_positions(5, -19, 10) - pulse_positions(5, -19, 1)[0]) * 2 / f_vco
     assert np.mean(fb[:5] - ref[:5]) == pytest.approx(0, abs=1e-15)
     assert np.allclose(np.diff(ref), 4e-9)
-    uniform = bench.aligned_ref(first, f_vco, 10, uniform=True)
-    assert uniform[0] == pytest.approx(first)
+
+
+def test_aligned_reference_follows_the_pattern_from_a_later_pulse():
+    first, f_vco = 1.3e-9, 2.4e9
+    positions = pulse_positions(5, -19, 12)
+    for pulse in (1, 3):
+        ref = bench.aligned_ref(first, f_vco, 8, first=pulse)
+        fb = first + (positions[pulse:pulse + 8] - positions[pulse]) * 2 / f_vco
+        assert np.mean(fb[:5] - ref[:5]) == pytest.approx(0, abs=1e-15)
+    # the pattern is not symmetric, so a pulse off by one moves the reference
+    assert abs(bench.aligned_ref(first, f_vco, 8, 1)[0] - bench.aligned_ref(first, f_vco, 8, 2)[0]) > 10e-12
+
+
+def test_trim_code_of_the_logic():
+    # K_VCO/N that each code's nominal current makes nominal, and the rounding between codes
+    for code in (0, 2, 8, 13, 15):
+        assert bench.trim_code(100e6 / 2 ** ((2 * code - 15) / 15)) == code
+    assert bench.trim_code(100e6 / 2 ** ((2 * 8.4 - 15) / 15)) == 8
+    assert bench.trim_code(100e6 / 2 ** ((2 * 8.6 - 15) / 15)) == 9
+    # twice the gain is half the current, about seven codes down
+    assert bench.trim_code(160e6) == 2
+    assert bench.trim_code(80e6) == 10
+    assert bench.trim_code(1e9) == 0 and bench.trim_code(10e6) == 15
+    with pytest.raises(MeasureError):
+        bench.trim_code(-1.0)
+    with pytest.raises(MeasureError):
+        bench.trim_code(np.nan)
+
+
+def test_control_ports_reach_the_core_through_inverters():
+    nets, text = bench.tie_nets(19, 2)
+    assert nets["band4"] == "band_hi" and nets["band0"] == "band_hi" and nets["band2"] == "band_lo"
+    assert nets["trim1"] == "trim_hi" and nets["trim0"] == "trim_lo"
+    # S = 5 and R = -19 in seven bits
+    assert [nets[f"s{i}"] for i in (2, 1, 0)] == ["word_hi", "word_lo", "word_hi"]
+    assert [nets[f"r{i}"] for i in range(6, -1, -1)] == ["word_hi", "word_hi", "word_lo", "word_hi",
+                                                         "word_hi", "word_lo", "word_hi"]
+    assert nets["preset_en"] == "mode_lo" and nets["bias_en"] == "mode_hi"
+    for net in set(nets.values()):
+        assert f" {net} INVx1_tb" in text
+    assert "V" + "band_hi_in band_hi_in 0 {0}" in text
 
 
 def test_ebrm_pattern_counts_and_range():
@@ -116,3 +156,61 @@ def test_pulse_pattern_matches_the_rtl(tmp_path, r_word):
     n = gaps_rtl.size
     assert n >= 10
     assert any(np.allclose(gaps_rtl, gaps_model[k:k + n]) for k in range(5)), (gaps_rtl, gaps_model)
+
+
+RAW = """Title: snapshot
+Date: today
+Plotname: Transient Analysis (linearized)
+Flags: real
+No. Variables: 4
+No. Points: 3
+Variables:
+\t0\ttime\ttime
+\t1\tv(xcore.fb)\tvoltage
+\t2\tv(n.xcore.xring.nm1#di)\tvoltage
+\t3\tv(ref)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t0.0
+\t0.1
+\t0.0
+ 1\t2.500000000000000e-10
+\t0.7
+\t0.2
+\t0.0
+ 2\t5.000000000000000e-10
+\t0.35
+\t0.3
+\t0.7
+"""
+
+
+def test_raw_file_read_and_a_state_taken(tmp_path):
+    path = tmp_path / "snapshot.raw"
+    path.write_text(RAW)
+    raw = spice.read_raw(path)
+    assert raw["time"] == pytest.approx([0.0, 0.25e-9, 0.5e-9])
+    assert raw["v(ref)"] == pytest.approx([0.0, 0.0, 0.7])
+    # inner device nodes and nodes outside the prefix are left out
+    assert spice.node_state(raw, 0.25e-9, "xcore.") == {"xcore.fb": pytest.approx(0.7)}
+    assert spice.node_state(raw, 0.5e-9, "xcore.") == {"xcore.fb": pytest.approx(0.35)}
+    with pytest.raises(spice.SimulationError):
+        spice.node_state(raw, 0.3e-9, "xcore.")
+    with pytest.raises(spice.SimulationError):
+        spice.node_state(raw, 0.25e-9, "xother.")
+
+
+def test_garbled_raw_files_fail(tmp_path):
+    path = tmp_path / "snapshot.raw"
+    cases = {"short": RAW.rsplit("\t0.7", 1)[0],
+             "count": RAW.replace("No. Points: 3", "No. Points: 4"),
+             "word": RAW.replace("\t0.35", "\tvolts"),
+             "order": RAW.replace(" 2\t5.0", " 7\t5.0"),
+             "complex": RAW.replace("Flags: real", "Flags: complex"),
+             "values": RAW.split("Values:")[0]}
+    for name, text in cases.items():
+        path.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            spice.read_raw(path)
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "missing.raw")

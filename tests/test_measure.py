@@ -173,3 +173,75 @@ def test_window_mean_rejects_bad_input():
         measure.window_mean(t, np.ones(5), 0.5e-9, 0.5e-9)
     with pytest.raises(MeasureError):
         measure.window_mean(t, np.array([1, 1, np.nan, 1, 1.0]), 0.0, 1e-9)
+
+
+def test_cycle_means_take_frequency_and_level_over_the_same_cycles():
+    edges = 1e-9 + np.arange(20) / 2.4e9
+    t = np.linspace(0.0, 12e-9, 1201)
+    ramp = 0.3 + 1e6 * t
+    frequency, level = measure.cycle_means(t, ramp, edges, 2e-9, 6e-9)
+    inside = edges[(edges >= 2e-9) & (edges <= 6e-9)]
+    assert frequency == pytest.approx(2.4e9, rel=1e-9)
+    # the ramp's mean over the cycles, not over the window asked for
+    assert level == pytest.approx(0.3 + 1e6 * 0.5 * (inside[0] + inside[-1]), rel=1e-9)
+    assert level != pytest.approx(0.3 + 1e6 * 4e-9, rel=1e-6)
+    frequency, _ = measure.cycle_means(t, ramp, 1e-9 + np.arange(20) / 1.2e9, 2e-9, 10e-9)
+    assert frequency == pytest.approx(1.2e9, rel=1e-9)
+
+
+def test_cycle_means_reject_short_or_garbled_input():
+    t = np.linspace(0.0, 12e-9, 1201)
+    with pytest.raises(MeasureError):
+        measure.cycle_means(t, np.zeros_like(t), [3e-9], 2e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        measure.cycle_means(t, np.full_like(t, np.nan), [3e-9, 4e-9], 2e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        measure.cycle_means(t, np.zeros_like(t), [3e-9, 14e-9, 15e-9], 2e-9, 16e-9)
+
+
+def test_pattern_phase_finds_shift_and_offset():
+    pattern = np.array([0.0, 80e-12, -120e-12, 40e-12, 0.0])
+    index = np.arange(7)
+    for shift in range(5):
+        measured = pattern[(index + shift) % 5] + 12e-12
+        found, offset, spread = measure.pattern_phase(measured, pattern)
+        assert found == shift
+        assert offset == pytest.approx(12e-12)
+        assert spread == pytest.approx(0, abs=1e-18)
+    # a sign error is not lined up by any shift
+    _, _, spread = measure.pattern_phase(-pattern, pattern)
+    assert spread > 100e-12
+
+
+def test_pattern_phase_prefers_the_closer_shift_in_either_order():
+    pattern = np.array([0.0, 100e-12, 0.0, 0.0, 0.0])
+    near = np.array([0.0, 0.0, 90e-12, 0.0, 0.0])
+    assert measure.pattern_phase(near, pattern)[0] == 4
+    assert measure.pattern_phase(near[::-1], pattern[::-1])[0] == 1
+
+
+def test_pattern_phase_rejects_short_or_garbled_input():
+    with pytest.raises(MeasureError):
+        measure.pattern_phase([1e-12, 2e-12], np.zeros(5))
+    with pytest.raises(MeasureError):
+        measure.pattern_phase([0, 0, np.nan, 0, 0], np.zeros(5))
+
+
+def test_at_edges_takes_the_nearest_event():
+    ref = np.arange(6) * 4e-9
+    events = np.array([0.1e-9, 4.05e-9, 11.9e-9, 20.2e-9])
+    values = np.array([1.0, 2.0, 3.0, 4.0])
+    found = measure.at_edges(ref, events, values, 1e-9)
+    assert np.array_equal(np.isnan(found), [False, False, True, False, True, False])
+    assert found[[0, 1, 3, 5]] == pytest.approx([1.0, 2.0, 3.0, 4.0])
+    assert np.all(np.isnan(measure.at_edges(ref, [], [], 1e-9)))
+
+
+def test_at_edges_rejects_garbled_events():
+    ref = np.arange(6) * 4e-9
+    with pytest.raises(MeasureError):
+        measure.at_edges(ref, [4e-9, 0.0], [1.0, 2.0], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.at_edges(ref, [0.0, 4e-9], [1.0], 1e-9)
+    with pytest.raises(MeasureError):
+        measure.at_edges(ref, [0.0, np.nan], [1.0, 2.0], 1e-9)
