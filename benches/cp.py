@@ -1,37 +1,83 @@
 #!/usr/bin/env python3
-"""Pump currents, trim range and preset figures of the charge pump, bias and filter."""
+"""Testbenches of the charge pump, its bias and the preset."""
 
+import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from dawrim import spice
 from dawrim.measure import MeasureError, window_mean, worst
-from dawrim.stimulus import level
+from dawrim.stimulus import driven, pwl
 
+CODES = tuple(range(16))
 LEVELS = (0.20, 0.35, 0.50)
-CODES = (0, 8, 15)
 NOMINAL_CODE = 8
+NOMINAL_LEVEL = 0.35
+ICP_R1 = 0.132
+# preset taps at 0.7 V for PRESET_SEL 0 to 2; code 3 selects 0.45 V as well
 TAPS = (0.25, 0.35, 0.45)
-SETTLE_TOL = 0.005
-R1 = 30e3
+SEEDS = 32
+FIRST_SEED = 1001
+WORKERS = 2
 
-# pump windows (s): both off, up held, both off, down held
-UP_ON, UP_OFF, DN_ON, DN_OFF, STOP = 10e-9, 25e-9, 30e-9, 45e-9, 50e-9
-AVERAGE = 10e-9
-PRESET_ON, PRESET_STOP = 10e-9, 1.5e-6
-OFF_STOP = 200e-9
-LOCK_PERIOD, LOCK_WIDTH, LOCK_CYCLES = 4e-9, 60e-12, 12
+# pulses into the filter (s): one long up pulse, one long down pulse, then
+# lock-like cycles where both pulse together for the detector's reset time
+EDGE = 20e-12
+UP_PULSE, DN_PULSE, PULSE_WIDTH = 5e-9, 12e-9, 2e-9
+LOCK_START, LOCK_PERIOD, LOCK_WIDTH, LOCK_CYCLES = 20e-9, 4e-9, 60e-12, 8
+
+# preset steps of 0.1 V, 0.35 to 0.45 and back
+SETTLE_STOP = 0.4e-6
+SETTLE_BAND = 2e-3
+DRIVE_WINDOW = 5e-9
+TEST_CURRENT = 2e-6
+
+# OSDI devices that carry no current get no gmin at -40 C, and the
+# operating point then fails at random codes. 10 GOhm on every node
+# removes that and moves the figures by picoamps.
+OPTIONS = ".option rshunt=1e10\n"
 
 
-# measurement helpers
+# measurement
 
 def mismatch_pct(up, down):
     """Difference of the up and down currents against their mean, in percent (signed)."""
     up, down = float(up), float(down)
-    if up <= 0 or down <= 0:
+    if not (up > 0 and down > 0):
         raise MeasureError(f"pump currents must be positive: up {up:g}, down {down:g}")
     return 100.0 * (up - down) / (0.5 * (up + down))
+
+
+def ideal_ratio(code):
+    return 2.0 ** ((2 * code - 15) / 15)
+
+
+def trim_ratio(current, nominal_current):
+    """Current against the 1x point, which lies 2^(1/15) below code 8."""
+    if not nominal_current > 0:
+        raise MeasureError("code 8 current must be positive")
+    return current / (nominal_current / ideal_ratio(NOMINAL_CODE))
+
+
+def trim_errors_pct(currents):
+    """Error of each code's current against the trim law, normalised at code 8, in percent."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (len(CODES),) or not np.all(currents > 0):
+        raise MeasureError("need a positive current for each of the 16 codes")
+    law = np.array([ideal_ratio(code) for code in CODES])
+    return 100.0 * (currents / currents[NOMINAL_CODE] / (law / law[NOMINAL_CODE]) - 1.0)
+
+
+def sigma_pct(values):
+    """Sample standard deviation against the mean, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("need two or more finite values")
+    if not values.mean() > 0:
+        raise MeasureError("mean must be positive")
+    return 100.0 * values.std(ddof=1) / values.mean()
 
 
 def settle_time(t, v, final, tol, start):
@@ -55,254 +101,290 @@ def settle_time(t, v, final, tol, start):
     return float(t[k] + frac * (t[k + 1] - t[k]) - start)
 
 
-def trim_ratio(current, nominal_current):
-    """Current against the 1x point.
-
-    The trim runs I = I_1x * 2^((2*code - 15)/15), so code 8 lies 2^(1/15) above 1x.
-    """
-    if nominal_current <= 0:
-        raise MeasureError("code 8 current must be positive")
-    return current / (nominal_current / 2 ** (1 / 15))
-
-
-def pulse_pwl(starts, width, edge, high, inverted=False):
-    """PWL points of pulses of WIDTH starting at STARTS, or their complement."""
-    low, top = (high, 0.0) if inverted else (0.0, high)
-    points = [(0.0, low)]
-    for start in starts:
-        if start <= points[-1][0]:
-            raise MeasureError("pulses overlap or are out of order")
-        points += [(start, low), (start + edge, top), (start + width, top), (start + width + edge, low)]
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+def thevenin(v_open, v_loaded, current):
+    """Output resistance from the drop that a test current pulled from the node causes."""
+    if current == 0:
+        raise MeasureError("test current is zero")
+    resistance = (v_open - v_loaded) / current
+    if not resistance > 0:
+        raise MeasureError(f"output does not drop under load: {resistance:g} ohm")
+    return resistance
 
 
 # decks
 
-DRIVER = """.subckt drive A Y VDD VSS
-Nn Y A VSS VSS nmos_slvt l=20n nfin=2
-Np Y A VDD VDD pmos_slvt l=20n nfin=2
-Cy Y VSS 0.5f
-.ends
-"""
+def control_sources(vdd, code, preset_en=0, preset_sel=1, enable=1, up=0, down=0, sources=None):
+    """Every control input through two kit inverters.
 
-
-def pump_deck(includes, vdd, code, vicp, out, up=None, down=None, stop=STOP):
-    """Pump with ICP held at VICP; UP and DOWN are lists of pulse starts and widths."""
-    bits = [(code >> k) & 1 for k in (3, 2, 1, 0)]
-    edge = 20e-12
-    up = up or ([UP_ON], UP_OFF - UP_ON)
-    down = down or ([DN_ON], DN_OFF - DN_ON)
-    up_pwl = pulse_pwl(up[0], up[1], edge, vdd)
-    upb_pwl = pulse_pwl(up[0], up[1], edge, vdd, inverted=True)
-    dn_pwl = pulse_pwl(down[0], down[1], edge, vdd)
-    dnb_pwl = pulse_pwl(down[0], down[1], edge, vdd, inverted=True)
-    return f"""* pump currents, code {code}, icp {vicp} V
-{includes}
-{DRIVER}
-VDD VDD 0 {{vdd}}
-VSS VSS 0 0
-{level("EN", 1, vdd)}
-{level("T3", bits[0], vdd)}
-{level("T2", bits[1], vdd)}
-{level("T1", bits[2], vdd)}
-{level("T0", bits[3], vdd)}
-Vup upin 0 pwl({up_pwl})
-Vupb upbin 0 pwl({upb_pwl})
-Vdn dnin 0 pwl({dn_pwl})
-Vdnb dnbin 0 pwl({dnb_pwl})
-* each phase through two equal stages, so a pair stays aligned
-xu1 upin up_mid VDD VSS drive
-xu2 up_mid UP VDD VSS drive
-xu3 upbin upb_mid VDD VSS drive
-xu4 upb_mid UPB VDD VSS drive
-xd1 dnin dn_mid VDD VSS drive
-xd2 dn_mid DN VDD VSS drive
-xd3 dnbin dnb_mid VDD VSS drive
-xd4 dnb_mid DNB VDD VSS drive
-xb EN IREF 0 0 0 PRESET VDD VSS bias
-xc UP UPB DN DNB T3 T2 T1 T0 IREF ICP VDD VSS cp
-Vpreset PRESET 0 0.35
-VICP hold 0 {vicp}
-Rhold hold ICP 100
-Chold ICP 0 0.47p
-.options method=trap reltol=1e-4
-.control
-tran 1p {stop} 0 5p
-wrdata {out} i(VICP)
-echo DECK_DONE
-.endc
-.end
-"""
-
-
-def preset_deck(includes, vdd, code, out):
-    s1, s0 = (code >> 1) & 1, code & 1
-    edge = 20e-12
-    return f"""* preset divider into the filter, code {code}
-{includes}
-{DRIVER}
-VDD VDD 0 {{vdd}}
-VSS VSS 0 0
-{level("EN", 1, vdd)}
-{level("S1", s1, vdd)}
-{level("S0", s0, vdd)}
-Vpe pein 0 pwl(0 0 {PRESET_ON} 0 {PRESET_ON + edge} {vdd})
-xp1 pein peb VDD VSS drive
-xp2 peb PE VDD VSS drive
-xb EN IREF PE S1 S0 PRESET VDD VSS bias
-VIREF IREF 0 0.25
-Vmeter PRESET LFP 0
-xl ICP LFP VCTRL VSS lf
-.ic v(xl.c1)=0 v(ICP)=0 v(VCTRL)=0
-.options method=trap reltol=1e-4
-.control
-tran 100p {PRESET_STOP} 0 1n uic
-wrdata {out} v(xl.c1) i(Vmeter)
-echo DECK_DONE
-.endc
-.end
-"""
-
-
-def static_deck(includes, vdd, enable):
-    """Reference current and the disabled preset's leakage.
-
-    EN low leaves every node of the chain held by leakage alone, where the
-    operating point stalls at -40 C, so EN is taken low in a transient
-    from the enabled state and the current read after it has decayed.
+    Inputs hold DC levels that a deck can alter, except those given a
+    source text in SOURCES.
     """
-    holds = "\n".join(
-        f"alter Vhold dc={tap}\nop\necho leak{k} $&i(Vhold)" for k, tap in enumerate(TAPS)
-    )
-    if enable:
-        source = level("EN", 1, vdd)
-        run = f"op\necho iref $&i(Vmeter)\n{holds}"
-    else:
-        source = f"Ven enin 0 pwl(0 {vdd} 5n {vdd} 5.02n 0)\nxe1 enin en_mid VDD VSS drive\nxe2 en_mid EN VDD VSS drive"
-        run = (f"tran 10p {OFF_STOP} 0 200p\n"
-               f"meas tran iref avg i(Vmeter) from={OFF_STOP - 20e-9} to={OFF_STOP}")
-    return f"""* reference current and disabled preset, enable {enable}
-{includes}
-{DRIVER}
-VDD VDD 0 {{vdd}}
-VSS VSS 0 0
-{source}
-{level("PE", 0, vdd)}
-{level("S1", 1, vdd)}
-{level("S0", 0, vdd)}
-{level("T3", 1, vdd)}
-{level("T2", 0, vdd)}
-{level("T1", 0, vdd)}
-{level("T0", 0, vdd)}
-{level("UP", 0, vdd)}
-{level("UPB", 1, vdd)}
-{level("DN", 0, vdd)}
-{level("DNB", 1, vdd)}
-xb EN IREF PE S1 S0 PRESET VDD VSS bias
-Vmeter IREF IREFC 0
-xc UP UPB DN DNB T3 T2 T1 T0 IREFC ICP VDD VSS cp
-VICP ICP 0 0.35
-Vhold PRESET 0 0.35
-.options method=trap reltol=1e-4
-.control
-{run}
-echo DECK_DONE
-.endc
-.end
-"""
+    levels = {"EN": enable, "PRESET_EN": preset_en, "PRESET_SEL1": preset_sel >> 1,
+              "PRESET_SEL0": preset_sel & 1, "UP": up, "UPB": 1 - up, "DN": down, "DNB": 1 - down}
+    levels.update({f"TRIM{k}": (code >> k) & 1 for k in range(4)})
+    sources = sources or {}
+    return "".join(driven(name.lower(), sources.get(name, f"dc {vdd * bit}"), name)
+                   for name, bit in levels.items())
 
 
-def echoed(log, name):
-    for line in log.splitlines():
-        parts = line.split()
-        if len(parts) == 2 and parts[0] == name:
-            try:
-                return float(parts[1])
-            except ValueError:
-                raise MeasureError(f"{name}: unreadable value {parts[1]!r}") from None
-    raise MeasureError(f"no value for {name} in the log")
+def alter(name, bit, vdd):
+    return f"alter V{name.lower()} dc={vdd * bit}"
 
 
-# measurements
-
-def pump_currents(includes, vdd, folder):
-    results = {}
-    for code in CODES:
-        for level in LEVELS:
-            name = f"pump_c{code}_{int(round(level * 100)):03d}"
-            out = f"{name}.txt"
-            spice.run(name, pump_deck(includes, vdd, code, level, out), folder)
-            wave = spice.read_wrdata(Path(folder) / out, ["i"])
-            up = window_mean(wave["time"], wave["i"], UP_OFF - AVERAGE, UP_OFF)
-            down = -window_mean(wave["time"], wave["i"], DN_OFF - AVERAGE, DN_OFF)
-            idle = window_mean(wave["time"], wave["i"], UP_ON - AVERAGE, UP_ON)
-            results[code, level] = (up, down, idle)
-    return results
+def deck(title, includes, vdd, body, control):
+    return (f"* {title}\n{includes}{OPTIONS}"
+            f"Vdd VDD 0 {vdd}\nVss VSS 0 0\n{body}"
+            f".control\n{control}\necho DECK_DONE\n.endc\n.end\n")
 
 
-def lock_offset(includes, vdd, folder):
-    """Net charge a cycle with UP and DN pulsed together, as an offset in ps."""
-    starts = [k * LOCK_PERIOD for k in range(1, LOCK_CYCLES + 1)]
-    pulses = (starts, LOCK_WIDTH)
-    stop = (LOCK_CYCLES + 1) * LOCK_PERIOD
-    name = "lock"
-    deck = pump_deck(includes, vdd, NOMINAL_CODE, 0.35, f"{name}.txt", pulses, pulses, stop)
-    spice.run(name, deck, folder)
-    wave = spice.read_wrdata(Path(folder) / f"{name}.txt", ["i"])
-    # skip the first cycles, as the dump and replica nodes settle
-    begin = 4 * LOCK_PERIOD - LOCK_PERIOD / 8
+CORE = ("xbias EN IREFB PRESET_EN PRESET_SEL1 PRESET_SEL0 PRESET VDD VSS bias\n"
+        "Vmeter IREFC IREFB 0\n"
+        "xcp UP UPB DN DNB TRIM3 TRIM2 TRIM1 TRIM0 IREFC ICP VDD VSS cp\n")
+
+
+def pump_deck(includes, vdd, code, levels):
+    """Up current with UP on, down current with DN on, at each control voltage, ICP held."""
+    lines = []
+    for k, level in enumerate(levels):
+        lines += [f"alter Vicp dc={level}",
+                  alter("UP", 1, vdd), alter("UPB", 0, vdd), alter("DN", 0, vdd), alter("DNB", 1, vdd),
+                  "op", f"let up{k} = i(Vicp)", f'echo "up{k} = $&up{k}"',
+                  f"let iref{k} = i(Vmeter)", f'echo "iref{k} = $&iref{k}"',
+                  alter("UP", 0, vdd), alter("UPB", 1, vdd), alter("DN", 1, vdd), alter("DNB", 0, vdd),
+                  "op", f"let dn{k} = -i(Vicp)", f'echo "dn{k} = $&dn{k}"']
+    body = control_sources(vdd, code) + CORE + "Rpreset PRESET VSS 1meg\nVicp ICP 0 0.35\n"
+    return deck(f"pump currents, code {code}", includes, vdd, body, "\n".join(lines))
+
+
+def run_pump(includes, folder, vdd, code, levels):
+    log = spice.run("pump", pump_deck(includes, vdd, code, levels), folder)
+    up = [spice.measured(log, f"up{k}") for k in range(len(levels))]
+    down = [spice.measured(log, f"dn{k}") for k in range(len(levels))]
+    iref = [spice.measured(log, f"iref{k}") for k in range(len(levels))]
+    return up, down, iref
+
+
+def pump_table(includes, folder, vdd, levels, codes, workers=WORKERS):
+    """Up, down and reference currents (A) as arrays [code, level]."""
+    folder = spice.spiceinit(Path(folder))
+    includes = includes + spice.bench_cells(folder, ["INVx1"])
+
+    def one(code):
+        return run_pump(includes, Path(folder) / f"pump_c{code}", vdd, code, levels)
+
+    with ThreadPoolExecutor(workers) as pool:
+        rows = list(pool.map(one, codes))
+    up, down, iref = (np.array([row[k] for row in rows]) for k in range(3))
+    return up, down, iref
+
+
+def trim_currents(includes, folder, vdd, vctrls, codes, workers=WORKERS):
+    """Up and down currents (A) of every code at every control voltage, as arrays [code, vctrl]."""
+    up, down, _ = pump_table(includes, folder, vdd, tuple(vctrls), tuple(codes), workers)
+    return up, down
+
+
+def operating_point(includes, folder, vdd, vctrl, code):
+    """Node voltages of bias and pump with both switches off and the preset off, ICP at VCTRL.
+
+    Keys are the nodes' names below the core (xcp.NODE, xbias.NODE).
+    """
+    folder = spice.spiceinit(Path(folder))
+    includes = includes + spice.bench_cells(folder, ["INVx1"])
+    body = (control_sources(vdd, code) +
+            "xbias EN IREF PRESET_EN PRESET_SEL1 PRESET_SEL0 ICP VDD VSS bias\n"
+            "xcp UP UPB DN DNB TRIM3 TRIM2 TRIM1 TRIM0 IREF ICP VDD VSS cp\n"
+            f"Vicp ICP 0 {vctrl}\n")
+    log = spice.run("state", deck("pump and bias state", includes, vdd, body, "op\nprint all"), folder)
+    state = {name: float(value)
+             for name, value in re.findall(r"^(x(?:cp|bias)\.\w+) = ([-+0-9.eE]+)$", log, re.M)}
+    if not any(k.startswith("xcp.") for k in state) or not any(k.startswith("xbias.") for k in state):
+        raise spice.SimulationError("no pump or bias node in the operating point")
+    return state
+
+
+def mismatch_deck(includes, vdd):
+    lines = [alter("UP", 1, vdd), alter("UPB", 0, vdd), "op", "let up = i(Vicp)", 'echo "up = $&up"',
+             alter("UP", 0, vdd), alter("UPB", 1, vdd), alter("DN", 1, vdd), alter("DNB", 0, vdd),
+             "op", "let dn = -i(Vicp)", 'echo "dn = $&dn"']
+    body = (control_sources(vdd, NOMINAL_CODE) + CORE +
+            f"Rpreset PRESET VSS 1meg\nVicp ICP 0 {NOMINAL_LEVEL}\n")
+    return deck("pump current with mismatch", includes, vdd, body, "\n".join(lines))
+
+
+def pump_sigma(folder, vdd, vtsigma, seeds=SEEDS, workers=WORKERS):
+    """Standard deviation of the mean pump current over fixed mismatch seeds, in percent."""
+    folder = spice.spiceinit(Path(folder))
+    netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
+    header = spice.env("SIGNOFF_HEADER")
+    cells = spice.bench_cells(folder, ["INVx1"])
+
+    def one(k):
+        sub = spice.spiceinit(folder / f"seed{k}")
+        path = sub / "cells.spice"
+        path.write_text(spice.mismatched(netlist, ("cp", "bias"), vtsigma, FIRST_SEED + k))
+        includes = f".include {header}\n.include {path}\n{cells}"
+        log = spice.run("mismatch", mismatch_deck(includes, vdd), sub)
+        return 0.5 * (spice.measured(log, "up") + spice.measured(log, "dn"))
+
+    with ThreadPoolExecutor(workers) as pool:
+        currents = list(pool.map(one, range(seeds)))
+    return sigma_pct(currents)
+
+
+def pulse_deck(includes, vdd, code):
+    # one long pulse of each, then lock cycles where both pulse for the detector's reset time
+    starts = LOCK_START + LOCK_PERIOD * np.arange(LOCK_CYCLES)
+    widths = np.concatenate(([PULSE_WIDTH], np.full(LOCK_CYCLES, LOCK_WIDTH)))
+    up, down = np.concatenate(([UP_PULSE], starts)), np.concatenate(([DN_PULSE], starts))
+    sources = {"UP": pwl(up, widths, EDGE, vdd), "UPB": pwl(up, widths, EDGE, vdd, invert=True),
+               "DN": pwl(down, widths, EDGE, vdd), "DNB": pwl(down, widths, EDGE, vdd, invert=True)}
+    stop = starts[-1] + LOCK_PERIOD
+    body = (control_sources(vdd, code, sources=sources) + CORE +
+            "Vm ICP ICPF 0\nxlf ICPF PRESET VCTRL VSS lf\n"
+            f".ic v(xlf.c1)={NOMINAL_LEVEL} v(ICPF)={NOMINAL_LEVEL} v(VCTRL)={NOMINAL_LEVEL}\n")
+    control = f"tran 1p {stop:.6e} 0 5p\nwrdata pulses.txt i(Vm)"
+    return deck(f"pulses into the filter, code {code}", includes, vdd, body, control), stop
+
+
+def pulse_figures(includes, folder, vdd, code=NOMINAL_CODE):
+    """Current of the long pulses, and the net charge a lock cycle leaves, from one transient."""
+    folder = spice.spiceinit(Path(folder))
+    includes = includes + spice.bench_cells(folder, ["INVx1"])
+    text, stop = pulse_deck(includes, vdd, code)
+    spice.run("pulses", text, folder)
+    wave = spice.read_wrdata(Path(folder) / "pulses.txt", ["i"])
+    t, i = wave["time"], wave["i"]
+    # the charge of a pulse is its mean current over a window that holds it, against the idle current
+    idle = window_mean(t, i, UP_PULSE - 2e-9, UP_PULSE - 0.2e-9)
+    span = PULSE_WIDTH + 2e-9
+    up = (window_mean(t, i, UP_PULSE - 0.5e-9, UP_PULSE + span) - idle) * (span + 0.5e-9) / PULSE_WIDTH
+    down = -(window_mean(t, i, DN_PULSE - 0.5e-9, DN_PULSE + span) - idle) * (span + 0.5e-9) / PULSE_WIDTH
+    # skip the first lock cycles while the dump and replica nodes recover
+    begin = LOCK_START + 2 * LOCK_PERIOD - LOCK_PERIOD / 8
     end = stop - LOCK_PERIOD / 8
-    charge = window_mean(wave["time"], wave["i"], begin, end) * LOCK_PERIOD
-    return charge
+    charge = (window_mean(t, i, begin, end) - idle) * LOCK_PERIOD
+    return up, down, charge
 
 
-def preset_runs(includes, vdd, folder):
-    results = {}
-    for code in range(4):
-        name = f"preset_c{code}"
-        out = f"{name}.txt"
-        spice.run(name, preset_deck(includes, vdd, code, out), folder)
-        wave = spice.read_wrdata(Path(folder) / out, ["v", "i"])
-        t = wave["time"]
-        final = window_mean(t, wave["v"], PRESET_STOP - 50e-9, PRESET_STOP)
-        settle = settle_time(t, wave["v"], final, SETTLE_TOL, PRESET_ON)
-        start = (t >= PRESET_ON) & (t <= PRESET_ON + 2e-9)
-        if not np.any(start):
-            raise MeasureError("no samples just after the preset enable")
-        drive = float(np.max(wave["i"][start]))
-        results[code] = (final, settle, drive)
-    return results
+def preset_deck(includes, vdd):
+    lines = []
+    for sel in range(4):
+        lines += [alter("PRESET_SEL1", sel >> 1, vdd), alter("PRESET_SEL0", sel & 1, vdd),
+                  "alter Itest dc=0", "op", f'echo "tap{sel} = $&v(PRESET)"',
+                  f"alter Itest dc={TEST_CURRENT}", "op", f'echo "loaded{sel} = $&v(PRESET)"']
+    body = (control_sources(vdd, NOMINAL_CODE, preset_en=1) + CORE +
+            "Vicp ICP 0 0.35\nxlf ICPF PRESET VCTRL VSS lf\nItest PRESET 0 dc 0\n")
+    return deck("preset taps", includes, vdd, body, "\n".join(lines))
+
+
+def preset_taps(includes, folder, vdd):
+    """Tap voltage and output resistance of each PRESET_SEL code 0 to 3, as two lists."""
+    folder = spice.spiceinit(Path(folder))
+    includes = includes + spice.bench_cells(folder, ["INVx1"])
+    log = spice.run("taps", preset_deck(includes, vdd), folder)
+    taps = [spice.measured(log, f"tap{sel}") for sel in range(4)]
+    loaded = [spice.measured(log, f"loaded{sel}") for sel in range(4)]
+    return taps, [thevenin(a, b, TEST_CURRENT) for a, b in zip(taps, loaded)]
+
+
+def leak_deck(includes, vdd):
+    holds = [tap * vdd / 0.7 for tap in TAPS]
+    lines = [f'alter Vhold dc={v}\nop\nlet leak{k} = i(Vhold)\necho "leak{k} = $&leak{k}"'
+             for k, v in enumerate(holds)]
+    lines.append(alter("EN", 0, vdd) + '\nop\nlet iref_off = i(Vmeter)\necho "iref_off = $&iref_off"')
+    body = control_sources(vdd, NOMINAL_CODE) + CORE + "Vicp ICP 0 0.35\nVhold PRESET 0 0.35\n"
+    return deck("preset off", includes, vdd, body, "\n".join(lines))
+
+
+def preset_off(includes, folder, vdd):
+    """Current from the disabled preset into C1 at each tap (A), and I_REF with EN low."""
+    folder = spice.spiceinit(Path(folder))
+    includes = includes + spice.bench_cells(folder, ["INVx1"])
+    log = spice.run("leak", leak_deck(includes, vdd), folder)
+    # i(Vhold) counts the current that the preset pushes into the held node
+    return [spice.measured(log, f"leak{k}") for k in range(3)], spice.measured(log, "iref_off")
+
+
+def settle_deck(includes, vdd, start, select):
+    """C1 released at START with the preset on and PRESET_SEL at SELECT.
+
+    A select edge through the kit inverters needs time steps of 20 ps or
+    less to converge, which a 0.4 us run can't afford, so the step is
+    made by starting C1 away from the tap instead.
+    """
+    body = (control_sources(vdd, NOMINAL_CODE, preset_en=1, preset_sel=select) + CORE +
+            "Vicp ICP 0 0.35\nVm PRESET PRESETF 0\nxlf ICPF PRESETF VCTRL VSS lf\n"
+            f".ic v(xlf.c1)={start} v(ICPF)={start} v(VCTRL)={start}\n")
+    control = f"tran 0.1n {SETTLE_STOP:.6e} 0 0.5n\nwrdata settle.txt v(xlf.c1) i(Vm)"
+    return deck(f"preset into C1 from {start:.3f} V", includes, vdd, body, control)
+
+
+def preset_step(includes, folder, vdd, start, select):
+    """Settling time of C1 to within the band of its final value, and the largest early current."""
+    folder = spice.spiceinit(Path(folder))
+    includes = includes + spice.bench_cells(folder, ["INVx1"])
+    spice.run("settle", settle_deck(includes, vdd, start, select), folder)
+    wave = spice.read_wrdata(folder / "settle.txt", ["v", "i"])
+    t, v, i = wave["time"], wave["v"], wave["i"]
+    final = window_mean(t, v, SETTLE_STOP - 20e-9, SETTLE_STOP)
+    early = t <= DRIVE_WINDOW
+    return settle_time(t, v, final, SETTLE_BAND, 0.0), float(np.max(np.abs(i[early])))
+
+
+def filter_r1(corner):
+    # imported here because the loop bench imports this module
+    from benches.loop import loop_filter
+
+    return loop_filter(Path(spice.env("SIGNOFF_NETLIST")).read_text(), corner)["r1"]
 
 
 def figures(folder, includes, corner):
     """Pump, bias and preset figures as (name, value) pairs."""
     vdd = corner["vdd"]
+    folder = Path(folder)
     out = []
-    pump = pump_currents(includes, vdd, folder)
-    up, down, _ = pump[NOMINAL_CODE, 0.35]
-    out += [("up_ua", up * 1e6), ("dn_ua", down * 1e6)]
-    for vicp in LEVELS:
-        u, d, _ = pump[NOMINAL_CODE, vicp]
-        tag = f"{int(round(vicp * 100)):03d}"
-        out += [(f"up_ua_{tag}", u * 1e6), (f"dn_ua_{tag}", d * 1e6)]
-    out.append(("mismatch_pct", worst(mismatch_pct(u, d) for u, d, _ in pump.values())))
-    out.append(("idle_na", worst(i for *_, i in pump.values()) * 1e9))
-    nominal = pump[NOMINAL_CODE, 0.35][0]
-    out.append(("trim_min_ratio", trim_ratio(pump[0, 0.35][0], nominal)))
-    out.append(("trim_max_ratio", trim_ratio(pump[15, 0.35][0], nominal)))
-    out.append(("icp_r1_mv", nominal * R1 * corner["rscale"] * 1e3))
-    charge = lock_offset(includes, vdd, folder)
-    out += [("lock_charge_ac", charge * 1e18), ("lock_offset_ps", charge / nominal * 1e12)]
 
-    log = spice.run("static_on", static_deck(includes, vdd, 1), folder)
-    out.append(("iref_ua", echoed(log, "iref") * 1e6))
-    out.append(("preset_leak_na", worst(echoed(log, f"leak{k}") for k in range(len(TAPS))) * 1e9))
-    log = spice.run("static_off", static_deck(includes, vdd, 0), folder)
-    out.append(("iref_off_na", spice.measured(log, "iref") * 1e9))
+    up, down, iref = pump_table(includes, folder, vdd, LEVELS, CODES)
+    mean = 0.5 * (up + down)
+    middle = LEVELS.index(NOMINAL_LEVEL)
+    nominal = mean[NOMINAL_CODE, middle]
+    out.append(("cp_mismatch_pct", worst(mismatch_pct(u, d) for u, d in zip(up.flat, down.flat))))
+    out.append(("icp_ua", nominal * 1e6))
+    out.append(("icp_r1_error_pct", 100.0 * (nominal * filter_r1(corner) / ICP_R1 - 1.0)))
+    out.append(("iref_ua", iref[NOMINAL_CODE, middle] * 1e6))
+    for k, level in enumerate(LEVELS):
+        out.append((f"icp_ua_{round(level * 100):03d}", mean[NOMINAL_CODE, k] * 1e6))
+    errors = trim_errors_pct(mean[:, middle])
+    out.append(("trim_error_pct", worst(errors)))
+    out += [(f"trim_ratio_{code}", trim_ratio(mean[code, middle], nominal)) for code in CODES]
+    # droop of the current at the ends of the control range, for codes 2 to 13
+    droop = 100.0 * (mean[2:14] / mean[2:14, middle:middle + 1] - 1.0)
+    out.append(("icp_flatness_pct", worst(droop.flat)))
 
-    preset = preset_runs(includes, vdd, folder)
-    out.append(("preset_settle_ns", max(preset[k][1] for k in range(3)) * 1e9))
-    out.append(("preset_error_mv", worst(preset[k][0] - TAPS[k] for k in range(3)) * 1e3))
-    out.append(("preset_drive_ua", min(preset[k][2] for k in range(3)) * 1e6))
-    out += [(f"preset_v{k}", preset[k][0]) for k in range(4)]
+    if corner["name"] == "tt":
+        vtsigma = float(spice.env("SIGNOFF_VTSIGMA"))
+        out.append(("icp_sigma_pct", pump_sigma(folder / "mismatch", vdd, vtsigma)))
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        pulses = pool.submit(pulse_figures, includes, folder / "pulses", vdd)
+        taps = pool.submit(preset_taps, includes, folder / "taps", vdd)
+        off = pool.submit(preset_off, includes, folder / "leak", vdd)
+        rise = pool.submit(preset_step, includes, folder / "rise", vdd, TAPS[1] * vdd / 0.7, 2)
+        fall = pool.submit(preset_step, includes, folder / "fall", vdd, TAPS[2] * vdd / 0.7, 1)
+        up_pulse, down_pulse, charge = pulses.result()
+        taps, resistances = taps.result()
+        leaks, iref_off = off.result()
+        steps = (rise.result(), fall.result())
+
+    out += [("pulse_up_ua", up_pulse * 1e6), ("pulse_dn_ua", down_pulse * 1e6),
+            ("lock_charge_ac", charge * 1e18), ("lock_offset_ps", charge / nominal * 1e12)]
+    errors = [tap - target * vdd / 0.7 for tap, target in zip(taps, TAPS)]
+    out.append(("preset_error_mv", worst(errors) * 1e3))
+    out += [(f"preset_v{sel}", taps[sel]) for sel in range(4)]
+    out.append(("preset_r_ohm", max(resistances)))
+    out.append(("preset_leak_na", max(abs(x) for x in leaks) * 1e9))
+    out.append(("iref_off_na", iref_off * 1e9))
+    out.append(("preset_settle_ns", max(settle for settle, _ in steps) * 1e9))
+    out.append(("preset_drive_ua", min(drive for _, drive in steps) * 1e6))
     return out

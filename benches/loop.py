@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import cp as cp_bench
 from benches import ring as ring_bench
 from dawrim import measure, spice
 from dawrim.stimulus import bits, level
@@ -25,8 +26,8 @@ F_REF = 250e6
 S_WORD, R_WORD = 5, -19
 RATIO = 2 * (S_WORD - R_WORD) / S_WORD
 F_TARGET = F_REF * RATIO
-ICP_NOMINAL = 5.3e-6
-KVCO_OVER_N = 75e6
+ICP_NOMINAL = 11.0e-6
+KVCO_OVER_N = 100e6
 TRIM_CODES = 16
 EDGE = 20e-12
 SETTLE = 0.5e-9  # edges before this come from the start from zero volts
@@ -85,62 +86,14 @@ def fit_ring(inc, folder, workers=2):
     return {"band": band, "kvco": kvco, "v0": v0, "f_lo": f_lo, "f_hi": f_hi}
 
 
-def pump_deck(inc, vctrl, trim):
-    trim_bits = bits(trim, 4)
-    sources = "".join(level(f"t{i}", b, "{vdd}") for i, b in zip(range(3, -1, -1), trim_bits))
-    return f"""pump currents at one control voltage, every trim code
-{inc}
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vpe pe 0 0
-Vs1 ps1 0 0
-Vs0 ps0 0 {{vdd}}
-{sources}
-Vup up 0 0
-Vupb upb 0 {{vdd}}
-Vdn dn 0 0
-Vdnb dnb 0 {{vdd}}
-Vout out 0 {vctrl}
-xbias en iref pe ps1 ps0 out vdd 0 bias
-xcp up upb dn dnb t3 t2 t1 t0 iref out vdd 0 cp
-.control
-op
-let idle = i(vout)
-echo "idle = $&idle"
-alter vup dc={{vdd}}
-alter vupb dc=0
-op
-let iup = i(vout)
-echo "iup = $&iup"
-alter vup dc=0
-alter vupb dc={{vdd}}
-alter vdn dc={{vdd}}
-alter vdnb dc=0
-op
-let idn = -i(vout)
-echo "idn = $&idn"
-echo DECK_DONE
-.endc
-.end
-"""
-
-
 def fit_pump(inc, folder, vctrl, kvco, workers=2):
     """Mean pump current at each trim code, and the code that sets the loop gain nearest nominal."""
-
-    def currents(code):
-        sub = Path(folder) / f"pump_t{code}"
-        deck = pump_deck(inc, vctrl, code).replace("{vdd}", str(float(spice.env("SIGNOFF_VDD"))))
-        log = spice.run("pump", deck, sub)
-        return spice.measured(log, "iup"), spice.measured(log, "idn"), spice.measured(log, "idle")
-
-    with ThreadPoolExecutor(workers) as pool:
-        table = list(pool.map(currents, range(TRIM_CODES)))
+    vdd = float(spice.env("SIGNOFF_VDD"))
+    up, down = cp_bench.trim_currents(inc, Path(folder) / "pump", vdd, [vctrl], range(TRIM_CODES), workers)
     target = ICP_NOMINAL * KVCO_OVER_N / (kvco / RATIO)
-    means = [0.5 * (up + dn) for up, dn, _ in table]
+    means = 0.5 * (up[:, 0] + down[:, 0])
     code = int(np.argmin([abs(np.log(m / target)) for m in means]))
-    up, dn, idle = table[code]
-    return {"trim": code, "icp": means[code], "icp_up": up, "icp_dn": dn, "icp_idle": idle,
+    return {"trim": code, "icp": means[code], "icp_up": up[code, 0], "icp_dn": down[code, 0],
             "icp_target": target}
 
 
@@ -151,15 +104,7 @@ def analog_state(inc, folder, vctrl, trim):
     hundreds of nanoseconds from zero volts, so its nodes are preset too.
     """
     vdd = float(spice.env("SIGNOFF_VDD"))
-    deck = pump_deck(inc, vctrl, trim).replace("{vdd}", str(vdd))
-    deck = deck[: deck.index(".control")] + ".control\nop\nprint all\necho DECK_DONE\n.endc\n.end\n"
-    log = spice.run("state", deck, Path(folder) / "state")
-    state = {}
-    for name, value in re.findall(r"^(x(?:cp|bias)\.\w+) = ([-+0-9.eE]+)$", log, re.M):
-        state[name] = float(value)
-    if not any(k.startswith("xcp.") for k in state) or not any(k.startswith("xbias.") for k in state):
-        raise spice.SimulationError("no pump or bias node in the operating point")
-    return state
+    return cp_bench.operating_point(inc, Path(folder) / "state", vdd, vctrl, trim)
 
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}

@@ -101,6 +101,39 @@ def read_wrdata(path, columns):
     return out
 
 
+def mismatched(netlist, cells, vtsigma, seed):
+    """NETLIST with a threshold offset on every device of the subcircuits CELLS.
+
+    Each device draws its own offset, of sigma VTSIGMA/sqrt(nfin), from a
+    generator seeded with SEED, in the order of the netlist.
+    """
+    rng = np.random.default_rng(seed)
+    out, inside, found = [], False, set()
+    for line in netlist.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = words[1] in cells
+            if inside:
+                found.add(words[1])
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("+"):
+            raise SimulationError(f"continued line in a mismatched cell: {line}")
+        elif inside and head.startswith("n"):
+            code, mark, comment = line.partition("$")
+            size = re.search(r"\bnfin=(\d+)\b", code, re.I)
+            if not size or re.search(r"\bdelvtrand=", code, re.I):
+                raise SimulationError(f"device without nfin, or with its own offset: {line}")
+            offset = rng.normal(0.0, vtsigma / np.sqrt(int(size.group(1))))
+            line = f"{code.rstrip()} delvtrand={offset:.6e}" + (f" {mark}{comment}" if mark else "")
+        out.append(line)
+    missing = set(cells) - found
+    if missing:
+        raise SimulationError(f"cells not in the netlist: {sorted(missing)}")
+    return "\n".join(out) + "\n"
+
+
 def measured(log, name):
     """Value of a .meas or print line 'name = value' in an ngspice log."""
     match = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log, re.M)

@@ -19,14 +19,16 @@ def bits(value, width):
 def pwl(rises, high, rise, vdd, invert=False):
     """PWL text of pulses that start at RISES and stay high for HIGH, with edges of RISE.
 
-    A HIGH of None leaves the last pulse high.
+    HIGH is one width for every pulse or a width for each. A HIGH of None
+    leaves the last pulse high.
     """
     low_level, high_level = (vdd, 0.0) if invert else (0.0, vdd)
+    widths = [None] * len(rises) if high is None else np.broadcast_to(high, len(rises))
     points = [(0.0, low_level)]
-    for start in rises:
+    for start, width in zip(rises, widths):
         points += [(start, low_level), (start + rise, high_level)]
-        if high is not None:
-            points += [(start + high, high_level), (start + high + rise, low_level)]
+        if width is not None:
+            points += [(start + width, high_level), (start + width + rise, low_level)]
     return "PWL(" + " ".join(f"{a:.6e} {b:.4g}" for a, b in points) + ")"
 
 

@@ -18,6 +18,22 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.linalg import expm
 
+BOLTZMANN = 1.380649e-23
+
+
+def band_noise(a, b, c, density, f_low, f_high, points=4000):
+    """Rms of the output y = c x of dx/dt = a x + b u, for u of one-sided DENSITY (unit^2/Hz),
+    integrated from F_LOW to F_HIGH."""
+    a = np.atleast_2d(np.asarray(a, dtype=float))
+    b = np.asarray(b, dtype=float)
+    c = np.asarray(c, dtype=float)
+    if not 0 < f_low < f_high or density < 0:
+        raise ValueError("need 0 < f_low < f_high and a density of zero or more")
+    freq = np.logspace(np.log10(f_low), np.log10(f_high), points)
+    eye = np.eye(a.shape[0])
+    gain = np.array([c @ np.linalg.solve(2j * np.pi * f * eye - a, b) for f in freq])
+    return float(np.sqrt(np.trapezoid(np.abs(gain) ** 2 * density, freq)))
+
 
 @dataclass
 class Loop:
@@ -70,6 +86,21 @@ class Loop:
         mag = np.abs(self.closed_loop(freq))
         peak_db = 20 * np.log10(mag.max())
         return freq[np.argmax(mag < 1 / np.sqrt(2))], max(peak_db, 0.0)
+
+    def resistor_jitter(self, f_low=1e4, f_high=1e8, temperature=300.0):
+        """Rms time error at the output (s) from the thermal noise of R1 and of R3, as a pair.
+
+        Each resistor's noise is a voltage source of density 4kTR in series
+        with it, which adds v/R to the current of its branch.
+        """
+        r1, r3, c1, c2, c3 = self.r1, self.r3, self.c1, self.c2, self.c3
+        a = self.matrix()
+        error = [0.0, 0.0, 0.0, 1.0]
+        through_r1 = [1 / (r1 * c1), -1 / (r1 * c2), 0.0, 0.0]
+        through_r3 = [0.0, -1 / (r3 * c2), 1 / (r3 * c3), 0.0]
+        kt4 = 4 * BOLTZMANN * temperature
+        return (band_noise(a, through_r1, error, kt4 * r1, f_low, f_high),
+                band_noise(a, through_r3, error, kt4 * r3, f_low, f_high))
 
     def response(self, state, v0, times):
         """States at TIMES (s, from 0) starting from STATE, with the oscillator exact at V0."""

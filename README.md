@@ -40,8 +40,10 @@ the CPU time below).
 | EBRM, narrowest FB pulse, tt, 1.2 / 2.76 GHz | 416.7 / 181.2 ps | no runt | same | transistors |
 | EBRM select loop with setup, tt | 102 ps | 308 ps at ss, 2.76 GHz | same | transistors |
 | Detector reset pulse (tt / ss / ff) | 48.7 / 64.0 / 38.9 ps | 40 to 60 ps planned | `benches/digital.py --corner CORNER` | transistors |
-| Pump up/down mismatch, 0.2 to 0.5 V, codes 0, 8, 15 (tt / ss / ff) | 0.33 / 0.31 / 0.32 % | 5 % planned | `benches/cp.py --corner CORNER` | transistors |
-| Pump trim range, tt | 0.498 to 2.02 | 0.5 to 2 planned | same | transistors |
+| Pump up against down, 0.2 to 0.5 V, every code (tt / ss / ff) | 0.51 / 0.97 / 0.51 % | +-5 % (pump_match) | `python -m benches.blocks --corner CORNER --only pump` | transistors |
+| Pump current times R1 at code 8 against 132 mV (tt / ss / ff) | -1.08 / +1.78 / -1.89 % | +-5 % (pump_tracking) | same | transistors |
+| Pump current sigma, 32 mismatch seeds, tt | 1.99 % | 3 % (pump_mismatch) | same | transistors |
+| Pump trim range, tt | 0.505 to 1.987 | 0.5 to 2 planned | same | transistors |
 
 The lock transient at tt is `doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
 `loop.npz` of that sign-off run. The ff run locks; the ss run misses lock: at 125 C the ring's frequency falls

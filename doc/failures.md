@@ -48,28 +48,83 @@ less.
 
 ## Charge pump and bias (`benches/cp.py`)
 
-**Matching from output resistance alone failed:** the current moves about 9% over 0.3 V at ss,
-even at l = 200 nm. Fix: the replica loop that sets the sink gate.
+The bias forces the threshold difference of an sram and an lvt nmos across a resistor of the
+filter's type. The two flavours differ in work function alone, by 148 to 151 mV at every corner and
+crossing, so I_CP times R1 holds within 2% while VDD moves by 5%. The pump current passes two
+mirrors: a 6-deep pmos stack at I_REF (63 uA at tt) and an 8-deep nmos stack with source
+resistors, whose output is the down current. A replica amplifier sets the up source to match it at
+the output voltage. Bits 0 and 1 of the trim remove elements from the first diode, bit 2 adds to the
+first mirror's output and bit 3 removes half of the second diode, so the four bits multiply. The
+preset is an nmos follower with a class-A sink, biased by a replica follower that an amplifier holds
+at the tap of a divider of VDD. `tools/pump_netlist.py` writes both netlists, with 102 devices in
+the pump and 36 in the bias, against 41 and 22 before.
 
-**IREF came out at 2.3 uA instead of 5.3 uA.** The bias amplifier's output could not go below its
-nmos pair's common source. Fix: an lvt, l = 100 nm pair and a wide slvt output device.
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| I_REF (uA) | 62.98 | 53.42 | 78.04 |
+| Pump current, code 8, 0.35 V (uA) | 10.88 | 9.33 | 13.49 |
+| I_CP times R1 against 132 mV (%) | -1.08 | +1.78 | -1.89 |
+| Worst up against down, every code, 0.2 to 0.5 V (%) | +0.51 | +0.97 | +0.51 |
+| Sigma over 32 mismatch seeds, code 8 (%) | 1.99 | | |
+| Worst trim error against the law (%) | -1.3 | -4.4 | +1.4 |
+| Worst droop at 0.2 or 0.5 V, codes 2 to 13 (%) | -5.3 | -9.9 | -3.1 |
+| Preset tap error (mV) | -4.1 | +4.3 | -4.0 |
+| Preset leakage into C1 (nA) | 0.70 | 2.90 | 1.05 |
+| Preset settling of a 0.1 V step to 2 mV (ns) | 125 | 205 | 73 |
+| Preset drive (uA) | 101 | 80 | 129 |
 
-**The replica tracked only up to 0.32 V.** A simple amplifier's output sat 0.1 V above the sink
-gate voltage that was needed. Fix: an amplifier with a mirrored output.
+The figures come from the schematic, `python -m benches.blocks --corner CORNER --only pump`. The
+droop is the down sink leaving saturation at 0.2 V at the high codes, and the up current follows
+it. The output mirror runs at a gm/Id of 13 to 18 per volt at code 8, in moderate inversion, so that
+the down sink keeps 0.2 V of headroom; its source resistors bring the figure that sets its mismatch
+to about 10 per volt.
 
-**Trim factors 10% low at ss.** SLVT switches leaked about 60 nA into the extra devices that were
-off at 125 C. Fix: rvt switches.
+The same figures were taken once at the crossings, outside CI, by the bench's functions with the
+corner changed: ss at -40 C, ff at 125 C and 0.665 V, ss with passives -20% and ff with passives
++20%. Every row held. The worst were -3.9% on I_CP times R1 (ss at -40 C), -3.2% up against down
+and -8.3 mV on the 0.45 V tap (ss with passives -20%, where the currents are 25% higher).
 
-**No operating point at ff.** Switch nodes held only by leakage get no gmin from the OSDI models
-at -40 C. Fix: a keeper device on each nmos trim bit.
+**The pump current tracked neither R nor the supply.** I_REF was a fraction of VDD over a resistor,
+and four mirror stages near threshold gave a sigma of 10 to 30% under mismatch. Fix: the threshold
+difference reference and two mirror stages in stacks, as above.
 
-**The replica loop rang with 25 to 90% overshoot** at code 0, tt and ff. Fix: a 5 kOhm series
-zero, 1.5 pF, and a smaller amplifier tail.
+**Every trim code gave the wrong current, code 8 twice its value.** The trim elements' drain nets
+were named trim0 to trim3, which SPICE joins with the ports TRIM0 to TRIM3. Fix: the nets are
+named element0 to element3, and the generator refuses a net spelled like a port.
 
-**Preset taps 20 to 60 mV off** from the 600 Ohm switches. Fix: 16-fin switches and ladder values
-that allow for them.
+**The replica loop oscillated** near 700 MHz with 100 mV on the replica node once the mirrors
+became long stacks, because the amplifier output and the replica node were both slow. Fix: a
+10 kOhm and 1 pF zero on the up source's gate and 200 fF on the replica node.
 
-**IREF leaked 237 nA with EN low at ss.** Fix: an EN-gated series switch, 5.7 nA.
+**Up current 5 to 15% short at ss, 0.5 V, codes 12 to 15.** With source resistors the up source
+had no headroom left, and an sram diode in the amplifier's nmos mirror sat so high that the pmos
+mirror feeding it lost its drain voltage, so the amplifier could not pull the gate down. Fix: no
+resistors on the up source, 2-deep rvt devices in that mirror, and a wider up source. The passives
+crossing at ss needed the up source at 54 fins instead of 36.
+
+**The trim compressed by 9 to 12% at ss at code 15.** The first mirror's output sits on the second
+diode, whose voltage rises with every bit, so its drain voltage fell. Fix: the second stage at a
+lower current density and no source resistors in the first stage, -4.4% at ss.
+
+**The operating point failed at random codes at ff.** Devices that carry no current get no gmin
+from the OSDI models at -40 C. Fix: the bench's decks put 10 GOhm from every node to ground
+(rshunt), which moves the figures by picoamps.
+
+**The preset leaked 80 nA into C1 at ss** through an slvt follower with an lvt drain switch. Fix:
+an sram drain switch, so the follower's drain floats and the leak is that of the switch.
+
+**Preset taps up to 8 mV off** from the drain-voltage difference across the amplifier's 20 nm
+input pair. Fix: 2-deep stacks in the pair and its load.
+
+**A preset step down took over 300 ns** while a 27 to 43 uA class-A sink discharged C1. Fix: a sink
+of 80 to 130 uA.
+
+**Preset steps through the kit inverters aborted the transient** with "timestep too small" at a
+static driver's inner node unless the time step stayed at 20 ps or less. Fix: each step starts C1
+0.1 V away from the selected tap and releases it.
+
+**Matching from output resistance alone failed** in the first pump: the current moved about 9%
+over 0.3 V at ss. The replica loop stays for that reason.
 
 ## Ring (`benches/ring.py`)
 
