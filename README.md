@@ -46,12 +46,14 @@ the CPU time below).
 | Prescaler output skew at the fastest band (tt / ss / ff) | 0.84 / 2.00 / 1.62 ps | 5 ps planned | same | transistors |
 | Divide-by-eight at half the fastest band (tt / ss / ff) | 3.45 / 2.56 / 4.37 GHz in, no error | no error | same | transistors |
 | CLKOUT duty-cycle error at 4.8 GHz into 50 fF (tt / ss / ff) | -1.24 / -2.19 / -0.77 % | -5 to 5 % | same | transistors |
-| Pump up/down mismatch, 0.2 to 0.5 V, codes 0, 8, 15 (tt / ss / ff) | 0.33 / 0.31 / 0.32 % | 5 % planned | `benches/cp.py --corner CORNER` | transistors |
-| Pump trim range, tt | 0.498 to 2.02 | 0.5 to 2 planned | same | transistors |
 | Model: least and greatest bandwidth after trim (tt / ss / ff) | 2.61, 4.76 / 2.52, 4.94 / 2.74, 4.54 MHz (greatest unmet) | 2 to 4 MHz | `signoff sim signoff/dawrim.toml model --corner CORNER` on this branch | model fitted to the schematic |
 | Model: greatest peaking (tt / ss / ff) | 1.37 / 3.92 (unmet) / 1.11 dB | 1.5 dB | same | model fitted to the schematic |
 | Model: relock in a band, across the range (tt / ss / ff) | 1.34, 2.59 / 1.30, 3.10 / 1.08, 2.65 µs | 2, 6 µs | same | model fitted to the schematic |
 | Model: worst fractional spur (tt / ss / ff) | -51.7 / -55.6 / -45.5 dBc | -30 dBc | same | model fitted to the schematic |
+| Pump up against down, 0.2 to 0.5 V, every code (tt / ss / ff) | 0.51 / 0.97 / 0.51 % | +-5 % (pump_match) | `python -m benches.blocks --corner CORNER --only pump` | transistors |
+| Pump current times R1 at code 8 against 132 mV (tt / ss / ff) | -1.08 / +1.78 / -1.89 % | +-5 % (pump_tracking) | same | transistors |
+| Pump current sigma, 32 mismatch seeds, tt | 1.99 % | 3 % (pump_mismatch) | same | transistors |
+| Pump trim range, tt | 0.505 to 1.987 | 0.5 to 2 planned | same | transistors |
 
 The lock transient at tt is `doc/plots/lock_tt.png`, drawn by `benches/plot_lock.py` from the
 `loop.npz` of that sign-off run. The ff run locks; the ss run misses lock: at 125 C the ring's frequency falls
