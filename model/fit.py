@@ -14,17 +14,16 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import cp as cp_bench
 from benches import digital
 from benches import ring as ring_bench
 from dawrim import spice
 from dawrim.measure import MeasureError, edge_times
-from dawrim.stimulus import driven
 from model.params import BANDS, CODES, ModelParameters
 
 CELLS = ["pfd", "cp", "lf", "ring", "tspc", "cntdiv", "ebrm", "bias", "outbuf"]
 RING_VCTRL = (0.2, 0.35, 0.5)
 PUMP_VCTRL = (0.1, 0.2, 0.35, 0.5, 0.6)
-PRESET_PROBE = (0.2, 0.4)
 WORKERS = 2
 
 # ring staircase (s)
@@ -212,109 +211,6 @@ def ring_frequency(t, v, vdd, settle):
     return ring_bench.frequency(t, v, vdd, settle=settle, periods=RING_PERIODS)
 
 
-# pump: up and down current of every code at every control voltage
-
-def pump_deck(includes, vdd):
-    controls = {"en": ("EN", 1), "pe": ("PE", 0), "ps1": ("PS1", 0), "ps0": ("PS0", 1),
-                "up": ("UP", 0), "upb": ("UPB", 1), "dn": ("DN", 0), "dnb": ("DNB", 1)}
-    controls.update({f"t{i}": (f"T{i}", 0) for i in range(4)})
-    sources = "".join(driven(name, f"dc {vdd * bit}", net) for name, (net, bit) in controls.items())
-    lines = []
-    for point, vctrl in enumerate(PUMP_VCTRL):
-        lines.append(f"alter vicp dc={vctrl}")
-        for code in range(CODES):
-            for i in range(4):
-                lines.append(f"alter vt{i} dc={vdd if code >> i & 1 else 0}")
-            lines += [f"alter vup dc={vdd}", f"alter vupb dc=0", "op",
-                      f"let iup = i(vicp)", f'echo "up_{code}_{point} = $&iup"',
-                      f"alter vup dc=0", f"alter vupb dc={vdd}",
-                      f"alter vdn dc={vdd}", f"alter vdnb dc=0", "op",
-                      f"let idn = -i(vicp)", f'echo "dn_{code}_{point} = $&idn"',
-                      f"alter vdn dc=0", f"alter vdnb dc={vdd}"]
-    body = "\n".join(lines)
-    return f"""* pump currents, every trim code at every control voltage
-{includes}
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
-{sources}
-xbias EN IREF PE PS1 PS0 PRESET VDD VSS bias
-xcp UP UPB DN DNB T3 T2 T1 T0 IREF ICP VDD VSS cp
-Vpreset PRESET 0 0.35
-Vicp ICP 0 0.35
-Cw_iref IREF VSS {{cwire}}
-.control
-{body}
-echo DECK_DONE
-.endc
-.end
-"""
-
-
-def trim_currents(includes, folder, vdd, vctrls, codes):
-    """Up and down current (A) of every code at every VCTRL, as [code, point] arrays."""
-    if tuple(vctrls) != PUMP_VCTRL or list(codes) != list(range(CODES)):
-        raise MeasureError("the pump deck covers the fixed grid only")
-    includes += spice.bench_cells(folder, ["INVx1"])
-    log = spice.run("pump", pump_deck(includes, vdd), folder)
-    up = np.array([[spice.measured(log, f"up_{c}_{k}") for k in range(len(vctrls))] for c in codes])
-    down = np.array([[spice.measured(log, f"dn_{c}_{k}") for k in range(len(vctrls))] for c in codes])
-    return up, down
-
-
-# preset: Thevenin source of each PRESET_SEL code
-
-def preset_deck(includes, vdd):
-    controls = {"en": ("EN", 1), "pe": ("PE", 1), "ps1": ("PS1", 0), "ps0": ("PS0", 0)}
-    sources = "".join(driven(name, f"dc {vdd * bit}", net) for name, (net, bit) in controls.items())
-    lines = []
-    for code in range(4):
-        lines += [f"alter vps1 dc={vdd if code >> 1 & 1 else 0}", f"alter vps0 dc={vdd if code & 1 else 0}"]
-        for k, level in enumerate(PRESET_PROBE):
-            lines += [f"alter vhold dc={level}", "op", "let drive = i(vhold)",
-                      f'echo "preset_{code}_{k} = $&drive"']
-    body = "\n".join(lines)
-    return f"""* preset taps and their source resistance
-{includes}
-Vdd VDD 0 {vdd}
-Vss VSS 0 0
-{sources}
-xbias EN IREF PE PS1 PS0 PRESET VDD VSS bias
-Viref IREF 0 0.25
-Vhold PRESET 0 0.35
-.control
-{body}
-echo DECK_DONE
-.endc
-.end
-"""
-
-
-def thevenin(levels, currents):
-    """Open-circuit voltage and source resistance from currents drawn at two voltages.
-
-    A current is positive when it flows out of the source into the probe.
-    """
-    (v1, v2), (i1, i2) = levels, currents
-    if i1 == i2:
-        raise MeasureError("the preset draws the same current at both probe voltages")
-    resistance = -(v2 - v1) / (i2 - i1)
-    if resistance <= 0:
-        raise MeasureError(f"preset source resistance is not positive ({resistance:g} Ohm)")
-    return v1 + i1 * resistance, resistance
-
-
-def preset_sources(includes, folder, vdd):
-    includes += spice.bench_cells(folder, ["INVx1"])
-    log = spice.run("preset", preset_deck(includes, vdd), folder)
-    taps, resistances = [], []
-    for code in range(4):
-        currents = [spice.measured(log, f"preset_{code}_{k}") for k in range(len(PRESET_PROBE))]
-        tap, resistance = thevenin(PRESET_PROBE, currents)
-        taps.append(tap)
-        resistances.append(resistance)
-    return taps, resistances
-
-
 # detector
 
 def pfd_reset(includes, folder, vdd):
@@ -331,9 +227,9 @@ def fit(folder, includes, corner, netlist):
     vdd = corner["vdd"]
     lf = loop_filter(netlist, corner)
     with ThreadPoolExecutor(WORKERS) as pool:
-        pump = pool.submit(trim_currents, includes, spice.spiceinit(folder / "pump"), vdd,
-                           PUMP_VCTRL, range(CODES))
-        preset = pool.submit(preset_sources, includes, spice.spiceinit(folder / "preset"), vdd)
+        pump = pool.submit(cp_bench.trim_currents, includes, spice.spiceinit(folder / "pump"), vdd,
+                           PUMP_VCTRL, range(CODES), 1)
+        preset = pool.submit(cp_bench.preset_taps, includes, spice.spiceinit(folder / "preset"), vdd)
         detector = pool.submit(pfd_reset, includes, spice.spiceinit(folder / "pfd"), vdd)
         ring = ring_table(includes, vdd, spice.spiceinit(folder / "ring"), pool)
         up, down = pump.result()

@@ -1,7 +1,6 @@
 import numpy as np
 import pytest
 
-from dawrim.measure import MeasureError
 from model import fit
 
 FILTER = """
@@ -15,23 +14,6 @@ Rpreset PRESET c1 {10*rscale}
 Cw_c1 c1 VSS {cwire}
 .ends
 """
-
-
-def test_thevenin_of_a_known_source():
-    # 0.35 V behind 2.6 kOhm, probed at 0.2 and 0.4 V
-    currents = [(0.35 - v) / 2.6e3 for v in (0.2, 0.4)]
-    tap, resistance = fit.thevenin((0.2, 0.4), currents)
-    assert tap == pytest.approx(0.35)
-    assert resistance == pytest.approx(2.6e3)
-    tap, resistance = fit.thevenin((0.4, 0.2), currents[::-1])
-    assert (tap, resistance) == pytest.approx((0.35, 2.6e3))
-
-
-def test_thevenin_rejects_a_flat_or_reversed_source():
-    with pytest.raises(MeasureError):
-        fit.thevenin((0.2, 0.4), (1e-5, 1e-5))
-    with pytest.raises(MeasureError):
-        fit.thevenin((0.2, 0.4), (-1e-5, 1e-5))
 
 
 def test_filter_and_preset_resistor_at_the_corner_spread():
@@ -55,14 +37,3 @@ def test_staircase_holds_each_voltage_over_its_window():
         assert np.all(levels[inside] == vctrl)
         assert np.interp(0.5 * (start + stop), times, levels) == vctrl
     assert all(a[1] <= b[0] for a, b in zip(windows, windows[1:]))
-
-
-def test_pump_deck_reads_every_code_and_point():
-    deck = fit.pump_deck("* includes", 0.7)
-    for code in (0, 15):
-        for point in range(len(fit.PUMP_VCTRL)):
-            assert f'echo "up_{code}_{point} = $&iup"' in deck
-            assert f'echo "dn_{code}_{point} = $&idn"' in deck
-    assert deck.count("\nop\n") == 2 * 16 * len(fit.PUMP_VCTRL)
-    with pytest.raises(MeasureError):
-        fit.trim_currents("", "/nonexistent", 0.7, (0.2, 0.5), range(16))
