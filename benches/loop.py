@@ -8,7 +8,6 @@ runs on its own into build/dev/MODE/CORNER.
 """
 
 import argparse
-import re
 import subprocess
 import sys
 import time
@@ -17,10 +16,11 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import cp as cp_bench
 from benches import ring as ring_bench
 from dawrim import measure, spice
 from dawrim.measure import MeasureError
-from dawrim.stimulus import bits, driven, held, level, pwl
+from dawrim.stimulus import bits, driven, held, pwl
 from model import figures, fit, sim
 from model.fit import loop_filter
 from model.linear import Loop, phase_step
@@ -105,10 +105,9 @@ def fit_setting(inc, folder, corner, netlist):
     folder = Path(folder)
     vdd = corner["vdd"]
     lf = loop_filter(netlist, corner)
-    taps, resistances = fit.preset_sources(inc, spice.spiceinit(folder / "preset"), vdd)
+    taps, resistances = cp_bench.preset_taps(inc, folder / "preset", vdd)
     with ThreadPoolExecutor(WORKERS) as pool:
-        pump = pool.submit(fit.trim_currents, inc, spice.spiceinit(folder / "pump"), vdd, fit.PUMP_VCTRL,
-                           range(CODES))
+        pump = pool.submit(cp_bench.trim_currents, inc, folder / "pump", vdd, fit.PUMP_VCTRL, range(CODES), 1)
         detector = pool.submit(fit.pfd_reset, inc, spice.spiceinit(folder / "pfd"), vdd)
         scan = scan_bands(inc, folder / "scan", vdd, taps[1], pool)
         band = int(np.nanargmin(np.abs(scan - F_TARGET)))
@@ -135,64 +134,13 @@ def fit_setting(inc, folder, corner, netlist):
             "taps": taps, "band_tap": scan[band]}
 
 
-def analog_state(inc, folder, vctrl, trim):
+def analog_state(inc, folder, vctrl, trim, vdd):
     """Operating point of bias and pump, idle, with the filter at VCTRL.
 
     The loop starts with uic, and the pump's replica amplifier settles in
     hundreds of nanoseconds from zero volts, so its nodes are preset too.
     """
-    vdd = float(spice.env("SIGNOFF_VDD"))
-    deck = pump_deck(inc, vctrl, trim).replace("{vdd}", str(vdd))
-    deck = deck[: deck.index(".control")] + ".control\nop\nprint all\necho DECK_DONE\n.endc\n.end\n"
-    log = spice.run("state", deck, Path(folder) / "state")
-    state = {}
-    for name, value in re.findall(r"^(x(?:cp|bias)\.\w+) = ([-+0-9.eE]+)$", log, re.M):
-        state[name] = float(value)
-    if not any(k.startswith("xcp.") for k in state) or not any(k.startswith("xbias.") for k in state):
-        raise spice.SimulationError("no pump or bias node in the operating point")
-    return state
-
-
-
-def pump_deck(inc, vctrl, trim):
-    trim_bits = bits(trim, 4)
-    sources = "".join(level(f"t{i}", b, "{vdd}") for i, b in zip(range(3, -1, -1), trim_bits))
-    return f"""pump currents at one control voltage, every trim code
-{inc}
-Vdd vdd 0 {{vdd}}
-Ven en 0 {{vdd}}
-Vpe pe 0 0
-Vs1 ps1 0 0
-Vs0 ps0 0 {{vdd}}
-{sources}
-Vup up 0 0
-Vupb upb 0 {{vdd}}
-Vdn dn 0 0
-Vdnb dnb 0 {{vdd}}
-Vout out 0 {vctrl}
-xbias en iref pe ps1 ps0 out vdd 0 bias
-xcp up upb dn dnb t3 t2 t1 t0 iref out vdd 0 cp
-.control
-op
-let idle = i(vout)
-echo "idle = $&idle"
-alter vup dc={{vdd}}
-alter vupb dc=0
-op
-let iup = i(vout)
-echo "iup = $&iup"
-alter vup dc=0
-alter vupb dc={{vdd}}
-alter vdn dc={{vdd}}
-alter vdnb dc=0
-op
-let idn = -i(vout)
-echo "idn = $&idn"
-echo DECK_DONE
-.endc
-.end
-"""
-
+    return cp_bench.operating_point(inc, Path(folder) / "state", vdd, vctrl, trim)
 
 
 # the whole loop
@@ -295,7 +243,7 @@ def start_run(inc, folder, setup):
     edges, the delay of the reference driver, and the node voltages to carry on from."""
     vdd = setup["vdd"]
     wave = run_core(inc, folder, setup, START_STOP, ref=START_REF, ebrm_release=START_RELEASE,
-                    preset=setup["v0"], analog=analog_state(inc, folder, setup["v0"], setup["trim"]),
+                    preset=setup["v0"], analog=analog_state(inc, folder, setup["v0"], setup["trim"], vdd),
                     snapshot=True)
     ring_bench.complementary(wave["time"], wave["p"], wave["n"], vdd)
     fb = edges(wave, "fb", vdd)
@@ -376,7 +324,7 @@ def closed_run(inc, folder, setup, start, opened, stop, step):
     ref = aligned_ref(opened["first_fb"], F_TARGET, count, start["pulses"])
     ref[STEP_EDGE:] += step
     ref = ref[ref < stop - PERIOD / 4]
-    analog = analog_state(inc, folder, opened["rest"], setup["trim"])
+    analog = analog_state(inc, folder, opened["rest"], setup["trim"], setup["vdd"])
     # a source edge starts EDGE/2 before it crosses mid-rail
     wave = run_core(inc, folder, setup, stop, ref=ref - start["ref_delay"] - EDGE / 2,
                     pfd_release=opened["first_fb"] - PFD_LEAD, preset=opened["rest"], analog=analog,
