@@ -226,13 +226,14 @@ def highest_passing(check, low, high, rounds, workers=2):
 
 # decks
 
-def deck(title, includes, body, stop, vectors, output, step, options="", initial=""):
+def deck(title, includes, body, stop, vectors, output, step, options="", initial="", shunt="1e12"):
     # The default current tolerance stalls the kit's cells at ss and -40 C with steps under
     # 1e-16 s. At -40 C the operating point of a prescaler with the EBRM as its load needs a
-    # path to ground at every node (rshunt, 1 TOhm) and the KLU solver, as source stepping
-    # fails with the default one.
+    # path to ground at every node (rshunt SHUNT, 1 TOhm by default) and the KLU solver, as
+    # source stepping fails with the default one. A second rshunt on the same .option
+    # line did not take effect at ff, so a deck that needs another value passes SHUNT.
     return (f"* {title}\n{includes}"
-            f".option abstol=1e-10 rshunt=1e12 klu method=trap {options}\n"
+            f".option abstol=1e-10 rshunt={shunt} klu method=trap {options}\n"
             "Vdd VDD 0 {vdd}\nVss VSS 0 0\n"
             f"{body}{initial}"
             ".control\n"
@@ -243,10 +244,11 @@ def deck(title, includes, body, stop, vectors, output, step, options="", initial
             ".endc\n.end\n")
 
 
-def simulate(folder, includes, name, body, stop, columns, step="2p", options="", initial=""):
+def simulate(folder, includes, name, body, stop, columns, step="2p", options="", initial="",
+             shunt="1e12"):
     """Run a deck and return its waveforms and the analysis time in seconds."""
     vectors = [f"v({c})" if not c.startswith("i(") else c for c in columns]
-    text = deck(name, includes, body, stop, vectors, f"{name}.dat", step, options, initial)
+    text = deck(name, includes, body, stop, vectors, f"{name}.dat", step, options, initial, shunt)
     log = spice.run(name, text, folder)
     wave = spice.read_wrdata(folder / f"{name}.dat", columns)
     return wave, spice.measured(log, "Total analysis time (seconds)")
@@ -255,7 +257,11 @@ def simulate(folder, includes, name, body, stop, columns, step="2p", options="",
 # benches
 
 def bench_pfd(folder, includes, vdd):
-    """Reset pulse, gain sign and dead zone, with the pump and bias as the detector's load."""
+    """Reset pulse, gain sign and dead zone, with the pump and bias as the detector's load.
+
+    The pump's stacked mirrors at -40 C need the pump benches' 10 GOhm shunt for an
+    operating point; 1 TOhm leaves it singular at ff.
+    """
     figures = []
     spacing, high, rise = 1.0e-9, 0.4e-9, 15e-12
     # delay of FB after REF in each event; the first comes while RSTB is low
@@ -276,7 +282,8 @@ def bench_pfd(folder, includes, vdd):
             + "".join(f"Cw_{n} {n} VSS {{cwire}}\n" for n in ("UP", "UPB", "DN", "DNB", "IREF", "PRESET")))
     stop = starts[-1] + spacing
     wave, seconds = simulate(folder, includes, "pfd", body, stop,
-                             ["REF", "FB", "UP", "UPB", "DN", "DNB", "i(Vhold)"], step="1p")
+                             ["REF", "FB", "UP", "UPB", "DN", "DNB", "i(Vhold)"], step="1p",
+                             shunt="1e10")
     t, half = wave["time"], vdd / 2
 
     idle = t < release
