@@ -56,9 +56,9 @@ OPEN_STOP = 3.5e-9
 OPEN_SETTLE = 0.8e-9
 OPEN_SPREAD = 4e-3
 PFD_LEAD = 0.25e-9
-STOP = 150e-9
+STOP = 110e-9
 HOLD = 40e-9
-STEP = 100e-12
+STEP = 50e-12
 STEP_EDGE = PATTERN
 
 # the model's testbench sets the filter and releases its detector this long before its first REF edge
@@ -351,7 +351,7 @@ def model_response(binary, params_path, folder, setup, wave, ref_edges, error, v
     relative = ref_edges - ref_edges[0]
 
     def run(name, ref):
-        return sim.run_loop(params_path, Path(folder) / name, setup["band"], setup["trim"], v_rest,
+        return sim.run_loop(params_path, Path(folder) / name, setup["band"], setup["trim"], vctrl,
                             ref[-1] + PERIOD / 2,
                             s=S_WORD, r=R_WORD, c1=c1, icp=icp, rest=v_rest, ref=ref, edges=(0.0, 1e-9),
                             binary=binary)
@@ -494,6 +494,16 @@ def loop_bench(args):
         spice.figure(name, value)
 
 
+def healthy_lock(linear, ref_edges, step, step_at, hold_start, stop):
+    """Lock figures of the linear loop at the bench's REF edges, from rest with the same step."""
+    after = ref_edges >= step_at
+    error = np.zeros(ref_edges.size)
+    rest = [0.0, 0.0, 0.0, 0.0]
+    error[after] = phase_step(linear, rest, 0.0, step, ref_edges[after] - ref_edges[after][0])
+    fb = ref_edges + error
+    return measure.lock_figures(ref_edges, fb, fb, F_REF, step_at, hold_start, stop)
+
+
 def judge(folder, setup, opened, wave, params_path, binary, stop, step, hold):
     """Lock figures of the closed run and the model's step response against it."""
     vdd = setup["vdd"]
@@ -536,9 +546,11 @@ def judge(folder, setup, opened, wave, params_path, binary, stop, step, hold):
     guess = lock["baseline"] + phase_step(linear, state, v_rest, step, times - times[0])
     linear_error = measure.step_error_pct(times, lock["error"][after], guess, step, step_at, stop)
     bandwidth, peaking = linear.bandwidth()
+    healthy = healthy_lock(linear, ref_edges, step, step_at, hold_start, stop)
     note(f"linear model: {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB, step error {linear_error:.1f}% "
          f"(information); gain under load {opened['gain'] / 1e9:.4f} GHz/V against "
-         f"{linear.kvco / 1e9:.4f} in the model")
+         f"{linear.kvco / 1e9:.4f} in the model; from rest it reads {healthy['freq_error_pct']:+.4f}% "
+         f"and {healthy['phase_error_ps']:.1f} ps in the hold window")
 
     figures = {"freq_error_pct": lock["freq_error_pct"], "phase_error_ps": lock["phase_error_ps"],
                "step_error_pct": step_error}
