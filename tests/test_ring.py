@@ -16,6 +16,15 @@ def square(f, stop=8e-9, step=1e-12, phase=0.0, swing=VDD):
     return t, v
 
 
+def chirp(f0, f1, stop, step=1e-12):
+    """Rail-to-rail sine whose frequency moves linearly from F0 to F1."""
+    t = np.arange(0, stop, step)
+    phase = 2 * np.pi * (f0 * t + 0.5 * (f1 - f0) * t ** 2 / stop)
+    return t, 0.5 * VDD * (1 + np.sin(phase))
+
+
+# frequency and its checks
+
 def test_frequency_of_known_square():
     t, v = square(2.5e9)
     assert ring.frequency(t, v, VDD) == pytest.approx(2.5e9, rel=1e-3)
@@ -58,6 +67,29 @@ def test_frequency_rejects_missing_wave():
         ring.frequency([], [], VDD)
 
 
+def test_settling_reads_a_slow_rise_with_its_sign():
+    t, v = chirp(2.0e9, 2.2e9, 10e-9)
+    rising = ring.settling(t, v, VDD)
+    t, v = chirp(2.2e9, 2.0e9, 10e-9)
+    falling = ring.settling(t, v, VDD)
+    # the halves of the window after START sit about 3.75 ns apart
+    assert 0.03 < rising < 0.05
+    assert -0.05 < falling < -0.03
+
+
+def test_settling_of_steady_wave_is_zero():
+    t, v = square(3e9)
+    assert abs(ring.settling(t, v, VDD)) < 2e-3
+
+
+def test_settling_needs_edges():
+    t, v = square(0.5e9, stop=4e-9)
+    with pytest.raises(MeasureError):
+        ring.settling(t, v, VDD)
+
+
+# differential start
+
 def test_complementary_accepts_antiphase_and_rejects_common_mode():
     t, p = square(3e9)
     n = VDD - p
@@ -79,6 +111,82 @@ def test_complementary_rejects_quarter_period_lag():
     with pytest.raises(MeasureError):
         ring.complementary(t, p, n, VDD)
 
+
+def ring_of(f, delays, stop=8e-9):
+    """Waveforms of five inverting stages; stage k falls DELAYS[k] periods after stage k-1 rises."""
+    t = np.arange(0, stop, 1e-12)
+    offsets = np.cumsum([0.0] + [d - 0.5 for d in delays[1:]])
+    return t, [0.5 * VDD * (1 + np.sin(2 * np.pi * (f * t - o))) for o in offsets]
+
+
+def test_ring_delay_of_even_and_uneven_fundamental():
+    t, stages = ring_of(3e9, [0.1] * 5)
+    assert ring.ring_delay(t, stages, VDD) == pytest.approx(0.5, abs=0.01)
+    t, stages = ring_of(3e9, [0.1, 0.22, 0.05, 0.05, 0.08])
+    assert ring.ring_delay(t, stages, VDD) == pytest.approx(0.5, abs=0.01)
+
+
+def test_ring_delay_uses_each_stage_swing():
+    t, stages = ring_of(3e9, [0.1] * 5)
+    lifted = [0.3 + 0.57 * v for v in stages]
+    assert ring.ring_delay(t, lifted, VDD) == pytest.approx(0.5, abs=0.01)
+
+
+def test_ring_delay_rejects_third_mode():
+    t, stages = ring_of(3e9, [0.3] * 5)
+    with pytest.raises(MeasureError):
+        ring.ring_delay(t, stages, VDD)
+
+
+def test_ring_delay_needs_edges():
+    t, v = square(3e9)
+    with pytest.raises(MeasureError):
+        ring.ring_delay(t, [v, np.zeros_like(v), v], VDD)
+    with pytest.raises(MeasureError):
+        ring.ring_delay(t, [v, v], VDD)
+
+
+def test_start_of_covers_both_starts_at_both_ends():
+    starts = {(b % 2, v): ring.start_of(b, v) for b in (0, 1) for v in (ring.VCTRL_LOW, ring.VCTRL_HIGH)}
+    assert set(starts.values()) == {"zero", "common"}
+    assert starts[(0, ring.VCTRL_LOW)] != starts[(0, ring.VCTRL_HIGH)]
+    assert starts[(0, ring.VCTRL_LOW)] != starts[(1, ring.VCTRL_LOW)]
+
+
+def test_ring_nodes_of_each_start():
+    assert ring.ring_nodes("zero", VDD) == {}
+    common = ring.ring_nodes("common", VDD)
+    assert len(common) == 10
+    assert all(common[f"p{k}"] == common[f"n{k}"] for k in range(5))
+    assert {common["p0"], common["p1"]} == {0.0, VDD}
+    with pytest.raises(ValueError):
+        ring.ring_nodes("sideways", VDD)
+
+
+# drift
+
+def test_drift_of_known_change_both_signs():
+    t, v = chirp(2.4e9, 2.4e9 * 1.002, 100.5e-9)
+    up = ring.drift(t, v, VDD)
+    t, v = chirp(2.4e9 * 1.002, 2.4e9, 100.5e-9)
+    down = ring.drift(t, v, VDD)
+    # window centres sit at 7.5 and 97.5 ns of a 100.5 ns linear sweep
+    assert up == pytest.approx(0.2 * 90 / 100.5, rel=0.02)
+    assert down == pytest.approx(-0.2 * 90 / 100.5, rel=0.02)
+
+
+def test_drift_of_steady_wave_is_zero():
+    t, v = square(2.4e9, stop=100.5e-9)
+    assert abs(ring.drift(t, v, VDD)) < 2e-3
+
+
+def test_drift_needs_the_late_window():
+    t, v = square(2.4e9, stop=60e-9)
+    with pytest.raises(MeasureError):
+        ring.drift(t, v, VDD)
+
+
+# band figures
 
 def test_figures_known_table():
     table = {0: (2.0e9, 2.2e9), 1: (2.1e9, 2.31e9), 2: (2.3e9, 2.5e9)}
@@ -103,6 +211,11 @@ def test_figures_worst_in_either_order():
     assert ring.figures(first_bad)["overlap_pct"] == pytest.approx(100 * (2.05 - 2.1) / 2.1)
     assert ring.figures(last_bad)["overlap_pct"] == pytest.approx(100 * (2.15 - 2.2) / 2.2)
     assert ring.figures(first_bad)["fine_range_pct"] == pytest.approx(2.5)
+    assert ring.figures(last_bad)["fine_range_pct"] == pytest.approx(100 * (2.15 / 2.1 - 1))
+    big_first = {0: (2.0e9, 2.3e9), 1: (2.2e9, 2.5e9), 2: (2.3e9, 2.6e9)}
+    big_last = {0: (2.0e9, 2.3e9), 1: (2.1e9, 2.4e9), 2: (2.3e9, 2.6e9)}
+    assert ring.figures(big_first)["max_step_pct"] == pytest.approx(10.0)
+    assert ring.figures(big_last)["max_step_pct"] == pytest.approx(100 * (2.3 / 2.1 - 1))
 
 
 def test_figures_gap_is_negative_overlap():
@@ -119,22 +232,97 @@ def test_figures_reject_garbled_tables():
         ring.figures({0: (2.0e9, 1.9e9), 1: (2.2e9, 2.3e9)})
 
 
-def test_netlist_ports_devices_and_wire_caps():
-    text = ring_netlist.netlist()
-    lines = text.splitlines()
+def test_gain_over_n_known_value():
+    # 4 GHz, 160 MHz over 20 mV is 8 GHz/V, and N = 16
+    gain = ring.gain_over_n(3.92e9, 4.08e9, 0.02)
+    assert gain == pytest.approx(8e9 / 16, rel=1e-9)
+    assert ring.gain_over_n(1.96e9, 2.04e9, 0.02) == pytest.approx(gain)
+
+
+def test_gain_over_n_rejects_falling_or_garbled_input():
+    with pytest.raises(MeasureError):
+        ring.gain_over_n(4.08e9, 3.92e9, 0.02)
+    with pytest.raises(MeasureError):
+        ring.gain_over_n(3.92e9, 4.08e9, 0.0)
+    with pytest.raises(MeasureError):
+        ring.gain_over_n(0.0, 4.08e9, 0.02)
+
+
+def test_nearest_band_either_side():
+    assert ring.nearest({3: 2.3e9, 4: 2.45e9, 5: 2.6e9}, 2.4e9) == 4
+    assert ring.nearest({3: 2.35e9, 4: 2.5e9}, 2.4e9) == 3
+    with pytest.raises(MeasureError):
+        ring.nearest({}, 2.4e9)
+
+
+# generator
+
+def netlist_lines():
+    return ring_netlist.netlist().splitlines()
+
+
+def test_netlist_matches_committed_block():
+    committed = (ring_netlist.ROOT / "blocks/ring.sp").read_text()
+    assert committed == ring_netlist.netlist()
+
+
+def test_netlist_ports_and_wire_loads():
+    lines = netlist_lines()
     assert lines[0].startswith("* generated by tools/ring_netlist.py")
     assert lines[1] == ".subckt ring VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 P N VDD VSS"
     devices = [line for line in lines if line.startswith("N")]
-    assert len(devices) == 130
     ports = {"VCTRL", "BAND4", "BAND3", "BAND2", "BAND1", "BAND0", "P", "N", "VDD", "VSS"}
     nets = {net for line in devices for net in line.split()[1:5]} - ports
-    wired = set(re.findall(r"^Cw_\S+ (\S+) VSS \{cwire\}", text, re.M))
+    wired = set(re.findall(r"^Cw_\S+ (\S+) VSS \{cwire\}", "\n".join(lines), re.M))
     assert nets == wired
 
 
+def test_netlist_gates_are_20nm_and_devices_are_few():
+    devices = [line for line in netlist_lines() if line.startswith("N")]
+    assert all(" l=20n " in line and re.search(r"nfin=\d+$", line) for line in devices)
+    assert len(devices) <= 160
+
+
+def test_netlist_every_plate_has_switch_and_keeper():
+    devices = [line.split() for line in netlist_lines() if line.startswith("N")]
+    plates = {fields[1] for fields in devices if fields[0].startswith("Nc")}
+    assert plates
+    for plate in plates:
+        switch = [f for f in devices if f[0].startswith("Ns") and f[1] == plate]
+        keeper = [f for f in devices if f[0].startswith("Nk") and f[1] == plate]
+        assert len(switch) == 1 and len(keeper) == 1
+        # the keeper is on while the switch is off, and holds the plate to its own node
+        assert switch[0][2] == keeper[0][2] and keeper[0][5].startswith("pmos")
+        assert keeper[0][3] == plate.split("t")[0]
+
+
 def test_netlist_breaks_symmetry_in_one_latch_only():
-    latches = [line.split() for line in ring_netlist.netlist().splitlines() if line.startswith("Nln")]
+    latches = [line.split() for line in netlist_lines() if line.startswith("Nln")]
     fins = [int(fields[7].removeprefix("nfin=")) for fields in latches]
     base, skew = ring_netlist.SIZES["latch_n"], ring_netlist.SIZES["skew"]
     assert skew > 0
     assert sorted(fins) == [base] * 9 + [base + skew]
+
+
+def test_netlist_refuses_a_term_without_parent():
+    bank = [{"bits": (0, 4), "fins": 100, "stages": (1,)}]
+    with pytest.raises(ValueError):
+        ring_netlist.netlist(bank=bank)
+    bank = [{"bits": (4,), "fins": 100, "stages": (0,)}, {"bits": (0, 4), "fins": 100, "stages": (1,)}]
+    with pytest.raises(ValueError):
+        ring_netlist.netlist(bank=bank)
+
+
+def test_plates_of_all_off_and_all_on_codes():
+    off = ring_netlist.plates(0, VDD)
+    on = ring_netlist.plates(31, VDD)
+    assert set(off) == set(on)
+    assert set(off.values()) == {VDD / 2}
+    assert set(on.values()) == {0.0}
+
+
+def test_plates_of_a_product_term_need_both_bits():
+    only_low = ring_netlist.plates(0b00001, VDD)
+    both = ring_netlist.plates(0b10001, VDD)
+    assert only_low["p1t04"] == VDD / 2 and both["p1t04"] == 0.0
+    assert only_low["p2t0"] == 0.0

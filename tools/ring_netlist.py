@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Write blocks/ring.sp from the sizes below.
 
-The band bank repeats 80 devices over ten nodes, so the netlist is generated
-rather than edited by hand. Run with no argument to rewrite blocks/ring.sp,
-or give a path (and optionally a JSON object of overrides) for a trial netlist.
+The band bank repeats a capacitor, a switch and a keeper on many nodes, so the
+netlist is generated rather than edited by hand. Run with no argument to
+rewrite blocks/ring.sp, or give a path (and optionally a JSON object of
+overrides) for a trial netlist.
 """
 
 import json
@@ -15,110 +16,183 @@ ROOT = Path(__file__).resolve().parent.parent
 BITS = ("BAND0", "BAND1", "BAND2", "BAND3", "BAND4")
 
 SIZES = {
-    "length": "60n",
-    "main_p": 128,
-    "main_n": 128,
-    "latch_p": 80,
-    "latch_n": 80,
-    "skew": 8,
-    "tail_fixed": 136,
-    "tail_control": 248,
-    "fixed_ff": 3.39,
-    "binary_ff": [5.47, 10.49, 20.4, 47.94, 90.58],
-    "upper_ff": [9.3, 20.42, 99.07],
-    "ff_per_fin": 2.0,
-    "restore_first": 16,
+    "main_p": 144,
+    "main_n": 144,
+    "latch_p": 96,
+    "latch_n": 96,
+    "skew": 24,
+    "fixed_cap": 1014,
+    "tail_slvt": 144,
+    "tail_rvt": 173,
+    "tail_stack": 4,
+    "control": 74,
+    "control_stack": 2,
+    "trim": {4: 22, 3: 12},
+    "cap_per_switch": 11,
+    "cap_per_keeper": 1100,
+    "restore_first_p": 28,
+    "restore_first_n": 10,
     "restore_second": 32,
+    # band terms: gate fins of the capacitor on each node, the bits whose product
+    # switches it, and the stages that carry it
+    "bank": [
+        {"bits": (4,), "fins": 2122, "stages": (0, 1, 2)},
+        {"bits": (3, 4), "fins": 1146, "stages": (0, 1)},
+        {"bits": (2, 4), "fins": 1080, "stages": (2,)},
+        {"bits": (1, 4), "fins": 522, "stages": (0,)},
+        {"bits": (0, 4), "fins": 257, "stages": (1,)},
+        {"bits": (3,), "fins": 1535, "stages": (3, 4)},
+        {"bits": (2,), "fins": 1413, "stages": (3,)},
+        {"bits": (1,), "fins": 696, "stages": (4,)},
+        {"bits": (0,), "fins": 350, "stages": (2,)},
+    ],
 }
 
 
-def number(value):
-    return f"{value:.2f}".rstrip("0").rstrip(".")
+def stack(lines, name, drain, gate, source, bulk, kind, fins, depth, wired):
+    """A DEPTH-high series stack of 20 nm devices; its inner nodes get a wire load."""
+    nodes = [drain] + [f"{name}_{i}" for i in range(1, depth)] + [source]
+    for i in range(depth):
+        suffix = "" if depth == 1 else chr(ord("a") + i)
+        lines.append(f"{name}{suffix} {nodes[i]} {gate} {nodes[i + 1]} {bulk} {kind} l=20n nfin={fins}")
+    wired.extend(nodes[1:-1])
 
 
 def stage(lines, k, s):
     before = (k - 1) % 5
     lines.append(f"* stage {k}")
     for side in "pn":
-        lines.append(f"Nmp{side}{k} {side}{k} {side}{before} VDD VDD pmos_slvt "
-                     f"l={s['length']} nfin={s['main_p']} $ main pull-up, long for flicker")
-        lines.append(f"Nmn{side}{k} {side}{k} {side}{before} tail VSS nmos_slvt "
-                     f"l={s['length']} nfin={s['main_n']} $ main pull-down on tail")
+        lines.append(f"Nmp{side}{k} {side}{k} {side}{before} VDD VDD pmos_slvt l=20n nfin={s['main_p']}")
+        lines.append(f"Nmn{side}{k} {side}{k} {side}{before} tail VSS nmos_slvt l=20n nfin={s['main_n']}")
     for side, other in (("p", "n"), ("n", "p")):
         extra = s["skew"] if (k, side) == (0, "n") else 0
-        note = "stronger, breaks symmetry" if extra else "cross-coupled latch"
-        lines.append(f"Nlp{side}{k} {other}{k} {side}{k} VDD VDD pmos_slvt "
-                     f"l={s['length']} nfin={s['latch_p']} $ cross-coupled latch")
-        lines.append(f"Nln{side}{k} {other}{k} {side}{k} tail VSS nmos_slvt "
-                     f"l={s['length']} nfin={s['latch_n'] + extra} $ {note}")
+        lines.append(f"Nlp{side}{k} {other}{k} {side}{k} VDD VDD pmos_slvt l=20n nfin={s['latch_p']}")
+        lines.append(f"Nln{side}{k} {other}{k} {side}{k} tail VSS nmos_slvt l=20n nfin={s['latch_n'] + extra}")
     for side in "pn":
-        lines.append(f"Cw_{side}{k} {side}{k} VSS {{cwire}}")
-        if s["fixed_ff"]:
-            lines.append(f"Cf_{side}{k} {side}{k} VSS {{{number(s['fixed_ff'])}f*cscale}}")
+        lines.append(f"Nf{side}{k} VSS {side}{k} VSS VSS nmos_slvt l=20n nfin={s['fixed_cap']}")
     lines.append("")
 
 
-def bank(lines, node, s):
-    binary, upper = s["binary_ff"], s["upper_ff"]
-    for bit, value in enumerate(binary):
-        plate = f"{node}b{bit}"
-        load = value + (sum(upper) if bit == 4 else 0)
-        fins = max(1, round(load / s["ff_per_fin"]))
-        lines.append(f"Cb{bit}_{node} {node} {plate} {{{number(value)}f*cscale}}")
-        lines.append(f"Nb{bit}_{node} {plate} {BITS[bit]} VSS VSS nmos_slvt l=20n nfin={fins} "
-                     "$ on resistance well under delay")
-        lines.append(f"Cw_{plate} {plate} VSS {{cwire}}")
-    for bit, value in enumerate(upper):
-        plate = f"{node}c{bit}"
-        fins = max(1, round(2 * value / s["ff_per_fin"]))
-        lines.append(f"Cc{bit}_{node} {node} {plate} {{{number(value)}f*cscale}}")
-        lines.append(f"Nc{bit}_{node} {plate} {BITS[bit]} {node}b4 VSS nmos_slvt l=20n nfin={fins} "
-                     "$ in series, so twice the fins")
-        lines.append(f"Cw_{plate} {plate} VSS {{cwire}}")
+def term_name(bits):
+    return "".join(str(b) for b in bits)
+
+
+def bank(lines, s, wired):
+    """Band capacitors with bottom-plate switches and plate keepers.
+
+    A term's switch takes its plate to the plate of the term with the
+    remaining bits, so a capacitor counts only when all its bits are set.
+    """
+    terms = {tuple(t["bits"]): t for t in s["bank"]}
+    load = {}
+    for bits, term in terms.items():
+        for i in range(len(bits)):
+            load[bits[i:]] = load.get(bits[i:], 0) + term["fins"]
+    for bits, term in terms.items():
+        parent = bits[1:]
+        if parent and parent not in terms:
+            raise ValueError(f"term {bits} has no parent term {parent}")
+        for k in term["stages"]:
+            if parent and k not in terms[parent]["stages"]:
+                raise ValueError(f"term {bits} on stage {k} without its parent")
+            name = term_name(bits)
+            for side in "pn":
+                node = f"{side}{k}"
+                plate = f"{node}t{name}"
+                ground = f"{node}t{term_name(parent)}" if parent else "VSS"
+                switch = max(1, round(load[bits] / s["cap_per_switch"]))
+                keeper = max(1, round(load[bits] / s["cap_per_keeper"]))
+                lines += [
+                    f"Nc{name}_{node} {plate} {node} {plate} VSS nmos_slvt l=20n nfin={term['fins']}",
+                    f"Ns{name}_{node} {plate} {BITS[bits[0]]} {ground} VSS nmos_slvt l=20n nfin={switch}",
+                    f"Nk{name}_{node} {plate} {BITS[bits[0]]} {node} VDD pmos_slvt l=20n nfin={keeper}",
+                ]
+                wired.append(plate)
 
 
 def netlist(**overrides):
     s = dict(SIZES, **overrides)
+    wired = [f"{side}{k}" for k in range(5) for side in "pn"]
     lines = [
         "* generated by tools/ring_netlist.py, edit the sizes there",
         ".subckt ring VCTRL BAND4 BAND3 BAND2 BAND1 BAND0 P N VDD VSS",
         "",
+        "* Main inverters and latches are single 20 nm gates: the tail sets the current, so",
+        "* their speed is kept and their flicker counts little. Nf is a MOS load on every node",
+        "* that sets the top band; as a gate it tracks the devices over the corners.",
     ]
     if s["skew"]:
         lines += [
             "* One latch pull-down of stage 0 is made stronger. A start with p and n equal",
             "* would otherwise stay common-mode, because nothing else tells the lines apart.",
-            "",
         ]
+    lines.append("")
     for k in range(5):
         stage(lines, k, s)
 
     lines += [
-        "* tail, fixed and controlled shares",
-        f"Ntf tail VDD VSS VSS nmos_slvt l=40n nfin={s['tail_fixed']} $ fixed share of drive",
-        f"Ntc tail VCTRL VSS VSS nmos_slvt l=40n nfin={s['tail_control']} $ share set by vctrl",
-        "Cw_tail tail VSS {cwire}",
-        "",
-        "* band capacitors, bottom plate switched",
-        "* The BAND4 switch also grounds a second bank whose own switches follow BAND2 to",
-        "* BAND0, so the low bits weigh more in the upper half and the steps stay near geometric.",
+        "* tail, the ring's current",
+        "* Fixed shares of slvt and rvt in equal parts, so the fine range holds from ss at",
+        "* 125 C to ff at -40 C. Four in series against flicker. The vctrl share is two in",
+        "* series, to keep its gate load on the filter small.",
     ]
-    for k in range(5):
-        for side in "pn":
-            bank(lines, f"{side}{k}", s)
+    stack(lines, "Ntf", "tail", "VDD", "VSS", "VSS", "nmos_slvt", s["tail_slvt"], s["tail_stack"], wired)
+    stack(lines, "Ntr", "tail", "VDD", "VSS", "VSS", "nmos_rvt", s["tail_rvt"], s["tail_stack"], wired)
+    stack(lines, "Ntc", "tail", "VCTRL", "VSS", "VSS", "nmos_slvt", s["control"], s["control_stack"], wired)
+    lines += [
+        "* The MOS band capacitors raise the fine range as they are added, so the two upper",
+        "* bits add fixed share to hold it.",
+    ]
+    for bit, fins in sorted(s["trim"].items(), reverse=True):
+        stack(lines, f"Ntb{bit}", "tail", BITS[bit], "VSS", "VSS", "nmos_slvt", fins, s["tail_stack"], wired)
+    wired.append("tail")
 
-    lines += ["", "* level restorers"]
+    lines += [
+        "",
+        "* band capacitors: MOS gates on the ring node, bottom plate switched",
+        "* Switches carry a fin for every 11 capacitor fins. Every plate has a keeper to its own",
+        "* node, so an off plate sits at the node's level, the off capacitor carries no charge",
+        "* and its load does not change with frequency.",
+    ]
+    bank(lines, s, wired)
+
+    lines += [
+        "",
+        "* level restorers, small first stage to keep the ring light",
+        "* The ring's low level is the tail's, so its lines cross above VDD/2. The first stage's",
+        "* pull-up is made strong to put its trip point near that crossing, or P leads N by up",
+        "* to 16% of a period in the heavily loaded bands.",
+    ]
     for side, out in (("p", "P"), ("n", "N")):
-        first, second = s["restore_first"], s["restore_second"]
+        second = s["restore_second"]
         lines += [
-            f"Nr1p{side} r{side} {side}4 VDD VDD pmos_slvt l=20n nfin={first} $ small, light on ring",
-            f"Nr1n{side} r{side} {side}4 VSS VSS nmos_slvt l=20n nfin={first} $ restores tail-level low",
-            f"Nr2p{side} {out} r{side} VDD VDD pmos_slvt l=20n nfin={second} $ drives dividers and buffer",
-            f"Nr2n{side} {out} r{side} VSS VSS nmos_slvt l=20n nfin={second} $ drives dividers and buffer",
-            f"Cw_r{side} r{side} VSS {{cwire}}",
+            f"Nr1p{side} r{side} {side}4 VDD VDD pmos_slvt l=20n nfin={s['restore_first_p']}",
+            f"Nr1n{side} r{side} {side}4 VSS VSS nmos_slvt l=20n nfin={s['restore_first_n']}",
+            f"Nr2p{side} {out} r{side} VDD VDD pmos_slvt l=20n nfin={second}",
+            f"Nr2n{side} {out} r{side} VSS VSS nmos_slvt l=20n nfin={second}",
         ]
+        wired.append(f"r{side}")
+
+    lines += ["", "* wire loads"]
+    lines += [f"Cw_{net} {net} VSS {{cwire}}" for net in wired]
     lines += ["", ".ends"]
     return "\n".join(lines) + "\n"
+
+
+def plates(code, vdd, **overrides):
+    """Node names and static levels of every band plate for CODE, for a deck's .ic.
+
+    An on plate sits at VSS; an off plate follows its node, whose mean is VDD/2.
+    """
+    s = dict(SIZES, **overrides)
+    levels = {}
+    for term in s["bank"]:
+        bits = tuple(term["bits"])
+        on = all(code >> b & 1 for b in bits)
+        for k in term["stages"]:
+            for side in "pn":
+                levels[f"{side}{k}t{term_name(bits)}"] = 0.0 if on else vdd / 2
+    return levels
 
 
 def write(path, text):
