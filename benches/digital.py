@@ -4,6 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from benches import ring as ring_bench
 from dawrim import spice
 from dawrim.measure import MeasureError, edge_times, mean_frequency, window_mean, worst
 from dawrim.stimulus import bits, clock, driven, held, pwl
@@ -323,34 +324,9 @@ def bench_pfd(folder, includes, vdd):
     return figures
 
 
-def ring_loads():
-    """The ring's own next stages on P and N, as in pll_core."""
-    return ("Xbuf P N CLKOUT VDD VSS outbuf\nCl_out CLKOUT VSS 50f\n"
-            "Xpre P N CK CKB VDD VSS tspc\nXpre_count P N CKC CKCB VDD VSS tspc\n"
-            + "".join(f"Cl_{n} {n} VSS 3f\n" for n in ("CK", "CKB", "CKC", "CKCB"))
-            + "".join(f"Cw_{n} {n} VSS {{cwire}}\n" for n in ("P", "N")))
-
-
 def bench_ring(folder, includes, vdd):
-    """Frequency of the fastest band at VCTRL 0.5 V, loaded as in pll_core."""
-    band = "".join(held(f"B{k}", (FASTEST_BAND >> k) & 1) for k in range(5))
-    body = (band + f"Vctrl VCTRL 0 {FAST_VCTRL}\n"
-            + "Xring VCTRL B4 B3 B2 B1 B0 P N VDD VSS ring\n" + ring_loads())
-    # one stage set apart, so the ring never starts in common mode
-    initial = ".ic v(xring.p0)={vdd} v(xring.n0)=0\n"
-    stop, settle = 4e-9, 1.5e-9
-    wave, seconds = simulate(folder, includes, "ring_fast", body, stop, ["P", "N"], initial=initial)
-    t = wave["time"]
-    late = t > settle
-    if wave["P"][late].min() > 0.1 * vdd or wave["P"][late].max() < 0.9 * vdd:
-        raise MeasureError("the fastest band does not swing rail to rail")
-    rises = edge_times(t, wave["P"], vdd / 2)
-    falls = edge_times(t, wave["N"], vdd / 2, rising=False)
-    rises, falls = rises[rises > settle], falls[falls > settle]
-    if rises.size < 7:
-        raise MeasureError("fewer than six periods of the fastest band")
-    skews(rises, falls)
-    return mean_frequency(rises, settle, stop), seconds
+    """Frequency of the fastest band at VCTRL 0.5 V, from the ring bench under its real loads."""
+    return ring_bench.measure(includes, FASTEST_BAND, FAST_VCTRL, folder, vdd)[0]
 
 
 def bench_tspc(folder, includes, vdd, frequency, label, periods=14, settle_periods=4):
@@ -482,8 +458,8 @@ def figures(folder, includes, corner):
     # two ngspice runs at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
         pfd = pool.submit(bench_pfd, folder, includes, vdd)
-        fast, ring_seconds = bench_ring(folder, includes, vdd)
-        out = [("ring_fast_run_cpu_s", ring_seconds)]
+        fast = bench_ring(folder, includes, vdd)
+        out = [("ring_fast_ghz", fast / 1e9)]
         divider = pool.submit(bench_cntdiv, folder, includes, vdd, fast / 2)
         out += pfd.result()
         buffer = pool.submit(bench_outbuf, folder, includes, vdd)

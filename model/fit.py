@@ -114,27 +114,14 @@ def staircase(plateau):
 def ring_deck(includes, band, vdd, plateau, name, step=RING_STEP):
     points, windows = staircase(plateau)
     pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-    bits = "".join(f"Vband{i} band{i} 0 {vdd if band >> i & 1 else 0}\n" for i in range(5))
+    initial = " ".join(f"v({node})={level:.4g}" for node, level in ring_bench.start_state(band, vdd).items())
     deck = f"""* ring band {band} over its control staircase, with its own loads
 {includes}
-Vdd vdd 0 {vdd}
+Vdd VDD 0 {vdd}
+Vss VSS 0 0
 Vctrl vctrl 0 pwl({pwl})
-{bits}
-xring vctrl band4 band3 band2 band1 band0 p n vdd 0 ring
-xout p n clkout vdd 0 outbuf
-Cload clkout 0 50f
-xtspc p n ck ckb vdd 0 tspc
-xtspc_count p n ckc ckcb vdd 0 tspc
-Cck ck 0 3f
-Cckb ckb 0 3f
-Cckc ckc 0 3f
-Cckcb ckcb 0 3f
-Cw_p p 0 {{cwire}}
-Cw_n n 0 {{cwire}}
-Cw_ck ck 0 {{cwire}}
-Cw_ckb ckb 0 {{cwire}}
-Cw_ckc ckc 0 {{cwire}}
-Cw_ckcb ckcb 0 {{cwire}}
+{ring_bench.band_bits(band)}x1 vctrl band4 band3 band2 band1 band0 p n VDD 0 ring
+{ring_bench.loads()}.ic {initial}
 .option method=trap
 .tran 1p {windows[-1][1]:.6e} 0 {step} uic
 .control
@@ -208,7 +195,7 @@ def ring_band(includes, band, vdd, folder, earlier):
 
 def ring_frequency(t, v, vdd, settle):
     """The ring bench's own frequency measurement over one plateau."""
-    return ring_bench.frequency(t, v, vdd, settle=settle, periods=RING_PERIODS)
+    return ring_bench.frequency(t, v, vdd, start=settle, periods=RING_PERIODS)
 
 
 # detector
@@ -231,7 +218,8 @@ def fit(folder, includes, corner, netlist):
                            PUMP_VCTRL, range(CODES), 1)
         preset = pool.submit(cp_bench.preset_taps, includes, spice.spiceinit(folder / "preset"), vdd)
         detector = pool.submit(pfd_reset, includes, spice.spiceinit(folder / "pfd"), vdd)
-        ring = ring_table(includes, vdd, spice.spiceinit(folder / "ring"), pool)
+        ring_folder = spice.spiceinit(folder / "ring")
+        ring = ring_table(includes + spice.bench_cells(ring_folder, ["INVx1"]), vdd, ring_folder, pool)
         up, down = pump.result()
         taps, resistances = preset.result()
         reset = detector.result()
