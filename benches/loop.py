@@ -111,7 +111,8 @@ def fit_setting(inc, folder, corner, netlist):
         detector = pool.submit(fit.pfd_reset, inc, spice.spiceinit(folder / "pfd"), vdd)
         scan = scan_bands(inc, folder / "scan", vdd, taps[1], pool)
         band = int(np.nanargmin(np.abs(scan - F_TARGET)))
-        row = fit.ring_row(inc, band, vdd, spice.spiceinit(folder / "ring"), scan[band])
+        ring_folder = spice.spiceinit(folder / "ring")
+        row = fit.ring_row(inc + spice.bench_cells(ring_folder, ["INVx1"]), band, vdd, ring_folder, scan[band])
         up, down = pump.result()
         reset = detector.result()
 
@@ -183,6 +184,8 @@ def core_deck(inc, cells, setup, stop, tmax, ref=(), pfd_release=None, ebrm_rele
                 + driven("rstb_ebrm", ebrm_source, "rstb_ebrm"))
 
     fixed = {node: preset for node in FILTER}
+    if state is None:
+        fixed.update(ring_bench.start_state(setup["band"], vdd, instance="xcore.xring"))
     fixed.update({f"xcore.{node}": value for node, value in (analog or {}).items()})
     kept = {node: value for node, value in (state or {}).items()
             if node not in fixed and not node.startswith("xcore.xlf.") and node != "xcore.preset"}
