@@ -12,6 +12,7 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -42,6 +43,11 @@ WORKERS = 2
 I_1X = 10.5e-6
 KVN_NOMINAL = 100e6
 TAP_STEP = 0.2
+
+# the chosen band's tuning curve, denser than the model bench's grid around the rest voltages,
+# because the curve bends between 0.2 and 0.5 V and a quadratic through three points misses the
+# local gain by up to 15%
+RING_LEVELS = (0.2, 0.3, 0.35, 0.4, 0.5)
 
 # transistor runs (s)
 EDGE = 20e-12
@@ -105,31 +111,37 @@ def fit_setting(inc, folder, corner, netlist):
     folder = Path(folder)
     vdd = corner["vdd"]
     lf = loop_filter(netlist, corner)
-    taps, resistances = cp_bench.preset_taps(inc, folder / "preset", vdd)
     with ThreadPoolExecutor(WORKERS) as pool:
-        pump = pool.submit(cp_bench.trim_currents, inc, folder / "pump", vdd, fit.PUMP_VCTRL, range(CODES), 1)
+        preset = pool.submit(cp_bench.preset_taps, inc, folder / "preset", vdd)
         detector = pool.submit(fit.pfd_reset, inc, spice.spiceinit(folder / "pfd"), vdd)
+        taps, resistances = preset.result()
         scan = scan_bands(inc, folder / "scan", vdd, taps[1], pool)
         band = int(np.nanargmin(np.abs(scan - F_TARGET)))
         ring_folder = spice.spiceinit(folder / "ring")
-        row = fit.ring_row(inc + spice.bench_cells(ring_folder, ["INVx1"]), band, vdd, ring_folder, scan[band])
-        up, down = pump.result()
+        row = fit.ring_row(inc + spice.bench_cells(ring_folder, ["INVx1"]), band, vdd, ring_folder,
+                           scan[band], RING_LEVELS)
         reset = detector.result()
 
-    # The testbench holds the band, so the other rows are the chosen band's row scaled to their
-    # own middle-tap frequency; they are never read.
+    # The testbench holds the band and the trim, so the other rows are the chosen band's row
+    # scaled to their own middle-tap frequency, and the other codes the measured code scaled by
+    # their nominal ratio; they are never read.
     ring = np.array([row * (f / scan[band]) if np.isfinite(f) else row for f in scan])
+    ratios = np.array([cp_bench.ideal_ratio(code) for code in range(CODES)])
+    nominal = np.outer(ratios, np.full(len(fit.PUMP_VCTRL), I_1X))
     params = ModelParameters(
         vdd=vdd, pfd_reset=reset, r1=lf["r1"], c1=lf["c1"], c2=lf["c2"], r3=lf["r3"], c3=lf["c3"],
         preset_tap=taps, preset_resistance=[r + lf["rpreset"] for r in resistances],
-        ring_vctrl=fit.RING_VCTRL, ring=ring, pump_vctrl=fit.PUMP_VCTRL, pump_up=up, pump_dn=down)
-
+        ring_vctrl=RING_LEVELS, ring=ring, pump_vctrl=fit.PUMP_VCTRL, pump_up=nominal, pump_dn=nominal)
     kvco_over_n = (params.ring_frequency(band, taps[2]) - params.ring_frequency(band, taps[0])) / TAP_STEP / RATIO
+    trim = trim_code(kvco_over_n)
+    up, down = cp_bench.trim_currents(inc, folder / "pump", vdd, fit.PUMP_VCTRL, [trim], 1)
+    params = replace(params, pump_up=np.outer(ratios / ratios[trim], up[0]),
+                     pump_dn=np.outer(ratios / ratios[trim], down[0]))
+
     try:
         v0 = params.rest_voltage(band, F_TARGET)
     except ParameterError as error:
         raise MeasureError(str(error)) from None
-    trim = trim_code(kvco_over_n)
     return {"vdd": vdd, "band": band, "trim": trim, "v0": v0, "kvco": params.ring_gain(band, v0),
             "kvco_over_n": kvco_over_n, "icp": params.icp(trim, v0), "params": params, "scan": scan,
             "taps": taps, "band_tap": scan[band]}
@@ -515,7 +527,12 @@ def judge(folder, setup, opened, wave, params_path, binary, stop, step, hold):
     if ref_edges.size != planned.size:
         raise MeasureError(f"{ref_edges.size} REF edges at the detector, {planned.size} driven")
     step_at = ref_edges[STEP_EDGE] - PERIOD / 2
-    hold_start = stop - hold
+    # the window starts half a period before the REF edge HOLD before the last one, so it holds
+    # whole pattern periods however the last edge falls against the end of the run
+    cycles = int(round(hold / PERIOD))
+    if ref_edges.size < cycles + STEP_EDGE + PATTERN:
+        raise MeasureError(f"{ref_edges.size} REF edges, too few for a step and a hold window of {cycles}")
+    hold_start = ref_edges[-cycles] - PERIOD / 2
     lock = measure.lock_figures(ref_edges, fb_edges, out_edges, F_TARGET, step_at, hold_start, stop)
     note(f"first FB edge {(fb_edges[0] - opened['first_fb']) * 1e12:+.2f} ps from its prediction, "
          f"REF at the detector {(ref_edges[0] - planned[0]) * 1e12:+.2f} ps from its plan")
@@ -570,7 +587,7 @@ def main():
     loop.add_argument("--corner", help="run on its own at this corner")
     loop.add_argument("--stop", type=float, default=STOP, help="length of the closed-loop run (s)")
     loop.add_argument("--step", type=float, default=STEP, help="reference phase step (s)")
-    loop.add_argument("--hold", type=float, default=HOLD, help="hold window at the end of the run (s)")
+    loop.add_argument("--hold", type=float, default=HOLD, help="hold window at the end of the run, a whole number of REF periods (s)")
     loop.add_argument("--options", default="", help="extra ngspice options of the transistor runs")
     loop.add_argument("--tmax", type=float, default=TMAX, help="maximum time step of the transistor runs (s)")
     loop.add_argument("--tag", default="", help="suffix of the run folder")

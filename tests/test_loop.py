@@ -143,6 +143,40 @@ def test_model_rest_state_stays_put():
     assert np.allclose(out[-1], [0.3, 0.3, 0.3, 0.0], atol=1e-12)
 
 
+PRESENT = dict(icp=11e-6, kvco=0.96e9, r1=12e3, c1=70e-12, c2=1.2e-12, r3=27e3, c3=0.3e-12)
+
+
+def healthy(step, stop=110e-9):
+    loop = Loop(**PRESENT)
+    ref = 1.5e-9 + np.arange(28) * 4e-9
+    step_at = ref[5] - 2e-9
+    return bench.healthy_lock(loop, ref, step, step_at, stop - 40e-9, stop), loop, ref
+
+
+def test_healthy_lock_reads_the_step_tail():
+    figures, loop, ref = healthy(50e-12)
+    # a later reference makes FB lead, and the loop slows the ring while the lead decays
+    after = ref[5:] - ref[5]
+    error = phase_step(loop, [0.0] * 4, 0.0, 50e-12, after)
+    hold = ref[5:] >= 70e-9
+    first, last = np.flatnonzero(hold)[[0, -1]]
+    slope = (error[last] - error[first]) / (after[last] - after[first])
+    assert figures["freq_error_pct"] == pytest.approx(-100 * slope, rel=1e-3)
+    assert figures["freq_error_pct"] < 0
+    assert figures["phase_error_ps"] == pytest.approx(-1e12 * error[hold][:5].mean(), rel=1e-3)
+    assert 10 < figures["phase_error_ps"] < 50
+
+
+def test_healthy_lock_scales_with_the_step_and_its_sign():
+    small, _, _ = healthy(25e-12)
+    large, _, _ = healthy(50e-12)
+    late, _, _ = healthy(-50e-12)
+    assert large["freq_error_pct"] == pytest.approx(2 * small["freq_error_pct"], rel=1e-3)
+    assert late["freq_error_pct"] == pytest.approx(-large["freq_error_pct"], rel=1e-3)
+    assert large["phase_error_ps"] == pytest.approx(2 * small["phase_error_ps"], rel=1e-3)
+
+
+
 @pytest.mark.parametrize("r_word", [-19, -24, -43])
 def test_pulse_pattern_matches_the_rtl(tmp_path, r_word):
     period = 5 - r_word
