@@ -20,7 +20,7 @@ def main(source, target):
     top.plot(run["time"] * 1e9, run["vctrl"] * 1e3, lw=0.6, label="transistors")
     top.plot(run["model_time"] * 1e9, run["model_vctrl"] * 1e3, lw=1.0, label="real-number model")
     top.set_ylabel("VCTRL (mV)")
-    top.set_title(f"Loop at 2.4 GHz, {run['corner']}: {run['run']}", fontsize=8)
+    top.set_title(f"Loop at 2.4 GHz, transistors against the real-number model\n{run['run']}", fontsize=8)
 
     bottom.plot(ref[2:-2] * 1e9, sliding_means(error, 5) * 1e12, lw=1.2, label="transistors")
     known = ~np.isnan(model)

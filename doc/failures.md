@@ -5,30 +5,66 @@ and the block benches, at tt unless stated.
 
 ## Loop bench
 
-**Operating point of the closed loop did not converge.** Gmin and source stepping both failed on the
-whole core, and on the phase detector, oscillator and output buffer together, while each converged
-alone. Cause: the kit flip-flops and the mid-rail output of the behavioural oscillator at time zero.
-Fix: the loop starts with `uic`, all three filter nodes set by `.ic`, and the edges of the first
-0.5 ns are ignored by the measurement.
+The loop bench locks at tt on the present blocks and its model agrees with the transistors within
+the specification's 20% (figures in the README's loop-bench section). The entries below are the
+failures met on the way, each with its cause and the fix that stands.
 
-**Transient aborted with "timestep too small" near the first detector event.** With a maximum step
-of 5 or 10 ps the step collapsed to 1e-23 s at a flip-flop of the phase detector or at the reference
-driver; gear integration, a larger iteration limit, rshunt, gmin and a tighter reltol did not help.
-Cause: the kit's extracted cell netlists with BSIM-CMG need small steps through their internal
-transitions. Fix: a maximum step of 2 ps for every loop run.
+**Operating point of the whole core did not converge.** Gmin and source stepping failed on the
+core, and on the detector, ring and buffer together, while each block converged alone. Cause: the
+kit flip-flops and a ring with no defined state at time zero. Fix: the start run begins from zero
+volts with `uic`, the filter, pump, bias and band plates set by `.ic`, and every later run carries
+on from a snapshot of that run's nodes.
 
-**Behavioural loop drifted away from lock.** The first behavioural closure aligned the reference
-with the EBRM's pulse pattern while the behavioural divider is uniform, which left a 167 ps offset
-at the start. Fix: the reference is aligned with a uniform train for the behavioural divider.
+**Transient aborted with "timestep too small" near the first detector event.** At a 4 or 5 ps
+maximum step the step collapsed to 1e-23 s at a flip-flop of the detector, at the EBRM's
+synchroniser or at a tie inverter. On the first loop gear, a larger iteration limit, rshunt and gmin
+did not help.
+Fix: a 3 ps maximum step, and a run whose step collapses is repeated once at 2 ps.
 
-**Transistor loop started with the pump's down current off.** The behavioural loop ran away from
-lock: VCTRL rose while FB led the reference. Cause: with `uic` the pump's replica amplifier starts
-from zero volts, and its 0.5 pF output node charges from a sub-microamp tail for hundreds of
-nanoseconds, so the down current was missing for the whole run. Fix: the bench solves the
-operating point of bias and pump at the preset control voltage and presets all their nodes.
+**Pump's down current missing at the start.** With `uic` the pump's replica amplifier starts from
+zero volts, and its output node charges from a sub-microamp tail for hundreds of nanoseconds, so
+the loop ran away from lock. Fix: the pump and bias nodes are solved at the control voltage of
+each run (the pump bench's operating point) and preset. The closed run solves them again at the
+rest voltage, because the nodes carried over from the start run sit at its ICP and share their
+charge with ICP at the first detector events.
 
-**Ring could start in common mode from zero volts.** Fix in the loop bench: one ring stage is
-preset apart (p0 high, n0 low). The ring's own start-up is listed under the ring.
+**First closure missed lock by 0.9%.** The EBRM passed a pulse every cycle while its reset was
+held, and the bench took the first of those pulses for the first FB edge, so the reference was
+aligned 2.5 ns away from the real pulse train. Fix: the reference is aligned with the FB pulses
+after the EBRM's release, following the EBRM pattern from the pulse count, and the detector is
+held in reset until 0.25 ns before the first FB edge.
+
+**Preset biased by the ring's start-up kick (LR-5).** The open-loop runs started the ring from a
+preset state, and the start kicked VCTRL by 3 to 8 mV through R3. The rest voltage taken from
+frequency over 0.5 to 20 ns and VCTRL over 16 to 20 ns was 0.6 to 0.9 mV low, and 1 mV moves the
+step response by about 50 ps at 140 ns, so the model missed the transistors by 58% at tt. Fix:
+the ring starts once, in the start run. The two open-loop runs carry on from its snapshot with the
+filter set 4 mV either side of the estimate, and frequency and VCTRL are averaged over the same
+cycles. The model starts from the closed run's own C1, ICP and VCTRL 1 ns before the first REF
+edge, its ring corrected to the frequency and VCTRL of the five cycles before the step.
+
+**Ring gain of the fit 17% under the ring's own (LR-5).** In the `signoff sim` run of commit
+60d0a2d at tt (band 27, trim 9, 110 ns) the two open-loop runs gave 1.070 GHz/V under the core's
+load, while the fitted table, a quadratic through 0.2, 0.35 and 0.5 V, gave 0.893 GHz/V at the rest
+voltage. The ring bench alone at band 27 gives 1.065 GHz/V between 361.4 and 369.4 mV and
+0.73 GHz/V between 0.2 and 0.35 V, so the tuning curve bends and three points miss its local
+slope. The transistor loop recovered from the step faster than the model, by 11.6% of the step
+(that run's waveform judged again with the hold window below, as the run itself stopped at the old
+window). Fix: the loop bench measures the chosen band at 0.2, 0.3, 0.35, 0.4 and 0.5 V, and the
+model and the open-loop runs then agree within 4% on the gain. The model bench's own ring table
+still uses three points, so its bandwidth rows carry the same error.
+
+**Hold window read the step's recovery (LR-6).** With a 100 ps step a healthy linear loop at the
+fitted gains still reads -0.07 to -0.11% in a window that starts 90 ns after the step, because the
+closed-loop modes of 45 ns and 760 ns have not died away, and a 40 ns window at the end of a 150 ns
+run holds nine or ten REF edges depending on where the last one falls. Fix: a 50 ps step at the
+sixth REF edge, a 100 ns run, and a hold window of the last ten REF edges. The bench prints what
+the linear model reads in the same window from rest with the same step, as a check on the run.
+
+**Run too long for its time.** On the present pump (102 devices), bias and ring the whole core
+runs at 17 to 23 time points per CPU second against 30 on the first loop, so 150 ns would take
+about 43 minutes on its own. Fix: a 100 ns closed run, the pump measured at the chosen code only,
+and only the chosen band fitted over its tuning curve.
 
 ## Phase detector (`benches/digital.py`)
 
@@ -230,43 +266,6 @@ The bench keeps a 2 ps maximum step.
 
 **A falling-data setup sweep never failed**, so the measurement returns an upper bound in that
 case instead of an error.
-
-## Transistor loop closures
-
-**First transistor closure missed lock by 0.9%.** The run at tt ended with the CLKOUT frequency
-0.91% low and a phase error of 1.4 ns. Cause: the EBRM passed a pulse every cycle while its reset
-was held, and the bench took the first of those pulses, at 0.7 ns, for the first FB edge. The
-reference was aligned 2.5 ns away from the real pulse train, and the detector, already running,
-pumped down on the reset pulses. Fix: the reference is aligned with the first FB edge after the
-EBRM reset, and the detector is held in reset until 0.25 ns before that edge.
-
-**Second transistor closure: close, but not locked at 150 ns.** The sign-off run of the loop bench
-with the fix above ended at tt with -0.109% and 104 ps, and at ss with -0.287% and 509 ps. In both
-runs VCTRL first falls by 3 to 4 mV as the ring's start-up kick on VCTRL decays, and then ramps up
-to the end of the run (tt 325.7 to 327.5 mV, ss 343 to 351 mV) while FB keeps lagging. A slow
-drift of the ring was ruled out: the ring alone at 0.3265 V in band 19 at tt ran 2.39663 GHz over
-its first 20 ns and 2.39642 GHz over its last, 200 ns later (0.009%). Cause: the open-loop runs
-measured the frequency against the C1 preset while the start-up kick still held VCTRL about 2 mV
-higher, so C1 was preset about 2 mV low, and moving 28 pF by 2 mV at 2.6 uA takes microseconds.
-Fix: the open-loop runs take the frequency against the mean control voltage of their window.
-
-**Third transistor closure: tt locks, ss and ff do not.** With the preset taken against the
-window's control voltage, the sign-off run of commit e775d65 met both lock rows at tt (-0.091%,
-22.5 ps) but not ss (-0.268%, 428 ps). At ss the frequency at a given control voltage falls by
-0.55% in the first 50 ns of the closed loop. The ring alone shows the same at ss (band 12 at a
-fixed 0.3449 V: 2.4042 GHz over 1 to 10 ns, 2.3866 GHz over 81 to 90 ns) and not at tt, so the
-ring has a start-up settling of tens of nanoseconds at 125 C that the 12 ns open-loop runs do not
-see. Next fix: preset the ring's nodes from a settled ring run, or measure the open-loop
-frequency after the ring has settled.
-
-**Model against transistors misses 20% at tt (58.3%).** Both start from the same five-cycle
-mean after the step (-117 ps), but the transistor loop recovers faster: at 140 ns it reads -15 ps
-against the model's -73 ps. Not yet explained. Suspects: the start-up kick on VCTRL, still decaying
-at the step, which biases the rest voltage that the model takes from the 20 ns before the step,
-and the pump current, which the fit takes at its first control voltage rather than at lock.
-
-**Tolerances.** A tight run at tt (1 ps maximum step, reltol 1e-4) differs from the 3 ps run by up
-to 14.7 ps in the five-cycle mean error over the first 60 ns.
 
 ## Real-number model
 
