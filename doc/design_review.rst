@@ -94,8 +94,8 @@ later, and the row stays in ``signoff/pending`` until then.
    * - DR-11
      - A model comparison dominated by the preset: 1 mV of preset error makes 20 ps.
      - medium
-     - A 100 ps step, with preset residues under 5% of the response, and the model starts from the
-       transistor run's filter state and frequency at the step.
+     - A 50 ps step, and the model starts from the transistor run's own filter state, with its ring
+       corrected to the run's frequency and VCTRL over the cycles before the step.
      - Loop bench (``step_error_pct``).
    * - DR-12
      - Loop gain at 50 MHz of -40 dB at ff, and a full input period of EBRM error, give -34 dBc.
@@ -129,7 +129,21 @@ later, and the row stays in ``signoff/pending`` until then.
        a flat 150 ps error and passes, while a good loop still settling fails for steps above 165 ps.
      - high
      - ``phase_error_ps`` is the larger of the hold window's peak-to-peak of five-cycle means and their
-       largest departure from the five-cycle mean before the step. The step is 100 ps.
+       largest departure from the five-cycle mean before the step. The step is 50 ps.
      - ``tests/test_measure.py`` (a flat, uncorrected step reads 100 ps) and
        ``tests/test_loop_cases.py`` (the behavioural loop with the pump output left open, a patch
        applied to a copy, reads over 80 ps while the clean loop passes).
+   * - LR-5
+     - The model missed the transistors by 58% at tt: the rest voltage mixed VCTRL over 16 to 20 ns
+       with frequency over 0.5 to 20 ns while the ring's start-up kick decayed.
+     - high
+     - The ring starts once; the open-loop runs carry on from its snapshot and take frequency and VCTRL
+       over the same cycles; the model starts from the closed run's own state, and the chosen band's
+       tuning curve is measured at five control voltages.
+     - Loop bench ``step_error_pct``.
+   * - LR-6
+     - The hold window read the step's recovery slope, so a healthy loop could fail ``freq_error_pct``.
+     - medium
+     - A 50 ps step at the sixth REF edge, a 100 ns run, and the hold window over the last ten REF
+       edges; the bench prints the linear model's figures in the same window.
+     - Loop bench ``freq_error_pct`` and ``phase_error_ps``; ``tests/test_loop.py`` (healthy-lock figures).
