@@ -225,7 +225,8 @@ echo DECK_DONE
 
 
 def run_core(inc, folder, setup, stop, **deck):
-    """Run the core; a collapsed time step is retried once with a 2 ps maximum step."""
+    """Run the core; a collapsed time step is retried once with a 2 ps maximum step, which the
+    later runs of the bench keep."""
     folder = spice.spiceinit(Path(folder))
     tmax, options = setup["tmax"], setup["options"]
     cells = spice.bench_cells(folder, ["INVx1"])
@@ -237,7 +238,7 @@ def run_core(inc, folder, setup, stop, **deck):
             raise
         note(f"{folder.name}: time step collapsed at {tmax * 1e12:.0f} ps, run again at "
              f"{TMAX_RETRY * 1e12:.0f} ps")
-        tmax = TMAX_RETRY
+        tmax = setup["tmax"] = TMAX_RETRY
         log = spice.run("core", core_deck(inc, cells, setup, stop, tmax, options=options, **deck), folder)
     wave = spice.read_wrdata(folder / "core.dat", list(PROBES))
     wave["seconds"] = time.time() - started
