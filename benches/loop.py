@@ -474,6 +474,8 @@ def loop_bench(args):
     corner = spice.corner()
     netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
     cpu = {}
+    # the commit as the run starts, as the tree can move on while it runs
+    label = run_label(args, corner)
     started = fit.cpu_seconds()
 
     # setting and model parameters
@@ -503,7 +505,7 @@ def loop_bench(args):
     mark = fit.cpu_seconds()
     figures, trace = judge(folder, setup, opened, wave, params_path, binary, args.stop, args.step, args.hold)
     cpu["model"] = fit.cpu_seconds() - mark
-    np.savez_compressed(folder / "loop.npz", corner=corner["name"], run=run_label(args, corner), **trace)
+    np.savez_compressed(folder / "loop.npz", corner=corner["name"], run=label, **trace)
     note("CPU seconds: " + ", ".join(f"{name} {value:.0f}" for name, value in cpu.items())
          + f"; closed-loop transient {wave['cpu']:.0f} s at a {wave['tmax'] * 1e12:.0f} ps maximum step")
     for name, value in figures.items():
