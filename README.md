@@ -28,6 +28,8 @@ the CPU time below).
 | Loop at tt: frequency error over the hold window | -0.055 % | 0.1 % | `signoff sim signoff/dawrim.toml loop --corner tt` of commit b481328 | transistors |
 | Loop at tt: five-cycle phase error, hold window | 33.1 ps | 50 ps | same | transistors |
 | Loop at tt: model against transistors on a 50 ps step | 2.0 % | 20 % | same | real-number model, transistors |
+| Loop at ss: frequency error, phase error, model | -0.056 %, 37.9 ps, 1.95 % | as above | `signoff sim signoff/dawrim.toml loop --corner ss` of commit b481328 | transistors, real-number model |
+| Loop at ff | not run to its end (see Loop bench) | as above | | |
 | Ring, slowest band at 0.2 V (tt / ss / ff) | 1.20 / 0.70 / 2.10 GHz | at most 2.4 | `benches/ring.py --corner CORNER` | transistors |
 | Ring, fastest band at 0.5 V (tt / ss / ff) | 6.90 / 5.13 / 8.74 GHz | at least 4.8 | same | transistors |
 | Ring, worst overlap of adjacent bands (tt / ss / ff) | 5.8 / 4.4 / 6.4 % | at least 3 | same | transistors |
@@ -156,20 +158,25 @@ every block (transistors), one ngspice thread a run.
 | Corner, commit | Band, trim | Rest voltage, gain under load | freq_error_pct | phase_error_ps | step_error_pct | Linear model from rest |
 |---|---|---|---|---|---|---|
 | tt, b481328 | 27, 8 | 366.17 mV, 1.028 GHz/V (fit 1.070) | -0.055 | 33.1 | 2.0 | -0.052 %, 33.1 ps |
+| ss, b481328 | 21, 9 | 364.00 mV, 1.046 GHz/V (fit 1.059) | -0.056 | 37.9 | 1.95 | -0.054 %, 35.7 ps |
 
-| Part (CPU seconds) | tt |
-|---|---|
-| Fit, two runs at a time | 575 |
-| Start run, 9 ns | 180 |
-| Open-loop runs, 2 x 3.5 ns side by side | 139 |
-| Closed loop, 100 ns (with the model's build) | 1685 |
-| Model runs and judging | under 1 |
-| Wall time of the bench | 37.8 min |
+| Part (CPU seconds) | tt | ss |
+|---|---|---|
+| Fit, two runs at a time | 575 | 557 |
+| Start run, 9 ns | 180 | 143 |
+| Open-loop runs, 2 x 3.5 ns side by side | 139 | 186 |
+| Closed loop, 100 ns (with the model's build) | 1685 | 1806 |
+| Model runs and judging | under 1 | under 1 |
+| Wall time of the bench | 37.8 min | 39.1 min |
 
-The closed loop at tt ran 33,661 time points at 20.5 points per CPU second, with three of this
-project's ngspice runs and other work on the eight cores. The bench's time-out in
-`signoff/dawrim.toml` is 50 minutes. A corner whose closed loop collapses at 3 ps and is repeated at
-2 ps would take past it.
+The closed loop ran 33,661 time points at 20.5 points per CPU second at tt and 19.0 at ss, with
+three of this project's ngspice runs and other work on the eight cores. The bench's time-out in
+`signoff/dawrim.toml` is 50 minutes.
+
+At ff every run of the core collapses its time step at 3 ps within its first nanosecond, and the
+bench repeats it at 2 ps. The closed loop then needs about 50,000 points, about 44 minutes, and the
+bench about 57, past its time-out, so ff has no sign-off figure yet. The collapse is listed in the
+failure notes under Loop bench.
 
 The tolerances were last checked against a tight run (1 ps, reltol 1e-4, `make tolerance`) on the
 first loop, where the five-cycle mean error differed by up to 14.7 ps over 60 ns. That check has

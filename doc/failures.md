@@ -5,9 +5,22 @@ and the block benches, at tt unless stated.
 
 ## Loop bench
 
-The loop bench locks at tt on the present blocks and its model agrees with the transistors within
-the specification's 20% (figures in the README's loop-bench section). The entries below are the
-failures met on the way, each with its cause and the fix that stands.
+The loop bench locks at tt and ss on the present blocks, and its model agrees with the transistors
+within 2% of the step, against the specification's 20% (figures in the README's loop-bench
+section). At ff the bench does not finish within its time, because its runs need a 2 ps step (the
+first entry below). The other entries are failures met on the way, each with its cause and the fix
+that stands.
+
+**At ff the time step collapses at 3 ps (open).** In the `signoff sim` run of commit b481328 at ff
+(band 31, every band bit high, trim 7) the start run and both open-loop runs stopped with "timestep
+too small" within their first nanosecond and ran again at 2 ps. The open-loop deck run again at
+3 ps stops at 0.36 ns at the band net or at the drain of its tie inverter, with the extracted
+INVx1, with INVx3, and with the kit's schematic inverter alike. A wire load on every tie net,
+rshunt 1e10, gmin 1e-10 and trap damping (xmu 0.2 to 0.01) did not help. The ring bench runs this
+ring at ff with steps of a 64th of a period, well under 2 ps, so the ring's band inputs are the
+likely cause. At 2 ps the 100 ns closed loop takes about 44 minutes and the bench about 57, past its
+50-minute time-out. Open: a 3 ps step on this ring at ff, or a shorter run that still settles.
+
 
 **Operating point of the whole core did not converge.** Gmin and source stepping failed on the
 core, and on the detector, ring and buffer together, while each block converged alone. Cause: the
