@@ -117,8 +117,8 @@ drivers.
 4. Closed loop. The run carries on from the same state with the filter at the rest voltage and the
    pump and bias solved again there. REF follows the predicted FB train, EBRM pattern included,
    the detector is released 0.25 ns before the first FB edge, and REF is delayed by 50 ps from its
-   sixth edge on. The run lasts 100 ns at a 3 ps maximum step, and a run whose step collapses is
-   repeated at 2 ps.
+   sixth edge on. The run lasts 100 ns at a 3 ps maximum step. A run whose step collapses is
+   repeated at 2 ps, and the bench's later runs keep that step.
 5. Model. The model starts 1 ns before the first REF edge from the run's C1, ICP and VCTRL, with its
    ring corrected so that the run's frequency and VCTRL over the five cycles before the step agree.
    A first model run gives its EBRM pattern, and a second shifts its reference by whole periods and
