@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from dawrim import spice
-from dawrim.measure import MeasureError, edge_times, mean_frequency
+from dawrim.measure import MeasureError, edge_times, mean_frequency, window_mean
 from dawrim.stimulus import held
 from tools import ring_netlist
 
@@ -31,6 +31,7 @@ STAGES = ["p0", "p1", "p2", "p3", "p4"]
 DRIFT_STOP = 100e-9
 DRIFT_EARLY = (5e-9, 10e-9)
 DRIFT_LATE = (95e-9, 100e-9)
+KICK_WINDOW = (0.5e-9, 1.5e-9)
 
 # loads: the output buffer drives 50 fF; the EBRM prescaler drives ten flip-flop and one
 # clock-gate pins on Q and one clock gate on QB; the count prescaler one flip-flop pin.
@@ -214,9 +215,9 @@ def ring_nodes(start, vdd):
     raise ValueError(f"unknown start {start}")
 
 
-def deck(includes, band, vctrl, stop, step, start, vdd, wave):
+def deck(includes, band, vctrl, stop, step, start, vdd, wave, preset=None):
     state = start_state(band, vdd, start)
-    state["vctrl"] = vctrl
+    state["vctrl"] = vctrl if preset is None else preset
     initial = " ".join(f"v({node})={level:.4g}" for node, level in state.items())
     return f"""* ring band {band} at {vctrl} V, {start} start
 {includes}
@@ -231,7 +232,7 @@ X1 vctrl band4 band3 band2 band1 band0 p n vring 0 ring
 .tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p uic
 .control
 run
-wrdata {wave} v(p) v(n) i(Vring) v(x1.p0) v(x1.p1) v(x1.p2) v(x1.p3) v(x1.p4)
+wrdata {wave} v(p) v(n) i(Vring) v(vctrl) v(x1.p0) v(x1.p1) v(x1.p2) v(x1.p3) v(x1.p4)
 echo DECK_DONE
 .endc
 .end
@@ -243,14 +244,15 @@ def guess(band, vdd):
     return 5.6e9 * 0.968 ** band * (vdd / 0.7) ** 4
 
 
-def simulate(includes, band, vctrl, folder, vdd, start, stop=None, f_guess=None):
+def simulate(includes, band, vctrl, folder, vdd, start, stop=None, f_guess=None, preset=None, tag=""):
     """Run one band in a folder of its own and return its waveform.
 
     The step is a 64th of a period. A run that ends too early is repeated
     long enough, one whose step proves too coarse is repeated finer, and one
-    that aborts is repeated at half the step.
+    that aborts is repeated at half the step. PRESET is VCTRL's initial
+    voltage when it differs from VCTRL, the filter's input.
     """
-    name = f"ring_{start}_{band}_{vctrl:.3f}"
+    name = f"ring_{start}_{band}_{vctrl:.3f}{tag}"
     folder = spice.spiceinit(Path(folder) / name)
     cells = spice.bench_cells(folder, ["INVx1"])
     f = f_guess or guess(band, vdd)
@@ -258,14 +260,15 @@ def simulate(includes, band, vctrl, folder, vdd, start, stop=None, f_guess=None)
     length = stop or START + (PERIODS + 2) / f
     for attempt in range(4):
         try:
-            spice.run(name, deck(includes + cells, band, vctrl, length, step, start, vdd, "wave.data"), folder)
+            spice.run(name, deck(includes + cells, band, vctrl, length, step, start, vdd, "wave.data", preset),
+                      folder)
         except spice.SimulationError:
             # the kit's models abort now and then at a large step
             if attempt == 3 or step <= STEP_MIN:
                 raise
             step = max(STEP_MIN, step / 2)
             continue
-        wave = spice.read_wrdata(folder / "wave.data", ["p", "n", "i"] + STAGES)
+        wave = spice.read_wrdata(folder / "wave.data", ["p", "n", "i", "vctrl"] + STAGES)
         edges = edge_times(wave["time"], wave["p"], vdd / 2)
         edges = edges[edges >= START]
         if edges.size < 2:
@@ -330,11 +333,28 @@ def sweep(includes, folder, vdd, bands=BANDS, vctrls=(VCTRL_LOW, VCTRL_HIGH), st
         return list(pool.map(_job, jobs))
 
 
+def kick(t, vctrl, preset, window=KICK_WINDOW):
+    """Mean VCTRL over WINDOW above its initial voltage PRESET."""
+    return window_mean(t, vctrl, *window) - preset
+
+
 def drift_run(includes, band, folder, vdd):
+    """Drift at a fixed VCTRL, and VCTRL's own move between the two windows.
+
+    The ring's start from zero lifts VCTRL by about 2 mV through C3, and the
+    lift decays through R3 over tens of nanoseconds, which alone moves the
+    frequency by 0.05%. A short run measures the lift, and the drift run
+    starts VCTRL that much below the filter's input.
+    """
+    short = simulate(includes, band, VCTRL_MID, folder, vdd, "zero", stop=KICK_WINDOW[1],
+                     f_guess=guess(band, vdd), tag="_kick")
+    lift = kick(short["time"], short["vctrl"], VCTRL_MID)
     wave = simulate(includes, band, VCTRL_MID, folder, vdd, "zero", stop=DRIFT_STOP,
-                    f_guess=guess(band, vdd))
-    complementary(wave["time"], wave["p"], wave["n"], vdd)
-    return drift(wave["time"], wave["p"], vdd)
+                    f_guess=guess(band, vdd), preset=VCTRL_MID - lift)
+    t = wave["time"]
+    complementary(t, wave["p"], wave["n"], vdd)
+    move = window_mean(t, wave["vctrl"], *DRIFT_LATE) - window_mean(t, wave["vctrl"], *DRIFT_EARLY)
+    return drift(t, wave["p"], vdd), lift, move
 
 
 def _slope(args):
@@ -397,7 +417,10 @@ def main():
         gains = list(slopes)
         spice.figure("kvco_n_min_mhz_v", min(gains) / 1e6)
         spice.figure("kvco_n_max_mhz_v", max(gains) / 1e6)
-        spice.figure("drift_pct", drifting.result())
+        change, lift, move = drifting.result()
+        spice.figure("drift_pct", change)
+        spice.figure("kick_mv", 1e3 * lift)
+        spice.figure("drift_vctrl_mv", 1e3 * move)
 
 
 if __name__ == "__main__":

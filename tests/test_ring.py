@@ -186,6 +186,19 @@ def test_drift_needs_the_late_window():
         ring.drift(t, v, VDD)
 
 
+def test_kick_of_known_lift_both_signs():
+    t = np.linspace(0, 2e-9, 401)
+    decay = np.exp(-t / 15e-9)
+    assert ring.kick(t, 0.35 + 2e-3 * decay, 0.35) == pytest.approx(2e-3 * np.exp(-1e-9 / 15e-9), rel=1e-3)
+    assert ring.kick(t, 0.35 - 1e-3 * decay, 0.35) == pytest.approx(-1e-3 * np.exp(-1e-9 / 15e-9), rel=1e-3)
+
+
+def test_kick_needs_its_window():
+    t = np.linspace(0, 1e-9, 201)
+    with pytest.raises(MeasureError):
+        ring.kick(t, np.full(t.size, 0.35), 0.35)
+
+
 # band figures
 
 def test_figures_known_table():

@@ -3,6 +3,7 @@
 
 import json
 import sys
+from pathlib import Path
 
 import matplotlib
 
@@ -16,8 +17,9 @@ VCTRLS = (0.2, 0.35, 0.5)
 
 
 def main():
-    folder = spice.ROOT / "build/dev/ring/tt"
-    includes = spice.standalone(folder, "tt", ["ring"])
+    # a ring bench run folder at tt, by default the standalone one
+    folder = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else spice.ROOT / "build/dev/ring/tt"
+    includes = spice.standalone(folder, "tt", ["ring", "tspc", "outbuf", "lf"])
     vdd = spice.corners()["tt"]["vdd"]
 
     # reuse the bench's 0.2 and 0.5 V runs when they are there
@@ -25,8 +27,8 @@ def main():
     table = {}
     if saved.exists():
         for band, row in json.loads(saved.read_text()).items():
-            for vctrl, (f, _) in row.items():
-                table.setdefault(int(band), {})[float(vctrl)] = f
+            for vctrl, values in row.items():
+                table.setdefault(int(band), {})[float(vctrl)] = values[0]
     todo = [v for v in VCTRLS if any(v not in table.get(b, {}) for b in ring.BANDS)]
     for band, vctrl, value, error in ring.sweep(includes, folder, vdd, vctrls=todo) if todo else []:
         if error:
