@@ -31,6 +31,7 @@ def main(argv=None):
         sub = spice.spiceinit(folder / name)
         for figure, value in GROUPS[name](sub, includes, corner):
             spice.figure(figure, value)
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

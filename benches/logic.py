@@ -159,6 +159,7 @@ def main(argv=None):
 
     spice.figure("failures", model_failures(folder), "{:d}")
     spice.figure("reset_unknowns", reset_unknowns(folder), "{:d}")
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

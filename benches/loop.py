@@ -321,10 +321,10 @@ def model_bench(args):
     started = time.time()
     params = fit.fit(folder / "fit", inc, corner, netlist)
     path = params.write(folder / "model_parameters.txt")
-    note(f"fit at {corner['name']}: {time.time() - started:.0f} s wall, {fit.cpu_seconds():.0f} s CPU")
+    note(f"fit at {corner['name']}: {time.time() - started:.0f} s wall, {spice.cpu_seconds():.0f} s CPU")
     binary = sim.build("sweep_tb", folder / "model")
     run = sim.run_sweep(binary, path, folder / "sweep", MODEL_WORDS, wait=RELOCK_WAIT)
-    note(f"model built and run: {time.time() - started:.0f} s wall, {fit.cpu_seconds():.0f} s CPU in all")
+    note(f"model built and run: {time.time() - started:.0f} s wall, {spice.cpu_seconds():.0f} s CPU in all")
 
     for setting in run.settings:
         lock = setting["lock_time"]
@@ -363,6 +363,7 @@ def model_bench(args):
         spice.figure(f"band_{name}", setting["band"], "{:d}")
         spice.figure(f"trim_{name}", setting["trim"], "{:d}")
         spice.figure(f"vctrl_{name}_mv", setting["vctrl"] * 1e3, "{:.1f}")
+    spice.figure("cpu_s", spice.cpu_seconds())
     if problems:
         raise MeasureError("; ".join(problems))
 

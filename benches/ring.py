@@ -421,6 +421,7 @@ def main():
         spice.figure("drift_pct", change)
         spice.figure("kick_mv", 1e3 * lift)
         spice.figure("drift_vctrl_mv", 1e3 * move)
+    spice.figure("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

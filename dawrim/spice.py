@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -140,6 +141,13 @@ def measured(log, name):
     if not match:
         raise SimulationError(f"no value for {name} in the log")
     return float(match.group(1))
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def figure(name, value, fmt="{:.6g}"):

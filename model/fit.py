@@ -6,7 +6,6 @@ run folder; with --corner it runs on its own into build/dev/fit/CORNER.
 
 import argparse
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -229,12 +228,6 @@ def fit(folder, includes, corner, netlist):
         ring_vctrl=RING_VCTRL, ring=ring, pump_vctrl=PUMP_VCTRL, pump_up=up, pump_dn=down)
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main():
     parser = argparse.ArgumentParser(description="Fit the real-number model at one corner.")
     parser.add_argument("--corner", help="run on its own at this corner")
@@ -261,7 +254,7 @@ def main():
                                        f"Regenerate with: {command}"])
     else:
         path = params.write(folder / "model_parameters.txt")
-    note(f"fit at {corner['name']}: {time.time() - started:.0f} s wall, {cpu_seconds():.0f} s CPU, "
+    note(f"fit at {corner['name']}: {time.time() - started:.0f} s wall, {spice.cpu_seconds():.0f} s CPU, "
          f"parameters in {path}")
 
 if __name__ == "__main__":
