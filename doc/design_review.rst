@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, and the findings below changed it.
-A second reading of the plan added the cases R-1 to R-3. Each row names the failing case, its severity,
-the fix, and the test or run that covers it. "Not built yet" means the part that carries the fix comes
-later, and the row stays in ``signoff/pending`` until then.
+The plan was reviewed before design work by reading and arithmetic, and the findings DR-1 to DR-13
+changed it. A second reading of the plan added R-1 to R-3. The first closed loop on transistors was
+then reviewed with its benches and runs (LR-1 to LR-10), and the revised plan once more (P-1 to P-5).
+Each row names the failing case, its severity, the fix, and the test or run that covers it. "Not
+built yet" means the part that carries the fix comes later, and the row stays in ``signoff/pending``
+until then.
 
 .. list-table::
    :header-rows: 1
@@ -54,8 +56,7 @@ later, and the row stays in ``signoff/pending`` until then.
      - Band code decoded onto graded capacitors, steps at most 4.5% over 3.95:1, fine range at least
        9%, overlap at least 4%.
      - Ring bench (``benches/ring.py``, sign-off rows ``ring_low``, ``ring_high`` and
-       ``ring_overlap`` at every corner). Steps of 7 to 11% remain, with the overlap carried by
-       the fine range.
+       ``ring_overlap`` at every corner), and ``ring_steps`` since the band plan of LR-2.
    * - DR-6
      - Gain from two 64-cycle counts is known to 29%, so the trim can set 1.9 or 4.4 MHz.
      - high
@@ -130,6 +131,107 @@ later, and the row stays in ``signoff/pending`` until then.
      - high
      - ``phase_error_ps`` is the larger of the hold window's peak-to-peak of five-cycle means and their
        largest departure from the five-cycle mean before the step. The step is 100 ps.
-     - ``tests/test_measure.py`` (a flat, uncorrected step reads 100 ps) and
-       ``tests/test_loop_cases.py`` (the behavioural loop with the pump output left open, a patch
-       applied to a copy, reads over 80 ps while the clean loop passes).
+     - ``tests/test_measure.py`` (a flat, uncorrected step reads 100 ps). The open-pump patch
+       (``tests/faults/pump_open.patch``) waits for the settle bench, which is not built yet.
+   * - LR-1
+     - Ring at ss, band 12, VCTRL fixed at 0.3449 V, fell 0.67% over 100 ns, because the bottom plates
+       of the off band capacitors had no DC path. The loop's open-loop preset went stale, and ss
+       missed lock.
+     - high
+     - A PMOS keeper from every plate to its own ring node, gated by the band bit, so an off plate
+       follows its node and carries no charge.
+     - Ring bench row ``ring_drift`` (5 to 10 ns against 95 to 100 ns, fixed VCTRL, band nearest
+       2.4 GHz) at every corner. The ring bench measures the bands with the plates preset.
+   * - LR-2
+     - Band steps of 7.6 to 11.9% over 5.75:1 needed a 10 to 20% fine range, so K_VCO/N was 148 to
+       197 MHz/V and the trim sat at code 0.
+     - high
+     - Band code decoded onto nine capacitor terms, code 0 fastest. Steps of at most 6%, fine range
+       at least 10.5%, span only what the corners need.
+     - Ring bench rows ``ring_steps``, ``ring_fine_range``, ``ring_low``, ``ring_high``,
+       ``ring_overlap`` at every corner, with K_VCO/N of the slowest and fastest band printed. Model
+       bench ``bw_min_mhz``, ``bw_max_mhz`` and ``peaking_db``.
+   * - LR-3
+     - Pump current at code 0 of 2.62 to 3.34 uA over the corners, I_CP*R1 1.26 times its tt value at
+       ss, and four mirror stages near threshold with a current sigma of 10 to 30%.
+     - high
+     - A threshold-difference reference over a resistor of the filter's kind, so I_CP*R1 tracks. Two
+       mirror stages of stacked 20 nm devices, and the trim centred on the logic's nominal gain.
+     - Blocks bench rows ``pump_match``, ``pump_tracking`` (every corner) and ``pump_mismatch``
+       (32 seeds at tt). Model bench trim codes after calibration at every R.
+   * - LR-4
+     - Devices of 40, 60 and 100 nm in the ring, pump and bias, which the kit's rules do not allow.
+     - medium
+     - Every gate 20 nm long, longer devices as series stacks.
+     - Every block netlist, read by the ring, blocks, model and loop benches.
+   * - LR-5
+     - The model comparison missed by 58% at tt, because the rest voltage mixed VCTRL and frequency
+       from different windows while the ring's start-up kick decayed.
+     - high
+     - Frequency and VCTRL over the same cycles, from runs that carry on from a settled start, and the
+       real-number model started from the run's own filter state.
+     - Loop bench ``step_error_pct`` (row ``model_agreement``).
+   * - LR-6
+     - The hold window read the step's recovery slope, so a healthy loop could fail
+       ``freq_error_pct``.
+     - medium
+     - A fixed hold window at the end of the run, with the preset and the step placed so that a
+       healthy loop has settled there.
+     - Loop bench rows ``lock_corners`` and ``lock_corners_phase``. The settle bench is not built yet.
+   * - LR-7
+     - Only ACC was reset in the EBRM, reset release was asynchronous to CK, and the word latches were
+       transparent while the retimed LOAD was high.
+     - high
+     - Every flip-flop but the LOAD retimer reset, release through two CK flip-flops, and the word
+       protocol of the architecture, in RTL and transistors alike.
+     - Reset test (row ``logic_reset``), ``tb/ebrm_tb.sv``, and blocks bench row
+       ``ebrm_against_rtl`` through a reset release and a word change at 2.76 GHz at every corner.
+   * - LR-8
+     - Unit tests ran transistor benches for 17 minutes, while the pump, bias, detector, TSPC, divider
+       and buffer benches never ran in the sign-off.
+     - medium
+     - Unit tests without transistors, and one ``blocks`` command bench with the project's own rows at
+       every corner.
+     - CI time in the README. ``blocks`` rows.
+   * - LR-9
+     - The TSPC and ring benches had light lumped loads, VCTRL came from an ideal source, and the loop's
+       resets were ideal sources.
+     - low
+     - Each block loaded by its next stage's netlist, and every control input through a kit inverter.
+     - Ring bench (output buffer, two TSPC stages with their clock-pin loads, VCTRL through R3 and C3),
+       blocks bench, loop bench.
+   * - LR-10
+     - C3/C2 of 0.6 coupled the third pole to the C2 pole, 1.7 times the bandwidth.
+     - low
+     - C2 1.2 pF, R3 27 kOhm, C3 0.3 pF (C2/4), with both resistors' jitter computed.
+     - Model bench ``peaking_db``. ``model/linear.py`` gives the resistors' jitter, tested in
+       ``tests/test_model.py``. The jitter budget is not built yet.
+   * - P-1
+     - The EBRM reset cleared the LOAD retimer, so the word loaded before release never opened the
+       latches and a cold start could hang with FB silent.
+     - high
+     - The LOAD retimer is left out of the reset, LOAD stays high with the word steady through reset
+       and two REF cycles after, and no lock within 200 us of closing sets ERROR 4.
+     - Reset test, logic bench cold starts and case ``unlockable`` (ERROR 4), blocks bench EBRM group
+       through a reset release.
+   * - P-2
+     - A 9% fine range beside a 6% step gives only 2.8% overlap.
+     - high
+     - Fine range at least 10.5% at every band and corner.
+     - Ring bench rows ``ring_fine_range``, ``ring_steps`` and ``ring_overlap``.
+   * - P-3
+     - S = 7 was accepted, and the lock detector then expected the wrong count forever.
+     - medium
+     - Every S other than 5 is refused with ERROR 3, and the old word stays.
+     - Logic bench refused words (S = 7, R = -18, R = -44), ``tb/pll_ctrl_tb.sv``.
+   * - P-4
+     - A +-1 count over 2560 cycles passed a ring 0.12% low with VCTRL railed.
+     - medium
+     - A 5120-cycle window, 128(S+|R|) +- 1, counted only with the loop closed.
+     - ``tb/pll_lock_tb.sv``, logic bench case ``unlockable`` (1%, 0.12% and 0.08% short, never
+       LOCKED).
+   * - P-5
+     - The filter resistors give 2.65 ps at K_VCO/N = 110 MHz/V, not 2.2 ps.
+     - medium
+     - Budget corrected, the ring allowed 2.4 ps.
+     - Jitter estimate by source, not built yet.

@@ -1,7 +1,7 @@
 `timescale 1ps / 1fs
 
 module pll_ctrl #(
-  parameter int KVN_NOMINAL = 100,
+  parameter int KVN_NOMINAL = 95,
   parameter int TRIM_TOLERANCE_PCT = 8,
   parameter int COLD_PRESET_CYCLES = 150,
   parameter int TAP_PRESET_CYCLES = 75,

@@ -116,7 +116,7 @@ prediction lies within ±1.5 steps, which is the ring's 0.2 to 0.5 V range, and 
 with ERROR 1.
 
 The gain gives K_VCO/N = 24.414 G / (S+|R|) MHz/V. The pump current is I_1x · 2^((2 code − 15)/15), so the
-code that sets I_CP · K_VCO/N nearest the nominal (KVN_NOMINAL, 100 MHz/V at I_1x) in ratio is the number
+code that sets I_CP · K_VCO/N nearest the nominal (KVN_NOMINAL, 95 MHz/V at I_1x) in ratio is the number
 of thresholds KVN_NOMINAL · 2^((14 − 2c)/15) (c = 0 to 14) that K_VCO/N lies below. The thresholds are
 constants in 1/256 count per turn and are compared with 1280 G, one a cycle. The product then lies within
 ±4.7% of nominal. K_VCO/N above 2.16 times or below 0.46 times the nominal is outside the ±8% that codes 0
@@ -162,7 +162,7 @@ a band change, a new search for the present word, and a new ACQUIRE.
 
 | Parameter | Default | Reason |
 |---|---|---|
-| KVN_NOMINAL | 100 | K_VCO/N in MHz/V at which the trim code is 7.5 |
+| KVN_NOMINAL | 95 | K_VCO/N in MHz/V at which the trim code is 7.5. The model bench put the loop's bandwidth at 2.29 to 4.02 MHz over the corners at 100, above the middle of the 2 to 4 MHz window |
 | TRIM_TOLERANCE_PCT | 8 | Trim error allowed at codes 0 and 15 |
 | COLD_PRESET_CYCLES | 150 | C1 (84 pF at ss) from 0 V to 0.35 V at 50 µA is slew limited, 0.6 µs |
 | TAP_PRESET_CYCLES | 75 | A 0.1 V tap step settles to 2 mV in 0.3 µs |
