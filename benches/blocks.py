@@ -19,12 +19,7 @@ def main(argv=None):
     parser.add_argument("--only", action="append", choices=sorted(GROUPS), help="run this group alone")
     args = parser.parse_args(argv)
 
-    if args.corner:
-        folder = spice.ROOT / "build/dev/blocks" / args.corner
-        includes = spice.standalone(folder, args.corner, CELLS)
-    else:
-        folder = spice.workdir()
-        includes = spice.includes()
+    folder, includes = spice.bench_folder("blocks", args.corner, CELLS)
     corner = spice.corner()
 
     for name in args.only or GROUPS:

@@ -309,12 +309,7 @@ RELOCK_WAIT = 100e-6
 
 
 def model_bench(args):
-    if args.corner:
-        folder = spice.ROOT / "build/dev/model" / args.corner
-        inc = spice.standalone(folder, args.corner, CELLS)
-    else:
-        folder = spice.workdir()
-        inc = spice.includes()
+    folder, inc = spice.bench_folder("model", args.corner, CELLS)
     corner = spice.corner()
     netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
 

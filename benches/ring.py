@@ -20,6 +20,7 @@ VCTRL_HIGH = 0.5
 VCTRL_MID = 0.35
 SLOPE_STEP = 0.02
 WORKERS = 2
+CELLS = ["ring", "tspc", "outbuf", "lf"]
 F_REF = 250e6
 
 # runs
@@ -369,14 +370,8 @@ def main():
     parser.add_argument("--corner", help="run standalone at this corner")
     args = parser.parse_args()
 
-    if args.corner:
-        folder = spice.ROOT / "build/dev/ring" / args.corner
-        includes = spice.standalone(folder, args.corner, ["ring", "tspc", "outbuf", "lf"])
-        vdd = spice.corners()[args.corner]["vdd"]
-    else:
-        folder = spice.workdir()
-        includes = spice.includes()
-        vdd = spice.corner()["vdd"]
+    folder, includes = spice.bench_folder("ring", args.corner, CELLS)
+    vdd = spice.corner()["vdd"]
 
     results = sweep(includes, folder, vdd)
     failed = [r for r in results if r[3]]

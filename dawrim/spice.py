@@ -55,6 +55,14 @@ def includes():
     return f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
 
 
+def bench_folder(name, corner_name, cells):
+    """Run folder and includes: signoff's, or with CORNER_NAME a standalone build/dev/NAME/CORNER."""
+    if corner_name:
+        folder = ROOT / "build/dev" / name / corner_name
+        return folder, standalone(folder, corner_name, cells)
+    return workdir(), includes()
+
+
 def run(name, deck, folder=None):
     """Write DECK as NAME.sp, run it in batch mode and return its log.
 

@@ -237,12 +237,7 @@ def main():
     if args.out and not args.corner:
         parser.error("--out needs --corner")
 
-    if args.corner:
-        folder = spice.ROOT / "build/dev/fit" / args.corner
-        includes = spice.standalone(folder, args.corner, CELLS)
-    else:
-        folder = spice.workdir()
-        includes = spice.includes()
+    folder, includes = spice.bench_folder("fit", args.corner, CELLS)
     corner = spice.corner()
     netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
 

@@ -19,7 +19,7 @@ VCTRLS = (0.2, 0.35, 0.5)
 def main():
     # a ring bench run folder at tt, by default the standalone one
     folder = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else spice.ROOT / "build/dev/ring/tt"
-    includes = spice.standalone(folder, "tt", ["ring", "tspc", "outbuf", "lf"])
+    includes = spice.standalone(folder, "tt", ring.CELLS)
     vdd = spice.corners()["tt"]["vdd"]
 
     # reuse the bench's 0.2 and 0.5 V runs when they are there
