@@ -1,69 +1,72 @@
 # Design failures
 
-Each entry names what failed, its cause and the fix. Runs are the loop bench (`benches/loop.py`)
-and the block benches, at tt unless stated.
+Each section describes its block as it now is, then every failure met on the way, with its cause and
+fix, newest first where the order matters. Runs are at tt unless stated.
 
-## Loop bench
+## Ring (`benches/ring.py`)
 
-**Operating point of the closed loop did not converge.** Gmin and source stepping both failed on the
-whole core, and on the phase detector, oscillator and output buffer together, while each converged
-alone. Cause: the kit flip-flops and the mid-rail output of the behavioural oscillator at time zero.
-Fix: the loop starts with `uic`, all three filter nodes set by `.ic`, and the edges of the first
-0.5 ns are ignored by the measurement.
+The ring has five pseudo-differential stages on one tail. Each stage is a pair of 20 nm inverters
+with a cross-coupled latch, and a MOS load on every node sets the top band. The tail holds fixed
+slvt and rvt shares, a VCTRL share and two shares switched by the upper band bits, so the fine range
+holds from ss at 125 C to ff at -40 C. The band code switches nine MOS capacitor terms at their
+bottom plates, decoded from the five bits, with code 0 the fastest band. Every plate has a pmos
+keeper to its own ring node that is on while its bit is low, so an off capacitor carries no charge.
+Two inverters restore each line to the rails. `tools/ring_netlist.py` writes the netlist (154
+devices).
 
-**Transient aborted with "timestep too small" near the first detector event.** With a maximum step
-of 5 or 10 ps the step collapsed to 1e-23 s at a flip-flop of the phase detector or at the reference
-driver; gear integration, a larger iteration limit, rshunt, gmin and a tighter reltol did not help.
-Cause: the kit's extracted cell netlists with BSIM-CMG need small steps through their internal
-transitions. Fix: a maximum step of 2 ps for every loop run.
+The ring bench runs every band at VCTRL 0.2 and 0.5 V with the output buffer into 50 fF, both
+prescalers with the clock-pin loads of their flip-flops, and VCTRL behind R3 and C3 of the filter.
+Even bands start from zero volts at 0.2 V and with P and N lines equal at 0.5 V, odd bands the other
+way, and every run must oscillate differentially in the fundamental mode. The band plates start at
+their settled levels.
 
-**Behavioural loop drifted away from lock.** The first behavioural closure aligned the reference
-with the EBRM's pulse pattern while the behavioural divider is uniform, which left a 167 ps offset
-at the start. Fix: the reference is aligned with a uniform train for the behavioural divider.
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| Slowest band at 0.2 V (GHz) | 2.045 | 1.696 | 2.331 | at most 2.4 |
+| Fastest band at 0.5 V (GHz) | 6.064 | 4.901 | 7.145 | at least 4.8 |
+| Worst overlap (%) | 7.26 | 7.22 | 7.05 | at least 3 |
+| Largest band step (%) | 3.91 | 3.85 | 3.98 | at most 6 |
+| Smallest fine range (%) | 11.34 | 11.24 | 11.24 | at least 10.5 |
+| Failed starts | 0 | 0 | 0 | 0 |
+| Drift, 95 to 100 ns against 5 to 10 ns (%) | +0.0014 | -0.0044 | -0.0032 | within 0.05 |
+| Largest P to N skew (% of a period) | 5.75 | 5.65 | 6.52 | |
+| K_VCO/N at 0.35 V, slowest and fastest band (MHz/V) | 109.7, 115.1 | 106.4, 108.9 | 109.5, 111.3 | 88 to 110 planned |
+| Power near 4.8 GHz (mW) | 2.84 | 1.91 | 4.38 | |
 
-**Transistor loop started with the pump's down current off.** The behavioural loop ran away from
-lock: VCTRL rose while FB led the reference. Cause: with `uic` the pump's replica amplifier starts
-from zero volts, and its 0.5 pF output node charges from a sub-microamp tail for hundreds of
-nanoseconds, so the down current was missing for the whole run. Fix: the bench solves the
-operating point of bias and pump at the preset control voltage and presets all their nodes.
+The figures come from `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e1220f6
+(schematic). K_VCO/N of the fastest band is 5% above the plan at tt, which the trim absorbs: the
+model bench puts every setting's bandwidth within its rows.
 
-**Ring could start in common mode from zero volts.** Fix in the loop bench: one ring stage is
-preset apart (p0 high, n0 low). The ring's own start-up is listed under the ring.
+**P led N by up to 16% of a period at ss.** Bands 10, 11, 14 and 15 at 0.2 V failed the start check
+from both starts, with P rising 50 to 54 ps before N fell (bands with most capacitance on stage 4).
+Cause: the ring's low level is the tail's, so its lines cross well above VDD/2, while the restorer's
+first inverter tripped near VDD/2, early on a rising line and late on a falling one. Fix: that
+inverter's pull-up is 28 fins against a 10-fin pull-down. A cross-coupled pair of 6-fin inverters
+between the two restorers gave nearly the same (6.1% against 5.6% at ss band 14), with four more
+devices.
 
-## Phase detector (`benches/digital.py`)
+**Drift of 0.053% at tt with every plate held.** The first drift runs read -0.053% at tt and -0.050%
+at ss. The ring's start from zero lifts VCTRL by 1.4 to 2.3 mV through the gate capacitance of its
+VCTRL share, and the lift decays through R3 over about 15 ns, so the control voltage was not fixed.
+Fix: the bench measures the lift in a 1.5 ns run and starts VCTRL that much below the filter's
+input. VCTRL then moves by under 0.12 mV between the two windows.
 
-The detector drives the pump and bias netlists at trim code 8, with ICP held at half the supply,
-and its reset pulse is the overlap of UP and DN at zero phase error. It has no dead zone: the
-pump's net charge rises steadily through phase errors of -10 to 10 ps, with no step between
-neighbouring points under half the mean slope. Figures are in the README's results table.
+**Off band plates drifted (LR-1).** The first ring at ss, band 12, VCTRL fixed at 0.3449 V, fell by
+0.67% over 100 ns, because the bottom plates of the off capacitors had no DC path and leaked
+through the off switches at 125 C. Fix: the keepers.
 
-**Reset pulse too long.** Clearing the flip-flops through RESETN behind a delay chain gave 86 ps,
-and 61 ps even with one inverter, because reset to QN alone takes about 41 ps in this cell. Fix: D
-is tied low and the state is cleared through SETN, so QN is the state, and one AOI21 gives 50 ps.
+**Band steps of 7.6 to 11.9% (LR-2).** Five binary weights over a 5.75:1 span needed a fine range of
+10 to 20%, so K_VCO/N was 148 to 197 MHz/V. Fix: the decoded terms and a span of 3:1 at each corner.
+Weights from an additive fit gave 8.5% steps where 6.7% was predicted, so the terms were sized on
+the simulated ring.
 
-**RSTB did not hold the detector idle.** As the third input of a NAND3, RSTB low drove SETN high,
-so UP and DN sat high during reset. Fix: RSTB is inverted into the OR input of the AOI21.
+**Common-mode start.** From P and N lines equal, the first rings sometimes oscillated in phase (ss
+bands 14, 19 and 23, ff band 9, tt band 25 at 0.2 V), because nothing told the lines apart. Fix:
+one latch pull-down of stage 0 is 120 fins against 96.
 
-**The deck stalled at ss and -40 C.** With abstol 1e-12 the detector deck crawled with steps
-under 1e-16 s while its output devices moved nanovolts. Fix: `abstol=1e-10` in those decks, which
-moves the tt figures by under 0.01 ps.
-
-## Prescaler and count divider (`benches/digital.py`)
-
-Both prescalers hang on P and N as in `pll_core`, driven like the ring's restored outputs, with the
-EBRM and the count divider as their loads. They divide by two up to the search's ceiling, 1.5 times
-the fastest band at VCTRL 0.5 V, at every corner, so `tspc_margin_pct` reads 50 (at least). The
-fastest band is measured in the same run with the ring loaded as in `pll_core`.
-
-**CK sagged under the EBRM's clock pins.** CK drove twelve flip-flop clock pins and a clock gate,
-CKB one clock gate. In the digital group of the blocks bench at tt (transistors), CK swung only
-85% of the supply at 1.17 times the fastest band (8.05 GHz), so the margin read 5.6%, and CK and
-CKB were 14.2 ps apart at the fastest band. Fix: the EBRM buffers its clocks, and each pin carries
-the same two inverters (one of them a dummy). The same bench then gives full swing at 1.5 times
-the fastest band and a skew of 0.84 ps.
-
-**TSPC output skew of 5 to 10 ps** with 3-fin nmos in the retiming latches. Fix: 2 fins, 2 ps or
-less.
+**Corner spread from ideal capacitors.** The first ring's band capacitors scaled with the passive
+spread, so ss topped out at 4.69 GHz and ff bottomed out at 2.41 GHz. Fix: MOS capacitors, which
+track the devices, and a MOS load in place of the long devices that had set the top band (LR-4).
 
 ## Charge pump and bias (`benches/cp.py`)
 
@@ -145,61 +148,47 @@ static driver's inner node unless the time step stayed at 20 ps or less. Fix: ea
 **Matching from output resistance alone failed** in the first pump: the current moved about 9%
 over 0.3 V at ss. The replica loop stays for that reason.
 
-## Ring (`benches/ring.py`)
+## Phase detector (`benches/digital.py`)
 
-**Corner spread from the ideal capacitors.** The band capacitors scale with the passive spread,
-so the first ring spread about 3:1 from ff to ss: ss topped out at 4.69 GHz and ff bottomed out
-at 2.41 GHz. Fix: no fixed capacitor, l = 60 nm ring devices set the top frequency, and 12% more
-band capacitance.
+The detector drives the pump and bias netlists at trim code 8, with ICP held at half the supply,
+and its reset pulse is the overlap of UP and DN at zero phase error. It has no dead zone: the
+pump's net charge rises steadily through phase errors of -10 to 10 ps, with no step between
+neighbouring points under half the mean slope. Figures are in the README's results table.
 
-**Common-mode start.** From an all-zero start P and N sometimes oscillated in phase (ss bands 14,
-19 and 23, ff band 9, and tt band 25 at 0.2 V). A stronger latch removed the ss cases but not all.
+**No operating point at ff with the present pump as load.** The detector deck, with 1 TOhm from every
+node to ground, stopped before its transient at ff (singular matrix at an inner node of the pump's
+stacked mirrors, then "timestep too small" at the reference driver), so the blocks and model benches
+gave no figure at ff in a CI run. A second rshunt on the same .option line did not take effect.
+Fix: the detector deck takes the pump benches' 10 GOhm, and runs at tt, ss and ff with the reset
+pulse within 0.1 ps of its earlier value at tt and ff.
 
-**Band weights not geometric.** Weights from an additive fit gave 8.5% steps in simulation where
-6.7% was predicted.
+**Reset pulse too long.** Clearing the flip-flops through RESETN behind a delay chain gave 86 ps,
+and 61 ps even with one inverter, because reset to QN alone takes about 41 ps in this cell. Fix: D
+is tied low and the state is cleared through SETN, so QN is the state, and one AOI21 gives 50 ps.
 
-## CPU time of the transistor loop
+**RSTB did not hold the detector idle.** As the third input of a NAND3, RSTB low drove SETN high,
+so UP and DN sat high during reset. Fix: RSTB is inverted into the OR input of the AOI21.
 
-**The first transistor loop ran at 1.5 ns a minute, about 100 minutes for 150 ns.** The maximum
-step had to stay at 2 ps (at 3 ps the closed loop aborted after 28 minutes with a collapsed step
-at the reference driver, and 4 or 5 ps failed within the first nanosecond; abstol 1e-10, gear,
-gmin, rshunt and a larger iteration limit did not help). With the kit's extracted cell netlists,
-the EBRM alone took about three quarters of the CPU time, and it took as long with its clock
-stopped, so the cost was the size of the extracted cells and not their activity. Fix: the
-detector, the divide-by-eight and the EBRM use transistor-level copies of the kit's SLVT cells
-from its schematic netlist, with 0.15 fF on every inner net (`benches/kitcells.py`). A 12 ns
-piece of the closed loop then took 234 s in place of 419 s.
+**The deck stalled at ss and -40 C.** With abstol 1e-12 the detector deck crawled with steps
+under 1e-16 s while its output devices moved nanovolts. Fix: `abstol=1e-10` in those decks, which
+moves the tt figures by under 0.01 ps.
 
-**The detector's reset pulse fell to 31 ps** on the schematic-level cells, against 51 ps on the
-extracted ones. Fix: four minimum inverters between the AOI21 and SETN, giving 48.7, 64.0 and
-38.9 ps at tt, ss and ff.
+## Prescaler and count divider (`benches/digital.py`)
 
-## Logic (`rtl/pll_ctrl.sv`)
+Both prescalers hang on P and N as in `pll_core`, driven like the ring's restored outputs, with the
+EBRM and the count divider as their loads. They divide by two up to the search's ceiling, 1.5 times
+the fastest band at VCTRL 0.5 V, at every corner, so `tspc_margin_pct` reads 50 (at least). The
+fastest band is measured in the same run with the ring loaded as in `pll_core`.
 
-Every unit testbench of the logic passes in Icarus, the sequencer testbench prints the same transcript in
-Verilator, and the reset test finds no unknown output bit. Open: the trim error at the supply's ends,
-which the tap scaling adds, and the 2.2 us from a cross-band write to the closing of the loop against
-1.35 us in the relock budget (both in Control logic, section Limitations). The logic bench around the
-model passes every case at the three corners' parameter sets.
+**CK sagged under the EBRM's clock pins.** CK drove twelve flip-flop clock pins and a clock gate,
+CKB one clock gate. In the digital group of the blocks bench at tt (transistors), CK swung only
+85% of the supply at 1.17 times the fastest band (8.05 GHz), so the margin read 5.6%, and CK and
+CKB were 14.2 ps apart at the fastest band. Fix: the EBRM buffers its clocks, and each pin carries
+the same two inverters (one of them a dummy). The same bench then gives full swing at 1.5 times
+the fastest band and a skew of 0.84 ps.
 
-**Table entries written one band late.** The sequencer raised the write strobe and moved to the next
-band on the same edge, and the table took its index from the band output, so entry n held band n-1
-and entry 0 held band 31. The cold start in the sequencer testbench picked a band 149 MHz off the
-target. Fix: the sequencer registers the index with the data.
-
-**Table checks passed on unknown values.** In the first sequencer testbench rst_n was low from time
-zero, so the asynchronous reset saw no edge, and with CNTCLK stopped the CNTCLK counter stayed
-unknown. The window counts and both tables were unknown, and range checks on unknown values did not
-fail. Fix: testbenches start with rst_n unknown and assert it later, as the reset test does, and the
-sequencer testbench fails on any unknown output bit.
-
-**Table scaling took 8,141 generic cells.** Scaling the entry chosen by a running index put a read
-multiplexer and a multiplier in the update path of every entry. Fix: each table rotates once through
-entry 0 past one 10 by 12 bit multiplier (64 cycles for both), with the ratio in Q2.10. The tables
-now take 5,664 cells (Yosys `synth` on generic cells).
-
-**The Gray decoder was slow in Icarus.** Written as a loop in `always_comb`, the counter and its
-crossing took 7.3 s for 500 us of REF. Fix: one `assign` a bit, 1.3 s.
+**TSPC output skew of 5 to 10 ps** with 3-fin nmos in the retiming latches. Fix: 2 fins, 2 ps or
+less.
 
 ## EBRM (`benches/ebrm.py`)
 
@@ -231,59 +220,55 @@ The bench keeps a 2 ps maximum step.
 **A falling-data setup sweep never failed**, so the measurement returns an upper bound in that
 case instead of an error.
 
-## Transistor loop closures
+## Logic (`rtl/pll_ctrl.sv`)
 
-**First transistor closure missed lock by 0.9%.** The run at tt ended with the CLKOUT frequency
-0.91% low and a phase error of 1.4 ns. Cause: the EBRM passed a pulse every cycle while its reset
-was held, and the bench took the first of those pulses, at 0.7 ns, for the first FB edge. The
-reference was aligned 2.5 ns away from the real pulse train, and the detector, already running,
-pumped down on the reset pulses. Fix: the reference is aligned with the first FB edge after the
-EBRM reset, and the detector is held in reset until 0.25 ns before that edge.
+Every unit testbench of the logic passes in Icarus, the sequencer testbench prints the same transcript in
+Verilator, and the reset test finds no unknown output bit. Open: the trim error at the supply's ends,
+which the tap scaling adds, and the 2.2 us from a cross-band write to the closing of the loop against
+1.35 us in the relock budget (both in Control logic, section Limitations). The logic bench around the
+model passes every case at the three corners' parameter sets.
 
-**Second transistor closure: close, but not locked at 150 ns.** The sign-off run of the loop bench
-with the fix above ended at tt with -0.109% and 104 ps, and at ss with -0.287% and 509 ps. In both
-runs VCTRL first falls by 3 to 4 mV as the ring's start-up kick on VCTRL decays, and then ramps up
-to the end of the run (tt 325.7 to 327.5 mV, ss 343 to 351 mV) while FB keeps lagging. A slow
-drift of the ring was ruled out: the ring alone at 0.3265 V in band 19 at tt ran 2.39663 GHz over
-its first 20 ns and 2.39642 GHz over its last, 200 ns later (0.009%). Cause: the open-loop runs
-measured the frequency against the C1 preset while the start-up kick still held VCTRL about 2 mV
-higher, so C1 was preset about 2 mV low, and moving 28 pF by 2 mV at 2.6 uA takes microseconds.
-Fix: the open-loop runs take the frequency against the mean control voltage of their window.
+**Table entries written one band late.** The sequencer raised the write strobe and moved to the next
+band on the same edge, and the table took its index from the band output, so entry n held band n-1
+and entry 0 held band 31. The cold start in the sequencer testbench picked a band 149 MHz off the
+target. Fix: the sequencer registers the index with the data.
 
-**Third transistor closure: tt locks, ss and ff do not.** With the preset taken against the
-window's control voltage, the sign-off run of commit e775d65 met both lock rows at tt (-0.091%,
-22.5 ps) but not ss (-0.268%, 428 ps). At ss the frequency at a given control voltage falls by
-0.55% in the first 50 ns of the closed loop. The ring alone shows the same at ss (band 12 at a
-fixed 0.3449 V: 2.4042 GHz over 1 to 10 ns, 2.3866 GHz over 81 to 90 ns) and not at tt, so the
-ring has a start-up settling of tens of nanoseconds at 125 C that the 12 ns open-loop runs do not
-see. Next fix: preset the ring's nodes from a settled ring run, or measure the open-loop
-frequency after the ring has settled.
+**Table checks passed on unknown values.** In the first sequencer testbench rst_n was low from time
+zero, so the asynchronous reset saw no edge, and with CNTCLK stopped the CNTCLK counter stayed
+unknown. The window counts and both tables were unknown, and range checks on unknown values did not
+fail. Fix: testbenches start with rst_n unknown and assert it later, as the reset test does, and the
+sequencer testbench fails on any unknown output bit.
 
-**Model against transistors misses 20% at tt (58.3%).** Both start from the same five-cycle
-mean after the step (-117 ps), but the transistor loop recovers faster: at 140 ns it reads -15 ps
-against the model's -73 ps. Not yet explained. Suspects: the start-up kick on VCTRL, still decaying
-at the step, which biases the rest voltage that the model takes from the 20 ns before the step,
-and the pump current, which the fit takes at its first control voltage rather than at lock.
+**Table scaling took 8,141 generic cells.** Scaling the entry chosen by a running index put a read
+multiplexer and a multiplier in the update path of every entry. Fix: each table rotates once through
+entry 0 past one 10 by 12 bit multiplier (64 cycles for both), with the ratio in Q2.10. The tables
+now take 5,664 cells (Yosys `synth` on generic cells).
 
-**Tolerances.** A tight run at tt (1 ps maximum step, reltol 1e-4) differs from the 3 ps run by up
-to 14.7 ps in the five-cycle mean error over the first 60 ns.
+**The Gray decoder was slow in Icarus.** Written as a loop in `always_comb`, the counter and its
+crossing took 7.3 s for 500 us of REF. Fix: one `assign` a bit, 1.3 s.
 
 ## Real-number model
 
-The model runs with `pll_ctrl` in the model bench and in the logic bench. Against the current blocks
-(the first ring, pump and filter) the model bench misses bandwidth_high at every corner and peaking
-at ss; the figures and their cause are below and in `signoff/pending`.
+The model runs with `pll_ctrl` in the model bench and in the logic bench. On the present ring, pump
+and filter every model row is met at every corner (README, Results).
 
-**Bandwidth and peaking out of their rows.** Sign-off runs of the model bench (`signoff sim
+**Bandwidth 0.6% above its row at ss, on the present blocks.** With the trim centred at 100 MHz/V
+the model bench read 2.65 to 3.41 MHz at tt, 3.09 to 4.02 MHz at ss and 2.29 to 3.00 MHz at ff
+(`signoff sim signoff/dawrim.toml model --corner CORNER` on commit f3fa9a5). The taps scale with the
+supply while the logic takes their step as 0.1 V, so K_VCO/N reads 5% low at ss and 5% high at ff,
+and the trim's steps of 9.7% add their own spread, which leaves no room above a centre of 3 MHz.
+Fix: KVN_NOMINAL of 95, which puts the bandwidth at 2.45 to 3.09, 3.05 to 3.70 and 2.11 to 2.80 MHz
+(same command, commit 3829baa).
+
+**Bandwidth and peaking out of their rows, first ring.** Sign-off runs of the model bench (`signoff sim
 signoff/dawrim.toml model --corner CORNER`, model fitted to the schematic): bw_max_mhz 4.76 at tt,
 4.94 at ss and 4.54 at ff against 4 MHz, peaking_db 3.92 at ss against 1.5 dB. Cause: the first
 ring's tuning curve is bent, so K_VCO within one band changes by up to 1.7 times over 0.2 to 0.5 V
 (band 15 at tt: 2.31 GHz/V from 0.2 to 0.35 V, 1.35 GHz/V from 0.35 to 0.5 V), while the trim takes
 one gain for the band from the outer taps. Settings that lock low in their band (R = -27 at tt, 290
 mV; R = -43 at ss after the full-range step, band 0 at 260 mV) get the largest loop gain, and at ss
-the first filter's C3/C2 of 0.6 (LR-10) adds the peaking. The ring and filter being redesigned aim
-at K_VCO/N within 88 to 110 MHz/V at every band and corner and C3 at a quarter of C2, and the rows
-are run again when they land.
+the first filter's C3/C2 of 0.6 (LR-10) adds the peaking. Fix: the ring of LR-2, with a fine range of 11.2 to
+11.4% at every band and corner, and C3 at a quarter of C2.
 
 **The fit did not repeat itself.** Two runs of the fit at tt differed by up to 2e-4 in four ring
 entries, because each band's plateau length came from whichever band the other worker had finished
@@ -330,3 +315,83 @@ DN when the detector cleared them with a blocking write after its reset delay, i
 that waits on their rising edges, so no other process saw them fall. Fix: the detector clears its
 state with nonblocking writes. The same runs then rest at 0.02 ps, and every reset pulse equals
 the fitted one to 1 fs (`tests/test_model.py`).
+
+## Loop bench
+
+**Operating point of the closed loop did not converge.** Gmin and source stepping both failed on the
+whole core, and on the phase detector, oscillator and output buffer together, while each converged
+alone. Cause: the kit flip-flops and the mid-rail output of the behavioural oscillator at time zero.
+Fix: the loop starts with `uic`, all three filter nodes set by `.ic`, and the edges of the first
+0.5 ns are ignored by the measurement.
+
+**Transient aborted with "timestep too small" near the first detector event.** With a maximum step
+of 5 or 10 ps the step collapsed to 1e-23 s at a flip-flop of the phase detector or at the reference
+driver; gear integration, a larger iteration limit, rshunt, gmin and a tighter reltol did not help.
+Cause: the kit's extracted cell netlists with BSIM-CMG need small steps through their internal
+transitions. Fix: a maximum step of 2 ps for every loop run.
+
+**Behavioural loop drifted away from lock.** The first behavioural closure aligned the reference
+with the EBRM's pulse pattern while the behavioural divider is uniform, which left a 167 ps offset
+at the start. Fix: the reference is aligned with a uniform train for the behavioural divider.
+
+**Transistor loop started with the pump's down current off.** The behavioural loop ran away from
+lock: VCTRL rose while FB led the reference. Cause: with `uic` the pump's replica amplifier starts
+from zero volts, and its 0.5 pF output node charges from a sub-microamp tail for hundreds of
+nanoseconds, so the down current was missing for the whole run. Fix: the bench solves the
+operating point of bias and pump at the preset control voltage and presets all their nodes.
+
+**Ring could start in common mode from zero volts.** Fix in the loop bench: one ring stage is
+preset apart (p0 high, n0 low). The ring's own start-up is listed under the ring.
+
+## Transistor loop closures
+
+**First transistor closure missed lock by 0.9%.** The run at tt ended with the CLKOUT frequency
+0.91% low and a phase error of 1.4 ns. Cause: the EBRM passed a pulse every cycle while its reset
+was held, and the bench took the first of those pulses, at 0.7 ns, for the first FB edge. The
+reference was aligned 2.5 ns away from the real pulse train, and the detector, already running,
+pumped down on the reset pulses. Fix: the reference is aligned with the first FB edge after the
+EBRM reset, and the detector is held in reset until 0.25 ns before that edge.
+
+**Second transistor closure: close, but not locked at 150 ns.** The sign-off run of the loop bench
+with the fix above ended at tt with -0.109% and 104 ps, and at ss with -0.287% and 509 ps. In both
+runs VCTRL first falls by 3 to 4 mV as the ring's start-up kick on VCTRL decays, and then ramps up
+to the end of the run (tt 325.7 to 327.5 mV, ss 343 to 351 mV) while FB keeps lagging. A slow
+drift of the ring was ruled out: the ring alone at 0.3265 V in band 19 at tt ran 2.39663 GHz over
+its first 20 ns and 2.39642 GHz over its last, 200 ns later (0.009%). Cause: the open-loop runs
+measured the frequency against the C1 preset while the start-up kick still held VCTRL about 2 mV
+higher, so C1 was preset about 2 mV low, and moving 28 pF by 2 mV at 2.6 uA takes microseconds.
+Fix: the open-loop runs take the frequency against the mean control voltage of their window.
+
+**Third transistor closure: tt locks, ss and ff do not.** With the preset taken against the
+window's control voltage, the sign-off run of commit e775d65 met both lock rows at tt (-0.091%,
+22.5 ps) but not ss (-0.268%, 428 ps). At ss the frequency at a given control voltage falls by
+0.55% in the first 50 ns of the closed loop. The ring alone shows the same at ss (band 12 at a
+fixed 0.3449 V: 2.4042 GHz over 1 to 10 ns, 2.3866 GHz over 81 to 90 ns) and not at tt, so the
+ring has a start-up settling of tens of nanoseconds at 125 C that the 12 ns open-loop runs do not
+see. Next fix: preset the ring's nodes from a settled ring run, or measure the open-loop
+frequency after the ring has settled.
+
+**Model against transistors misses 20% at tt (58.3%).** Both start from the same five-cycle
+mean after the step (-117 ps), but the transistor loop recovers faster: at 140 ns it reads -15 ps
+against the model's -73 ps. Not yet explained. Suspects: the start-up kick on VCTRL, still decaying
+at the step, which biases the rest voltage that the model takes from the 20 ns before the step,
+and the pump current, which the fit takes at its first control voltage rather than at lock.
+
+**Tolerances.** A tight run at tt (1 ps maximum step, reltol 1e-4) differs from the 3 ps run by up
+to 14.7 ps in the five-cycle mean error over the first 60 ns.
+
+## CPU time of the transistor loop
+
+**The first transistor loop ran at 1.5 ns a minute, about 100 minutes for 150 ns.** The maximum
+step had to stay at 2 ps (at 3 ps the closed loop aborted after 28 minutes with a collapsed step
+at the reference driver, and 4 or 5 ps failed within the first nanosecond; abstol 1e-10, gear,
+gmin, rshunt and a larger iteration limit did not help). With the kit's extracted cell netlists,
+the EBRM alone took about three quarters of the CPU time, and it took as long with its clock
+stopped, so the cost was the size of the extracted cells and not their activity. Fix: the
+detector, the divide-by-eight and the EBRM use transistor-level copies of the kit's SLVT cells
+from its schematic netlist, with 0.15 fF on every inner net (`benches/kitcells.py`). A 12 ns
+piece of the closed loop then took 234 s in place of 419 s.
+
+**The detector's reset pulse fell to 31 ps** on the schematic-level cells, against 51 ps on the
+extracted ones. Fix: four minimum inverters between the AOI21 and SETN, giving 48.7, 64.0 and
+38.9 ps at tt, ss and ff.
