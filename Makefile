@@ -20,7 +20,7 @@ loop: $(PY)
 # the loop's tolerances: a tight run over the first 60 ns, every transistor run at 1 ps and reltol 1e-4
 tolerance: $(PY)
 	$(PY) -m benches.loop loop --corner $(CORNER) --stop 60e-9 --tmax 1e-12 --options reltol=1e-4 --tag _tight
-	$(PY) -m tools.compare_runs build/dev/loop/$(CORNER)/loop.npz build/dev/loop/$(CORNER)_tight/loop.npz
+	$(PY) -m tools.compare_runs build/dev/loop/$(CORNER)/loop.npz build/dev/loop_tight/$(CORNER)/loop.npz
 
 unit: $(PY)
 	$(PY) -m pytest -q tests

@@ -41,7 +41,7 @@ WORKERS = 2
 # I_1X * 2^((2 code - 15)/15) nearest I_1X * KVN_NOMINAL / (K_VCO/N), where K_VCO/N is the
 # frequency step between the outer preset taps over a nominal 0.2 V, as the logic counts it
 I_1X = 10.5e-6
-KVN_NOMINAL = 100e6
+KVN_NOMINAL = 95e6
 TAP_STEP = 0.2
 
 # the chosen band's tuning curve, denser than the model bench's grid around the rest voltages,
@@ -395,22 +395,17 @@ RELOCK_WAIT = 100e-6
 
 
 def model_bench(args):
-    if args.corner:
-        folder = spice.ROOT / "build/dev/model" / args.corner
-        inc = spice.standalone(folder, args.corner, CELLS)
-    else:
-        folder = spice.workdir()
-        inc = spice.includes()
+    folder, inc = spice.bench_folder("model", args.corner, CELLS)
     corner = spice.corner()
     netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
 
     started = time.time()
     params = fit.fit(folder / "fit", inc, corner, netlist)
     path = params.write(folder / "model_parameters.txt")
-    note(f"fit at {corner['name']}: {time.time() - started:.0f} s wall, {fit.cpu_seconds():.0f} s CPU")
+    note(f"fit at {corner['name']}: {time.time() - started:.0f} s wall, {spice.cpu_seconds():.0f} s CPU")
     binary = sim.build("sweep_tb", folder / "model")
     run = sim.run_sweep(binary, path, folder / "sweep", MODEL_WORDS, wait=RELOCK_WAIT)
-    note(f"model built and run: {time.time() - started:.0f} s wall, {fit.cpu_seconds():.0f} s CPU in all")
+    note(f"model built and run: {time.time() - started:.0f} s wall, {spice.cpu_seconds():.0f} s CPU in all")
 
     for setting in run.settings:
         lock = setting["lock_time"]
@@ -449,6 +444,7 @@ def model_bench(args):
         spice.figure(f"band_{name}", setting["band"], "{:d}")
         spice.figure(f"trim_{name}", setting["trim"], "{:d}")
         spice.figure(f"vctrl_{name}_mv", setting["vctrl"] * 1e3, "{:.1f}")
+    spice.figure("cpu_s", spice.cpu_seconds())
     if problems:
         raise MeasureError("; ".join(problems))
 
@@ -460,23 +456,19 @@ def run_label(args, corner):
                                 text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "no commit"
-    command = f"benches.loop loop --corner {args.corner}{args.tag}" if args.corner else "signoff bench loop"
+    command = (f"benches.loop loop --corner {args.corner}" + (f" --tag {args.tag}" if args.tag else "")
+               if args.corner else "signoff bench loop")
     return f"{command}, {commit}, {corner['name']}"
 
 
 def loop_bench(args):
-    if args.corner:
-        folder = spice.ROOT / "build/dev/loop" / (args.corner + args.tag)
-        inc = spice.standalone(folder, args.corner, CELLS)
-    else:
-        folder = spice.workdir()
-        inc = spice.includes()
+    folder, inc = spice.bench_folder("loop" + args.tag, args.corner, CELLS)
     corner = spice.corner()
     netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
     cpu = {}
     # the commit as the run starts, as the tree can move on while it runs
     label = run_label(args, corner)
-    started = fit.cpu_seconds()
+    started = spice.cpu_seconds()
 
     # setting and model parameters
     setup = fit_setting(inc, folder / "fit", corner, netlist)
@@ -486,25 +478,25 @@ def loop_bench(args):
     note(f"band {setup['band']} ({setup['band_tap'] / 1e9:.4f} GHz at the middle tap), K_VCO/N "
          f"{setup['kvco_over_n'] / 1e6:.1f} MHz/V, trim {setup['trim']} ({setup['icp'] * 1e6:.2f} uA at "
          f"{setup['v0'] * 1e3:.2f} mV), K_VCO {setup['kvco'] / 1e9:.4f} GHz/V in the fitted table")
-    cpu["fit"] = fit.cpu_seconds() - started
+    cpu["fit"] = spice.cpu_seconds() - started
 
     # start, open loop, then the closed loop with the model's build beside it
-    mark = fit.cpu_seconds()
+    mark = spice.cpu_seconds()
     start = start_run(inc, folder / "start", setup)
-    cpu["start"] = fit.cpu_seconds() - mark
-    mark = fit.cpu_seconds()
+    cpu["start"] = spice.cpu_seconds() - mark
+    mark = spice.cpu_seconds()
     opened = open_runs(inc, folder, setup, start)
-    cpu["open"] = fit.cpu_seconds() - mark
-    mark = fit.cpu_seconds()
+    cpu["open"] = spice.cpu_seconds() - mark
+    mark = spice.cpu_seconds()
     with ThreadPoolExecutor(1) as pool:
         build = pool.submit(sim.build, "loop_tb", folder / "model")
         wave = closed_run(inc, folder / "closed", setup, start, opened, args.stop, args.step)
         binary = build.result()
-    cpu["closed"] = fit.cpu_seconds() - mark
+    cpu["closed"] = spice.cpu_seconds() - mark
 
-    mark = fit.cpu_seconds()
+    mark = spice.cpu_seconds()
     figures, trace = judge(folder, setup, opened, wave, params_path, binary, args.stop, args.step, args.hold)
-    cpu["model"] = fit.cpu_seconds() - mark
+    cpu["model"] = spice.cpu_seconds() - mark
     np.savez_compressed(folder / "loop.npz", corner=corner["name"], run=label, **trace)
     note("CPU seconds: " + ", ".join(f"{name} {value:.0f}" for name, value in cpu.items())
          + f"; closed-loop transient {wave['cpu']:.0f} s at a {wave['tmax'] * 1e12:.0f} ps maximum step")
@@ -593,7 +585,7 @@ def main():
     loop.add_argument("--hold", type=float, default=HOLD, help="hold window at the end of the run, a whole number of REF periods (s)")
     loop.add_argument("--options", default="", help="extra ngspice options of the transistor runs")
     loop.add_argument("--tmax", type=float, default=TMAX, help="maximum time step of the transistor runs (s)")
-    loop.add_argument("--tag", default="", help="suffix of the run folder")
+    loop.add_argument("--tag", default="", help="suffix of the run folder's name, build/dev/loopTAG/CORNER")
     model = modes.add_parser("model", help="fit, calibration and every R on the real-number model")
     model.add_argument("--corner", help="run on its own at this corner")
     args = parser.parse_args()

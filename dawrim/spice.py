@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -52,6 +53,14 @@ def workdir():
 
 def includes():
     return f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+
+
+def bench_folder(name, corner_name, cells):
+    """Run folder and includes: signoff's, or with CORNER_NAME a standalone build/dev/NAME/CORNER."""
+    if corner_name:
+        folder = ROOT / "build/dev" / name / corner_name
+        return folder, standalone(folder, corner_name, cells)
+    return workdir(), includes()
 
 
 def run(name, deck, folder=None):
@@ -195,6 +204,13 @@ def measured(log, name):
     if not match:
         raise SimulationError(f"no value for {name} in the log")
     return float(match.group(1))
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def figure(name, value, fmt="{:.6g}"):

@@ -73,12 +73,12 @@ def test_aligned_reference_follows_the_pattern_from_a_later_pulse():
 def test_trim_code_of_the_logic():
     # K_VCO/N that each code's nominal current makes nominal, and the rounding between codes
     for code in (0, 2, 8, 13, 15):
-        assert bench.trim_code(100e6 / 2 ** ((2 * code - 15) / 15)) == code
-    assert bench.trim_code(100e6 / 2 ** ((2 * 8.4 - 15) / 15)) == 8
-    assert bench.trim_code(100e6 / 2 ** ((2 * 8.6 - 15) / 15)) == 9
+        assert bench.trim_code(bench.KVN_NOMINAL / 2 ** ((2 * code - 15) / 15)) == code
+    assert bench.trim_code(bench.KVN_NOMINAL / 2 ** ((2 * 8.4 - 15) / 15)) == 8
+    assert bench.trim_code(bench.KVN_NOMINAL / 2 ** ((2 * 8.6 - 15) / 15)) == 9
     # twice the gain is half the current, about seven codes down
     assert bench.trim_code(160e6) == 2
-    assert bench.trim_code(80e6) == 10
+    assert bench.trim_code(80e6) == 9
     assert bench.trim_code(1e9) == 0 and bench.trim_code(10e6) == 15
     with pytest.raises(MeasureError):
         bench.trim_code(-1.0)

@@ -104,7 +104,7 @@ drivers.
    2.4 GHz is then measured with its own loads at 0.2, 0.3, 0.35, 0.4 and 0.5 V. The trim follows
    the logic's rule: K_VCO/N is the frequency step between the outer taps over a nominal 0.2 V,
    and the code whose nominal current 10.5 uA x 2^((2 code - 15)/15) is nearest 10.5 uA x
-   100 MHz/V / (K_VCO/N) is taken. The pump is measured at that code at five control voltages,
+   95 MHz/V / (K_VCO/N) is taken. The pump is measured at that code at five control voltages,
    and the filter values come from the `lf` netlist at the corner's spread.
 2. Start. The core starts from zero volts (uic) with the filter at the fitted rest voltage, the
    pump and bias at their operating point, the band plates at the ring bench's start state and the
@@ -153,7 +153,10 @@ read about 70 ps, and a 150 ns run would take past 45 minutes.
 ### Figures and CPU time
 
 Runs are `signoff sim signoff/dawrim.toml loop --corner CORNER`, on the schematic netlists of
-every block (transistors), one ngspice thread a run.
+every block (transistors), one ngspice thread a run. Commit b481328 centred the trim on 100 MHz/V,
+as the logic did then. The logic's present centre of 95 MHz/V picks the same code at tt (8) and
+code 8 in place of 9 at ss, so the ss figures are from the earlier rule and have not been run
+again.
 
 | Corner, commit | Band, trim | Rest voltage, gain under load | freq_error_pct | phase_error_ps | step_error_pct | Linear model from rest |
 |---|---|---|---|---|---|---|

@@ -1,118 +1,72 @@
 # Design failures
 
-Each entry names what failed, its cause and the fix. Runs are the loop bench (`benches/loop.py`)
-and the block benches, at tt unless stated.
+Each section describes its block as it now is, then every failure met on the way, with its cause and
+fix, newest first where the order matters. Runs are at tt unless stated.
 
-## Loop bench
+## Ring (`benches/ring.py`)
 
-The loop bench locks at tt and ss on the present blocks, and its model agrees with the transistors
-within 2% of the step, against the specification's 20% (figures in the README's loop-bench
-section). At ff the bench does not finish within its time, because its runs need a 2 ps step (the
-first entry below). The other entries are failures met on the way, each with its cause and the fix
-that stands.
+The ring has five pseudo-differential stages on one tail. Each stage is a pair of 20 nm inverters
+with a cross-coupled latch, and a MOS load on every node sets the top band. The tail holds fixed
+slvt and rvt shares, a VCTRL share and two shares switched by the upper band bits, so the fine range
+holds from ss at 125 C to ff at -40 C. The band code switches nine MOS capacitor terms at their
+bottom plates, decoded from the five bits, with code 0 the fastest band. Every plate has a pmos
+keeper to its own ring node that is on while its bit is low, so an off capacitor carries no charge.
+Two inverters restore each line to the rails. `tools/ring_netlist.py` writes the netlist (154
+devices).
 
-**At ff the time step collapses at 3 ps (open).** In the `signoff sim` run of commit b481328 at ff
-(band 31, every band bit high, trim 7) the start run and both open-loop runs stopped with "timestep
-too small" within their first nanosecond and ran again at 2 ps. The open-loop deck run again at
-3 ps stops at 0.36 ns at the band net or at the drain of its tie inverter, with the extracted
-INVx1, with INVx3, and with the kit's schematic inverter alike. A wire load on every tie net,
-rshunt 1e10, gmin 1e-10 and trap damping (xmu 0.2 to 0.01) did not help. The ring bench runs this
-ring at ff with steps of a 64th of a period, well under 2 ps, so the ring's band inputs are the
-likely cause. At 2 ps the 100 ns closed loop takes about 44 minutes and the bench about 57, past its
-50-minute time-out. Open: a 3 ps step on this ring at ff, or a shorter run that still settles.
+The ring bench runs every band at VCTRL 0.2 and 0.5 V with the output buffer into 50 fF, both
+prescalers with the clock-pin loads of their flip-flops, and VCTRL behind R3 and C3 of the filter.
+Even bands start from zero volts at 0.2 V and with P and N lines equal at 0.5 V, odd bands the other
+way, and every run must oscillate differentially in the fundamental mode. The band plates start at
+their settled levels.
 
+| Figure | tt | ss | ff | Row |
+|---|---|---|---|---|
+| Slowest band at 0.2 V (GHz) | 2.045 | 1.696 | 2.331 | at most 2.4 |
+| Fastest band at 0.5 V (GHz) | 6.064 | 4.901 | 7.145 | at least 4.8 |
+| Worst overlap (%) | 7.26 | 7.22 | 7.05 | at least 3 |
+| Largest band step (%) | 3.91 | 3.85 | 3.98 | at most 6 |
+| Smallest fine range (%) | 11.34 | 11.24 | 11.24 | at least 10.5 |
+| Failed starts | 0 | 0 | 0 | 0 |
+| Drift, 95 to 100 ns against 5 to 10 ns (%) | +0.0014 | -0.0044 | -0.0032 | within 0.05 |
+| Largest P to N skew (% of a period) | 5.75 | 5.65 | 6.52 | |
+| K_VCO/N at 0.35 V, slowest and fastest band (MHz/V) | 109.7, 115.1 | 106.4, 108.9 | 109.5, 111.3 | 88 to 110 planned |
+| Power near 4.8 GHz (mW) | 2.84 | 1.91 | 4.38 | |
 
-**Operating point of the whole core did not converge.** Gmin and source stepping failed on the
-core, and on the detector, ring and buffer together, while each block converged alone. Cause: the
-kit flip-flops and a ring with no defined state at time zero. Fix: the start run begins from zero
-volts with `uic`, the filter, pump, bias and band plates set by `.ic`, and every later run carries
-on from a snapshot of that run's nodes.
+The figures come from `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e1220f6
+(schematic). K_VCO/N of the fastest band is 5% above the plan at tt, which the trim absorbs: the
+model bench puts every setting's bandwidth within its rows.
 
-**Transient aborted with "timestep too small" near the first detector event.** At a 4 or 5 ps
-maximum step the step collapsed to 1e-23 s at a flip-flop of the detector, at the EBRM's
-synchroniser or at a tie inverter. On the first loop gear, a larger iteration limit, rshunt and gmin
-did not help.
-Fix: a 3 ps maximum step, and a run whose step collapses is repeated once at 2 ps.
+**P led N by up to 16% of a period at ss.** Bands 10, 11, 14 and 15 at 0.2 V failed the start check
+from both starts, with P rising 50 to 54 ps before N fell (bands with most capacitance on stage 4).
+Cause: the ring's low level is the tail's, so its lines cross well above VDD/2, while the restorer's
+first inverter tripped near VDD/2, early on a rising line and late on a falling one. Fix: that
+inverter's pull-up is 28 fins against a 10-fin pull-down. A cross-coupled pair of 6-fin inverters
+between the two restorers gave nearly the same (6.1% against 5.6% at ss band 14), with four more
+devices.
 
-**Pump's down current missing at the start.** With `uic` the pump's replica amplifier starts from
-zero volts, and its output node charges from a sub-microamp tail for hundreds of nanoseconds, so
-the loop ran away from lock. Fix: the pump and bias nodes are solved at the control voltage of
-each run (the pump bench's operating point) and preset. The closed run solves them again at the
-rest voltage, because the nodes carried over from the start run sit at its ICP and share their
-charge with ICP at the first detector events.
+**Drift of 0.053% at tt with every plate held.** The first drift runs read -0.053% at tt and -0.050%
+at ss. The ring's start from zero lifts VCTRL by 1.4 to 2.3 mV through the gate capacitance of its
+VCTRL share, and the lift decays through R3 over about 15 ns, so the control voltage was not fixed.
+Fix: the bench measures the lift in a 1.5 ns run and starts VCTRL that much below the filter's
+input. VCTRL then moves by under 0.12 mV between the two windows.
 
-**First closure missed lock by 0.9%.** The EBRM passed a pulse every cycle while its reset was
-held, and the bench took the first of those pulses for the first FB edge, so the reference was
-aligned 2.5 ns away from the real pulse train. Fix: the reference is aligned with the FB pulses
-after the EBRM's release, following the EBRM pattern from the pulse count, and the detector is
-held in reset until 0.25 ns before the first FB edge.
+**Off band plates drifted (LR-1).** The first ring at ss, band 12, VCTRL fixed at 0.3449 V, fell by
+0.67% over 100 ns, because the bottom plates of the off capacitors had no DC path and leaked
+through the off switches at 125 C. Fix: the keepers.
 
-**Preset biased by the ring's start-up kick (LR-5).** The open-loop runs started the ring from a
-preset state, and the start kicked VCTRL by 3 to 8 mV through R3. The rest voltage taken from
-frequency over 0.5 to 20 ns and VCTRL over 16 to 20 ns was 0.6 to 0.9 mV low, and 1 mV moves the
-step response by about 50 ps at 140 ns, so the model missed the transistors by 58% at tt. Fix:
-the ring starts once, in the start run. The two open-loop runs carry on from its snapshot with the
-filter set 4 mV either side of the estimate, and frequency and VCTRL are averaged over the same
-cycles. The model starts from the closed run's own C1, ICP and VCTRL 1 ns before the first REF
-edge, its ring corrected to the frequency and VCTRL of the five cycles before the step.
+**Band steps of 7.6 to 11.9% (LR-2).** Five binary weights over a 5.75:1 span needed a fine range of
+10 to 20%, so K_VCO/N was 148 to 197 MHz/V. Fix: the decoded terms and a span of 3:1 at each corner.
+Weights from an additive fit gave 8.5% steps where 6.7% was predicted, so the terms were sized on
+the simulated ring.
 
-**Ring gain of the fit 17% under the ring's own (LR-5).** In the `signoff sim` run of commit
-60d0a2d at tt (band 27, trim 9, 110 ns) the two open-loop runs gave 1.070 GHz/V under the core's
-load, while the fitted table, a quadratic through 0.2, 0.35 and 0.5 V, gave 0.893 GHz/V at the rest
-voltage. The ring bench alone at band 27 gives 1.065 GHz/V between 361.4 and 369.4 mV and
-0.73 GHz/V between 0.2 and 0.35 V, so the tuning curve bends and three points miss its local
-slope. The transistor loop recovered from the step faster than the model, by 11.6% of the step
-(that run's waveform judged again with the hold window below, as the run itself stopped at the old
-window). Fix: the loop bench measures the chosen band at 0.2, 0.3, 0.35, 0.4 and 0.5 V, and the
-model and the open-loop runs then agree within 4% on the gain. The model bench's own ring table
-still uses three points, so its bandwidth rows carry the same error.
+**Common-mode start.** From P and N lines equal, the first rings sometimes oscillated in phase (ss
+bands 14, 19 and 23, ff band 9, tt band 25 at 0.2 V), because nothing told the lines apart. Fix:
+one latch pull-down of stage 0 is 120 fins against 96.
 
-**Hold window read the step's recovery (LR-6).** With a 100 ps step a healthy linear loop at the
-fitted gains still reads -0.07 to -0.11% in a window that starts 90 ns after the step, because the
-closed-loop modes of 45 ns and 760 ns have not died away, and a 40 ns window at the end of a 150 ns
-run holds nine or ten REF edges depending on where the last one falls. Fix: a 50 ps step at the
-sixth REF edge, a 100 ns run, and a hold window of the last ten REF edges. The bench prints what
-the linear model reads in the same window from rest with the same step, as a check on the run.
-
-**Run too long for its time.** On the present pump (102 devices), bias and ring the whole core
-runs at 17 to 23 time points per CPU second against 30 on the first loop, so 150 ns would take
-about 43 minutes on its own. Fix: a 100 ns closed run, the pump measured at the chosen code only,
-and only the chosen band fitted over its tuning curve.
-
-## Phase detector (`benches/digital.py`)
-
-The detector drives the pump and bias netlists at trim code 8, with ICP held at half the supply,
-and its reset pulse is the overlap of UP and DN at zero phase error. It has no dead zone: the
-pump's net charge rises steadily through phase errors of -10 to 10 ps, with no step between
-neighbouring points under half the mean slope. Figures are in the README's results table.
-
-**Reset pulse too long.** Clearing the flip-flops through RESETN behind a delay chain gave 86 ps,
-and 61 ps even with one inverter, because reset to QN alone takes about 41 ps in this cell. Fix: D
-is tied low and the state is cleared through SETN, so QN is the state, and one AOI21 gives 50 ps.
-
-**RSTB did not hold the detector idle.** As the third input of a NAND3, RSTB low drove SETN high,
-so UP and DN sat high during reset. Fix: RSTB is inverted into the OR input of the AOI21.
-
-**The deck stalled at ss and -40 C.** With abstol 1e-12 the detector deck crawled with steps
-under 1e-16 s while its output devices moved nanovolts. Fix: `abstol=1e-10` in those decks, which
-moves the tt figures by under 0.01 ps.
-
-## Prescaler and count divider (`benches/digital.py`)
-
-Both prescalers hang on P and N as in `pll_core`, driven like the ring's restored outputs, with the
-EBRM and the count divider as their loads. They divide by two up to the search's ceiling, 1.5 times
-the fastest band at VCTRL 0.5 V, at every corner, so `tspc_margin_pct` reads 50 (at least). The
-fastest band is measured in the same run with the ring loaded as in `pll_core`.
-
-**CK sagged under the EBRM's clock pins.** CK drove twelve flip-flop clock pins and a clock gate,
-CKB one clock gate. In the digital group of the blocks bench at tt (transistors), CK swung only
-85% of the supply at 1.17 times the fastest band (8.05 GHz), so the margin read 5.6%, and CK and
-CKB were 14.2 ps apart at the fastest band. Fix: the EBRM buffers its clocks, and each pin carries
-the same two inverters (one of them a dummy). The same bench then gives full swing at 1.5 times
-the fastest band and a skew of 0.84 ps.
-
-**TSPC output skew of 5 to 10 ps** with 3-fin nmos in the retiming latches. Fix: 2 fins, 2 ps or
-less.
+**Corner spread from ideal capacitors.** The first ring's band capacitors scaled with the passive
+spread, so ss topped out at 4.69 GHz and ff bottomed out at 2.41 GHz. Fix: MOS capacitors, which
+track the devices, and a MOS load in place of the long devices that had set the top band (LR-4).
 
 ## Charge pump and bias (`benches/cp.py`)
 
@@ -194,61 +148,47 @@ static driver's inner node unless the time step stayed at 20 ps or less. Fix: ea
 **Matching from output resistance alone failed** in the first pump: the current moved about 9%
 over 0.3 V at ss. The replica loop stays for that reason.
 
-## Ring (`benches/ring.py`)
+## Phase detector (`benches/digital.py`)
 
-**Corner spread from the ideal capacitors.** The band capacitors scale with the passive spread,
-so the first ring spread about 3:1 from ff to ss: ss topped out at 4.69 GHz and ff bottomed out
-at 2.41 GHz. Fix: no fixed capacitor, l = 60 nm ring devices set the top frequency, and 12% more
-band capacitance.
+The detector drives the pump and bias netlists at trim code 8, with ICP held at half the supply,
+and its reset pulse is the overlap of UP and DN at zero phase error. It has no dead zone: the
+pump's net charge rises steadily through phase errors of -10 to 10 ps, with no step between
+neighbouring points under half the mean slope. Figures are in the README's results table.
 
-**Common-mode start.** From an all-zero start P and N sometimes oscillated in phase (ss bands 14,
-19 and 23, ff band 9, and tt band 25 at 0.2 V). A stronger latch removed the ss cases but not all.
+**No operating point at ff with the present pump as load.** The detector deck, with 1 TOhm from every
+node to ground, stopped before its transient at ff (singular matrix at an inner node of the pump's
+stacked mirrors, then "timestep too small" at the reference driver), so the blocks and model benches
+gave no figure at ff in a CI run. A second rshunt on the same .option line did not take effect.
+Fix: the detector deck takes the pump benches' 10 GOhm, and runs at tt, ss and ff with the reset
+pulse within 0.1 ps of its earlier value at tt and ff.
 
-**Band weights not geometric.** Weights from an additive fit gave 8.5% steps in simulation where
-6.7% was predicted.
+**Reset pulse too long.** Clearing the flip-flops through RESETN behind a delay chain gave 86 ps,
+and 61 ps even with one inverter, because reset to QN alone takes about 41 ps in this cell. Fix: D
+is tied low and the state is cleared through SETN, so QN is the state, and one AOI21 gives 50 ps.
 
-## CPU time of the transistor loop
+**RSTB did not hold the detector idle.** As the third input of a NAND3, RSTB low drove SETN high,
+so UP and DN sat high during reset. Fix: RSTB is inverted into the OR input of the AOI21.
 
-**The first transistor loop ran at 1.5 ns a minute, about 100 minutes for 150 ns.** The maximum
-step had to stay at 2 ps (at 3 ps the closed loop aborted after 28 minutes with a collapsed step
-at the reference driver, and 4 or 5 ps failed within the first nanosecond; abstol 1e-10, gear,
-gmin, rshunt and a larger iteration limit did not help). With the kit's extracted cell netlists,
-the EBRM alone took about three quarters of the CPU time, and it took as long with its clock
-stopped, so the cost was the size of the extracted cells and not their activity. Fix: the
-detector, the divide-by-eight and the EBRM use transistor-level copies of the kit's SLVT cells
-from its schematic netlist, with 0.15 fF on every inner net (`benches/kitcells.py`). A 12 ns
-piece of the closed loop then took 234 s in place of 419 s.
+**The deck stalled at ss and -40 C.** With abstol 1e-12 the detector deck crawled with steps
+under 1e-16 s while its output devices moved nanovolts. Fix: `abstol=1e-10` in those decks, which
+moves the tt figures by under 0.01 ps.
 
-**The detector's reset pulse fell to 31 ps** on the schematic-level cells, against 51 ps on the
-extracted ones. Fix: four minimum inverters between the AOI21 and SETN, giving 48.7, 64.0 and
-38.9 ps at tt, ss and ff.
+## Prescaler and count divider (`benches/digital.py`)
 
-## Logic (`rtl/pll_ctrl.sv`)
+Both prescalers hang on P and N as in `pll_core`, driven like the ring's restored outputs, with the
+EBRM and the count divider as their loads. They divide by two up to the search's ceiling, 1.5 times
+the fastest band at VCTRL 0.5 V, at every corner, so `tspc_margin_pct` reads 50 (at least). The
+fastest band is measured in the same run with the ring loaded as in `pll_core`.
 
-Every unit testbench of the logic passes in Icarus, the sequencer testbench prints the same transcript in
-Verilator, and the reset test finds no unknown output bit. Open: the trim error at the supply's ends,
-which the tap scaling adds, and the 2.2 us from a cross-band write to the closing of the loop against
-1.35 us in the relock budget (both in Control logic, section Limitations). The logic bench around the
-model passes every case at the three corners' parameter sets.
+**CK sagged under the EBRM's clock pins.** CK drove twelve flip-flop clock pins and a clock gate,
+CKB one clock gate. In the digital group of the blocks bench at tt (transistors), CK swung only
+85% of the supply at 1.17 times the fastest band (8.05 GHz), so the margin read 5.6%, and CK and
+CKB were 14.2 ps apart at the fastest band. Fix: the EBRM buffers its clocks, and each pin carries
+the same two inverters (one of them a dummy). The same bench then gives full swing at 1.5 times
+the fastest band and a skew of 0.84 ps.
 
-**Table entries written one band late.** The sequencer raised the write strobe and moved to the next
-band on the same edge, and the table took its index from the band output, so entry n held band n-1
-and entry 0 held band 31. The cold start in the sequencer testbench picked a band 149 MHz off the
-target. Fix: the sequencer registers the index with the data.
-
-**Table checks passed on unknown values.** In the first sequencer testbench rst_n was low from time
-zero, so the asynchronous reset saw no edge, and with CNTCLK stopped the CNTCLK counter stayed
-unknown. The window counts and both tables were unknown, and range checks on unknown values did not
-fail. Fix: testbenches start with rst_n unknown and assert it later, as the reset test does, and the
-sequencer testbench fails on any unknown output bit.
-
-**Table scaling took 8,141 generic cells.** Scaling the entry chosen by a running index put a read
-multiplexer and a multiplier in the update path of every entry. Fix: each table rotates once through
-entry 0 past one 10 by 12 bit multiplier (64 cycles for both), with the ratio in Q2.10. The tables
-now take 5,664 cells (Yosys `synth` on generic cells).
-
-**The Gray decoder was slow in Icarus.** Written as a loop in `always_comb`, the counter and its
-crossing took 7.3 s for 500 us of REF. Fix: one `assign` a bit, 1.3 s.
+**TSPC output skew of 5 to 10 ps** with 3-fin nmos in the retiming latches. Fix: 2 fins, 2 ps or
+less.
 
 ## EBRM (`benches/ebrm.py`)
 
@@ -280,22 +220,55 @@ The bench keeps a 2 ps maximum step.
 **A falling-data setup sweep never failed**, so the measurement returns an upper bound in that
 case instead of an error.
 
+## Logic (`rtl/pll_ctrl.sv`)
+
+Every unit testbench of the logic passes in Icarus, the sequencer testbench prints the same transcript in
+Verilator, and the reset test finds no unknown output bit. Open: the trim error at the supply's ends,
+which the tap scaling adds, and the 2.2 us from a cross-band write to the closing of the loop against
+1.35 us in the relock budget (both in Control logic, section Limitations). The logic bench around the
+model passes every case at the three corners' parameter sets.
+
+**Table entries written one band late.** The sequencer raised the write strobe and moved to the next
+band on the same edge, and the table took its index from the band output, so entry n held band n-1
+and entry 0 held band 31. The cold start in the sequencer testbench picked a band 149 MHz off the
+target. Fix: the sequencer registers the index with the data.
+
+**Table checks passed on unknown values.** In the first sequencer testbench rst_n was low from time
+zero, so the asynchronous reset saw no edge, and with CNTCLK stopped the CNTCLK counter stayed
+unknown. The window counts and both tables were unknown, and range checks on unknown values did not
+fail. Fix: testbenches start with rst_n unknown and assert it later, as the reset test does, and the
+sequencer testbench fails on any unknown output bit.
+
+**Table scaling took 8,141 generic cells.** Scaling the entry chosen by a running index put a read
+multiplexer and a multiplier in the update path of every entry. Fix: each table rotates once through
+entry 0 past one 10 by 12 bit multiplier (64 cycles for both), with the ratio in Q2.10. The tables
+now take 5,664 cells (Yosys `synth` on generic cells).
+
+**The Gray decoder was slow in Icarus.** Written as a loop in `always_comb`, the counter and its
+crossing took 7.3 s for 500 us of REF. Fix: one `assign` a bit, 1.3 s.
+
 ## Real-number model
 
-The model runs with `pll_ctrl` in the model bench and in the logic bench. Against the current blocks
-(the first ring, pump and filter) the model bench misses bandwidth_high at every corner and peaking
-at ss; the figures and their cause are below and in `signoff/pending`.
+The model runs with `pll_ctrl` in the model bench and in the logic bench. On the present ring, pump
+and filter every model row is met at every corner (README, Results).
 
-**Bandwidth and peaking out of their rows.** Sign-off runs of the model bench (`signoff sim
+**Bandwidth 0.6% above its row at ss, on the present blocks.** With the trim centred at 100 MHz/V
+the model bench read 2.65 to 3.41 MHz at tt, 3.09 to 4.02 MHz at ss and 2.29 to 3.00 MHz at ff
+(`signoff sim signoff/dawrim.toml model --corner CORNER` on commit f3fa9a5). The taps scale with the
+supply while the logic takes their step as 0.1 V, so K_VCO/N reads 5% low at ss and 5% high at ff,
+and the trim's steps of 9.7% add their own spread, which leaves no room above a centre of 3 MHz.
+Fix: KVN_NOMINAL of 95, which puts the bandwidth at 2.45 to 3.09, 3.05 to 3.70 and 2.11 to 2.80 MHz
+(same command, commit 3829baa).
+
+**Bandwidth and peaking out of their rows, first ring.** Sign-off runs of the model bench (`signoff sim
 signoff/dawrim.toml model --corner CORNER`, model fitted to the schematic): bw_max_mhz 4.76 at tt,
 4.94 at ss and 4.54 at ff against 4 MHz, peaking_db 3.92 at ss against 1.5 dB. Cause: the first
 ring's tuning curve is bent, so K_VCO within one band changes by up to 1.7 times over 0.2 to 0.5 V
 (band 15 at tt: 2.31 GHz/V from 0.2 to 0.35 V, 1.35 GHz/V from 0.35 to 0.5 V), while the trim takes
 one gain for the band from the outer taps. Settings that lock low in their band (R = -27 at tt, 290
 mV; R = -43 at ss after the full-range step, band 0 at 260 mV) get the largest loop gain, and at ss
-the first filter's C3/C2 of 0.6 (LR-10) adds the peaking. The ring and filter being redesigned aim
-at K_VCO/N within 88 to 110 MHz/V at every band and corner and C3 at a quarter of C2, and the rows
-are run again when they land.
+the first filter's C3/C2 of 0.6 (LR-10) adds the peaking. Fix: the ring of LR-2, with a fine range of 11.2 to
+11.4% at every band and corner, and C3 at a quarter of C2.
 
 **The fit did not repeat itself.** Two runs of the fit at tt differed by up to 2e-4 in four ring
 entries, because each band's plateau length came from whichever band the other worker had finished
@@ -342,3 +315,95 @@ DN when the detector cleared them with a blocking write after its reset delay, i
 that waits on their rising edges, so no other process saw them fall. Fix: the detector clears its
 state with nonblocking writes. The same runs then rest at 0.02 ps, and every reset pulse equals
 the fitted one to 1 fs (`tests/test_model.py`).
+
+## Loop bench
+
+The loop bench locks at tt and ss on the present blocks, and its model agrees with the transistors
+within 2% of the step, against the specification's 20% (figures in the README's loop-bench
+section). At ff the bench does not finish within its time, because its runs need a 2 ps step (the
+first entry below). The other entries are failures met on the way, each with its cause and the fix
+that stands.
+
+**At ff the time step collapses at 3 ps (open).** In the `signoff sim` run of commit b481328 at ff
+(band 31, every band bit high, trim 7) the start run and both open-loop runs stopped with "timestep
+too small" within their first nanosecond and ran again at 2 ps. The open-loop deck run again at
+3 ps stops at 0.36 ns at the band net or at the drain of its tie inverter, with the extracted
+INVx1, with INVx3, and with the kit's schematic inverter alike. A wire load on every tie net,
+rshunt 1e10, gmin 1e-10 and trap damping (xmu 0.2 to 0.01) did not help. The ring bench runs this
+ring at ff with steps of a 64th of a period, well under 2 ps, so the ring's band inputs are the
+likely cause. At 2 ps the 100 ns closed loop takes about 44 minutes and the bench about 57, past its
+50-minute time-out. Open: a 3 ps step on this ring at ff, or a shorter run that still settles.
+
+
+**Operating point of the whole core did not converge.** Gmin and source stepping failed on the
+core, and on the detector, ring and buffer together, while each block converged alone. Cause: the
+kit flip-flops and a ring with no defined state at time zero. Fix: the start run begins from zero
+volts with `uic`, the filter, pump, bias and band plates set by `.ic`, and every later run carries
+on from a snapshot of that run's nodes.
+
+**Transient aborted with "timestep too small" near the first detector event.** At a 4 or 5 ps
+maximum step the step collapsed to 1e-23 s at a flip-flop of the detector, at the EBRM's
+synchroniser or at a tie inverter. On the first loop gear, a larger iteration limit, rshunt and gmin
+did not help.
+Fix: a 3 ps maximum step, and a run whose step collapses is repeated once at 2 ps.
+
+**Pump's down current missing at the start.** With `uic` the pump's replica amplifier starts from
+zero volts, and its output node charges from a sub-microamp tail for hundreds of nanoseconds, so
+the loop ran away from lock. Fix: the pump and bias nodes are solved at the control voltage of
+each run (the pump bench's operating point) and preset. The closed run solves them again at the
+rest voltage, because the nodes carried over from the start run sit at its ICP and share their
+charge with ICP at the first detector events.
+
+**First closure missed lock by 0.9%.** The EBRM passed a pulse every cycle while its reset was
+held, and the bench took the first of those pulses for the first FB edge, so the reference was
+aligned 2.5 ns away from the real pulse train. Fix: the reference is aligned with the FB pulses
+after the EBRM's release, following the EBRM pattern from the pulse count, and the detector is
+held in reset until 0.25 ns before the first FB edge.
+
+**Preset biased by the ring's start-up kick (LR-5).** The open-loop runs started the ring from a
+preset state, and the start kicked VCTRL by 3 to 8 mV through R3. The rest voltage taken from
+frequency over 0.5 to 20 ns and VCTRL over 16 to 20 ns was 0.6 to 0.9 mV low, and 1 mV moves the
+step response by about 50 ps at 140 ns, so the model missed the transistors by 58% at tt. Fix:
+the ring starts once, in the start run. The two open-loop runs carry on from its snapshot with the
+filter set 4 mV either side of the estimate, and frequency and VCTRL are averaged over the same
+cycles. The model starts from the closed run's own C1, ICP and VCTRL 1 ns before the first REF
+edge, its ring corrected to the frequency and VCTRL of the five cycles before the step.
+
+**Ring gain of the fit 17% under the ring's own (LR-5).** In the `signoff sim` run of commit
+60d0a2d at tt (band 27, trim 9, 110 ns) the two open-loop runs gave 1.070 GHz/V under the core's
+load, while the fitted table, a quadratic through 0.2, 0.35 and 0.5 V, gave 0.893 GHz/V at the rest
+voltage. The ring bench alone at band 27 gives 1.065 GHz/V between 361.4 and 369.4 mV and
+0.73 GHz/V between 0.2 and 0.35 V, so the tuning curve bends and three points miss its local
+slope. The transistor loop recovered from the step faster than the model, by 11.6% of the step
+(that run's waveform judged again with the hold window below, as the run itself stopped at the old
+window). Fix: the loop bench measures the chosen band at 0.2, 0.3, 0.35, 0.4 and 0.5 V, and the
+model and the open-loop runs then agree within 4% on the gain. The model bench's own ring table
+still uses three points, so its bandwidth rows carry the same error.
+
+**Hold window read the step's recovery (LR-6).** With a 100 ps step a healthy linear loop at the
+fitted gains still reads -0.07 to -0.11% in a window that starts 90 ns after the step, because the
+closed-loop modes of 45 ns and 760 ns have not died away, and a 40 ns window at the end of a 150 ns
+run holds nine or ten REF edges depending on where the last one falls. Fix: a 50 ps step at the
+sixth REF edge, a 100 ns run, and a hold window of the last ten REF edges. The bench prints what
+the linear model reads in the same window from rest with the same step, as a check on the run.
+
+**Run too long for its time.** On the present pump (102 devices), bias and ring the whole core
+runs at 17 to 23 time points per CPU second against 30 on the first loop, so 150 ns would take
+about 43 minutes on its own. Fix: a 100 ns closed run, the pump measured at the chosen code only,
+and only the chosen band fitted over its tuning curve.
+
+## CPU time of the transistor loop
+
+**The first transistor loop ran at 1.5 ns a minute, about 100 minutes for 150 ns.** The maximum
+step had to stay at 2 ps (at 3 ps the closed loop aborted after 28 minutes with a collapsed step
+at the reference driver, and 4 or 5 ps failed within the first nanosecond; abstol 1e-10, gear,
+gmin, rshunt and a larger iteration limit did not help). With the kit's extracted cell netlists,
+the EBRM alone took about three quarters of the CPU time, and it took as long with its clock
+stopped, so the cost was the size of the extracted cells and not their activity. Fix: the
+detector, the divide-by-eight and the EBRM use transistor-level copies of the kit's SLVT cells
+from its schematic netlist, with 0.15 fF on every inner net (`benches/kitcells.py`). A 12 ns
+piece of the closed loop then took 234 s in place of 419 s.
+
+**The detector's reset pulse fell to 31 ps** on the schematic-level cells, against 51 ps on the
+extracted ones. Fix: four minimum inverters between the AOI21 and SETN, giving 48.7, 64.0 and
+38.9 ps at tt, ss and ff.
