@@ -330,10 +330,9 @@ too small" within their first nanosecond and ran again at 2 ps. The open-loop de
 3 ps stops at 0.36 ns at the band net or at the drain of its tie inverter, with the extracted
 INVx1, with INVx3, and with the kit's schematic inverter alike. A wire load on every tie net,
 rshunt 1e10, gmin 1e-10 and trap damping (xmu 0.2 to 0.01) did not help. The ring bench runs this
-ring at ff with steps of a 64th of a period, well under 2 ps, so the ring's band inputs are the
-likely cause. At 2 ps the 100 ns closed loop takes about 44 minutes and the bench about 57, past its
+ring at ff with steps of a 64th of a period, well under 2 ps, and the failing nodes sit on the
+band inputs, which makes them the likely cause; that is not confirmed. At 2 ps the 100 ns closed loop takes about 44 minutes and the bench about 57, past its
 50-minute time-out. Open: a 3 ps step on this ring at ff, or a shorter run that still settles.
-
 
 **Operating point of the whole core did not converge.** Gmin and source stepping failed on the
 core, and on the detector, ring and buffer together, while each block converged alone. Cause: the
@@ -344,8 +343,7 @@ on from a snapshot of that run's nodes.
 **Transient aborted with "timestep too small" near the first detector event.** At a 4 or 5 ps
 maximum step the step collapsed to 1e-23 s at a flip-flop of the detector, at the EBRM's
 synchroniser or at a tie inverter. On the first loop gear, a larger iteration limit, rshunt and gmin
-did not help.
-Fix: a 3 ps maximum step, and a run whose step collapses is repeated once at 2 ps.
+did not help. Fix: a 3 ps maximum step, and a run whose step collapses is repeated once at 2 ps.
 
 **Pump's down current missing at the start.** With `uic` the pump's replica amplifier starts from
 zero volts, and its output node charges from a sub-microamp tail for hundreds of nanoseconds, so
