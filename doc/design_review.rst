@@ -95,8 +95,8 @@ until then.
    * - DR-11
      - A model comparison dominated by the preset: 1 mV of preset error makes 20 ps.
      - medium
-     - A 100 ps step, with preset residues under 5% of the response, and the model starts from the
-       transistor run's filter state and frequency at the step.
+     - A 50 ps step, and the model starts from the transistor run's own filter state, with its ring
+       corrected to the run's frequency and VCTRL over the cycles before the step.
      - Loop bench (``step_error_pct``).
    * - DR-12
      - Loop gain at 50 MHz of -40 dB at ff, and a full input period of EBRM error, give -34 dBc.
@@ -130,7 +130,7 @@ until then.
        a flat 150 ps error and passes, while a good loop still settling fails for steps above 165 ps.
      - high
      - ``phase_error_ps`` is the larger of the hold window's peak-to-peak of five-cycle means and their
-       largest departure from the five-cycle mean before the step. The step is 100 ps.
+       largest departure from the five-cycle mean before the step. The step is 50 ps.
      - ``tests/test_measure.py`` (a flat, uncorrected step reads 100 ps). The open-pump patch
        (``tests/faults/pump_open.patch``) waits for the settle bench, which is not built yet.
    * - LR-1
@@ -168,15 +168,16 @@ until then.
      - The model comparison missed by 58% at tt, because the rest voltage mixed VCTRL and frequency
        from different windows while the ring's start-up kick decayed.
      - high
-     - Frequency and VCTRL over the same cycles, from runs that carry on from a settled start, and the
-       real-number model started from the run's own filter state.
+     - Frequency and VCTRL over the same cycles, from runs that carry on from a settled start, the
+       real-number model started from the run's own filter state, and the chosen band's tuning curve
+       measured at five control voltages, as three points missed its local gain by 17%.
      - Loop bench ``step_error_pct`` (row ``model_agreement``).
    * - LR-6
      - The hold window read the step's recovery slope, so a healthy loop could fail
        ``freq_error_pct``.
      - medium
-     - A fixed hold window at the end of the run, with the preset and the step placed so that a
-       healthy loop has settled there.
+     - A 50 ps step at the sixth REF edge, a 100 ns run, and a hold window of the last ten REF edges,
+       where a healthy linear loop reads about 0.05% and 35 ps; the bench prints that for every run.
      - Loop bench rows ``lock_corners`` and ``lock_corners_phase``. The settle bench is not built yet.
    * - LR-7
      - Only ACC was reset in the EBRM, reset release was asynchronous to CK, and the word latches were
