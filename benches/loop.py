@@ -44,11 +44,6 @@ I_1X = 10.5e-6
 KVN_NOMINAL = 95e6
 TAP_STEP = 0.2
 
-# the chosen band's tuning curve, denser than the model bench's grid around the rest voltages,
-# because the curve bends between 0.2 and 0.5 V and a quadratic through three points misses the
-# local gain by up to 15%
-RING_LEVELS = (0.2, 0.3, 0.35, 0.4, 0.5)
-
 # transistor runs (s)
 EDGE = 20e-12
 TMAX = 3e-12
@@ -119,7 +114,7 @@ def fit_setting(inc, folder, corner, netlist):
         band = int(np.nanargmin(np.abs(scan - F_TARGET)))
         ring_folder = spice.spiceinit(folder / "ring")
         row = fit.ring_row(inc + spice.bench_cells(ring_folder, ["INVx1"]), band, vdd, ring_folder,
-                           scan[band], RING_LEVELS)
+                           scan[band])
         reset = detector.result()
 
     # The testbench holds the band and the trim, so the other rows are the chosen band's row
@@ -131,7 +126,7 @@ def fit_setting(inc, folder, corner, netlist):
     params = ModelParameters(
         vdd=vdd, pfd_reset=reset, r1=lf["r1"], c1=lf["c1"], c2=lf["c2"], r3=lf["r3"], c3=lf["c3"],
         preset_tap=taps, preset_resistance=[r + lf["rpreset"] for r in resistances],
-        ring_vctrl=RING_LEVELS, ring=ring, pump_vctrl=fit.PUMP_VCTRL, pump_up=nominal, pump_dn=nominal)
+        ring_vctrl=fit.RING_VCTRL, ring=ring, pump_vctrl=fit.PUMP_VCTRL, pump_up=nominal, pump_dn=nominal)
     kvco_over_n = (params.ring_frequency(band, taps[2]) - params.ring_frequency(band, taps[0])) / TAP_STEP / RATIO
     trim = trim_code(kvco_over_n)
     up, down = cp_bench.trim_currents(inc, folder / "pump", vdd, fit.PUMP_VCTRL, [trim], 1)

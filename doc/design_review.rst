@@ -130,7 +130,9 @@ until then.
        a flat 150 ps error and passes, while a good loop still settling fails for steps above 165 ps.
      - high
      - ``phase_error_ps`` is the larger of the hold window's peak-to-peak of five-cycle means and their
-       largest departure from the five-cycle mean before the step. The step is 50 ps.
+       largest departure from the five-cycle mean before the step. The loop bench's step is 50 ps,
+       so a loop that never corrects it reads 50 ps, the bound of ``lock_corners_phase``, and that
+       row alone no longer separates it. Row ``model_agreement`` holds the correction to the model's.
      - ``tests/test_measure.py`` (a flat, uncorrected step reads 100 ps). The open-pump patch
        (``tests/faults/pump_open.patch``) waits for the settle bench, which is not built yet.
    * - LR-1

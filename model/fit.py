@@ -21,7 +21,9 @@ from dawrim.measure import MeasureError, edge_times
 from model.params import BANDS, CODES, ModelParameters
 
 CELLS = ["pfd", "cp", "lf", "ring", "tspc", "cntdiv", "ebrm", "bias", "outbuf"]
-RING_VCTRL = (0.2, 0.35, 0.5)
+# The tuning curve bends between 0.2 and 0.5 V, and quadratics through 0.2, 0.35 and 0.5 V alone
+# missed the local gain near the middle by up to 17%.
+RING_VCTRL = (0.2, 0.3, 0.35, 0.4, 0.5)
 PUMP_VCTRL = (0.1, 0.2, 0.35, 0.5, 0.6)
 WORKERS = 2
 
@@ -96,22 +98,22 @@ def loop_filter(netlist, corner):
 
 # ring: every band over a staircase of control voltages
 
-def staircase(plateau, levels=RING_VCTRL):
+def staircase(plateau):
     """PWL points of VCTRL and the (start, stop) of each plateau's measurement."""
-    points = [(0.0, levels[0])]
+    points = [(0.0, RING_VCTRL[0])]
     windows = []
     start = RING_START
-    for k, vctrl in enumerate(levels):
+    for k, vctrl in enumerate(RING_VCTRL):
         if k:
-            points += [(start, levels[k - 1]), (start + RING_EDGE, vctrl)]
+            points += [(start, RING_VCTRL[k - 1]), (start + RING_EDGE, vctrl)]
             start += RING_EDGE
         windows.append((start, start + plateau))
         start += plateau
     return points, windows
 
 
-def ring_deck(includes, band, vdd, plateau, name, step=RING_STEP, levels=RING_VCTRL):
-    points, windows = staircase(plateau, levels)
+def ring_deck(includes, band, vdd, plateau, name, step=RING_STEP):
+    points, windows = staircase(plateau)
     pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
     initial = " ".join(f"v({node})={level:.4g}" for node, level in ring_bench.start_state(band, vdd).items())
     deck = f"""* ring band {band} over its control staircase, with its own loads
@@ -133,8 +135,8 @@ echo DECK_DONE
     return deck, windows
 
 
-def ring_row(includes, band, vdd, folder, guess, levels=RING_VCTRL):
-    """Frequency of BAND at every staircase voltage (LEVELS).
+def ring_row(includes, band, vdd, folder, guess):
+    """Frequency of BAND at every staircase voltage.
 
     GUESS (Hz) sets the plateau length; a plateau with too few periods is
     run again, longer, from the slowest frequency seen.
@@ -142,14 +144,14 @@ def ring_row(includes, band, vdd, folder, guess, levels=RING_VCTRL):
     for _ in range(3):
         plateau = RING_SETTLE + (RING_PERIODS + 1.5) / guess
         name = f"ring_b{band}"
-        deck, windows = ring_deck(includes, band, vdd, plateau, name, levels=levels)
+        deck, windows = ring_deck(includes, band, vdd, plateau, name)
         try:
             spice.run(name, deck, folder)
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower():
                 raise
             note(f"ring band {band}: the time step collapsed, run again with a {RING_STEP_RETRY}s step")
-            deck, windows = ring_deck(includes, band, vdd, plateau, name, RING_STEP_RETRY, levels)
+            deck, windows = ring_deck(includes, band, vdd, plateau, name, RING_STEP_RETRY)
             spice.run(name, deck, folder)
         wave = spice.read_wrdata(Path(folder) / f"{name}.data", ["p"])
         t, v = wave["time"], wave["p"]
