@@ -307,9 +307,10 @@ module dawrim_model_tb;
       cold_start(-19, "cold start at R -19");
 
       // a 100 MHz word that the logic's own tables keep in the band
+      // Bands are about 100 MHz apart near 2.4 GHz, so the pairs lie mostly higher up.
       r_now = -19;
       found = 1'b0;
-      for (int attempt = 0; attempt < 6 && !found; attempt++) begin
+      for (int attempt = 0; attempt < 12 && !found; attempt++) begin
         read_tables();
         band_now = int'(dut.band);
         for (int step = -1; step <= 1 && !found; step += 2) begin

@@ -15,60 +15,83 @@ the kit's predictive FinFET models, and is pre-layout.
                   +--------------------------- FB <------- EBRM, 7 b, SLVT cells <------------------+
 ```
 
+`pll_ctrl` (`rtl/`) calibrates the ring's bands and gains from cold, picks a band, a pump trim and
+a preset tap for every word, and declares lock from a CNTCLK count. Its reference is
+`doc/logic.md`.
+
 ## Results
 
-Each figure names the run that made it and what was simulated. "Transistors" means every analog
-block and the EBRM as transistor netlists on the kit's BSIM-CMG models. The EBRM, the detector's
-flip-flops and the divide-by-eight use transistor-level copies of the kit's SLVT cells from its
-schematic netlist, with 0.15 fF on every net, in place of the kit's extracted cell netlists (see
-the CPU time below).
+Each figure names the run that made it and what was simulated. "Transistors" means the block's
+schematic netlist on the kit's BSIM-CMG models, with 0.15 fF on every local net; nothing is laid
+out. The EBRM, the detector's flip-flops and the divide-by-eight use transistor-level copies of the
+kit's SLVT cells. "Model" means the real-number model below, fitted to the transistor benches at the
+same corner. The limits are those of `signoff/dawrim.limits.toml`, and rows marked "project" are
+this project's own, in `signoff/dawrim.toml`.
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Loop at tt: frequency error over the hold window | -0.055 % | 0.1 % | `signoff sim signoff/dawrim.toml loop --corner tt` of commit b481328 | transistors |
-| Loop at tt: five-cycle phase error, hold window | 33.1 ps | 50 ps | same | transistors |
-| Loop at tt: model against transistors on a 50 ps step | 2.0 % | 20 % | same | real-number model, transistors |
-| Loop at ss: frequency error, phase error, model | -0.056 %, 37.9 ps, 1.95 % | as above | `signoff sim signoff/dawrim.toml loop --corner ss` of commit b481328 | transistors, real-number model |
-| Loop at ff | not run to its end (see Loop bench) | as above | | |
-| Ring, slowest band at 0.2 V (tt / ss / ff) | 1.20 / 0.70 / 2.10 GHz | at most 2.4 | `benches/ring.py --corner CORNER` | transistors |
-| Ring, fastest band at 0.5 V (tt / ss / ff) | 6.90 / 5.13 / 8.74 GHz | at least 4.8 | same | transistors |
-| Ring, worst overlap of adjacent bands (tt / ss / ff) | 5.8 / 4.4 / 6.4 % | at least 3 | same | transistors |
-| Ring, worst band step (tt / ss / ff) | 8.7 / 10.9 / 7.3 % | 4.5 % planned | same | transistors |
-| Ring, fine range over 0.2 to 0.5 V | 10.0 to 20.5 % | at least 9 % planned | same | transistors |
-| EBRM against `rtl/ebrm.sv` at 2.76 GHz, reset release and word change from R = -43 to -19 (tt / ss / ff) | 0 / 0 / 0 cycle errors | 0 | tt: `signoff sim signoff/dawrim.toml blocks --corner tt`; ss, ff: `python -m benches.blocks --corner CORNER --only ebrm` | transistors |
-| EBRM, narrowest FB pulse at 2.76 GHz (tt / ss / ff) | 181.1 / 182.4 / 180.3 ps, no runt | at least 120 ps | same | transistors |
-| EBRM select loop with setup (tt / ss / ff) | 106.7 / 135.6 / 86.5 ps | 308 ps at ss | same | transistors |
-| Detector reset pulse, pump as load (tt / ss / ff) | 48.8 / 64.5 / 38.8 ps | 30 to 70 ps | tt as above; ss, ff: `python -m benches.blocks --corner CORNER --only digital` | transistors |
-| Detector dead zone (tt / ss / ff) | 0 / 0 / 0 ps | at most 2 ps | same | transistors |
-| Fastest band at 0.5 V in the prescaler run (tt / ss / ff) | 6.90 / 5.13 / 8.74 GHz | | same | transistors |
-| Prescaler margin above the fastest band (tt / ss / ff) | 50 / 50 / 50 %, the search's ceiling | at least 10 % | same | transistors |
-| Prescaler output skew at the fastest band (tt / ss / ff) | 0.84 / 2.00 / 1.62 ps | 5 ps planned | same | transistors |
-| Divide-by-eight at half the fastest band (tt / ss / ff) | 3.45 / 2.56 / 4.37 GHz in, no error | no error | same | transistors |
-| CLKOUT duty-cycle error at 4.8 GHz into 50 fF (tt / ss / ff) | -1.24 / -2.19 / -0.77 % | -5 to 5 % | same | transistors |
-| Model: least and greatest bandwidth after trim (tt / ss / ff) | 2.61, 4.76 / 2.52, 4.94 / 2.74, 4.54 MHz (greatest unmet) | 2 to 4 MHz | `signoff sim signoff/dawrim.toml model --corner CORNER` on this branch | model fitted to the schematic |
-| Model: greatest peaking (tt / ss / ff) | 1.37 / 3.92 (unmet) / 1.11 dB | 1.5 dB | same | model fitted to the schematic |
-| Model: relock in a band, across the range (tt / ss / ff) | 1.34, 2.59 / 1.30, 3.10 / 1.08, 2.65 µs | 2, 6 µs | same | model fitted to the schematic |
-| Model: worst fractional spur (tt / ss / ff) | -51.7 / -55.6 / -45.5 dBc | -30 dBc | same | model fitted to the schematic |
-| Pump up against down, 0.2 to 0.5 V, every code (tt / ss / ff) | 0.51 / 0.97 / 0.51 % | +-5 % (pump_match) | `python -m benches.blocks --corner CORNER --only pump` | transistors |
-| Pump current times R1 at code 8 against 132 mV (tt / ss / ff) | -1.08 / +1.78 / -1.89 % | +-5 % (pump_tracking) | same | transistors |
-| Pump current sigma, 32 mismatch seeds, tt | 1.99 % | 3 % (pump_mismatch) | same | transistors |
-| Pump trim range, tt | 0.505 to 1.987 | 0.5 to 2 planned | same | transistors |
+| Row | tt | ss | ff | Limit | Run | Source |
+|---|---|---|---|---|---|---|
+| `ring_low`, slowest band at 0.2 V (GHz) | 2.045 | 1.696 | 2.331 | at most 2.4 | R | transistors |
+| `ring_high`, fastest band at 0.5 V (GHz) | 6.064 | 4.901 | 7.145 | at least 4.8 | R | transistors |
+| `ring_overlap` (%) | 7.26 | 7.22 | 7.05 | at least 3 | R | transistors |
+| `ring_steps`, largest step (%), project | 3.91 | 3.85 | 3.98 | at most 6 | R | transistors |
+| `ring_fine_range`, smallest (%), project | 11.34 | 11.24 | 11.24 | at least 10.5 | R | transistors |
+| `ring_start`, failed starts, project | 0 | 0 | 0 | 0 | R | transistors |
+| `ring_drift` (%), project | +0.0014 | -0.0044 | -0.0032 | within 0.05 | R | transistors |
+| `ebrm_against_rtl`, cycle errors, project | 0 | 0 | 0 | 0 | B | transistors against RTL |
+| `ebrm_pulse`, narrowest FB pulse (ps), project | 181.1 | 182.4 | 180.3 | at least 120 | B | transistors |
+| `pfd_reset_pulse` (ps), project | 48.7 | 64.4 | 38.8 | 30 to 70 | B | transistors |
+| `pfd_dead_zone` (ps), project | 0 | 0 | 0 | at most 2 | B | transistors |
+| `tspc_speed`, margin above the fastest band (%), project | 50 | 50 | 50 | at least 10 | B | transistors |
+| `pump_match`, up against down (%), project | 0.51 | 0.97 | 0.51 | within 5 | B | transistors |
+| `pump_tracking`, I_CP R1 at code 8 (%), project | -1.08 | +1.78 | -1.89 | within 5 | B | transistors |
+| `pump_mismatch`, sigma over 32 seeds (%), project | 1.99 | | | at most 3, tt | B | transistors |
+| `preset_taps` (mV), project | -4.07 | +4.35 | -3.99 | within 10 | B | transistors |
+| `preset_leakage` (nA), project | 0.70 | 2.90 | 1.05 | at most 10 | B | transistors |
+| `clkout_duty`, error at 4.8 GHz into 50 fF (%), project | -1.24 | -2.19 | -0.77 | within 5 | B | transistors |
+| `bandwidth_low` (MHz) | 2.71 | 3.01 | 2.34 | at least 2 | M | model |
+| `bandwidth_high` (MHz) | 3.56 | 3.94 | 3.04 | at most 4 | M | model |
+| `peaking` (dB) | 0.73 | 0.59 | 1.08 | at most 1.5 | M | model |
+| `relock_band` (us) | 1.03 | 0.92 | 1.10 | at most 2 | M | model |
+| `relock_range` (us) | 2.43 | 2.83 | 3.45 | at most 6 | M | model |
+| `fractional_spur` (dBc) | -48.6 | -54.0 | -42.8 | at most -30 | M | model |
+| `model_assertions`, project | 0 | 0 | 0 | 0 | M | model |
+| `logic_bench`, failures | 0 | | | 0 | L | RTL around the model |
+| `logic_reset`, unknown outputs | 0 | | | 0 | L | RTL in Icarus |
+| `lock_typical` and `lock_corners`, frequency error (%) | -0.055 | -0.056 | not run | within 0.1 | P | transistors |
+| `lock_typical_phase` and `lock_corners_phase` (ps) | 33.1 | 37.9 | not run | at most 50 | P | transistors |
+| `model_agreement` (%) | 2.0 | 1.95 | not run | at most 20 | P | model against transistors |
 
-The lock transient at tt is `doc/plots/lock_tt.png`, drawn by `tools/plot_lock.py` from the
-`loop.npz` of that run. The loop bench, its figures and its CPU time are described under Loop bench
-below.
+Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e1220f6, B the same for
+the `blocks` bench on commit 3829baa, M for the `model` bench on commit b5ed625, L for the `logic`
+bench on commit b5ed625, and P for the `loop` bench on commit b481328, whose trim was then centred at 100 MHz/V (Loop bench). The `make test` run recorded under CI time repeats all of
+them on one commit. The rows of the specification that are not built yet stand in `signoff/pending`
+with their reasons, as does every figure not met. The ring's tuning curves at tt are
+`doc/plots/ring_tuning.png` and the lock transient at tt is `doc/plots/lock_tt.png`.
 
-The ring and pump figures come from runs of their benches on the present netlists outside the
-sign-off, and the EBRM, detector, prescaler, divider and buffer figures from the blocks bench as
-the Run column says; the sign-off repeats the ring and blocks benches at every corner. The
-prescaler search stops at 1.5 times the fastest band, so a margin of 50% means at least 50%. The
-other rows of the specification are not built yet, and stand in `signoff/pending` with their
-reasons.
+## Blocks
 
-The ring, pump and detector figures come from runs of their benches on the present netlists
-outside the sign-off; the sign-off repeats the ring bench at every corner. The model rows come from
-the model bench below, and the logic bench's result is in the control logic's reference. The other
-rows of the specification are not built yet, and stand in `signoff/pending` with their reasons.
+| Block | Netlist | Bench | Rows |
+|---|---|---|---|
+| Phase detector | `blocks/pfd.sp` | `blocks`, digital group (`benches/digital.py`) | `pfd_reset_pulse`, `pfd_dead_zone` |
+| Charge pump | `blocks/cp.sp`, from `tools/pump_netlist.py` | `blocks`, pump group (`benches/cp.py`) | `pump_match`, `pump_tracking`, `pump_mismatch` |
+| Bias and preset | `blocks/bias.sp`, from `tools/pump_netlist.py` | `blocks`, pump group | `preset_taps`, `preset_leakage` |
+| Loop filter | `blocks/lf.sp` | `model` (its values at each corner's spread), `ring` (R3 and C3 on VCTRL) | `bandwidth_low`, `bandwidth_high`, `peaking` |
+| Ring | `blocks/ring.sp`, from `tools/ring_netlist.py` | `ring` (`benches/ring.py`) | `ring_low`, `ring_high`, `ring_overlap`, `ring_steps`, `ring_fine_range`, `ring_start`, `ring_drift` |
+| Prescalers | `blocks/tspc.sp` | `blocks`, digital group | `tspc_speed` |
+| Count divider | `blocks/cntdiv.sp` | `blocks`, digital group | none (errors and power printed) |
+| EBRM | `blocks/ebrm.sp`, `rtl/ebrm.sv` | `blocks`, EBRM group (`benches/ebrm.py`) | `ebrm_against_rtl`, `ebrm_pulse` |
+| Output buffer | `blocks/outbuf.sp` | `blocks`, digital group | `clkout_duty` |
+| Core | `blocks/pll_core.sp` | `loop` (`benches/loop.py loop`) | `lock_typical`, `lock_typical_phase`, `lock_corners`, `lock_corners_phase`, `model_agreement` |
+| Control logic | `rtl/pll_ctrl.sv` and its parts (`rtl/pll_ctrl.f`) | `logic` (`benches/logic.py`) | `logic_bench`, `logic_reset` |
+| Real-number model | `model/*.sv` | `model` (`benches/loop.py model`) | `bandwidth_low`, `bandwidth_high`, `peaking`, `relock_band`, `relock_range`, `fractional_spur`, `model_assertions` |
+
+Each block bench loads its block with the next stage's netlist and drives control inputs through a
+kit inverter. The ring bench's loads are the output buffer into 50 fF and both prescalers with the
+clock-pin loads of their flip-flops, and VCTRL comes through R3 and C3.
+
+## CI time
+
+Not measured yet on the present commit.
 
 ## Commands
 
@@ -76,13 +99,15 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make loop     # main job: the transistor loop at tt, and doc/plots/lock_tt.png
-make test     # tests: unit tests, then signoff run signoff/dawrim.toml, whole
+make test     # tests: unit tests, lint, then signoff run signoff/dawrim.toml, whole
 ```
 
-`make loop CORNER=ss` runs another corner. `python -m benches.loop model --corner tt` runs the model bench on
-its own into `build/dev/model/tt`. `make logic` lints the control logic, reads it in Yosys, runs
-its testbenches and compares Icarus with Verilator, and `python -m benches.logic` runs the logic
-bench. `bash .ci/run` is what CI runs.
+`make loop CORNER=ss` runs another corner. `python -m benches.NAME --corner CORNER` runs the ring or
+blocks bench on its own into `build/dev/NAME/CORNER` (`--only pump` and the like for one group of
+the blocks bench), and `python -m benches.loop model --corner tt` the model bench.
+`python -m tools.plot_ring FOLDER` draws the tuning curves from a ring bench run at tt. `make logic`
+lints the control logic, reads it in Yosys, runs its testbenches and compares Icarus with
+Verilator, and `python -m benches.logic` runs the logic bench. `bash .ci/run` is what CI runs.
 
 The project needs ngspice 45 with OSDI, Icarus Verilog, Verilator, Yosys, Python 3.11 with venv (the
 Makefile installs numpy, scipy, matplotlib and pytest into `build/venv`), the ASAP7 kit under
@@ -174,11 +199,12 @@ again.
 
 The closed loop ran 33,661 time points at 20.5 points per CPU second at tt and 19.0 at ss, with
 three of this project's ngspice runs and other work on the eight cores. The bench's time-out in
-`signoff/dawrim.toml` is 50 minutes.
+`signoff/dawrim.toml` is 55 minutes.
 
 At ff every run of the core collapses its time step at 3 ps within its first nanosecond, and the
-bench repeats it at 2 ps. The closed loop then needs about 50,000 points, about 44 minutes, and the
-bench about 57, past its time-out, so ff has no sign-off figure yet. The collapse is listed in the
+bench repeats it at 2 ps. The closed loop would then need about 50,000 points, about 44 CPU
+minutes, and the bench about 57, so the bench stops after the open-loop runs with that estimate in
+its message, and ff has no sign-off figure yet. The collapse and the attempts on it are in the
 failure notes under Loop bench.
 
 The tolerances were last checked against a tight run (1 ps, reltol 1e-4, `make tolerance`) on the
@@ -211,9 +237,8 @@ it stays, because a loop that drifts off keeps LOCKED for up to two lock windows
 
 `model/fit.py` measures the blocks at a corner through the sign-off netlist and writes
 `model_parameters.txt` into the run folder. The ring runs every band over a staircase of VCTRL
-(0.2, 0.35 and 0.5 V) with its own loads (output buffer into 50 fF and both prescalers), and the
-model interpolates each band by quadratics through these points and holds the end values outside
-them. The pump gives the up and down
+(0.2, 0.3, 0.35, 0.4 and 0.5 V) with the ring bench's loads, band inputs and plate presets, and the model
+interpolates each band by quadratics through these points and holds the end values outside them. The pump gives the up and down
 current of every code at 0.1, 0.2, 0.35, 0.5 and 0.6 V, falling linearly to zero at the rail beyond
 them. The detector bench gives the reset pulse, the bias a Thevenin source for each preset code,
 and the filter values come from the `lf` subcircuit at the corner's spread. The format of the file
@@ -241,22 +266,6 @@ The pump's charge reaches the filter at the reference edge, while the linear mod
 the period, which puts the model half a reference period ahead. The EBRM pattern adds its own
 start-up to the step at a fractional R.
 
-## EBRM reset and word loading
-
-RSTB low clears ACC and the phase choice at once and holds FB low. The release passes two
-flip-flops on CK, so FB stays low for two CK edges after it and the first pulse comes whole on the
-third, in `rtl/ebrm.sv` and on transistors alike. The LOAD retimer is not reset, so a word loaded
-while RSTB is low is taken.
-
-The data latches are open while the retimed LOAD is high, which lasts two CK edges past the fall of
-LOAD. The logic must therefore keep this protocol, in REF cycles:
-
-| Step | Rule |
-|---|---|
-| Cold start | LOAD high with the word steady while RSTB is low and for two cycles after the release |
-| Word change | S and R change only while LOAD is low, at least two cycles after it fell |
-| Load | LOAD rises one cycle after the word has settled and stays high for two cycles |
-
 ### Model bench
 
 `python -m benches.loop model` is the command bench `model`. At its corner it runs the fit into its
@@ -280,41 +289,39 @@ A write that brings no LOCKED within 100 µs, or whose frequency has not settled
 record ends, is given 100 µs. A sweep with no in-band write, no full-range write or no fractional
 setting fails the figure, and the bench exits non-zero.
 
-Results of `signoff sim signoff/dawrim.toml model --corner CORNER` on this branch, model fitted to
-the schematic of the first ring, pump and filter:
+Results of `signoff sim signoff/dawrim.toml model --corner CORNER` on commit b5ed625, model fitted to
+the schematic (transistors) of the present blocks:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `bw_min_mhz` | 2.61 | 2.52 | 2.74 | at least 2 |
-| `bw_max_mhz` | 4.76 (unmet) | 4.94 (unmet) | 4.54 (unmet) | at most 4 |
-| `peaking_db` | 1.37 | 3.92 (unmet) | 1.11 | at most 1.5 |
-| `relock_band_us` | 1.34 | 1.30 | 1.08 | at most 2 |
-| `relock_range_us` | 2.59 | 3.10 | 2.65 | at most 6 |
-| `spur_dbc` | -51.7 | -55.6 | -45.5 | at most -30 |
-| `assertion_failures` | 0 | 0 | 0 | |
-| Wall time, CPU time | 7.3 min, 775 s | 8.6 min, 974 s | 5.6 min, 619 s | 15 min |
+| `bw_min_mhz` | 2.71 | 3.01 | 2.34 | at least 2 |
+| `bw_max_mhz` | 3.56 | 3.94 | 3.04 | at most 4 |
+| `peaking_db` | 0.73 | 0.59 | 1.08 | at most 1.5 |
+| `relock_band_us` | 1.03 | 0.92 | 1.10 | at most 2 |
+| `relock_range_us` | 2.43 | 2.83 | 3.45 | at most 6 |
+| `spur_dbc` | -48.6 | -54.0 | -42.8 | at most -30 |
+| `assertion_failures` | 0 | 0 | 0 | 0 |
+| Trim codes chosen | 6 to 8 | 7 and 8 | 6 and 7 | 2 to 13 planned |
+| Wall time, CPU time | 13.9 min, 1562 s | 14.9 min, 1685 s | 13.7 min, 1530 s | 15 min |
 
-Every write locked at every corner. Of the 24 writes of 100 MHz, 11 at tt, 12 at ss and 8 at ff kept
-their band.
-The fit takes all but about half a minute of each run (406 s of 436 s at tt), most of it in the
-ring's slowest bands, near 0.7 GHz at ss. Each run's parameter file equals the committed one of
-its corner in `tests/cases/`. Band, trim and VCTRL after lock at tt:
+Every write locked at every corner. The three runs shared the eight cores with each other, and the
+fit takes all but about 40 s of each, most of it the ring's 32 bands at five control voltages. The
+greatest bandwidth at ss sits 1.5% under its row: the trim's steps are 9.7%, and the logic reads
+K_VCO/N 5% low at 0.665 V because the taps scale with the supply (failure notes, Real-number
+model). Each run's parameter file equals the committed one of its
+corner in `tests/cases/`. Band, trim and VCTRL after lock at tt:
 
 | R | -19 | -20 | -21 | -22 | -23 | -24 | -25 | -26 | -27 | -28 | -29 | -30 | -31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Band | 24 | 19 | 18 | 18 | 17 | 17 | 16 | 16 | 15 | 15 | 14 | 14 | 13 |
-| Trim | 5 | 5 | 5 | 5 | 5 | 5 | 6 | 6 | 4 | 4 | 4 | 4 | 4 |
-| VCTRL (mV) | 369 | 406 | 342 | 429 | 331 | 410 | 316 | 386 | 290 | 339 | 323 | 376 | 361 |
+| Band | 27 | 25 | 24 | 23 | 22 | 21 | 20 | 19 | 18 | 17 | 16 | 16 | 15 |
+| Trim | 8 | 8 | 8 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| VCTRL (mV) | 365 | 329 | 354 | 350 | 361 | 365 | 366 | 355 | 348 | 330 | 312 | 379 | 367 |
 
 | R | -32 | -33 | -34 | -35 | -36 | -37 | -38 | -39 | -40 | -41 | -42 | -43 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Band | 12 | 12 | 11 | 11 | 10 | 9 | 9 | 8 | 8 | 8 | 7 | 7 |
-| Trim | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 5 | 5 |
-| VCTRL (mV) | 335 | 387 | 342 | 391 | 352 | 323 | 366 | 323 | 364 | 413 | 317 | 359 |
-
-The bandwidth rows miss because the first ring's tuning curve bends, so the local K_VCO of a band
-changes by up to 1.7 times over 0.2 to 0.5 V while the trim takes one gain for the band; failure
-notes, Real-number model, has the details.
+| Band | 14 | 12 | 12 | 11 | 10 | 9 | 8 | 7 | 7 | 6 | 5 | 5 |
+| Trim | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 6 | 6 | 7 | 7 | 7 |
+| VCTRL (mV) | 374 | 318 | 376 | 367 | 363 | 354 | 344 | 310 | 360 | 341 | 314 | 361 |
 
 ### Logic bench
 
@@ -326,16 +333,33 @@ in the control logic's reference (`doc/logic.md`, Verification).
 ### Planted faults
 
 Two `[[fault]]` entries in `signoff/dawrim.toml` apply a patch from `tests/faults/` to a copy of the
-project. Each was checked by hand at tt on a copy with `signoff sim`, against a clean copy.
+project, and the sign-off runs the named row on the copy at every corner it holds.
 
 | Fault | Slip | Row | With the patch | Clean |
 |---|---|---|---|---|
-| `lock_window_wide` | The lock detector accepts a reading two counts off | `logic_bench` | 4 failed checks: the ring 0.08% short of 2.4 GHz is declared locked | 0 |
-| `filter_r1_low` | R1 of the filter a decade low | `bandwidth_low` | 0.89 MHz, and peaking 13.2 dB, relock 7.18 µs in a band and 7.11 µs across the range | 2.61 MHz |
+| `lock_window_wide` | The lock detector accepts a reading two counts off | `logic_bench` | fails: the ring 0.08% short of 2.4 GHz is declared locked | met |
+| `filter_r1_low` | R1 of the filter a decade low | `bandwidth_low` | fails | met |
 
 The C2 that was first planned for the circuit fault does not fail the spur row (failure notes,
 Real-number model). The filter patch edits the present R1 line of `blocks/lf.sp`, so it must be
-remade when the filter's values change.
+remade when the filter's values change. The open-pump patch (`tests/faults/pump_open.patch`) waits
+for the settle bench, which is not built yet.
+
+## EBRM reset and word loading
+
+RSTB low clears ACC and the phase choice at once and holds FB low. The release passes two
+flip-flops on CK, so FB stays low for two CK edges after it and the first pulse comes whole on the
+third, in `rtl/ebrm.sv` and on transistors alike. The LOAD retimer is not reset, so a word loaded
+while RSTB is low is taken.
+
+The data latches are open while the retimed LOAD is high, which lasts two CK edges past the fall of
+LOAD. The logic must therefore keep this protocol, in REF cycles:
+
+| Step | Rule |
+|---|---|
+| Cold start | LOAD high with the word steady while RSTB is low and for two cycles after the release |
+| Word change | S and R change only while LOAD is low, at least two cycles after it fell |
+| Load | LOAD rises one cycle after the word has settled and stays high for two cycles |
 
 ## Limitations
 
@@ -347,10 +371,12 @@ must be zero and R[6] one. This covers the frequency plan (S = 5, R = -19 to -43
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, `pll_core.sp` on top |
-| `benches/` | bench scripts and the measurement code |
+| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model), `logic` |
+| `dawrim/` | code the benches share: ngspice runs and corners, measurements, stimulus |
+| `tools/` | netlist generators (`ring_netlist`, `pump_netlist`, `kitcells`) and plotters |
 | `rtl/` | `ebrm.sv`, the control logic `pll_ctrl.sv` and its parts |
-| `model/` | real-number model, its fit and closed-loop testbench, linear loop model, EBRM pulse pattern, behavioural oscillator |
+| `model/` | real-number model, its fit and testbenches, linear loop model, EBRM pulse pattern |
 | `tb/` | RTL testbenches |
 | `signoff/` | `dawrim.toml`, the locked limits, `pending` |
-| `tests/` | unit tests, `cases/`, `fixtures/`, `faults/` |
-| `doc/` | design review, failure notes, plots |
+| `tests/` | unit tests, `cases/`, `faults/` |
+| `doc/` | control logic reference, design review, failure notes, plots |

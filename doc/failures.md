@@ -228,6 +228,11 @@ which the tap scaling adds, and the 2.2 us from a cross-band write to the closin
 1.35 us in the relock budget (both in Control logic, section Limitations). The logic bench around the
 model passes every case at the three corners' parameter sets.
 
+**The logic bench found no 100 MHz word that kept its band.** On the present ring, whose bands lie
+about 100 MHz apart near 2.4 GHz, the sequence case tried six words from R = -19 down to -31 and
+each changed band, so the case failed (`signoff sim signoff/dawrim.toml logic` on commit b5ed625).
+Fix: the case tries up to twelve words, down to R = -43, where the bands are closer than 100 MHz.
+
 **Table entries written one band late.** The sequencer raised the write strobe and moved to the next
 band on the same edge, and the table took its index from the band output, so entry n held band n-1
 and entry 0 held band 31. The cold start in the sequencer testbench picked a band 149 MHz off the
@@ -320,8 +325,8 @@ the fitted one to 1 fs (`tests/test_model.py`).
 
 The loop bench locks at tt and ss on the present blocks, and its model agrees with the transistors
 within 2% of the step, against the specification's 20% (figures in the README's loop-bench
-section). At ff the bench does not finish within its time, because its runs need a 2 ps step (the
-first entry below). The other entries are failures met on the way, each with its cause and the fix
+section). At ff its runs need a 2 ps step, which would take the bench past its
+time, so it stops after the open-loop runs and says so (the first entry below). The other entries are failures met on the way, each with its cause and the fix
 that stands.
 
 **At ff the time step collapses at 3 ps (open).** In the `signoff sim` run of commit b481328 at ff
@@ -332,7 +337,12 @@ INVx1, with INVx3, and with the kit's schematic inverter alike. A wire load on e
 rshunt 1e10, gmin 1e-10 and trap damping (xmu 0.2 to 0.01) did not help. The ring bench runs this
 ring at ff with steps of a 64th of a period, well under 2 ps, and the failing nodes sit on the
 band inputs, which makes them the likely cause; that is not confirmed. At 2 ps the 100 ns closed loop takes about 44 minutes and the bench about 57, past its
-50-minute time-out. Open: a 3 ps step on this ring at ff, or a shorter run that still settles.
+time. Three more attempts on the same open-loop deck at 3 ps each stopped at 0.362 ns at the drain
+of a band input's tie inverter: one tie inverter for each band bit in place of one for all five,
+200 Ohm in series with each, and gear integration (reltol 2e-3 as well, on its own). Without KLU
+the deck crawled through its first 0.06 ns in 90 s. Present state: when the core's runs have
+needed 2 ps, the bench stops before the closed loop with the estimate in its message, and the ff
+rows stay open in `signoff/pending`.
 
 **Operating point of the whole core did not converge.** Gmin and source stepping failed on the
 core, and on the detector, ring and buffer together, while each block converged alone. Cause: the
@@ -375,8 +385,8 @@ voltage. The ring bench alone at band 27 gives 1.065 GHz/V between 361.4 and 369
 slope. The transistor loop recovered from the step faster than the model, by 11.6% of the step
 (that run's waveform judged again with the hold window below, as the run itself stopped at the old
 window). Fix: the loop bench measures the chosen band at 0.2, 0.3, 0.35, 0.4 and 0.5 V, and the
-model and the open-loop runs then agree within 4% on the gain. The model bench's own ring table
-still uses three points, so its bandwidth rows carry the same error.
+model and the open-loop runs then agree within 4% on the gain. The model bench's ring table now
+uses the same five points for every band (Real-number model).
 
 **Hold window read the step's recovery (LR-6).** With a 100 ps step a healthy linear loop at the
 fitted gains still reads -0.07 to -0.11% in a window that starts 90 ns after the step, because the
