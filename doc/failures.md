@@ -257,6 +257,14 @@ crossing took 7.3 s for 500 us of REF. Fix: one `assign` a bit, 1.3 s.
 The model runs with `pll_ctrl` in the model bench and in the logic bench. On the present ring, pump
 and filter every model row is met at every corner (README, Results).
 
+**Ring table 17% under the ring's local gain.** The loop bench found the fit's quadratics through
+0.2, 0.35 and 0.5 V 17% under the ring's own gain near 0.36 V (Loop bench), because the present
+ring's tuning curve bends, so the model bench read every setting's loop gain low. Fix: every band
+at 0.2, 0.3, 0.35, 0.4 and 0.5 V. The model bench then reads 2.71 to 3.56 MHz at tt, 3.01 to
+3.94 MHz at ss and 2.34 to 3.04 MHz at ff (`signoff sim signoff/dawrim.toml model --corner CORNER`
+on commit b5ed625), and takes about 14 minutes a corner with three corners side by side, against
+10 before.
+
 **Bandwidth 0.6% above its row at ss, on the present blocks.** With the trim centred at 100 MHz/V
 the model bench read 2.65 to 3.41 MHz at tt, 3.09 to 4.02 MHz at ss and 2.29 to 3.00 MHz at ff
 (`signoff sim signoff/dawrim.toml model --corner CORNER` on commit f3fa9a5). The taps scale with the

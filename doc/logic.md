@@ -254,16 +254,17 @@ LOCKED never rises where lock is impossible and never stands with the loop open 
 and lock window with the CNTCLK edges that the model produced over the same span: the reading must
 lie within one count. The model's own assertions add to the failures.
 
-Results of `python -m benches.logic` on this branch (model, parameter sets fitted to the schematic):
+Results of `signoff sim signoff/dawrim.toml logic` on commit ca31cf1 (model, parameter sets fitted to
+the schematic):
 
 | Figure | Value |
 |---|---|
 | Failed checks, all cases | 0 |
-| Windows compared with CNTCLK, and its range | 1,055 windows, 22.5 to 544.9 MHz |
-| 100 MHz word in the band (tt, R -21 to -22), within 0.1% and LOCKED | 1.34 µs, 20.7 µs |
-| Full-range words (tt), within 0.1% and LOCKED | 2.55 to 2.59 µs, 22.7 µs |
-| Full-range word on tables 7% stale (ff), within 0.1% | 2.39 µs |
+| Windows compared with CNTCLK, and its range | 1,067 windows, 53.5 to 440.2 MHz |
+| 100 MHz word in the band (tt, R -33 to -34), within 0.1% and LOCKED | 1.03 µs, 20.7 µs |
+| Full-range words (tt), within 0.1% and LOCKED | 2.40 to 2.43 µs, 22.7 µs |
+| Full-range word on tables 7% stale (ff), within 0.1% | 2.72 µs |
 | Ring capped 1%, 0.12% and 0.08% short | never LOCKED, VCTRL at 0.698 V, ERROR 4 after 200.0 µs |
 | Slope set for 49 and 203 MHz/V | TRIM 15 and 0, both locked |
-| Bench time, build of the testbench included | 98 s wall, 88 s CPU |
+| Bench time, build of the testbench included | 94 s wall, 94 s CPU |
 
