@@ -417,7 +417,7 @@ gmin, rshunt and a larger iteration limit did not help). With the kit's extracte
 the EBRM alone took about three quarters of the CPU time, and it took as long with its clock
 stopped, so the cost was the size of the extracted cells and not their activity. Fix: the
 detector, the divide-by-eight and the EBRM use transistor-level copies of the kit's SLVT cells
-from its schematic netlist, with 0.15 fF on every inner net (`benches/kitcells.py`). A 12 ns
+from its schematic netlist, with 0.15 fF on every inner net (`tools/kitcells.py`). A 12 ns
 piece of the closed loop then took 234 s in place of 419 s.
 
 **The detector's reset pulse fell to 31 ps** on the schematic-level cells, against 51 ps on the

@@ -215,7 +215,7 @@ and compares their output.
 lost after one or three missed windows, a 2560-cycle window, trim and search arithmetic off by a factor
 of two or with a flipped comparison, TRIM left without reset) and checks that each one fails.
 
-Results of the RTL runs on this branch (`make logic`, sequencer testbench in Icarus, the same transcript
+Results of `make logic` on commit d51b22b (RTL, sequencer testbench in Icarus, the same transcript
 in Verilator):
 
 | Figure | Value |
