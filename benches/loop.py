@@ -308,8 +308,7 @@ def open_runs(inc, folder, setup, start):
     first_fb = fb_low + share * (fb_high - fb_low)
     note(f"open loop: {f_low / 1e9:.6f} GHz at {v_low * 1e3:.3f} mV, {f_high / 1e9:.6f} GHz at "
          f"{v_high * 1e3:.3f} mV, gain under load {gain / 1e9:.4f} GHz/V, rest {rest * 1e3:.3f} mV")
-    return {"gain": gain, "rest": rest, "first_fb": first_fb, "cpu": sum(w["cpu"] for w in waves),
-            "rate": sum(w["points"] for w in waves) / max(sum(w["cpu"] for w in waves), 1e-9)}
+    return {"gain": gain, "rest": rest, "first_fb": first_fb, "cpu": sum(w["cpu"] for w in waves)}
 
 
 def aligned_ref(first_fb, f_vco, count, first=0):
@@ -480,18 +479,21 @@ def loop_bench(args):
     mark = spice.cpu_seconds()
     start = start_run(inc, folder / "start", setup)
     cpu["start"] = spice.cpu_seconds() - mark
+
+    # At a 2 ps maximum step the closed loop alone takes about 45 CPU minutes, so the bench
+    # would pass its time; it stops after its start run and says so, and the corner's rows stay open.
+    if setup["tmax"] < args.tmax:
+        points = args.stop / setup["tmax"]
+        rate = start["wave"]["points"] / max(start["wave"]["cpu"], 1e-9)
+        raise MeasureError(
+            f"the core's runs needed a {setup['tmax'] * 1e12:.0f} ps maximum step at this corner, at which "
+            f"the {args.stop * 1e9:.0f} ns closed loop takes about {points / rate / 60:.0f} CPU "
+            f"minutes ({points:.0f} points at {rate:.1f} a CPU second), past the bench's time")
+
     mark = spice.cpu_seconds()
     opened = open_runs(inc, folder, setup, start)
     cpu["open"] = spice.cpu_seconds() - mark
 
-    # At a 2 ps maximum step the closed loop alone takes about 45 CPU minutes, so the bench
-    # would pass its time-out; it stops here and says so, and the corner's rows stay open.
-    if setup["tmax"] < args.tmax:
-        points = args.stop / setup["tmax"]
-        raise MeasureError(
-            f"the core's runs needed a {setup['tmax'] * 1e12:.0f} ps maximum step at this corner, at which "
-            f"the {args.stop * 1e9:.0f} ns closed loop takes about {points / opened['rate'] / 60:.0f} CPU "
-            f"minutes ({points:.0f} points at {opened['rate']:.1f} a CPU second), past the bench's time")
     mark = spice.cpu_seconds()
     with ThreadPoolExecutor(1) as pool:
         build = pool.submit(sim.build, "loop_tb", folder / "model")

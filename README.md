@@ -199,11 +199,12 @@ again.
 
 The closed loop ran 33,661 time points at 20.5 points per CPU second at tt and 19.0 at ss, with
 three of this project's ngspice runs and other work on the eight cores. The bench's time-out in
-`signoff/dawrim.toml` is 55 minutes.
+`signoff/dawrim.toml` is 70 minutes, which leaves room for the other benches that
+share the cores in CI.
 
 At ff every run of the core collapses its time step at 3 ps within its first nanosecond, and the
 bench repeats it at 2 ps. The closed loop would then need about 50,000 points, about 44 CPU
-minutes, and the bench about 57, so the bench stops after the open-loop runs with that estimate in
+minutes, and the bench about 57, so the bench stops after its start run with that estimate in
 its message, and ff has no sign-off figure yet. The collapse and the attempts on it are in the
 failure notes under Loop bench.
 

@@ -334,7 +334,7 @@ the fitted one to 1 fs (`tests/test_model.py`).
 The loop bench locks at tt and ss on the present blocks, and its model agrees with the transistors
 within 2% of the step, against the specification's 20% (figures in the README's loop-bench
 section). At ff its runs need a 2 ps step, which would take the bench past its
-time, so it stops after the open-loop runs and says so (the first entry below). The other entries are failures met on the way, each with its cause and the fix
+time, so it stops after its start run and says so (the first entry below). The other entries are failures met on the way, each with its cause and the fix
 that stands.
 
 **At ff the time step collapses at 3 ps (open).** In the `signoff sim` run of commit b481328 at ff
@@ -349,7 +349,7 @@ time. Three more attempts on the same open-loop deck at 3 ps each stopped at 0.3
 of a band input's tie inverter: one tie inverter for each band bit in place of one for all five,
 200 Ohm in series with each, and gear integration (reltol 2e-3 as well, on its own). Without KLU
 the deck crawled through its first 0.06 ns in 90 s. Present state: when the core's runs have
-needed 2 ps, the bench stops before the closed loop with the estimate in its message, and the ff
+needed 2 ps, the bench stops after its start run with the estimate in its message, and the ff
 rows stay open in `signoff/pending`.
 
 **Operating point of the whole core did not converge.** Gmin and source stepping failed on the
