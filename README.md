@@ -57,14 +57,16 @@ this project's own, in `signoff/dawrim.toml`.
 | `model_assertions`, project | 0 | 0 | 0 | 0 | M | model |
 | `logic_bench`, failures | 0 | | | 0 | L | RTL around the model |
 | `logic_reset`, unknown outputs | 0 | | | 0 | L | RTL in Icarus |
-| `lock_typical` and `lock_corners`, frequency error (%) | -0.055 | -0.056 | not run | within 0.1 | P | transistors |
-| `lock_typical_phase` and `lock_corners_phase` (ps) | 33.1 | 37.9 | not run | at most 50 | P | transistors |
-| `model_agreement` (%) | 2.0 | 1.95 | not run | at most 20 | P | model against transistors |
+| `lock_typical` and `lock_corners`, frequency error (%) | -0.055 | -0.052 | not run | within 0.1 | C | transistors |
+| `lock_typical_phase` and `lock_corners_phase` (ps) | 33.1 | 39.0 | not run | at most 50 | C | transistors |
+| `model_agreement` (%) | 2.0 | 1.76 | not run | at most 20 | C | model against transistors |
 
 Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e1220f6, B the same for
-the `blocks` bench on commit 3829baa, M for the `model` bench on commit b5ed625, L for the `logic`
-bench on commit b5ed625, and P for the `loop` bench on commit b481328, whose trim was then centred at 100 MHz/V (Loop bench). The `make test` run recorded under CI time repeats all of
-them on one commit. The rows of the specification that are not built yet stand in `signoff/pending`
+the `blocks` bench on commit 3829baa, M for the `model` bench on commit b5ed625, and L for the
+`logic` bench on commit ca31cf1. C is the CI run recorded under CI time (`bash .ci/run` on a clean
+clone of commit e552ce9), which repeated the R, B, M and L figures exactly, except the ring at ff,
+which passed its time-out there. At ff the loop bench stops after its start run (Loop bench).
+The rows of the specification that are not built yet stand in `signoff/pending`
 with their reasons, as does every figure not met. The ring's tuning curves at tt are
 `doc/plots/ring_tuning.png` and the lock transient at tt is `doc/plots/lock_tt.png`.
 
@@ -91,7 +93,31 @@ clock-pin loads of their flip-flops, and VCTRL comes through R3 and C3.
 
 ## CI time
 
-Not measured yet on the present commit.
+The last full CI run was `bash .ci/run` on a clean clone of commit e552ce9, with an empty HOME and
+`../shared` beside it, on eight cores. It took 79.3 minutes (4757 s) and ended SIGNOFF FAIL, because the
+ring bench at ff had not finished after its 40-minute time-out, so the ring rows had no value at
+ff. Everything else that failed was on the pending list. The ring's time-out is now 60 minutes, and
+no full run has been made since. The run was over the 75 minutes that CI may take: the loop bench's
+closed loop is one ngspice run of about 32 CPU minutes that starts some 20 minutes in, at about 15
+points per CPU second under the load of the other benches, and the planted faults then run the
+model bench again at every corner.
+
+| Step | tt | ss | ff | CPU |
+|---|---|---|---|---|
+| Set-up and unit tests | 2.5 | | | 227 tests in 87 s |
+| Sign-off, benches side by side | | | | |
+| `loop` | 58.2 | 58.9 | 17.7 (stopped) | 2969, 3013 s |
+| `model` | 30.6 | 32.0 | 30.2 | 1985, 2097, 1921 s |
+| `ring` | 25.1 | 25.6 | over 40 (time-out) | 1331, 1390 s |
+| `blocks` | 16.7 | 15.3 | 14.6 | 1184, 1082, 1088 s |
+| `logic` | 3.4 | | | 115 s |
+| Faults: `model` with R1 a decade low | 17.4 | 17.8 | 16.9 | 1850, 1961, 1834 s |
+| Faults: `logic` with the wide lock window | 2.6 | | | 109 s |
+
+Times are wall minutes of each bench run, from its start to its last line, with the benches of the
+sign-off running side by side; CPU is what each bench printed (`cpu_s`, or the loop bench's sum of
+its parts). On a machine with two cores the benches would queue: their CPU time adds up to about 7 hours
+(415 minutes without the ring at ff, whose time was cut off), so CI would take about 3.5 hours.
 
 ## Commands
 
@@ -177,36 +203,35 @@ read about 70 ps, and a 150 ns run would take past 45 minutes.
 
 ### Figures and CPU time
 
-Runs are `signoff sim signoff/dawrim.toml loop --corner CORNER`, on the schematic netlists of
-every block (transistors), one ngspice thread a run. Commit b481328 centred the trim on 100 MHz/V,
-as the logic did then. The logic's present centre of 95 MHz/V picks the same code at tt (8) and
-code 8 in place of 9 at ss, so the ss figures are from the earlier rule and have not been run
-again.
+Figures of the CI run of commit e552ce9 (`bash .ci/run`, schematic netlists of every block,
+transistors, one ngspice thread a run, with every other bench of the sign-off on the same eight
+cores):
 
-| Corner, commit | Band, trim | Rest voltage, gain under load | freq_error_pct | phase_error_ps | step_error_pct | Linear model from rest |
+| Corner | Band, trim | Rest voltage, gain under load | freq_error_pct | phase_error_ps | step_error_pct | Linear model from rest |
 |---|---|---|---|---|---|---|
-| tt, b481328 | 27, 8 | 366.17 mV, 1.028 GHz/V (fit 1.070) | -0.055 | 33.1 | 2.0 | -0.052 %, 33.1 ps |
-| ss, b481328 | 21, 9 | 364.00 mV, 1.046 GHz/V (fit 1.059) | -0.056 | 37.9 | 1.95 | -0.054 %, 35.7 ps |
+| tt | 27, 8 | 366.17 mV, 1.028 GHz/V (fit 1.070) | -0.055 | 33.1 | 2.0 | -0.052 %, 33.1 ps |
+| ss | 21, 8 | 364.00 mV, 1.046 GHz/V (fit 1.059) | -0.052 | 39.0 | 1.76 | -0.051 %, 36.8 ps |
+| ff | 31, 6 | stopped after the start run | | | | |
 
 | Part (CPU seconds) | tt | ss |
 |---|---|---|
-| Fit, two runs at a time | 575 | 557 |
-| Start run, 9 ns | 180 | 143 |
-| Open-loop runs, 2 x 3.5 ns side by side | 139 | 186 |
-| Closed loop, 100 ns (with the model's build) | 1685 | 1806 |
+| Fit, two runs at a time | 647 | 674 |
+| Start run, 9 ns | 202 | 197 |
+| Open-loop runs, 2 x 3.5 ns side by side | 198 | 188 |
+| Closed loop, 100 ns (with the model's build) | 1922 | 1954 |
 | Model runs and judging | under 1 | under 1 |
-| Wall time of the bench | 37.8 min | 39.1 min |
+| Wall time of the bench | 58.2 min | 58.9 min |
 
-The closed loop ran 33,661 time points at 20.5 points per CPU second at tt and 19.0 at ss, with
-three of this project's ngspice runs and other work on the eight cores. The bench's time-out in
-`signoff/dawrim.toml` is 70 minutes, which leaves room for the other benches that
-share the cores in CI.
+The closed loop ran 33,661 time points at 15.3 points per CPU second in that run, against 20.5 when
+the bench ran with three other ngspice runs (`signoff sim` of commit b481328 at tt, 37.8 minutes
+for the bench, the same three figures). The bench's time-out in `signoff/dawrim.toml` is 70
+minutes.
 
 At ff every run of the core collapses its time step at 3 ps within its first nanosecond, and the
-bench repeats it at 2 ps. The closed loop would then need about 50,000 points, about 44 CPU
-minutes, and the bench about 57, so the bench stops after its start run with that estimate in
-its message, and ff has no sign-off figure yet. The collapse and the attempts on it are in the
-failure notes under Loop bench.
+bench repeats it at 2 ps. In the CI run the bench then stopped after its start run with "the
+100 ns closed loop takes about 34 CPU minutes (50000 points at 24.8 a CPU second), past the bench's
+time", so ff has no sign-off figure yet. The collapse and the attempts on it are in the failure
+notes under Loop bench.
 
 The tolerances were last checked against a tight run (1 ps, reltol 1e-4, `make tolerance`) on the
 first loop, where the five-cycle mean error differed by up to 14.7 ps over 60 ns. That check has
@@ -334,12 +359,13 @@ in the control logic's reference (`doc/logic.md`, Verification).
 ### Planted faults
 
 Two `[[fault]]` entries in `signoff/dawrim.toml` apply a patch from `tests/faults/` to a copy of the
-project, and the sign-off runs the named row on the copy at every corner it holds.
+project, and the sign-off runs the named row on the copy at every corner it holds. Figures are from
+the CI run of commit e552ce9, where both faults were caught.
 
 | Fault | Slip | Row | With the patch | Clean |
 |---|---|---|---|---|
-| `lock_window_wide` | The lock detector accepts a reading two counts off | `logic_bench` | fails: the ring 0.08% short of 2.4 GHz is declared locked | met |
-| `filter_r1_low` | R1 of the filter a decade low | `bandwidth_low` | fails | met |
+| `lock_window_wide` | The lock detector accepts a reading two counts off | `logic_bench` | 3 failed checks | 0 |
+| `filter_r1_low` | R1 of the filter a decade low | `bandwidth_low` | 0.94, 0.79, 1.11 MHz at tt, ss, ff (peaking 11.7 to 13.8 dB) | 2.71, 3.01, 2.34 MHz |
 
 The C2 that was first planned for the circuit fault does not fail the spur row (failure notes,
 Real-number model). The filter patch edits the present R1 line of `blocks/lf.sp`, so it must be

@@ -37,6 +37,12 @@ The figures come from `signoff sim signoff/dawrim.toml ring --corner CORNER` on 
 (schematic). K_VCO/N of the fastest band is 5% above the plan at tt, which the trim absorbs: the
 model bench puts every setting's bandwidth within its rows.
 
+**The ring bench at ff passed its time-out in CI.** In the CI run of commit e552ce9 the ring bench
+at ff had not finished after 40 minutes, so the ring rows had no value at ff and the run ended
+SIGNOFF FAIL. Alone it takes about 23 minutes, but in CI it shared the eight cores with every other
+bench (load 13 to 16), and its 100 ns drift run comes last. Fix: a 60-minute time-out. No full CI
+run has been made with it.
+
 **P led N by up to 16% of a period at ss.** Bands 10, 11, 14 and 15 at 0.2 V failed the start check
 from both starts, with P rising 50 to 54 ps before N fell (bands with most capacitance on stage 4).
 Cause: the ring's low level is the tail's, so its lines cross well above VDD/2, while the restorer's
