@@ -96,8 +96,10 @@ clock-pin loads of their flip-flops, and VCTRL comes through R3 and C3.
 The last full CI run was `bash .ci/run` on a clean clone of commit e552ce9, with an empty HOME and
 `../shared` beside it, on eight cores. It took 79.3 minutes (4757 s) and ended SIGNOFF FAIL, because the
 ring bench at ff had not finished after its 40-minute time-out, so the ring rows had no value at
-ff. Everything else that failed was on the pending list. The ring's time-out is now 60 minutes, and
-no full run has been made since. The run was over the 75 minutes that CI may take: the loop bench's
+ff. Everything else that failed was on the pending list. The ring's time-out is now 80 minutes, and
+no full run has been made since. Alone, on commit c6cd68c, the ring bench at ff took 26 minutes and
+2474 CPU seconds and met every ring row, with the figures of the Results table; its last step, the
+100 ns drift run, is one ngspice run that takes longest under load. The run was over the 75 minutes that CI may take: the loop bench's
 closed loop is one ngspice run of about 32 CPU minutes that starts some 20 minutes in, at about 15
 points per CPU second under the load of the other benches, and the planted faults then run the
 model bench again at every corner.

@@ -39,9 +39,10 @@ model bench puts every setting's bandwidth within its rows.
 
 **The ring bench at ff passed its time-out in CI.** In the CI run of commit e552ce9 the ring bench
 at ff had not finished after 40 minutes, so the ring rows had no value at ff and the run ended
-SIGNOFF FAIL. Alone it takes about 23 minutes, but in CI it shared the eight cores with every other
-bench (load 13 to 16), and its 100 ns drift run comes last. Fix: a 60-minute time-out. No full CI
-run has been made with it.
+SIGNOFF FAIL. Alone it takes 23 to 26 minutes, but in CI it shared the eight cores with every other
+bench (load 13 to 16), and its 100 ns drift run comes last. Alone it ran again in 26 minutes and
+2474 CPU seconds on commit c6cd68c with every row met. Fix: an 80-minute time-out, as its 100 ns
+drift run alone can take half an hour under CI's load. No full CI run has been made with it.
 
 **P led N by up to 16% of a period at ss.** Bands 10, 11, 14 and 15 at 0.2 V failed the start check
 from both starts, with P rising 50 to 54 ps before N fell (bands with most capacitance on stage 4).
