@@ -480,8 +480,8 @@ def loop_bench(args):
     start = start_run(inc, folder / "start", setup)
     cpu["start"] = spice.cpu_seconds() - mark
 
-    # At a 2 ps maximum step the closed loop alone takes about 45 CPU minutes, so the bench
-    # would pass its time; it stops after its start run and says so, and the corner's rows stay open.
+    # At a 2 ps maximum step the closed loop takes half as many points again, which puts the
+    # bench past its time; it stops after its start run with an estimate, and the rows stay open.
     if setup["tmax"] < args.tmax:
         points = args.stop / setup["tmax"]
         rate = start["wave"]["points"] / max(start["wave"]["cpu"], 1e-9)
