@@ -86,7 +86,7 @@ def trim_code(kvco_over_n):
 
 
 def scan_bands(inc, folder, vdd, vctrl, pool):
-    """Frequency of every band at VCTRL; NaN for a band whose ring bench run fails."""
+    """Frequency at VCTRL of the bands that the search needs; NaN for a band not run or whose run fails."""
 
     def one(band):
         try:
@@ -95,9 +95,44 @@ def scan_bands(inc, folder, vdd, vctrl, pool):
             note(f"band {band} at {vctrl:.4f} V left out: {error}")
             return np.nan
 
-    scan = np.array(list(pool.map(one, range(BANDS))))
+    scan = search_bands(lambda bands: list(pool.map(one, bands)), F_TARGET)
     if not np.any(np.isfinite(scan)):
         raise MeasureError("no band gave a frequency")
+    return scan
+
+
+def search_bands(measure, target):
+    """Frequencies of the bands that pick the one nearest TARGET, NaN for those not measured.
+
+    MEASURE takes a list of codes and returns their frequencies. The ring's frequency falls as the
+    code rises, so a bisection brackets the target and the codes on either side of the bracket are
+    measured too: six or seven runs where the logic counts all 32. If the measured codes do not fall
+    in frequency, or one fails, every band is measured, as the logic would.
+    """
+    scan = np.full(BANDS, np.nan)
+    done = np.zeros(BANDS, bool)
+
+    def run(bands):
+        bands = [band for band in bands if not done[band]]
+        if bands:
+            scan[bands] = measure(bands)
+            done[bands] = True
+
+    low, high = 0, BANDS - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        run([middle])
+        if not np.isfinite(scan[middle]):
+            break
+        if scan[middle] >= target:
+            low = middle
+        else:
+            high = middle
+    run(range(max(low - 1, 0), min(high + 2, BANDS)))
+    measured = scan[done]
+    if not (np.all(np.isfinite(measured)) and np.all(np.diff(measured) < 0)):
+        note("the bands of the search do not fall in frequency with the code; every band is measured")
+        run(range(BANDS))
     return scan
 
 
@@ -117,9 +152,9 @@ def fit_setting(inc, folder, corner, netlist):
                            scan[band])
         reset = detector.result()
 
-    # The testbench holds the band and the trim, so the other rows are the chosen band's row
-    # scaled to their own middle-tap frequency, and the other codes the measured code scaled by
-    # their nominal ratio; they are never read.
+    # The testbench holds the band and the trim, so the other rows are the chosen band's row,
+    # scaled to their own middle-tap frequency where the search measured one, and the other codes
+    # the measured code scaled by their nominal ratio; they are never read.
     ring = np.array([row * (f / scan[band]) if np.isfinite(f) else row for f in scan])
     ratios = np.array([cp_bench.ideal_ratio(code) for code in range(CODES)])
     nominal = np.outer(ratios, np.full(len(fit.PUMP_VCTRL), I_1X))

@@ -25,7 +25,9 @@ CELLS = ["pfd", "cp", "lf", "ring", "tspc", "cntdiv", "ebrm", "bias", "outbuf"]
 # missed the local gain near the middle by up to 17%.
 RING_VCTRL = (0.2, 0.3, 0.35, 0.4, 0.5)
 PUMP_VCTRL = (0.1, 0.2, 0.35, 0.5, 0.6)
-WORKERS = 2
+# three ngspice runs at a time: a planted circuit fault reruns this bench at three corners at once,
+# nine runs on eight cores
+WORKERS = 3
 
 # ring staircase (s)
 RING_START = 1.5e-9

@@ -248,3 +248,42 @@ def test_garbled_raw_files_fail(tmp_path):
             spice.read_raw(path)
     with pytest.raises(spice.SimulationError):
         spice.read_raw(tmp_path / "missing.raw")
+
+
+TT_BANDS = 5.7e9 * 0.963 ** np.arange(32)
+
+
+def counting(table):
+    calls = []
+
+    def measure(bands):
+        calls.extend(bands)
+        return [table[band] for band in bands]
+
+    return measure, calls
+
+
+@pytest.mark.parametrize("target", [2.4e9, 3.6e9, 4.8e9, 2.0e9, 6.0e9])
+def test_band_search_picks_the_nearest_band_in_few_runs(target):
+    measure, calls = counting(TT_BANDS)
+    scan = bench.search_bands(measure, target)
+    assert int(np.nanargmin(np.abs(scan - target))) == int(np.argmin(np.abs(TT_BANDS - target)))
+    assert len(calls) == len(set(calls)) <= 8
+
+
+def test_band_search_measures_every_band_when_the_codes_do_not_fall():
+    table = TT_BANDS.copy()
+    table[[23, 24]] = table[[24, 23]]
+    measure, calls = counting(table)
+    scan = bench.search_bands(measure, 2.4e9)
+    assert sorted(calls) == list(range(32))
+    assert int(np.nanargmin(np.abs(scan - 2.4e9))) == int(np.argmin(np.abs(table - 2.4e9)))
+
+
+def test_band_search_measures_every_band_when_a_run_fails():
+    table = TT_BANDS.copy()
+    table[23] = np.nan
+    measure, calls = counting(table)
+    scan = bench.search_bands(measure, 2.4e9)
+    assert sorted(calls) == list(range(32))
+    assert int(np.nanargmin(np.abs(scan - 2.4e9))) == int(np.nanargmin(np.abs(table - 2.4e9)))

@@ -153,8 +153,9 @@ the core is driven through a kit inverter, and REF, RSTB_PFD and RSTB_EBRM throu
 drivers.
 
 1. Setting. The pump bench gives the preset taps, the detector bench the reset pulse, and the ring
-   bench the frequency of every band at the middle tap (two runs at a time). The band nearest
-   2.4 GHz is then measured with its own loads at 0.2, 0.3, 0.35, 0.4 and 0.5 V. The trim follows
+   bench the frequency at the middle tap of the bands that a bisection over the code needs, and
+   of the codes on either side of its bracket (six runs at tt, two at a time; every band if the
+   measured codes do not fall in frequency). The band nearest 2.4 GHz is then measured with its own loads at 0.2, 0.3, 0.35, 0.4 and 0.5 V. The trim follows
    the logic's rule: K_VCO/N is the frequency step between the outer taps over a nominal 0.2 V,
    and the code whose nominal current 10.5 uA x 2^((2 code - 15)/15) is nearest 10.5 uA x
    95 MHz/V / (K_VCO/N) is taken. The pump is measured at that code at five control voltages,
