@@ -19,7 +19,7 @@ import numpy as np
 
 from benches import cp as cp_bench
 from benches import ring as ring_bench
-from dawrim import measure, spice
+from dawrim import measure, setting, spice
 from dawrim.measure import MeasureError
 from dawrim.stimulus import bits, driven, held, pwl
 from model import figures, fit, sim
@@ -36,13 +36,6 @@ RATIO = 2 * (S_WORD - R_WORD) / S_WORD
 F_TARGET = F_REF * RATIO
 PATTERN = 5
 WORKERS = 2
-
-# pump trim of the logic
-# I_1X * 2^((2 code - 15)/15) nearest I_1X * KVN_NOMINAL / (K_VCO/N), where K_VCO/N is the
-# frequency step between the outer preset taps over a nominal 0.2 V, as the logic counts it
-I_1X = 10.5e-6
-KVN_NOMINAL = 95e6
-TAP_STEP = 0.2
 
 # transistor runs (s)
 EDGE = 20e-12
@@ -77,14 +70,6 @@ def note(text):
 
 # the setting, by the logic's rules
 
-def trim_code(kvco_over_n):
-    """The pump code whose nominal current sets I_CP K_VCO/N nearest to nominal."""
-    if not kvco_over_n > 0:
-        raise MeasureError(f"no trim code for a gain of {kvco_over_n:g} Hz/V")
-    code = np.floor((15 * np.log2(KVN_NOMINAL / kvco_over_n) + 15) / 2 + 0.5)
-    return int(np.clip(code, 0, CODES - 1))
-
-
 def scan_bands(inc, folder, vdd, vctrl, pool):
     """Frequency at VCTRL of the bands that the search needs; NaN for a band not run or whose run fails."""
 
@@ -95,44 +80,9 @@ def scan_bands(inc, folder, vdd, vctrl, pool):
             note(f"band {band} at {vctrl:.4f} V left out: {error}")
             return np.nan
 
-    scan = search_bands(lambda bands: list(pool.map(one, bands)), F_TARGET)
+    scan = setting.search_bands(lambda bands: list(pool.map(one, bands)), F_TARGET, BANDS)
     if not np.any(np.isfinite(scan)):
         raise MeasureError("no band gave a frequency")
-    return scan
-
-
-def search_bands(measure, target):
-    """Frequencies of the bands that pick the one nearest TARGET, NaN for those not measured.
-
-    MEASURE takes a list of codes and returns their frequencies. The ring's frequency falls as the
-    code rises, so a bisection brackets the target and the codes on either side of the bracket are
-    measured too: six or seven runs where the logic counts all 32. If the measured codes do not fall
-    in frequency, or one fails, every band is measured, as the logic would.
-    """
-    scan = np.full(BANDS, np.nan)
-    done = np.zeros(BANDS, bool)
-
-    def run(bands):
-        bands = [band for band in bands if not done[band]]
-        if bands:
-            scan[bands] = measure(bands)
-            done[bands] = True
-
-    low, high = 0, BANDS - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        run([middle])
-        if not np.isfinite(scan[middle]):
-            break
-        if scan[middle] >= target:
-            low = middle
-        else:
-            high = middle
-    run(range(max(low - 1, 0), min(high + 2, BANDS)))
-    measured = scan[done]
-    if not (np.all(np.isfinite(measured)) and np.all(np.diff(measured) < 0)):
-        note("the bands of the search do not fall in frequency with the code; every band is measured")
-        run(range(BANDS))
     return scan
 
 
@@ -157,13 +107,13 @@ def fit_setting(inc, folder, corner, netlist):
     # the measured code scaled by their nominal ratio; they are never read.
     ring = np.array([row * (f / scan[band]) if np.isfinite(f) else row for f in scan])
     ratios = np.array([cp_bench.ideal_ratio(code) for code in range(CODES)])
-    nominal = np.outer(ratios, np.full(len(fit.PUMP_VCTRL), I_1X))
+    nominal = np.outer(ratios, np.full(len(fit.PUMP_VCTRL), setting.I_1X))
     params = ModelParameters(
         vdd=vdd, pfd_reset=reset, r1=lf["r1"], c1=lf["c1"], c2=lf["c2"], r3=lf["r3"], c3=lf["c3"],
         preset_tap=taps, preset_resistance=[r + lf["rpreset"] for r in resistances],
         ring_vctrl=fit.RING_VCTRL, ring=ring, pump_vctrl=fit.PUMP_VCTRL, pump_up=nominal, pump_dn=nominal)
-    kvco_over_n = (params.ring_frequency(band, taps[2]) - params.ring_frequency(band, taps[0])) / TAP_STEP / RATIO
-    trim = trim_code(kvco_over_n)
+    kvco_over_n = (params.ring_frequency(band, taps[2]) - params.ring_frequency(band, taps[0])) / setting.TAP_STEP / RATIO
+    trim = setting.trim_code(kvco_over_n)
     up, down = cp_bench.trim_currents(inc, folder / "pump", vdd, fit.PUMP_VCTRL, [trim], 1)
     params = replace(params, pump_up=np.outer(ratios / ratios[trim], up[0]),
                      pump_dn=np.outer(ratios / ratios[trim], down[0]))

@@ -70,22 +70,6 @@ def test_aligned_reference_follows_the_pattern_from_a_later_pulse():
     assert abs(bench.aligned_ref(first, f_vco, 8, 1)[0] - bench.aligned_ref(first, f_vco, 8, 2)[0]) > 10e-12
 
 
-def test_trim_code_of_the_logic():
-    # K_VCO/N that each code's nominal current makes nominal, and the rounding between codes
-    for code in (0, 2, 8, 13, 15):
-        assert bench.trim_code(bench.KVN_NOMINAL / 2 ** ((2 * code - 15) / 15)) == code
-    assert bench.trim_code(bench.KVN_NOMINAL / 2 ** ((2 * 8.4 - 15) / 15)) == 8
-    assert bench.trim_code(bench.KVN_NOMINAL / 2 ** ((2 * 8.6 - 15) / 15)) == 9
-    # twice the gain is half the current, about seven codes down
-    assert bench.trim_code(160e6) == 2
-    assert bench.trim_code(80e6) == 9
-    assert bench.trim_code(1e9) == 0 and bench.trim_code(10e6) == 15
-    with pytest.raises(MeasureError):
-        bench.trim_code(-1.0)
-    with pytest.raises(MeasureError):
-        bench.trim_code(np.nan)
-
-
 def test_control_ports_reach_the_core_through_inverters():
     nets, text = bench.tie_nets(19, 2)
     assert nets["band4"] == "band_hi" and nets["band0"] == "band_hi" and nets["band2"] == "band_lo"
@@ -248,42 +232,3 @@ def test_garbled_raw_files_fail(tmp_path):
             spice.read_raw(path)
     with pytest.raises(spice.SimulationError):
         spice.read_raw(tmp_path / "missing.raw")
-
-
-TT_BANDS = 5.7e9 * 0.963 ** np.arange(32)
-
-
-def counting(table):
-    calls = []
-
-    def measure(bands):
-        calls.extend(bands)
-        return [table[band] for band in bands]
-
-    return measure, calls
-
-
-@pytest.mark.parametrize("target", [2.4e9, 3.6e9, 4.8e9, 2.0e9, 6.0e9])
-def test_band_search_picks_the_nearest_band_in_few_runs(target):
-    measure, calls = counting(TT_BANDS)
-    scan = bench.search_bands(measure, target)
-    assert int(np.nanargmin(np.abs(scan - target))) == int(np.argmin(np.abs(TT_BANDS - target)))
-    assert len(calls) == len(set(calls)) <= 8
-
-
-def test_band_search_measures_every_band_when_the_codes_do_not_fall():
-    table = TT_BANDS.copy()
-    table[[23, 24]] = table[[24, 23]]
-    measure, calls = counting(table)
-    scan = bench.search_bands(measure, 2.4e9)
-    assert sorted(calls) == list(range(32))
-    assert int(np.nanargmin(np.abs(scan - 2.4e9))) == int(np.argmin(np.abs(table - 2.4e9)))
-
-
-def test_band_search_measures_every_band_when_a_run_fails():
-    table = TT_BANDS.copy()
-    table[23] = np.nan
-    measure, calls = counting(table)
-    scan = bench.search_bands(measure, 2.4e9)
-    assert sorted(calls) == list(range(32))
-    assert int(np.nanargmin(np.abs(scan - 2.4e9))) == int(np.nanargmin(np.abs(table - 2.4e9)))

@@ -1,0 +1,59 @@
+"""The logic's rules for band and pump trim, as the benches apply them."""
+
+import sys
+
+import numpy as np
+
+from dawrim.measure import MeasureError
+from model.params import CODES
+
+# pump trim
+# I_1X * 2^((2 code - 15)/15) nearest I_1X * KVN_NOMINAL / (K_VCO/N), where K_VCO/N is the
+# frequency step between the outer preset taps over a nominal 0.2 V, as the logic counts it
+I_1X = 10.5e-6
+KVN_NOMINAL = 95e6
+TAP_STEP = 0.2
+
+
+def trim_code(kvco_over_n):
+    """The pump code whose nominal current sets I_CP K_VCO/N nearest to nominal."""
+    if not kvco_over_n > 0:
+        raise MeasureError(f"no trim code for a gain of {kvco_over_n:g} Hz/V")
+    code = np.floor((15 * np.log2(KVN_NOMINAL / kvco_over_n) + 15) / 2 + 0.5)
+    return int(np.clip(code, 0, CODES - 1))
+
+
+def search_bands(measure, target, bands):
+    """Frequencies of the bands that pick the one nearest TARGET, NaN for those not measured.
+
+    MEASURE takes a list of codes and returns their frequencies. The ring's frequency falls as the
+    code rises, so a bisection brackets the target and the codes on either side of the bracket are
+    measured too: six or seven runs where the logic counts all 32. If the measured codes do not fall
+    in frequency, or one fails, every band is measured, as the logic would.
+    """
+    scan = np.full(bands, np.nan)
+    done = np.zeros(bands, bool)
+
+    def run(codes):
+        codes = [code for code in codes if not done[code]]
+        if codes:
+            scan[codes] = measure(codes)
+            done[codes] = True
+
+    low, high = 0, bands - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        run([middle])
+        if not np.isfinite(scan[middle]):
+            break
+        if scan[middle] >= target:
+            low = middle
+        else:
+            high = middle
+    run(range(max(low - 1, 0), min(high + 2, bands)))
+    measured = scan[done]
+    if not (np.all(np.isfinite(measured)) and np.all(np.diff(measured) < 0)):
+        print("the bands of the search do not fall in frequency with the code; every band is measured",
+              file=sys.stderr, flush=True)
+        run(range(bands))
+    return scan
