@@ -4,7 +4,6 @@ import pytest
 from benches import ebrm as ebrm_bench
 from benches import loop as bench
 from dawrim import spice
-from dawrim.measure import MeasureError
 from model import fit
 from model.linear import Loop, phase_step
 from model.pulses import ideal_error, pattern, pulse_positions
