@@ -64,8 +64,8 @@ this project's own, in `signoff/dawrim.toml`.
 Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e1220f6, B the same for
 the `blocks` bench on commit 3829baa, M for the `model` bench on commit b5ed625, and L for the
 `logic` bench on commit ca31cf1. C is the CI run recorded under CI time (`bash .ci/run` on a clean
-clone of commit e552ce9), which repeated the R, B, M and L figures exactly, except the ring at ff,
-which passed its time-out there. At ff the loop bench stops after its start run (Loop bench).
+clone of commit 01517ba), which repeated the R, B, M and L figures exactly. At ff the loop bench
+stops after its start run (Loop bench).
 The rows of the specification that are not built yet stand in `signoff/pending`
 with their reasons, as does every figure not met. The ring's tuning curves at tt are
 `doc/plots/ring_tuning.png` and the lock transient at tt is `doc/plots/lock_tt.png`.
@@ -93,33 +93,31 @@ clock-pin loads of their flip-flops, and VCTRL comes through R3 and C3.
 
 ## CI time
 
-The last full CI run was `bash .ci/run` on a clean clone of commit e552ce9, with an empty HOME and
-`../shared` beside it, on eight cores. It took 79.3 minutes (4757 s) and ended SIGNOFF FAIL, because the
-ring bench at ff had not finished after its 40-minute time-out, so the ring rows had no value at
-ff. Everything else that failed was on the pending list. The ring's time-out is now 80 minutes, and
-no full run has been made since. Alone, on commit c6cd68c, the ring bench at ff took 26 minutes and
-2474 CPU seconds and met every ring row, with the figures of the Results table; its last step, the
-100 ns drift run, is one ngspice run that takes longest under load. The run was over the 75 minutes that CI may take: the loop bench's
-closed loop is one ngspice run of about 32 CPU minutes that starts some 20 minutes in, at about 15
-points per CPU second under the load of the other benches, and the planted faults then run the
-model bench again at every corner.
+The last full CI run was `bash .ci/run` on a clean clone of commit 01517ba, with an empty HOME and
+`../shared` beside it, on eight cores. It took 67.9 minutes (4075 s) and ended SIGNOFF OPEN: every
+item that failed is on the pending list. The sign-off ran at most eight bench runs at a time, in the
+order of `signoff/dawrim.toml`, so the loop bench at ff and the blocks bench started when the first
+runs ended. The loop bench is the longest run, one ngspice run for most of its time, so the other
+benches run under `nice`. The ring bench at ff was the last to end, because its 100 ns drift run
+starts after its band sweep.
 
 | Step | tt | ss | ff | CPU |
 |---|---|---|---|---|
-| Set-up and unit tests | 2.5 | | | 227 tests in 87 s |
-| Sign-off, benches side by side | | | | |
-| `loop` | 58.2 | 58.9 | 17.7 (stopped) | 2969, 3013 s |
-| `model` | 30.6 | 32.0 | 30.2 | 1985, 2097, 1921 s |
-| `ring` | 25.1 | 25.6 | over 40 (time-out) | 1331, 1390 s |
-| `blocks` | 16.7 | 15.3 | 14.6 | 1184, 1082, 1088 s |
-| `logic` | 3.4 | | | 115 s |
-| Faults: `model` with R1 a decade low | 17.4 | 17.8 | 16.9 | 1850, 1961, 1834 s |
-| Faults: `logic` with the wide lock window | 2.6 | | | 109 s |
+| Set-up and unit tests | 2.5 | | | 234 tests in 82 s |
+| Sign-off, benches side by side | | | | 3011 s wall |
+| `loop` | 43.2 | 42.8 | 9.8 (stopped) | 2816, 2800 s |
+| `model` | 31.5 | 34.2 | 31.4 | 1965, 2091, 1920 s |
+| `ring` | 30.2 | 30.4 | 45.6 | 1343, 1386, 2601 s |
+| `blocks` | 18.8 | 18.2 | 16.2 | 1341, 1277, 1238 s |
+| `logic` | 3.5 | | | 115 s |
+| Faults, side by side | | | | 919 s wall |
+| `model` with R1 a decade low | 13.6 | 15.2 | 13.7 | 1727, 1854, 1697 s |
+| `logic` with the wide lock window | 2.3 | | | 111 s |
 
-Times are wall minutes of each bench run, from its start to its last line, with the benches of the
-sign-off running side by side; CPU is what each bench printed (`cpu_s`, or the loop bench's sum of
-its parts). On a machine with two cores the benches would queue: their CPU time adds up to about 7 hours
-(415 minutes without the ring at ff, whose time was cut off), so CI would take about 3.5 hours.
+Times are wall minutes of each bench run, from its start to its last line; CPU is what each bench
+printed (`cpu_s`, or the loop bench's sum of its parts). The whole run used 451 CPU minutes (user
+time of `.ci/run`). On a machine with two cores the benches would queue, and CI would take about
+3.8 hours.
 
 ## Commands
 
@@ -206,7 +204,7 @@ read about 70 ps, and a 150 ns run would take past 45 minutes.
 
 ### Figures and CPU time
 
-Figures of the CI run of commit e552ce9 (`bash .ci/run`, schematic netlists of every block,
+Figures of the CI run of commit 01517ba (`bash .ci/run`, schematic netlists of every block,
 transistors, one ngspice thread a run, with every other bench of the sign-off on the same eight
 cores):
 
@@ -218,21 +216,21 @@ cores):
 
 | Part (CPU seconds) | tt | ss |
 |---|---|---|
-| Fit, two runs at a time | 647 | 674 |
-| Start run, 9 ns | 202 | 197 |
-| Open-loop runs, 2 x 3.5 ns side by side | 198 | 188 |
-| Closed loop, 100 ns (with the model's build) | 1922 | 1954 |
+| Fit, two runs at a time | 285 | 295 |
+| Start run, 9 ns | 200 | 192 |
+| Open-loop runs, 2 x 3.5 ns side by side | 196 | 204 |
+| Closed loop, 100 ns (with the model's build) | 2135 | 2109 |
 | Model runs and judging | under 1 | under 1 |
-| Wall time of the bench | 58.2 min | 58.9 min |
+| Wall time of the bench | 43.2 min | 42.8 min |
 
-The closed loop ran 33,661 time points at 15.3 points per CPU second in that run, against 20.5 when
+The closed loop ran 33,661 time points at 16.1 points per CPU second in that run, against 20.5 when
 the bench ran with three other ngspice runs (`signoff sim` of commit b481328 at tt, 37.8 minutes
 for the bench, the same three figures). The bench's time-out in `signoff/dawrim.toml` is 70
 minutes.
 
 At ff every run of the core collapses its time step at 3 ps within its first nanosecond, and the
 bench repeats it at 2 ps. In the CI run the bench then stopped after its start run with "the
-100 ns closed loop takes about 34 CPU minutes (50000 points at 24.8 a CPU second), past the bench's
+100 ns closed loop takes about 51 CPU minutes (50000 points at 16.4 a CPU second), past the bench's
 time", so ff has no sign-off figure yet. The collapse and the attempts on it are in the failure
 notes under Loop bench.
 
@@ -363,7 +361,7 @@ in the control logic's reference (`doc/logic.md`, Verification).
 
 Two `[[fault]]` entries in `signoff/dawrim.toml` apply a patch from `tests/faults/` to a copy of the
 project, and the sign-off runs the named row on the copy at every corner it holds. Figures are from
-the CI run of commit e552ce9, where both faults were caught.
+the CI run of commit 01517ba, where both faults were caught.
 
 | Fault | Slip | Row | With the patch | Clean |
 |---|---|---|---|---|

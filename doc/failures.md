@@ -42,7 +42,8 @@ at ff had not finished after 40 minutes, so the ring rows had no value at ff and
 SIGNOFF FAIL. Alone it takes 23 to 26 minutes, but in CI it shared the eight cores with every other
 bench (load 13 to 16), and its 100 ns drift run comes last. Alone it ran again in 26 minutes and
 2474 CPU seconds on commit c6cd68c with every row met. Fix: an 80-minute time-out, as its 100 ns
-drift run alone can take half an hour under CI's load. No full CI run has been made with it.
+drift run alone can take half an hour under CI's load. In the CI run of commit 01517ba the bench at
+ff ended after 45.6 minutes with every row met.
 
 **P led N by up to 16% of a period at ss.** Bands 10, 11, 14 and 15 at 0.2 V failed the start check
 from both starts, with P rising 50 to 54 ps before N fell (bands with most capacitance on stage 4).
@@ -430,3 +431,12 @@ piece of the closed loop then took 234 s in place of 419 s.
 **The detector's reset pulse fell to 31 ps** on the schematic-level cells, against 51 ps on the
 extracted ones. Fix: four minimum inverters between the AOI21 and SETN, giving 48.7, 64.0 and
 38.9 ps at tt, ss and ff.
+
+**CI took 79.3 minutes, over its 75.** In the CI run of commit e552ce9 the loop bench took 58
+minutes at tt and ss under the load of the other benches, and the planted filter fault then ran
+the model bench again at every corner for 17 minutes. The loop bench's fit measured all 32 bands
+to find the one nearest 2.4 GHz (520 s of wall time), and its closed loop got about 85% of a core.
+Fix: the fit finds the band by bisection over the code and measures the codes beside the bracket
+(six runs at tt, and every band if the measured codes do not fall in frequency), the other benches
+run under `nice`, and the model fit runs three ngspice runs at a time. The CI run of commit 01517ba
+took 67.9 minutes, with the loop bench at 43 minutes.
