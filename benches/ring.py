@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dawrim import spice
+from dawrim import setting, spice
 from dawrim.measure import MeasureError, edge_times, mean_frequency, window_mean
 from dawrim.stimulus import held
 from tools import ring_netlist
@@ -22,6 +22,7 @@ SLOPE_STEP = 0.02
 WORKERS = 2
 CELLS = ["ring", "tspc", "outbuf", "lf"]
 F_REF = 250e6
+F_DRIFT = 2.4e9
 
 # runs
 START = 2e-9
@@ -358,6 +359,15 @@ def drift_run(includes, band, folder, vdd):
     return drift(t, wave["p"], vdd), lift, move
 
 
+def _middle(args):
+    includes, band, folder, vdd = args
+    try:
+        return check(simulate(includes, band, VCTRL_MID, folder, vdd, "zero", tag="_search"), vdd)[0]
+    except (spice.SimulationError, MeasureError) as error:
+        print(f"band {band} at {VCTRL_MID} V left out of the drift band's search: {error}", file=sys.stderr)
+        return np.nan
+
+
 def _slope(args):
     includes, band, folder, vdd = args
     f_below, _ = measure(includes, band, VCTRL_MID - SLOPE_STEP / 2, folder, vdd)
@@ -372,6 +382,15 @@ def main():
 
     folder, includes = spice.bench_folder("ring", args.corner, CELLS)
     vdd = spice.corner()["vdd"]
+
+    # The drift run is the longest, so its band is found first and it runs beside the sweep.
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        middle = setting.search_bands(lambda bands: list(pool.map(_middle, [(includes, b, str(folder), vdd)
+                                                                            for b in bands])),
+                                      F_DRIFT, len(BANDS))
+    drift_band = int(np.nanargmin(np.abs(middle - F_DRIFT)))
+    drifting = ProcessPoolExecutor(max_workers=1)
+    drift_result = drifting.submit(drift_run, includes, drift_band, str(folder), vdd)
 
     results = sweep(includes, folder, vdd)
     failed = [r for r in results if r[3]]
@@ -407,15 +426,16 @@ def main():
     spice.figure("power_mw", 1e3 * table[near_top][VCTRL_HIGH][1])
 
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        slopes = pool.map(_slope, [(includes, b, str(folder), vdd) for b in (slowest, fastest)])
-        drifting = pool.submit(drift_run, includes, nearest(mid, 2.4e9), str(folder), vdd)
-        gains = list(slopes)
-        spice.figure("kvco_n_min_mhz_v", min(gains) / 1e6)
-        spice.figure("kvco_n_max_mhz_v", max(gains) / 1e6)
-        change, lift, move = drifting.result()
-        spice.figure("drift_pct", change)
-        spice.figure("kick_mv", 1e3 * lift)
-        spice.figure("drift_vctrl_mv", 1e3 * move)
+        gains = list(pool.map(_slope, [(includes, b, str(folder), vdd) for b in (slowest, fastest)]))
+    spice.figure("kvco_n_min_mhz_v", min(gains) / 1e6)
+    spice.figure("kvco_n_max_mhz_v", max(gains) / 1e6)
+
+    change, lift, move = drift_result.result()
+    drifting.shutdown()
+    spice.figure("drift_band", drift_band)
+    spice.figure("drift_pct", change)
+    spice.figure("kick_mv", 1e3 * lift)
+    spice.figure("drift_vctrl_mv", 1e3 * move)
     spice.figure("cpu_s", spice.cpu_seconds())
 
 
