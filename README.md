@@ -99,7 +99,9 @@ item that failed is on the pending list. The sign-off ran at most eight bench ru
 order of `signoff/dawrim.toml`, so the loop bench at ff and the blocks bench started when the first
 runs ended. The loop bench is the longest run, one ngspice run for most of its time, so the other
 benches run under `nice`. The ring bench at ff was the last to end, because its 100 ns drift run
-starts after its band sweep.
+started after its band sweep. It now finds the drift band first, by bisection at 0.35 V, and runs
+the drift run beside the sweep: `signoff sim signoff/dawrim.toml ring --corner ff` on commit 24bb83c
+took 17.5 minutes and 2437 CPU seconds, with the same figures, beside four other engineers' runs.
 
 | Step | tt | ss | ff | CPU |
 |---|---|---|---|---|

@@ -43,7 +43,9 @@ SIGNOFF FAIL. Alone it takes 23 to 26 minutes, but in CI it shared the eight cor
 bench (load 13 to 16), and its 100 ns drift run comes last. Alone it ran again in 26 minutes and
 2474 CPU seconds on commit c6cd68c with every row met. Fix: an 80-minute time-out, as its 100 ns
 drift run alone can take half an hour under CI's load. In the CI run of commit 01517ba the bench at
-ff ended after 45.6 minutes with every row met.
+ff ended after 45.6 minutes with every row met, the last bench to end. The drift band is now found
+first, by bisection at 0.35 V, and the drift run goes beside the band sweep (17.5 minutes at ff on
+commit 24bb83c, same figures).
 
 **P led N by up to 16% of a period at ss.** Bands 10, 11, 14 and 15 at 0.2 V failed the start check
 from both starts, with P rising 50 to 54 ps before N fell (bands with most capacitance on stage 4).
