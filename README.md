@@ -101,7 +101,7 @@ runs ended. The loop bench is the longest run, one ngspice run for most of its t
 benches run under `nice`. The ring bench at ff was the last to end, because its 100 ns drift run
 started after its band sweep. It now finds the drift band first, by bisection at 0.35 V, and runs
 the drift run beside the sweep: `signoff sim signoff/dawrim.toml ring --corner ff` on commit 24bb83c
-took 17.5 minutes and 2437 CPU seconds, with the same figures, beside four other engineers' runs.
+took 17.5 minutes and 2437 CPU seconds, with the same figures, while other simulations shared the machine.
 
 | Step | tt | ss | ff | CPU |
 |---|---|---|---|---|
