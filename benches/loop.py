@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import cp as cp_bench
+from benches import noise
 from benches import ring as ring_bench
 from dawrim import measure, setting, spice
 from dawrim.measure import MeasureError
@@ -417,6 +418,16 @@ def model_bench(args):
     except MeasureError as error:
         problems.append(f"spur_dbc: {error}")
     spice.figure("assertion_failures", int(run.summary["assertion_failures"]), "{:d}")
+
+    # random jitter, an estimate at tt only, where its row holds
+    if corner["name"] == "tt":
+        try:
+            band, trim, vctrl = noise.setting_at(run.settings)
+            for name, value in noise.estimate(folder / "jitter", inc, corner, netlist, params, band, trim, vctrl,
+                                              f"model bench at tt, {spice.commit()}").items():
+                spice.figure(name, value)
+        except (MeasureError, spice.SimulationError) as error:
+            problems.append(f"jitter: {error}")
 
     # band, trim and control voltage of every R, as information
     for setting in run.settings[:len(MODEL_WORDS) - 2]:

@@ -213,6 +213,15 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def commit():
+    """The tree's commit as git describes it, marked dirty when it has changes."""
+    try:
+        return subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no commit"
+
+
 def figure(name, value, fmt="{:.6g}"):
     print(f"{name} = {fmt.format(value)}")
     sys.stdout.flush()

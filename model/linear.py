@@ -21,17 +21,22 @@ from scipy.linalg import expm
 BOLTZMANN = 1.380649e-23
 
 
-def band_noise(a, b, c, density, f_low, f_high, points=4000):
-    """Rms of the output y = c x of dx/dt = a x + b u, for u of one-sided DENSITY (unit^2/Hz),
-    integrated from F_LOW to F_HIGH."""
+def state_gain(a, b, c, freq):
+    """Gain from u to y = c x of dx/dt = a x + b u at each of FREQ (Hz), complex."""
     a = np.atleast_2d(np.asarray(a, dtype=float))
     b = np.asarray(b, dtype=float)
     c = np.asarray(c, dtype=float)
+    eye = np.eye(a.shape[0])
+    return np.array([c @ np.linalg.solve(2j * np.pi * f * eye - a, b) for f in np.atleast_1d(freq)])
+
+
+def band_noise(a, b, c, density, f_low, f_high, points=4000):
+    """Rms of the output y = c x of dx/dt = a x + b u, for u of one-sided DENSITY (unit^2/Hz),
+    integrated from F_LOW to F_HIGH."""
     if not 0 < f_low < f_high or density < 0:
         raise ValueError("need 0 < f_low < f_high and a density of zero or more")
     freq = np.logspace(np.log10(f_low), np.log10(f_high), points)
-    eye = np.eye(a.shape[0])
-    gain = np.array([c @ np.linalg.solve(2j * np.pi * f * eye - a, b) for f in freq])
+    gain = state_gain(a, b, c, freq)
     return float(np.sqrt(np.trapezoid(np.abs(gain) ** 2 * density, freq)))
 
 
