@@ -55,6 +55,7 @@ this project's own, in `signoff/dawrim.toml`.
 | `relock_range` (us) | 2.43 | 2.83 | 3.45 | at most 6 | M | model |
 | `fractional_spur` (dBc) | -48.6 | -54.0 | -42.8 | at most -30 | M | model |
 | `model_assertions`, project | 0 | 0 | 0 | 0 | M | model |
+| `jitter` and `jitter_stretch`, random jitter at 4.8 GHz (ps) | 2.05 | | | at most 5, stretch 4, tt | J | estimate from transistor-level sensitivities and .noise |
 | `logic_bench`, failures | 0 | | | 0 | L | RTL around the model |
 | `logic_reset`, unknown outputs | 0 | | | 0 | L | RTL in Icarus |
 | `lock_typical` and `lock_corners`, frequency error (%) | -0.055 | -0.052 | not run | within 0.1 | C | transistors |
@@ -63,12 +64,14 @@ this project's own, in `signoff/dawrim.toml`.
 
 Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e1220f6, B the same for
 the `blocks` bench on commit 3829baa, M for the `model` bench on commit b5ed625, and L for the
-`logic` bench on commit ca31cf1. C is the CI run recorded under CI time (`bash .ci/run` on a clean
+`logic` bench on commit ca31cf1, and J the same for the `model` bench at tt on commit eff8eef, with
+the tree differing from it only in `doc/failures.md`. C is the CI run recorded under CI time (`bash .ci/run` on a clean
 clone of commit e552ce9), which repeated the R, B, M and L figures exactly, except the ring at ff,
 which passed its time-out there. At ff the loop bench stops after its start run (Loop bench).
 The rows of the specification that are not built yet stand in `signoff/pending`
 with their reasons, as does every figure not met. The ring's tuning curves at tt are
-`doc/plots/ring_tuning.png` and the lock transient at tt is `doc/plots/lock_tt.png`.
+`doc/plots/ring_tuning.png`, the lock transient at tt is `doc/plots/lock_tt.png`, and the phase
+noise by source at 4.8 GHz is `doc/plots/phase_noise.png`.
 
 ## Blocks
 
@@ -133,7 +136,11 @@ make test     # tests: unit tests, lint, then signoff run signoff/dawrim.toml, w
 `make loop CORNER=ss` runs another corner. `python -m benches.NAME --corner CORNER` runs the ring or
 blocks bench on its own into `build/dev/NAME/CORNER` (`--only pump` and the like for one group of
 the blocks bench), and `python -m benches.loop model --corner tt` the model bench.
-`python -m tools.plot_ring FOLDER` draws the tuning curves from a ring bench run at tt. `make logic`
+`python -m benches.noise --corner tt --band 5 --trim 7 --vctrl 0.3606` runs the jitter estimate
+alone for a given setting, with the parameter set of `tests/cases/`.
+`python -m tools.plot_ring FOLDER` draws the tuning curves from a ring bench run at tt, and
+`python -m tools.plot_phase_noise RUN/jitter/phase_noise.txt OUT.png` the phase noise of a model
+bench run at tt. `make logic`
 lints the control logic, reads it in Yosys, runs its testbenches and compares Icarus with
 Verilator, and `python -m benches.logic` runs the logic bench. `bash .ci/run` is what CI runs.
 
@@ -313,6 +320,7 @@ CLKOUT edges and VCTRL for 400 ns. BAND, TRIM and STATUS are read through the re
 | `spur_dbc` | Worst 50 MHz spur over the fractional settings, from the CLKOUT edges after lock |
 | `assertion_failures` | The model's assertion count |
 | `band_rNN`, `trim_rNN`, `vctrl_rNN_mv` | Band, trim and mean VCTRL after lock at R = -NN, as information |
+| `rj_ps`, and `rj_SOURCE_ps` and `ring_pn_1mhz_dbc` as information | At tt only: random jitter at 4.8 GHz from 10 kHz to 100 MHz (Random jitter estimate) |
 
 A write that brings no LOCKED within 100 µs, or whose frequency has not settled when its 12 µs
 record ends, is given 100 µs. A sweep with no in-band write, no full-range write or no fractional
@@ -351,6 +359,74 @@ corner in `tests/cases/`. Band, trim and VCTRL after lock at tt:
 | Band | 14 | 12 | 12 | 11 | 10 | 9 | 8 | 7 | 7 | 6 | 5 | 5 |
 | Trim | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 6 | 6 | 7 | 7 | 7 |
 | VCTRL (mV) | 374 | 318 | 376 | 367 | 363 | 354 | 344 | 310 | 360 | 341 | 314 | 361 |
+
+### Random jitter estimate
+
+At tt the model bench estimates the random jitter at 4.8 GHz (S = 5, R = -43) from 10 kHz to
+100 MHz, for the band, trim and VCTRL that the logic chose for R = -43 in the same run. The figure
+`rj_ps` is an estimate from transistor-level sensitivities and device noise, not a transient noise
+run, because the kit's devices are silent in an ngspice transient. Reference noise is outside it.
+`benches/noise.py` runs the decks and `model/jitter.py` holds the equations. At ss and ff the
+bench skips the estimate and prints no `rj_ps`.
+
+Each source reaches the output time error through the state model of `model/linear.py`, with the
+setting's pump current and K_VCO from the fitted tables and the filter of the `lf` netlist.
+
+| Source | Noise | Path to the output |
+|---|---|---|
+| Ring | Impulse sensitivity from charge kicks, device noise from .noise at frozen states of the cycle | High-pass at the loop bandwidth |
+| Pump | .noise of pump and bias with UP and DN on and ICP held at VCTRL. The white part, read at 1 GHz, counts by the fraction of the cycle that the pump is on (the detector's reset pulse times f_ref), the slow rest by its square | Low-pass, 1/(I_CP f_ref) in band |
+| R1, R3 | 4kTR in series with each | Through the filter |
+| Detector and EBRM | 16 kit gate stages between the ring and the pump switches (11 on the feedback side, 5 on the reference side), each taken as a kit inverter into four at its switching point: its output noise from 1 kHz to 10 THz over its edge rate. The edges are independent from one reference cycle to the next | Low-pass |
+
+**Ring sensitivity.** One transient of the ring in the chosen band, with the ring bench's loads and
+VCTRL fed through R3 and C3 from the rest voltage, takes 48 kicks of 3 fC (triangles 4 ps wide),
+two periods apart from 1 ns: each of p0 to p4 and the tail at eight places in the cycle. The phase
+step of every kick comes from one least-squares fit to the rise and fall times of P and N, with a
+period, a time for each kind of edge and for even and odd periods, a slow drift of fifth order and
+an offset after each kick. Edges within a period after a kick are left out. The five stages are
+taken as alike, so each kick is placed against its own node's rising edge, and the kicks on the
+five stage nodes give one curve of forty points. An N node is its P node half a period on.
+
+**Ring device noise.** Sixteen states of the last cycle before the first kick are frozen: the ten
+ring nodes and the tail are held at their voltages by sources, and VCTRL by a source. The .noise
+output is a weighted sum of the holding currents, formed by current-controlled sources, so each
+device's own contribution gives its noise current between the two held or supply nodes that it
+joins (a device inside the tail's stacks counts between the tail and VSS). A device's phase gain
+is the difference of the sensitivities of its two nodes, taken along its current. White noise adds
+its mean of g^2 W over the states, and slow noise, mostly flicker, the square of its mean of
+g sqrt(F), since it changes little within a cycle.
+
+Results of run J (tt, schematic of every block, model fitted in the same run):
+
+| Figure | Estimate | Budget (architecture, Budgets) |
+|---|---|---|
+| `rj_ps`, all sources | 2.05 ps | 4.4 ps |
+| Ring | 1.04 ps | 2.4 ps |
+| Pump | 0.23 ps | 2.0 ps |
+| R1 | 0.92 ps | 1.5 ps |
+| R3 | 1.48 ps | 2.2 ps |
+| R1 and R3 | 1.75 ps | 2.65 ps |
+| Detector and EBRM | 0.10 ps | 1.5 ps |
+| Ring alone at 1 MHz (`ring_pn_1mhz_dbc`) | -92.8 dBc/Hz | about -86 dBc/Hz |
+| Loop bandwidth at this setting, model | 3.49 MHz | |
+| Ring sensitivity, stage and tail means | -2.0 and -3.8 mrad/fC | |
+| Gate stage edge noise, pump duty | 142 fs, 1.22% | |
+
+The ring alone turns from 1/f^3 to 1/f^2 near 1 MHz, so its flicker shows below the loop
+bandwidth and the loop removes most of it. The ring's sensitivity has a large negative mean,
+because charge put on a low node flows on to the tail and slows every stage. The filter resistors
+give the largest share. The added part took 177 s wall and 194 s CPU in run J (the kick run 168 s,
+21,856 points at a 1 ps step), and the model bench 2083 s CPU in all, pinned to two cores with its
+fit's three ngspice runs at a time.
+
+The same estimate was run outside CI on the standalone netlist at the same setting (band 5, trim 7,
+VCTRL 360.6 mV) with other kick runs: kicks of 1.5 fC gave 1.16 ps for the ring and 2.11 ps in all,
+kicks three periods apart 1.01 ps and 2.03 ps, and a 2 ps time step read the sensitivity 10 to
+15% higher. The estimate leaves out the different loads of the five stages in this band (stages 2
+and 3 carry band capacitors), the filter ripple on VCTRL, white noise at the carrier's harmonics
+above 1 GHz in the stacks, and the flicker of the gates, whose slow part is spread as white edge
+noise.
 
 ### Logic bench
 
@@ -401,11 +477,11 @@ must be zero and R[6] one. This covers the frequency plan (S = 5, R = -19 to -43
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, `pll_core.sp` on top |
-| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model), `logic` |
+| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model, with the jitter estimate of `noise`), `logic` |
 | `dawrim/` | code the benches share: ngspice runs and corners, measurements, stimulus |
 | `tools/` | netlist generators (`ring_netlist`, `pump_netlist`, `kitcells`) and plotters |
 | `rtl/` | `ebrm.sv`, the control logic `pll_ctrl.sv` and its parts |
-| `model/` | real-number model, its fit and testbenches, linear loop model, EBRM pulse pattern |
+| `model/` | real-number model, its fit and testbenches, linear loop model, jitter estimate, EBRM pulse pattern |
 | `tb/` | RTL testbenches |
 | `signoff/` | `dawrim.toml`, the locked limits, `pending` |
 | `tests/` | unit tests, `cases/`, `faults/` |

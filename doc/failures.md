@@ -336,6 +336,32 @@ that waits on their rising edges, so no other process saw them fall. Fix: the de
 state with nonblocking writes. The same runs then rest at 0.02 ps, and every reset pulse equals
 the fitted one to 1 fs (`tests/test_model.py`).
 
+## Jitter estimate (`benches/noise.py`)
+
+The estimate takes the ring's impulse sensitivity from 48 charge kicks of 3 fC in one transient,
+two periods apart, and its device noise from .noise at 16 frozen states of its cycle. The pump,
+the filter resistors and the logic's edges reach the output through the linear loop. The figures
+are in the README (Random jitter estimate).
+
+**The edge fit left 4.7 ps of residual.** The first kick run (1 fC, three periods apart, from 2 ns)
+gave steps that made no sense. Two causes: the ring's start-up lifts VCTRL by 1.6 mV through C3, and
+the lift decays through R3 over the whole run, so the period moved by 0.1 ps, and the fit took in
+the start-up edges of the first nanosecond. Fix: the fit starts four periods before the first
+kick, carries a slow drift of fifth order, and counts even and odd periods apart, because the
+prescaler loads the ring differently in its two states (the periods alternate by about 0.07 ps).
+The residual is then 17 fs.
+
+**Eight kicks a node resolved neither peak of its sensitivity.** A stage node's sensitivity has a
+peak at its rising edge and a trough at its falling edge, each about a tenth of a period wide, and
+eight places a cycle fell on either side of them. Fix: the five stages are taken as alike, every
+kick is placed against its own node's rising edge, and the forty kicks on the five stage nodes
+give one curve. Two runs with their kicks at other places (three and two periods apart) agree
+within 6% on the curve's mean and within 1% on its rms, against 13% node by node.
+
+**The kick run took 252 CPU seconds** at a 1 ps step over 32 ns, past what the model bench may add.
+A 2 ps step took 141 s but read the sensitivity 10 to 15% higher. Fix: kicks two periods apart
+from 1 ns, 21 ns at 1 ps in 165 CPU seconds, with the same ring figure within 3%.
+
 ## Loop bench
 
 The loop bench locks at tt and ss on the present blocks, and its model agrees with the transistors
