@@ -44,7 +44,8 @@ WEIGHTS = {node: float(k + 1) for k, node in enumerate(HELD)}
 STATES = 16
 SUPPLIES = {"vdd", "vss", "0"}
 
-# .noise grid: flicker down to the band's low end, white from above the flicker corner
+# .noise grid: flicker down to the band's low end, white from above the flicker corner. The decks
+# leave ngspice on its default sparse solver, because KLU breaks .noise on this kit.
 NOISE_START, NOISE_STOP, PER_DECADE = 1e3, 1e10, 4
 WHITE_AT = 1e9
 OFFSETS = np.logspace(4, 8, 161)

@@ -68,7 +68,8 @@ until then.
      - R3 = 300 kOhm adds 70 nV/rtHz on VCTRL, taking jitter to 5.1 ps.
      - high
      - R3 = 60 kOhm and C3 = 0.28 pF, both resistors budgeted at 1.5 ps.
-     - ``blocks/lf.sp`` carries the values. Jitter budget not built yet.
+     - ``blocks/lf.sp`` carries the values. Model bench ``rj_ps`` at tt, with ``rj_r1_ps`` and
+       ``rj_r3_ps``; ``tests/test_jitter.py``.
    * - DR-8
      - The whole transistor loop for 500 ns takes 170 to 200 minutes a corner.
      - high
@@ -208,7 +209,7 @@ until then.
      - low
      - C2 1.2 pF, R3 27 kOhm, C3 0.3 pF (C2/4), with both resistors' jitter computed.
      - Model bench ``peaking_db``. ``model/linear.py`` gives the resistors' jitter, tested in
-       ``tests/test_model.py``. The jitter budget is not built yet.
+       ``tests/test_cp.py``; model bench ``rj_ps`` at tt.
    * - P-1
      - The EBRM reset cleared the LOAD retimer, so the word loaded before release never opened the
        latches and a cold start could hang with FB silent.
@@ -237,4 +238,5 @@ until then.
      - The filter resistors give 2.65 ps at K_VCO/N = 110 MHz/V, not 2.2 ps.
      - medium
      - Budget corrected, the ring allowed 2.4 ps.
-     - Jitter estimate by source, not built yet.
+     - Model bench ``rj_ps`` at tt with each source's share (``rj_ring_ps``, ``rj_pump_ps``,
+       ``rj_r1_ps``, ``rj_r3_ps``, ``rj_detector_ps``); ``tests/test_jitter.py``.

@@ -393,7 +393,8 @@ ring nodes and the tail are held at their voltages by sources, and VCTRL by a so
 output is a weighted sum of the holding currents, formed by current-controlled sources, so each
 device's own contribution gives its noise current between the two held or supply nodes that it
 joins (a device inside the tail's stacks counts between the tail and VSS). A device's phase gain
-is the difference of the sensitivities of its two nodes, taken along its current. White noise adds
+is the difference of the sensitivities of its two nodes, taken along its current. Every .noise
+run uses ngspice's default sparse solver, as KLU breaks .noise on this kit. White noise adds
 its mean of g^2 W over the states, and slow noise, mostly flicker, the square of its mean of
 g sqrt(F), since it changes little within a cycle.
 
