@@ -400,7 +400,7 @@ g sqrt(F), since it changes little within a cycle.
 
 Results of run J (tt, schematic of every block, model fitted in the same run):
 
-| Figure | Estimate | Budget (architecture, Budgets) |
+| Figure | Estimate | Budget (Dawrim architecture, Budgets) |
 |---|---|---|
 | `rj_ps`, all sources | 2.05 ps | 4.4 ps |
 | Ring | 1.04 ps | 2.4 ps |
@@ -419,7 +419,8 @@ bandwidth and the loop removes most of it. The ring's sensitivity has a large ne
 because charge put on a low node flows on to the tail and slows every stage. The filter resistors
 give the largest share. The added part took 177 s wall and 194 s CPU in run J (the kick run 168 s,
 21,856 points at a 1 ps step), and the model bench 2083 s CPU in all, pinned to two cores with its
-fit's three ngspice runs at a time.
+fit's three ngspice runs at a time. The model bench took 30.6 minutes at tt in the last CI run
+without the estimate, so its time-out in `signoff/dawrim.toml` is now 45 minutes.
 
 The same estimate was run outside CI on the standalone netlist at the same setting (band 5, trim 7,
 VCTRL 360.6 mV) with other kick runs: kicks of 1.5 fC gave 1.16 ps for the ring and 2.11 ps in all,
