@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from dawrim.measure import MeasureError
-from model.params import CODES
+from model.params import BANDS, CODES
 
 # pump trim
 # I_1X * 2^((2 code - 15)/15) nearest I_1X * KVN_NOMINAL / (K_VCO/N), where K_VCO/N is the
@@ -13,6 +13,9 @@ from model.params import CODES
 I_1X = 10.5e-6
 KVN_NOMINAL = 95e6
 TAP_STEP = 0.2
+
+F_REF = 250e6
+S_WORD = 5
 
 
 def trim_code(kvco_over_n):
@@ -57,3 +60,27 @@ def search_bands(measure, target, bands):
               file=sys.stderr, flush=True)
         run(range(bands))
     return scan
+
+
+def total_ratio(r_word, s_word=S_WORD):
+    """N = 2 (S + |R|) / S, the VCO's frequency over the reference."""
+    return 2 * (s_word + abs(r_word)) / s_word
+
+
+def choose(measure, ratio, taps, bands=BANDS, f_ref=F_REF):
+    """Band, K_VCO/N (Hz/V) and pump code that the logic sets for the total ratio RATIO.
+
+    MEASURE takes a list of (band, control voltage) pairs and returns their frequencies, NaN for a
+    run that failed. The band is searched at the middle preset tap, and its gain is counted between
+    the outer taps of TAPS, as the logic does.
+    """
+    target = f_ref * ratio
+    scan = search_bands(lambda codes: measure([(code, taps[1]) for code in codes]), target, bands)
+    if not np.any(np.isfinite(scan)):
+        raise MeasureError("no band gave a frequency")
+    band = int(np.nanargmin(np.abs(scan - target)))
+    low, high = measure([(band, taps[0]), (band, taps[2])])
+    if not (np.isfinite(low) and np.isfinite(high) and high > low):
+        raise MeasureError(f"band {band} does not rise from the low tap to the high tap")
+    kvco_over_n = (high - low) / TAP_STEP / ratio
+    return band, kvco_over_n, trim_code(kvco_over_n)

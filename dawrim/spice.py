@@ -143,6 +143,59 @@ def mismatched(netlist, cells, vtsigma, seed):
     return "\n".join(out) + "\n"
 
 
+def unshared(netlist, cell):
+    """NETLIST with a private copy of every subcircuit that CELL instantiates, and the copies' names.
+
+    A device in a shared subcircuit would take one threshold offset for all
+    its instances, so two flip-flops of one cell would match exactly. Each
+    instance X of SUB inside CELL is pointed to a copy named SUB_X.
+    """
+    lines = netlist.splitlines()
+    bodies, current = {}, None
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            current = words[1]
+            bodies[current] = [line]
+        elif current:
+            bodies[current].append(line)
+            if head == ".ends":
+                current = None
+    if cell not in bodies:
+        raise SimulationError(f"cell {cell} is not in the netlist")
+
+    out, copies, inside = [], {}, False
+    for line in lines:
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            inside = words[1] == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head.startswith("+"):
+            raise SimulationError(f"continued line in {cell}: {line}")
+        elif inside and head.startswith("x"):
+            index = max(k for k, word in enumerate(words) if "=" not in word)
+            sub = words[index]
+            if sub in bodies:
+                name = f"{sub}_{words[0]}"
+                if name in bodies or name in copies:
+                    raise SimulationError(f"subcircuit {name} exists already")
+                copies[name] = sub
+                words[index] = name
+                line = " ".join(words)
+        out.append(line)
+
+    for name, sub in copies.items():
+        body = bodies[sub]
+        if any(row.split()[:1] and row.split()[0].lower().startswith("x") for row in body[1:]):
+            raise SimulationError(f"subcircuit {sub} holds instances of its own")
+        first = body[0].split()
+        out += [" ".join([first[0], name] + first[2:])] + body[1:-1] + [".ends"]
+    return "\n".join(out) + "\n", list(copies)
+
+
 def read_raw(path):
     """Vectors of a real ASCII raw file that ngspice wrote, by name."""
     path = Path(path)
