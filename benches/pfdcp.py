@@ -179,7 +179,10 @@ def logic_codes(includes, folder, vdd, taps):
     with ThreadPoolExecutor(WORKERS) as runs, ThreadPoolExecutor(len(R_WORDS)) as searches:
         def measure(points):
             with lock:
-                pending = [cache.setdefault(p, runs.submit(one, *p)) for p in points]
+                for point in points:
+                    if point not in cache:
+                        cache[point] = runs.submit(one, *point)
+                pending = [cache[point] for point in points]
             return [job.result() for job in pending]
 
         chosen = {r: searches.submit(setting.choose, measure, setting.total_ratio(r), taps) for r in R_WORDS}
