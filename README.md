@@ -48,6 +48,7 @@ this project's own, in `signoff/dawrim.toml`.
 | `preset_taps` (mV), project | -4.07 | +4.35 | -3.99 | within 10 | B | transistors |
 | `preset_leakage` (nA), project | 0.70 | 2.90 | 1.05 | at most 10 | B | transistors |
 | `clkout_duty`, error at 4.8 GHz into 50 fF (%), project | -1.24 | -2.19 | -0.77 | within 5 | B | transistors |
+| `static_phase_error`, worst over 32 mismatch seeds (ps) | 13.4 | 18.9 | 12.7 | at most 100 | P | transistors |
 | `bandwidth_low` (MHz) | 2.71 | 3.01 | 2.34 | at least 2 | M | model |
 | `bandwidth_high` (MHz) | 3.56 | 3.94 | 3.04 | at most 4 | M | model |
 | `peaking` (dB) | 0.73 | 0.59 | 1.08 | at most 1.5 | M | model |
@@ -63,7 +64,8 @@ this project's own, in `signoff/dawrim.toml`.
 
 Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e1220f6, B the same for
 the `blocks` bench on commit 3829baa, M for the `model` bench on commit b5ed625, and L for the
-`logic` bench on commit ca31cf1. C is the CI run recorded under CI time (`bash .ci/run` on a clean
+`logic` bench on commit ca31cf1. P is `signoff sim signoff/dawrim.toml pfdcp --corner CORNER` on
+commit 8c54259. C is the CI run recorded under CI time (`bash .ci/run` on a clean
 clone of commit e552ce9), which repeated the R, B, M and L figures exactly, except the ring at ff,
 which passed its time-out there. At ff the loop bench stops after its start run (Loop bench).
 The rows of the specification that are not built yet stand in `signoff/pending`
@@ -75,6 +77,7 @@ with their reasons, as does every figure not met. The ring's tuning curves at tt
 | Block | Netlist | Bench | Rows |
 |---|---|---|---|
 | Phase detector | `blocks/pfd.sp` | `blocks`, digital group (`benches/digital.py`) | `pfd_reset_pulse`, `pfd_dead_zone` |
+| Detector and pump with mismatch | `blocks/pfd.sp`, `blocks/cp.sp`, `blocks/bias.sp`, `blocks/lf.sp` | `pfdcp` (`benches/pfdcp.py`) | `static_phase_error` |
 | Charge pump | `blocks/cp.sp`, from `tools/pump_netlist.py` | `blocks`, pump group (`benches/cp.py`) | `pump_match`, `pump_tracking`, `pump_mismatch` |
 | Bias and preset | `blocks/bias.sp`, from `tools/pump_netlist.py` | `blocks`, pump group | `preset_taps`, `preset_leakage` |
 | Loop filter | `blocks/lf.sp` | `model` (its values at each corner's spread), `ring` (R3 and C3 on VCTRL) | `bandwidth_low`, `bandwidth_high`, `peaking` |
@@ -361,19 +364,78 @@ in the control logic's reference (`doc/logic.md`, Verification).
 
 ### Planted faults
 
-Two `[[fault]]` entries in `signoff/dawrim.toml` apply a patch from `tests/faults/` to a copy of the
-project, and the sign-off runs the named row on the copy at every corner it holds. Figures are from
-the CI run of commit e552ce9, where both faults were caught.
+Three `[[fault]]` entries in `signoff/dawrim.toml` apply a patch from `tests/faults/` to a copy of
+the project, and the sign-off runs the named row on the copy at every corner it holds. Figures of
+the first two are from the CI run of commit e552ce9, where both faults were caught. The third was
+run once, on a copy of commit 8c54259 with the patch applied, by `signoff sim signoff/dawrim.toml
+pfdcp --corner ff`, the corner with the shortest reset pulse and so the least error for a given
+mismatch of the currents; it has not been through CI.
 
 | Fault | Slip | Row | With the patch | Clean |
 |---|---|---|---|---|
 | `lock_window_wide` | The lock detector accepts a reading two counts off | `logic_bench` | 3 failed checks | 0 |
 | `filter_r1_low` | R1 of the filter a decade low | `bandwidth_low` | 0.94, 0.79, 1.11 MHz at tt, ss, ff (peaking 11.7 to 13.8 dB) | 2.71, 3.01, 2.34 MHz |
+| `pump_replica_narrow` | The up source's replica stack at 18 fins for 108, in the generator and its netlist, so the up current is about six times the down current | `static_phase_error` | 416.9 ps at ff (FB leading), nominal -381.2 ps | 12.7 ps |
 
 The C2 that was first planned for the circuit fault does not fail the spur row (failure notes,
-Real-number model). The filter patch edits the present R1 line of `blocks/lf.sp`, so it must be
-remade when the filter's values change. The open-pump patch (`tests/faults/pump_open.patch`) waits
-for the settle bench, which is not built yet.
+Real-number model). With the replica patch at ff, 16 of the bench's 35 transient decks collapsed
+their step at 50 ps and were repeated finer (29 repeats in all), so the run took 1253 CPU seconds
+and 659 s of wall time. The filter patch edits the present R1 line of `blocks/lf.sp`, so it must
+be remade when the filter's values change. The open-pump patch (`tests/faults/pump_open.patch`)
+waits for the settle bench, which is not built yet.
+
+## Static phase error bench
+
+`python -m benches.pfdcp` is the command bench `pfdcp`. It holds ICP at 0.2, 0.35 and 0.5 V and
+drives the detector, pump, bias and filter (with the preset disabled, so its leakage reaches C1)
+through kit inverters, and finds for every control voltage and trim code the offset of FB against
+REF at which the pump's net charge over a 4 ns reference cycle is zero. Positive means that FB
+lags REF. The codes are 0, 15 and the two that the logic would set at 2.4 and 4.8 GHz, found in the
+same run.
+
+1. Setting. The pump bench gives the preset taps. For R = -19 and R = -43 the ring bench measures
+   the bands that the logic's search asks for at the middle tap, then the chosen band at the outer
+   taps, and `dawrim.setting.choose` gives K_VCO/N and the trim code by the logic's rule.
+2. Nominal curves, without mismatch. A DC sweep of ICP for each code gives the operating points.
+   For every level and code, three transients then hold one rising edge of REF and of FB each, at
+   FB offsets of 0, -50 and +50 ps, with RSTB released before them. Their charges give the slope
+   of the net charge on either side of zero, and the state just before the edges is kept.
+3. Seeds. Every device of the detector, pump and bias takes a threshold offset of sigma 15 mV over
+   the square root of its fins, from seeds 3001 to 3032; each instance of a kit cell in the
+   detector has offsets of its own. One ngspice run a seed starts each level and code from the
+   nominal state (nodesets through parameters) and runs one event at zero offset. The crossing is
+   that point moved along the nominal slope of its side.
+
+The charge of an event is the held node's current against its value at the operating point,
+summed by the trapezoid rule over the run's own time points from 30 ps before the edges to 450 ps
+after them; the current at the operating point over a whole reference period is added.
+`static_error_ps` is the largest magnitude over seeds, levels and codes, and
+`static_error_signed_ps` the same error with its sign.
+
+Results of `signoff sim signoff/dawrim.toml pfdcp --corner CORNER` on commit 8c54259, one corner
+at a time on two workers (schematic, transistors):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| `static_error_ps` (at most 100) | 13.4 | 18.9 | 12.7 |
+| `static_error_signed_ps` | -13.4 | -18.9 | -12.7 |
+| Worst seed, control voltage, code | 3032, 0.2 V, 0 | 3032, 0.35 V, 0 | 3032, 0.2 V, 0 |
+| Sigma over the seeds at that voltage and code (ps) | 4.4 | 5.2 | 3.5 |
+| Worst nominal error, no mismatch (ps) | -4.0 | -9.6 | -4.6 |
+| Largest idle current into the filter (nA) | -1.24 | +4.30 | -1.53 |
+| Logic's band and code at 2.4 GHz | 27, 7 | 21, 8 | 31, 6 |
+| Logic's band and code at 4.8 GHz | 5, 7 | 0, 8 | 10, 6 |
+| K_VCO/N at 2.4 and 4.8 GHz (MHz/V) | 96.9, 103.3 | 89.9, 87.5 | 108.0, 107.3 |
+| CPU time, of which ring and taps (s) | 618, 251 | 467, 233 | 890, 394 |
+| Wall time (s) | 342 | 253 | 505 |
+
+The crossing from one event and the nominal slope agreed within 1.3 ps with the seed's own
+three-point curve and with a run at a 1 ps step and reltol 1e-4 (seed 3001, code 8, a development
+run at tt, failure notes). Commit 8c54259 ran one ring point twice at each corner; on commit
+bb104f5, which runs it once, the same command at tt gave the same figures in 532 CPU seconds and
+295 s of wall time (212 s for the ring and taps). The bench is over its budget of 600 CPU seconds
+and 6 minutes at ff, where ss and tt now meet it; the failure notes give the reasons, and
+`signoff/pending` lists it. The other corners were not run again on bb104f5.
 
 ## EBRM reset and word loading
 
@@ -401,7 +463,7 @@ must be zero and R[6] one. This covers the frequency plan (S = 5, R = -19 to -43
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, `pll_core.sp` on top |
-| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model), `logic` |
+| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model), `pfdcp`, `logic` |
 | `dawrim/` | code the benches share: ngspice runs and corners, measurements, stimulus |
 | `tools/` | netlist generators (`ring_netlist`, `pump_netlist`, `kitcells`) and plotters |
 | `rtl/` | `ebrm.sv`, the control logic `pll_ctrl.sv` and its parts |

@@ -180,6 +180,69 @@ so UP and DN sat high during reset. Fix: RSTB is inverted into the OR input of t
 under 1e-16 s while its output devices moved nanovolts. Fix: `abstol=1e-10` in those decks, which
 moves the tt figures by under 0.01 ps.
 
+## Detector and pump with mismatch (`benches/pfdcp.py`)
+
+The static phase error is the offset of FB against REF at the detector's inputs for which the
+pump's net charge over a reference cycle, the idle current into the filter included, is zero. The
+bench holds ICP at each control voltage with the filter, the bias and the disabled preset in place,
+so the preset's leakage reaches C1 and returns through R1. A nominal run without mismatch gives,
+for every level and code, the charge of three single events (FB level with REF and 50 ps to either
+side) and so the slope of the charge on either side of zero. Each of the 32 seeds then runs one event at
+zero offset for every level and code, and its crossing is that point moved along the nominal slope
+of its side. The figures are from `signoff sim signoff/dawrim.toml pfdcp --corner CORNER`
+on commit 8c54259 (schematic), listed with the bench in the README. Every corner meets the row with a margin of at
+least five: the worst seed (3032) leads by 13.4 ps at tt, 18.9 ps at ss and 12.7 ps at ff, each at
+trim code 0, where the pump current is least.
+
+In a development run of an earlier form of the bench (all events of a level in one transient,
+standalone decks at tt, schematic), the one-point crossing of seed 3001 at code 8 differed by at
+most 1.3 ps from the seed's own three-point curve and from a run at a 1 ps step with reltol 1e-4,
+which is the numerical noise of a single event's charge (about 10 aC).
+
+**Both flip-flops of the detector matched exactly under mismatch.** The detector's kit cells are
+subcircuits that several instances share, so one set of threshold offsets served both state
+flip-flops and all five inverters. Fix: each instance of a kit cell inside `pfd` gets its own copy
+of the subcircuit before the offsets are drawn (`spice.unshared`).
+
+**Every operating point took 1.7 to 9.5 s.** Direct Newton fails on the pump's stacked mirrors,
+and gmin and source stepping then solve each of the twelve points of a seed from zero, which alone
+came to 20 to 110 s a seed. Fix: a DC sweep of ICP per code gives the nominal states, which the decks
+pass as nodesets through parameters (`alterparam` and `reset` between transients); a seed's
+operating point then takes about six iterations.
+
+**With RSTB high the detector settled with DN on.** The flip-flops are bistable at the operating
+point, and a nodeset on their outputs alone did not hold them idle once gmin stepping ran. Fix: the
+nominal runs hold RSTB low at the operating point and release it before the event, and the seeds
+start, with RSTB high, from the nominal idle state written just before the event.
+
+**The step collapsed at a driver's inner node.** With steps above 5 ps the transient stopped with
+"timestep too small" at the first inverter of the REF driver, during an edge elsewhere in the
+circuit. The kit cells' parasitic nodes hold charges near 1e-19 C, which the default chgtol of
+1e-14 C leaves out of the step control. Fix: chgtol 1e-16 with a 50 ps largest step. At ff the
+falling REF and FB edges of a three-event transient still collapsed it at every step down to 5 ps,
+so each transient now holds a single rising edge of each, and a run that fails is repeated at 20,
+5 and 2 ps.
+
+**The held node's current rang.** After an event, the current through the source that holds ICP
+alternated in sign from step to step by up to 3 uA, the trapezoidal rule's response of a stiff
+capacitor behind a fixed node. Integrating it between interpolated window ends moved a charge by
+tens of attocoulombs. Fix: the charge is the trapezoid sum over the run's own time points, whose
+alternating terms cancel exactly, with each window's ends on stored points.
+
+**A transient ended early without a message.** With reltol 2e-3, or trtol 10, every transient of a
+seed's deck stopped near 0.19 ns and ngspice still ran the rest of the control block. Kept: the
+default tolerances, and the measurement refuses a window that the run does not reach.
+
+**The bench runs over its CPU budget at ff.** On commit 8c54259 it took 618, 467 and 890 CPU
+seconds at tt, ss and ff against 600, and 505 s of wall time at ff against 6 minutes; on commit
+bb104f5 tt took 532 s and 295 s. The ring measurements for the
+logic's codes take 250, 233 and 394 s of it (15 runs of the ring bench at tt), because each run
+starts the ring from zero over 2 ns. At ff five seeds repeated their deck at a 20 ps step after a
+collapse at 50 ps. Those runs also measured the middle tap of band 15 twice, once for each search,
+because both searches asked for it at once and the cache submitted the second run before it
+looked; the cache now submits a point only once, which saves one ring run of about 16 s a corner.
+Open: a start of the ring from its settled state, and a first step of 20 ps at ff.
+
 ## Prescaler and count divider (`benches/digital.py`)
 
 Both prescalers hang on P and N as in `pll_core`, driven like the ring's restored outputs, with the
