@@ -21,7 +21,7 @@ from benches import cp as cp_bench
 from benches import ring as ring_bench
 from dawrim import measure, setting, spice
 from dawrim.measure import MeasureError
-from dawrim.stimulus import bits, driven, held, pwl
+from dawrim.stimulus import bits, driven, pwl, tied
 from model import figures, fit, sim
 from model.fit import loop_filter
 from model.linear import Loop, phase_step
@@ -70,8 +70,9 @@ def note(text):
 
 # the setting, by the logic's rules
 
-def scan_bands(inc, folder, vdd, vctrl, pool):
-    """Frequency at VCTRL of the bands that the search needs; NaN for a band not run or whose run fails."""
+def scan_bands(inc, folder, vdd, vctrl, pool, target=F_TARGET):
+    """Frequency at VCTRL of the bands that the search for TARGET needs; NaN for a band not run or whose
+    run fails."""
 
     def one(band):
         try:
@@ -80,7 +81,7 @@ def scan_bands(inc, folder, vdd, vctrl, pool):
             note(f"band {band} at {vctrl:.4f} V left out: {error}")
             return np.nan
 
-    scan = setting.search_bands(lambda bands: list(pool.map(one, bands)), F_TARGET, BANDS)
+    scan = setting.search_bands(lambda bands: list(pool.map(one, bands)), target, BANDS)
     if not np.any(np.isfinite(scan)):
         raise MeasureError("no band gave a frequency")
     return scan
@@ -146,13 +147,7 @@ def tie_nets(band, trim):
                        **{f"r{i}": b for i, b in zip(range(6, -1, -1), bits(R_WORD & 127, 7))},
                        "load": 1},
               "mode": {"rstb_cnt": 1, "bias_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1}}
-    nets, text = {}, ""
-    for group, ports in groups.items():
-        for bit in sorted(set(ports.values())):
-            name = f"{group}_{'hi' if bit else 'lo'}"
-            text += held(name, bit)
-            nets.update({port: name for port, value in ports.items() if value == bit})
-    return nets, text
+    return tied(groups)
 
 
 def core_deck(inc, cells, setup, stop, tmax, ref=(), pfd_release=None, ebrm_release=None, preset=None,

@@ -69,6 +69,8 @@ def pair_errors(ref_edges, fb_edges):
     fb = np.asarray(fb_edges, dtype=float)
     if ref.size < 2 or fb.size < 1:
         raise MeasureError("too few edges to pair")
+    if not (np.all(np.isfinite(ref)) and np.all(np.isfinite(fb))):
+        raise MeasureError("edge times hold NaN")
     period = np.median(np.diff(ref))
     pos = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1) if fb.size > 1 else np.zeros(ref.size, int)
     left = fb[pos - 1] if fb.size > 1 else fb[pos]
@@ -94,34 +96,55 @@ def lock_figures(ref_edges, fb_edges, out_edges, f_target, step_time, hold_start
     """Frequency error, phase error and the phase-error trace of a loop run.
 
     freq_error_pct: mean output frequency over the hold window against F_TARGET.
-    phase_error_ps: the larger of the peak-to-peak of the five-cycle means of the
-    PFD time error inside the hold window and their largest departure from the
-    five-cycle mean before the step, so a loop that never corrects the step fails.
+    phase_error_ps: the peak-to-peak of the five-cycle means of the PFD time
+    error inside the hold window. With a STEP_TIME it is the larger of that and
+    their largest departure from the five-cycle mean before the step, so a loop
+    that never corrects the step fails. A run without a step (STEP_TIME None)
+    is judged on the hold window alone, and only its REF edges are paired, so a
+    loop may slip cycles while it acquires.
     """
     ref = np.asarray(ref_edges, dtype=float)
+    if step_time is None:
+        ref = ref[(ref >= hold_start) & (ref <= hold_stop)]
     error = pair_errors(ref, fb_edges)
 
     f_out = mean_frequency(out_edges, hold_start, hold_stop)
     freq_error_pct = 100.0 * (f_out - f_target) / f_target
 
-    before = error[ref < step_time]
-    before = before[-pattern * (before.size // pattern):] if before.size >= pattern else before
     hold = error[(ref >= hold_start) & (ref <= hold_stop)]
     if hold.size < 2 * pattern:
         raise MeasureError("hold window holds fewer than two pattern periods of reference edges")
+    hold_means = block_means(hold, pattern)
+    spread = hold_means.max() - hold_means.min()
+    if step_time is None:
+        return {"freq_error_pct": freq_error_pct, "phase_error_ps": 1e12 * spread, "error": error,
+                "ref": ref}
+
+    before = error[ref < step_time]
+    before = before[-pattern * (before.size // pattern):] if before.size >= pattern else before
     if before.size < pattern:
         raise MeasureError("fewer than one pattern period of reference edges before the step")
-
-    hold_means = block_means(hold, pattern)
     baseline = block_means(before, pattern)[-1]
-    spread = hold_means.max() - hold_means.min()
     departure = np.max(np.abs(hold_means - baseline))
     return {
         "freq_error_pct": freq_error_pct,
         "phase_error_ps": 1e12 * max(spread, departure),
         "error": error,
+        "ref": ref,
         "baseline": baseline,
     }
+
+
+def phase_edges(t, cycles):
+    """Times at which a phase CYCLES (in cycles, rising with T) passes each whole cycle."""
+    t, cycles = _checked(t, cycles)
+    step = np.diff(cycles)
+    if np.any(step < 0) or cycles[-1] <= cycles[0]:
+        raise MeasureError("phase does not rise through the run")
+    # points that a short time step left at the printed phase of the one before are dropped
+    keep = np.concatenate(([True], step > 0))
+    whole = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]) + 1)
+    return np.interp(whole, cycles[keep], t[keep])
 
 
 def sliding_means(values, size):

@@ -38,8 +38,12 @@ def clock(period, count, delay=50e-12):
 
 def driven(name, source, net, cells=(DRIVER_TB, DRIVER_TB)):
     """A PWL source reaching NET through two kit inverters, the cells CELLS in order."""
-    return (f"V{name} {name}_src 0 {source}\n"
-            f"X{name}1 VSS VDD {name}_src {name}_mid {cells[0]}\n"
+    return f"V{name} {name}_src 0 {source}\n" + buffered(name, net, cells)
+
+
+def buffered(name, net, cells=(DRIVER_TB, DRIVER_TB)):
+    """Node NAME_src reaching NET through two kit inverters, for a source that the deck writes itself."""
+    return (f"X{name}1 VSS VDD {name}_src {name}_mid {cells[0]}\n"
             f"X{name}2 VSS VDD {name}_mid {net} {cells[1]}\n")
 
 
@@ -47,3 +51,18 @@ def held(name, bit):
     """Node NAME held at logic BIT through a kit inverter, from a DC source."""
     return (f"V{name}_in {name}_in 0 {{{'0' if bit else 'vdd'}}}\n"
             f"X{name}_in VSS VDD {name}_in {name} {DRIVER_TB}\n")
+
+
+def tied(groups):
+    """Ports held at their bits, one kit inverter for each group and level.
+
+    GROUPS maps a group's name to {port: bit}. Returns the net that each port
+    is tied to, and the deck text.
+    """
+    nets, text = {}, ""
+    for group, ports in groups.items():
+        for bit in sorted(set(ports.values())):
+            name = f"{group}_{'hi' if bit else 'lo'}"
+            text += held(name, bit)
+            nets.update({port: name for port, value in ports.items() if value == bit})
+    return nets, text

@@ -119,15 +119,7 @@ class ModelParameters:
 
     def ring_frequency(self, band, vctrl):
         """Frequency of BAND at VCTRL from the table (no scale or correction), in Hz."""
-        grid, row = self.ring_vctrl, self.ring[band]
-        last = grid.size - 1
-        x = min(max(vctrl, grid[0]), grid[last])
-        first = 0
-        while first < last - 2 and x > grid[first + 1]:
-            first += 1
-        points = slice(first, first + 3)
-        value, _ = _quadratic(grid[points], row[points], x)
-        return value
+        return tuning_frequency(self.ring_vctrl, self.ring[band], vctrl)
 
     def ring_gain(self, band, vctrl, step=1e-4):
         """Slope of the ring's frequency at VCTRL, in Hz/V."""
@@ -162,6 +154,21 @@ class ModelParameters:
     def icp(self, code, vctrl):
         """Mean of the up and down currents, the pump's gain in the linear model."""
         return 0.5 * (self.pump_current(code, vctrl) + self.pump_current(code, vctrl, down=True))
+
+
+def tuning_frequency(grid, row, vctrl):
+    """One band's frequency at VCTRL from its ROW on GRID: quadratics through three points, the end
+    values held outside the grid."""
+    grid = np.asarray(grid, dtype=float)
+    row = np.asarray(row, dtype=float)
+    last = grid.size - 1
+    x = min(max(vctrl, grid[0]), grid[last])
+    first = 0
+    while first < last - 2 and x > grid[first + 1]:
+        first += 1
+    points = slice(first, first + 3)
+    value, _ = _quadratic(grid[points], row[points], x)
+    return value
 
 
 def _row(key, index, values):

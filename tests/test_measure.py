@@ -100,6 +100,81 @@ def test_lock_figures_need_edges_before_step():
         measure.lock_figures(ref, ref, out, 2.4e9, 10e-9, 110e-9, 150e-9)
 
 
+def settling_case(hold_means, f_out=3.6e9, slip=True):
+    """A run without a step: FB slips a cycle early on, then each five-cycle block of the last 40
+    REF edges carries one of HOLD_MEANS on top of a pattern."""
+    ref = np.arange(0, 400e-9, 4e-9)
+    fb = ref + 80e-12 + np.resize([0, 70e-12, -40e-12, 110e-12, -140e-12], ref.size)
+    fb[-40:] += np.repeat(hold_means, 5)
+    if slip:
+        fb[:20] = ref[:20] + np.linspace(0, 3.9e-9, 20)
+    out = np.arange(0, 400e-9, 1 / f_out)
+    return measure.lock_figures(ref, fb, out, 3.6e9, None, ref[-40] - 2e-9, 400e-9)
+
+
+def test_lock_figures_without_a_step_judge_the_hold_window_alone():
+    means = np.array([0, 10, -6, 3, 0, 2, 0, 1]) * 1e-12
+    figures = settling_case(means)
+    assert figures["phase_error_ps"] == pytest.approx(16, abs=1e-6)
+    assert figures["ref"].size == 40 and figures["error"].size == 40
+    assert abs(figures["freq_error_pct"]) < 1e-6
+    # the spread, whichever way round the blocks come
+    assert settling_case(means[::-1])["phase_error_ps"] == pytest.approx(16, abs=1e-6)
+    assert settling_case(-means)["phase_error_ps"] == pytest.approx(16, abs=1e-6)
+
+
+def test_lock_figures_without_a_step_keep_the_frequency_sign():
+    high = settling_case(np.zeros(8), f_out=3.6036e9)
+    low = settling_case(np.zeros(8), f_out=3.5964e9)
+    assert high["freq_error_pct"] == pytest.approx(0.1, rel=0.01)
+    assert low["freq_error_pct"] == pytest.approx(-0.1, rel=0.01)
+
+
+def test_lock_figures_without_a_step_fail_a_slip_in_the_hold_window():
+    ref = np.arange(0, 400e-9, 4e-9)
+    fb = ref + 30e-12
+    fb[-10:] = ref[-10:] + np.linspace(0, 3.9e-9, 10)
+    out = np.arange(0, 400e-9, 1 / 3.6e9)
+    with pytest.raises(MeasureError):
+        measure.lock_figures(ref, fb, out, 3.6e9, None, ref[-40] - 2e-9, 400e-9)
+    with pytest.raises(MeasureError):
+        measure.lock_figures(ref, ref, out, 3.6e9, None, ref[-8] - 2e-9, 400e-9)
+    garbled = ref + 30e-12
+    garbled[-3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.lock_figures(ref, garbled, out, 3.6e9, None, ref[-40] - 2e-9, 400e-9)
+
+
+def test_phase_edges_of_a_known_phase():
+    t = np.linspace(0, 10e-9, 1001)
+    edges = measure.phase_edges(t, 3.6e9 * t - 0.25)
+    assert edges[0] == pytest.approx(0.25 / 3.6e9)
+    assert np.allclose(np.diff(edges), 1 / 3.6e9)
+    assert edges.size == 36
+    # a phase that bends: twice the frequency in the second half
+    phase = np.where(t < 5e-9, 1e9 * t, 5 + 2e9 * (t - 5e-9))
+    edges = measure.phase_edges(t, phase)
+    assert np.allclose(np.diff(edges[:5]), 1e-9) and np.allclose(np.diff(edges[-5:]), 0.5e-9)
+
+
+def test_phase_edges_refuse_a_garbled_phase():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.phase_edges(t, -3.6e9 * t)
+    with pytest.raises(MeasureError):
+        measure.phase_edges(t, np.where(t > 0.5e-9, np.nan, t * 1e9))
+    with pytest.raises(MeasureError):
+        measure.phase_edges(t[:5], t * 1e9)
+    with pytest.raises(MeasureError):
+        measure.phase_edges(t, np.zeros(t.size))
+
+
+def test_phase_edges_pass_over_a_repeated_point():
+    t = np.array([0.0, 1.0, 1.0, 2.0, 3.0]) * 1e-9
+    edges = measure.phase_edges(t, np.array([0.2, 1.2, 1.2, 2.2, 3.2]))
+    assert np.allclose(edges, np.array([0.8, 1.8, 2.8]) * 1e-9)
+
+
 def test_block_means_drop_partial_block():
     assert np.allclose(measure.block_means([1, 2, 3, 4, 5, 6, 7], 3), [2, 5])
 
