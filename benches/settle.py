@@ -39,6 +39,7 @@ WORKERS = 2
 EDGE = 20e-12
 EDGE_WIDTHS = 2.2
 TMAX = 5e-12
+TMAX_RETRY = 3e-12
 FIRST_REF = 3e-9
 PFD_RELEASE = 2e-9
 START_ERROR = 1e-9
@@ -134,9 +135,8 @@ def fb_shape(rises, period, width, phase="x"):
 
     Each pulse crosses mid-rail rising at its position and falling one output
     cycle (half a clock period) later, with tanh edges WIDTH cycles wide, and
-    repeats every PERIOD cycles. The pulse is a threshold on a cosine of the
-    phase centred on it: a wrap by floor() stalled the time step, and a PWL
-    shape put corners between the steps.
+    repeats every PERIOD cycles. Each pulse is a threshold on a cosine of the
+    phase centred on it, so the shape is smooth and needs no wrap of the phase.
     """
     rises = np.asarray(rises, dtype=float)
     omega = 2 * np.pi / period
@@ -336,9 +336,16 @@ def settle_run(inc, folder, setup, cycles, tmax):
     stop = FIRST_REF + (cycles - 0.5) * PERIOD
     cells = spice.bench_cells(folder, ["INVx1"])
     started = time.time()
-    log = spice.run("settle", settle_deck(inc, cells, core, setup, offset, stop, tmax), folder)
+    try:
+        log = spice.run("settle", settle_deck(inc, cells, core, setup, offset, stop, tmax), folder)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower() or tmax <= TMAX_RETRY:
+            raise
+        note(f"settling run: time step collapsed at {tmax * 1e12:.0f} ps, run again at {TMAX_RETRY * 1e12:.0f} ps")
+        tmax = TMAX_RETRY
+        log = spice.run("settle", settle_deck(inc, cells, core, setup, offset, stop, tmax), folder)
     wave = spice.read_wrdata(folder / "settle.dat", list(PROBES))
-    wave.update(offset=offset, stop=stop, seconds=time.time() - started,
+    wave.update(offset=offset, stop=stop, tmax=tmax, seconds=time.time() - started,
                 cpu=spice.measured(log, "Transient analysis time"),
                 points=spice.measured(log, "Transient timepoints"))
     note(f"settling run: {stop * 1e6:.3f} us in {wave['seconds']:.0f} s, {wave['points']:.0f} points, "
@@ -401,6 +408,7 @@ def main():
     spice.figure("trim", setup["trim"], "{:d}")
     spice.figure("fb_pattern_ps", spread * 1e12)
     spice.figure("run_cpu_s", wave["cpu"])
+    spice.figure("tmax_ps", wave["tmax"] * 1e12)
     spice.figure("cpu_s", spice.cpu_seconds())
 
 
