@@ -60,10 +60,12 @@ this project's own, in `signoff/dawrim.toml`.
 | `lock_typical` and `lock_corners`, frequency error (%) | -0.055 | -0.052 | not run | within 0.1 | C | transistors |
 | `lock_typical_phase` and `lock_corners_phase` (ps) | 33.1 | 39.0 | not run | at most 50 | C | transistors |
 | `model_agreement` (%) | 2.0 | 1.76 | not run | at most 20 | C | model against transistors |
+| `settle_frequency`, frequency error (%) | +0.0175 | not run | not run | within 0.1 | S | transistors (detector, pump, bias, filter), behavioural ring and dividers |
+| `settle_phase` (ps) | 24.4 | not run | not run | at most 50 | S | same |
 
 Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e1220f6, B the same for
 the `blocks` bench on commit 3829baa, M for the `model` bench on commit b5ed625, and L for the
-`logic` bench on commit ca31cf1. C is the CI run recorded under CI time (`bash .ci/run` on a clean
+`logic` bench on commit ca31cf1, and S for the `settle` bench on commit 366b753. C is the CI run recorded under CI time (`bash .ci/run` on a clean
 clone of commit e552ce9), which repeated the R, B, M and L figures exactly, except the ring at ff,
 which passed its time-out there. At ff the loop bench stops after its start run (Loop bench).
 The rows of the specification that are not built yet stand in `signoff/pending`
@@ -84,6 +86,7 @@ with their reasons, as does every figure not met. The ring's tuning curves at tt
 | EBRM | `blocks/ebrm.sp`, `rtl/ebrm.sv` | `blocks`, EBRM group (`benches/ebrm.py`) | `ebrm_against_rtl`, `ebrm_pulse` |
 | Output buffer | `blocks/outbuf.sp` | `blocks`, digital group | `clkout_duty` |
 | Core | `blocks/pll_core.sp` | `loop` (`benches/loop.py loop`) | `lock_typical`, `lock_typical_phase`, `lock_corners`, `lock_corners_phase`, `model_agreement` |
+| Core, settling run | `blocks/pll_core.sp` (detector, pump, bias and filter), behavioural ring and dividers in the bench's deck | `settle` (`benches/settle.py`) | `settle_frequency`, `settle_phase` |
 | Control logic | `rtl/pll_ctrl.sv` and its parts (`rtl/pll_ctrl.f`) | `logic` (`benches/logic.py`) | `logic_bench`, `logic_reset` |
 | Real-number model | `model/*.sv` | `model` (`benches/loop.py model`) | `bandwidth_low`, `bandwidth_high`, `peaking`, `relock_band`, `relock_range`, `fractional_spur`, `model_assertions` |
 
@@ -118,7 +121,8 @@ model bench again at every corner.
 
 Times are wall minutes of each bench run, from its start to its last line, with the benches of the
 sign-off running side by side; CPU is what each bench printed (`cpu_s`, or the loop bench's sum of
-its parts). On a machine with two cores the benches would queue: their CPU time adds up to about 7 hours
+its parts). The settle bench is not in that run. Alone it took 27.5 minutes and 1623 CPU seconds
+at tt, one ngspice run for all but a few minutes (Settling bench). On a machine with two cores the benches would queue: their CPU time adds up to about 7 hours
 (415 minutes without the ring at ff, whose time was cut off), so CI would take about 3.5 hours.
 
 ## Commands
@@ -239,6 +243,78 @@ notes under Loop bench.
 The tolerances were last checked against a tight run (1 ps, reltol 1e-4, `make tolerance`) on the
 first loop, where the five-cycle mean error differed by up to 14.7 ps over 60 ns. That check has
 not been repeated on the present blocks.
+
+## Settling bench
+
+`benches/settle.py` is the command bench `settle`, the specification's settling run with a
+behavioural ring and dividers. It runs at R = -31 (3.6 GHz, S = 5), where the EBRM's pattern is
+fractional. The detector, pump, bias and filter are transistors: the bench takes `pll_core` and
+keeps those four instances and the wire loads of their nets, so a change of the core's wiring
+reaches the run. The ring's VCTRL devices, with every other terminal on VSS, load the filter as the
+ring does. REF and FB reach the detector through two kit inverters each, and the trim and mode
+inputs through one.
+
+1. Setting, by the logic's rules. The pump bench gives the preset taps, the band search of
+   `dawrim.setting` measures bands at the middle tap with the ring bench, the chosen band is
+   measured with its own loads at 0.2, 0.3, 0.35, 0.4 and 0.5 V, and the trim comes from K_VCO/N
+   between the outer taps. The pump's current at that code and its operating point at the middle
+   tap come from the pump bench.
+2. Behavioural ring and dividers. A B-source integrates the band's tuning curve (the model's
+   quadratics, tabulated every 5 mV) into a phase node, counted in output cycles from a ring at the
+   target. FB is drawn from that phase in the EBRM's pattern (`model/pulses.py`): each pulse rises
+   at its position, two output cycles a clock period, and stays high for one output cycle, with
+   20 ps edges. A 20-cycle run with VCTRL held at the middle tap checks the FB edges against the
+   pattern (`fb_pattern_ps`, the spread of their delays after the positions), and the bench fails
+   if they stray by 2% of an output period.
+3. Settling run. C1, ICP and VCTRL start at the middle tap, so the ring starts at the band's middle
+   frequency and not at the target, and FB starts 1 ns after REF over the first pattern period. The
+   run starts from an operating point with these presets held, the detector is released 1 ns
+   before the first REF edge, and the run lasts 300 reference cycles (1.2 us) at a 5 ps maximum
+   step, repeated at 3 ps if the step collapses.
+
+The hold window is the last 40 reference cycles. `freq_error_pct` is the mean output frequency
+there against 3.6 GHz, from the phase node's whole cycles, and `phase_error_ps` is the
+peak-to-peak of the five-cycle means of the detector's time error there. Only the REF edges of the
+hold window are paired with FB edges, so cycles may slip while the loop acquires. A loop whose
+pump is cut stays at the band's middle frequency and fails `freq_error_pct`.
+
+The run length comes from `model/linear.py` with the committed parameter sets in `tests/cases/`,
+started from the band-mid preset with the 1 ns error (no cycle slips at any corner):
+
+| Run length | tt | ss | ff |
+|---|---|---|---|
+| Start, band-mid against the target (%) | -0.80 | +0.98 | -0.90 |
+| 1.0 us: phase_error (ps), freq_error (%) | 31.7, +0.023 | 50.6, -0.036 | 30.1, +0.022 |
+| 1.2 us, by interpolation (ps) | about 25 | about 43 | about 20 |
+| 1.5 us: phase_error (ps), freq_error (%) | 16.3, +0.012 | 32.4, -0.023 | 9.8, +0.007 |
+
+The bench was planned for 3 us at steps of up to 50 ps between the reference edges, about 900 CPU
+seconds a corner. On this kit every run at a maximum step above 5 ps stopped with "timestep too
+small" (failure notes, Settling bench), so the run costs about 800 time points a reference cycle,
+and 1.2 us is what a corner's run can hold.
+
+Results of `signoff sim signoff/dawrim.toml settle --corner tt` on commit 366b753 (schematic
+netlists of the detector, pump, bias and filter, with the behavioural ring and dividers). The ss
+column has the setting and the FB check of a first run on commit 152ea60, whose settling run the
+bench's former 30-minute time-out cut off; ss and ff have no settling figures yet.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Band, trim | 15, 7 | 7, 7 | not run |
+| K_VCO/N between the outer taps (MHz/V) | 99.4 | 95.3 | |
+| Pump current at the middle tap (uA) | 10.03 | 8.50 | |
+| Start, band-mid against the target (%) | -0.80 | +0.97 | |
+| `fb_pattern_ps`, FB against the pattern | 0.733 | 0.168 | |
+| `freq_error_pct` | +0.0175 | not run | |
+| `phase_error_ps` | 24.4 | not run | |
+| Time points of the settling run | 243810, 164 a CPU second | | |
+| CPU seconds (`cpu_s`), wall minutes | 1623, 27.5 | | |
+
+At tt the run reads 24.4 ps where the linear model gives about 25. The setting takes 127 to 135
+CPU seconds and the FB check 3. With the pump's output cut
+(`tests/faults/pump_open.patch` on a copy of commit 366b753, the run shortened to 60 cycles), the
+bench at tt reads `freq_error_pct` = -0.804, the band's middle frequency against the target, and
+exits with an error, because REF and FB slip in the hold window (512 CPU seconds, 9.0 minutes).
 
 ## Real-number model
 
@@ -372,8 +448,10 @@ the CI run of commit e552ce9, where both faults were caught.
 
 The C2 that was first planned for the circuit fault does not fail the spur row (failure notes,
 Real-number model). The filter patch edits the present R1 line of `blocks/lf.sp`, so it must be
-remade when the filter's values change. The open-pump patch (`tests/faults/pump_open.patch`) waits
-for the settle bench, which is not built yet.
+remade when the filter's values change. The open-pump patch (`tests/faults/pump_open.patch`) cuts
+the pump from the filter in `blocks/pll_core.sp`, which the settle bench reads. With it the
+settle bench at tt reads -0.804% and exits with an error (Settling bench). It is not a `[[fault]]`
+entry, because it would run the settle bench again at every corner in CI.
 
 ## EBRM reset and word loading
 
@@ -401,7 +479,7 @@ must be zero and R[6] one. This covers the frequency plan (S = 5, R = -19 to -43
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, `pll_core.sp` on top |
-| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model), `logic` |
+| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model), `settle`, `logic` |
 | `dawrim/` | code the benches share: ngspice runs and corners, measurements, stimulus |
 | `tools/` | netlist generators (`ring_netlist`, `pump_netlist`, `kitcells`) and plotters |
 | `rtl/` | `ebrm.sv`, the control logic `pll_ctrl.sv` and its parts |

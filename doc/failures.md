@@ -415,6 +415,37 @@ runs at 17 to 23 time points per CPU second against 30 on the first loop, so 150
 about 43 minutes on its own. Fix: a 100 ns closed run, the pump measured at the chosen code only,
 and only the chosen band fitted over its tuning curve.
 
+## Settling bench
+
+The settling bench runs the core's detector, pump, bias and filter on transistors, with a
+behavioural ring and dividers in its own deck, from a band-mid preset at R = -31 (README, Settling
+bench). At tt it reads +0.0175% and 24.4 ps, both met (`signoff sim` of commit 366b753); ss and ff
+have not run to their end, and with the pump's output cut the bench fails as it must.
+
+**Time steps above 5 ps collapse on the kit's devices (open, CPU time).** The bench was planned to
+step at up to 50 ps between the reference-rate edges, for about 900 CPU seconds a corner. Every
+run at a maximum step of 7 ps or more stopped with "timestep too small". The whole deck at 10, 20
+and 50 ps stopped within 0.2 ns at the drain of the trim bits' tie inverter, a kit inverter with a
+DC input, from a `uic` start and from an operating point alike. A deck of the behavioural FB source
+and its two driver inverters alone stopped at the first or a later FB edge, with the extracted or
+the schematic inverter, PWL, tanh or cosine pulse shapes, trap or gear, KLU or Sparse, rshunt 1e8
+to 1e12, reltol down to 1e-5, xmu 0.3 to 0.45, pivtol or pivrel, and breakpoints forced every 20
+to 100 ps. The same pair ran to its end at 5 ps, and so did one driver inverter alone at 50 ps. The
+operating point warns of singular device-internal nodes (the thermal node of every BSIM-CMG
+instance, whose self-heating is off in the kit's cards), which the capacitance of a short step
+keeps regular; that would explain it, but is not confirmed. Present state: a 5 ps maximum step,
+about 800 time points a reference cycle at 130 to 170 points per CPU second, and 300 reference
+cycles (1.2 us) in place of the planned 3 us. A corner then takes about half an hour, and the
+first runs at tt and ss passed the bench's 30-minute time-out, which is now 45 minutes.
+
+**The pump gave no up current after a `uic` start.** With the filter, pump and bias nodes set by
+`.ic` and every other node at zero, the first UP pulses (0.9 ns each, FB lagging) left ICP flat,
+and the 50 ps DN pulses of the detector's reset pulled it down, so VCTRL fell by 1.4 mV in 40 ns.
+Device-internal nodes take no initial condition and start at zero under `uic`, and the bias
+output IREF, a top-level net of the pump bench's operating-point deck, was not preset either. Fix:
+the run starts from an operating point with the presets held by `.ic`, IREF included, and the first
+UP pulse then raises ICP by 3.8 mV.
+
 ## CPU time of the transistor loop
 
 **The first transistor loop ran at 1.5 ns a minute, about 100 minutes for 150 ns.** The maximum
