@@ -310,7 +310,10 @@ bench's former 30-minute time-out cut off; ss and ff have no settling figures ye
 | Time points of the settling run | 243810, 164 a CPU second | | |
 | CPU seconds (`cpu_s`), wall minutes | 1623, 27.5 | | |
 
-At tt the run reads 24.4 ps where the linear model gives about 25. The setting takes 127 to 135
+At tt the run reads 24.4 ps where the linear model gives about 25. At ss a run shortened to 200
+cycles (0.8 us, a copy of commit 366b753) read -0.0425% and 59.5 ps, where the linear model gives
+about 60 ps at 0.8 us, so the loop acquires there too; the bench's own 1.2 us run at ss has not been
+made (1105 CPU seconds for the shortened run). The setting takes 127 to 135
 CPU seconds and the FB check 3. With the pump's output cut
 (`tests/faults/pump_open.patch` on a copy of commit 366b753, the run shortened to 60 cycles), the
 bench at tt reads `freq_error_pct` = -0.804, the band's middle frequency against the target, and
