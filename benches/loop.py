@@ -60,7 +60,10 @@ MODEL_LEAD = 1e-9
 
 PROBES = {"ref": "v(ref)", "refsrc": "v(ref_src)", "fb": "v(xcore.fb)", "out": "v(clkout)",
           "vctrl": "v(xcore.vctrl)", "c1": "v(xcore.xlf.c1)", "icp": "v(xcore.icp)", "p": "v(xcore.p)",
-          "n": "v(xcore.n)"}
+          "n": "v(xcore.n)", "ck": "v(xcore.ck)", "ckb": "v(xcore.ckb)", "rstb": "v(rstb_ebrm)",
+          "released": "v(xcore.xebrm.released)"}
+# the core's own supply current, in runs that give the core a supply of its own
+SUPPLY_PROBE = {"supply": "i(vdd_core)"}
 FILTER = ("xcore.xlf.c1", "xcore.icp", "xcore.vctrl")
 
 
@@ -70,7 +73,7 @@ def note(text):
 
 # the setting, by the logic's rules
 
-def scan_bands(inc, folder, vdd, vctrl, pool):
+def scan_bands(inc, folder, vdd, vctrl, pool, target=F_TARGET):
     """Frequency at VCTRL of the bands that the search needs; NaN for a band not run or whose run fails."""
 
     def one(band):
@@ -80,23 +83,25 @@ def scan_bands(inc, folder, vdd, vctrl, pool):
             note(f"band {band} at {vctrl:.4f} V left out: {error}")
             return np.nan
 
-    scan = setting.search_bands(lambda bands: list(pool.map(one, bands)), F_TARGET, BANDS)
+    scan = setting.search_bands(lambda bands: list(pool.map(one, bands)), target, BANDS)
     if not np.any(np.isfinite(scan)):
         raise MeasureError("no band gave a frequency")
     return scan
 
 
-def fit_setting(inc, folder, corner, netlist):
-    """Band, trim, preset and the model's parameters for the target."""
+def fit_setting(inc, folder, corner, netlist, r=R_WORD):
+    """Band, trim, preset and the model's parameters for the word S_WORD, R."""
     folder = Path(folder)
     vdd = corner["vdd"]
+    ratio = 2 * (S_WORD - r) / S_WORD
+    target = F_REF * ratio
     lf = loop_filter(netlist, corner)
     with ThreadPoolExecutor(WORKERS) as pool:
         preset = pool.submit(cp_bench.preset_taps, inc, folder / "preset", vdd)
         detector = pool.submit(fit.pfd_reset, inc, spice.spiceinit(folder / "pfd"), vdd)
         taps, resistances = preset.result()
-        scan = scan_bands(inc, folder / "scan", vdd, taps[1], pool)
-        band = int(np.nanargmin(np.abs(scan - F_TARGET)))
+        scan = scan_bands(inc, folder / "scan", vdd, taps[1], pool, target)
+        band = int(np.nanargmin(np.abs(scan - target)))
         ring_folder = spice.spiceinit(folder / "ring")
         row = fit.ring_row(inc + spice.bench_cells(ring_folder, ["INVx1"]), band, vdd, ring_folder,
                            scan[band])
@@ -112,19 +117,19 @@ def fit_setting(inc, folder, corner, netlist):
         vdd=vdd, pfd_reset=reset, r1=lf["r1"], c1=lf["c1"], c2=lf["c2"], r3=lf["r3"], c3=lf["c3"],
         preset_tap=taps, preset_resistance=[r + lf["rpreset"] for r in resistances],
         ring_vctrl=fit.RING_VCTRL, ring=ring, pump_vctrl=fit.PUMP_VCTRL, pump_up=nominal, pump_dn=nominal)
-    kvco_over_n = (params.ring_frequency(band, taps[2]) - params.ring_frequency(band, taps[0])) / setting.TAP_STEP / RATIO
+    kvco_over_n = (params.ring_frequency(band, taps[2]) - params.ring_frequency(band, taps[0])) / setting.TAP_STEP / ratio
     trim = setting.trim_code(kvco_over_n)
     up, down = cp_bench.trim_currents(inc, folder / "pump", vdd, fit.PUMP_VCTRL, [trim], 1)
     params = replace(params, pump_up=np.outer(ratios / ratios[trim], up[0]),
                      pump_dn=np.outer(ratios / ratios[trim], down[0]))
 
     try:
-        v0 = params.rest_voltage(band, F_TARGET)
+        v0 = params.rest_voltage(band, target)
     except ParameterError as error:
         raise MeasureError(str(error)) from None
-    return {"vdd": vdd, "band": band, "trim": trim, "v0": v0, "kvco": params.ring_gain(band, v0),
-            "kvco_over_n": kvco_over_n, "icp": params.icp(trim, v0), "params": params, "scan": scan,
-            "taps": taps, "band_tap": scan[band]}
+    return {"vdd": vdd, "r": r, "target": target, "band": band, "trim": trim, "v0": v0,
+            "kvco": params.ring_gain(band, v0), "kvco_over_n": kvco_over_n, "icp": params.icp(trim, v0),
+            "params": params, "scan": scan, "taps": taps, "band_tap": scan[band]}
 
 
 def analog_state(inc, folder, vctrl, trim, vdd):
@@ -138,12 +143,12 @@ def analog_state(inc, folder, vctrl, trim, vdd):
 
 # the whole loop
 
-def tie_nets(band, trim):
+def tie_nets(band, trim, r=R_WORD):
     """Core control ports held through kit inverters, one inverter for each group and level."""
     groups = {"band": dict(zip(["band4", "band3", "band2", "band1", "band0"], bits(band, 5))),
               "trim": dict(zip(["trim3", "trim2", "trim1", "trim0"], bits(trim, 4))),
               "word": {**{f"s{i}": b for i, b in zip(range(6, -1, -1), bits(S_WORD & 127, 7))},
-                       **{f"r{i}": b for i, b in zip(range(6, -1, -1), bits(R_WORD & 127, 7))},
+                       **{f"r{i}": b for i, b in zip(range(6, -1, -1), bits(r & 127, 7))},
                        "load": 1},
               "mode": {"rstb_cnt": 1, "bias_en": 1, "preset_en": 0, "preset_sel1": 0, "preset_sel0": 1}}
     nets, text = {}, ""
@@ -156,15 +161,18 @@ def tie_nets(band, trim):
 
 
 def core_deck(inc, cells, setup, stop, tmax, ref=(), pfd_release=None, ebrm_release=None, preset=None,
-              analog=None, state=None, snapshot=False, options=""):
+              analog=None, state=None, snapshot=False, options="", supply=False):
     """The whole core under the bench's drivers, with the filter's three nodes at PRESET.
 
     Without STATE the run starts from zero volts (uic), the pump and bias at their operating
     point ANALOG. With STATE, node voltages of an earlier run, it carries on from them, and ANALOG
     replaces the pump and bias nodes when given. SNAPSHOT writes every node on a GRID for that.
+    SUPPLY gives the core a supply of its own, whose current leaves out the bench's drivers.
     """
     vdd = setup["vdd"]
-    nets, ties = tie_nets(setup["band"], setup["trim"])
+    nets, ties = tie_nets(setup["band"], setup["trim"], setup["r"])
+    if supply:
+        nets["vdd"] = "vdd_core"
     ports = ["ref", "rstb_pfd", "rstb_ebrm", "rstb_cnt", "bias_en", "preset_en", "preset_sel1",
              "preset_sel0", "trim3", "trim2", "trim1", "trim0", "band4", "band3", "band2", "band1", "band0",
              *[f"s{i}" for i in range(6, -1, -1)], *[f"r{i}" for i in range(6, -1, -1)], "load",
@@ -182,13 +190,13 @@ def core_deck(inc, cells, setup, stop, tmax, ref=(), pfd_release=None, ebrm_rele
     kept = {node: value for node, value in (state or {}).items()
             if node not in fixed and not node.startswith("xcore.xlf.") and node != "xcore.preset"}
     initial = [f".ic v({node})={value:.9g}" for node, value in {**fixed, **kept}.items()]
-    probes = " ".join(PROBES.values())
+    supplies = f"Vdd vdd 0 {vdd}\n" + (f"Vdd_core vdd_core 0 {vdd}\n" if supply else "")
+    probes = " ".join(probe_names(supply).values())
     saving = "" if snapshot else f"save {probes}\n"
     writing = "linearize\nset filetype=ascii\nwrite snapshot.raw\n" if snapshot else ""
     return f"""dawrim loop on transistors
 {inc}.include {spice.ROOT / 'blocks/pll_core.sp'}
-{cells}Vdd vdd 0 {vdd}
-Vss vss 0 0
+{cells}{supplies}Vss vss 0 0
 {ties}{stimulus}xcore {' '.join(nets.get(port, port) for port in ports)} pll_core
 Cload clkout vss 50f
 {chr(10).join(initial)}
@@ -202,6 +210,10 @@ echo DECK_DONE
 .endc
 .end
 """
+
+
+def probe_names(supply=False):
+    return {**PROBES, **(SUPPLY_PROBE if supply else {})}
 
 
 def run_core(inc, folder, setup, stop, **deck):
@@ -220,7 +232,7 @@ def run_core(inc, folder, setup, stop, **deck):
              f"{TMAX_RETRY * 1e12:.0f} ps")
         tmax = setup["tmax"] = TMAX_RETRY
         log = spice.run("core", core_deck(inc, cells, setup, stop, tmax, options=options, **deck), folder)
-    wave = spice.read_wrdata(folder / "core.dat", list(PROBES))
+    wave = spice.read_wrdata(folder / "core.dat", list(probe_names(deck.get("supply", False))))
     wave["seconds"] = time.time() - started
     wave["cpu"] = spice.measured(log, "Transient analysis time")
     wave["points"] = spice.measured(log, "Transient timepoints")
@@ -296,14 +308,14 @@ def open_runs(inc, folder, setup, start):
     return {"gain": gain, "rest": rest, "first_fb": first_fb, "cpu": sum(w["cpu"] for w in waves)}
 
 
-def aligned_ref(first_fb, f_vco, count, first=0):
+def aligned_ref(first_fb, f_vco, count, first=0, r=R_WORD):
     """Reference edges whose mean time error against the predicted FB train is zero.
 
     FIRST_FB is the FB edge of pulse FIRST after the EBRM reset, and the train follows the
     EBRM's pattern from there at F_VCO.
     """
     length = max(count, PATTERN)
-    positions = pulse_positions(S_WORD, R_WORD, first + length)[first:]
+    positions = pulse_positions(S_WORD, r, first + length)[first:]
     fb = first_fb + (positions - positions[0]) * 2.0 / f_vco
     ref = np.arange(length) * PERIOD
     return (ref + np.mean(fb[:PATTERN] - ref[:PATTERN]))[:count]
@@ -464,16 +476,6 @@ def loop_bench(args):
     mark = spice.cpu_seconds()
     start = start_run(inc, folder / "start", setup)
     cpu["start"] = spice.cpu_seconds() - mark
-
-    # At a 2 ps maximum step the closed loop takes half as many points again, which puts the
-    # bench past its time; it stops after its start run with an estimate, and the rows stay open.
-    if setup["tmax"] < args.tmax:
-        points = args.stop / setup["tmax"]
-        rate = start["wave"]["points"] / max(start["wave"]["cpu"], 1e-9)
-        raise MeasureError(
-            f"the core's runs needed a {setup['tmax'] * 1e12:.0f} ps maximum step at this corner, at which "
-            f"the {args.stop * 1e9:.0f} ns closed loop takes about {points / rate / 60:.0f} CPU "
-            f"minutes ({points:.0f} points at {rate:.1f} a CPU second), past the bench's time")
 
     mark = spice.cpu_seconds()
     opened = open_runs(inc, folder, setup, start)
