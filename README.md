@@ -83,7 +83,7 @@ with their reasons, as does every figure not met. The ring's tuning curves at tt
 | Count divider | `blocks/cntdiv.sp` | `blocks`, digital group | none (errors and power printed) |
 | EBRM | `blocks/ebrm.sp`, `rtl/ebrm.sv` | `blocks`, EBRM group (`benches/ebrm.py`) | `ebrm_against_rtl`, `ebrm_pulse` |
 | Output buffer | `blocks/outbuf.sp` | `blocks`, digital group | `clkout_duty` |
-| Core | `blocks/pll_core.sp` | `loop` (`benches/loop.py loop`) | `lock_typical`, `lock_typical_phase`, `lock_corners`, `lock_corners_phase`, `model_agreement` |
+| Core | `blocks/pll_core.sp` | `loop` (`benches/loop.py loop`), `cycles` (`benches/cycles.py`) | `lock_typical`, `lock_typical_phase`, `lock_corners`, `lock_corners_phase`, `model_agreement`, `cycles_count`, `cycles_sign`, `power` |
 | Control logic | `rtl/pll_ctrl.sv` and its parts (`rtl/pll_ctrl.f`) | `logic` (`benches/logic.py`) | `logic_bench`, `logic_reset` |
 | Real-number model | `model/*.sv` | `model` (`benches/loop.py model`) | `bandwidth_low`, `bandwidth_high`, `peaking`, `relock_band`, `relock_range`, `fractional_spur`, `model_assertions` |
 
@@ -96,7 +96,8 @@ clock-pin loads of their flip-flops, and VCTRL comes through R3 and C3.
 The last full CI run was `bash .ci/run` on a clean clone of commit e552ce9, with an empty HOME and
 `../shared` beside it, on eight cores. It took 79.3 minutes (4757 s) and ended SIGNOFF FAIL, because the
 ring bench at ff had not finished after its 40-minute time-out, so the ring rows had no value at
-ff. Everything else that failed was on the pending list. The ring's time-out is now 80 minutes, and
+ff. Everything else that failed was on the pending list. The ring's time-out is now 80 minutes, the loop's 90
+minutes, as it now runs to its end at ff at a 2 ps step, and the `cycles` bench has been added, so
 no full run has been made since. Alone, on commit c6cd68c, the ring bench at ff took 26 minutes and
 2474 CPU seconds and met every ring row, with the figures of the Results table; its last step, the
 100 ns drift run, is one ngspice run that takes longest under load. The run was over the 75 minutes that CI may take: the loop bench's
@@ -172,7 +173,7 @@ drivers.
    pump and bias solved again there. REF follows the predicted FB train, EBRM pattern included,
    the detector is released 0.25 ns before the first FB edge, and REF is delayed by 50 ps from its
    sixth edge on. The run lasts 100 ns at a 3 ps maximum step. A run whose step collapses is
-   repeated at 2 ps, and the bench's later runs keep that step.
+   repeated at 2 ps, and the bench's later runs keep that step, as every run at ff does.
 5. Model. The model starts 1 ns before the first REF edge from the run's C1, ICP and VCTRL, with its
    ring corrected so that the run's frequency and VCTRL over the five cycles before the step agree.
    A first model run gives its EBRM pattern, and a second shifts its reference by whole periods and
@@ -206,15 +207,15 @@ read about 70 ps, and a 150 ns run would take past 45 minutes.
 
 ### Figures and CPU time
 
-Figures of the CI run of commit e552ce9 (`bash .ci/run`, schematic netlists of every block,
-transistors, one ngspice thread a run, with every other bench of the sign-off on the same eight
-cores):
+Figures of the CI run of commit e552ce9 at tt and ss (`bash .ci/run`, schematic netlists of every
+block, transistors, one ngspice thread a run, with every other bench of the sign-off on the same
+eight cores), and of a `signoff sim` run at ff (below):
 
 | Corner | Band, trim | Rest voltage, gain under load | freq_error_pct | phase_error_ps | step_error_pct | Linear model from rest |
 |---|---|---|---|---|---|---|
 | tt | 27, 8 | 366.17 mV, 1.028 GHz/V (fit 1.070) | -0.055 | 33.1 | 2.0 | -0.052 %, 33.1 ps |
 | ss | 21, 8 | 364.00 mV, 1.046 GHz/V (fit 1.059) | -0.052 | 39.0 | 1.76 | -0.051 %, 36.8 ps |
-| ff | 31, 6 | stopped after the start run | | | | |
+| ff | 31, 6 | not finished when this was written | | | | |
 
 | Part (CPU seconds) | tt | ss |
 |---|---|---|
@@ -227,18 +228,65 @@ cores):
 
 The closed loop ran 33,661 time points at 15.3 points per CPU second in that run, against 20.5 when
 the bench ran with three other ngspice runs (`signoff sim` of commit b481328 at tt, 37.8 minutes
-for the bench, the same three figures). The bench's time-out in `signoff/dawrim.toml` is 70
+for the bench, the same three figures). The bench's time-out in `signoff/dawrim.toml` is 90
 minutes.
 
-At ff every run of the core collapses its time step at 3 ps within its first nanosecond, and the
-bench repeats it at 2 ps. In the CI run the bench then stopped after its start run with "the
-100 ns closed loop takes about 34 CPU minutes (50000 points at 24.8 a CPU second), past the bench's
-time", so ff has no sign-off figure yet. The collapse and the attempts on it are in the failure
-notes under Loop bench.
+The ff row is from `signoff sim signoff/dawrim.toml loop --corner ff` on commit 716c0c4, with the
+cycles bench at ff running beside it. At ff every run of the core collapses its time step at 3 ps,
+because the ring's edges at the FF corner and -40 C take 3 ps, so the start run is repeated at 2 ps
+and the later runs keep that step (failure notes, Loop bench). The 100 ns closed loop then makes
+about 50,000 points, half as many again as at 3 ps.
 
 The tolerances were last checked against a tight run (1 ps, reltol 1e-4, `make tolerance`) on the
 first loop, where the five-cycle mean error differed by up to 14.7 ps over 60 ns. That check has
 not been repeated on the present blocks.
+
+## Cycles bench
+
+`python -m benches.cycles` is the command bench `cycles`. It runs the whole core on transistors for
+ten reference cycles at 4.8 GHz (S = 5, R = -43), started in lock with a phase error, and judges the
+EBRM's pulse train against `rtl/ebrm.sv` and the sign of the loop's correction. It takes its
+setting, deck and start run from the loop bench (`benches/loop.py`) with the word R = -43.
+
+1. Setting. As in the loop bench, for 4.8 GHz: the band search at the middle tap, the chosen band
+   at five control voltages, and the trim by the logic's rule.
+2. Start. The loop bench's start run: the core from zero volts with the filter at the fitted rest
+   voltage and the detector held in reset, the EBRM released at 1.5 ns, and the state 1.25 to
+   1.5 ns before the second FB pulse kept.
+3. Ten cycles. The run carries on from that state with the three filter nodes at the rest voltage
+   that the start run's frequency and VCTRL give with the fitted gain, and the pump and bias solved
+   there. REF follows the FB train predicted from the start run, EBRM pattern included, 100 ps
+   early, so FB lags REF by 100 ps over the first pattern period. The detector is released 0.25 ns
+   before the first REF edge, and the run ends ten REF periods after it. The core has a supply of
+   its own in this run, apart from the bench's drivers.
+
+| Figure | Definition |
+|---|---|
+| `count_errors` | CK cycles, from the one in which the EBRM's reset is released to the end of the ten cycles, whose FB pulse or its phase (CK or CKB) differs from the RTL's. The start run and the ten-cycle run are joined at the snapshot. The RTL leaves reset on the CK edge after the release at the EBRM's pin, or, for a release within 30 ps of a CK edge, on the edge that the EBRM's own synchroniser took |
+| `correction_sign` | 1 when the filter's net charge over the ten cycles (each capacitor's voltage change times its value, 0.25 ns means at both ends) and VCTRL (mean over the last five cycles against the value before the detector's release) both have the sign of the mean time error of the first five cycles, -1 when both have the other sign, otherwise 0 |
+| `power_mw` | Mean power of the core's supply over the ten cycles, CLKOUT into 50 fF included |
+| `preset_error_ps`, `final_error_ps` | Mean time error FB - REF over the first and the last five cycles, as information |
+| `charge_fc`, `vctrl_move_mv`, `band`, `trim`, `compared_cycles` | As information |
+
+Results of `signoff sim signoff/dawrim.toml cycles --corner CORNER` (schematic netlists of every
+block, transistors) at tt and ss. The ff run was not finished when this table was written.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band, trim | 5, 7 | 0, 9 |  | |
+| `count_errors` (of `compared_cycles`) | 0 (108) | 0 (108) |  | at most 0 |
+| `correction_sign` | 1 | 1 |  | at least 1 |
+| `preset_error_ps`, `final_error_ps` | 96.8, 84.0 | 98.4, 87.9 |  | |
+| `charge_fc`, `vctrl_move_mv` | +9.03, +2.10 | +9.35, +2.03 |  | |
+| `power_mw` | 3.07 | 2.25 |  | at most 32, tt |
+| Maximum step | 3 ps | 3 ps | 2 ps | |
+| CPU seconds: fit, start run, ten cycles | 266, 200, 990 | 238, 193, 918 |  | |
+| `cpu_s` | 1457 | 1350 |  | |
+| Wall time of the bench | 22.5 min | 20.8 min |  | |
+
+The wall times were taken while other work ran on the same eight cores. The
+ten-cycle run makes about 14,000 points at 3 ps, at 14 to 15 points per CPU second, as the ring and
+the EBRM switch twice as often as at 2.4 GHz.
 
 ## Real-number model
 
@@ -401,7 +449,7 @@ must be zero and R[6] one. This covers the frequency plan (S = 5, R = -19 to -43
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, `pll_core.sp` on top |
-| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model), `logic` |
+| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model), `cycles`, `logic` |
 | `dawrim/` | code the benches share: ngspice runs and corners, measurements, stimulus |
 | `tools/` | netlist generators (`ring_netlist`, `pump_netlist`, `kitcells`) and plotters |
 | `rtl/` | `ebrm.sv`, the control logic `pll_ctrl.sv` and its parts |

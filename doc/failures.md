@@ -340,24 +340,34 @@ the fitted one to 1 fs (`tests/test_model.py`).
 
 The loop bench locks at tt and ss on the present blocks, and its model agrees with the transistors
 within 2% of the step, against the specification's 20% (figures in the README's loop-bench
-section). At ff its runs need a 2 ps step, which would take the bench past its
-time, so it stops after its start run and says so (the first entry below). The other entries are failures met on the way, each with its cause and the fix
-that stands.
+section). At ff every run of the core needs a 2 ps step, and the bench runs at that step to the
+end (the first entry below). The other entries are failures met on the way, each with its cause
+and the fix that stands.
 
-**At ff the time step collapses at 3 ps (open).** In the `signoff sim` run of commit b481328 at ff
-(band 31, every band bit high, trim 7) the start run and both open-loop runs stopped with "timestep
-too small" within their first nanosecond and ran again at 2 ps. The open-loop deck run again at
-3 ps stops at 0.36 ns at the band net or at the drain of its tie inverter, with the extracted
-INVx1, with INVx3, and with the kit's schematic inverter alike. A wire load on every tie net,
-rshunt 1e10, gmin 1e-10 and trap damping (xmu 0.2 to 0.01) did not help. The ring bench runs this
-ring at ff with steps of a 64th of a period, well under 2 ps, and the failing nodes sit on the
-band inputs, which makes them the likely cause; that is not confirmed. At 2 ps the 100 ns closed loop takes about 44 minutes and the bench about 57, past its
-time. Three more attempts on the same open-loop deck at 3 ps each stopped at 0.362 ns at the drain
-of a band input's tie inverter: one tie inverter for each band bit in place of one for all five,
-200 Ohm in series with each, and gear integration (reltol 2e-3 as well, on its own). Without KLU
-the deck crawled through its first 0.06 ns in 90 s. Present state: when the core's runs have
-needed 2 ps, the bench stops after its start run with the estimate in its message, and the ff
-rows stay open in `signoff/pending`.
+**At ff the time step collapses at 3 ps.** Every run of the core at ff stopped with "timestep too
+small" at a 3 ps maximum step: the start run from zero volts and the open-loop runs from its
+snapshot, within their first nanosecond (`signoff sim` of commit b481328, band 31, every band bit
+high, trim 7). Cause: at the FF corner and -40 C the ring's P and N lines rise from 20 to 80% in
+3.0 ps (open-loop deck at 2 ps, 3.5 ns), as short as the step. The collapse needs both: the same
+deck from the same state ran 2 ns at 3 ps with the FF models at 25 C, and with the TT or the SS
+models at -40 C. The node that ngspice names, the drain of a band input's tie inverter, stays
+within 1.5 mV of the rail up to the failure (every node written); the step fails on a ring edge,
+with the output buffer and both prescalers switching. The attempts on the open-loop deck, each of
+which stopped with the same message:
+
+| Attempt | Stopped at |
+|---|---|
+| One tie inverter for each band bit, 200 Ohm in series with each, INVx3, the kit's schematic inverter, a wire load on every tie net | 0.36 to 0.39 ns |
+| rshunt 1e10, gmin 1e-10, trap damping (xmu 0.2 to 0.01), gear, reltol 2e-3 | 0.14 to 0.58 ns |
+| Without KLU | 0.36 ns, at a quarter of the speed |
+| Pump and bias nodes solved again at the preset, as the closed run does | 0.36 ns |
+| Breakpoints every 2 ps over the first nanosecond, then 3 ps | 1.20 ns, 0.2 ns after the step went back to 3 ps |
+| A 2.5 ps maximum step | 2.23 ns |
+| trtol 1, then trtol 0.3, at 3 ps | 2.23 ns; trtol 0.3 ran the open-loop deck's 3.5 ns in 78.6 CPU seconds against 102.5 at 2 ps, but the start run from zero stopped at 0.97 ns |
+
+The small step is therefore needed on every ring edge and not only after a start. Fix: at a corner
+whose first run collapses, the bench repeats it at 2 ps, keeps that step for its later runs and
+runs to the end; it no longer stops after its start run. The ff run of `signoff sim` on commit 716c0c4 had not finished when this was written.
 
 **Operating point of the whole core did not converge.** Gmin and source stepping failed on the
 core, and on the detector, ring and buffer together, while each block converged alone. Cause: the
@@ -414,6 +424,20 @@ the linear model reads in the same window from rest with the same step, as a che
 runs at 17 to 23 time points per CPU second against 30 on the first loop, so 150 ns would take
 about 43 minutes on its own. Fix: a 100 ns closed run, the pump measured at the chosen code only,
 and only the chosen band fitted over its tuning curve.
+
+## Cycles bench (`benches/cycles.py`)
+
+The cycles bench meets its three rows at tt and ss (README, Cycles bench); its run at ff had not
+finished when this was written. Its
+time is over the 20 minutes planned for it at every corner, and furthest at ff (first entry below).
+
+**Over its time (open).** The bench took 22.5 minutes at tt and 20.8 at ss (`signoff sim`, with
+other work on the machine), of which the ten-cycle run took 16.5 and 15.3 CPU minutes: about 14,000 points at
+3 ps, at 14 to 15 points per CPU second, as the ring and the EBRM switch twice as often as in the
+loop bench at 2.4 GHz. At ff every run of the core needs a 2 ps step (Loop bench, first entry), so
+the bench makes half as many points again. What remains to gain lies
+outside the ten cycles: the start run of 9 ns (about 200 CPU seconds at 3 ps), which could stop
+once the second FB pulse is seen, and the band search, whose six ring runs follow one another.
 
 ## CPU time of the transistor loop
 
