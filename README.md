@@ -60,12 +60,15 @@ this project's own, in `signoff/dawrim.toml`.
 | `lock_typical` and `lock_corners`, frequency error (%) | -0.055 | -0.052 | not run | within 0.1 | C | transistors |
 | `lock_typical_phase` and `lock_corners_phase` (ps) | 33.1 | 39.0 | not run | at most 50 | C | transistors |
 | `model_agreement` (%) | 2.0 | 1.76 | not run | at most 20 | C | model against transistors |
+| `cycles_count`, EBRM cycles against the RTL | 0 | 0 | 0 | 0 | Y | transistors against RTL |
+| `cycles_sign` | 1 | 1 | 1 | at least 1 | Y | transistors |
+| `power` at 4.8 GHz (mW) | 3.07 | | | at most 32, tt | Y | transistors |
 
 Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e1220f6, B the same for
 the `blocks` bench on commit 3829baa, M for the `model` bench on commit b5ed625, and L for the
 `logic` bench on commit ca31cf1. C is the CI run recorded under CI time (`bash .ci/run` on a clean
 clone of commit e552ce9), which repeated the R, B, M and L figures exactly, except the ring at ff,
-which passed its time-out there. At ff the loop bench stops after its start run (Loop bench).
+which passed its time-out there. Y is the cycles bench (Cycles bench).
 The rows of the specification that are not built yet stand in `signoff/pending`
 with their reasons, as does every figure not met. The ring's tuning curves at tt are
 `doc/plots/ring_tuning.png` and the lock transient at tt is `doc/plots/lock_tt.png`.
@@ -269,20 +272,21 @@ setting, deck and start run from the loop bench (`benches/loop.py`) with the wor
 | `charge_fc`, `vctrl_move_mv`, `band`, `trim`, `compared_cycles` | As information |
 
 Results of `signoff sim signoff/dawrim.toml cycles --corner CORNER` (schematic netlists of every
-block, transistors) at tt and ss. The ff run was not finished when this table was written.
+block, transistors) at tt and ss. At ff the same bench ran on its own (`python -m benches.cycles
+--corner ff`, commit 716c0c4) with the fit's runs one at a time, beside the loop bench's ff run:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band, trim | 5, 7 | 0, 9 |  | |
-| `count_errors` (of `compared_cycles`) | 0 (108) | 0 (108) |  | at most 0 |
-| `correction_sign` | 1 | 1 |  | at least 1 |
-| `preset_error_ps`, `final_error_ps` | 96.8, 84.0 | 98.4, 87.9 |  | |
-| `charge_fc`, `vctrl_move_mv` | +9.03, +2.10 | +9.35, +2.03 |  | |
-| `power_mw` | 3.07 | 2.25 |  | at most 32, tt |
+| Band, trim | 5, 7 | 0, 9 | 10, 6 | |
+| `count_errors` (of `compared_cycles`) | 0 (108) | 0 (108) | 0 (108) | at most 0 |
+| `correction_sign` | 1 | 1 | 1 | at least 1 |
+| `preset_error_ps`, `final_error_ps` | 96.8, 84.0 | 98.4, 87.9 | 95.9, 77.6 | |
+| `charge_fc`, `vctrl_move_mv` | +9.03, +2.10 | +9.35, +2.03 | +9.76, +2.18 | |
+| `power_mw` | 3.07 | 2.25 | 4.66 | at most 32, tt |
 | Maximum step | 3 ps | 3 ps | 2 ps | |
-| CPU seconds: fit, start run, ten cycles | 266, 200, 990 | 238, 193, 918 |  | |
-| `cpu_s` | 1457 | 1350 |  | |
-| Wall time of the bench | 22.5 min | 20.8 min |  | |
+| CPU seconds: fit, start run, ten cycles | 266, 200, 990 | 238, 193, 918 | 267, 329, 1186 | |
+| `cpu_s` | 1457 | 1350 | 1783 | |
+| Wall time of the bench | 22.5 min | 20.8 min | 30.0 min | |
 
 The wall times were taken while other work ran on the same eight cores. The
 ten-cycle run makes about 14,000 points at 3 ps, at 14 to 15 points per CPU second, as the ring and

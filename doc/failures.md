@@ -427,15 +427,15 @@ and only the chosen band fitted over its tuning curve.
 
 ## Cycles bench (`benches/cycles.py`)
 
-The cycles bench meets its three rows at tt and ss (README, Cycles bench); its run at ff had not
-finished when this was written. Its
+The cycles bench meets its three rows at tt, ss and ff (README, Cycles bench). Its
 time is over the 20 minutes planned for it at every corner, and furthest at ff (first entry below).
 
 **Over its time (open).** The bench took 22.5 minutes at tt and 20.8 at ss (`signoff sim`, with
 other work on the machine), of which the ten-cycle run took 16.5 and 15.3 CPU minutes: about 14,000 points at
 3 ps, at 14 to 15 points per CPU second, as the ring and the EBRM switch twice as often as in the
 loop bench at 2.4 GHz. At ff every run of the core needs a 2 ps step (Loop bench, first entry), so
-the bench makes half as many points again. What remains to gain lies
+the bench makes half as many points again, and it took 30.0 minutes and 1783 CPU seconds there
+(on its own, with the fit's runs one at a time, beside the loop bench's ff run). What remains to gain lies
 outside the ten cycles: the start run of 9 ns (about 200 CPU seconds at 3 ps), which could stop
 once the second FB pulse is seen, and the band search, whose six ring runs follow one another.
 
