@@ -57,9 +57,9 @@ this project's own, in `signoff/dawrim.toml`.
 | `model_assertions`, project | 0 | 0 | 0 | 0 | M | model |
 | `logic_bench`, failures | 0 | | | 0 | L | RTL around the model |
 | `logic_reset`, unknown outputs | 0 | | | 0 | L | RTL in Icarus |
-| `lock_typical` and `lock_corners`, frequency error (%) | -0.055 | -0.052 | not run | within 0.1 | C | transistors |
-| `lock_typical_phase` and `lock_corners_phase` (ps) | 33.1 | 39.0 | not run | at most 50 | C | transistors |
-| `model_agreement` (%) | 2.0 | 1.76 | not run | at most 20 | C | model against transistors |
+| `lock_typical` and `lock_corners`, frequency error (%) | -0.055 | -0.052 | -0.042 | within 0.1 | C, F at ff | transistors |
+| `lock_typical_phase` and `lock_corners_phase` (ps) | 33.1 | 39.0 | 34.9 | at most 50 | C, F at ff | transistors |
+| `model_agreement` (%) | 2.0 | 1.76 | 2.97 | at most 20 | C, F at ff | model against transistors |
 | `cycles_count`, EBRM cycles against the RTL | 0 | 0 | 0 | 0 | Y | transistors against RTL |
 | `cycles_sign` | 1 | 1 | 1 | at least 1 | Y | transistors |
 | `power` at 4.8 GHz (mW) | 3.07 | | | at most 32, tt | Y | transistors |
@@ -68,7 +68,8 @@ Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e122
 the `blocks` bench on commit 3829baa, M for the `model` bench on commit b5ed625, and L for the
 `logic` bench on commit ca31cf1. C is the CI run recorded under CI time (`bash .ci/run` on a clean
 clone of commit e552ce9), which repeated the R, B, M and L figures exactly, except the ring at ff,
-which passed its time-out there. Y is the cycles bench (Cycles bench).
+which passed its time-out there. F is `signoff sim signoff/dawrim.toml loop --corner ff` on commit
+716c0c4. Y is the cycles bench (Cycles bench).
 The rows of the specification that are not built yet stand in `signoff/pending`
 with their reasons, as does every figure not met. The ring's tuning curves at tt are
 `doc/plots/ring_tuning.png` and the lock transient at tt is `doc/plots/lock_tt.png`.
@@ -218,16 +219,16 @@ eight cores), and of a `signoff sim` run at ff (below):
 |---|---|---|---|---|---|---|
 | tt | 27, 8 | 366.17 mV, 1.028 GHz/V (fit 1.070) | -0.055 | 33.1 | 2.0 | -0.052 %, 33.1 ps |
 | ss | 21, 8 | 364.00 mV, 1.046 GHz/V (fit 1.059) | -0.052 | 39.0 | 1.76 | -0.051 %, 36.8 ps |
-| ff | 31, 6 | not finished when this was written | | | | |
+| ff | 31, 6 | 314.859 mV, 0.9360 GHz/V (fit 0.9593) | -0.042 | 34.9 | 2.97 | -0.041 %, 34.0 ps |
 
-| Part (CPU seconds) | tt | ss |
-|---|---|---|
-| Fit, two runs at a time | 647 | 674 |
-| Start run, 9 ns | 202 | 197 |
-| Open-loop runs, 2 x 3.5 ns side by side | 198 | 188 |
-| Closed loop, 100 ns (with the model's build) | 1922 | 1954 |
-| Model runs and judging | under 1 | under 1 |
-| Wall time of the bench | 58.2 min | 58.9 min |
+| Part (CPU seconds) | tt | ss | ff, 2 ps |
+|---|---|---|---|
+| Fit, two runs at a time | 647 | 674 | 379 |
+| Start run, 9 ns | 202 | 197 | 320 |
+| Open-loop runs, 2 x 3.5 ns side by side | 198 | 188 | 246 |
+| Closed loop, 100 ns (with the model's build) | 1922 | 1954 | 2616 |
+| Model runs and judging | under 1 | under 1 | under 1 |
+| Wall time of the bench | 58.2 min | 58.9 min | 55.1 min |
 
 The closed loop ran 33,661 time points at 15.3 points per CPU second in that run, against 20.5 when
 the bench ran with three other ngspice runs (`signoff sim` of commit b481328 at tt, 37.8 minutes

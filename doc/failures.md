@@ -341,7 +341,7 @@ the fitted one to 1 fs (`tests/test_model.py`).
 The loop bench locks at tt and ss on the present blocks, and its model agrees with the transistors
 within 2% of the step, against the specification's 20% (figures in the README's loop-bench
 section). At ff every run of the core needs a 2 ps step, and the bench runs at that step to the
-end (the first entry below). The other entries are failures met on the way, each with its cause
+end (the first entry below), where it meets its three rows. The other entries are failures met on the way, each with its cause
 and the fix that stands.
 
 **At ff the time step collapses at 3 ps.** Every run of the core at ff stopped with "timestep too
@@ -367,7 +367,8 @@ which stopped with the same message:
 
 The small step is therefore needed on every ring edge and not only after a start. Fix: at a corner
 whose first run collapses, the bench repeats it at 2 ps, keeps that step for its later runs and
-runs to the end; it no longer stops after its start run. The ff run of `signoff sim` on commit 716c0c4 had not finished when this was written.
+runs to the end; it no longer stops after its start run. The `signoff sim` run of commit 716c0c4 at ff meets its three rows (-0.042 %, 34.9 ps, 2.97 %) and took
+55.1 minutes with the cycles bench at ff beside it, against 45 planned for the bench alone.
 
 **Operating point of the whole core did not converge.** Gmin and source stepping failed on the
 core, and on the detector, ring and buffer together, while each block converged alone. Cause: the
