@@ -2,7 +2,7 @@ PYTHON_VENV := build/venv
 PY := $(PYTHON_VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv loop settle tolerance unit signoff test clean
+.PHONY: all venv loop settle cycles tolerance unit signoff test clean
 
 all: loop
 
@@ -14,12 +14,16 @@ venv: $(PY)
 
 # transistor loop at one corner, with its lock plot
 loop: $(PY)
-	$(PY) -m benches.loop loop --corner $(CORNER)
+	$(PY) -m benches.loop loop --corner $(CORNER) --full
 	$(PY) -m tools.plot_lock build/dev/loop/$(CORNER)/loop.npz doc/plots/lock_$(CORNER).png
 
 # settling run at one corner, outside the sign-off until CI has room for it
 settle: $(PY)
 	$(PY) -m benches.settle --corner $(CORNER)
+
+# ten cycles at 4.8 GHz at one corner, outside the sign-off until CI has room for it
+cycles: $(PY)
+	$(PY) -m benches.cycles --corner $(CORNER)
 
 # the loop's tolerances: a tight run over the first 60 ns, every transistor run at 1 ps and reltol 1e-4
 tolerance: $(PY)

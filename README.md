@@ -59,9 +59,12 @@ this project's own, in `signoff/dawrim.toml`.
 | `jitter` and `jitter_stretch`, random jitter at 4.8 GHz (ps) | 2.05 | | | at most 5, stretch 4, tt | J | estimate from transistor-level sensitivities and .noise |
 | `logic_bench`, failures | 0 | | | 0 | L | RTL around the model |
 | `logic_reset`, unknown outputs | 0 | | | 0 | L | RTL in Icarus |
-| `lock_typical` and `lock_corners`, frequency error (%) | -0.055 | -0.052 | not run | within 0.1 | C | transistors |
-| `lock_typical_phase` and `lock_corners_phase` (ps) | 33.1 | 39.0 | not run | at most 50 | C | transistors |
-| `model_agreement` (%) | 2.0 | 1.76 | not run | at most 20 | C | model against transistors |
+| `lock_typical` and `lock_corners`, frequency error (%) | -0.055 | -0.052 | -0.042 | within 0.1 | C, F at ff | transistors |
+| `lock_typical_phase` and `lock_corners_phase` (ps) | 33.1 | 39.0 | 34.9 | at most 50 | C, F at ff | transistors |
+| `model_agreement` (%) | 2.0 | 1.76 | 2.97 | at most 20 | C, F at ff | model against transistors |
+| `cycles_count`, EBRM cycles against the RTL | 0 | 0 | 0 | 0 | Y | transistors against RTL |
+| `cycles_sign` | 1 | 1 | 1 | at least 1 | Y | transistors |
+| `power` at 4.8 GHz (mW) | 3.07 | | | at most 32, tt | Y | transistors |
 | `settle_frequency`, frequency error (%) | +0.0175 | not run | not run | within 0.1 | S | transistors (detector, pump, bias, filter), behavioural ring and dividers |
 | `settle_phase` (ps) | 24.4 | not run | not run | at most 50 | S | same |
 
@@ -69,9 +72,11 @@ Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e122
 the `blocks` bench on commit 3829baa, M for the `model` bench on commit b5ed625, and L for the
 `logic` bench on commit ca31cf1, J the same for the `model` bench at tt on commit eff8eef, with
 the tree differing from it only in `doc/failures.md`, P `signoff sim signoff/dawrim.toml pfdcp
---corner CORNER` on commit 8c54259, and S the same for the `settle` bench on commit 366b753. C is the
+--corner CORNER` on commit 8c54259, S the same for the `settle` bench on commit 366b753, and F the
+same for the `loop` bench at ff on commit 716c0c4. Y is the cycles bench (Cycles bench). C is the
 CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 01517ba), which repeated
-the R, B, M and L figures exactly. At ff the loop bench stops after its start run (Loop bench).
+the R, B, M and L figures exactly. In CI the loop bench at ff stops after its start run (Loop
+bench), and the settle and cycles benches are not in the sign-off yet.
 The rows of the specification that are not built yet stand in `signoff/pending`
 with their reasons, as does every figure not met. The ring's tuning curves at tt are
 `doc/plots/ring_tuning.png`, the lock transient at tt is `doc/plots/lock_tt.png`, and the phase
@@ -91,8 +96,8 @@ noise by source at 4.8 GHz is `doc/plots/phase_noise.png`.
 | Count divider | `blocks/cntdiv.sp` | `blocks`, digital group | none (errors and power printed) |
 | EBRM | `blocks/ebrm.sp`, `rtl/ebrm.sv` | `blocks`, EBRM group (`benches/ebrm.py`) | `ebrm_against_rtl`, `ebrm_pulse` |
 | Output buffer | `blocks/outbuf.sp` | `blocks`, digital group | `clkout_duty` |
-| Core | `blocks/pll_core.sp` | `loop` (`benches/loop.py loop`) | `lock_typical`, `lock_typical_phase`, `lock_corners`, `lock_corners_phase`, `model_agreement` |
-| Core, settling run | `blocks/pll_core.sp` (detector, pump, bias and filter), behavioural ring and dividers in the bench's deck | `settle` (`benches/settle.py`) | `settle_frequency`, `settle_phase` |
+| Core | `blocks/pll_core.sp` | `loop` (`benches/loop.py loop`), `cycles` (`benches/cycles.py`, run on its own) | `lock_typical`, `lock_typical_phase`, `lock_corners`, `lock_corners_phase`, `model_agreement`, `cycles_count`, `cycles_sign`, `power` |
+| Core, settling run | `blocks/pll_core.sp` (detector, pump, bias and filter), behavioural ring and dividers in the bench's deck | `settle` (`benches/settle.py`, run on its own) | `settle_frequency`, `settle_phase` |
 | Control logic | `rtl/pll_ctrl.sv` and its parts (`rtl/pll_ctrl.f`) | `logic` (`benches/logic.py`) | `logic_bench`, `logic_reset` |
 | Real-number model | `model/*.sv` | `model` (`benches/loop.py model`) | `bandwidth_low`, `bandwidth_high`, `peaking`, `relock_band`, `relock_range`, `fractional_spur`, `model_assertions` |
 
@@ -191,7 +196,7 @@ drivers.
    pump and bias solved again there. REF follows the predicted FB train, EBRM pattern included,
    the detector is released 0.25 ns before the first FB edge, and REF is delayed by 50 ps from its
    sixth edge on. The run lasts 100 ns at a 3 ps maximum step. A run whose step collapses is
-   repeated at 2 ps, and the bench's later runs keep that step.
+   repeated at 2 ps, and the bench's later runs keep that step, as every run at ff does.
 5. Model. The model starts 1 ns before the first REF edge from the run's C1, ICP and VCTRL, with its
    ring corrected so that the run's frequency and VCTRL over the five cycles before the step agree.
    A first model run gives its EBRM pattern, and a second shifts its reference by whole periods and
@@ -225,35 +230,38 @@ read about 70 ps, and a 150 ns run would take past 45 minutes.
 
 ### Figures and CPU time
 
-Figures of the CI run of commit 01517ba (`bash .ci/run`, schematic netlists of every block,
-transistors, one ngspice thread a run, with every other bench of the sign-off on the same eight
-cores):
+Figures of the CI run of commit 01517ba at tt and ss (`bash .ci/run`, schematic netlists of every
+block, transistors, one ngspice thread a run, with every other bench of the sign-off on the same
+eight cores), and of a `signoff sim` run at ff (below):
 
 | Corner | Band, trim | Rest voltage, gain under load | freq_error_pct | phase_error_ps | step_error_pct | Linear model from rest |
 |---|---|---|---|---|---|---|
 | tt | 27, 8 | 366.17 mV, 1.028 GHz/V (fit 1.070) | -0.055 | 33.1 | 2.0 | -0.052 %, 33.1 ps |
 | ss | 21, 8 | 364.00 mV, 1.046 GHz/V (fit 1.059) | -0.052 | 39.0 | 1.76 | -0.051 %, 36.8 ps |
-| ff | 31, 6 | stopped after the start run | | | | |
+| ff | 31, 6 | 314.859 mV, 0.9360 GHz/V (fit 0.9593) | -0.042 | 34.9 | 2.97 | -0.041 %, 34.0 ps |
 
-| Part (CPU seconds) | tt | ss |
-|---|---|---|
-| Fit, two runs at a time | 285 | 295 |
-| Start run, 9 ns | 200 | 192 |
-| Open-loop runs, 2 x 3.5 ns side by side | 196 | 204 |
-| Closed loop, 100 ns (with the model's build) | 2135 | 2109 |
-| Model runs and judging | under 1 | under 1 |
-| Wall time of the bench | 43.2 min | 42.8 min |
+| Part (CPU seconds) | tt | ss | ff, 2 ps |
+|---|---|---|---|
+| Fit, two runs at a time | 285 | 295 | 379 |
+| Start run, 9 ns | 200 | 192 | 320 |
+| Open-loop runs, 2 x 3.5 ns side by side | 196 | 204 | 246 |
+| Closed loop, 100 ns (with the model's build) | 2135 | 2109 | 2616 |
+| Model runs and judging | under 1 | under 1 | under 1 |
+| Wall time of the bench | 43.2 min | 42.8 min | 55.1 min |
 
 The closed loop ran 33,661 time points at 16.1 points per CPU second in that run, against 20.5 when
 the bench ran with three other ngspice runs (`signoff sim` of commit b481328 at tt, 37.8 minutes
 for the bench, the same three figures). The bench's time-out in `signoff/dawrim.toml` is 70
 minutes.
 
-At ff every run of the core collapses its time step at 3 ps within its first nanosecond, and the
-bench repeats it at 2 ps. In the CI run the bench then stopped after its start run with "the
-100 ns closed loop takes about 51 CPU minutes (50000 points at 16.4 a CPU second), past the bench's
-time", so ff has no sign-off figure yet. The collapse and the attempts on it are in the failure
-notes under Loop bench.
+The ff row is from `signoff sim signoff/dawrim.toml loop --corner ff` on commit 716c0c4, with the
+cycles bench at ff running beside it. At ff every run of the core collapses its time step at 3 ps,
+because the ring's edges at the FF corner and -40 C take 3 ps, so the start run is repeated at 2 ps
+and the later runs keep that step (failure notes, Loop bench). The 100 ns closed loop then makes
+about 50,000 points, half as many again as at 3 ps. In CI the bench stops at ff after its start run
+with an estimate of the closed loop's time, because the whole bench takes past 45 minutes there;
+`make loop CORNER=ff` runs it to its end.
+
 
 The tolerances were last checked against a tight run (1 ps, reltol 1e-4, `make tolerance`) on the
 first loop, where the five-cycle mean error differed by up to 14.7 ps over 60 ns. That check has
@@ -335,6 +343,55 @@ CPU seconds and the FB check 3. With the pump's output cut
 (`tests/faults/pump_open.patch` on a copy of commit 366b753, the run shortened to 60 cycles), the
 bench at tt reads `freq_error_pct` = -0.804, the band's middle frequency against the target, and
 exits with an error, because REF and FB slip in the hold window (512 CPU seconds, 9.0 minutes).
+
+## Cycles bench
+
+`python -m benches.cycles` is the command bench `cycles`, which is not in `signoff/dawrim.toml` yet,
+as it would take CI past its time (CI time); `make cycles CORNER=tt` runs it on its own. It runs the whole core on transistors for
+ten reference cycles at 4.8 GHz (S = 5, R = -43), started in lock with a phase error, and judges the
+EBRM's pulse train against `rtl/ebrm.sv` and the sign of the loop's correction. It takes its
+setting, deck and start run from the loop bench (`benches/loop.py`) with the word R = -43.
+
+1. Setting. As in the loop bench, for 4.8 GHz: the band search at the middle tap, the chosen band
+   at five control voltages, and the trim by the logic's rule.
+2. Start. The loop bench's start run: the core from zero volts with the filter at the fitted rest
+   voltage and the detector held in reset, the EBRM released at 1.5 ns, and the state 1.25 to
+   1.5 ns before the second FB pulse kept.
+3. Ten cycles. The run carries on from that state with the three filter nodes at the rest voltage
+   that the start run's frequency and VCTRL give with the fitted gain, and the pump and bias solved
+   there. REF follows the FB train predicted from the start run, EBRM pattern included, 100 ps
+   early, so FB lags REF by 100 ps over the first pattern period. The detector is released 0.25 ns
+   before the first REF edge, and the run ends ten REF periods after it. The core has a supply of
+   its own in this run, apart from the bench's drivers.
+
+| Figure | Definition |
+|---|---|
+| `count_errors` | CK cycles, from the one in which the EBRM's reset is released to the end of the ten cycles, whose FB pulse or its phase (CK or CKB) differs from the RTL's. The start run and the ten-cycle run are joined at the snapshot. The RTL leaves reset on the CK edge after the release at the EBRM's pin, or, for a release within 30 ps of a CK edge, on the edge that the EBRM's own synchroniser took |
+| `correction_sign` | 1 when the filter's net charge over the ten cycles (each capacitor's voltage change times its value, 0.25 ns means at both ends) and VCTRL (mean over the last five cycles against the value before the detector's release) both have the sign of the mean time error of the first five cycles, -1 when both have the other sign, otherwise 0 |
+| `power_mw` | Mean power of the core's supply over the ten cycles, CLKOUT into 50 fF included |
+| `preset_error_ps`, `final_error_ps` | Mean time error FB - REF over the first and the last five cycles, as information |
+| `charge_fc`, `vctrl_move_mv`, `band`, `trim`, `compared_cycles` | As information |
+
+Results of `signoff sim signoff/dawrim.toml cycles --corner CORNER` (schematic netlists of every
+block, transistors) at tt and ss. At ff the same bench ran on its own (`python -m benches.cycles
+--corner ff`, commit 716c0c4) with the fit's runs one at a time, beside the loop bench's ff run:
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band, trim | 5, 7 | 0, 9 | 10, 6 | |
+| `count_errors` (of `compared_cycles`) | 0 (108) | 0 (108) | 0 (108) | at most 0 |
+| `correction_sign` | 1 | 1 | 1 | at least 1 |
+| `preset_error_ps`, `final_error_ps` | 96.8, 84.0 | 98.4, 87.9 | 95.9, 77.6 | |
+| `charge_fc`, `vctrl_move_mv` | +9.03, +2.10 | +9.35, +2.03 | +9.76, +2.18 | |
+| `power_mw` | 3.07 | 2.25 | 4.66 | at most 32, tt |
+| Maximum step | 3 ps | 3 ps | 2 ps | |
+| CPU seconds: fit, start run, ten cycles | 266, 200, 990 | 238, 193, 918 | 267, 329, 1186 | |
+| `cpu_s` | 1457 | 1350 | 1783 | |
+| Wall time of the bench | 22.5 min | 20.8 min | 30.0 min | |
+
+The wall times were taken while other work ran on the same eight cores. The
+ten-cycle run makes about 14,000 points at 3 ps, at 14 to 15 points per CPU second, as the ring and
+the EBRM switch twice as often as at 2.4 GHz.
 
 ## Real-number model
 
