@@ -32,7 +32,8 @@ until then.
        models the half-period edge.
      - Blocks bench at 2.76 GHz at every corner, rows ``ebrm_against_rtl`` (pulse train against
        ``rtl/ebrm.sv`` through a reset release and a word change) and ``ebrm_pulse`` (narrowest FB
-       pulse). The cycles bench is not built yet.
+       pulse). The cycles bench (ten cycles of the whole core at 4.8 GHz) reads 0 errors over 108
+       CK cycles at tt, ss and ff, outside CI (README, Cycles bench).
    * - DR-3
      - A ripple select loop of RVT cells takes about 450 ps at the slow corner against 417 ps at
        4.8 GHz, and the fastest bands at ff miscount.
@@ -134,8 +135,9 @@ until then.
        largest departure from the five-cycle mean before the step. The loop bench's step is 50 ps,
        so a loop that never corrects it reads 50 ps, the bound of ``lock_corners_phase``, and that
        row alone no longer separates it. Row ``model_agreement`` holds the correction to the model's.
-     - ``tests/test_measure.py`` (a flat, uncorrected step reads 100 ps). The open-pump patch
-       (``tests/faults/pump_open.patch``) waits for the settle bench, which is not built yet.
+     - ``tests/test_measure.py`` (a flat, uncorrected step reads 100 ps). With the open-pump patch
+       (``tests/faults/pump_open.patch``) the settle bench at tt reads -0.804% and exits with an
+       error, once on a copy of commit 366b753; the settle bench is not in CI yet.
    * - LR-1
      - Ring at ss, band 12, VCTRL fixed at 0.3449 V, fell 0.67% over 100 ns, because the bottom plates
        of the off band capacitors had no DC path. The loop's open-loop preset went stale, and ss
@@ -181,7 +183,8 @@ until then.
      - medium
      - A 50 ps step at the sixth REF edge, a 100 ns run, and a hold window of the last ten REF edges,
        where a healthy linear loop reads about 0.05% and 35 ps; the bench prints that for every run.
-     - Loop bench rows ``lock_corners`` and ``lock_corners_phase``. The settle bench is not built yet.
+     - Loop bench rows ``lock_corners`` and ``lock_corners_phase``. The settle bench reads +0.0175%
+       and 24.4 ps at tt (``signoff sim`` of commit 366b753), outside CI.
    * - LR-7
      - Only ACC was reset in the EBRM, reset release was asynchronous to CK, and the word latches were
        transparent while the retimed LOAD was high.

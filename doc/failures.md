@@ -590,3 +590,15 @@ Fix: the fit finds the band by bisection over the code and measures the codes be
 (six runs at tt, and every band if the measured codes do not fall in frequency), the other benches
 run under `nice`, and the model fit runs three ngspice runs at a time. The CI run of commit 01517ba
 took 67.9 minutes, with the loop bench at 43 minutes.
+
+**The benches added for the corners do not fit in CI's time yet (open).** The CI run of commit
+01517ba used 451 CPU minutes in 67.9 minutes on eight cores. The settle bench takes about 27 CPU
+minutes a corner, the cycles bench 23 to 30, the loop bench at ff about 25 more when it runs to its
+end, and the planted replica fault would rerun the static phase error bench at three corners for
+about 21 CPU minutes each. Together they would take CI well past its 75 minutes. Present state: the
+static phase error bench (9 to 15 CPU minutes a corner) and the jitter estimate (3 at tt) are in
+the sign-off; the settle and cycles benches run on their own (`make settle`, `make cycles`), the
+loop bench stops at ff after its start run, and their rows stand in `signoff/pending` with the
+figures of their own runs. Most of CI's CPU goes to the ring's 32 bands, which the model bench
+fits at five control voltages and runs again in the filter fault's reruns, and the ring bench
+sweeps at two.
