@@ -150,8 +150,10 @@ make loop     # main job: the transistor loop at tt, and doc/plots/lock_tt.png
 make test     # tests: unit tests, lint, then signoff run signoff/dawrim.toml, whole
 ```
 
-`make loop CORNER=ss` runs another corner. `python -m benches.NAME --corner CORNER` runs the ring or
-blocks bench on its own into `build/dev/NAME/CORNER` (`--only pump` and the like for one group of
+`make loop CORNER=ss` runs another corner, and at ff it runs the closed loop to its end, which CI
+does not. `make settle CORNER=tt` and `make cycles CORNER=tt` run the settle and cycles benches,
+which are not in the sign-off yet. `python -m benches.NAME --corner CORNER` runs the ring, blocks
+or pfdcp bench on its own into `build/dev/NAME/CORNER` (`--only pump` and the like for one group of
 the blocks bench), and `python -m benches.loop model --corner tt` the model bench.
 `python -m benches.noise --corner tt --band 5 --trim 7 --vctrl 0.3606` runs the jitter estimate
 alone for a given setting, with the parameter set of `tests/cases/`.
