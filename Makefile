@@ -2,7 +2,7 @@ PYTHON_VENV := build/venv
 PY := $(PYTHON_VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv loop settle cycles tolerance unit signoff test clean
+.PHONY: all venv loop settle cycles pfdcp tolerance unit signoff test clean
 
 all: loop
 
@@ -24,6 +24,10 @@ settle: $(PY)
 # ten cycles at 4.8 GHz at one corner, outside the sign-off until CI has room for it
 cycles: $(PY)
 	$(PY) -m benches.cycles --corner $(CORNER)
+
+# static phase error with mismatch at one corner, outside the sign-off until CI has room for it
+pfdcp: $(PY)
+	$(PY) -m benches.pfdcp --corner $(CORNER)
 
 # the loop's tolerances: a tight run over the first 60 ns, every transistor run at 1 ps and reltol 1e-4
 tolerance: $(PY)

@@ -76,7 +76,7 @@ the tree differing from it only in `doc/failures.md`, P `signoff sim signoff/daw
 same for the `loop` bench at ff on commit 716c0c4. Y is the cycles bench (Cycles bench). C is the
 CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 01517ba), which repeated
 the R, B, M and L figures exactly. In CI the loop bench at ff stops after its start run (Loop
-bench), and the settle and cycles benches are not in the sign-off yet.
+bench), and the pfdcp, settle and cycles benches are not in the sign-off yet.
 The rows of the specification that are not built yet stand in `signoff/pending`
 with their reasons, as does every figure not met. The ring's tuning curves at tt are
 `doc/plots/ring_tuning.png`, the lock transient at tt is `doc/plots/lock_tt.png`, and the phase
@@ -87,7 +87,7 @@ noise by source at 4.8 GHz is `doc/plots/phase_noise.png`.
 | Block | Netlist | Bench | Rows |
 |---|---|---|---|
 | Phase detector | `blocks/pfd.sp` | `blocks`, digital group (`benches/digital.py`) | `pfd_reset_pulse`, `pfd_dead_zone` |
-| Detector and pump with mismatch | `blocks/pfd.sp`, `blocks/cp.sp`, `blocks/bias.sp`, `blocks/lf.sp` | `pfdcp` (`benches/pfdcp.py`) | `static_phase_error` |
+| Detector and pump with mismatch | `blocks/pfd.sp`, `blocks/cp.sp`, `blocks/bias.sp`, `blocks/lf.sp` | `pfdcp` (`benches/pfdcp.py`, run on its own) | `static_phase_error` |
 | Charge pump | `blocks/cp.sp`, from `tools/pump_netlist.py` | `blocks`, pump group (`benches/cp.py`) | `pump_match`, `pump_tracking`, `pump_mismatch` |
 | Bias and preset | `blocks/bias.sp`, from `tools/pump_netlist.py` | `blocks`, pump group | `preset_taps`, `preset_leakage` |
 | Loop filter | `blocks/lf.sp` | `model` (its values at each corner's spread), `ring` (R3 and C3 on VCTRL) | `bandwidth_low`, `bandwidth_high`, `peaking` |
@@ -135,11 +135,15 @@ printed (`cpu_s`, or the loop bench's sum of its parts). The whole run used 451 
 time of `.ci/run`). On a machine with two cores the benches would queue, and CI would take about
 3.8 hours.
 
-The settle and cycles benches are built but are not in the sign-off yet. Alone the settle bench
+The settle, cycles and pfdcp benches are built but are not in the sign-off yet. Alone the settle bench
 took 27.5 minutes and 1623 CPU seconds at tt, one ngspice run for all but a few minutes (Settling
 bench), and the cycles bench 1350 to 1460 CPU seconds at tt and ss and 30 minutes at ff (Cycles
 bench). Added to the run above they would take CI past its 75 minutes, so their rows stand in
-`signoff/pending` with the figures of their own runs.
+`signoff/pending` with the figures of their own runs. The pfdcp bench takes 9 to 15 CPU minutes a
+corner, but the sign-off starts its runs, at most eight at a time, in the order of the rows they
+serve, and its row comes before the model and loop rows. In a CI run of commit b344b70 its three
+runs took slots ahead of the loop bench, the longest, which started at tt 14 minutes in and had not
+started at ss after 18, so that run was stopped on its way past 75 minutes.
 
 ## Commands
 
@@ -612,7 +616,8 @@ entry, because the settle bench is not in the sign-off yet.
 
 ## Static phase error bench
 
-`python -m benches.pfdcp` is the command bench `pfdcp`. It holds ICP at 0.2, 0.35 and 0.5 V and
+`python -m benches.pfdcp` is the command bench `pfdcp`, which is not in `signoff/dawrim.toml` yet
+(CI time); `make pfdcp CORNER=tt` runs it on its own. It holds ICP at 0.2, 0.35 and 0.5 V and
 drives the detector, pump, bias and filter (with the preset disabled, so its leakage reaches C1)
 through kit inverters, and finds for every control voltage and trim code the offset of FB against
 REF at which the pump's net charge over a 4 ns reference cycle is zero. Positive means that FB
@@ -688,7 +693,7 @@ must be zero and R[6] one. This covers the frequency plan (S = 5, R = -19 to -43
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, `pll_core.sp` on top |
-| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model, with the jitter estimate of `noise`), `pfdcp`, `logic`; `settle` and `cycles`, run on their own |
+| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model, with the jitter estimate of `noise`), `logic`; `pfdcp`, `settle` and `cycles`, run on their own |
 | `dawrim/` | code the benches share: ngspice runs and corners, measurements, stimulus |
 | `tools/` | netlist generators (`ring_netlist`, `pump_netlist`, `kitcells`) and plotters |
 | `rtl/` | `ebrm.sv`, the control logic `pll_ctrl.sv` and its parts |

@@ -595,10 +595,14 @@ took 67.9 minutes, with the loop bench at 43 minutes.
 01517ba used 451 CPU minutes in 67.9 minutes on eight cores. The settle bench takes about 27 CPU
 minutes a corner, the cycles bench 23 to 30, the loop bench at ff about 25 more when it runs to its
 end, and the planted replica fault would rerun the static phase error bench at three corners for
-about 21 CPU minutes each. Together they would take CI well past its 75 minutes. Present state: the
-static phase error bench (9 to 15 CPU minutes a corner) and the jitter estimate (3 at tt) are in
-the sign-off; the settle and cycles benches run on their own (`make settle`, `make cycles`), the
-loop bench stops at ff after its start run, and their rows stand in `signoff/pending` with the
-figures of their own runs. Most of CI's CPU goes to the ring's 32 bands, which the model bench
+about 21 CPU minutes each. Together they would take CI well past its 75 minutes. The static phase
+error bench takes only 9 to 15 CPU minutes a corner, but the sign-off starts its runs, at most
+eight at a time, in the order of the rows they serve, and its row comes before the model and loop
+rows: in the CI run of commit b344b70 its three runs took slots ahead of the loop bench, which
+started at tt 14 minutes in and had not started at ss after 18, and that run was stopped on its
+way past 75 minutes. Present state: the jitter estimate (3 CPU minutes at tt) is in the sign-off;
+the static phase error, settle and cycles benches run on their own (`make pfdcp`, `make settle`,
+`make cycles`), the loop bench stops at ff after its start run, and their rows stand in
+`signoff/pending` with the figures of their own runs. Most of CI's CPU goes to the ring's 32 bands, which the model bench
 fits at five control voltages and runs again in the filter fault's reruns, and the ring bench
 sweeps at two.
