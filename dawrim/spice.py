@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -40,10 +41,14 @@ def corner():
 def spiceinit(path):
     # one thread a run, and the kit's devices through OSDI
     path.mkdir(parents=True, exist_ok=True)
-    (path / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-        f"osdi {OSDI}\n"
-    )
+    text = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n" f"osdi {OSDI}\n"
+    target = path / ".spiceinit"
+    # Runs share folders, and an ngspice that read the file while another run rewrote it
+    # started without the kit's models; the file is written once, whole, by a rename.
+    if not target.is_file() or target.read_text() != text:
+        part = path / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        part.write_text(text)
+        os.replace(part, target)
     return path
 
 
