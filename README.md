@@ -107,33 +107,40 @@ clock-pin loads of their flip-flops, and VCTRL comes through R3 and C3.
 
 ## CI time
 
-The last full CI run was `bash .ci/run` on a clean clone of commit 01517ba, with an empty HOME and
-`../shared` beside it, on eight cores. It took 67.9 minutes (4075 s) and ended SIGNOFF OPEN: every
-item that failed is on the pending list. The sign-off ran at most eight bench runs at a time, in the
-order of `signoff/dawrim.toml`, so the loop bench at ff and the blocks bench started when the first
-runs ended. The loop bench is the longest run, one ngspice run for most of its time, so the other
-benches run under `nice`. The ring bench at ff was the last to end, because its 100 ns drift run
-started after its band sweep. It now finds the drift band first, by bisection at 0.35 V, and runs
-the drift run beside the sweep: `signoff sim signoff/dawrim.toml ring --corner ff` on commit 24bb83c
-took 17.5 minutes and 2437 CPU seconds, with the same figures, while other simulations shared the machine.
+The last green CI run was `bash .ci/run` on a clean clone of commit 01517ba, with an empty HOME and
+`../shared` beside it, on eight cores: 67.9 minutes (4075 s), SIGNOFF OPEN, every item that failed
+on the pending list. The last full run, of commit 1d96961 with the jitter estimate in the model
+bench, took 64.5 minutes (3868 s) and ended SIGNOFF FAIL. The blocks bench at tt stopped when one
+of its ngspice runs started without the kit's models: the EBRM group runs two decks side by side
+in one folder, and each run rewrote `.spiceinit` while the other's ngspice read it. Every other
+item that failed was on the pending list. Commit 3dca6bb writes the file whole, by a rename, and
+only when it differs. With it, `signoff sim signoff/dawrim.toml blocks --corner tt` met every row
+of the blocks bench with the figures of the Results table, in 12.8 minutes and 1061 CPU seconds;
+no full CI run has been made of it.
+
+The sign-off runs at most eight bench runs at a time, in the order of the rows they serve, so the
+loop bench at ff and the blocks bench start when the first runs end. The loop bench is the longest
+run, one ngspice run for most of its time, so the other benches run under `nice`. The ring bench
+finds its drift band first, by bisection at 0.35 V, and runs its 100 ns drift run beside its band
+sweep.
 
 | Step | tt | ss | ff | CPU |
 |---|---|---|---|---|
-| Set-up and unit tests | 2.5 | | | 234 tests in 82 s |
-| Sign-off, benches side by side | | | | 3011 s wall |
-| `loop` | 43.2 | 42.8 | 9.8 (stopped) | 2816, 2800 s |
-| `model` | 31.5 | 34.2 | 31.4 | 1965, 2091, 1920 s |
-| `ring` | 30.2 | 30.4 | 45.6 | 1343, 1386, 2601 s |
-| `blocks` | 18.8 | 18.2 | 16.2 | 1341, 1277, 1238 s |
-| `logic` | 3.5 | | | 115 s |
-| Faults, side by side | | | | 919 s wall |
-| `model` with R1 a decade low | 13.6 | 15.2 | 13.7 | 1727, 1854, 1697 s |
-| `logic` with the wide lock window | 2.3 | | | 111 s |
+| Set-up and unit tests | 2.7 | | | 314 tests in 73 s |
+| Sign-off, benches side by side | | | | 2884 s wall |
+| `loop` | 40.2 | 37.1 | 7.6 (stopped) | 2628, 2423 s |
+| `model` (jitter estimate at tt) | 35.1 | 31.9 | 29.7 | 1989, 1868, 1751 s |
+| `ring` | 25.6 | 26.7 | 38.3 | 1342, 1379, 2488 s |
+| `blocks` | 10.1 (stopped) | 17.3 | 16.2 | 1214, 1214 s at ss and ff |
+| `logic` | 2.9 | | | 87 s |
+| Faults, side by side | | | | 858 s wall |
+| `model` with R1 a decade low | 14.2 | 12.8 | 11.5 | 1699, 1631, 1509 s |
+| `logic` with the wide lock window | 3.4 | | | 116 s |
 
 Times are wall minutes of each bench run, from its start to its last line; CPU is what each bench
-printed (`cpu_s`, or the loop bench's sum of its parts). The whole run used 451 CPU minutes (user
-time of `.ci/run`). On a machine with two cores the benches would queue, and CI would take about
-3.8 hours.
+printed (`cpu_s`, or the loop bench's sum of its parts). The run used 412 CPU minutes (user time of
+`.ci/run`), with the blocks bench at tt cut short; the green run of commit 01517ba used 451. On a
+machine with two cores the benches would queue, and CI would take about 3.8 hours.
 
 The settle, cycles and pfdcp benches are built but are not in the sign-off yet. Alone the settle bench
 took 27.5 minutes and 1623 CPU seconds at tt, one ngspice run for all but a few minutes (Settling

@@ -271,6 +271,15 @@ RSTB low clears ACC and the phase choice and holds FB low, its release passes tw
 CK, and the first pulse comes whole on the third CK edge after the release. The LOAD retimer is
 not reset. Figures are in the README's results table.
 
+**A run started without the kit's models.** In the CI run of commit 1d96961 the EBRM's transistor
+run at tt stopped with "Unknown model type bsimcmg_va", so the blocks bench at tt gave no figures.
+The bench runs that deck and the accumulator set-up deck side by side in one folder, and every run
+rewrote the folder's `.spiceinit`, truncating it first, so one ngspice read it while the other
+run was writing it. Fix: `.spiceinit` is written only when it differs, whole, under another name
+and renamed into place (`tests/test_spice.py` reads it while four threads rewrite it). With the
+fix, `signoff sim` of the blocks bench at tt (commit 3dca6bb) met every row with the earlier
+figures.
+
 **The data register was bypassed.** The latch outputs were named s0 to s2 and r0 to r5, which
 SPICE reads as the ports S0 to S2 and R0 to R5, so each data latch drove its own input. Held at
 DC by ideal sources, as in the loop bench, the word looked right. Driven by a kit inverter, a word
