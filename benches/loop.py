@@ -30,10 +30,10 @@ from model.params import BANDS, CODES, ModelParameters, ParameterError
 from model.pulses import pulse_positions
 
 CELLS = ["pfd", "cp", "lf", "ring", "tspc", "cntdiv", "ebrm", "bias", "outbuf"]
-F_REF = 250e6
+F_REF = setting.F_REF
 PERIOD = 1 / F_REF
-S_WORD, R_WORD = 5, -19
-RATIO = 2 * (S_WORD - R_WORD) / S_WORD
+S_WORD, R_WORD = setting.S_WORD, -19
+RATIO = setting.total_ratio(R_WORD)
 F_TARGET = F_REF * RATIO
 PATTERN = 5
 WORKERS = 2
@@ -95,7 +95,7 @@ def fit_setting(inc, folder, corner, netlist, r=R_WORD):
     """Band, trim, preset and the model's parameters for the word S_WORD, R."""
     folder = Path(folder)
     vdd = corner["vdd"]
-    ratio = 2 * (S_WORD - r) / S_WORD
+    ratio = setting.total_ratio(r)
     target = F_REF * ratio
     lf = loop_filter(netlist, corner)
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -27,10 +27,10 @@ from model.pulses import pulse_positions
 CELLS = ["pfd", "cp", "lf", "bias", "ring", "tspc", "outbuf"]
 CORE = spice.ROOT / "blocks/pll_core.sp"
 KEPT = ("pfd", "cp", "bias", "lf")
-F_REF = 250e6
+F_REF = setting.F_REF
 PERIOD = 1 / F_REF
-S_WORD, R_WORD = 5, -31
-RATIO = 2 * (S_WORD - R_WORD) / S_WORD
+S_WORD, R_WORD = setting.S_WORD, -31
+RATIO = setting.total_ratio(R_WORD)
 F_TARGET = F_REF * RATIO
 PATTERN = 5
 WORKERS = 2

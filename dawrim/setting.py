@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from dawrim.measure import MeasureError
-from model.params import BANDS, CODES
+from model.params import BANDS, CODES, F_REF
 
 # pump trim
 # I_1X * 2^((2 code - 15)/15) nearest I_1X * KVN_NOMINAL / (K_VCO/N), where K_VCO/N is the
@@ -14,7 +14,6 @@ I_1X = 10.5e-6
 KVN_NOMINAL = 95e6
 TAP_STEP = 0.2
 
-F_REF = 250e6
 S_WORD = 5
 
 
