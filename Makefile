@@ -2,7 +2,7 @@ PYTHON_VENV := build/venv
 PY := $(PYTHON_VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv loop settle cycles pfdcp tolerance unit signoff test clean
+.PHONY: all venv loop settle cycles pfdcp settle-corners wireloads crossings tolerance unit signoff test clean
 
 all: loop
 
@@ -28,6 +28,23 @@ cycles: $(PY)
 # static phase error with mismatch at one corner, outside the sign-off until CI has room for it
 pfdcp: $(PY)
 	$(PY) -m benches.pfdcp --corner $(CORNER)
+
+# settling runs at ss and ff, each through signoff sim into build/batch/settle/
+settle-corners: $(PY)
+	$(PY) -m tools.batch run settle
+	$(PY) -m tools.batch table settle
+
+# every bench at every corner with the wire loads doubled to 0.3 fF, the loop at tt alone, into
+# build/batch/wireloads/; about eight hours of CPU, so about 75 minutes on eight cores
+wireloads: $(PY)
+	$(PY) -m tools.batch run wireloads
+	$(PY) -m tools.batch table wireloads
+
+# each block's shortest bench slow and cold, fast, hot and at 0.665 V, and with the passives spread
+# against the transistors, into build/batch/crossings/
+crossings: $(PY)
+	$(PY) -m tools.batch run crossings
+	$(PY) -m tools.batch table crossings
 
 # the loop's tolerances: a tight run over the first 60 ns, every transistor run at 1 ps and reltol 1e-4
 tolerance: $(PY)

@@ -1,0 +1,154 @@
+"""Sets of signoff sim runs made once outside CI, and their results.
+
+    python -m tools.batch run SET [--slots N]   runs the set, a few at a time, each into its own folder
+    python -m tools.batch table SET             every row's figure of the set's runs, as Markdown
+
+A run is one bench at one corner with its --at settings, made by `signoff sim` into
+build/batch/SET/RUN/. The number of runs at a time follows each bench's own ngspice threads
+(WEIGHT), so that the set keeps to SLOTS cores. A run that fails is written down and the set
+goes on; the set then exits non-zero.
+"""
+
+import argparse
+import csv
+import json
+import os
+import subprocess
+import sys
+import threading
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build/batch"
+MAIN = "signoff/dawrim.toml"
+OUTSIDE = "signoff/outside_ci.toml"
+CONFIG = {"loop": MAIN, "model": MAIN, "ring": MAIN, "blocks": MAIN, "pump": MAIN,
+          "settle": OUTSIDE, "cycles": OUTSIDE, "pfdcp": OUTSIDE}
+# ngspice runs that a bench keeps going at once for most of its time
+WEIGHT = {"loop": 1, "model": 4, "ring": 2, "blocks": 2, "pump": 2, "settle": 1, "cycles": 1, "pfdcp": 2}
+CORNERS = ("tt", "ss", "ff")
+WIRE = "cwire=0.3e-15"
+# the crossings: each block's shortest bench (ring: the ring bench; pump, bias and preset: the
+# pump bench; the rest: the blocks bench) beyond the corners, cold at slow, hot and low at fast,
+# and passives spread against the transistors
+CROSSINGS = {"ss_cold": ("ss", ("temp=-40",)),
+             "ff_hot_low": ("ff", ("vdd=0.665", "temp=125")),
+             "ss_passives_low": ("ss", ("rscale=0.8", "cscale=0.8")),
+             "ff_passives_high": ("ff", ("rscale=1.2", "cscale=1.2"))}
+
+
+@dataclass
+class Run:
+    name: str
+    bench: str
+    corner: str
+    at: tuple = ()
+    result: dict = field(default_factory=dict)
+
+    @property
+    def weight(self):
+        return WEIGHT[self.bench]
+
+    def command(self, folder):
+        line = ["signoff", "sim", CONFIG[self.bench], self.bench, "--corner", self.corner, "--out", str(folder)]
+        for setting in self.at:
+            line += ["--at", setting]
+        return line
+
+
+def runs(name):
+    """The runs of a set, longest first."""
+    if name == "wireloads":
+        found = [Run("loop_tt", "loop", "tt", (WIRE,))]
+        for bench in ("model", "ring", "settle", "cycles", "blocks", "pfdcp", "pump"):
+            found += [Run(f"{bench}_{c}", bench, c, (WIRE,)) for c in CORNERS]
+        return found
+    if name == "crossings":
+        return [Run(f"{bench}_{case}", bench, corner, at)
+                for bench in ("ring", "blocks", "pump") for case, (corner, at) in CROSSINGS.items()]
+    if name == "settle":
+        return [Run(f"settle_{c}", "settle", c) for c in ("ss", "ff")]
+    raise SystemExit(f"no set named {name}; the sets are wireloads, crossings and settle")
+
+
+def run_one(run, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    with open(folder.with_suffix(".log"), "w") as log:
+        process = subprocess.Popen(run.command(folder), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    run.result = {"command": " ".join(run.command(folder)), "exit": os.waitstatus_to_exitcode(status),
+                  "wall_s": round(time.time() - started), "cpu_s": round(usage.ru_utime + usage.ru_stime)}
+
+
+def run_set(name, slots):
+    folder = OUT / name
+    todo = runs(name)
+    for run in todo:
+        if run.weight > slots:
+            raise SystemExit(f"{run.name} needs {run.weight} slots, more than {slots}")
+    busy, lock, threads = [0], threading.Condition(), []
+
+    def worker(run):
+        try:
+            run_one(run, folder / run.name)
+        finally:
+            with lock:
+                busy[0] -= run.weight
+                lock.notify_all()
+        print(f"{run.name}: exit {run.result['exit']}, {run.result['wall_s']} s wall, "
+              f"{run.result['cpu_s']} s CPU", flush=True)
+
+    for run in todo:
+        with lock:
+            lock.wait_for(lambda: busy[0] + run.weight <= slots)
+            busy[0] += run.weight
+        thread = threading.Thread(target=worker, args=(run,))
+        thread.start()
+        threads.append(thread)
+    for thread in threads:
+        thread.join()
+    record = {run.name: dict(run.result, bench=run.bench, corner=run.corner, at=list(run.at)) for run in todo}
+    (folder / "runs.json").write_text(json.dumps(record, indent=1) + "\n")
+    failed = [run.name for run in todo if run.result["exit"] != 0]
+    if failed:
+        print(f"failed: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def table(name):
+    """Markdown table of every figure that the set's runs judged, one line a run and row."""
+    folder = OUT / name
+    record = json.loads((folder / "runs.json").read_text())
+    lines = ["| Run | Row | Corner and settings | Figure | Unit | Run's exit | Wall s | CPU s |",
+             "|---|---|---|---|---|---|---|---|"]
+    for run_name, result in record.items():
+        values = folder / run_name / "spec/values.csv"
+        rows = list(csv.DictReader(values.open())) if values.exists() else []
+        rows = [r for r in rows if r["value"] != ""]
+        if not rows:
+            lines.append(f"| {run_name} | (no figures) | {result['corner']} {' '.join(result['at'])} | "
+                         f"| | {result['exit']} | {result['wall_s']} | {result['cpu_s']} |")
+        for row in rows:
+            lines.append(f"| {run_name} | {row['row']} | {row['where']} | {row['value']} | {row['unit']} | "
+                         f"{result['exit']} | {result['wall_s']} | {result['cpu_s']} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("action", choices=("run", "table"))
+    parser.add_argument("set")
+    parser.add_argument("--slots", type=int, default=os.cpu_count())
+    args = parser.parse_args(argv)
+    if args.action == "run":
+        return run_set(args.set, args.slots)
+    sys.stdout.write(table(args.set))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
