@@ -5,7 +5,8 @@
 
 A run is one bench at one corner with its --at settings, made by `signoff sim` into
 build/batch/SET/RUN/. The number of runs at a time follows each bench's own ngspice threads
-(WEIGHT), so that the set keeps to SLOTS cores. A run that fails is written down and the set
+(WEIGHT), so that the set keeps to SLOTS cores; runs start longest first, and a shorter one
+starts ahead of a longer one that does not fit yet. A run that fails is written down and the set
 goes on; the set then exits non-zero.
 """
 
@@ -101,9 +102,13 @@ def run_set(name, slots):
         print(f"{run.name}: exit {run.result['exit']}, {run.result['wall_s']} s wall, "
               f"{run.result['cpu_s']} s CPU", flush=True)
 
-    for run in todo:
+    waiting = list(todo)
+    while waiting:
+        # the first waiting run that fits in the free slots, so that a short run fills a gap
         with lock:
-            lock.wait_for(lambda: busy[0] + run.weight <= slots)
+            lock.wait_for(lambda: any(busy[0] + r.weight <= slots for r in waiting))
+            run = next(r for r in waiting if busy[0] + r.weight <= slots)
+            waiting.remove(run)
             busy[0] += run.weight
         thread = threading.Thread(target=worker, args=(run,))
         thread.start()
