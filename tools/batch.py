@@ -124,9 +124,9 @@ def run_set(name, slots):
     return 0
 
 
-def table(name):
+def table(name, out=OUT):
     """Markdown table of every figure that the set's runs judged, one line a run and row."""
-    folder = OUT / name
+    folder = out / name
     record = json.loads((folder / "runs.json").read_text())
     lines = ["| Run | Row | Corner and settings | Figure | Unit | Run's exit | Wall s | CPU s |",
              "|---|---|---|---|---|---|---|---|"]
