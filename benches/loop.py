@@ -182,6 +182,10 @@ def core_deck(inc, cells, setup, stop, tmax, ref=(), pfd_release=None, ebrm_rele
     fixed = {node: preset for node in FILTER}
     if state is None:
         fixed.update(ring_bench.start_state(setup["band"], vdd, instance="xcore.xring"))
+        # under uic a capacitor starts at the difference of its nodes' initial values, so the
+        # supplies are given theirs: with VDD taken as zero, the pump's compensation capacitor
+        # from pbiasz to VDD lifted pbias to VDD + 0.48 V at the first step
+        fixed.update({"vdd": vdd, **({"vdd_core": vdd} if supply else {})})
     fixed.update({f"xcore.{node}": value for node, value in (analog or {}).items()})
     kept = {node: value for node, value in (state or {}).items()
             if node not in fixed and not node.startswith("xcore.xlf.") and node != "xcore.preset"}

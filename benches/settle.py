@@ -311,7 +311,8 @@ def check_run(inc, folder, setup, tmax):
     offset = start_offset(frequency, first_ref=PERIOD)
     stop = (CHECK_CYCLES + 1) * PERIOD
     cells = spice.bench_cells(folder, ["INVx1"])
-    spice.run("check", check_deck(inc, cells, setup["table"], offset, vctrl, vdd, stop, tmax), folder)
+    _, tmax = run_stepped("check", lambda step: check_deck(inc, cells, setup["table"], offset, vctrl, vdd, stop, step),
+                          folder, tmax)
     wave = spice.read_wrdata(folder / "check.dat", ["fb", "advance"])
     fb = measure.edge_times(wave["time"], wave["fb"], vdd / 2)
     period, rises = fb_pattern(S_WORD, R_WORD)
@@ -323,7 +324,20 @@ def check_run(inc, folder, setup, tmax):
          f"spread {spread * 1e12:.3f} ps against a {1e12 / frequency:.1f} ps output period")
     if not spread < CHECK_LIMIT / frequency:
         raise MeasureError(f"behavioural FB strays {spread * 1e12:.2f} ps from the EBRM pattern")
-    return spread
+    return spread, tmax
+
+
+def run_stepped(name, deck, folder, tmax):
+    """Run DECK(tmax); a run whose time step collapses is repeated once at TMAX_RETRY.
+
+    Returns the run's log and the step it used, which the bench's later runs keep."""
+    try:
+        return spice.run(name, deck(tmax), folder), tmax
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower() or tmax <= TMAX_RETRY:
+            raise
+    note(f"{name} run: time step collapsed at {tmax * 1e12:.0f} ps, run again at {TMAX_RETRY * 1e12:.0f} ps")
+    return spice.run(name, deck(TMAX_RETRY), folder), TMAX_RETRY
 
 
 def settle_run(inc, folder, setup, cycles, tmax):
@@ -336,14 +350,8 @@ def settle_run(inc, folder, setup, cycles, tmax):
     stop = FIRST_REF + (cycles - 0.5) * PERIOD
     cells = spice.bench_cells(folder, ["INVx1"])
     started = time.time()
-    try:
-        log = spice.run("settle", settle_deck(inc, cells, core, setup, offset, stop, tmax), folder)
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower() or tmax <= TMAX_RETRY:
-            raise
-        note(f"settling run: time step collapsed at {tmax * 1e12:.0f} ps, run again at {TMAX_RETRY * 1e12:.0f} ps")
-        tmax = TMAX_RETRY
-        log = spice.run("settle", settle_deck(inc, cells, core, setup, offset, stop, tmax), folder)
+    log, tmax = run_stepped("settle", lambda step: settle_deck(inc, cells, core, setup, offset, stop, step),
+                            folder, tmax)
     wave = spice.read_wrdata(folder / "settle.dat", list(PROBES))
     wave.update(offset=offset, stop=stop, tmax=tmax, seconds=time.time() - started,
                 cpu=spice.measured(log, "Transient analysis time"),
@@ -395,8 +403,8 @@ def main():
          f"{setup['taps'][1] * 1e3:.1f} mV); linear loop there {bandwidth / 1e6:.2f} MHz, {peaking:.2f} dB")
     note(f"setting: {spice.cpu_seconds():.0f} CPU seconds")
 
-    spread = check_run(inc, folder / "check", setup, args.tmax)
-    wave = settle_run(inc, folder / "run", setup, args.cycles, args.tmax)
+    spread, tmax = check_run(inc, folder / "check", setup, args.tmax)
+    wave = settle_run(inc, folder / "run", setup, args.cycles, tmax)
     lock, ref, fb, hold_start = judge(wave, setup["vdd"])
     np.savez_compressed(folder / "settle.npz", corner=corner["name"], ref=ref, fb=fb, error=lock["error"],
                         error_ref=lock["ref"], time=wave["time"][::8], vctrl=wave["vctrl"][::8],

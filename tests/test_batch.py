@@ -54,3 +54,9 @@ def test_table_lists_each_figure_and_marks_a_run_without_figures(tmp_path):
 def test_table_without_a_record_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         batch.table("s", tmp_path)
+
+
+def test_only_names_runs_of_the_set(tmp_path, monkeypatch):
+    monkeypatch.setattr(batch, "OUT", tmp_path)
+    with pytest.raises(SystemExit):
+        batch.run_set("settle", 2, ["settle_nokit"])

@@ -231,3 +231,12 @@ def test_garbled_raw_files_fail(tmp_path):
             spice.read_raw(path)
     with pytest.raises(spice.SimulationError):
         spice.read_raw(tmp_path / "missing.raw")
+
+
+def test_a_start_from_zero_gives_the_supplies_their_initial_values():
+    setup = {"vdd": 0.7, "band": 27, "trim": 8, "r": -19}
+    deck = bench.core_deck("", "", setup, 9e-9, 3e-12, preset=0.36, analog={"xcp.pbias": 0.47}, supply=True)
+    assert ".ic v(vdd)=0.7\n" in deck and ".ic v(vdd_core)=0.7\n" in deck
+    assert ".ic v(xcore.xcp.pbias)=0.47\n" in deck and " uic\n" in deck
+    carried = bench.core_deck("", "", setup, 9e-9, 3e-12, preset=0.36, state={"xcore.p": 0.1})
+    assert "v(vdd)" not in carried and " uic" not in carried

@@ -219,3 +219,32 @@ def test_behavioural_deck_text():
     assert "Cadvance advance 0 1n" in text and "fb_src" in text and text.count("INVx1_tb") == 2
     assert text.count("pwl(") == 1 and text.count("tanh(") == 5
     assert "v(advance) + 3.25)" in settle.behavioural(table, 3.25, 0.7)
+
+
+def test_a_collapsed_step_is_run_again_at_the_retry_step_and_kept(monkeypatch, tmp_path):
+    from dawrim import spice as spice_module
+    calls = []
+
+    def run(name, deck, folder):
+        calls.append(deck)
+        if len(calls) == 1:
+            raise spice_module.SimulationError("doAnalyses: TRAN:  Timestep too small; trouble with node x")
+        return "log"
+
+    monkeypatch.setattr(spice_module, "run", run)
+    log, step = settle.run_stepped("check", lambda tmax: f"tmax {tmax}", tmp_path, settle.TMAX)
+    assert (log, step) == ("log", settle.TMAX_RETRY)
+    assert calls == [f"tmax {settle.TMAX}", f"tmax {settle.TMAX_RETRY}"]
+
+
+def test_other_errors_and_a_second_collapse_are_not_retried(monkeypatch, tmp_path):
+    from dawrim import spice as spice_module
+
+    def run(name, deck, folder):
+        raise spice_module.SimulationError(deck)
+
+    monkeypatch.setattr(spice_module, "run", run)
+    with pytest.raises(spice_module.SimulationError):
+        settle.run_stepped("check", lambda tmax: "no such model", tmp_path, settle.TMAX)
+    with pytest.raises(spice_module.SimulationError):
+        settle.run_stepped("check", lambda tmax: "timestep too small", tmp_path, settle.TMAX_RETRY)

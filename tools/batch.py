@@ -1,13 +1,14 @@
 """Sets of signoff sim runs made once outside CI, and their results.
 
-    python -m tools.batch run SET [--slots N]   runs the set, a few at a time, each into its own folder
+    python -m tools.batch run SET [--slots N] [--only RUN ...]   runs the set, a few at a time
     python -m tools.batch table SET             every row's figure of the set's runs, as Markdown
 
 A run is one bench at one corner with its --at settings, made by `signoff sim` into
 build/batch/SET/RUN/. The number of runs at a time follows each bench's own ngspice threads
 (WEIGHT), so that the set keeps to SLOTS cores; runs start longest first, and a shorter one
 starts ahead of a longer one that does not fit yet. A run that fails is written down and the set
-goes on; the set then exits non-zero.
+goes on; the set then exits non-zero. --only runs some of the set again, and the record keeps
+the others' results. Each result names the commit that the project's tree was at.
 """
 
 import argparse
@@ -74,19 +75,30 @@ def runs(name):
     raise SystemExit(f"no set named {name}; the sets are wireloads, crossings and settle")
 
 
+def commit():
+    found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    return found.stdout.strip() or "no commit"
+
+
 def run_one(run, folder):
     folder.mkdir(parents=True, exist_ok=True)
+    tree = commit()
     started = time.time()
     with open(folder.with_suffix(".log"), "w") as log:
         process = subprocess.Popen(run.command(folder), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    run.result = {"command": " ".join(run.command(folder)), "exit": os.waitstatus_to_exitcode(status),
+    run.result = {"command": " ".join(run.command(folder)), "commit": tree, "exit": os.waitstatus_to_exitcode(status),
                   "wall_s": round(time.time() - started), "cpu_s": round(usage.ru_utime + usage.ru_stime)}
 
 
-def run_set(name, slots):
+def run_set(name, slots, only=None):
     folder = OUT / name
     todo = runs(name)
+    if only:
+        unknown = set(only) - {run.name for run in todo}
+        if unknown:
+            raise SystemExit(f"set {name} has no runs named {', '.join(sorted(unknown))}")
+        todo = [run for run in todo if run.name in only]
     for run in todo:
         if run.weight > slots:
             raise SystemExit(f"{run.name} needs {run.weight} slots, more than {slots}")
@@ -115,8 +127,10 @@ def run_set(name, slots):
         threads.append(thread)
     for thread in threads:
         thread.join()
-    record = {run.name: dict(run.result, bench=run.bench, corner=run.corner, at=list(run.at)) for run in todo}
-    (folder / "runs.json").write_text(json.dumps(record, indent=1) + "\n")
+    path = folder / "runs.json"
+    record = json.loads(path.read_text()) if only and path.exists() else {}
+    record.update({run.name: dict(run.result, bench=run.bench, corner=run.corner, at=list(run.at)) for run in todo})
+    path.write_text(json.dumps(record, indent=1) + "\n")
     failed = [run.name for run in todo if run.result["exit"] != 0]
     if failed:
         print(f"failed: {', '.join(failed)}", file=sys.stderr)
@@ -148,9 +162,10 @@ def main(argv=None):
     parser.add_argument("action", choices=("run", "table"))
     parser.add_argument("set")
     parser.add_argument("--slots", type=int, default=os.cpu_count())
+    parser.add_argument("--only", nargs="+", metavar="RUN", help="these runs of the set alone")
     args = parser.parse_args(argv)
     if args.action == "run":
-        return run_set(args.set, args.slots)
+        return run_set(args.set, args.slots, args.only)
     sys.stdout.write(table(args.set))
     return 0
 
