@@ -1,0 +1,101 @@
+"""Every row's figure and margin at the corner's wire load and at twice it, as Markdown.
+
+    python -m tools.wire_table BASE.csv WIRE_FOLDER ... > table.md
+
+BASE.csv holds the figures at 0.15 fF (row, corner, value, run). Each WIRE_FOLDER is a set of
+tools.batch with the wire load at 0.3 fF (build/batch/wireloads); a later folder's figure of a
+row and corner replaces an earlier one's. The limits are those of the sign-off configuration.
+The margin is the figure's distance inside its nearest bound, negative outside it.
+"""
+
+import csv
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff/dawrim.toml"
+CORNERS = ("tt", "ss", "ff")
+
+
+def rows(config=CONFIG):
+    """Rows of the configuration and the files it includes, in order, stretch rows left out."""
+    data = tomllib.loads(Path(config).read_text())
+    found = []
+    for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        found += rows(ROOT / name)
+    found += [row for row in data.get("spec", []) if not row.get("stretch")]
+    return found
+
+
+def margin(row, value):
+    """Distance of VALUE inside the row's nearest bound; negative outside."""
+    sides = []
+    if "min" in row:
+        sides.append(value - row["min"])
+    if "max" in row:
+        sides.append(row["max"] - value)
+    if not sides:
+        raise ValueError(f"row {row['name']} has no bound")
+    return min(sides)
+
+
+def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
+    return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+
+
+def read_base(path):
+    figures = {}
+    for line in csv.DictReader(open(path)):
+        figures[(line["row"], line["corner"])] = (float(line["value"]), line["run"])
+    return figures
+
+
+def read_wire(folders):
+    """(row, corner) -> (value, run name and commit) from the sets' runs."""
+    figures = {}
+    for folder in map(Path, folders):
+        record = json.loads((folder / "runs.json").read_text())
+        for run, result in record.items():
+            values = folder / run / "spec/values.csv"
+            if not values.exists():
+                continue
+            for line in csv.DictReader(values.open()):
+                if line["value"] == "":
+                    continue
+                corner = line["where"].split()[0]
+                figures[(line["row"], corner)] = (float(line["value"]), f"{run}, {result.get('commit', '?')}")
+    return figures
+
+
+def table(base, wire, spec_rows):
+    lines = ["| Row | Limit | Corner | 0.15 fF | Run | 0.3 fF | Run at 0.3 fF | Margin at 0.15 | Margin at 0.3 | Change |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in spec_rows:
+        for corner in row.get("corners", CORNERS):
+            low, high = base.get((row["name"], corner)), wire.get((row["name"], corner))
+            if low is None and high is None:
+                continue
+            cells = [f"`{row['name']}`", limit_text(row) + (f" {row['unit']}" if row.get("unit") else ""), corner]
+            cells += [f"{low[0]:.4g}", low[1]] if low else ["not run", ""]
+            cells += [f"{high[0]:.4g}", high[1]] if high else ["not run", ""]
+            m_low = margin(row, low[0]) if low else None
+            m_high = margin(row, high[0]) if high else None
+            cells += [f"{m:.4g}" if m is not None else "" for m in (m_low, m_high)]
+            cells.append(f"{m_high - m_low:+.3g}" if m_low is not None and m_high is not None else "")
+            lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 2:
+        raise SystemExit(__doc__)
+    sys.stdout.write(table(read_base(argv[0]), read_wire(argv[1:]), rows()))
+
+
+if __name__ == "__main__":
+    main()
