@@ -474,6 +474,15 @@ the bench alone. Present state: in CI the bench stops at such a corner after its
 an estimate of the closed loop's time, so that CI stays within its 75 minutes, and `make loop
 CORNER=ff` (option `--full`) runs it to its end. The ff rows stay open.
 
+**pbias 0.48 V above the supply in the start run.** The start run of the whole core begins from
+zero volts (uic) with the pump and bias nodes preset to their operating point. The supply node had
+no initial value, so the pump's compensation capacitor from pbiasz to VDD started with the preset
+0.48 V across it the wrong way, and the supply's first step lifted pbiasz to VDD + 0.48 V and pbias
+with it: 1.07 V at tt and 1.11 V at ff at the first point, still 0.92 V after 9 ns (snapshots of
+the CI run of commit 1d96961). The up source was off for the whole start run. No figure moved with
+it, as the pump is idle there and the closed and ten-cycle runs solve the pump and bias nodes
+again. Fix: a start from zero gives the supply nodes their initial values too (commit 94544a4).
+
 **Operating point of the whole core did not converge.** Gmin and source stepping failed on the
 core, and on the detector, ring and buffer together, while each block converged alone. Cause: the
 kit flip-flops and a ring with no defined state at time zero. Fix: the start run begins from zero
@@ -552,6 +561,13 @@ keeps regular; that would explain it, but is not confirmed. Present state: a 5 p
 about 800 time points a reference cycle at 130 to 170 points per CPU second, and 300 reference
 cycles (1.2 us) in place of the planned 3 us. A corner then takes about half an hour, and the
 first runs at tt and ss passed the bench's 30-minute time-out, which is now 45 minutes.
+
+**The FB check stopped at ff at 5 ps.** The bench's first run, 20 cycles of the behavioural FB
+through its two driver inverters at the preset tap, stopped with "timestep too small" at 49.7 ns at
+the first driver's drain at ff (`signoff sim signoff/outside_ci.toml settle --corner ff`, commit
+1669a5f), as the loop bench's runs do at 3 ps there. Only the settling run was repeated at a
+shorter step. Fix: the check run is repeated at 3 ps too, and the settling run keeps the step that
+the check needed (commit 94544a4); at 3 ps the ff run takes about 50 minutes.
 
 **The pump gave no up current after a `uic` start.** With the filter, pump and bias nodes set by
 `.ic` and every other node at zero, the first UP pulses (0.9 ns each, FB lagging) left ICP flat,
