@@ -536,12 +536,12 @@ def judge(folder, setup, opened, wave, params_path, binary, stop, step, hold):
     planned = wave["planned"]
     if ref_edges.size != planned.size:
         raise MeasureError(f"{ref_edges.size} REF edges at the detector, {planned.size} driven")
-    step_at = ref_edges[STEP_EDGE] - PERIOD / 2
     # the window starts half a period before the REF edge HOLD before the last one, so it holds
     # whole pattern periods however the last edge falls against the end of the run
     cycles = int(round(hold / PERIOD))
     if ref_edges.size < cycles + STEP_EDGE + PATTERN:
         raise MeasureError(f"{ref_edges.size} REF edges, too few for a step and a hold window of {cycles}")
+    step_at = ref_edges[STEP_EDGE] - PERIOD / 2
     hold_start = ref_edges[-cycles] - PERIOD / 2
     lock = measure.lock_figures(ref_edges, fb_edges, out_edges, F_TARGET, step_at, hold_start, stop)
     note(f"first FB edge {(fb_edges[0] - opened['first_fb']) * 1e12:+.2f} ps from its prediction, "

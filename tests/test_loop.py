@@ -240,3 +240,13 @@ def test_a_start_from_zero_gives_the_supplies_their_initial_values():
     assert ".ic v(xcore.xcp.pbias)=0.47\n" in deck and " uic\n" in deck
     carried = bench.core_deck("", "", setup, 9e-9, 3e-12, preset=0.36, state={"xcore.p": 0.1})
     assert "v(vdd)" not in carried and " uic" not in carried
+
+
+def test_a_run_too_short_for_its_step_and_window_fails_as_a_measurement(tmp_path):
+    from dawrim.measure import MeasureError
+    t = np.arange(0, 20e-9, 1e-12)
+    square = 0.7 * ((t % bench.PERIOD) < bench.PERIOD / 2)
+    wave = {"time": t, "ref": square, "fb": square, "out": square,
+            "planned": np.arange(4) * bench.PERIOD}
+    with pytest.raises(MeasureError, match="too few"):
+        bench.judge(tmp_path, {"vdd": 0.7}, None, wave, None, None, 20e-9, 50e-12, 40e-9)
