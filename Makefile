@@ -39,6 +39,7 @@ settle-corners: $(PY)
 wireloads: $(PY)
 	$(PY) -m tools.batch run wireloads
 	$(PY) -m tools.batch table wireloads
+	$(PY) -m tools.wire_table doc/wire_loads_base.csv build/batch/wireloads > build/batch/wireloads/margins.md
 
 # each block's shortest bench slow and cold, fast, hot and at 0.665 V, and with the passives spread
 # against the transistors, into build/batch/crossings/

@@ -88,8 +88,8 @@ noise by source at 4.8 GHz is `doc/plots/phase_noise.png`.
 |---|---|---|---|
 | Phase detector | `blocks/pfd.sp` | `blocks`, digital group (`benches/digital.py`) | `pfd_reset_pulse`, `pfd_dead_zone` |
 | Detector and pump with mismatch | `blocks/pfd.sp`, `blocks/cp.sp`, `blocks/bias.sp`, `blocks/lf.sp` | `pfdcp` (`benches/pfdcp.py`, run on its own) | `static_phase_error` |
-| Charge pump | `blocks/cp.sp`, from `tools/pump_netlist.py` | `blocks`, pump group (`benches/cp.py`) | `pump_match`, `pump_tracking`, `pump_mismatch` |
-| Bias and preset | `blocks/bias.sp`, from `tools/pump_netlist.py` | `blocks`, pump group | `preset_taps`, `preset_leakage` |
+| Charge pump | `blocks/cp.sp`, from `tools/pump_netlist.py` | `pump` (`benches/cp.py`, the blocks bench's pump group run alone) | `pump_match`, `pump_tracking`, `pump_mismatch` |
+| Bias and preset | `blocks/bias.sp`, from `tools/pump_netlist.py` | `pump` | `preset_taps`, `preset_leakage` |
 | Loop filter | `blocks/lf.sp` | `model` (its values at each corner's spread), `ring` (R3 and C3 on VCTRL) | `bandwidth_low`, `bandwidth_high`, `peaking` |
 | Ring | `blocks/ring.sp`, from `tools/ring_netlist.py` | `ring` (`benches/ring.py`) | `ring_low`, `ring_high`, `ring_overlap`, `ring_steps`, `ring_fine_range`, `ring_start`, `ring_drift` |
 | Prescalers | `blocks/tspc.sp` | `blocks`, digital group | `tspc_speed` |
