@@ -31,21 +31,21 @@ pfdcp: $(PY)
 
 # settling runs at ss and ff, each through signoff sim into build/batch/settle/
 settle-corners: $(PY)
-	$(PY) -m tools.batch run settle
-	$(PY) -m tools.batch table settle
+	$(PY) -m tools.batch run settle; status=$$?; $(PY) -m tools.batch table settle; exit $$status
 
 # every bench at every corner with the wire loads doubled to 0.3 fF, the loop at tt alone, into
-# build/batch/wireloads/; about eight hours of CPU, so about 75 minutes on eight cores
+# build/batch/wireloads/; about eight hours of CPU, so about 75 minutes on eight cores. The tables
+# are written whatever the runs' exit; a run at ss or ff exits 1 where its bench has a row held at
+# tt alone (jitter, pump_mismatch, power), as --corner puts that row at its corner too
 wireloads: $(PY)
-	$(PY) -m tools.batch run wireloads
-	$(PY) -m tools.batch table wireloads
-	$(PY) -m tools.wire_table doc/wire_loads_base.csv build/batch/wireloads > build/batch/wireloads/margins.md
+	$(PY) -m tools.batch run wireloads; status=$$?; $(PY) -m tools.batch table wireloads; \
+	$(PY) -m tools.wire_table doc/wire_loads_base.csv build/batch/wireloads > build/batch/wireloads/margins.md; \
+	exit $$status
 
 # each block's shortest bench slow and cold, fast, hot and at 0.665 V, and with the passives spread
 # against the transistors, into build/batch/crossings/
 crossings: $(PY)
-	$(PY) -m tools.batch run crossings
-	$(PY) -m tools.batch table crossings
+	$(PY) -m tools.batch run crossings; status=$$?; $(PY) -m tools.batch table crossings; exit $$status
 
 # the loop's tolerances: a tight run over the first 60 ns, every transistor run at 1 ps and reltol 1e-4
 tolerance: $(PY)
