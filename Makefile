@@ -43,7 +43,7 @@ wireloads: $(PY)
 	exit $$status
 
 # each block's shortest bench slow and cold, fast, hot and at 0.665 V, and with the passives spread
-# against the transistors, into build/batch/crossings/
+# against the transistors (with the model bench, the filter's), into build/batch/crossings/
 crossings: $(PY)
 	$(PY) -m tools.batch run crossings; status=$$?; $(PY) -m tools.batch table crossings; exit $$status
 

@@ -17,7 +17,9 @@ def test_wire_load_set_runs_every_bench_at_every_corner_and_the_loop_at_tt():
 
 def test_crossing_set_settings():
     runs = {r.name: r for r in batch.runs("crossings")}
-    assert len(runs) == 12
+    assert len(runs) == 14
+    assert runs["model_ss_passives_low"].at == ("rscale=0.8", "cscale=0.8")
+    assert "model_ss_cold" not in runs
     assert runs["ring_ss_cold"].corner == "ss" and runs["ring_ss_cold"].at == ("temp=-40",)
     assert runs["pump_ff_hot_low"].corner == "ff" and runs["pump_ff_hot_low"].at == ("vdd=0.665", "temp=125")
     assert runs["blocks_ss_passives_low"].at == ("rscale=0.8", "cscale=0.8")

@@ -34,7 +34,7 @@ CORNERS = ("tt", "ss", "ff")
 WIRE = "cwire=0.3e-15"
 # the crossings: each block's shortest bench (ring: the ring bench; pump, bias and preset: the
 # pump bench; the rest: the blocks bench) beyond the corners, cold at slow, hot and low at fast,
-# and passives spread against the transistors
+# and passives spread against the transistors, where the filter's bench, the model bench, runs too
 CROSSINGS = {"ss_cold": ("ss", ("temp=-40",)),
              "ff_hot_low": ("ff", ("vdd=0.665", "temp=125")),
              "ss_passives_low": ("ss", ("rscale=0.8", "cscale=0.8")),
@@ -68,8 +68,9 @@ def runs(name):
             found += [Run(f"{bench}_{c}", bench, c, (WIRE,)) for c in CORNERS]
         return found
     if name == "crossings":
-        return [Run(f"{bench}_{case}", bench, corner, at)
-                for bench in ("ring", "blocks", "pump") for case, (corner, at) in CROSSINGS.items()]
+        found = [Run(f"model_{case}", "model", *CROSSINGS[case]) for case in ("ss_passives_low", "ff_passives_high")]
+        return found + [Run(f"{bench}_{case}", bench, corner, at)
+                        for bench in ("ring", "blocks", "pump") for case, (corner, at) in CROSSINGS.items()]
     if name == "settle":
         return [Run(f"settle_{c}", "settle", c) for c in ("ss", "ff")]
     raise SystemExit(f"no set named {name}; the sets are wireloads, crossings and settle")
