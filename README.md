@@ -65,14 +65,16 @@ this project's own, in `signoff/dawrim.toml`.
 | `cycles_count`, EBRM cycles against the RTL | 0 | 0 | 0 | 0 | Y | transistors against RTL |
 | `cycles_sign` | 1 | 1 | 1 | at least 1 | Y | transistors |
 | `power` at 4.8 GHz (mW) | 3.07 | | | at most 32, tt | Y | transistors |
-| `settle_frequency`, frequency error (%) | +0.0175 | not run | not run | within 0.1 | S | transistors (detector, pump, bias, filter), behavioural ring and dividers |
-| `settle_phase` (ps) | 24.4 | not run | not run | at most 50 | S | same |
+| `settle_frequency`, frequency error (%) | +0.0175 | -0.0299 | +0.0140 | within 0.1 | S | transistors (detector, pump, bias, filter), behavioural ring and dividers |
+| `settle_phase` (ps) | 24.4 | 41.9 | 19.7 | at most 50 | S | same |
 
 Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e1220f6, B the same for
-the `blocks` bench on commit 3829baa, M for the `model` bench on commit b5ed625, and L for the
+the `blocks` bench on commit 3829baa (its pump group is now the `pump` bench, the same code, whose
+`signoff sim` at tt on commit 1669a5f gave the same five figures), M for the `model` bench on commit b5ed625, and L for the
 `logic` bench on commit ca31cf1, J the same for the `model` bench at tt on commit eff8eef, with
 the tree differing from it only in `doc/failures.md`, P `signoff sim signoff/dawrim.toml pfdcp
---corner CORNER` on commit 8c54259, S the same for the `settle` bench on commit 366b753, and F the
+--corner CORNER` on commit 8c54259, S the same for the `settle` bench at tt on commit 366b753 and at ss and ff
+through `make settle-corners` (Settling bench), and F the
 same for the `loop` bench at ff on commit 716c0c4. Y is the cycles bench (Cycles bench). C is the
 CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 01517ba), which repeated
 the R, B, M and L figures exactly. In CI the loop bench at ff stops after its start run (Loop
@@ -331,28 +333,30 @@ seconds a corner. On this kit every run at a maximum step above 5 ps stopped wit
 small" (failure notes, Settling bench), so the run costs about 800 time points a reference cycle,
 and 1.2 us is what a corner's run can hold.
 
-Results of `signoff sim signoff/dawrim.toml settle --corner tt` on commit 366b753 (schematic
-netlists of the detector, pump, bias and filter, with the behavioural ring and dividers). The ss
-column has the setting and the FB check of a first run on commit 152ea60, whose settling run the
-bench's former 30-minute time-out cut off; ss and ff have no settling figures yet.
+Results of `signoff sim` of the `settle` bench at each corner (schematic netlists of the detector,
+pump, bias and filter, with the behavioural ring and dividers): tt on commit 366b753, when the
+bench was in `signoff/dawrim.toml`; ss and ff through `make settle-corners` (`signoff sim
+signoff/outside_ci.toml settle --corner CORNER`), ss on commit 1669a5f and ff on commit 94544a4,
+each beside other runs on the same eight cores. At ff the FB check collapsed its step at 5 ps, as
+the loop bench's runs do there, and both runs went to 3 ps (failure notes, Settling bench).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, trim | 15, 7 | 7, 7 | not run |
-| K_VCO/N between the outer taps (MHz/V) | 99.4 | 95.3 | |
-| Pump current at the middle tap (uA) | 10.03 | 8.50 | |
-| Start, band-mid against the target (%) | -0.80 | +0.97 | |
-| `fb_pattern_ps`, FB against the pattern | 0.733 | 0.168 | |
-| `freq_error_pct` | +0.0175 | not run | |
-| `phase_error_ps` | 24.4 | not run | |
-| Time points of the settling run | 243810, 164 a CPU second | | |
-| CPU seconds (`cpu_s`), wall minutes | 1623, 27.5 | | |
+| Band, trim | 15, 7 | 7, 7 | 19, 7 |
+| K_VCO/N between the outer taps (MHz/V) | 99.4 | 95.3 | 102.9 |
+| Pump current at the middle tap (uA) | 10.03 | 8.50 | 12.48 |
+| Start, band-mid against the target (%) | -0.80 | +0.97 | -0.89 |
+| `fb_pattern_ps`, FB against the pattern | 0.733 | 0.168 | 0.193 |
+| `freq_error_pct` (within 0.1) | +0.0175 | -0.0299 | +0.0140 |
+| `phase_error_ps` (at most 50) | 24.4 | 41.9 | 19.7 |
+| Maximum step | 5 ps | 5 ps | 3 ps |
+| Time points of the settling run | 243810, 164 a CPU second | 243810, 140 a CPU second | 404142, 148 a CPU second |
+| CPU seconds (`cpu_s`), wall minutes | 1623, 27.5 | 1861, 31.2 | 2929, 49.0 |
 
-At tt the run reads 24.4 ps where the linear model gives about 25. At ss a run shortened to 200
-cycles (0.8 us, a copy of commit 366b753) read -0.0425% and 59.5 ps, where the linear model gives
-about 60 ps at 0.8 us, so the loop acquires there too; the bench's own 1.2 us run at ss has not been
-made (1105 CPU seconds for the shortened run). The setting takes 127 to 135
-CPU seconds and the FB check 3. With the pump's output cut
+At tt the run reads 24.4 ps where the linear model gives about 25. The phase figure is the tail
+of the acquisition from the band's middle, so it follows the start error and the loop's bandwidth
+at each corner: ss starts furthest off and has the most left at 1.2 us. The setting takes 120 to
+190 CPU seconds and the FB check 3 to 10. With the pump's output cut
 (`tests/faults/pump_open.patch` on a copy of commit 366b753, the run shortened to 60 cycles), the
 bench at tt reads `freq_error_pct` = -0.804, the band's middle frequency against the target, and
 exits with an error, because REF and FB slip in the hold window (512 CPU seconds, 9.0 minutes).
