@@ -162,8 +162,9 @@ until then.
      - high
      - A threshold-difference reference over a resistor of the filter's kind, so I_CP*R1 tracks. Two
        mirror stages of stacked 20 nm devices, and the trim centred on the logic's nominal gain.
-     - Blocks bench rows ``pump_match``, ``pump_tracking`` (every corner) and ``pump_mismatch``
-       (32 seeds at tt). Model bench trim codes after calibration at every R.
+     - Pump bench rows ``pump_match``, ``pump_tracking`` (every corner) and ``pump_mismatch``
+       (32 seeds at tt); the planted fault ``pump_down_resistor`` (the down sink given the replica
+       sink's resistor) must fail ``pump_match``. Model bench trim codes after calibration at every R.
    * - LR-4
      - Devices of 40, 60 and 100 nm in the ring, pump and bias, which the kit's rules do not allow.
      - medium
@@ -184,7 +185,8 @@ until then.
      - A 50 ps step at the sixth REF edge, a 100 ns run, and a hold window of the last ten REF edges,
        where a healthy linear loop reads about 0.05% and 35 ps; the bench prints that for every run.
      - Loop bench rows ``lock_corners`` and ``lock_corners_phase``. The settle bench reads +0.0175%
-       and 24.4 ps at tt (``signoff sim`` of commit 366b753), outside CI.
+       and 24.4 ps at tt, -0.0299% and 41.9 ps at ss, and +0.0140% and 19.7 ps at ff (``signoff
+       sim`` of commits 366b753, 1669a5f and 94544a4), outside CI.
    * - LR-7
      - Only ACC was reset in the EBRM, reset release was asynchronous to CK, and the word latches were
        transparent while the retimed LOAD was high.
