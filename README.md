@@ -165,7 +165,12 @@ make test     # tests: unit tests, lint, then signoff run signoff/dawrim.toml, w
 
 `make loop CORNER=ss` runs another corner, and at ff it runs the closed loop to its end, which CI
 does not. `make settle CORNER=tt` and `make cycles CORNER=tt` run the settle and cycles benches,
-which are not in the sign-off yet. `python -m benches.NAME --corner CORNER` runs the ring, blocks
+which are not in the sign-off yet. Three targets make the runs that are done once outside CI,
+each a set of `signoff sim` runs a few at a time into `build/batch/SET/` (`tools/batch.py`), with
+a table of every figure at the end: `make settle-corners` (the settle bench at ss and ff, through
+`signoff/outside_ci.toml`, which holds the benches CI has no room for), `make wireloads` (every
+bench at every corner with the wire loads doubled, the loop at tt; Doubled wire loads) and `make
+crossings` (Crossings). `python -m benches.NAME --corner CORNER` runs the ring, blocks
 or pfdcp bench on its own into `build/dev/NAME/CORNER` (`--only pump` and the like for one group of
 the blocks bench), and `python -m benches.loop model --corner tt` the model bench.
 `python -m benches.noise --corner tt --band 5 --trim 7 --vctrl 0.3606` runs the jitter estimate
