@@ -45,7 +45,9 @@ wireloads: $(PY)
 # each block's shortest bench slow and cold, fast, hot and at 0.665 V, and with the passives spread
 # against the transistors (with the model bench, the filter's), into build/batch/crossings/
 crossings: $(PY)
-	$(PY) -m tools.batch run crossings; status=$$?; $(PY) -m tools.batch table crossings; exit $$status
+	$(PY) -m tools.batch run crossings; status=$$?; $(PY) -m tools.batch table crossings; \
+	$(PY) -m tools.wire_table --crossings doc/wire_loads_base.csv build/batch/crossings > build/batch/crossings/margins.md; \
+	exit $$status
 
 # the loop's tolerances: a tight run over the first 60 ns, every transistor run at 1 ps and reltol 1e-4
 tolerance: $(PY)

@@ -38,3 +38,21 @@ def test_table_pairs_the_figures_and_marks_a_cell_not_run(tmp_path):
 def test_a_set_without_its_record_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         wire_table.read_wire([tmp_path])
+
+
+def test_crossing_table_sets_each_run_beside_its_corner(tmp_path):
+    base = tmp_path / "base.csv"
+    base.write_text("row,corner,value,run\npump_match,ss,0.97,B\n")
+    folder = tmp_path / "crossings"
+    (folder / "pump_ss_cold/spec").mkdir(parents=True)
+    (folder / "pump_ss_cold/spec/values.csv").write_text(
+        "row,where,value,unit,netlist\npump_match,ss temp=-40,-6.5,%,schematic\npump_mismatch,ss temp=-40,,%,\n")
+    (folder / "runs.json").write_text(json.dumps({
+        "pump_ss_cold": {"corner": "ss", "at": ["temp=-40"], "commit": "abc", "exit": 1},
+        "ring_ss_cold": {"corner": "ss", "at": ["temp=-40"], "commit": "abc", "exit": 1}}))
+    rows = [{"name": "pump_match", "min": -5, "max": 5, "unit": "%"}, {"name": "pump_mismatch", "max": 3}]
+    text = wire_table.crossing_table(wire_table.read_base(base), wire_table.read_runs([folder]), rows)
+    lines = text.splitlines()
+    assert lines[2] == "| pump_ss_cold | ss temp=-40 | abc | `pump_match` | -5 to 5 % | -6.5 | -1.5 | 0.97 | 4.03 |"
+    assert lines[3] == "| ring_ss_cold | ss temp=-40 | abc | (no figures) | | | | | |"
+    assert len(lines) == 4

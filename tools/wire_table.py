@@ -1,11 +1,14 @@
 """Every row's figure and margin at the corner's wire load and at twice it, as Markdown.
 
     python -m tools.wire_table BASE.csv WIRE_FOLDER ... > table.md
+    python -m tools.wire_table --crossings BASE.csv CROSSING_FOLDER ... > table.md
 
 BASE.csv holds the figures at 0.15 fF (row, corner, value, run). Each WIRE_FOLDER is a set of
 tools.batch with the wire load at 0.3 fF (build/batch/wireloads); a later folder's figure of a
 row and corner replaces an earlier one's. The limits are those of the sign-off configuration.
-The margin is the figure's distance inside its nearest bound, negative outside it.
+The margin is the figure's distance inside its nearest bound, negative outside it. With
+--crossings the folders are sets of crossing runs, and each run's figures stand beside the
+figures of its corner at 0.15 fF.
 """
 
 import csv
@@ -90,11 +93,49 @@ def table(base, wire, spec_rows):
     return "\n".join(lines) + "\n"
 
 
+def read_runs(folders):
+    """Each run's figures: (run name, its settings, commit) -> {row: value}."""
+    found = {}
+    for folder in map(Path, folders):
+        record = json.loads((folder / "runs.json").read_text())
+        for run, result in record.items():
+            values = folder / run / "spec/values.csv"
+            figures = {}
+            if values.exists():
+                figures = {line["row"]: float(line["value"]) for line in csv.DictReader(values.open())
+                           if line["value"] != ""}
+            found[(run, result["corner"], " ".join(result["at"]), result.get("commit", "?"))] = figures
+    return found
+
+
+def crossing_table(base, runs, spec_rows):
+    lines = ["| Run | Settings | Commit | Row | Limit | Figure | Margin | At the corner, 0.15 fF | Its margin |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for (run, corner, at, tree), figures in runs.items():
+        if not figures:
+            lines.append(f"| {run} | {corner} {at} | {tree} | (no figures) | | | | | |")
+        for row in spec_rows:
+            if row["name"] not in figures:
+                continue
+            value, low = figures[row["name"]], base.get((row["name"], corner))
+            cells = [run, f"{corner} {at}", tree, f"`{row['name']}`",
+                     limit_text(row) + (f" {row['unit']}" if row.get("unit") else ""),
+                     f"{value:.4g}", f"{margin(row, value):.4g}"]
+            cells += [f"{low[0]:.4g}", f"{margin(row, low[0]):.4g}"] if low else ["not run", ""]
+            lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    crossings = bool(argv) and argv[0] == "--crossings"
+    argv = argv[1:] if crossings else argv
     if len(argv) < 2:
         raise SystemExit(__doc__)
-    sys.stdout.write(table(read_base(argv[0]), read_wire(argv[1:]), rows()))
+    if crossings:
+        sys.stdout.write(crossing_table(read_base(argv[0]), read_runs(argv[1:]), rows()))
+    else:
+        sys.stdout.write(table(read_base(argv[0]), read_wire(argv[1:]), rows()))
 
 
 if __name__ == "__main__":
