@@ -70,7 +70,8 @@ def read_wire(folders):
                 if line["value"] == "":
                     continue
                 corner = line["where"].split()[0]
-                figures[(line["row"], corner)] = (float(line["value"]), f"{run}, {result.get('commit', '?')}")
+                label = f"{run}, {result['commit']}" if "commit" in result else run
+                figures[(line["row"], corner)] = (float(line["value"]), label)
     return figures
 
 
