@@ -2,7 +2,7 @@ PYTHON_VENV := build/venv
 PY := $(PYTHON_VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv loop settle cycles pfdcp settle-corners wireloads crossings tolerance unit signoff test clean
+.PHONY: all venv loop settle cycles pfdcp pfdcp-corners settle-corners wireloads crossings tolerance unit signoff test clean
 
 all: loop
 
@@ -28,6 +28,10 @@ cycles: $(PY)
 # static phase error with mismatch at one corner, outside the sign-off until CI has room for it
 pfdcp: $(PY)
 	$(PY) -m benches.pfdcp --corner $(CORNER)
+
+# the same at every corner through signoff sim, into build/batch/pfdcp/
+pfdcp-corners: $(PY)
+	$(PY) -m tools.batch run pfdcp; status=$$?; $(PY) -m tools.batch table pfdcp; exit $$status
 
 # settling runs at ss and ff, each through signoff sim into build/batch/settle/
 settle-corners: $(PY)

@@ -34,6 +34,12 @@ def test_command_names_the_bench_config_corner_and_settings(tmp_path):
     assert batch.Run("m", "model", "tt").command(tmp_path)[2] == batch.MAIN
 
 
+def test_pfdcp_set_runs_the_bench_at_every_corner_through_the_outside_configuration(tmp_path):
+    runs = batch.runs("pfdcp")
+    assert [r.corner for r in runs] == ["tt", "ss", "ff"] and all(r.at == () for r in runs)
+    assert runs[0].command(tmp_path)[2] == batch.OUTSIDE
+
+
 def test_unknown_set_fails():
     with pytest.raises(SystemExit):
         batch.runs("nokit")

@@ -56,3 +56,15 @@ def test_crossing_table_sets_each_run_beside_its_corner(tmp_path):
     assert lines[2] == "| pump_ss_cold | ss temp=-40 | abc | `pump_match` | -5 to 5 % | -6.5 | -1.5 | 0.97 | 4.03 |"
     assert lines[3] == "| ring_ss_cold | ss temp=-40 | abc | (no figures) | | | | | |"
     assert len(lines) == 4
+
+
+def test_a_later_crossing_run_replaces_an_earlier_one_of_its_name(tmp_path):
+    for name, value in (("old", "1.0"), ("new", "2.0")):
+        folder = tmp_path / name
+        (folder / "blocks_ss_cold/spec").mkdir(parents=True)
+        (folder / "blocks_ss_cold/spec/values.csv").write_text(
+            f"row,where,value,unit,netlist\npfd_reset_pulse,ss temp=-40,{value},ps,schematic\n")
+        (folder / "runs.json").write_text(json.dumps(
+            {"blocks_ss_cold": {"corner": "ss", "at": ["temp=-40"], "commit": name}}))
+    runs = wire_table.read_runs([tmp_path / "old", tmp_path / "new"])
+    assert list(runs.values()) == [{"pfd_reset_pulse": 2.0}] and list(runs)[0][3] == "new"

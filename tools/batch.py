@@ -73,7 +73,9 @@ def runs(name):
                         for bench in ("ring", "blocks", "pump") for case, (corner, at) in CROSSINGS.items()]
     if name == "settle":
         return [Run(f"settle_{c}", "settle", c) for c in ("ss", "ff")]
-    raise SystemExit(f"no set named {name}; the sets are wireloads, crossings and settle")
+    if name == "pfdcp":
+        return [Run(f"pfdcp_{c}", "pfdcp", c) for c in CORNERS]
+    raise SystemExit(f"no set named {name}; the sets are wireloads, crossings, settle and pfdcp")
 
 
 def commit():

@@ -95,7 +95,8 @@ def table(base, wire, spec_rows):
 
 
 def read_runs(folders):
-    """Each run's figures: (run name, its settings, commit) -> {row: value}."""
+    """Each run's figures: (run name, its settings, commit) -> {row: value}; a run of a later
+    folder replaces an earlier run of the same name."""
     found = {}
     for folder in map(Path, folders):
         record = json.loads((folder / "runs.json").read_text())
@@ -105,6 +106,8 @@ def read_runs(folders):
             if values.exists():
                 figures = {line["row"]: float(line["value"]) for line in csv.DictReader(values.open())
                            if line["value"] != ""}
+            for key in [key for key in found if key[0] == run]:
+                del found[key]
             found[(run, result["corner"], " ".join(result["at"]), result.get("commit", "?"))] = figures
     return found
 

@@ -172,6 +172,28 @@ gave no figure at ff in a CI run. A second rshunt on the same .option line did n
 Fix: the detector deck takes the pump benches' 10 GOhm, and runs at tt, ss and ff with the reset
 pulse within 0.1 ps of its earlier value at tt and ff.
 
+**Reset pulse over its row with the wire loads doubled.** With 0.3 fF on every local net
+(`make wireloads`, commit 052d10e) the reset pulse read 63.4, 85.5 and 49.2 ps at tt, ss and ff,
+against 30 to 70 ps, from 48.7, 64.4 and 38.8 ps at 0.15 fF. Cause: the reset path was the
+flip-flop, an AOI21xp33 and four INVxp33, the smallest cells, and every inner net takes the wire
+load, so the pulse grew by 30% at every corner; over the corners and both loads it spanned 38.8
+to 85.5 ps, wider than the window. Attempts, each the detector bench's reset pulse at the three
+corners and both loads (a development run of `bench_pfd` on the standalone netlists, which gave
+the sign-off's six figures for the former detector to 0.01 ps):
+
+| Reset path | tt 0.15, 0.3 fF | ss 0.15, 0.3 fF | ff 0.15, 0.3 fF |
+|---|---|---|---|
+| AOI21xp33, four INVxp33 (former) | 48.7, 63.4 | 64.4, 85.5 | 38.8, 49.2 |
+| AOI21x1, four INVx1 | 37.7, 45.5 | 50.0, 61.1 | 30.2, 35.5 |
+| AOI21x1, two INVxp67, two INVx1 | 38.6, 47.1 | 51.3, 63.4 | 30.8, 36.7 |
+| AOI21x1, six INVx1 | 43.4, 52.5 | 57.4, 70.5 | 34.8, 41.1 |
+| AOI21x1, INVxp33, three INVx1 | 41.0, 50.0 | 54.7, 67.7 | 32.6, 38.9 |
+
+With x1 cells the doubled load adds 5 to 13 ps in place of 10 to 21. Every delay added to them
+grows 2.6 times more at ss with doubled loads than at ff, so the margins at the two ends cannot
+both exceed about 2.5 ps. Fix: the last row, 2.6 ps inside the bound at ff
+and 2.3 ps at ss with doubled loads. The dead zone stays 0 ps in every case.
+
 **Reset pulse too long.** Clearing the flip-flops through RESETN behind a delay chain gave 86 ps,
 and 61 ps even with one inverter, because reset to QN alone takes about 41 ps in this cell. Fix: D
 is tied low and the state is cleared through SETN, so QN is the state, and one AOI21 gives 50 ps.
