@@ -318,6 +318,13 @@ ground), after which dynamic gmin stepping converges and the transient runs at f
 deck, which carries the EBRM as a load, still failed source stepping with that option alone, and
 converges with the KLU solver as well.
 
+**No operating point at ff with the new detector as FB's load.** After the detector's reset path
+took x1 cells (Phase detector, reset pulse with doubled wire loads), the EBRM deck at ff stopped
+at its first time point with NaN from the bench's clock inverter on (`signoff sim` of the blocks
+bench at ff, commit 4f4e354, at 0.15 and 0.3 fF alike). With the KLU solver it still failed;
+with rshunt 10 GOhm, the detector deck's value, the deck ran. Fix: rshunt=1e10 in the EBRM
+decks.
+
 **Time step collapsed at 5 ps and more** where the bench's PWL clock edges enter its inverters.
 The bench keeps a 2 ps maximum step.
 
