@@ -48,7 +48,7 @@ this project's own, in `signoff/dawrim.toml`.
 | `preset_taps` (mV), project | -4.07 | +4.35 | -3.99 | within 10 | B | transistors |
 | `preset_leakage` (nA), project | 0.70 | 2.90 | 1.05 | at most 10 | B | transistors |
 | `clkout_duty`, error at 4.8 GHz into 50 fF (%), project | -1.24 | -2.19 | -0.77 | within 5 | B | transistors |
-| `static_phase_error`, worst over 32 mismatch seeds (ps) | 13.4 | 18.9 | 12.7 | at most 100 | P | transistors |
+| `static_phase_error`, worst over 32 mismatch seeds (ps) | 14.9 | 19.3 | 12.1 | at most 100 | P | transistors |
 | `bandwidth_low` (MHz) | 2.71 | 3.01 | 2.34 | at least 2 | M | model |
 | `bandwidth_high` (MHz) | 3.56 | 3.94 | 3.04 | at most 4 | M | model |
 | `peaking` (dB) | 0.73 | 0.59 | 1.08 | at most 1.5 | M | model |
@@ -72,10 +72,12 @@ Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e122
 the `blocks` bench on commit 3829baa (its pump group is now the `pump` bench, the same code, whose
 `signoff sim` at tt on commit 1669a5f gave the same five figures), M for the `model` bench on commit b5ed625, and L for the
 `logic` bench on commit ca31cf1, J the same for the `model` bench at tt on commit eff8eef, with
-the tree differing from it only in `doc/failures.md`, P `signoff sim signoff/dawrim.toml pfdcp
---corner CORNER` on commit 8c54259, S the same for the `settle` bench at tt on commit 366b753 and at ss and ff
+the tree differing from it only in `doc/failures.md`, P `make pfdcp-corners` (`signoff sim
+signoff/outside_ci.toml pfdcp --corner CORNER`) on commit 4f4e354, S the same for the `settle` bench at tt on commit 366b753 and at ss and ff
 through `make settle-corners` (Settling bench), and F the
-same for the `loop` bench at ff on commit 716c0c4. Y is the cycles bench (Cycles bench). C is the
+same for the `loop` bench at ff on commit 716c0c4. Y is the cycles bench (Cycles bench). S, Y, J and F ran with the former detector, whose
+reset path of the smallest cells gave a pulse 7 to 10 ps longer (Doubled wire loads); they have
+not been repeated on the present one (commit 4f4e354). C is the
 CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 01517ba), which repeated
 the R, B, M and L figures exactly. In CI the loop bench at ff stops after its start run (Loop
 bench), and the pfdcp, settle and cycles benches are not in the sign-off yet.
@@ -659,8 +661,11 @@ after them; the current at the operating point over a whole reference period is 
 `static_error_ps` is the largest magnitude over seeds, levels and codes, and
 `static_error_signed_ps` the same error with its sign.
 
-Results of `signoff sim signoff/dawrim.toml pfdcp --corner CORNER` on commit 8c54259, one corner
-at a time on two workers (schematic, transistors):
+With the present detector, whose reset path has x1 cells (failure notes, Phase detector), `make
+pfdcp-corners` on commit 4f4e354 (`signoff sim signoff/outside_ci.toml pfdcp`, schematic,
+transistors) gave `static_error_ps` 14.9, 19.3 and 12.1 ps at tt, ss and ff, FB leading, worst at
+seed 3032 and code 0 (0.2 V at tt and ss, 0.35 V at ff), in 436, 382 and 697 CPU seconds. The
+table below is of the former detector, on commit 8c54259, one corner at a time on two workers:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -698,6 +703,22 @@ LOAD. The logic must therefore keep this protocol, in REF cycles:
 | Cold start | LOAD high with the word steady while RSTB is low and for two cycles after the release |
 | Word change | S and R change only while LOAD is low, at least two cycles after it fell |
 | Load | LOAD rises one cycle after the word has settled and stays high for two cycles |
+
+## Doubled wire loads
+
+Nothing analog is drawn on this kit, so the wire load on every local net stands in for layout.
+`make wireloads` runs every bench at every corner at 0.3 fF, twice the sign-off's 0.15 fF, and the
+loop bench at tt; `doc/wire_loads.md` gives every row's figure and margin at both loads, names
+the runs and says which margins shrink and why. Every row holds at 0.3 fF. The one that failed at
+first, `pfd_reset_pulse` at ss (85.5 ps against 70 on commit 052d10e), led to the detector's
+present reset path of x1 cells, which reads 67.7 ps there (failure notes, Phase detector).
+
+## Crossings
+
+`make crossings` runs each block's shortest bench beyond the corners: the slow process at -40 C,
+the fast process at 125 C and 0.665 V, and the passives spread 20% against the process either
+way, with the model bench for the filter there. `doc/crossings.md` gives the runs and every
+figure with its margin beside the corner's own.
 
 ## Limitations
 
