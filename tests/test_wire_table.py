@@ -27,7 +27,7 @@ def test_table_pairs_the_figures_and_marks_a_cell_not_run(tmp_path):
     wire = tmp_path / "set"
     (wire / "ring_tt/spec").mkdir(parents=True)
     (wire / "ring_tt/spec/values.csv").write_text("row,where,value,unit,netlist\nring_low,tt cwire=3e-16,2.1,GHz,schematic\n")
-    (wire / "runs.json").write_text(json.dumps({"ring_tt": {"commit": "abc", "exit": 0}}))
+    (wire / "runs.json").write_text(json.dumps({"ring_tt": {"commit": "abc", "exit": 0, "corner": "tt", "at": ["cwire=0.3e-15"]}}))
     rows = [{"name": "ring_low", "max": 2.4, "unit": "GHz"}]
     lines = wire_table.table(wire_table.read_base(base), wire_table.read_wire([wire]), rows).splitlines()
     assert lines[2] == "| `ring_low` | at most 2.4 GHz | tt | 2 | R | 2.1 | ring_tt, abc | 0.4 | 0.3 | -0.1 |"

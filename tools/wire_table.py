@@ -60,18 +60,9 @@ def read_base(path):
 def read_wire(folders):
     """(row, corner) -> (value, run name and commit) from the sets' runs."""
     figures = {}
-    for folder in map(Path, folders):
-        record = json.loads((folder / "runs.json").read_text())
-        for run, result in record.items():
-            values = folder / run / "spec/values.csv"
-            if not values.exists():
-                continue
-            for line in csv.DictReader(values.open()):
-                if line["value"] == "":
-                    continue
-                corner = line["where"].split()[0]
-                label = f"{run}, {result['commit']}" if "commit" in result else run
-                figures[(line["row"], corner)] = (float(line["value"]), label)
+    for (run, corner, _, tree), values in read_runs(folders).items():
+        label = f"{run}, {tree}" if tree else run
+        figures.update({(row, corner): (value, label) for row, value in values.items()})
     return figures
 
 
@@ -108,7 +99,7 @@ def read_runs(folders):
                            if line["value"] != ""}
             for key in [key for key in found if key[0] == run]:
                 del found[key]
-            found[(run, result["corner"], " ".join(result["at"]), result.get("commit", "?"))] = figures
+            found[(run, result["corner"], " ".join(result["at"]), result.get("commit", ""))] = figures
     return found
 
 
@@ -116,6 +107,7 @@ def crossing_table(base, runs, spec_rows):
     lines = ["| Run | Settings | Commit | Row | Limit | Figure | Margin | At the corner, 0.15 fF | Its margin |",
              "|---|---|---|---|---|---|---|---|---|"]
     for (run, corner, at, tree), figures in runs.items():
+        tree = tree or "not recorded"
         if not figures:
             lines.append(f"| {run} | {corner} {at} | {tree} | (no figures) | | | | | |")
         for row in spec_rows:

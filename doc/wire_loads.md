@@ -30,9 +30,9 @@ Five runs of commit 052d10e exited 1. `blocks_ss` missed `pfd_reset_pulse` (belo
 the benches print nothing for them. `power` is such a row of the cycles bench, whose runs exited 0.
 
 The 0.15 fF column names the runs of the README's results table, entered in
-`doc/wire_loads_base.csv`: R the ring bench (commit e1220f6), B the blocks bench (commit 3829baa;
-the pump rows come from its pump group, now the pump bench), C2 the CI run of commit CI_COMMIT for
-the detector's rows, M the model bench (commit b5ed625), J the model bench at tt with the jitter
+`doc/wire_loads_base.csv`: R the ring bench (commit e1220f6), B the blocks bench's pump group
+(commit 3829baa; now the pump bench), B2 the blocks bench on the present detector (`signoff sim
+signoff/dawrim.toml blocks` on commit 8fd7d1b), M the model bench (commit b5ed625), J the model bench at tt with the jitter
 estimate (commit eff8eef), C the CI run of commit 01517ba, F the loop bench at ff (commit
 716c0c4), P the pfdcp bench on the present detector (commit 4f4e354), S the settle bench (tt on
 commit 366b753, ss on 1669a5f, ff on 94544a4), Y the cycles bench at tt and ss (commit 6c4ff04)
