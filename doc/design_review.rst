@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before design work by reading and arithmetic, and the findings DR-1 to DR-13
 changed it. A second reading of the plan added R-1 to R-3. The first closed loop on transistors was
 then reviewed with its benches and runs (LR-1 to LR-10), and the revised plan once more (P-1 to P-5).
+The runs with doubled wire loads, which stand in for layout, added W-1.
 Each row names the failing case, its severity, the fix, and the test or run that covers it. "Not
 built yet" means the part that carries the fix comes later, and the row stays in ``signoff/pending``
 until then.
@@ -245,3 +246,11 @@ until then.
      - Budget corrected, the ring allowed 2.4 ps.
      - Model bench ``rj_ps`` at tt with each source's share (``rj_ring_ps``, ``rj_pump_ps``,
        ``rj_r1_ps``, ``rj_r3_ps``, ``rj_detector_ps``); ``tests/test_jitter.py``.
+   * - W-1
+     - With the wire loads doubled to 0.3 fF the detector's reset pulse read 85.5 ps at ss against 30
+       to 70, because its reset path of the kit's smallest cells grew 30% with the load; over the
+       corners and both loads it spanned 38.8 to 85.5 ps.
+     - medium
+     - An AOI21x1, one INVxp33 and three INVx1: 32.6 to 67.7 ps over the corners and both loads.
+     - Blocks bench row ``pfd_reset_pulse`` at every corner; ``make wireloads`` (``doc/wire_loads.md``)
+       and ``make crossings`` (``doc/crossings.md``).
