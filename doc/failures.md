@@ -191,8 +191,10 @@ the sign-off's six figures for the former detector to 0.01 ps):
 
 With x1 cells the doubled load adds 5 to 13 ps in place of 10 to 21. Every delay added to them
 grows 2.6 times more at ss with doubled loads than at ff, so the margins at the two ends cannot
-both exceed about 2.5 ps. Fix: the last row, 2.6 ps inside the bound at ff
-and 2.3 ps at ss with doubled loads. The dead zone stays 0 ps in every case.
+both exceed about 2.5 ps. Fix: the last row (commit 4f4e354), 2.6 ps inside the bound at ff
+and 2.3 ps at ss with doubled loads; `signoff sim` of the blocks bench then read 41.0, 54.7 and
+32.6 ps at 0.15 fF (commit 8fd7d1b) and 50.0, 67.7 and 38.9 ps at 0.3 fF (`make wireloads` runs
+of commits 4f4e354 and 8fd7d1b). The dead zone stays 0 ps in every case.
 
 **Reset pulse too long.** Clearing the flip-flops through RESETN behind a delay chain gave 86 ps,
 and 61 ps even with one inverter, because reset to QN alone takes about 41 ps in this cell. Fix: D
