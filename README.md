@@ -609,18 +609,19 @@ in the control logic's reference (`doc/logic.md`, Verification).
 
 ### Planted faults
 
-Two `[[fault]]` entries in `signoff/dawrim.toml` apply a patch from `tests/faults/` to a copy of the
-project, and the sign-off runs the named row on the copy at every corner it holds. Figures of these
-two are from the CI run of commit 01517ba, where both faults were caught. The third patch,
-`pump_replica_narrow`, was run once, on a copy of commit 8c54259 with the patch applied, by `signoff sim
-signoff/dawrim.toml pfdcp --corner ff`, the corner with the shortest reset pulse and so the least
-error for a given mismatch of the currents. It is not yet a `[[fault]]`, because its reruns would
-take CI past its time (CI time).
+Three `[[fault]]` entries in `signoff/dawrim.toml` apply a patch from `tests/faults/` to a copy of
+the project, and the sign-off runs the named row on the copy at every corner it holds: one in the
+logic, one in a circuit that moves a row of the model, and one in a circuit that a short bench
+catches. FIGURES_OF_FAULTS The patch `pump_replica_narrow` was run once, on a copy of commit
+8c54259 with the patch applied, by `signoff sim signoff/dawrim.toml pfdcp --corner ff`, the corner
+with the shortest reset pulse and so the least error for a given mismatch of the currents; it is
+not a `[[fault]]`, because the pfdcp bench is not in the sign-off (CI time).
 
 | Fault | Slip | Row | With the patch | Clean |
 |---|---|---|---|---|
 | `lock_window_wide` | The lock detector accepts a reading two counts off | `logic_bench` | 3 failed checks | 0 |
 | `filter_r1_low` | R1 of the filter a decade low | `bandwidth_low` | 0.94, 0.79, 1.11 MHz at tt, ss, ff (peaking 11.7 to 13.8 dB) | 2.71, 3.01, 2.34 MHz |
+| `pump_down_resistor` | The down sink given the source resistor of the replica sink, twice its width | `pump_match` | FAULT_PUMP_FIGURES | 0.51, 0.97, 0.51% |
 | `pump_replica_narrow` | The up source's replica stack at 18 fins for 108, in the generator and its netlist, so the up current is about six times the down current | `static_phase_error` | 416.9 ps at ff (FB leading), nominal -381.2 ps | 12.7 ps |
 
 The C2 that was first planned for the circuit fault does not fail the spur row (failure notes,
@@ -709,9 +710,11 @@ LOAD. The logic must therefore keep this protocol, in REF cycles:
 Nothing analog is drawn on this kit, so the wire load on every local net stands in for layout.
 `make wireloads` runs every bench at every corner at 0.3 fF, twice the sign-off's 0.15 fF, and the
 loop bench at tt; `doc/wire_loads.md` gives every row's figure and margin at both loads, names
-the runs and says which margins shrink and why. Every row holds at 0.3 fF. The one that failed at
-first, `pfd_reset_pulse` at ss (85.5 ps against 70 on commit 052d10e), led to the detector's
-present reset path of x1 cells, which reads 67.7 ps there (failure notes, Phase detector).
+the runs and says which margins shrink and why. The one row that failed, `pfd_reset_pulse` at ss
+(85.5 ps against 70 on commit 052d10e), led to the detector's present reset path of x1 cells,
+which reads 67.7 ps there (failure notes, Phase detector). Every row then held at 0.3 fF: the
+blocks and pfdcp benches on the present detector, the model, loop, settle and cycles benches in
+the runs of commit 052d10e with the former one.
 
 ## Crossings
 
