@@ -61,8 +61,12 @@ tolerance: $(PY)
 unit: $(PY)
 	$(PY) -m pytest -q tests
 
+# The sign-off gives each planted fault an equal share of its cores for the fault's reruns: with
+# three faults on eight cores the model fault had two, and its third corner ran after the first two
+# (24.5 minutes of faults in the CI run of commit f0714e4). One core more than the machine has
+# gives it three, and lets all three loop runs start at once.
 signoff: $(PY)
-	signoff run signoff/dawrim.toml
+	signoff run -j $$(( $$(nproc) + 1 )) signoff/dawrim.toml
 
 test: unit logic-lint logic-yosys signoff
 

@@ -30,56 +30,53 @@ this project's own, in `signoff/dawrim.toml`.
 
 | Row | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| `ring_low`, slowest band at 0.2 V (GHz) | 2.045 | 1.696 | 2.331 | at most 2.4 | R | transistors |
-| `ring_high`, fastest band at 0.5 V (GHz) | 6.064 | 4.901 | 7.145 | at least 4.8 | R | transistors |
-| `ring_overlap` (%) | 7.26 | 7.22 | 7.05 | at least 3 | R | transistors |
-| `ring_steps`, largest step (%), project | 3.91 | 3.85 | 3.98 | at most 6 | R | transistors |
-| `ring_fine_range`, smallest (%), project | 11.34 | 11.24 | 11.24 | at least 10.5 | R | transistors |
-| `ring_start`, failed starts, project | 0 | 0 | 0 | 0 | R | transistors |
-| `ring_drift` (%), project | +0.0014 | -0.0044 | -0.0032 | within 0.05 | R | transistors |
-| `ebrm_against_rtl`, cycle errors, project | 0 | 0 | 0 | 0 | B | transistors against RTL |
-| `ebrm_pulse`, narrowest FB pulse (ps), project | 181.1 | 182.4 | 180.3 | at least 120 | B | transistors |
-| `pfd_reset_pulse` (ps), project | 48.7 | 64.4 | 38.8 | 30 to 70 | B | transistors |
-| `pfd_dead_zone` (ps), project | 0 | 0 | 0 | at most 2 | B | transistors |
-| `tspc_speed`, margin above the fastest band (%), project | 50 | 50 | 50 | at least 10 | B | transistors |
-| `pump_match`, up against down (%), project | 0.51 | 0.97 | 0.51 | within 5 | B | transistors |
-| `pump_tracking`, I_CP R1 at code 8 (%), project | -1.08 | +1.78 | -1.89 | within 5 | B | transistors |
-| `pump_mismatch`, sigma over 32 seeds (%), project | 1.99 | | | at most 3, tt | B | transistors |
-| `preset_taps` (mV), project | -4.07 | +4.35 | -3.99 | within 10 | B | transistors |
-| `preset_leakage` (nA), project | 0.70 | 2.90 | 1.05 | at most 10 | B | transistors |
-| `clkout_duty`, error at 4.8 GHz into 50 fF (%), project | -1.24 | -2.19 | -0.77 | within 5 | B | transistors |
+| `ring_low`, slowest band at 0.2 V (GHz) | 2.045 | 1.696 | 2.331 | at most 2.4 | C | transistors |
+| `ring_high`, fastest band at 0.5 V (GHz) | 6.064 | 4.901 | 7.145 | at least 4.8 | C | transistors |
+| `ring_overlap` (%) | 7.26 | 7.22 | 7.05 | at least 3 | C | transistors |
+| `ring_steps`, largest step (%), project | 3.91 | 3.85 | 3.98 | at most 6 | C | transistors |
+| `ring_fine_range`, smallest (%), project | 11.34 | 11.24 | 11.24 | at least 10.5 | C | transistors |
+| `ring_start`, failed starts, project | 0 | 0 | 0 | 0 | C | transistors |
+| `ring_drift` (%), project | +0.0014 | -0.0044 | -0.0032 | within 0.05 | C | transistors |
+| `ebrm_against_rtl`, cycle errors, project | 0 | 0 | 0 | 0 | C | transistors against RTL |
+| `ebrm_pulse`, narrowest FB pulse (ps), project | 181.1 | 182.4 | 180.3 | at least 120 | C | transistors |
+| `pfd_reset_pulse` (ps), project | 41.0 | 54.7 | 32.6 | 30 to 70 | C | transistors |
+| `pfd_dead_zone` (ps), project | 0 | 0 | 0 | at most 2 | C | transistors |
+| `tspc_speed`, margin above the fastest band (%), project | 50 | 50 | 50 | at least 10 | C | transistors |
+| `pump_match`, up against down (%), project | 0.51 | 0.97 | 0.51 | within 5 | C | transistors |
+| `pump_tracking`, I_CP R1 at code 8 (%), project | -1.08 | +1.78 | -1.89 | within 5 | C | transistors |
+| `pump_mismatch`, sigma over 32 seeds (%), project | 1.99 | | | at most 3, tt | C | transistors |
+| `preset_taps` (mV), project | -4.07 | +4.35 | -3.99 | within 10 | C | transistors |
+| `preset_leakage` (nA), project | 0.70 | 2.90 | 1.05 | at most 10 | C | transistors |
+| `clkout_duty`, error at 4.8 GHz into 50 fF (%), project | -1.24 | -2.19 | -0.77 | within 5 | C | transistors |
 | `static_phase_error`, worst over 32 mismatch seeds (ps) | 14.9 | 19.3 | 12.1 | at most 100 | P | transistors |
-| `bandwidth_low` (MHz) | 2.71 | 3.01 | 2.34 | at least 2 | M | model |
-| `bandwidth_high` (MHz) | 3.56 | 3.94 | 3.04 | at most 4 | M | model |
-| `peaking` (dB) | 0.73 | 0.59 | 1.08 | at most 1.5 | M | model |
-| `relock_band` (us) | 1.03 | 0.92 | 1.10 | at most 2 | M | model |
-| `relock_range` (us) | 2.43 | 2.83 | 3.45 | at most 6 | M | model |
-| `fractional_spur` (dBc) | -48.6 | -54.0 | -42.8 | at most -30 | M | model |
-| `model_assertions`, project | 0 | 0 | 0 | 0 | M | model |
-| `jitter` and `jitter_stretch`, random jitter at 4.8 GHz (ps) | 2.05 | | | at most 5, stretch 4, tt | J | estimate from transistor-level sensitivities and .noise |
-| `logic_bench`, failures | 0 | | | 0 | L | RTL around the model |
-| `logic_reset`, unknown outputs | 0 | | | 0 | L | RTL in Icarus |
-| `lock_typical` and `lock_corners`, frequency error (%) | -0.055 | -0.052 | -0.042 | within 0.1 | C, F at ff | transistors |
-| `lock_typical_phase` and `lock_corners_phase` (ps) | 33.1 | 39.0 | 34.9 | at most 50 | C, F at ff | transistors |
-| `model_agreement` (%) | 2.0 | 1.76 | 2.97 | at most 20 | C, F at ff | model against transistors |
+| `bandwidth_low` (MHz) | 2.71 | 3.01 | 2.34 | at least 2 | C | model |
+| `bandwidth_high` (MHz) | 3.56 | 3.94 | 3.04 | at most 4 | C | model |
+| `peaking` (dB) | 0.73 | 0.59 | 1.08 | at most 1.5 | C | model |
+| `relock_band` (us) | 1.03 | 0.92 | 1.10 | at most 2 | C | model |
+| `relock_range` (us) | 2.43 | 2.83 | 3.45 | at most 6 | C | model |
+| `fractional_spur` (dBc) | -48.6 | -54.0 | -42.8 | at most -30 | C | model |
+| `model_assertions`, project | 0 | 0 | 0 | 0 | C | model |
+| `jitter` and `jitter_stretch`, random jitter at 4.8 GHz (ps) | 2.05 | | | at most 5, stretch 4, tt | C | estimate from transistor-level sensitivities and .noise |
+| `logic_bench`, failures | 0 | | | 0 | C | RTL around the model |
+| `logic_reset`, unknown outputs | 0 | | | 0 | C | RTL in Icarus |
+| `lock_typical` and `lock_corners`, frequency error (%) | -0.056 | -0.053 | -0.042 | within 0.1 | C, F at ff | transistors |
+| `lock_typical_phase` and `lock_corners_phase` (ps) | 32.2 | 38.7 | 34.9 | at most 50 | C, F at ff | transistors |
+| `model_agreement` (%) | 1.74 | 2.01 | 2.97 | at most 20 | C, F at ff | model against transistors |
 | `cycles_count`, EBRM cycles against the RTL | 0 | 0 | 0 | 0 | Y | transistors against RTL |
 | `cycles_sign` | 1 | 1 | 1 | at least 1 | Y | transistors |
 | `power` at 4.8 GHz (mW) | 3.07 | | | at most 32, tt | Y | transistors |
 | `settle_frequency`, frequency error (%) | +0.0175 | -0.0299 | +0.0140 | within 0.1 | S | transistors (detector, pump, bias, filter), behavioural ring and dividers |
 | `settle_phase` (ps) | 24.4 | 41.9 | 19.7 | at most 50 | S | same |
 
-Runs: R is `signoff sim signoff/dawrim.toml ring --corner CORNER` on commit e1220f6, B the same for
-the `blocks` bench on commit 3829baa (its pump group is now the `pump` bench, the same code, whose
-`signoff sim` at tt on commit 1669a5f gave the same five figures), M for the `model` bench on commit b5ed625, and L for the
-`logic` bench on commit ca31cf1, J the same for the `model` bench at tt on commit eff8eef, with
-the tree differing from it only in `doc/failures.md`, P `make pfdcp-corners` (`signoff sim
-signoff/outside_ci.toml pfdcp --corner CORNER`) on commit 4f4e354, S the same for the `settle` bench at tt on commit 366b753 and at ss and ff
-through `make settle-corners` (Settling bench), and F the
-same for the `loop` bench at ff on commit 716c0c4. Y is the cycles bench (Cycles bench). S, Y, J and F ran with the former detector, whose
-reset path of the smallest cells gave a pulse 7 to 10 ps longer (Doubled wire loads); they have
-not been repeated on the present one (commit 4f4e354). C is the
-CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 01517ba), which repeated
-the R, B, M and L figures exactly. In CI the loop bench at ff stops after its start run (Loop
+Runs: C is the CI run recorded under CI time (`bash .ci/run` on a clean clone of commit f0714e4),
+whose figures equal those of the earlier `signoff sim` runs of the ring, model and logic benches
+and, but for the detector's rows, of the blocks bench. P is `make pfdcp-corners` (`signoff sim
+signoff/outside_ci.toml pfdcp --corner CORNER`) on commit 4f4e354, S the settle bench at tt on
+commit 366b753 (`signoff sim`, when it was in the configuration) and at ss and ff through `make
+settle-corners` (Settling bench), F the loop bench at ff on commit 716c0c4 (`signoff sim`), and Y
+the cycles bench (Cycles bench). S, Y and F ran with the former detector, whose reset path of the
+smallest cells gave a pulse 7 to 10 ps longer (Doubled wire loads); they have not been repeated on
+the present one (commit 4f4e354). In CI the loop bench at ff stops after its start run (Loop
 bench), and the pfdcp, settle and cycles benches are not in the sign-off yet.
 The rows of the specification that are not built yet stand in `signoff/pending`
 with their reasons, as does every figure not met. The ring's tuning curves at tt are
@@ -111,50 +108,48 @@ clock-pin loads of their flip-flops, and VCTRL comes through R3 and C3.
 
 ## CI time
 
-The last green CI run was `bash .ci/run` on a clean clone of commit 01517ba, with an empty HOME and
-`../shared` beside it, on eight cores: 67.9 minutes (4075 s), SIGNOFF OPEN, every item that failed
-on the pending list. The last full run, of commit 1d96961 with the jitter estimate in the model
-bench, took 64.5 minutes (3868 s) and ended SIGNOFF FAIL. The blocks bench at tt stopped when one
-of its ngspice runs started without the kit's models: the EBRM group runs two decks side by side
-in one folder, and each run rewrote `.spiceinit` while the other's ngspice read it. Every other
-item that failed was on the pending list. Commit 3dca6bb writes the file whole, by a rename, and
-only when it differs. With it, `signoff sim signoff/dawrim.toml blocks --corner tt` met every row
-of the blocks bench with the figures of the Results table, in 12.8 minutes and 1061 CPU seconds;
-no full CI run has been made of it.
+The last CI run was `bash .ci/run` on a clean clone of commit f0714e4, with an empty HOME and
+`../shared` beside it, on eight cores: 70.6 minutes (4233 s), exit 0, SIGNOFF OPEN, with every
+item that failed on the pending list and all three planted faults caught. The sign-off's spec
+stage took 2639 s and its fault stage 1471 s.
 
-The sign-off runs at most eight bench runs at a time, in the order of the rows they serve, so the
-loop bench at ff and the blocks bench start when the first runs end. The loop bench is the longest
-run, one ngspice run for most of its time, so the other benches run under `nice`. The ring bench
-finds its drift band first, by bisection at 0.35 V, and runs its 100 ns drift run beside its band
-sweep.
+The sign-off runs at most as many bench runs at a time as it has cores, in the order of the rows
+they serve, so the loop bench at ff, the blocks and the pump bench start when the first runs end.
+The loop bench is the longest run, one ngspice run for most of its time, so the other benches run
+under `nice`. The fault stage gives each planted fault an equal share of the cores: in that run
+the model fault had two of eight, and its ff rerun started when its ss rerun ended, 13.5 minutes
+in. `make test` therefore now runs `signoff run -j` with one core more than the machine has, which
+gives the model fault three; in a run of the fault stage alone at `-j 9` on commit f0714e4 all
+seven reruns started at once (stopped after 45 s). No whole CI run has been made with it.
 
 | Step | tt | ss | ff | CPU |
 |---|---|---|---|---|
-| Set-up and unit tests | 2.7 | | | 314 tests in 73 s |
-| Sign-off, benches side by side | | | | 2884 s wall |
-| `loop` | 40.2 | 37.1 | 7.6 (stopped) | 2628, 2423 s |
-| `model` (jitter estimate at tt) | 35.1 | 31.9 | 29.7 | 1989, 1868, 1751 s |
-| `ring` | 25.6 | 26.7 | 38.3 | 1342, 1379, 2488 s |
-| `blocks` | 10.1 (stopped) | 17.3 | 16.2 | 1214, 1214 s at ss and ff |
-| `logic` | 2.9 | | | 87 s |
-| Faults, side by side | | | | 858 s wall |
-| `model` with R1 a decade low | 14.2 | 12.8 | 11.5 | 1699, 1631, 1509 s |
-| `logic` with the wide lock window | 3.4 | | | 116 s |
+| Set-up and unit tests | about 2 | | | 335 tests in 64 s |
+| Sign-off, benches side by side | | | | 2639 s wall |
+| `loop` | 35.1 | 33.9 | 6.0 (stopped) | 2303, 2199 s |
+| `model` (jitter estimate at tt) | 32.0 | 30.2 | 28.4 | 1765, 1698, 1596 s |
+| `ring` | 25.0 | 25.6 | 36.3 | 1272, 1286, 2214 s |
+| `blocks` | 14.6 | 14.8 | 13.8 | 842, 897, 848 s |
+| `pump` | 4.9 | 3.7 | 3.0 | 336, 221, 262 s |
+| `logic` | 2.5 | | | 75 s |
+| Faults, side by side | | | | 1471 s wall |
+| `model` with R1 a decade low | 15.3 | 13.5 | 11.0, after ss | 1832, 1729, 1622 s |
+| `pump` with the down sink's resistor halved | 4.5 | 3.4 | 2.6, after ss | 351, 230, 273 s |
+| `logic` with the wide lock window | 2.7 | | | 102 s |
 
 Times are wall minutes of each bench run, from its start to its last line; CPU is what each bench
-printed (`cpu_s`, or the loop bench's sum of its parts). The run used 412 CPU minutes (user time of
-`.ci/run`), with the blocks bench at tt cut short; the green run of commit 01517ba used 451. On a
-machine with two cores the benches would queue, and CI would take about 3.8 hours.
+printed (`cpu_s`, or the loop bench's sum of its parts). On a machine with two cores the benches
+would queue, and CI would take about 3.8 hours.
 
 The settle, cycles and pfdcp benches are built but are not in the sign-off yet. Alone the settle bench
-took 27.5 minutes and 1623 CPU seconds at tt, one ngspice run for all but a few minutes (Settling
-bench), and the cycles bench 1350 to 1460 CPU seconds at tt and ss and 30 minutes at ff (Cycles
-bench). Added to the run above they would take CI past its 75 minutes, so their rows stand in
-`signoff/pending` with the figures of their own runs. The pfdcp bench takes 9 to 15 CPU minutes a
-corner, but the sign-off starts its runs, at most eight at a time, in the order of the rows they
-serve, and its row comes before the model and loop rows. In a CI run of commit b344b70 its three
-runs took slots ahead of the loop bench, the longest, which started at tt 14 minutes in and had not
-started at ss after 18, so that run was stopped on its way past 75 minutes.
+takes 27.5 to 49 minutes and 1623 to 2929 CPU seconds a corner, one ngspice run for all but a few
+minutes (Settling bench), and the cycles bench 1350 to 1780 CPU seconds a corner (Cycles bench).
+Added to the run above they would take CI past its 75 minutes, so their rows stand in
+`signoff/pending` with the figures of their own runs. The pfdcp bench takes 6 to 12 CPU minutes a
+corner, but the sign-off starts its runs in the order of the rows they serve, and its row comes
+before the model and loop rows. In a CI run of commit b344b70 its three runs took slots ahead of
+the loop bench, the longest, which started at tt 14 minutes in and had not started at ss after 18,
+so that run was stopped on its way past 75 minutes.
 
 ## Commands
 
@@ -252,28 +247,28 @@ read about 70 ps, and a 150 ns run would take past 45 minutes.
 
 ### Figures and CPU time
 
-Figures of the CI run of commit 01517ba at tt and ss (`bash .ci/run`, schematic netlists of every
+Figures of the CI run of commit f0714e4 at tt and ss (`bash .ci/run`, schematic netlists of every
 block, transistors, one ngspice thread a run, with every other bench of the sign-off on the same
-eight cores), and of a `signoff sim` run at ff (below):
+eight cores), and of a `signoff sim` run at ff on commit 716c0c4, with the former detector (below):
 
 | Corner | Band, trim | Rest voltage, gain under load | freq_error_pct | phase_error_ps | step_error_pct | Linear model from rest |
 |---|---|---|---|---|---|---|
-| tt | 27, 8 | 366.17 mV, 1.028 GHz/V (fit 1.070) | -0.055 | 33.1 | 2.0 | -0.052 %, 33.1 ps |
-| ss | 21, 8 | 364.00 mV, 1.046 GHz/V (fit 1.059) | -0.052 | 39.0 | 1.76 | -0.051 %, 36.8 ps |
+| tt | 27, 8 | 366.14 mV, 1.032 GHz/V (fit 1.070) | -0.056 | 32.2 | 1.74 | -0.052 %, 33.1 ps |
+| ss | 21, 8 | 364.01 mV, 1.046 GHz/V (fit 1.059) | -0.053 | 38.7 | 2.01 | -0.051 %, 36.8 ps |
 | ff | 31, 6 | 314.859 mV, 0.9360 GHz/V (fit 0.9593) | -0.042 | 34.9 | 2.97 | -0.041 %, 34.0 ps |
 
 | Part (CPU seconds) | tt | ss | ff, 2 ps |
 |---|---|---|---|
-| Fit, two runs at a time | 285 | 295 | 379 |
-| Start run, 9 ns | 200 | 192 | 320 |
-| Open-loop runs, 2 x 3.5 ns side by side | 196 | 204 | 246 |
-| Closed loop, 100 ns (with the model's build) | 2135 | 2109 | 2616 |
+| Fit, two runs at a time | 250 | 238 | 379 |
+| Start run, 9 ns | 165 | 149 | 320 |
+| Open-loop runs, 2 x 3.5 ns side by side | 145 | 133 | 246 |
+| Closed loop, 100 ns (with the model's build) | 1743 | 1679 | 2616 |
 | Model runs and judging | under 1 | under 1 | under 1 |
-| Wall time of the bench | 43.2 min | 42.8 min | 55.1 min |
+| Wall time of the bench | 35.1 min | 33.9 min | 55.1 min |
 
-The closed loop ran 33,661 time points at 16.1 points per CPU second in that run, against 20.5 when
-the bench ran with three other ngspice runs (`signoff sim` of commit b481328 at tt, 37.8 minutes
-for the bench, the same three figures). The bench's time-out in `signoff/dawrim.toml` is 70
+At tt the closed loop ran 33,664 time points at 19.9 points per CPU second in that run (16.1 in the
+CI run of commit 01517ba, 20.5 in a `signoff sim` of commit b481328 beside three other ngspice
+runs). The bench's time-out in `signoff/dawrim.toml` is 70
 minutes.
 
 The ff row is from `signoff sim signoff/dawrim.toml loop --corner ff` on commit 716c0c4, with the
@@ -612,7 +607,7 @@ in the control logic's reference (`doc/logic.md`, Verification).
 Three `[[fault]]` entries in `signoff/dawrim.toml` apply a patch from `tests/faults/` to a copy of
 the project, and the sign-off runs the named row on the copy at every corner it holds: one in the
 logic, one in a circuit that moves a row of the model, and one in a circuit that a short bench
-catches. FIGURES_OF_FAULTS The patch `pump_replica_narrow` was run once, on a copy of commit
+catches. Figures of these three are from the CI run of commit f0714e4, where all three were caught. The patch `pump_replica_narrow` was run once, on a copy of commit
 8c54259 with the patch applied, by `signoff sim signoff/dawrim.toml pfdcp --corner ff`, the corner
 with the shortest reset pulse and so the least error for a given mismatch of the currents; it is
 not a `[[fault]]`, because the pfdcp bench is not in the sign-off (CI time).
@@ -621,7 +616,7 @@ not a `[[fault]]`, because the pfdcp bench is not in the sign-off (CI time).
 |---|---|---|---|---|
 | `lock_window_wide` | The lock detector accepts a reading two counts off | `logic_bench` | 3 failed checks | 0 |
 | `filter_r1_low` | R1 of the filter a decade low | `bandwidth_low` | 0.94, 0.79, 1.11 MHz at tt, ss, ff (peaking 11.7 to 13.8 dB) | 2.71, 3.01, 2.34 MHz |
-| `pump_down_resistor` | The down sink given the source resistor of the replica sink, twice its width | `pump_match` | FAULT_PUMP_FIGURES | 0.51, 0.97, 0.51% |
+| `pump_down_resistor` | The down sink given the source resistor of the replica sink, twice its width | `pump_match` | -24.8, -23.0, -26.3% at tt, ss, ff | 0.51, 0.97, 0.51% |
 | `pump_replica_narrow` | The up source's replica stack at 18 fins for 108, in the generator and its netlist, so the up current is about six times the down current | `static_phase_error` | 416.9 ps at ff (FB leading), nominal -381.2 ps | 12.7 ps |
 
 The C2 that was first planned for the circuit fault does not fail the spur row (failure notes,
