@@ -662,3 +662,13 @@ the static phase error, settle and cycles benches run on their own (`make pfdcp`
 `signoff/pending` with the figures of their own runs. Most of CI's CPU goes to the ring's 32 bands, which the model bench
 fits at five control voltages and runs again in the filter fault's reruns, and the ring bench
 sweeps at two.
+
+**The fault stage doubled with a third planted fault.** In the CI run of commit f0714e4 the fault
+stage took 1471 s against 858 s in the run of commit 1d96961, and CI 70.6 minutes. The sign-off
+gives each fault an equal share of its cores: with three faults on eight cores the filter fault
+had two, so its model reruns at tt and ss ran first and the one at ff started when ss ended, 13.5
+minutes in; the pump fault's reruns took under 5 minutes each. Fix: `make test` runs `signoff run
+-j` with one core more than the machine has, which gives each fault three; a run of the fault stage
+alone at `-j 9` started all seven reruns at once (stopped after 45 s). No whole CI run has been
+made with it. Making the model bench's fit cheaper, most of it the ring's 32 bands, is what would
+shorten the stage further.
