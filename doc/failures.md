@@ -636,7 +636,7 @@ piece of the closed loop then took 234 s in place of 419 s.
 
 **The detector's reset pulse fell to 31 ps** on the schematic-level cells, against 51 ps on the
 extracted ones. Fix: four minimum inverters between the AOI21 and SETN, giving 48.7, 64.0 and
-38.9 ps at tt, ss and ff.
+38.9 ps at tt, ss and ff; since replaced by x1 cells for the wire load (Phase detector).
 
 **CI took 79.3 minutes, over its 75.** In the CI run of commit e552ce9 the loop bench took 58
 minutes at tt and ss under the load of the other benches, and the planted filter fault then ran
