@@ -157,7 +157,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make loop     # main job: the transistor loop at tt, and doc/plots/lock_tt.png
-make test     # tests: unit tests, lint, then signoff run signoff/dawrim.toml, whole
+make test     # tests: unit tests, lint, then signoff run -j (cores + 1) signoff/dawrim.toml, whole
 ```
 
 `make loop CORNER=ss` runs another corner, and at ff it runs the closed loop to its end, which CI
