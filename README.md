@@ -120,7 +120,9 @@ under `nice`. The fault stage gives each planted fault an equal share of the cor
 the model fault had two of eight, and its ff rerun started when its ss rerun ended, 13.5 minutes
 in. `make test` therefore now runs `signoff run -j` with one core more than the machine has, which
 gives the model fault three; in a run of the fault stage alone at `-j 9` on commit f0714e4 all
-seven reruns started at once (stopped after 45 s). No whole CI run has been made with it.
+seven reruns started at once (stopped after 45 s). A CI run of commit 43b4277 with it, on a clean
+clone, took 2507 s for the spec stage with the same 30 of 43 items passed and the same open ones,
+and started all seven fault reruns together; that run had not ended when this was written.
 
 | Step | tt | ss | ff | CPU |
 |---|---|---|---|---|
