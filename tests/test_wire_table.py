@@ -67,4 +67,5 @@ def test_a_later_crossing_run_replaces_an_earlier_one_of_its_name(tmp_path):
         (folder / "runs.json").write_text(json.dumps(
             {"blocks_ss_cold": {"corner": "ss", "at": ["temp=-40"], "commit": name}}))
     runs = wire_table.read_runs([tmp_path / "old", tmp_path / "new"])
-    assert list(runs.values()) == [{"pfd_reset_pulse": 2.0}] and list(runs)[0][3] == "new"
+    assert list(runs) == ["blocks_ss_cold"]
+    assert runs["blocks_ss_cold"][3] == {"pfd_reset_pulse": 2.0} and runs["blocks_ss_cold"][2] == "new"

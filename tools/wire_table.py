@@ -46,8 +46,10 @@ def margin(row, value):
 
 def limit_text(row):
     if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}"
-    return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+        text = f"{row['min']:g} to {row['max']:g}"
+    else:
+        text = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+    return text + (f" {row['unit']}" if row.get("unit") else "")
 
 
 def read_base(path):
@@ -60,7 +62,7 @@ def read_base(path):
 def read_wire(folders):
     """(row, corner) -> (value, run name and commit) from the sets' runs."""
     figures = {}
-    for (run, corner, _, tree), values in read_runs(folders).items():
+    for run, (corner, _, tree, values) in read_runs(folders).items():
         label = f"{run}, {tree}" if tree else run
         figures.update({(row, corner): (value, label) for row, value in values.items()})
     return figures
@@ -74,7 +76,7 @@ def table(base, wire, spec_rows):
             low, high = base.get((row["name"], corner)), wire.get((row["name"], corner))
             if low is None and high is None:
                 continue
-            cells = [f"`{row['name']}`", limit_text(row) + (f" {row['unit']}" if row.get("unit") else ""), corner]
+            cells = [f"`{row['name']}`", limit_text(row), corner]
             cells += [f"{low[0]:.4g}", low[1]] if low else ["not run", ""]
             cells += [f"{high[0]:.4g}", high[1]] if high else ["not run", ""]
             m_low = margin(row, low[0]) if low else None
@@ -86,8 +88,8 @@ def table(base, wire, spec_rows):
 
 
 def read_runs(folders):
-    """Each run's figures: (run name, its settings, commit) -> {row: value}; a run of a later
-    folder replaces an earlier run of the same name."""
+    """Run name -> (corner, its settings, commit, {row: value}); a run of a later folder
+    replaces an earlier run of the same name."""
     found = {}
     for folder in map(Path, folders):
         record = json.loads((folder / "runs.json").read_text())
@@ -97,16 +99,15 @@ def read_runs(folders):
             if values.exists():
                 figures = {line["row"]: float(line["value"]) for line in csv.DictReader(values.open())
                            if line["value"] != ""}
-            for key in [key for key in found if key[0] == run]:
-                del found[key]
-            found[(run, result["corner"], " ".join(result["at"]), result.get("commit", ""))] = figures
+            found.pop(run, None)
+            found[run] = (result["corner"], " ".join(result["at"]), result.get("commit", ""), figures)
     return found
 
 
 def crossing_table(base, runs, spec_rows):
     lines = ["| Run | Settings | Commit | Row | Limit | Figure | Margin | At the corner, 0.15 fF | Its margin |",
              "|---|---|---|---|---|---|---|---|---|"]
-    for (run, corner, at, tree), figures in runs.items():
+    for run, (corner, at, tree, figures) in runs.items():
         tree = tree or "not recorded"
         if not figures:
             lines.append(f"| {run} | {corner} {at} | {tree} | (no figures) | | | | | |")
@@ -115,7 +116,7 @@ def crossing_table(base, runs, spec_rows):
                 continue
             value, low = figures[row["name"]], base.get((row["name"], corner))
             cells = [run, f"{corner} {at}", tree, f"`{row['name']}`",
-                     limit_text(row) + (f" {row['unit']}" if row.get("unit") else ""),
+                     limit_text(row),
                      f"{value:.4g}", f"{margin(row, value):.4g}"]
             cells += [f"{low[0]:.4g}", f"{margin(row, low[0]):.4g}"] if low else ["not run", ""]
             lines.append("| " + " | ".join(cells) + " |")
