@@ -2,7 +2,7 @@ PYTHON_VENV := build/venv
 PY := $(PYTHON_VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv loop settle cycles pfdcp pfdcp-corners settle-corners wireloads crossings tolerance unit signoff test clean
+.PHONY: all venv loop bench wireloads crossings tolerance unit signoff test clean
 
 all: loop
 
@@ -14,28 +14,13 @@ venv: $(PY)
 
 # transistor loop at one corner, with its lock plot
 loop: $(PY)
-	$(PY) -m benches.loop loop --corner $(CORNER) --full
+	$(PY) -m benches.loop --corner $(CORNER)
 	$(PY) -m tools.plot_lock build/dev/loop/$(CORNER)/loop.npz doc/plots/lock_$(CORNER).png
 
-# settling run at one corner, outside the sign-off until CI has room for it
-settle: $(PY)
-	$(PY) -m benches.settle --corner $(CORNER)
-
-# ten cycles at 4.8 GHz at one corner, outside the sign-off until CI has room for it
-cycles: $(PY)
-	$(PY) -m benches.cycles --corner $(CORNER)
-
-# static phase error with mismatch at one corner, outside the sign-off until CI has room for it
-pfdcp: $(PY)
-	$(PY) -m benches.pfdcp --corner $(CORNER)
-
-# the same at every corner through signoff sim, into build/batch/pfdcp/
-pfdcp-corners: $(PY)
-	$(PY) -m tools.batch run pfdcp; status=$$?; $(PY) -m tools.batch table pfdcp; exit $$status
-
-# settling runs at ss and ff, each through signoff sim into build/batch/settle/
-settle-corners: $(PY)
-	$(PY) -m tools.batch run settle; status=$$?; $(PY) -m tools.batch table settle; exit $$status
+# one bench at one corner on its own, into build/dev/BENCH/CORNER: make bench BENCH=settle CORNER=ss
+BENCH ?= ring
+bench: $(PY)
+	$(PY) -m benches.$(BENCH) --corner $(CORNER)
 
 # every bench at every corner with the wire loads doubled to 0.3 fF, the loop at tt alone, into
 # build/batch/wireloads/; about eight hours of CPU, so about 75 minutes on eight cores. The tables
@@ -55,7 +40,7 @@ crossings: $(PY)
 
 # the loop's tolerances: a tight run over the first 60 ns, every transistor run at 1 ps and reltol 1e-4
 tolerance: $(PY)
-	$(PY) -m benches.loop loop --corner $(CORNER) --stop 60e-9 --tmax 1e-12 --options reltol=1e-4 --tag _tight
+	$(PY) -m benches.loop --corner $(CORNER) --stop 60e-9 --tmax 1e-12 --options reltol=1e-4 --tag _tight
 	$(PY) -m tools.compare_runs build/dev/loop/$(CORNER)/loop.npz build/dev/loop_tight/$(CORNER)/loop.npz
 
 unit: $(PY)

@@ -10,11 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import ebrm as ebrm_bench
-from benches import loop
-from dawrim import measure, spice
+from dawrim import core, ebrm, measure, spice
+from dawrim.filter import loop_filter
 from dawrim.measure import MeasureError
-from model.fit import loop_filter
+from dawrim.spice import note
 
 R_WORD = -43
 CYCLES = 10
@@ -29,10 +28,6 @@ FILTER_WINDOW = 0.25e-9
 # CK edge may be taken on either edge, so the synchroniser's output names the edge instead.
 RTL_RELEASE = 5.5
 RELEASE_GUARD = 30e-12
-
-
-def note(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 # pulse train against the RTL
@@ -98,15 +93,15 @@ def compare_train(clk, clkb, fb, capture, rtl):
     if first < 0 or cycles < 1:
         raise MeasureError("no whole CK cycle after the release")
     period = float(np.median(np.diff(clk[first:])))
-    measured = ebrm_bench.cycle_sequence(clk, clkb, fb, clk[first] - period / 4, cycles)
-    expected = ebrm_bench.cycle_sequence(rtl["clk"], rtl["clkb"], rtl["fb"], RTL_RELEASE - 0.25, cycles)
-    return ebrm_bench.count_errors(measured, expected), measured, expected
+    measured = ebrm.cycle_sequence(clk, clkb, fb, clk[first] - period / 4, cycles)
+    expected = ebrm.cycle_sequence(rtl["clk"], rtl["clkb"], rtl["fb"], RTL_RELEASE - 0.25, cycles)
+    return ebrm.count_errors(measured, expected), measured, expected
 
 
 def rtl_train(folder, cycles):
     """RTL edges for CYCLES cycles from its release, in its periods."""
-    schedule = ebrm_bench.steady_schedule(R_WORD, ref=int(RTL_RELEASE))
-    return ebrm_bench.rtl_events(folder, schedule, loop.S_WORD, cycles + int(RTL_RELEASE) + 3)
+    schedule = ebrm.steady_schedule(R_WORD, ref=int(RTL_RELEASE))
+    return ebrm.rtl_events(folder, schedule, core.S_WORD, cycles + int(RTL_RELEASE) + 3)
 
 
 # loop figures
@@ -157,18 +152,18 @@ def closed_run(inc, folder, setup, start):
     """Ten cycles from the start run's state, the filter at the rest voltage and REF PHASE_ERROR
     ahead of the predicted FB train."""
     vdd = setup["vdd"]
-    fb = loop.edges(start["wave"], "fb", vdd)
+    fb = core.edges(start["wave"], "fb", vdd)
     fb = fb[fb > start["snap"]]
     if fb.size < 1:
         raise MeasureError("no FB edge after the start run's snapshot")
     first_fb = fb[0] - start["snap"]
     rest = start["vctrl"] + (setup["target"] - start["f"]) / setup["kvco"]
-    ref = loop.aligned_ref(first_fb, setup["target"], CYCLES, start["pulses"], setup["r"]) - PHASE_ERROR
-    release = min(ref[0], first_fb) - loop.PFD_LEAD
-    stop = ref[0] + CYCLES * loop.PERIOD
-    analog = loop.analog_state(inc, folder, rest, setup["trim"], vdd)
+    ref = core.aligned_ref(first_fb, setup["target"], CYCLES, start["pulses"], setup["r"]) - PHASE_ERROR
+    release = min(ref[0], first_fb) - core.PFD_LEAD
+    stop = ref[0] + CYCLES * core.PERIOD
+    analog = core.analog_state(inc, folder, rest, setup["trim"], vdd)
     # a source edge starts EDGE/2 before it crosses mid-rail
-    wave = loop.run_core(inc, folder, setup, stop, ref=ref - start["ref_delay"] - loop.EDGE / 2,
+    wave = core.run_core(inc, folder, setup, stop, ref=ref - start["ref_delay"] - core.EDGE / 2,
                          pfd_release=release, preset=rest, analog=analog, state=start["state"], supply=True)
     note(f"closed loop: preset {rest * 1e3:.3f} mV, first FB edge predicted {first_fb * 1e9:.4f} ns, "
          f"REF {PHASE_ERROR * 1e12:.0f} ps ahead, detector released at {release * 1e9:.4f} ns")
@@ -179,17 +174,17 @@ def count_figures(folder, setup, start, wave):
     """EBRM pulse train of the start and closed runs against the RTL."""
     vdd = setup["vdd"]
     early, snap = start["wave"], start["snap"]
-    rstb = loop.edges(early, "rstb", vdd)
-    rstb = rstb[rstb > loop.START_RELEASE - loop.EDGE]
+    rstb = core.edges(early, "rstb", vdd)
+    rstb = rstb[rstb > core.START_RELEASE - core.EDGE]
     if rstb.size != 1:
         raise MeasureError(f"{rstb.size} rising edges of the EBRM's reset in the start run, one expected")
 
-    clk_early, clk_late = loop.edges(early, "ck", vdd), loop.edges(wave, "ck", vdd)
+    clk_early, clk_late = core.edges(early, "ck", vdd), core.edges(wave, "ck", vdd)
     period = float(np.median(np.diff(clk_early[clk_early > rstb[0]])))
     clk = joined(clk_early, clk_late, snap, period)
-    clkb = joined(loop.edges(early, "ckb", vdd), loop.edges(wave, "ckb", vdd), snap, period)
-    fb = joined(loop.edges(early, "fb", vdd), loop.edges(wave, "fb", vdd), snap)
-    capture = capture_edge(clk, rstb[0], loop.edges(early, "released", vdd))
+    clkb = joined(core.edges(early, "ckb", vdd), core.edges(wave, "ckb", vdd), snap, period)
+    fb = joined(core.edges(early, "fb", vdd), core.edges(wave, "fb", vdd), snap)
+    capture = capture_edge(clk, rstb[0], core.edges(early, "released", vdd))
 
     rtl = rtl_train(Path(folder) / "rtl", clk.size - capture)
     errors, measured, expected = compare_train(clk, clkb, fb, capture, rtl)
@@ -204,19 +199,19 @@ def count_figures(folder, setup, start, wave):
 def loop_figures(setup, wave, release, netlist, corner):
     vdd = setup["vdd"]
     t = wave["time"]
-    ref_edges, fb_edges = loop.edges(wave, "ref", vdd), loop.edges(wave, "fb", vdd)
+    ref_edges, fb_edges = core.edges(wave, "ref", vdd), core.edges(wave, "fb", vdd)
     if ref_edges.size != CYCLES:
         raise MeasureError(f"{ref_edges.size} REF edges at the detector, {CYCLES} driven")
     error = measure.pair_errors(ref_edges, fb_edges)
-    preset_error = float(np.mean(error[:loop.PATTERN]))
-    final_error = float(np.mean(error[-loop.PATTERN:]))
+    preset_error = float(np.mean(error[:core.PATTERN]))
+    final_error = float(np.mean(error[-core.PATTERN:]))
 
     lf = loop_filter(netlist, corner)
     stop = t[-1]
     charge = filter_charge(t, wave, {"c1": lf["c1"], "icp": lf["c2"], "vctrl": lf["c3"]}, release, stop)
     vctrl_before = measure.window_mean(t, wave["vctrl"], release - FILTER_WINDOW, release)
-    vctrl_move = measure.window_mean(t, wave["vctrl"], ref_edges[CYCLES - loop.PATTERN], stop) - vctrl_before
-    power = supply_power(t, wave["supply"], vdd, stop - CYCLES * loop.PERIOD, stop)
+    vctrl_move = measure.window_mean(t, wave["vctrl"], ref_edges[CYCLES - core.PATTERN], stop) - vctrl_before
+    power = supply_power(t, wave["supply"], vdd, stop - CYCLES * core.PERIOD, stop)
     note(f"time error {preset_error * 1e12:+.1f} ps over the first five cycles, {final_error * 1e12:+.1f} ps "
          f"over the last five; filter charge {charge * 1e15:+.2f} fC, VCTRL {vctrl_move * 1e3:+.3f} mV")
     return {"correction_sign": correction_sign(preset_error, charge, vctrl_move), "power_mw": power * 1e3,
@@ -228,16 +223,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run on its own at this corner")
     parser.add_argument("--options", default="", help="extra ngspice options of the transistor runs")
-    parser.add_argument("--tmax", type=float, default=loop.TMAX, help="maximum time step of the transistor runs (s)")
+    parser.add_argument("--tmax", type=float, default=core.TMAX, help="maximum time step of the transistor runs (s)")
     args = parser.parse_args()
 
-    folder, inc = spice.bench_folder("cycles", args.corner, loop.CELLS)
+    folder, inc = spice.bench_folder("cycles", args.corner, core.CELLS)
     corner = spice.corner()
     netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
     cpu = {}
 
     mark = spice.cpu_seconds()
-    setup = loop.fit_setting(inc, folder / "fit", corner, netlist, r=R_WORD)
+    setup = core.fit_setting(inc, folder / "fit", corner, netlist, r=R_WORD)
     setup.update(tmax=args.tmax, options=args.options)
     note(f"band {setup['band']} ({setup['band_tap'] / 1e9:.4f} GHz at the middle tap), K_VCO/N "
          f"{setup['kvco_over_n'] / 1e6:.1f} MHz/V, trim {setup['trim']}, rest {setup['v0'] * 1e3:.2f} mV "
@@ -245,7 +240,7 @@ def main():
     cpu["fit"] = spice.cpu_seconds() - mark
 
     mark = spice.cpu_seconds()
-    start = loop.start_run(inc, folder / "start", setup)
+    start = core.start_run(inc, folder / "start", setup)
     cpu["start"] = spice.cpu_seconds() - mark
 
     mark = spice.cpu_seconds()

@@ -10,9 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import cp as cp_bench
-from benches import ring as ring_bench
-from dawrim import setting, spice
+from dawrim import pump, ring, setting, spice
 from dawrim.measure import MeasureError, edge_times, worst
 from dawrim.stimulus import driven, held, pwl
 
@@ -21,7 +19,7 @@ MISMATCHED = ("cp", "bias")
 SEEDS = 32
 FIRST_SEED = 3001
 WORKERS = 2
-LEVELS = cp_bench.LEVELS
+LEVELS = pump.LEVELS
 EDGE_CODES = (0, 15)
 R_WORDS = (-19, -43)
 PERIOD = 1 / setting.F_REF
@@ -34,6 +32,7 @@ RELEASE = 10e-12
 EVENT = 250e-12
 LEAD = 30e-12
 WINDOW = (EVENT - LEAD, EVENT + 450e-12)
+
 # largest steps, the later ones for a run whose step collapsed at a driver's inner node
 STEPS = (50e-12, 20e-12, 5e-12, 2e-12)
 
@@ -171,7 +170,7 @@ def logic_codes(includes, folder, vdd, taps):
 
     def one(band, vctrl):
         try:
-            return ring_bench.measure(includes, band, vctrl, folder, vdd)[0]
+            return ring.measure(includes, band, vctrl, folder, vdd)[0]
         except MeasureError as error:
             print(f"band {band} at {vctrl:.4f} V left out: {error}", file=sys.stderr, flush=True)
             return np.nan
@@ -402,7 +401,7 @@ def main():
     vtsigma = float(spice.env("SIGNOFF_VTSIGMA"))
     cells = spice.bench_cells(folder, ["INVx1"])
 
-    taps, _ = cp_bench.preset_taps(includes, folder / "taps", vdd)
+    taps, _ = pump.preset_taps(includes, folder / "taps", vdd)
     chosen = logic_codes(includes, spice.spiceinit(folder / "ring"), vdd, taps)
     for r, (band, gain, code) in chosen.items():
         spice.figure(f"band_r{abs(r)}", band)

@@ -13,13 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import cp as cp_bench
-from benches import loop as loop_bench
-from dawrim import measure, setting, spice
+from dawrim import core, measure, pump, ring, setting, spice
+from dawrim.filter import loop_filter
 from dawrim.measure import MeasureError
+from dawrim.spice import note
 from dawrim.stimulus import bits, buffered, driven, pwl, tied
-from model import fit
-from model.fit import loop_filter
 from model.linear import Loop
 from model.params import tuning_frequency
 from model.pulses import pulse_positions
@@ -53,10 +51,6 @@ CHECK_LIMIT = 0.02
 
 PROBES = {"ref": "v(ref)", "fb": "v(fb)", "advance": "v(advance)", "vctrl": "v(vctrl)",
           "c1": "v(xcore.xlf.c1)", "icp": "v(xcore.icp)"}
-
-
-def note(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 # netlists
@@ -273,22 +267,22 @@ def choose_setting(inc, folder, corner, netlist):
     """Band, trim and preset for the target, and the chosen band's tuning curve under its own loads."""
     folder = Path(folder)
     vdd = corner["vdd"]
-    taps, _ = cp_bench.preset_taps(inc, folder / "preset", vdd)
+    taps, _ = pump.preset_taps(inc, folder / "preset", vdd)
     with ThreadPoolExecutor(WORKERS) as pool:
-        scan = loop_bench.scan_bands(inc, folder / "scan", vdd, taps[1], pool, F_TARGET)
+        scan = core.scan_bands(inc, folder / "scan", vdd, taps[1], pool, F_TARGET)
     band = int(np.nanargmin(np.abs(scan - F_TARGET)))
     ring_folder = spice.spiceinit(folder / "ring")
-    row = fit.ring_row(inc + spice.bench_cells(ring_folder, ["INVx1"]), band, vdd, ring_folder, scan[band])
+    row = ring.ring_row(inc + spice.bench_cells(ring_folder, ["INVx1"]), band, vdd, ring_folder, scan[band])
 
     def tuning(vctrl):
-        return tuning_frequency(fit.RING_VCTRL, row, vctrl)
+        return tuning_frequency(ring.RING_VCTRL, row, vctrl)
 
     kvco_over_n = (tuning(taps[2]) - tuning(taps[0])) / setting.TAP_STEP / RATIO
     trim = setting.trim_code(kvco_over_n)
     with ThreadPoolExecutor(WORKERS) as pool:
-        pump = pool.submit(cp_bench.trim_currents, inc, folder / "pump", vdd, [taps[1]], [trim], 1)
-        analog = pool.submit(cp_bench.operating_point, inc, folder / "state", vdd, taps[1], trim)
-        up, down = pump.result()
+        currents = pool.submit(pump.trim_currents, inc, folder / "pump", vdd, [taps[1]], [trim], 1)
+        analog = pool.submit(pump.operating_point, inc, folder / "state", vdd, taps[1], trim)
+        up, down = currents.result()
         state = analog.result()
     # the bias output is a top-level net of the operating point's deck, so it is read from its log
     log = (folder / "state" / "state.log").read_text()
@@ -297,7 +291,7 @@ def choose_setting(inc, folder, corner, netlist):
     return {"vdd": vdd, "band": band, "trim": trim, "taps": taps, "scan": scan, "row": row,
             "kvco_over_n": kvco_over_n, "f_start": tuning(taps[1]), "kvco": gain,
             "icp": 0.5 * (up[0][0] + down[0][0]), "filter": loop_filter(netlist, corner), "analog": state,
-            "table": tuning_table(fit.RING_VCTRL, row, vdd)}
+            "table": tuning_table(ring.RING_VCTRL, row, vdd)}
 
 
 # runs
@@ -307,7 +301,7 @@ def check_run(inc, folder, setup, tmax):
     delays after their pulse positions, in seconds."""
     folder = spice.spiceinit(Path(folder))
     vdd, vctrl = setup["vdd"], setup["taps"][1]
-    frequency = tuning_frequency(fit.RING_VCTRL, setup["row"], vctrl)
+    frequency = tuning_frequency(ring.RING_VCTRL, setup["row"], vctrl)
     offset = start_offset(frequency, first_ref=PERIOD)
     stop = (CHECK_CYCLES + 1) * PERIOD
     cells = spice.bench_cells(folder, ["INVx1"])

@@ -1,5 +1,6 @@
 """Run ngspice decks inside a signoff run folder and read their results."""
 
+import argparse
 import os
 import re
 import resource
@@ -11,11 +12,18 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+# every block of the core, as the benches that run the whole core list them
+CORE_CELLS = ["pfd", "cp", "lf", "ring", "tspc", "cntdiv", "ebrm", "bias", "outbuf"]
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def note(text):
+    """A bench's progress line, on standard error so that signoff reads figures alone."""
+    print(text, file=sys.stderr, flush=True)
 
 
 def env(name):
@@ -58,6 +66,24 @@ def workdir():
 
 def includes():
     return f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
+
+
+def block_bench(name, cells, figures):
+    """A command bench of one block group: FIGURES(folder, includes, corner) gives (name, value)
+    pairs, printed with the bench's CPU time. With --corner it runs on its own into build/dev/NAME/."""
+    from dawrim.measure import MeasureError
+
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run outside signoff at this corner, into build/dev/NAME/CORNER")
+    args = parser.parse_args()
+    try:
+        folder, inc = bench_folder(name, args.corner, cells)
+        for label, value in figures(spiceinit(folder / name), inc, corner()):
+            figure(label, value)
+    except (MeasureError, SimulationError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
+    figure("cpu_s", cpu_seconds())
 
 
 def bench_folder(name, corner_name, cells):

@@ -11,4 +11,4 @@ ebrm-rtl-test:
 	verilator --lint-only -Wall rtl/ebrm.sv
 
 ebrm-bench:
-	$(EBRM_PYTHON) -m benches.blocks --corner $(EBRM_CORNER) --only ebrm
+	$(EBRM_PYTHON) -m benches.ebrm --corner $(EBRM_CORNER)

@@ -10,34 +10,27 @@ def test_wire_load_set_runs_every_bench_at_every_corner_and_the_loop_at_tt():
     assert all(run.at == (batch.WIRE,) for run in runs)
     assert batch.WIRE == "cwire=0.3e-15"
     assert [(r.bench, r.corner) for r in runs if r.bench == "loop"] == [("loop", "tt")]
-    for bench in ("model", "ring", "settle", "cycles", "blocks", "pfdcp", "pump"):
+    for bench in ("model", "ring", "settle", "cycles", "digital", "ebrm", "pfdcp", "pump"):
         assert sorted(r.corner for r in runs if r.bench == bench) == ["ff", "ss", "tt"]
-    assert len({r.name for r in runs}) == len(runs) == 22
+    assert len({r.name for r in runs}) == len(runs) == 25
 
 
 def test_crossing_set_settings():
     runs = {r.name: r for r in batch.runs("crossings")}
-    assert len(runs) == 14
+    assert len(runs) == 18
     assert runs["model_ss_passives_low"].at == ("rscale=0.8", "cscale=0.8")
     assert "model_ss_cold" not in runs
     assert runs["ring_ss_cold"].corner == "ss" and runs["ring_ss_cold"].at == ("temp=-40",)
     assert runs["pump_ff_hot_low"].corner == "ff" and runs["pump_ff_hot_low"].at == ("vdd=0.665", "temp=125")
-    assert runs["blocks_ss_passives_low"].at == ("rscale=0.8", "cscale=0.8")
-    assert runs["blocks_ff_passives_high"].at == ("rscale=1.2", "cscale=1.2")
+    assert runs["digital_ss_passives_low"].at == ("rscale=0.8", "cscale=0.8")
+    assert runs["ebrm_ff_passives_high"].at == ("rscale=1.2", "cscale=1.2")
 
 
 def test_command_names_the_bench_config_corner_and_settings(tmp_path):
     run = batch.Run("settle_ss", "settle", "ss", ("cwire=0.3e-15",))
     line = run.command(tmp_path / "x")
-    assert line[:4] == ["signoff", "sim", batch.OUTSIDE, "settle"]
+    assert line[:4] == ["signoff", "sim", "signoff/dawrim.toml", "settle"]
     assert line[line.index("--corner") + 1] == "ss" and line[-2:] == ["--at", "cwire=0.3e-15"]
-    assert batch.Run("m", "model", "tt").command(tmp_path)[2] == batch.MAIN
-
-
-def test_pfdcp_set_runs_the_bench_at_every_corner_through_the_outside_configuration(tmp_path):
-    runs = batch.runs("pfdcp")
-    assert [r.corner for r in runs] == ["tt", "ss", "ff"] and all(r.at == () for r in runs)
-    assert runs[0].command(tmp_path)[2] == batch.OUTSIDE
 
 
 def test_unknown_set_fails():
@@ -67,4 +60,4 @@ def test_table_without_a_record_fails(tmp_path):
 def test_only_names_runs_of_the_set(tmp_path, monkeypatch):
     monkeypatch.setattr(batch, "OUT", tmp_path)
     with pytest.raises(SystemExit):
-        batch.run_set("settle", 2, ["settle_nokit"])
+        batch.run_set("crossings", 2, ["ring_nokit"])

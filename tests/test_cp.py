@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import cp
+from dawrim import pump
 from dawrim import spice, stimulus
 from dawrim.measure import MeasureError
 from model.linear import BOLTZMANN, Loop, band_noise
@@ -72,11 +73,11 @@ def test_settle_time_fails_when_unsettled():
 
 
 def test_thevenin_resistance():
-    assert cp.thevenin(0.35, 0.3494, 2e-6) == pytest.approx(300.0)
+    assert pump.thevenin(0.35, 0.3494, 2e-6) == pytest.approx(300.0)
     with pytest.raises(MeasureError):
-        cp.thevenin(0.35, 0.3494, 0.0)
+        pump.thevenin(0.35, 0.3494, 0.0)
     with pytest.raises(MeasureError):
-        cp.thevenin(0.3494, 0.35, 2e-6)
+        pump.thevenin(0.3494, 0.35, 2e-6)
 
 
 def test_control_bits_and_sources():

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from benches import cycles
-from benches import ebrm as ebrm_bench
-from benches import loop
+from dawrim import core
+from dawrim import ebrm as ebrm_check
 from dawrim.measure import MeasureError
 from model.pulses import pulse_positions
 
@@ -95,7 +95,7 @@ def test_a_matching_train_has_no_errors(rtl):
     assert measured.size == clk.size - capture
     assert np.count_nonzero(measured) == fb.size
     # both phases occur at R = -43
-    assert {ebrm_bench.CLK_PHASE, ebrm_bench.CLKB_PHASE} <= set(measured.tolist())
+    assert {ebrm_check.CLK_PHASE, ebrm_check.CLKB_PHASE} <= set(measured.tolist())
 
 
 def test_a_missing_pulse_or_a_late_release_is_counted(rtl):
@@ -146,12 +146,12 @@ def test_supply_power():
 
 
 def test_the_word_and_the_core_supply_reach_the_deck():
-    nets, _ = loop.tie_nets(5, 7, cycles.R_WORD)
+    nets, _ = core.tie_nets(5, 7, cycles.R_WORD)
     # R = -43 is 1010101 in seven bits
     assert [nets[f"r{i}"] for i in range(6, -1, -1)] == ["word_hi", "word_lo"] * 3 + ["word_hi"]
     setup = {"vdd": 0.7, "band": 5, "trim": 7, "r": cycles.R_WORD}
-    shared = loop.core_deck("", "", setup, 1e-9, 3e-12, preset=0.35, analog={})
-    own = loop.core_deck("", "", setup, 1e-9, 3e-12, preset=0.35, analog={}, supply=True)
+    shared = core.core_deck("", "", setup, 1e-9, 3e-12, preset=0.35, analog={})
+    own = core.core_deck("", "", setup, 1e-9, 3e-12, preset=0.35, analog={}, supply=True)
     assert "vdd_core" not in shared
     assert "Vdd_core vdd_core 0 0.7" in own and " clkout cntclk vdd_core vss pll_core" in own
     assert "i(vdd_core)" in own.split("save", 1)[1].splitlines()[0]

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import digital
+from dawrim import detector
 from dawrim import stimulus
 from dawrim.measure import MeasureError, edge_times
 
@@ -26,25 +27,25 @@ def square(period, stop, delay=0.0, vdd=0.7):
 def test_single_pulse_width_and_overlap():
     t, up = pulse_train([(100e-12, 155e-12)], 400e-12)
     _, dn = pulse_train([(110e-12, 150e-12)], 400e-12)
-    first = digital.single_pulse(t, up, 0.35, 0, 399e-12)
-    second = digital.single_pulse(t, dn, 0.35, 0, 399e-12)
+    first = detector.single_pulse(t, up, 0.35, 0, 399e-12)
+    second = detector.single_pulse(t, dn, 0.35, 0, 399e-12)
     assert first[1] - first[0] == pytest.approx(55e-12, abs=0.2e-12)
-    assert digital.overlap(first, second) == pytest.approx(40e-12, abs=0.2e-12)
-    assert digital.overlap(second, first) == pytest.approx(40e-12, abs=0.2e-12)
+    assert detector.overlap(first, second) == pytest.approx(40e-12, abs=0.2e-12)
+    assert detector.overlap(second, first) == pytest.approx(40e-12, abs=0.2e-12)
 
 
 def test_pulses_reject_cut_off_and_missing_pulses():
     t, v = pulse_train([(100e-12, 300e-12)], 400e-12)
     with pytest.raises(MeasureError):
-        digital.pulses(t, v, 0.35, 0, 200e-12)
+        detector.pulses(t, v, 0.35, 0, 200e-12)
     with pytest.raises(MeasureError):
-        digital.pulses(t, v, 0.35, 200e-12, 399e-12)
+        detector.pulses(t, v, 0.35, 200e-12, 399e-12)
     with pytest.raises(MeasureError):
-        digital.single_pulse(t, np.zeros_like(v), 0.35, 0, 399e-12)
+        detector.single_pulse(t, np.zeros_like(v), 0.35, 0, 399e-12)
     other = pulse_train([(350e-12, 380e-12)], 400e-12)[1]
     with pytest.raises(MeasureError):
-        digital.overlap(digital.single_pulse(t, v, 0.35, 0, 320e-12),
-                        digital.single_pulse(t, other, 0.35, 320e-12, 399e-12))
+        detector.overlap(detector.single_pulse(t, v, 0.35, 0, 320e-12),
+                        detector.single_pulse(t, other, 0.35, 320e-12, 399e-12))
 
 
 def test_division_counts_clock_edges():
@@ -97,7 +98,7 @@ def test_pulses_reject_garbled_input():
     t = np.linspace(0, 1e-9, 101)
     garbled = np.full_like(t, np.nan)
     with pytest.raises(MeasureError):
-        digital.pulses(t, garbled, 0.35, 0, 1e-9)
+        detector.pulses(t, garbled, 0.35, 0, 1e-9)
 
 
 def test_pwl_levels_and_inversion():
@@ -133,57 +134,57 @@ def charge_curve(offsets, gain=11e-6, offset_charge=3e-18, flat=()):
 
 
 def test_dead_zone_of_a_linear_pump_is_zero():
-    assert digital.dead_zone(SWEEP, charge_curve(SWEEP)) == 0.0
+    assert detector.dead_zone(SWEEP, charge_curve(SWEEP)) == 0.0
 
 
 def test_dead_zone_known_width():
     charges = charge_curve(SWEEP, flat=(-1 * PS, 1 * PS))
-    assert digital.dead_zone(SWEEP, charges) == pytest.approx(2 * PS)
+    assert detector.dead_zone(SWEEP, charges) == pytest.approx(2 * PS)
     charges = charge_curve(SWEEP, flat=(-2 * PS, 3 * PS))
-    assert digital.dead_zone(SWEEP, charges) == pytest.approx(5 * PS)
+    assert detector.dead_zone(SWEEP, charges) == pytest.approx(5 * PS)
 
 
 def test_dead_zone_in_either_order():
     charges = charge_curve(SWEEP, flat=(-2 * PS, 1 * PS))
     order = np.random.default_rng(3).permutation(SWEEP.size)
-    assert digital.dead_zone(SWEEP[order], charges[order]) == pytest.approx(3 * PS)
-    assert digital.dead_zone(SWEEP[::-1], charges[::-1]) == pytest.approx(3 * PS)
+    assert detector.dead_zone(SWEEP[order], charges[order]) == pytest.approx(3 * PS)
+    assert detector.dead_zone(SWEEP[::-1], charges[::-1]) == pytest.approx(3 * PS)
 
 
 def test_dead_zone_away_from_zero_is_not_counted():
     charges = charge_curve(SWEEP, flat=(3 * PS, 5 * PS))
-    assert digital.dead_zone(SWEEP, charges) == 0.0
+    assert detector.dead_zone(SWEEP, charges) == 0.0
 
 
 def test_dead_zone_with_offsets_measured_off_the_grid():
     offsets = SWEEP + 0.2 * PS
     charges = charge_curve(offsets, flat=(-1 * PS, 1 * PS))
-    assert digital.dead_zone(offsets, charges) == pytest.approx(2 * PS, abs=0.5 * PS)
+    assert detector.dead_zone(offsets, charges) == pytest.approx(2 * PS, abs=0.5 * PS)
 
 
 def test_dead_zone_refuses_a_reversed_or_broken_sweep():
     with pytest.raises(MeasureError):
-        digital.dead_zone(SWEEP, -charge_curve(SWEEP))
+        detector.dead_zone(SWEEP, -charge_curve(SWEEP))
     with pytest.raises(MeasureError):
-        digital.dead_zone(SWEEP[SWEEP >= 0], charge_curve(SWEEP[SWEEP >= 0]))
+        detector.dead_zone(SWEEP[SWEEP >= 0], charge_curve(SWEEP[SWEEP >= 0]))
     garbled = charge_curve(SWEEP)
     garbled[4] = np.nan
     with pytest.raises(MeasureError):
-        digital.dead_zone(SWEEP, garbled)
+        detector.dead_zone(SWEEP, garbled)
     with pytest.raises(MeasureError):
-        digital.dead_zone(SWEEP, charge_curve(SWEEP)[:-1])
+        detector.dead_zone(SWEEP, charge_curve(SWEEP)[:-1])
     with pytest.raises(MeasureError):
-        digital.dead_zone(np.append(SWEEP, 0.0), np.append(charge_curve(SWEEP), 0.0))
+        detector.dead_zone(np.append(SWEEP, 0.0), np.append(charge_curve(SWEEP), 0.0))
 
 
 def test_event_charges_of_a_known_current():
     t = np.arange(0, 3e-9, STEP)
     current = np.where((t > 1.2e-9) & (t < 1.3e-9), 10e-6, 1e-9)
-    charges = digital.event_charges(t, current, [0.0, 1e-9], 1e-9)
+    charges = detector.event_charges(t, current, [0.0, 1e-9], 1e-9)
     assert charges[0] == pytest.approx(1e-18, rel=1e-3)
     assert charges[1] == pytest.approx(1e-18 + 1e-15, rel=1e-3)
     with pytest.raises(MeasureError):
-        digital.event_charges(t, current, [2.5e-9], 1e-9)
+        detector.event_charges(t, current, [2.5e-9], 1e-9)
 
 
 # duty cycle

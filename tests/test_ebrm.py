@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import ebrm
+from dawrim import ebrm as ebrm_check
 from dawrim import spice
 from dawrim.measure import MeasureError
 
@@ -98,14 +99,14 @@ def test_sequence_known_answer():
 def test_sequence_swapped_phase_caught():
     right = ebrm.cycle_sequence(CLK, CLKB, np.array([4.56e-9]), 0.0, 10)
     swapped = ebrm.cycle_sequence(CLK, CLKB, np.array([5.03e-9]), 0.0, 10)
-    assert right[4] == ebrm.CLKB_PHASE
-    assert swapped[5] == ebrm.CLK_PHASE
+    assert right[4] == ebrm_check.CLKB_PHASE
+    assert swapped[5] == ebrm_check.CLK_PHASE
     assert ebrm.count_errors(swapped, right) == 2
 
 
 def test_sequence_two_edges_in_a_cycle():
     got = ebrm.cycle_sequence(CLK, CLKB, np.array([3.02e-9, 3.53e-9]), 0.0, 10)
-    assert got[3] == ebrm.SEVERAL
+    assert got[3] == ebrm_check.SEVERAL
 
 
 def test_sequence_starts_at_first_edge_after_start():
@@ -227,7 +228,7 @@ def test_garbled_waveform_fails(tmp_path):
 def test_schedules_keep_the_word_protocol():
     assert ebrm.protocol_violations(ebrm.word_change_schedule(-43, -19)) == []
     assert ebrm.protocol_violations(ebrm.word_change_schedule(-19, -43)) == []
-    assert ebrm.protocol_violations(ebrm.steady_schedule(-31)) == []
+    assert ebrm.protocol_violations(ebrm_check.steady_schedule(-31)) == []
 
 
 @pytest.mark.parametrize("change, message", [
@@ -256,11 +257,11 @@ def test_rtl_sequence_across_a_word_change(tmp_path):
     sequence = ebrm.rtl_sequence(tmp_path, schedule, 5, 64)
     # FB silent in reset, first pass on the third edge after the release at 5.5
     assert list(sequence[:7]) == [0] * 7
-    assert sequence[7] == ebrm.CLK_PHASE
+    assert sequence[7] == ebrm_check.CLK_PHASE
     # five pulses every 48 cycles before the new word, every 24 after it
     assert np.count_nonzero(sequence[7:31]) == 3
     assert np.count_nonzero(sequence[38:62]) == 5
-    assert set(sequence) <= {ebrm.NO_PULSE, ebrm.CLK_PHASE, ebrm.CLKB_PHASE}
+    assert set(sequence) <= {ebrm_check.NO_PULSE, ebrm_check.CLK_PHASE, ebrm_check.CLKB_PHASE}
 
 
 def test_late_word_change_is_counted(tmp_path):

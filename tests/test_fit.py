@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from dawrim import ring as ring_runs
 from model import fit
 
 FILTER = """
@@ -27,11 +28,11 @@ def test_filter_and_preset_resistor_at_the_corner_spread():
 
 
 def test_staircase_holds_each_voltage_over_its_window():
-    points, windows = fit.staircase(2e-9)
-    assert len(windows) == len(fit.RING_VCTRL)
+    points, windows = ring_runs.staircase(2e-9)
+    assert len(windows) == len(ring_runs.RING_VCTRL)
     times = np.array([t for t, _ in points])
     levels = np.array([v for _, v in points])
-    for (start, stop), vctrl in zip(windows, fit.RING_VCTRL):
+    for (start, stop), vctrl in zip(windows, ring_runs.RING_VCTRL):
         assert stop - start == pytest.approx(2e-9)
         inside = (times >= start) & (times <= stop)
         assert np.all(levels[inside] == vctrl)

@@ -3,6 +3,9 @@ import pytest
 
 from benches import ebrm as ebrm_bench
 from benches import loop as bench
+from dawrim import core
+from dawrim import ebrm as ebrm_check
+from dawrim import filter as lf_values
 from dawrim import spice
 from model import fit
 from model.linear import Loop, phase_step
@@ -24,12 +27,12 @@ Cw_c1 c1 VSS {cwire}
 
 
 def test_spice_numbers():
-    assert fit.spice_number("30k") == pytest.approx(3e4)
-    assert fit.spice_number("0.47p") == pytest.approx(0.47e-12)
-    assert fit.spice_number("1meg") == pytest.approx(1e6)
-    assert fit.spice_number("2.5") == pytest.approx(2.5)
+    assert lf_values.spice_number("30k") == pytest.approx(3e4)
+    assert lf_values.spice_number("0.47p") == pytest.approx(0.47e-12)
+    assert lf_values.spice_number("1meg") == pytest.approx(1e6)
+    assert lf_values.spice_number("2.5") == pytest.approx(2.5)
     with pytest.raises(spice.SimulationError):
-        fit.spice_number("3x")
+        lf_values.spice_number("3x")
 
 
 def test_filter_values_follow_the_corner_spread():
@@ -70,7 +73,7 @@ def test_aligned_reference_follows_the_pattern_from_a_later_pulse():
 
 
 def test_control_ports_reach_the_core_through_inverters():
-    nets, text = bench.tie_nets(19, 2)
+    nets, text = core.tie_nets(19, 2)
     assert nets["band4"] == "band_hi" and nets["band0"] == "band_hi" and nets["band2"] == "band_lo"
     assert nets["trim1"] == "trim_hi" and nets["trim0"] == "trim_lo"
     # S = 5 and R = -19 in seven bits
@@ -163,9 +166,9 @@ def test_healthy_lock_scales_with_the_step_and_its_sign():
 @pytest.mark.parametrize("r_word", [-19, -24, -43])
 def test_pulse_pattern_matches_the_rtl(tmp_path, r_word):
     period = 5 - r_word
-    seq = ebrm_bench.rtl_sequence(tmp_path, ebrm_bench.steady_schedule(r_word), 5, 3 * period + 12)
+    seq = ebrm_bench.rtl_sequence(tmp_path, ebrm_check.steady_schedule(r_word), 5, 3 * period + 12)
     index = np.nonzero(seq)[0]
-    rtl = index + np.where(seq[index] == ebrm_bench.CLKB_PHASE, 0.5, 0.0)
+    rtl = index + np.where(seq[index] == ebrm_check.CLKB_PHASE, 0.5, 0.0)
     model = pulse_positions(5, r_word, rtl.size + 5)
     # the two start counting at different cycles: compare the spacings at some offset
     gaps_rtl = np.diff(rtl)
@@ -235,10 +238,10 @@ def test_garbled_raw_files_fail(tmp_path):
 
 def test_a_start_from_zero_gives_the_supplies_their_initial_values():
     setup = {"vdd": 0.7, "band": 27, "trim": 8, "r": -19}
-    deck = bench.core_deck("", "", setup, 9e-9, 3e-12, preset=0.36, analog={"xcp.pbias": 0.47}, supply=True)
+    deck = core.core_deck("", "", setup, 9e-9, 3e-12, preset=0.36, analog={"xcp.pbias": 0.47}, supply=True)
     assert ".ic v(vdd)=0.7\n" in deck and ".ic v(vdd_core)=0.7\n" in deck
     assert ".ic v(xcore.xcp.pbias)=0.47\n" in deck and " uic\n" in deck
-    carried = bench.core_deck("", "", setup, 9e-9, 3e-12, preset=0.36, state={"xcore.p": 0.1})
+    carried = core.core_deck("", "", setup, 9e-9, 3e-12, preset=0.36, state={"xcore.p": 0.1})
     assert "v(vdd)" not in carried and " uic" not in carried
 
 

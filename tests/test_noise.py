@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import noise
+from dawrim import noise
 from dawrim import spice
 from dawrim.measure import MeasureError
 

@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from benches import ring
+from dawrim import ring as ring_runs
 from dawrim.measure import MeasureError
 from tools import ring_netlist
 
@@ -27,31 +28,31 @@ def chirp(f0, f1, stop, step=1e-12):
 
 def test_frequency_of_known_square():
     t, v = square(2.5e9)
-    assert ring.frequency(t, v, VDD) == pytest.approx(2.5e9, rel=1e-3)
+    assert ring_runs.frequency(t, v, VDD) == pytest.approx(2.5e9, rel=1e-3)
 
 
 def test_frequency_tells_apart_double():
     t, v = square(5e9)
-    assert ring.frequency(t, v, VDD) == pytest.approx(5e9, rel=1e-3)
+    assert ring_runs.frequency(t, v, VDD) == pytest.approx(5e9, rel=1e-3)
 
 
 def test_frequency_ignores_start_up():
     t, v = square(3e9)
     slow = t < 1e-9
     v[slow] = VDD * (np.sin(2 * np.pi * 1e9 * t[slow]) > 0)
-    assert ring.frequency(t, v, VDD) == pytest.approx(3e9, rel=1e-3)
+    assert ring_runs.frequency(t, v, VDD) == pytest.approx(3e9, rel=1e-3)
 
 
 def test_frequency_rejects_small_swing():
     t, v = square(3e9, swing=0.5)
     with pytest.raises(MeasureError):
-        ring.frequency(t, v + 0.1, VDD)
+        ring_runs.frequency(t, v + 0.1, VDD)
 
 
 def test_frequency_rejects_too_few_periods():
     t, v = square(0.8e9, stop=6e-9)
     with pytest.raises(MeasureError):
-        ring.frequency(t, v, VDD)
+        ring_runs.frequency(t, v, VDD)
 
 
 def test_frequency_rejects_irregular_period():
@@ -59,19 +60,19 @@ def test_frequency_rejects_irregular_period():
     late = t > 4e-9
     v[late] = VDD * (np.sin(2 * np.pi * 4e9 * t[late]) > 0)
     with pytest.raises(MeasureError):
-        ring.frequency(t, v, VDD)
+        ring_runs.frequency(t, v, VDD)
 
 
 def test_frequency_rejects_missing_wave():
     with pytest.raises(MeasureError):
-        ring.frequency([], [], VDD)
+        ring_runs.frequency([], [], VDD)
 
 
 def test_settling_reads_a_slow_rise_with_its_sign():
     t, v = chirp(2.0e9, 2.2e9, 10e-9)
-    rising = ring.settling(t, v, VDD)
+    rising = ring_runs.settling(t, v, VDD)
     t, v = chirp(2.2e9, 2.0e9, 10e-9)
-    falling = ring.settling(t, v, VDD)
+    falling = ring_runs.settling(t, v, VDD)
     # the halves of the window after START sit about 3.75 ns apart
     assert 0.03 < rising < 0.05
     assert -0.05 < falling < -0.03
@@ -79,13 +80,13 @@ def test_settling_reads_a_slow_rise_with_its_sign():
 
 def test_settling_of_steady_wave_is_zero():
     t, v = square(3e9)
-    assert abs(ring.settling(t, v, VDD)) < 2e-3
+    assert abs(ring_runs.settling(t, v, VDD)) < 2e-3
 
 
 def test_settling_needs_edges():
     t, v = square(0.5e9, stop=4e-9)
     with pytest.raises(MeasureError):
-        ring.settling(t, v, VDD)
+        ring_runs.settling(t, v, VDD)
 
 
 # differential start
@@ -121,29 +122,29 @@ def ring_of(f, delays, stop=8e-9):
 
 def test_ring_delay_of_even_and_uneven_fundamental():
     t, stages = ring_of(3e9, [0.1] * 5)
-    assert ring.ring_delay(t, stages, VDD) == pytest.approx(0.5, abs=0.01)
+    assert ring_runs.ring_delay(t, stages, VDD) == pytest.approx(0.5, abs=0.01)
     t, stages = ring_of(3e9, [0.1, 0.22, 0.05, 0.05, 0.08])
-    assert ring.ring_delay(t, stages, VDD) == pytest.approx(0.5, abs=0.01)
+    assert ring_runs.ring_delay(t, stages, VDD) == pytest.approx(0.5, abs=0.01)
 
 
 def test_ring_delay_uses_each_stage_swing():
     t, stages = ring_of(3e9, [0.1] * 5)
     lifted = [0.3 + 0.57 * v for v in stages]
-    assert ring.ring_delay(t, lifted, VDD) == pytest.approx(0.5, abs=0.01)
+    assert ring_runs.ring_delay(t, lifted, VDD) == pytest.approx(0.5, abs=0.01)
 
 
 def test_ring_delay_rejects_third_mode():
     t, stages = ring_of(3e9, [0.3] * 5)
     with pytest.raises(MeasureError):
-        ring.ring_delay(t, stages, VDD)
+        ring_runs.ring_delay(t, stages, VDD)
 
 
 def test_ring_delay_needs_edges():
     t, v = square(3e9)
     with pytest.raises(MeasureError):
-        ring.ring_delay(t, [v, np.zeros_like(v), v], VDD)
+        ring_runs.ring_delay(t, [v, np.zeros_like(v), v], VDD)
     with pytest.raises(MeasureError):
-        ring.ring_delay(t, [v, v], VDD)
+        ring_runs.ring_delay(t, [v, v], VDD)
 
 
 def test_start_of_covers_both_starts_at_both_ends():
@@ -154,13 +155,13 @@ def test_start_of_covers_both_starts_at_both_ends():
 
 
 def test_ring_nodes_of_each_start():
-    assert ring.ring_nodes("zero", VDD) == {}
-    common = ring.ring_nodes("common", VDD)
+    assert ring_runs.ring_nodes("zero", VDD) == {}
+    common = ring_runs.ring_nodes("common", VDD)
     assert len(common) == 10
     assert all(common[f"p{k}"] == common[f"n{k}"] for k in range(5))
     assert {common["p0"], common["p1"]} == {0.0, VDD}
     with pytest.raises(ValueError):
-        ring.ring_nodes("sideways", VDD)
+        ring_runs.ring_nodes("sideways", VDD)
 
 
 # drift

@@ -24,16 +24,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build/batch"
-MAIN = "signoff/dawrim.toml"
-OUTSIDE = "signoff/outside_ci.toml"
-CONFIG = {"loop": MAIN, "model": MAIN, "ring": MAIN, "blocks": MAIN, "pump": MAIN,
-          "settle": OUTSIDE, "cycles": OUTSIDE, "pfdcp": OUTSIDE}
+CONFIG = "signoff/dawrim.toml"
 # ngspice runs that a bench keeps going at once for most of its time
-WEIGHT = {"loop": 1, "model": 4, "ring": 2, "blocks": 2, "pump": 2, "settle": 1, "cycles": 1, "pfdcp": 2}
+WEIGHT = {"loop": 1, "model": 4, "ring": 2, "digital": 2, "ebrm": 2, "pump": 2, "settle": 1, "cycles": 1,
+          "pfdcp": 2}
+BLOCK_BENCHES = ("ring", "digital", "ebrm", "pump")
 CORNERS = ("tt", "ss", "ff")
 WIRE = "cwire=0.3e-15"
 # the crossings: each block's shortest bench (ring: the ring bench; pump, bias and preset: the
-# pump bench; the rest: the blocks bench) beyond the corners, cold at slow, hot and low at fast,
+# pump bench; detector, prescalers and buffer: the digital bench; the EBRM: its own) beyond the corners, cold at slow, hot and low at fast,
 # and passives spread against the transistors, where the filter's bench, the model bench, runs too
 CROSSINGS = {"ss_cold": ("ss", ("temp=-40",)),
              "ff_hot_low": ("ff", ("vdd=0.665", "temp=125")),
@@ -54,7 +53,7 @@ class Run:
         return WEIGHT[self.bench]
 
     def command(self, folder):
-        line = ["signoff", "sim", CONFIG[self.bench], self.bench, "--corner", self.corner, "--out", str(folder)]
+        line = ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner, "--out", str(folder)]
         for setting in self.at:
             line += ["--at", setting]
         return line
@@ -64,18 +63,14 @@ def runs(name):
     """The runs of a set, longest first."""
     if name == "wireloads":
         found = [Run("loop_tt", "loop", "tt", (WIRE,))]
-        for bench in ("model", "ring", "settle", "cycles", "blocks", "pfdcp", "pump"):
+        for bench in ("model", "settle", "cycles", "pfdcp") + BLOCK_BENCHES:
             found += [Run(f"{bench}_{c}", bench, c, (WIRE,)) for c in CORNERS]
         return found
     if name == "crossings":
         found = [Run(f"model_{case}", "model", *CROSSINGS[case]) for case in ("ss_passives_low", "ff_passives_high")]
         return found + [Run(f"{bench}_{case}", bench, corner, at)
-                        for bench in ("ring", "blocks", "pump") for case, (corner, at) in CROSSINGS.items()]
-    if name == "settle":
-        return [Run(f"settle_{c}", "settle", c) for c in ("ss", "ff")]
-    if name == "pfdcp":
-        return [Run(f"pfdcp_{c}", "pfdcp", c) for c in CORNERS]
-    raise SystemExit(f"no set named {name}; the sets are wireloads, crossings, settle and pfdcp")
+                        for bench in BLOCK_BENCHES for case, (corner, at) in CROSSINGS.items()]
+    raise SystemExit(f"no set named {name}; the sets are wireloads and crossings")
 
 
 def commit():

@@ -14,16 +14,15 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import cp as cp_bench
-from benches import ring as ring_bench
-from dawrim import spice
+from dawrim import pump, ring, spice
 from dawrim.measure import MeasureError, edge_times
+from dawrim.spice import note
 from dawrim.stimulus import driven, pwl
 from model import jitter
 from model.figures import setting_loop, target_frequency
 from model.params import F_REF, ModelParameters
 
-CELLS = ["pfd", "cp", "lf", "ring", "tspc", "cntdiv", "ebrm", "bias", "outbuf"]
+CELLS = spice.CORE_CELLS
 S_WORD, R_WORD = 5, -43
 WORKERS = 2
 
@@ -49,6 +48,7 @@ SUPPLIES = {"vdd", "vss", "0"}
 NOISE_START, NOISE_STOP, PER_DECADE = 1e3, 1e10, 4
 WHITE_AT = 1e9
 OFFSETS = np.logspace(4, 8, 161)
+
 # .noise needs an input with an ac value, though only the output noise is read
 NOISE_INPUT = "Vnin nin 0 dc 0 ac 1\nRnin nin 0 1k noisy=0\n"
 
@@ -58,10 +58,6 @@ NOISE_INPUT = "Vnin nin 0 dc 0 ac 1\nRnin nin 0 1k noisy=0\n"
 GATE_STAGES = 16
 FANOUT = 4
 GATE_EDGE = 20e-12
-
-
-def note(text):
-    print(text, file=sys.stderr, flush=True)
 
 
 # the ring's netlist
@@ -171,7 +167,7 @@ RECORDED = ["p", "n", "vctrl"] + HELD
 
 
 def isf_deck(includes, band, vctrl, vdd, plan, stop):
-    state = ring_bench.start_state(band, vdd)
+    state = ring.start_state(band, vdd)
     state["vctrl"] = vctrl
     initial = " ".join(f"v({node})={level:.4g}" for node, level in state.items())
     kicks = "".join(kick_source(node, [t for t, n in plan if n == node]) for node in KICKED)
@@ -179,9 +175,9 @@ def isf_deck(includes, band, vctrl, vdd, plan, stop):
 {includes}Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vfilter icp 0 {vctrl}
-{ring_bench.band_bits(band)}xlf icp preset vctrl 0 lf
+{ring.band_bits(band)}xlf icp preset vctrl 0 lf
 X1 vctrl band4 band3 band2 band1 band0 p n VDD 0 {' '.join(HELD)} ring_probe
-{ring_bench.loads()}{kicks}.ic {initial}
+{ring.loads()}{kicks}.ic {initial}
 .option method=trap
 .tran {STEP:.1e} {stop:.6e} 0 {STEP:.1e} uic
 .control
@@ -264,7 +260,7 @@ def state_deck(includes, band, vdd, held, vctrl):
 {includes}Vdd VDD 0 {vdd}
 Vss VSS 0 0
 Vctrl vctrl 0 {vctrl:.6f}
-{NOISE_INPUT}{ring_bench.band_bits(band)}X1 vctrl band4 band3 band2 band1 band0 p n VDD 0 {' '.join(HELD)} ring_probe
+{NOISE_INPUT}{ring.band_bits(band)}X1 vctrl band4 band3 band2 band1 band0 p n VDD 0 {' '.join(HELD)} ring_probe
 Cl_p p 0 2f
 Cl_n n 0 2f
 {sources}{chain}.control
@@ -312,11 +308,11 @@ def contributions(raw, names):
 # pump and gates
 
 def pump_deck(includes, vdd, code, vctrl):
-    body = (cp_bench.control_sources(vdd, code, up=1, down=1) + cp_bench.CORE
+    body = (pump.control_sources(vdd, code, up=1, down=1) + pump.CORE
             + f"Rpreset PRESET VSS 1meg\nVicp ICP 0 {vctrl:.6f}\nHsense sense 0 Vicp 1\n" + NOISE_INPUT)
     control = (f"noise v(sense) Vnin dec {PER_DECADE} {NOISE_START:g} {NOISE_STOP:g} 1\n"
                "setplot noise1\nset filetype=ascii\nwrite noise.raw all")
-    return cp_bench.deck(f"pump output noise, code {code}, up and down on", includes, vdd, body, control)
+    return pump.deck(f"pump output noise, code {code}, up and down on", includes, vdd, body, control)
 
 
 def gate_decks(includes, vdd, vm=None):
@@ -483,7 +479,7 @@ def main():
     corner = spice.corner()
     netlist = Path(spice.env("SIGNOFF_NETLIST")).read_text()
     params = ModelParameters.read(args.params or spice.ROOT / f"tests/cases/model_{args.corner}.txt")
-    label = f"benches.noise --corner {args.corner}, {spice.commit()}, {corner['name']}"
+    label = f"dawrim.noise --corner {args.corner}, {spice.commit()}, {corner['name']}"
     for name, value in estimate(folder, includes, corner, netlist, params, args.band, args.trim, args.vctrl,
                                 label).items():
         spice.figure(name, value)
