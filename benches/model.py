@@ -10,8 +10,11 @@ from dawrim import noise, spice
 from dawrim.measure import MeasureError
 from dawrim.spice import note
 from model import figures, fit, sim
+from model.params import ModelParameters, ParameterError
 
 CELLS = spice.CORE_CELLS
+# parameter sets that the logic bench runs with, one a corner
+CASES = spice.ROOT / "tests/cases"
 MODEL_WORDS = list(range(-19, -44, -1)) + [-19, -43]
 RELOCK_WAIT = 100e-6
 
@@ -24,6 +27,15 @@ def model_bench(args):
     started = time.time()
     params = fit.fit(folder / "fit", inc, corner, netlist)
     path = params.write(folder / "model_parameters.txt")
+    problems = []
+    try:
+        committed = ModelParameters.read(CASES / f"model_{corner['name']}.txt")
+        difference, record = params.largest_difference(committed)
+        note(f"fit against the committed set of {corner['name']}: largest difference {100 * difference:.3f}% "
+             f"(in {record})")
+        spice.figure("committed_set_pct", 100 * difference)
+    except (OSError, ParameterError) as error:
+        problems.append(f"committed set: {error}")
     note(f"fit at {corner['name']}: {time.time() - started:.0f} s wall, {spice.cpu_seconds():.0f} s CPU")
     binary = sim.build("sweep_tb", folder / "model")
     run = sim.run_sweep(binary, path, folder / "sweep", MODEL_WORDS, wait=RELOCK_WAIT)
@@ -39,7 +51,6 @@ def model_bench(args):
         note(f"no LOCKED within the time allowed for R {unlocked}; their relock times are "
              f"given as {RELOCK_WAIT * 1e6:.0f} us")
 
-    problems = []
     try:
         low, high, peaking = figures.bandwidth_figures(params, run.settings)
         spice.figure("bw_min_mhz", low / 1e6)

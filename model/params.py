@@ -115,6 +115,29 @@ class ModelParameters:
             raise ParameterError(f"{path}: unknown records {sorted(records)[:3]}")
         return params
 
+    def largest_difference(self, other):
+        """Largest relative difference of any value from OTHER's (a fraction), and the record it
+        is in; the two sets must share their grids."""
+        if not (np.array_equal(self.ring_vctrl, other.ring_vctrl)
+                and np.array_equal(self.pump_vctrl, other.pump_vctrl)):
+            raise ParameterError("the two parameter sets have different grids")
+        records = {"vdd": (self.vdd, other.vdd), "pfd_reset": (self.pfd_reset, other.pfd_reset),
+                   "filter": ([self.r1, self.c1, self.c2, self.r3, self.c3],
+                              [other.r1, other.c1, other.c2, other.r3, other.c3]),
+                   "preset": ([*self.preset_tap, *self.preset_resistance],
+                              [*other.preset_tap, *other.preset_resistance]),
+                   "ring": (self.ring, other.ring), "pump_up": (self.pump_up, other.pump_up),
+                   "pump_dn": (self.pump_dn, other.pump_dn)}
+        worst, where = 0.0, None
+        for name, (mine, theirs) in records.items():
+            mine, theirs = np.asarray(mine, dtype=float), np.asarray(theirs, dtype=float)
+            difference = float(np.max(np.abs(mine / theirs - 1.0)))
+            if not np.isfinite(difference):
+                raise ParameterError(f"record {name} cannot be compared")
+            if where is None or difference > worst:
+                worst, where = difference, name
+        return worst, where
+
     # tables
 
     def ring_frequency(self, band, vctrl):

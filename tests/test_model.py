@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -145,6 +147,30 @@ def test_parameter_file_garbled_fails(tmp_path):
         path.write_text(garbled)
         with pytest.raises(ParameterError):
             ModelParameters.read(path)
+
+
+def test_committed_set_difference_finds_the_largest_entry_either_way():
+    base = synthetic_parameters()
+    assert base.largest_difference(synthetic_parameters()) == (0.0, "vdd")
+
+    ring = base.ring.copy()
+    ring[7, 2] *= 1.02
+    faster = replace(base, ring=ring, pfd_reset=base.pfd_reset * 1.01)
+    difference, record = faster.largest_difference(base)
+    assert record == "ring" and difference == pytest.approx(0.02, rel=1e-9)
+    difference, record = base.largest_difference(faster)
+    assert record == "ring" and difference == pytest.approx(1 - 1 / 1.02, rel=1e-9)
+
+    # a detector whose reset pulse halved is seen at its full size
+    difference, record = replace(base, pfd_reset=base.pfd_reset / 2).largest_difference(base)
+    assert record == "pfd_reset" and difference == pytest.approx(0.5)
+
+
+def test_committed_set_difference_needs_the_same_grids():
+    base = synthetic_parameters()
+    other = replace(base, ring_vctrl=base.ring_vctrl + 0.01)
+    with pytest.raises(ParameterError):
+        base.largest_difference(other)
 
 
 def test_ring_table_interpolates_through_its_points():
