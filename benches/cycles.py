@@ -29,6 +29,10 @@ FILTER_WINDOW = 0.25e-9
 RTL_RELEASE = 5.5
 RELEASE_GUARD = 30e-12
 
+# A correction counts only with at least this share of the charge that a linear pump gives for the
+# run's own errors, because the ring's coupling into VCTRL and leakage move the filter too.
+CHARGE_SHARE = 0.5
+
 
 # pulse train against the RTL
 
@@ -122,21 +126,36 @@ def filter_charge(t, nodes, capacitance, begin, end, window=FILTER_WINDOW):
     return total
 
 
-def correction_sign(preset_error, charge, vctrl_move):
-    """1 when the pump's net charge and VCTRL both move to cancel PRESET_ERROR, -1 when both move
-    the other way, otherwise 0.
+def expected_charge(errors, icp):
+    """Charge that a linear tri-state pump of current ICP delivers for the time errors ERRORS (FB - REF)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise MeasureError("no time errors, or one is not a number")
+    current = float(np.asarray(icp, dtype=float))
+    if not (np.isfinite(current) and current > 0):
+        raise MeasureError(f"pump current {current:g} A is not a positive number")
+    charge = current * float(np.sum(errors))
+    if charge == 0:
+        raise MeasureError("no time error to correct")
+    return charge
+
+
+def correction_sign(errors, icp, charge, vctrl_move, share=CHARGE_SHARE):
+    """1 when the filter's net CHARGE has the sign of the charge that a pump of ICP delivers for the
+    run's time ERRORS and at least SHARE of its size, and VCTRL moves the same way; -1 when both go
+    the other way, the charge as large; otherwise 0.
 
     A positive error (FB later than REF) needs a faster ring, so positive charge and a rising VCTRL.
     """
-    values = np.array([preset_error, charge, vctrl_move], dtype=float)
-    if not np.all(np.isfinite(values)):
-        raise MeasureError("preset error, charge or VCTRL move is not a number")
-    if preset_error == 0:
-        raise MeasureError("no preset phase error to correct")
-    moves = np.sign(values[1:]) * np.sign(preset_error)
-    if np.all(moves > 0):
+    expected = expected_charge(errors, icp)
+    charge, vctrl_move = np.asarray([charge, vctrl_move], dtype=float)
+    if not (np.isfinite(charge) and np.isfinite(vctrl_move)):
+        raise MeasureError("charge or VCTRL move is not a number")
+    ratio = charge / expected
+    direction = np.sign(vctrl_move) * np.sign(expected)
+    if ratio >= share and direction > 0:
         return 1
-    if np.all(moves < 0):
+    if ratio <= -share and direction < 0:
         return -1
     return 0
 
@@ -209,14 +228,17 @@ def loop_figures(setup, wave, release, netlist, corner):
     lf = loop_filter(netlist, corner)
     stop = t[-1]
     charge = filter_charge(t, wave, {"c1": lf["c1"], "icp": lf["c2"], "vctrl": lf["c3"]}, release, stop)
+    expected = expected_charge(error, setup["icp"])
     vctrl_before = measure.window_mean(t, wave["vctrl"], release - FILTER_WINDOW, release)
     vctrl_move = measure.window_mean(t, wave["vctrl"], ref_edges[CYCLES - core.PATTERN], stop) - vctrl_before
     power = supply_power(t, wave["supply"], vdd, stop - CYCLES * core.PERIOD, stop)
     note(f"time error {preset_error * 1e12:+.1f} ps over the first five cycles, {final_error * 1e12:+.1f} ps "
-         f"over the last five; filter charge {charge * 1e15:+.2f} fC, VCTRL {vctrl_move * 1e3:+.3f} mV")
-    return {"correction_sign": correction_sign(preset_error, charge, vctrl_move), "power_mw": power * 1e3,
+         f"over the last five, {np.sum(error) * 1e12:+.1f} ps summed; filter charge {charge * 1e15:+.2f} fC "
+         f"against {expected * 1e15:+.2f} fC at {setup['icp'] * 1e6:.2f} uA, VCTRL {vctrl_move * 1e3:+.3f} mV")
+    return {"correction_sign": correction_sign(error, setup["icp"], charge, vctrl_move), "power_mw": power * 1e3,
             "preset_error_ps": preset_error * 1e12, "final_error_ps": final_error * 1e12,
-            "charge_fc": charge * 1e15, "vctrl_move_mv": vctrl_move * 1e3}
+            "charge_fc": charge * 1e15, "charge_expected_fc": expected * 1e15, "charge_ratio": charge / expected,
+            "vctrl_move_mv": vctrl_move * 1e3}
 
 
 def main():

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import cycles
-from dawrim import core
+from dawrim import core, spice
 from dawrim import ebrm as ebrm_check
 from dawrim.measure import MeasureError
 from model.pulses import pulse_positions
@@ -122,17 +122,117 @@ def test_filter_charge_from_capacitor_voltages():
         cycles.filter_charge(t, nodes, capacitance, 0.1e-9, 8e-9, window=1e-9)
 
 
-def test_correction_sign():
-    assert cycles.correction_sign(100e-12, 5e-15, 2e-3) == 1
-    assert cycles.correction_sign(-100e-12, -5e-15, -2e-3) == 1
-    assert cycles.correction_sign(100e-12, -5e-15, -2e-3) == -1
-    assert cycles.correction_sign(-100e-12, 5e-15, 2e-3) == -1
-    assert cycles.correction_sign(100e-12, 5e-15, -2e-3) == 0
-    assert cycles.correction_sign(100e-12, -5e-15, 2e-3) == 0
-    assert cycles.correction_sign(100e-12, 0.0, 2e-3) == 0
-    for bad in ((0.0, 5e-15, 2e-3), (100e-12, np.nan, 2e-3), (None, 5e-15, 2e-3)):
-        with pytest.raises((MeasureError, TypeError)):
-            cycles.correction_sign(*bad)
+ICP = 10e-6
+# 100 ps falling to 82 ps, 910 ps in all, so 9.1 fC at 10 uA
+ERRORS = np.linspace(100e-12, 82e-12, 10)
+
+
+def test_expected_charge_of_a_linear_pump():
+    assert cycles.expected_charge(ERRORS, ICP) == pytest.approx(9.1e-15)
+    assert cycles.expected_charge(-ERRORS, ICP) == pytest.approx(-9.1e-15)
+    # errors of both signs count by their sum
+    assert cycles.expected_charge([150e-12, -50e-12], 2 * ICP) == pytest.approx(2e-15)
+
+
+def test_a_healthy_correction_reads_1():
+    assert cycles.correction_sign(ERRORS, ICP, 9.0e-15, 2e-3) == 1
+    assert cycles.correction_sign(-ERRORS, ICP, -9.0e-15, -2e-3) == 1
+    # FB earlier than REF needs negative charge
+    assert cycles.correction_sign(-ERRORS, ICP, 9.0e-15, 2e-3) == -1
+
+
+def test_a_dead_pump_reads_0():
+    for share in (0.03, -0.03, 0.05, -0.05):
+        for move in (0.2e-3, -0.2e-3):
+            assert cycles.correction_sign(ERRORS, ICP, share * 9.1e-15, move) == 0
+            assert cycles.correction_sign(-ERRORS, ICP, -share * 9.1e-15, move) == 0
+
+
+def test_the_charge_must_reach_half_the_expected():
+    assert cycles.correction_sign(ERRORS, ICP, 9.1e-15 / 3, 2e-3) == 0
+    assert cycles.correction_sign(ERRORS, ICP, 0.45 * 9.1e-15, 2e-3) == 0
+    assert cycles.correction_sign(ERRORS, ICP, 0.55 * 9.1e-15, 2e-3) == 1
+    # the same charge against twice the current, or half the errors
+    assert cycles.correction_sign(ERRORS, 2 * ICP, 9.2e-15, 2e-3) == 1
+    assert cycles.correction_sign(ERRORS, 2.5 * ICP, 9.1e-15, 2e-3) == 0
+    assert cycles.correction_sign(2.5 * ERRORS, ICP, 9.1e-15, 2e-3) == 0
+
+
+def test_a_wrong_correction_reads_minus_1():
+    assert cycles.correction_sign(ERRORS, ICP, -9.0e-15, -2e-3) == -1
+    assert cycles.correction_sign(-ERRORS, ICP, 9.0e-15, 2e-3) == -1
+    assert cycles.correction_sign(ERRORS, ICP, -9.1e-15 / 3, -2e-3) == 0
+
+
+def test_charge_and_vctrl_must_agree():
+    assert cycles.correction_sign(ERRORS, ICP, 9.0e-15, -2e-3) == 0
+    assert cycles.correction_sign(ERRORS, ICP, -9.0e-15, 2e-3) == 0
+    assert cycles.correction_sign(ERRORS, ICP, 9.0e-15, 0.0) == 0
+    assert cycles.correction_sign(ERRORS, ICP, 0.0, 2e-3) == 0
+
+
+def test_every_cycle_counts_in_either_order():
+    # 900 ps in all, but 1500 ps if the first five stood for the run
+    early = np.array([150e-12] * 5 + [30e-12] * 5)
+    for errors in (early, early[::-1]):
+        assert cycles.correction_sign(errors, ICP, 6e-15, 2e-3) == 1
+        assert cycles.correction_sign(errors, ICP, 4e-15, 2e-3) == 0
+
+
+def test_a_correction_that_cannot_be_judged_fails():
+    bad = ((ERRORS, ICP, np.nan, 2e-3), (ERRORS, ICP, 9e-15, np.nan), (ERRORS, ICP, None, 2e-3),
+           (np.append(ERRORS, np.nan), ICP, 9e-15, 2e-3), ([], ICP, 9e-15, 2e-3),
+           (np.zeros(10), ICP, 9e-15, 2e-3), ([50e-12, -50e-12], ICP, 9e-15, 2e-3),
+           (ERRORS, 0.0, 9e-15, 2e-3), (ERRORS, -ICP, 9e-15, 2e-3), (ERRORS, np.nan, 9e-15, 2e-3),
+           (ERRORS, None, 9e-15, 2e-3))
+    for case in bad:
+        with pytest.raises(MeasureError):
+            cycles.correction_sign(*case)
+
+
+def synthetic_run(charges, drift=0.0, vdd=0.7):
+    """REF edges from 1 ns every 4 ns, FB late by ERRORS, and the three filter nodes at one voltage
+    that steps by each of CHARGES at its FB edge and drifts by DRIFT volts a second."""
+    t = np.arange(0, 41.0e-9, 1e-12)
+    ref = 1e-9 + np.arange(cycles.CYCLES) * 4e-9
+    fb = ref + ERRORS
+    lf = {"c1": 70e-12, "c2": 1.2e-12, "c3": 0.3e-12}
+
+    def pulses(edges):
+        rise = np.clip((t[:, None] - edges) / 20e-12 + 0.5, 0, 1)
+        fall = np.clip((t[:, None] - edges - 2e-9) / 20e-12 + 0.5, 0, 1)
+        return vdd * np.sum(rise - fall, axis=1)
+
+    stored = np.sum(np.asarray(charges) * (t[:, None] >= fb), axis=1)
+    v = 0.3 + stored / sum(lf.values()) + drift * t
+    wave = {"time": t, "ref": pulses(ref), "fb": pulses(fb), "c1": v, "icp": v, "vctrl": v,
+            "supply": np.full(t.size, -4e-3)}
+    return wave, ref[0] - 0.25e-9
+
+
+def loop_run(charges, drift=0.0):
+    netlist = (spice.ROOT / "blocks/lf.sp").read_text()
+    corner = {"rscale": 1.0, "cscale": 1.0, "cwire": 0.1e-15}
+    wave, release = synthetic_run(charges, drift)
+    return cycles.loop_figures({"vdd": 0.7, "icp": ICP}, wave, release, netlist, corner)
+
+
+def test_loop_figures_of_a_healthy_and_a_dead_run():
+    healthy = loop_run(ICP * ERRORS)
+    assert healthy["correction_sign"] == 1
+    assert healthy["charge_expected_fc"] == pytest.approx(9.1, rel=1e-4)
+    assert healthy["charge_ratio"] == pytest.approx(1.0, rel=1e-2)
+    assert healthy["preset_error_ps"] == pytest.approx(96.0, abs=0.01)
+    assert healthy["power_mw"] == pytest.approx(2.8)
+
+    # leakage of about 0.3 fC over the run, either way
+    for drift in (0.3e-15 / 71.5e-12 / 40e-9, -0.3e-15 / 71.5e-12 / 40e-9):
+        dead = loop_run(np.zeros(cycles.CYCLES), drift)
+        assert dead["correction_sign"] == 0
+        assert abs(dead["charge_ratio"]) < 0.1
+
+    assert loop_run(ICP * ERRORS / 3)["correction_sign"] == 0
+    assert loop_run(-ICP * ERRORS)["correction_sign"] == -1
 
 
 def test_supply_power():
