@@ -25,6 +25,8 @@ STOP = 100e-9
 HOLD = 40e-9
 STEP = 50e-12
 STEP_EDGE = PATTERN
+# C1 is preset above the rest voltage by this share of F_TARGET, which a loop with a dead pump keeps
+OFFSET = 1.5e-3
 
 # the model's testbench sets the filter and releases its detector this long before its first REF edge
 MODEL_LEAD = 1e-9
@@ -69,21 +71,41 @@ def open_runs(inc, folder, setup, start):
     return {"gain": gain, "rest": rest, "first_fb": first_fb, "cpu": sum(w["cpu"] for w in waves)}
 
 
-def closed_run(inc, folder, setup, start, opened, stop, step):
-    """The loop closed from the start run's state, the filter at the rest voltage.
+def offset_preset(params, trim, rest, gain, offset=OFFSET):
+    """C1 above REST by OFFSET of F_TARGET over the ring's GAIN, ICP and VCTRL at REST, and the lead
+    of FB over REF at which the pump's mean current carries C1's discharge through R1.
+
+    From there ICP and VCTRL hold the ring on target while C1 discharges along the loop's slow mode.
+    With the pump cut, ICP and VCTRL settle at C1's level instead, and KEPT_PCT is the frequency
+    error that remains once C2 and C3 share C1's charge.
+    """
+    delta = offset * F_TARGET / gain
+    icp = params.icp(trim, rest)
+    lead = delta / (icp * F_REF * params.r1)
+    kept = 100 * offset * params.c1 / (params.c1 + params.c2 + params.c3)
+    return {"levels": (rest + delta, rest, rest), "delta": delta, "lead": lead, "icp": icp, "kept_pct": kept}
+
+
+def reference_edges(first_fb, pulses, stop, lead, step):
+    """REF edges LEAD after the predicted FB train, and STEP later again from the sixth edge on."""
+    count = int((stop - first_fb) * F_REF) + 1
+    ref = aligned_ref(first_fb, F_TARGET, count, pulses) + lead
+    ref[STEP_EDGE:] += step
+    return ref[ref < stop - PERIOD / 4]
+
+
+def closed_run(inc, folder, setup, start, opened, preset, stop, step):
+    """The loop closed from the start run's state, the filter at PRESET.
 
     The pump and bias nodes are solved anew at the rest voltage: carried over from the start
     run, the pump's inner nodes sit at the start run's ICP and share their charge with ICP at
     the first detector events.
     """
-    count = int((stop - opened["first_fb"]) * F_REF) + 1
-    ref = aligned_ref(opened["first_fb"], F_TARGET, count, start["pulses"])
-    ref[STEP_EDGE:] += step
-    ref = ref[ref < stop - PERIOD / 4]
+    ref = reference_edges(opened["first_fb"], start["pulses"], stop, preset["lead"], step)
     analog = analog_state(inc, folder, opened["rest"], setup["trim"], setup["vdd"])
     # a source edge starts EDGE/2 before it crosses mid-rail
     wave = run_core(inc, folder, setup, stop, ref=ref - start["ref_delay"] - EDGE / 2,
-                    pfd_release=opened["first_fb"] - PFD_LEAD, preset=opened["rest"], analog=analog,
+                    pfd_release=opened["first_fb"] - PFD_LEAD, preset=preset["levels"], analog=analog,
                     state=start["state"])
     wave["planned"] = ref
     return wave
@@ -169,16 +191,22 @@ def loop_bench(args):
     mark = spice.cpu_seconds()
     opened = open_runs(inc, folder, setup, start)
     cpu["open"] = spice.cpu_seconds() - mark
+    preset = offset_preset(setup["params"], setup["trim"], opened["rest"], opened["gain"], args.offset)
+    note(f"preset: C1 {preset['delta'] * 1e3:+.3f} mV from rest, ICP and VCTRL at rest, REF "
+         f"{preset['lead'] * 1e12:.1f} ps after FB ({preset['icp'] * 1e6:.2f} uA, R1 "
+         f"{setup['params'].r1 / 1e3:.2f} kOhm); with a dead pump the ring would run "
+         f"{preset['kept_pct']:+.4f}% off")
 
     mark = spice.cpu_seconds()
     with ThreadPoolExecutor(1) as pool:
         build = pool.submit(sim.build, "loop_tb", folder / "model")
-        wave = closed_run(inc, folder / "closed", setup, start, opened, args.stop, args.step)
+        wave = closed_run(inc, folder / "closed", setup, start, opened, preset, args.stop, args.step)
         binary = build.result()
     cpu["closed"] = spice.cpu_seconds() - mark
 
     mark = spice.cpu_seconds()
-    figures, trace = judge(folder, setup, opened, wave, params_path, binary, args.stop, args.step, args.hold)
+    figures, trace = judge(folder, setup, opened, preset, wave, params_path, binary, args.stop, args.step,
+                           args.hold)
     cpu["model"] = spice.cpu_seconds() - mark
     np.savez_compressed(folder / "loop.npz", corner=corner["name"], run=label, **trace)
     note("CPU seconds: " + ", ".join(f"{name} {value:.0f}" for name, value in cpu.items())
@@ -187,33 +215,61 @@ def loop_bench(args):
         spice.figure(name, value)
 
 
-def healthy_lock(linear, ref_edges, step, step_at, hold_start, stop):
-    """Lock figures of the linear loop at the bench's REF edges, from rest with the same step."""
-    after = ref_edges >= step_at
-    error = np.zeros(ref_edges.size)
-    rest = [0.0, 0.0, 0.0, 0.0]
-    error[after] = phase_step(linear, rest, 0.0, step, ref_edges[after] - ref_edges[after][0])
-    fb = ref_edges + error
-    return measure.lock_figures(ref_edges, fb, fb, F_REF, step_at, hold_start, stop)
+def lock_window(ref_edges, fb_edges, out_edges, hold, stop, f_target=F_TARGET):
+    """Lock figures of a run's edges, the step at its sixth REF edge and the hold window at its end.
+
+    The window starts half a period before the REF edge HOLD before the last one, so it holds
+    whole pattern periods however the last edge falls against the end of the run.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    cycles = int(round(hold / PERIOD))
+    if ref_edges.size < cycles + STEP_EDGE + PATTERN:
+        raise MeasureError(f"{ref_edges.size} REF edges, too few for a step and a hold window of {cycles}")
+    step_at = ref_edges[STEP_EDGE] - PERIOD / 2
+    hold_start = ref_edges[-cycles] - PERIOD / 2
+    lock = measure.lock_figures(ref_edges, fb_edges, out_edges, f_target, step_at, hold_start, stop)
+    lock.update(step_at=step_at, hold_start=hold_start)
+    return lock
 
 
-def judge(folder, setup, opened, wave, params_path, binary, stop, step, hold):
+def linear_errors(linear, state, v0, start, ref_edges, step):
+    """Time error of the linear loop at REF_EDGES from STATE at START, the reference delayed by STEP
+    from its sixth edge on."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    before = linear.response(state, v0, ref_edges[:STEP_EDGE + 1] - start)
+    after = phase_step(linear, before[-1], v0, step, ref_edges[STEP_EDGE:] - ref_edges[STEP_EDGE])
+    return np.concatenate((before[:STEP_EDGE, 3], after))
+
+
+def healthy_lock(linear, ref_edges, preset, step, hold, stop):
+    """Lock figures of the linear loop over the bench's own schedule: the preset at time zero, FB
+    leading by the preset's lead, and the step."""
+    state = [preset["delta"], 0.0, 0.0, -preset["lead"]]
+    fb = ref_edges + linear_errors(linear, state, 0.0, 0.0, ref_edges, step)
+    return lock_window(ref_edges, fb, fb, hold, stop, F_REF)
+
+
+def removed_pct(freq_error_pct, kept_pct):
+    """Share of the preset's frequency offset that the loop has removed, 100 at lock and about 0 with a
+    dead pump."""
+    if kept_pct == 0:
+        raise MeasureError("no preset frequency offset to remove")
+    return 100 * (1 - freq_error_pct / kept_pct)
+
+
+def judge(folder, setup, opened, preset, wave, params_path, binary, stop, step, hold):
     """Lock figures of the closed run and the model's step response against it."""
     vdd = setup["vdd"]
     ref_edges, fb_edges, out_edges = (edges(wave, name, vdd) for name in ("ref", "fb", "out"))
     planned = wave["planned"]
     if ref_edges.size != planned.size:
         raise MeasureError(f"{ref_edges.size} REF edges at the detector, {planned.size} driven")
-    # the window starts half a period before the REF edge HOLD before the last one, so it holds
-    # whole pattern periods however the last edge falls against the end of the run
-    cycles = int(round(hold / PERIOD))
-    if ref_edges.size < cycles + STEP_EDGE + PATTERN:
-        raise MeasureError(f"{ref_edges.size} REF edges, too few for a step and a hold window of {cycles}")
-    step_at = ref_edges[STEP_EDGE] - PERIOD / 2
-    hold_start = ref_edges[-cycles] - PERIOD / 2
-    lock = measure.lock_figures(ref_edges, fb_edges, out_edges, F_TARGET, step_at, hold_start, stop)
+    lock = lock_window(ref_edges, fb_edges, out_edges, hold, stop)
+    step_at, hold_start, error = lock["step_at"], lock["hold_start"], lock["error"]
+    before = float(np.mean(error[:PATTERN]))
     note(f"first FB edge {(fb_edges[0] - opened['first_fb']) * 1e12:+.2f} ps from its prediction, "
-         f"REF at the detector {(ref_edges[0] - planned[0]) * 1e12:+.2f} ps from its plan")
+         f"REF at the detector {(ref_edges[0] - planned[0]) * 1e12:+.2f} ps from its plan; time error "
+         f"{before * 1e12:+.2f} ps over the first five cycles against {-preset['lead'] * 1e12:+.2f} ps planned")
 
     # rest voltage over the cycles before the step, as the model's ring sees it
     params, band = setup["params"], setup["band"]
@@ -227,34 +283,41 @@ def judge(folder, setup, opened, wave, params_path, binary, stop, step, hold):
          f"(open loop {opened['rest'] * 1e3:.3f} mV)")
 
     modelled, model_times, model_vctrl = model_response(binary, params_path, Path(folder) / "model", setup,
-                                                        wave, ref_edges, lock["error"], v_rest)
+                                                        wave, ref_edges, error, v_rest)
     after = ref_edges >= step_at
     if np.any(np.isnan(modelled[after])):
         raise MeasureError("the model has no detector event at some REF edge after the step")
-    step_error = measure.step_error_pct(ref_edges[after], lock["error"][after], modelled[after], step,
-                                        step_at, stop)
+    correction = measure.step_correction(ref_edges[after], error[after], step_at, stop)
+    step_error = measure.step_error_pct(ref_edges[after], error[after], modelled[after], step, step_at, stop)
+    note(f"after the step the run corrects {correction * 1e12:+.2f} ps, the model differs by up to "
+         f"{step_error * abs(correction) * 1e10:.2f} ps")
 
     # the linear model from the same state, as information
-    correction = F_TARGET / params.ring_frequency(band, v_rest)
-    linear = Loop(icp=params.icp(setup["trim"], v_rest), kvco=correction * params.ring_gain(band, v_rest),
+    scale = F_TARGET / params.ring_frequency(band, v_rest)
+    linear = Loop(icp=params.icp(setup["trim"], v_rest), kvco=scale * params.ring_gain(band, v_rest),
                   r1=params.r1, c1=params.c1, c2=params.c2, r3=params.r3, c3=params.c3, f_ref=F_REF,
                   ratio=RATIO)
-    times = ref_edges[after]
-    state = filter_state(wave, times[0] - MODEL_LEAD) + [0.0]
-    guess = lock["baseline"] + phase_step(linear, state, v_rest, step, times - times[0])
-    linear_error = measure.step_error_pct(times, lock["error"][after], guess, step, step_at, stop)
+    origin = ref_edges[0] - MODEL_LEAD
+    guess = linear_errors(linear, filter_state(wave, origin) + [before], v_rest, origin, ref_edges, step)
+    predicted = lock_window(ref_edges, ref_edges + guess, ref_edges + guess, hold, stop, F_REF)
+    linear_error = measure.step_error_pct(ref_edges[after], error[after], guess[after], step, step_at, stop)
     bandwidth, peaking = linear.bandwidth()
-    healthy = healthy_lock(linear, ref_edges, step, step_at, hold_start, stop)
-    note(f"linear model: {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB, step error {linear_error:.1f}% "
-         f"(information); gain under load {opened['gain'] / 1e9:.4f} GHz/V against "
-         f"{linear.kvco / 1e9:.4f} in the model; from rest it reads {healthy['freq_error_pct']:+.4f}% "
-         f"and {healthy['phase_error_ps']:.1f} ps in the hold window")
+    healthy = healthy_lock(linear, ref_edges, preset, step, hold, stop)
+    note(f"linear model: {bandwidth / 1e6:.3f} MHz, peaking {peaking:.2f} dB, gain under load "
+         f"{opened['gain'] / 1e9:.4f} GHz/V against {linear.kvco / 1e9:.4f} in the model; from the run's state "
+         f"it reads {predicted['freq_error_pct']:+.4f}% and {predicted['phase_error_ps']:.1f} ps in the hold "
+         f"window, step error {linear_error:.1f}%; from the bench's preset (healthy_lock) "
+         f"{healthy['freq_error_pct']:+.4f}% and {healthy['phase_error_ps']:.1f} ps (information)")
 
     figures = {"freq_error_pct": lock["freq_error_pct"], "phase_error_ps": lock["phase_error_ps"],
-               "step_error_pct": step_error}
-    trace = {"time": wave["time"][::4], "vctrl": wave["vctrl"][::4], "ref": ref_edges, "error": lock["error"],
-             "model": modelled, "model_time": model_times, "model_vctrl": model_vctrl, "step_time": step_at,
-             "hold_start": hold_start, "stop": stop}
+               "step_error_pct": step_error,
+               "offset_removed_pct": removed_pct(lock["freq_error_pct"], preset["kept_pct"]),
+               "offset_removed_linear_pct": removed_pct(predicted["freq_error_pct"], preset["kept_pct"])}
+    trace = {"time": wave["time"][::4], "vctrl": wave["vctrl"][::4], "c1": wave["c1"][::4],
+             "icp": wave["icp"][::4], "ref": ref_edges, "error": error, "model": modelled,
+             "model_time": model_times, "model_vctrl": model_vctrl, "linear": guess, "step_time": step_at,
+             "hold_start": hold_start, "stop": stop, "preset": preset["levels"], "lead": preset["lead"],
+             "kept_pct": preset["kept_pct"]}
     return figures, trace
 
 
@@ -263,6 +326,8 @@ def main():
     parser.add_argument("--corner", help="run on its own at this corner, into build/dev/loopTAG/CORNER")
     parser.add_argument("--stop", type=float, default=STOP, help="length of the closed-loop run (s)")
     parser.add_argument("--step", type=float, default=STEP, help="reference phase step (s)")
+    parser.add_argument("--offset", type=float, default=OFFSET,
+                        help="C1's preset above the rest voltage, as a share of the target frequency")
     parser.add_argument("--hold", type=float, default=HOLD,
                         help="hold window at the end of the run, a whole number of REF periods (s)")
     parser.add_argument("--options", default="", help="extra ngspice options of the transistor runs")

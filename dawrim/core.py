@@ -127,7 +127,8 @@ def core_deck(inc, cells, setup, stop, tmax, ref=(), pfd_release=None, ebrm_rele
               analog=None, state=None, snapshot=False, options="", supply=False):
     """The whole core under the bench's drivers, with the filter's three nodes at PRESET.
 
-    Without STATE the run starts from zero volts (uic), the pump and bias at their operating
+    PRESET is one voltage for all three nodes, or three voltages for C1, ICP and VCTRL in that
+    order. Without STATE the run starts from zero volts (uic), the pump and bias at their operating
     point ANALOG. With STATE, node voltages of an earlier run, it carries on from them, and ANALOG
     replaces the pump and bias nodes when given. SNAPSHOT writes every node on a GRID for that.
     SUPPLY gives the core a supply of its own, whose current leaves out the bench's drivers.
@@ -146,7 +147,12 @@ def core_deck(inc, cells, setup, stop, tmax, ref=(), pfd_release=None, ebrm_rele
     stimulus = (driven("ref", ref_source, "ref") + driven("rstb_pfd", pfd_source, "rstb_pfd")
                 + driven("rstb_ebrm", ebrm_source, "rstb_ebrm"))
 
-    fixed = {node: preset for node in FILTER}
+    levels = np.atleast_1d(np.asarray(preset, dtype=float))
+    if levels.size == 1:
+        levels = np.repeat(levels, len(FILTER))
+    if levels.shape != (len(FILTER),) or not np.all(np.isfinite(levels)):
+        raise ValueError(f"a filter preset needs one or {len(FILTER)} finite voltages, not {preset!r}")
+    fixed = {node: float(level) for node, level in zip(FILTER, levels)}
     if state is None:
         fixed.update(ring.start_state(setup["band"], vdd, instance="xcore.xring"))
         # under uic a capacitor starts at the difference of its nodes' initial values, so the

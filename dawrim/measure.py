@@ -97,11 +97,10 @@ def lock_figures(ref_edges, fb_edges, out_edges, f_target, step_time, hold_start
 
     freq_error_pct: mean output frequency over the hold window against F_TARGET.
     phase_error_ps: the peak-to-peak of the five-cycle means of the PFD time
-    error inside the hold window. With a STEP_TIME it is the larger of that and
-    their largest departure from the five-cycle mean before the step, so a loop
-    that never corrects the step fails. A run without a step (STEP_TIME None)
-    is judged on the hold window alone, and only its REF edges are paired, so a
-    loop may slip cycles while it acquires.
+    error inside the hold window. With a STEP_TIME every REF edge of the run is
+    paired, so a slip anywhere fails, and the trace serves the comparison with
+    a model. A run without a step (STEP_TIME None) pairs only the REF edges of
+    the hold window, so a loop may slip cycles while it acquires.
     """
     ref = np.asarray(ref_edges, dtype=float)
     if step_time is None:
@@ -116,23 +115,7 @@ def lock_figures(ref_edges, fb_edges, out_edges, f_target, step_time, hold_start
         raise MeasureError("hold window holds fewer than two pattern periods of reference edges")
     hold_means = block_means(hold, pattern)
     spread = hold_means.max() - hold_means.min()
-    if step_time is None:
-        return {"freq_error_pct": freq_error_pct, "phase_error_ps": 1e12 * spread, "error": error,
-                "ref": ref}
-
-    before = error[ref < step_time]
-    before = before[-pattern * (before.size // pattern):] if before.size >= pattern else before
-    if before.size < pattern:
-        raise MeasureError("fewer than one pattern period of reference edges before the step")
-    baseline = block_means(before, pattern)[-1]
-    departure = np.max(np.abs(hold_means - baseline))
-    return {
-        "freq_error_pct": freq_error_pct,
-        "phase_error_ps": 1e12 * max(spread, departure),
-        "error": error,
-        "ref": ref,
-        "baseline": baseline,
-    }
+    return {"freq_error_pct": freq_error_pct, "phase_error_ps": 1e12 * spread, "error": error, "ref": ref}
 
 
 def phase_edges(t, cycles):
@@ -156,24 +139,43 @@ def sliding_means(values, size):
     return np.convolve(values, kernel, mode="valid")
 
 
-def step_error_pct(ref_times, measured, modelled, step, step_time, stop, pattern=5):
-    """Largest difference of the five-cycle means of two phase-error traces, relative to the step.
-
-    MEASURED and MODELLED are time errors at the same reference edges
-    REF_TIMES; only edges from STEP_TIME to STOP count.
-    """
+def _step_traces(ref_times, traces, step_time, stop, pattern):
+    """Five-cycle sliding means of each of TRACES over the REF_TIMES from STEP_TIME to STOP."""
     ref = np.asarray(ref_times, dtype=float)
-    a = np.asarray(measured, dtype=float)
-    b = np.asarray(modelled, dtype=float)
-    if not (ref.shape == a.shape == b.shape):
+    traces = [np.asarray(trace, dtype=float) for trace in traces]
+    if ref.ndim != 1 or any(trace.shape != ref.shape for trace in traces):
         raise MeasureError("traces differ in length")
-    if step == 0:
-        raise MeasureError("step is zero")
+    if not (np.all(np.isfinite(ref)) and all(np.all(np.isfinite(trace)) for trace in traces)):
+        raise MeasureError("edge times or time errors hold NaN")
     keep = (ref >= step_time) & (ref <= stop)
     if keep.sum() < pattern:
         raise MeasureError("fewer than one pattern period after the step")
-    diff = sliding_means(a[keep], pattern) - sliding_means(b[keep], pattern)
-    return 100.0 * np.max(np.abs(diff)) / abs(step)
+    return [sliding_means(trace[keep], pattern) for trace in traces]
+
+
+def step_correction(ref_times, measured, step_time, stop, pattern=5):
+    """Largest departure of MEASURED's five-cycle sliding means from STEP_TIME to STOP from the first
+    of them, the one that starts at the step (s, signed)."""
+    means, = _step_traces(ref_times, [measured], step_time, stop, pattern)
+    return worst(means - means[0])
+
+
+def step_error_pct(ref_times, measured, modelled, step, step_time, stop, pattern=5):
+    """Largest difference of the five-cycle sliding means of two phase-error traces from STEP_TIME
+    to STOP, relative to the measured loop's own correction over the same cycles (step_correction).
+
+    MEASURED and MODELLED are time errors at the same reference edges REF_TIMES. STEP sets only
+    the floor. A correction under a tenth of it fails, because the ratio would then judge the EBRM
+    pattern's residue and the run's static error rather than the loop's response.
+    """
+    if not (np.isfinite(step) and step != 0):
+        raise MeasureError("step is zero or not a number")
+    run, model = _step_traces(ref_times, [measured, modelled], step_time, stop, pattern)
+    correction = np.max(np.abs(run - run[0]))
+    if not correction >= abs(step) / 10:
+        raise MeasureError(f"the run corrects {correction * 1e12:.2f} ps after the step, under a tenth of "
+                           f"the {abs(step) * 1e12:.0f} ps step")
+    return 100.0 * np.max(np.abs(run - model)) / correction
 
 
 def cycle_means(t, v, edges, start, stop):

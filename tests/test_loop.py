@@ -6,7 +6,8 @@ from benches import loop as bench
 from dawrim import core
 from dawrim import ebrm as ebrm_check
 from dawrim import filter as lf_values
-from dawrim import spice
+from dawrim import measure, spice
+from dawrim.measure import MeasureError
 from model import fit
 from model.linear import Loop, phase_step
 from model.pulses import ideal_error, pattern, pulse_positions
@@ -129,38 +130,145 @@ def test_model_rest_state_stays_put():
     assert np.allclose(out[-1], [0.3, 0.3, 0.3, 0.0], atol=1e-12)
 
 
-PRESENT = dict(icp=11e-6, kvco=0.96e9, r1=12e3, c1=70e-12, c2=1.2e-12, r3=27e3, c3=0.3e-12)
+PRESENT = dict(icp=10.5e-6, kvco=1.03e9, r1=12e3, c1=70e-12, c2=1.2e-12, r3=27e3, c3=0.3e-12)
+FIRST_FB = 1.4e-9
 
 
-def healthy(step, stop=110e-9):
+class Fitted:
+    """The few fitted values that the preset reads."""
+
+    def __init__(self, icp, r1, c1, c2, c3, **unused):
+        self.current, self.r1, self.c1, self.c2, self.c3 = icp, r1, c1, c2, c3
+
+    def icp(self, trim, vctrl):
+        return self.current
+
+
+def schedule(values=PRESENT, offset=bench.OFFSET, step=bench.STEP, fitted=None):
+    """The bench's preset and REF edges for a loop of VALUES, placed by the FITTED values."""
+    preset = bench.offset_preset(Fitted(**(fitted or values)), 8, 0.0, values["kvco"], offset)
+    return preset, bench.reference_edges(FIRST_FB, 1, bench.STOP, preset["lead"], step)
+
+
+def linear_run(loop, preset, ref, step=bench.STEP):
+    """FB and CLKOUT edges of a linear loop from the bench's preset at time zero."""
+    state = [preset["delta"], 0.0, 0.0, -preset["lead"]]
+    error = bench.linear_errors(loop, state, 0.0, 0.0, ref, step)
+
+    # the ring's phase follows FB against the undelayed reference, which the step does not move
+    t = np.linspace(0, bench.STOP, 2001)
+    step_time = ref[bench.STEP_EDGE]
+    early = t < step_time
+    at_step = loop.response(state, 0.0, [step_time])[0]
+    drift = np.concatenate((loop.response(state, 0.0, t[early])[:, 3],
+                            phase_step(loop, at_step, 0.0, step, t[~early] - step_time) + step))
+    return ref + error, measure.phase_edges(t, bench.F_TARGET * (t - drift))
+
+
+def test_offset_preset_holds_the_ring_on_target_with_the_pump_carrying_c1():
+    preset, _ = schedule()
+    c1, icp, vctrl = preset["levels"]
+    # 0.15% of 2.4 GHz over 1.03 GHz/V, and that through 12 kOhm against 10.5 uA at 250 MHz
+    assert c1 == pytest.approx(3.4951e-3, rel=1e-4) and icp == 0.0 and vctrl == 0.0
+    assert preset["lead"] == pytest.approx(110.96e-12, rel=1e-4)
+    assert preset["kept_pct"] == pytest.approx(0.15 * 70 / 71.5, rel=1e-6)
+    doubled, _ = schedule(fitted=dict(PRESENT, icp=21e-6))
+    assert doubled["lead"] == pytest.approx(preset["lead"] / 2) and doubled["delta"] == preset["delta"]
+    steep, _ = schedule(dict(PRESENT, kvco=2.06e9))
+    assert steep["delta"] == pytest.approx(preset["delta"] / 2)
+
+
+def test_reference_follows_fb_by_the_lead_and_steps_at_the_sixth_edge():
+    preset, ref = schedule()
+    aligned = bench.aligned_ref(FIRST_FB, bench.F_TARGET, ref.size, 1)
+    late = ref - aligned
+    assert np.allclose(late[:5], preset["lead"], rtol=0, atol=1e-16)
+    assert np.allclose(late[5:], preset["lead"] + bench.STEP, rtol=0, atol=1e-16)
+    assert ref[-1] < bench.STOP - bench.PERIOD / 4 and ref.size == 25
+
+
+def test_a_three_level_preset_sets_each_filter_node():
+    setup = {"vdd": 0.7, "band": 27, "trim": 8, "r": -19}
+    deck = core.core_deck("", "", setup, 9e-9, 3e-12, preset=(0.3685, 0.365, 0.364), state={"xcore.p": 0.1})
+    assert ".ic v(xcore.xlf.c1)=0.3685\n" in deck and ".ic v(xcore.icp)=0.365\n" in deck
+    assert ".ic v(xcore.vctrl)=0.364\n" in deck
+    single = core.core_deck("", "", setup, 9e-9, 3e-12, preset=0.365, state={"xcore.p": 0.1})
+    for node in core.FILTER:
+        assert f".ic v({node})=0.365\n" in single
+    with pytest.raises(ValueError):
+        core.core_deck("", "", setup, 9e-9, 3e-12, preset=(0.36, 0.36), state={"xcore.p": 0.1})
+
+
+def test_judge_fails_a_loop_that_holds_the_preset_offset():
+    preset, ref = schedule()
+    dead = Loop(**dict(PRESENT, icp=0.0))
+    fb, out = linear_run(dead, preset, ref)
+    figures = bench.lock_window(ref, fb, out, bench.HOLD, bench.STOP)
+    # C2 and C3 take C1's level within the first 60 ns, so the hold window keeps the offset
+    assert figures["freq_error_pct"] == pytest.approx(preset["kept_pct"], rel=0.05)
+    assert figures["freq_error_pct"] > 0.13
+    assert bench.removed_pct(figures["freq_error_pct"], preset["kept_pct"]) < 5
+
+
+def test_judge_passes_a_healthy_linear_loop_with_margin():
+    preset, ref = schedule()
+    fb, out = linear_run(Loop(**PRESENT), preset, ref)
+    figures = bench.lock_window(ref, fb, out, bench.HOLD, bench.STOP)
+    assert -0.07 < figures["freq_error_pct"] < -0.04
+    assert 5 < figures["phase_error_ps"] < 20
+    # the frequency from CLKOUT agrees with the FB edges' own reading
+    assert figures["freq_error_pct"] == pytest.approx(
+        bench.healthy_lock(Loop(**PRESENT), ref, preset, bench.STEP, bench.HOLD, bench.STOP)["freq_error_pct"],
+        abs=2e-3)
+
+
+def test_healthy_lock_adds_the_offset_and_the_step():
+    preset, ref = schedule()
     loop = Loop(**PRESENT)
-    ref = 1.5e-9 + np.arange(28) * 4e-9
-    step_at = ref[5] - 2e-9
-    return bench.healthy_lock(loop, ref, step, step_at, stop - 40e-9, stop), loop, ref
+    both = bench.healthy_lock(loop, ref, preset, bench.STEP, bench.HOLD, bench.STOP)
+    offset = bench.healthy_lock(loop, ref, preset, 0.0, bench.HOLD, bench.STOP)
+    flat = dict(preset, delta=0.0, lead=0.0)
+    step = bench.healthy_lock(loop, ref, flat, bench.STEP, bench.HOLD, bench.STOP)
+    late = bench.healthy_lock(loop, ref, flat, -bench.STEP, bench.HOLD, bench.STOP)
+    assert both["freq_error_pct"] == pytest.approx(offset["freq_error_pct"] + step["freq_error_pct"], rel=1e-3)
+    assert late["freq_error_pct"] == pytest.approx(-step["freq_error_pct"], rel=1e-3)
+    # a delayed reference leaves FB early and the loop slows the ring, and C1 discharges the same way
+    assert step["freq_error_pct"] < -0.03 and offset["freq_error_pct"] < -0.005
+    # from rest, with no step, nothing moves
+    rest = bench.healthy_lock(loop, ref, flat, 0.0, bench.HOLD, bench.STOP)
+    assert abs(rest["freq_error_pct"]) < 1e-9 and rest["phase_error_ps"] < 1e-6
 
 
-def test_healthy_lock_reads_the_step_tail():
-    figures, loop, ref = healthy(50e-12)
-    # a later reference makes FB lead, and the loop slows the ring while the lead decays
-    after = ref[5:] - ref[5]
-    error = phase_step(loop, [0.0] * 4, 0.0, 50e-12, after)
-    hold = ref[5:] >= 70e-9
-    first, last = np.flatnonzero(hold)[[0, -1]]
-    slope = (error[last] - error[first]) / (after[last] - after[first])
-    assert figures["freq_error_pct"] == pytest.approx(-100 * slope, rel=1e-3)
-    assert figures["freq_error_pct"] < 0
-    assert figures["phase_error_ps"] == pytest.approx(-1e12 * error[hold][:5].mean(), rel=1e-3)
-    assert 10 < figures["phase_error_ps"] < 50
+def model_against(factor, part):
+    """step_error_pct of a linear model with PART (icp or kvco) scaled by FACTOR against the nominal
+    loop, the model started from the loop's state as the bench starts it and the REF placed from the
+    model's own values, as the bench places it from the fit."""
+    fitted = dict(PRESENT, **{part: PRESENT[part] * factor})
+    preset, ref = schedule(fitted=fitted)
+    run = Loop(**PRESENT)
+    state = [preset["delta"], 0.0, 0.0, -preset["lead"]]
+    measured = bench.linear_errors(run, state, 0.0, 0.0, ref, bench.STEP)
+    origin = ref[0] - bench.MODEL_LEAD
+    modelled = bench.linear_errors(Loop(**fitted), run.response(state, 0.0, [origin])[0], 0.0, origin, ref,
+                                   bench.STEP)
+    after = slice(bench.STEP_EDGE, None)
+    step_at = ref[bench.STEP_EDGE] - bench.PERIOD / 2
+    return measure.step_error_pct(ref[after], measured[after], modelled[after], bench.STEP, step_at, bench.STOP)
 
 
-def test_healthy_lock_scales_with_the_step_and_its_sign():
-    small, _, _ = healthy(25e-12)
-    large, _, _ = healthy(50e-12)
-    late, _, _ = healthy(-50e-12)
-    assert large["freq_error_pct"] == pytest.approx(2 * small["freq_error_pct"], rel=1e-3)
-    assert late["freq_error_pct"] == pytest.approx(-large["freq_error_pct"], rel=1e-3)
-    assert large["phase_error_ps"] == pytest.approx(2 * small["phase_error_ps"], rel=1e-3)
+@pytest.mark.parametrize("part", ["icp", "kvco"])
+def test_model_comparison_fails_half_and_one_and_a_half_times_the_gain(part):
+    for factor in (0.5, 1.5):
+        assert model_against(factor, part) > 30
 
+
+def test_model_comparison_passes_a_model_within_a_few_percent():
+    assert model_against(1.0, "icp") < 1e-6
+    # the offset's lead follows I_CP R1, so the pump current weighs more than the ring's gain
+    for factor in (0.97, 1.03):
+        assert 3 < model_against(factor, "icp") < 15
+    for factor in (0.95, 1.05):
+        assert 1 < model_against(factor, "kvco") < 10
 
 
 @pytest.mark.parametrize("r_word", [-19, -24, -43])
@@ -246,10 +354,14 @@ def test_a_start_from_zero_gives_the_supplies_their_initial_values():
 
 
 def test_a_run_too_short_for_its_step_and_window_fails_as_a_measurement(tmp_path):
-    from dawrim.measure import MeasureError
     t = np.arange(0, 20e-9, 1e-12)
     square = 0.7 * ((t % bench.PERIOD) < bench.PERIOD / 2)
     wave = {"time": t, "ref": square, "fb": square, "out": square,
             "planned": np.arange(4) * bench.PERIOD}
     with pytest.raises(MeasureError, match="too few"):
-        bench.judge(tmp_path, {"vdd": 0.7}, None, wave, None, None, 20e-9, 50e-12, 40e-9)
+        bench.judge(tmp_path, {"vdd": 0.7}, None, None, wave, None, None, 20e-9, 50e-12, 40e-9)
+
+
+def test_no_preset_offset_fails_its_share():
+    with pytest.raises(MeasureError):
+        bench.removed_pct(0.01, 0.0)

@@ -74,16 +74,20 @@ def test_lock_figures_settled_loop_passes():
     assert figures["phase_error_ps"] < 1.0
 
 
-def test_lock_figures_catch_a_loop_that_never_corrects():
-    # no pump: the step stays whole, and the hold window is flat
+def test_lock_figures_with_a_step_judge_the_hold_window_alone():
+    # no pump: the step stays whole and the hold window is flat, which is left to the frequency row
     figures = lock_case(100e-12, 1.0)
-    assert figures["phase_error_ps"] == pytest.approx(100, abs=1)
+    assert figures["phase_error_ps"] == pytest.approx(0, abs=1e-3)
+    assert figures["error"].size == 38 and figures["error"][-1] == pytest.approx(-100e-12, rel=1e-6)
 
 
-def test_lock_figures_slow_loop_departure():
-    # tau 100 ns: about 41% left 90 ns after the step, first block mean near 37 ps
+def test_lock_figures_slow_loop_spread():
+    # tau 100 ns from 20 ns: the two blocks of the window 110 to 150 ns, edges 112 to 148 ns
     figures = lock_case(100e-12, 100e-9)
-    assert 30 < figures["phase_error_ps"] < 45
+    times = np.arange(112e-9, 150e-9, 4e-9)
+    means = (-100 * np.exp(-(times - 20e-9) / 100e-9)).reshape(2, 5).mean(axis=1)
+    assert figures["phase_error_ps"] == pytest.approx(means[1] - means[0], rel=1e-9)
+    assert 6 < figures["phase_error_ps"] < 7.5
 
 
 def test_lock_figures_frequency_error_sign():
@@ -93,11 +97,16 @@ def test_lock_figures_frequency_error_sign():
     assert low["freq_error_pct"] == pytest.approx(-0.1, rel=0.01)
 
 
-def test_lock_figures_need_edges_before_step():
+def test_lock_figures_with_a_step_fail_a_slip_before_the_hold_window():
     ref = np.arange(0, 150e-9, 4e-9)
     out = np.arange(0, 150e-9, 1 / 2.4e9)
+    fb = ref + 30e-12
+    fb[5:12] = ref[5:12] + np.linspace(0.5e-9, 3.5e-9, 7)
+    fb = np.delete(fb, 9)
     with pytest.raises(MeasureError):
-        measure.lock_figures(ref, ref, out, 2.4e9, 10e-9, 110e-9, 150e-9)
+        measure.lock_figures(ref, fb, out, 2.4e9, 10e-9, 110e-9, 150e-9)
+    # the same run judged without a step pairs the hold window's edges alone
+    assert measure.lock_figures(ref, fb, out, 2.4e9, None, 110e-9, 150e-9)["phase_error_ps"] < 1e-6
 
 
 def settling_case(hold_means, f_out=3.6e9, slip=True):
@@ -179,23 +188,71 @@ def test_block_means_drop_partial_block():
     assert np.allclose(measure.block_means([1, 2, 3, 4, 5, 6, 7], 3), [2, 5])
 
 
+def step_case(run_means, model_means):
+    """Traces whose five-cycle sliding means from the step at edge 5 follow RUN_MEANS and
+    MODEL_MEANS, one value a block, with flat blocks so that every sliding mean is known."""
+    ref = np.arange(5 + 5 * len(run_means)) * 4e-9
+    pattern = np.resize([0, 30e-12, -20e-12, 10e-12, -20e-12], ref.size)
+    run = pattern + np.concatenate((np.zeros(5), np.repeat(run_means, 5)))
+    model = pattern + np.concatenate((np.zeros(5), np.repeat(model_means, 5)))
+    return ref, run, model
+
+
+def test_step_error_is_relative_to_the_run_own_correction():
+    # the run recovers 30 ps after the step; the model is 6 ps off at one block
+    ref, run, model = step_case(np.array([-50, -40, -30, -20]) * 1e-12, np.array([-50, -34, -30, -20]) * 1e-12)
+    step_at = ref[5] - 2e-9
+    assert measure.step_correction(ref, run, step_at, 1) == pytest.approx(30e-12)
+    assert measure.step_error_pct(ref, run, model, 50e-12, step_at, 1) == pytest.approx(20)
+    assert measure.step_error_pct(ref, run, model, -50e-12, step_at, 1) == pytest.approx(20)
+    # the same 6 ps against a run that corrects 60 ps
+    ref, run, model = step_case(np.array([-80, -60, -40, -20]) * 1e-12, np.array([-80, -54, -40, -20]) * 1e-12)
+    assert measure.step_error_pct(ref, run, model, 50e-12, step_at, 1) == pytest.approx(10)
+
+
 def test_step_error_picks_the_worst_either_order():
-    ref = np.arange(0, 100e-9, 4e-9)
-    a = np.zeros(ref.size)
-    b = np.zeros(ref.size)
-    a[10:15] = 20e-12   # one block 20 ps above
-    b[18:23] = 10e-12   # another block 10 ps above on the other trace
-    assert measure.step_error_pct(ref, a, b, 100e-12, 0, 1) == pytest.approx(20)
-    assert measure.step_error_pct(ref, b, a, 100e-12, 0, 1) == pytest.approx(20)
-    assert measure.step_error_pct(ref, a, b, -100e-12, 0, 1) == pytest.approx(20)
+    run = np.array([-50, -40, -30, -20, -25]) * 1e-12
+    for late, early in ((6e-12, -3e-12), (-3e-12, 6e-12), (3e-12, -6e-12)):
+        ref, run_trace, model = step_case(run, run + np.array([0, late, 0, early, 0]))
+        assert measure.step_error_pct(ref, run_trace, model, 50e-12, ref[5] - 2e-9, 1) == pytest.approx(20)
+        assert measure.step_error_pct(ref, model, model, 50e-12, ref[5] - 2e-9, 1) == 0
+
+
+def test_step_correction_takes_the_largest_departure_either_way():
+    _, up, _ = step_case(np.array([-50, -20, -65, -40]) * 1e-12, np.zeros(4))
+    ref, down, _ = step_case(np.array([-50, -65, -20, -40]) * 1e-12, np.zeros(4))
+    assert measure.step_correction(ref, up, ref[5] - 2e-9, 1) == pytest.approx(30e-12)
+    assert measure.step_correction(ref, down, ref[5] - 2e-9, 1) == pytest.approx(30e-12)
+    _, sinking, _ = step_case(np.array([-50, -60, -90, -70]) * 1e-12, np.zeros(4))
+    assert measure.step_correction(ref, sinking, ref[5] - 2e-9, 1) == pytest.approx(-40e-12)
+
+
+def test_step_error_fails_a_run_that_does_not_correct():
+    # 4 ps of correction against a 50 ps step
+    ref, run, model = step_case(np.array([-50, -48, -46, -47]) * 1e-12, np.array([-50, -30, -20, -10]) * 1e-12)
+    with pytest.raises(MeasureError, match="tenth"):
+        measure.step_error_pct(ref, run, model, 50e-12, ref[5] - 2e-9, 1)
+    assert measure.step_error_pct(ref, run, model, 30e-12, ref[5] - 2e-9, 1) > 100
 
 
 def test_step_error_rejects_bad_input():
-    ref = np.arange(10) * 4e-9
+    ref, run, model = step_case(np.array([-50, -40, -30, -20]) * 1e-12, np.array([-50, -34, -30, -20]) * 1e-12)
+    step_at = ref[5] - 2e-9
     with pytest.raises(MeasureError):
-        measure.step_error_pct(ref, np.zeros(10), np.zeros(9), 1e-10, 0, 1)
+        measure.step_error_pct(ref, run, model[:-1], 50e-12, step_at, 1)
     with pytest.raises(MeasureError):
-        measure.step_error_pct(ref, np.zeros(10), np.zeros(10), 0.0, 0, 1)
+        measure.step_error_pct(ref, run, model, 0.0, step_at, 1)
+    with pytest.raises(MeasureError):
+        measure.step_error_pct(ref, run, model, np.nan, step_at, 1)
+    garbled = model.copy()
+    garbled[12] = np.nan
+    with pytest.raises(MeasureError):
+        measure.step_error_pct(ref, run, garbled, 50e-12, step_at, 1)
+    with pytest.raises(MeasureError):
+        measure.step_correction(ref, garbled, step_at, 1)
+    # too few edges after the step for one five-cycle mean
+    with pytest.raises(MeasureError):
+        measure.step_error_pct(ref, run, model, 50e-12, ref[-4], 1)
 
 
 def test_compare_runs_known_difference():
