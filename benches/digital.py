@@ -9,20 +9,19 @@ from dawrim.detector import bench_pfd, skews
 from dawrim.measure import MeasureError, edge_times, window_mean, worst
 from dawrim.stimulus import clock, driven, held, pwl
 from dawrim.transient import simulate
+from tools import ring_netlist
 
 BENCH_CELLS = ["INVx1", "INVx3", "INVx11", "DFFHQNx1"]
 
 # the ring's restorers end in 32-fin inverters; these kit cells stand in for them
 RING_DRIVER = ("INVx3_tb", "INVx11_tb")
 
-
-# band code 0 switches in no band capacitor, so it is the fastest band
-FASTEST_BAND = 0
 FAST_VCTRL = 0.5
 
-# prescaler bisection, as multiples of the fastest band's frequency
-TOGGLE_CEILING = 1.5
-TOGGLE_ROUNDS = 2
+# Prescaler search, as multiples of the fastest band's frequency. At tt CK's swing drops below 90%
+# of VDD between 2.22 and 2.26, and to half of VDD at the ceiling.
+TOGGLE_CEILING = 4.0
+TOGGLE_ROUNDS = 4
 FULL_SWING = 0.9
 
 OUTBUF_GHZ = 4.8
@@ -100,14 +99,39 @@ def duty_error_pct(t, v, threshold, start, stop):
     return 100.0 * (np.mean(highs) - 0.5)
 
 
-def highest_passing(check, low, high, rounds, workers=2):
-    """Largest value found to pass CHECK from LOW, which must pass, up to HIGH.
+class CeilingPassed(MeasureError):
+    pass
 
-    LOW and HIGH are tried first, together; when HIGH passes it is the
-    answer. Each of ROUNDS then tries WORKERS values spaced evenly inside
-    the interval between the highest pass and the lowest failure, so the
-    answer lies within (HIGH - LOW) / (WORKERS + 1) ** ROUNDS below the
-    true limit of a monotonic CHECK.
+
+def fastest_candidates(sizes=ring_netlist.SIZES, bands=32):
+    """Band codes whose set bits all carry a tail share.
+
+    Any other bit only switches band capacitors in, so clearing it cannot
+    slow the ring, and the fastest band at any VCTRL is one of these codes.
+    """
+    shares = sum(1 << bit for bit in sizes["trim"])
+    return [code for code in range(bands) if code & ~shares == 0]
+
+
+def fastest(frequencies):
+    """Band of the highest frequency in {band: Hz}."""
+    if not frequencies:
+        raise MeasureError("no band to choose from")
+    if not all(np.isfinite(f) and f > 0 for f in frequencies.values()):
+        raise MeasureError("a band has no frequency")
+    return max(frequencies, key=frequencies.get)
+
+
+def highest_passing(check, low, high, rounds, workers=2):
+    """Highest value found to pass CHECK and lowest found to fail, from LOW, which must pass, and
+    HIGH, which must fail.
+
+    LOW and HIGH are tried first, together. Each of ROUNDS then tries
+    WORKERS values spaced evenly inside the interval between the highest
+    pass and the lowest failure, so the pass lies within
+    (HIGH - LOW) / (WORKERS + 1) ** ROUNDS below the true limit of a
+    monotonic CHECK. A HIGH that passes raises CeilingPassed, because the
+    limit is then somewhere above the search.
     """
     if not low < high:
         raise MeasureError("the search interval is empty")
@@ -120,7 +144,7 @@ def highest_passing(check, low, high, rounds, workers=2):
     if not first[low]:
         raise MeasureError(f"fails at the lower end {low:g}")
     if first[high]:
-        return high
+        raise CeilingPassed(f"passes at the upper end {high:g}")
     for _ in range(rounds):
         step = (high - low) / (workers + 1)
         found = trial([low + step * (k + 1) for k in range(workers)])
@@ -130,7 +154,7 @@ def highest_passing(check, low, high, rounds, workers=2):
         passing = [value for value, passed in found.items() if passed and value < high]
         if passing:
             low = max(passing)
-    return low
+    return low, high
 
 
 # decks
@@ -139,9 +163,15 @@ def highest_passing(check, low, high, rounds, workers=2):
 # benches
 
 
-def bench_ring(folder, includes, vdd):
-    """Frequency of the fastest band at VCTRL 0.5 V, from the ring bench under its real loads."""
-    return ring.measure(includes, FASTEST_BAND, FAST_VCTRL, folder, vdd)[0]
+def bench_ring(folder, includes, vdd, pool):
+    """Fastest band at VCTRL 0.5 V and its frequency, from the ring bench under its real loads."""
+    codes = fastest_candidates()
+    found = dict(zip(codes, pool.map(lambda code: ring.measure(includes, code, FAST_VCTRL, folder, vdd)[0],
+                                     codes)))
+    spice.note("fastest band candidates at 0.5 V: "
+               + ", ".join(f"{code} {f / 1e9:.3f} GHz" for code, f in found.items()))
+    band = fastest(found)
+    return band, found[band]
 
 
 def bench_tspc(folder, includes, vdd, frequency, label, periods=14, settle_periods=4):
@@ -169,7 +199,7 @@ def bench_tspc(folder, includes, vdd, frequency, label, periods=14, settle_perio
     for net in ("CK", "CKC"):
         errors += checked_division(clk, edge_times(t, wave[net], half, True), 2, settled)[1]
     late = t > settled
-    swing = min(np.ptp(wave["CK"][late]), np.ptp(wave["CKB"][late]))
+    swing = min(np.ptp(wave[net][late]) for net in ("CK", "CKB", "CKC"))
     result = {"errors": errors, "swing": swing / vdd, "seconds": seconds}
     if errors or swing < FULL_SWING * vdd:
         return result
@@ -244,20 +274,36 @@ def bench_outbuf(folder, includes, vdd, frequency=OUTBUF_GHZ * 1e9, periods=24):
 
 
 def prescaler_figures(folder, includes, vdd, fast):
-    """Highest toggle rate of the prescalers by bisection, against the fastest band."""
+    """Highest rate at which both prescalers still divide by two, against the fastest band."""
     results = {}
 
     def toggles(ratio):
-        result = bench_tspc(folder, includes, vdd, ratio * fast, f"{ratio:.4f}".replace(".", "p"))
+        # a run whose outputs cannot be measured counts as one that does not divide
+        try:
+            result = bench_tspc(folder, includes, vdd, ratio * fast, f"{ratio:.4f}".replace(".", "p"))
+        except MeasureError as error:
+            results[ratio] = {"seconds": 0.0}
+            spice.note(f"prescalers at {ratio:.4f} times the fastest band: {error}")
+            return False
         results[ratio] = result
-        return result["errors"] == 0 and result["swing"] >= FULL_SWING
+        passed = result["errors"] == 0 and result["swing"] >= FULL_SWING
+        spice.note(f"prescalers at {ratio:.4f} times the fastest band: {result['errors']} errors, "
+                   f"swing {result['swing']:.3f} of VDD")
+        return passed
 
-    ratio = highest_passing(toggles, 1.0, TOGGLE_CEILING, TOGGLE_ROUNDS)
+    out = [("tspc_fast_band_ghz", fast / 1e9)]
+    try:
+        ratio, failing = highest_passing(toggles, 1.0, TOGGLE_CEILING, TOGGLE_ROUNDS)
+        out += [
+            ("tspc_max_ghz", ratio * fast / 1e9),
+            ("tspc_fail_ghz", failing * fast / 1e9),
+            ("tspc_margin_pct", 100.0 * (ratio - 1.0)),
+        ]
+    except CeilingPassed:
+        # no margin is printed, so its row cannot pass on a ceiling
+        out.append(("tspc_ceiling_passed_ghz", TOGGLE_CEILING * fast / 1e9))
     at_band = results[1.0]
-    return [
-        ("tspc_fast_band_ghz", fast / 1e9),
-        ("tspc_max_ghz", ratio * fast / 1e9),
-        ("tspc_margin_pct", 100.0 * (ratio - 1.0)),
+    return out + [
         ("tspc_skew_ps", 1e12 * at_band["skew"]),
         ("tspc_power_uw", 1e6 * at_band["power"]),
         ("tspc_runs", len(results)),
@@ -273,8 +319,8 @@ def figures(folder, includes, corner):
     # two ngspice runs at a time
     with ThreadPoolExecutor(max_workers=2) as pool:
         pfd = pool.submit(bench_pfd, folder, includes, vdd)
-        fast = bench_ring(folder, includes, vdd)
-        out = [("ring_fast_ghz", fast / 1e9)]
+        band, fast = bench_ring(folder, includes, vdd, pool)
+        out = [("ring_fast_band", band), ("ring_fast_ghz", fast / 1e9)]
         divider = pool.submit(bench_cntdiv, folder, includes, vdd, fast / 2)
         out += pfd.result()
         buffer = pool.submit(bench_outbuf, folder, includes, vdd)

@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -11,7 +12,7 @@ import numpy as np
 
 from dawrim import setting, spice
 from dawrim.measure import MeasureError, edge_times, mean_frequency, window_mean
-from dawrim.ring import check, complementary, guess, measure, simulate
+from dawrim.ring import STAGES, check, complementary, frequency, guess, measure, ring_delay, simulate
 
 BANDS = range(32)
 VCTRL_LOW = 0.2
@@ -28,6 +29,13 @@ DRIFT_EARLY = (5e-9, 10e-9)
 DRIFT_LATE = (95e-9, 100e-9)
 KICK_WINDOW = (0.5e-9, 1.5e-9)
 
+# Each band and VCTRL is started both ways. The start that start_of gives is the sweep's run, and
+# the other is judged from 1 ns over four periods, sized from the sweep's frequency. At tt all 128
+# starts already passed the same check from 0.15 ns on.
+STARTS = ("zero", "common")
+CHECK_START = 1e-9
+CHECK_PERIODS = 4
+
 
 # measurement
 
@@ -39,6 +47,23 @@ def drift(t, v, vdd, early=DRIFT_EARLY, late=DRIFT_LATE):
         raise MeasureError("run does not cover both drift windows")
     edges = edge_times(t, v, vdd / 2)
     return 100 * (mean_frequency(edges, *late) / mean_frequency(edges, *early) - 1)
+
+
+def differential(wave, vdd, start=CHECK_START, periods=CHECK_PERIODS):
+    """Frequency of a run that must oscillate rail to rail, with P and N in antiphase, in the
+    fundamental mode from START on."""
+    t = wave["time"]
+    f = frequency(t, wave["p"], vdd, start=start, periods=periods)
+    complementary(t, wave["p"], wave["n"], vdd, start=start)
+    ring_delay(t, [wave[node] for node in STAGES], vdd, start=start)
+    return f
+
+
+def check_length(f, start=CHECK_START, periods=CHECK_PERIODS):
+    """Run length of a start check at frequency F, half a period past the last edge it needs."""
+    if not f > 0:
+        raise MeasureError("a start check needs a positive frequency")
+    return start + (periods + 1.5) / f
 
 
 def figures(table):
@@ -99,6 +124,14 @@ def start_of(band, vctrl):
     return "zero" if (band % 2 == 0) == (vctrl == VCTRL_LOW) else "common"
 
 
+def start_plan(bands=BANDS, vctrls=(VCTRL_LOW, VCTRL_HIGH)):
+    """(band, vctrl, start, swept) for both starts of every band at every VCTRL.
+
+    SWEPT marks the start that the sweep runs; the other one is a start check.
+    """
+    return [(b, v, s, s == start_of(b, v)) for b in bands for v in vctrls for s in STARTS]
+
+
 def sweep(includes, folder, vdd, bands=BANDS, vctrls=(VCTRL_LOW, VCTRL_HIGH), start=None):
     """(band, vctrl, (f, power, settling) or None, error) for every band and VCTRL.
 
@@ -107,6 +140,33 @@ def sweep(includes, folder, vdd, bands=BANDS, vctrls=(VCTRL_LOW, VCTRL_HIGH), st
     jobs = [(includes, b, v, str(folder), vdd, start or start_of(b, v)) for b in bands for v in vctrls]
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         return list(pool.map(_job, jobs))
+
+
+def _start_job(args):
+    includes, band, vctrl, folder, vdd, start, f = args
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        # without the sweep's frequency the run takes the sweep's own length and retries
+        wave = simulate(includes, band, vctrl, folder, vdd, start, stop=check_length(f) if f else None,
+                        f_guess=f, tag="_check")
+        differential(wave, vdd)
+        error = None
+    except (spice.SimulationError, MeasureError) as err:
+        error = f"{type(err).__name__}: {err}"
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return band, vctrl, start, error, seconds
+
+
+def start_checks(includes, folder, vdd, swept, bands=BANDS, vctrls=(VCTRL_LOW, VCTRL_HIGH)):
+    """(band, vctrl, start, error, CPU seconds) for every start that the sweep does not run.
+
+    SWEPT maps (band, vctrl) to the sweep's frequency, which sizes the run.
+    """
+    jobs = [(includes, b, v, str(folder), vdd, s, swept.get((b, v)))
+            for b, v, s, in_sweep in start_plan(bands, vctrls) if not in_sweep]
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(_start_job, jobs))
 
 
 def kick(t, vctrl, preset, window=KICK_WINDOW):
@@ -167,10 +227,15 @@ def main():
     drift_result = drifting.submit(drift_run, includes, drift_band, str(folder), vdd)
 
     results = sweep(includes, folder, vdd)
-    failed = [r for r in results if r[3]]
-    for band, vctrl, _, error in failed:
-        print(f"band {band} at {vctrl} V, {start_of(band, vctrl)} start: {error}", file=sys.stderr)
+    swept = {(band, vctrl): value[0] for band, vctrl, value, _ in results if value}
+    checks = start_checks(includes, folder, vdd, swept)
+    failed = [(band, vctrl, start_of(band, vctrl), error) for band, vctrl, _, error in results if error]
+    failed += [(band, vctrl, start, error) for band, vctrl, start, error, _ in checks if error]
+    for band, vctrl, start, error in failed:
+        print(f"band {band} at {vctrl} V, {start} start: {error}", file=sys.stderr)
+    spice.figure("start_runs", len(results) + len(checks))
     spice.figure("start_failures", len(failed))
+    spice.figure("start_check_cpu_s", sum(seconds for *_, seconds in checks))
 
     table = {}
     for band, vctrl, value, _ in results:
@@ -184,7 +249,8 @@ def main():
             low, high = row[VCTRL_LOW][0], row[VCTRL_HIGH][0]
             print(f"band {band:2d}  {low / 1e9:6.3f}  {high / 1e9:6.3f} GHz  "
                   f"{100 * (high / low - 1):5.1f}%  {row[VCTRL_HIGH][1] * 1e3:5.2f} mW", file=sys.stderr)
-    if failed:
+    # the figures below need every band at both ends
+    if len(swept) < len(results):
         sys.exit(1)
 
     values = figures({b: (d[VCTRL_LOW][0], d[VCTRL_HIGH][0]) for b, d in table.items()})

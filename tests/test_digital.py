@@ -1,3 +1,5 @@
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -5,6 +7,7 @@ from benches import digital
 from dawrim import detector
 from dawrim import stimulus
 from dawrim.measure import MeasureError, edge_times
+from tools import ring_netlist
 
 STEP = 0.1e-12
 
@@ -209,36 +212,131 @@ def test_duty_error_needs_whole_periods():
         digital.duty_error_pct(t, v, 0.35, 0, 2e-9)
 
 
-# highest toggle rate by bisection
+# fastest band
 
-@pytest.mark.parametrize("limit", [1.07, 1.23, 1.38])
-def test_bisection_finds_the_limit_from_below(limit):
+def test_fastest_candidates_are_the_codes_of_tail_share_bits():
+    assert digital.fastest_candidates() == [0, 8, 16, 24]
+    gated = {int(line.split()[2].removeprefix("BAND")) for line in ring_netlist.netlist().splitlines()
+             if line.startswith("Ntb")}
+    assert gated == set(ring_netlist.SIZES["trim"])
+
+
+def test_every_code_carries_the_band_capacitors_of_its_candidate():
+    shares = sum(1 << bit for bit in ring_netlist.SIZES["trim"])
+    for code in range(32):
+        candidate = code & shares
+        assert candidate in digital.fastest_candidates()
+        on = {plate for plate, level in ring_netlist.plates(code, 0.7).items() if level == 0.0}
+        kept = {plate for plate, level in ring_netlist.plates(candidate, 0.7).items() if level == 0.0}
+        assert kept <= on
+
+
+def test_fastest_band_in_either_order():
+    assert digital.fastest({0: 6.0e9, 8: 6.3e9, 16: 5.1e9}) == 8
+    assert digital.fastest({0: 6.3e9, 8: 6.0e9, 16: 5.1e9}) == 0
+    assert digital.fastest({16: 5.1e9, 8: 6.0e9, 0: 6.3e9}) == 0
+
+
+def test_fastest_band_refuses_missing_or_garbled_frequencies():
+    with pytest.raises(MeasureError):
+        digital.fastest({})
+    with pytest.raises(MeasureError):
+        digital.fastest({0: float("nan"), 8: 6.0e9})
+    with pytest.raises(MeasureError):
+        digital.fastest({0: 0.0, 8: 6.0e9})
+
+
+def test_bench_ring_measures_every_candidate(monkeypatch):
+    def measure(includes, band, vctrl, folder, vdd):
+        assert vctrl == 0.5
+        return {0: 6.0e9, 8: 6.2e9, 16: 5.0e9, 24: 4.0e9}[band], 1e-3
+
+    monkeypatch.setattr(digital.ring, "measure", measure)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        assert digital.bench_ring("folder", "", 0.7, pool) == (8, 6.2e9)
+
+
+# highest toggle rate
+
+def search(limit, rounds=digital.TOGGLE_ROUNDS):
     tried = []
 
     def check(value):
         tried.append(value)
         return value <= limit
 
-    found = digital.highest_passing(check, 1.0, 1.5, rounds=2)
-    assert limit - 0.5 / 9 - 1e-9 <= found <= limit
-    assert len(tried) == 6
+    return digital.highest_passing(check, 1.0, digital.TOGGLE_CEILING, rounds), tried
 
 
-def test_bisection_returns_the_ceiling_when_it_passes():
-    assert digital.highest_passing(lambda value: True, 1.0, 1.5, rounds=2) == 1.5
+@pytest.mark.parametrize("limit", [1.07, 1.5, 2.23, 2.9, 3.95])
+def test_search_finds_the_limit_from_below(limit):
+    step = (digital.TOGGLE_CEILING - 1.0) / 3 ** digital.TOGGLE_ROUNDS
+    (found, failing), tried = search(limit)
+    assert limit - step - 1e-9 <= found <= limit < failing <= found + step + 1e-9
+    assert len(tried) == 2 + 2 * digital.TOGGLE_ROUNDS
 
 
-def test_bisection_fails_when_the_lower_end_fails():
+def test_search_refuses_a_ceiling_that_passes():
+    with pytest.raises(digital.CeilingPassed):
+        digital.highest_passing(lambda value: True, 1.0, 1.5, rounds=2)
+    with pytest.raises(digital.CeilingPassed):
+        search(digital.TOGGLE_CEILING)
+
+
+def test_search_fails_when_the_lower_end_fails():
     with pytest.raises(MeasureError):
         digital.highest_passing(lambda value: value > 1.2, 1.0, 1.5, rounds=2)
     with pytest.raises(MeasureError):
         digital.highest_passing(lambda value: True, 1.5, 1.0, rounds=2)
 
 
-def test_bisection_stops_below_the_lowest_failure():
+def test_search_stops_below_the_lowest_failure():
     # a pass above a failure is not believed
-    found = digital.highest_passing(lambda value: value < 1.1 or 1.3 < value < 1.45, 1.0, 1.5, rounds=1)
-    assert found < 1.1
+    found, failing = digital.highest_passing(lambda value: value < 1.1 or 1.3 < value < 1.45, 1.0, 1.5,
+                                             rounds=1)
+    assert found < 1.1 < failing <= 1.5 - 0.5 / 3
+
+
+def fake_prescalers(monkeypatch, limit):
+    """bench_tspc that divides by two up to LIMIT (Hz), losing swing above it."""
+    def bench_tspc(folder, includes, vdd, frequency, label):
+        passed = frequency <= limit
+        return {"errors": 0, "swing": 1.0 if passed else 0.7, "seconds": 10.0, "skew": 1e-12,
+                "power": 2e-5}
+
+    monkeypatch.setattr(digital, "bench_tspc", bench_tspc)
+
+
+def test_margin_is_the_edge_above_the_fastest_band(monkeypatch):
+    fast = 6.0e9
+    fake_prescalers(monkeypatch, 2.3 * fast)
+    out = dict(digital.prescaler_figures("folder", "", 0.7, fast))
+    step = 100 * (digital.TOGGLE_CEILING - 1.0) / 3 ** digital.TOGGLE_ROUNDS
+    assert 130 - step <= out["tspc_margin_pct"] <= 130
+    assert out["tspc_max_ghz"] <= 13.8 < out["tspc_fail_ghz"]
+    assert "tspc_ceiling_passed_ghz" not in out
+    assert out["tspc_runs"] == 2 + 2 * digital.TOGGLE_ROUNDS
+
+
+def test_a_ceiling_that_passes_prints_no_margin(monkeypatch):
+    fast = 6.0e9
+    fake_prescalers(monkeypatch, 100 * fast)
+    out = dict(digital.prescaler_figures("folder", "", 0.7, fast))
+    assert "tspc_margin_pct" not in out and "tspc_max_ghz" not in out
+    assert out["tspc_ceiling_passed_ghz"] == pytest.approx(digital.TOGGLE_CEILING * 6.0)
+
+
+def test_a_trial_that_cannot_be_measured_fails(monkeypatch):
+    fast = 6.0e9
+
+    def bench_tspc(folder, includes, vdd, frequency, label):
+        if frequency > 2 * fast:
+            raise MeasureError("too few clock edges")
+        return {"errors": 0, "swing": 1.0, "seconds": 10.0, "skew": 1e-12, "power": 2e-5}
+
+    monkeypatch.setattr(digital, "bench_tspc", bench_tspc)
+    out = dict(digital.prescaler_figures("folder", "", 0.7, fast))
+    assert out["tspc_margin_pct"] <= 100
 
 
 def test_held_input_drives_the_inverted_level():

@@ -154,6 +154,92 @@ def test_start_of_covers_both_starts_at_both_ends():
     assert starts[(0, ring.VCTRL_LOW)] != starts[(1, ring.VCTRL_LOW)]
 
 
+def test_start_plan_runs_both_starts_at_both_ends_of_every_band():
+    plan = ring.start_plan()
+    runs = [(band, vctrl, start) for band, vctrl, start, _ in plan]
+    assert len(runs) == len(set(runs)) == 4 * len(ring.BANDS)
+    assert set(runs) == {(b, v, s) for b in ring.BANDS for v in (ring.VCTRL_LOW, ring.VCTRL_HIGH)
+                         for s in ("zero", "common")}
+    swept = [(band, vctrl, start) for band, vctrl, start, in_sweep in plan if in_sweep]
+    assert sorted((b, v) for b, v, _ in swept) == sorted((b, v) for b in ring.BANDS
+                                                         for v in (ring.VCTRL_LOW, ring.VCTRL_HIGH))
+    assert all(start == ring.start_of(band, vctrl) for band, vctrl, start in swept)
+
+
+def ring_wave(f, delays=(0.1,) * 5, stop=8e-9, phase=0.0, decay=None):
+    """A run's waveforms: stages p0 to p4 from ring_of, P from the last stage and N its inverse.
+
+    PHASE shifts every wave by that share of a period; DECAY (s) shrinks the swing about VDD/2.
+    """
+    t, stages = ring_of(f, delays, stop + 1 / f)
+    shift = int(round(phase / f / 1e-12))
+    stages = [v[shift:shift + t.size - int(round(1 / f / 1e-12))] for v in stages]
+    t = t[:stages[0].size]
+    if decay:
+        stages = [0.5 * VDD + (v - 0.5 * VDD) * np.exp(-t / decay) for v in stages]
+    wave = {"time": t, "p": stages[-1], "n": VDD - stages[-1]}
+    wave.update({f"p{k}": v for k, v in enumerate(stages)})
+    return wave
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, 0.55, 0.8])
+def test_start_check_of_a_clean_start_in_a_run_of_its_length(phase):
+    f = 2.1e9
+    wave = ring_wave(f, stop=ring.check_length(f), phase=phase)
+    assert ring.differential(wave, VDD) == pytest.approx(f, rel=2e-3)
+    wave = ring_wave(5.5e9, (0.1, 0.22, 0.05, 0.05, 0.08), stop=ring.check_length(5.5e9), phase=phase)
+    assert ring.differential(wave, VDD) == pytest.approx(5.5e9, rel=2e-3)
+
+
+def test_start_check_fails_common_mode_dying_and_third_mode_starts():
+    f = 3e9
+    stop = ring.check_length(f)
+    common = ring_wave(f, stop=stop)
+    common["n"] = common["p"]
+    with pytest.raises(MeasureError):
+        ring.differential(common, VDD)
+    with pytest.raises(MeasureError):
+        ring.differential(ring_wave(f, stop=stop, decay=0.8e-9), VDD)
+    with pytest.raises(MeasureError):
+        ring.differential(ring_wave(f, (0.3,) * 5, stop=stop), VDD)
+
+
+def test_start_check_fails_a_short_or_missing_run():
+    f = 3e9
+    with pytest.raises(MeasureError):
+        ring.differential(ring_wave(f, stop=ring.check_length(f) - 1.5 / f), VDD)
+    wave = ring_wave(f, stop=ring.check_length(f))
+    wave["p"] = np.zeros_like(wave["p"])
+    with pytest.raises(MeasureError):
+        ring.differential(wave, VDD)
+    with pytest.raises(MeasureError):
+        ring.differential({"time": np.array([]), "p": np.array([]), "n": np.array([])}, VDD)
+
+
+def test_start_job_sizes_its_run_and_reports_a_common_mode_start(monkeypatch):
+    runs = []
+
+    def simulate(includes, band, vctrl, folder, vdd, start, stop=None, f_guess=None, tag=""):
+        runs.append((band, vctrl, start, stop, f_guess))
+        wave = ring_wave(3e9, stop=stop)
+        if start == "common":
+            wave["n"] = wave["p"]
+        return wave
+
+    monkeypatch.setattr(ring, "simulate", simulate)
+    assert ring._start_job(("", 4, 0.2, "folder", VDD, "zero", 3e9))[:4] == (4, 0.2, "zero", None)
+    band, vctrl, start, error, _ = ring._start_job(("", 5, 0.5, "folder", VDD, "common", 3e9))
+    assert (band, vctrl, start) == (5, 0.5, "common") and "complementary" in error
+    assert runs[0] == (4, 0.2, "zero", ring.check_length(3e9), 3e9)
+
+
+def test_check_length_known_value_and_garbled_frequency():
+    assert ring.check_length(2e9) == pytest.approx(ring.CHECK_START + 5.5 * 0.5e-9)
+    for f in (0.0, -2e9, float("nan")):
+        with pytest.raises(MeasureError):
+            ring.check_length(f)
+
+
 def test_ring_nodes_of_each_start():
     assert ring_runs.ring_nodes("zero", VDD) == {}
     common = ring_runs.ring_nodes("common", VDD)
