@@ -46,10 +46,9 @@ tolerance: $(PY)
 unit: $(PY)
 	$(PY) -m pytest -q tests
 
-# The sign-off gives each planted fault an equal share of its cores for the fault's reruns: with
-# three faults on eight cores the model fault had two, and its third corner ran after the first two
-# (24.5 minutes of faults in the CI run of commit f0714e4). One core more than the machine has
-# gives it three, and lets all three loop runs start at once.
+# The loop, settle and cycles benches run at three corners each, nine long runs that take most of
+# the sign-off's time; one job more than the machine has cores lets all nine start at once, and
+# the shorter benches, run at a lower priority, fill the gaps.
 signoff: $(PY)
 	signoff run -j $$(( $$(nproc) + 1 )) signoff/dawrim.toml
 

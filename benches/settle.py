@@ -25,16 +25,14 @@ from model.pulses import pulse_positions
 CELLS = ["pfd", "cp", "lf", "bias", "ring", "tspc", "outbuf"]
 CORE = spice.ROOT / "blocks/pll_core.sp"
 KEPT = ("pfd", "cp", "bias", "lf")
-F_REF = setting.F_REF
-PERIOD = 1 / F_REF
-S_WORD, R_WORD = setting.S_WORD, -31
+# the reference, pattern length, workers and edge of the core bench; another rational word
+F_REF, PERIOD, S_WORD, PATTERN, WORKERS = core.F_REF, core.PERIOD, core.S_WORD, core.PATTERN, core.WORKERS
+R_WORD = -31
 RATIO = setting.total_ratio(R_WORD)
 F_TARGET = F_REF * RATIO
-PATTERN = 5
-WORKERS = 2
 
 # settling run (s)
-EDGE = 20e-12
+EDGE = core.EDGE
 EDGE_WIDTHS = 2.2
 TMAX = 5e-12
 TMAX_RETRY = 3e-12

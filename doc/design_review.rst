@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading and arithmetic, and the findings DR-1 to DR-13
 changed it. A second reading of the plan added R-1 to R-3. The first closed loop on transistors was
 then reviewed with its benches and runs (LR-1 to LR-10), and the revised plan once more (P-1 to P-5).
-The runs with doubled wire loads, which stand in for layout, added W-1.
+The runs with doubled wire loads, which stand in for layout, added W-1. The landing with every
+transistor row at three corners was reviewed with its runs, benches and logic (CR-1 to CR-14 and
+CR-L1 to CR-L7, the lesser findings).
 Each row names the failing case, its severity, the fix, and the test or run that covers it. "Not
 built yet" means the part that carries the fix comes later, and the row stays in ``signoff/pending``
 until then.
@@ -254,3 +256,145 @@ until then.
      - An AOI21x1, one INVxp33 and three INVx1: 32.6 to 67.7 ps over the corners and both loads.
      - Blocks bench row ``pfd_reset_pulse`` at every corner; ``make wireloads`` (``doc/wire_loads.md``)
        and ``make crossings`` (``doc/crossings.md``).
+
+   * - CR-1
+     - The loop bench stepped the phase by 50 ps against a 50 ps phase row, and a loop with its
+       pump's output cut held the preset frequency and a flat 50 ps departure: at tt it read
+       -0.0049% and 47.0 ps and passed both lock rows.
+     - high
+     - C1 is preset 0.15% of the target above the rest voltage, with REF at the lead at which the
+       pump holds the ring on target. A healthy loop keeps the ring on target while C1 discharges
+       along its slow mode; with the pump cut ICP and VCTRL settle at C1's level and the ring runs
+       0.147% fast. The phase figure is the hold window's spread alone, and the share of the offset
+       removed is printed beside the linear loop's prediction.
+     - Loop bench rows ``lock_typical``, ``lock_corners`` and the project row
+       ``loop_offset_removed`` at every corner; ``tests/test_loop.py`` (the judge on a dead linear
+       loop reads 0.142% and fails); a run at tt with ``tests/faults/pump_open.patch`` read
+       +0.141% (failure notes, Loop bench).
+   * - CR-2
+     - ``model_agreement`` divided the largest difference by the step, while the loop corrects under
+       half of it in the run, so a model with half or 1.5 times the loop gain passed.
+     - high
+     - The difference is divided by the run's own correction after the step (the largest departure
+       of its five-cycle means from the first one after the step); a correction under a tenth of
+       the step fails the bench.
+     - ``tests/test_loop.py``: linear models at 0.5 and 1.5 times I_CP or K_VCO read 37% or more
+       against the nominal, the nominal 0; the pump-cut run at tt read 160.6%.
+   * - CR-3
+     - ``correction_sign`` compared signs only, and with the pump cut the filter still moves by
+       coupling and leakage, with a sign nothing sets.
+     - medium
+     - 1 only when the filter's net charge is at least half of I_CP times the summed time error of
+       the run's own cycles and VCTRL moves the same way.
+     - ``tests/test_cycles.py``; cycles bench at tt: ratio 0.995 healthy, -0.0003 with
+       ``tests/faults/pump_open.patch`` (sign 0).
+   * - CR-4
+     - Lock windows with a one-cycle gap read a loop railed 0.04% slow at R = -19 as 3071 and 3070
+       in turn, so LOCKED was declared and never dropped.
+     - high
+     - Contiguous windows and the signed sum of count errors from an origin (architecture, Logic).
+     - Not built yet.
+   * - CR-5
+     - Every 100 MHz write from R = -19 to -31 changed band and reopened the loop (2.2 us), and
+       ``relock_band_us`` was judged only over the writes the logic kept in band.
+     - high
+     - Keep the band while its own table entries reach the target within 0.23 to 0.47 V; judge the
+       row over every write the fitted table puts in one band's reach.
+     - Not built yet.
+   * - CR-6
+     - RECALIBRATE left the calibration window running, and its stale count was written into the
+       band table.
+     - high
+     - Stop the window and restart it with the cold preset.
+     - Not built yet.
+   * - CR-7
+     - The model's Select, band and trim assertions could not fail.
+     - medium
+     - Select against a checker accumulator, the band's reach and the trim's gain at the operating
+       point.
+     - Not built yet.
+   * - CR-8
+     - The settle, cycles and static phase error benches and the loop at ff ran outside the
+       sign-off, so five binding rows were judged only by their own runs.
+     - high
+     - Every binding row in CI: the three benches are in ``signoff/dawrim.toml``, the loop bench
+       runs to its end at ff, the locked rows list the longest benches first, and the filter fault
+       reruns a bench of the filter alone.
+     - CI run (README, CI time), with each bench's wall and CPU time at each corner.
+   * - CR-9
+     - The logic bench's parameter sets predated the present detector (reset pulse 48.7, 64.4 and
+       38.8 ps against 41.0, 54.7 and 32.6 ps), and nothing noticed.
+     - low
+     - Regenerated; the model bench prints the largest difference between its own fit and the
+       committed set of its corner.
+     - Model bench project row ``model_committed_set`` (at most 1%) at every corner;
+       ``tests/test_model.py``.
+   * - CR-10
+     - Two lock windows within +-1 accept a loop railed 0.02% slow at R = -19.
+     - high
+     - Four windows within +-1.
+     - Not built yet.
+   * - CR-11
+     - A lock sum whose origin is the closing keeps the acquisition's phase, so 1.6% of closings at
+       R = -43 never lock.
+     - high
+     - Origin at the first window boundary 1280 REF cycles after a closing or a new word.
+     - Not built yet.
+   * - CR-12
+     - A kept write can need more than the band reaches, and nothing starts recovery.
+     - high
+     - The loss rule and ERROR 4 after every write; a band change ends by measuring the new band.
+     - Not built yet.
+   * - CR-13
+     - A bench that judges every write whose targets share a band judges writes the logic must
+       reopen.
+     - high
+     - Judge the writes the band in use reaches between 0.25 and 0.45 V on the fitted table, and
+       print how many.
+     - Not built yet.
+   * - CR-14
+     - A trim assertion of I_CP K_VCO/N within +-8% fails a correct design.
+     - medium
+     - Assert I_CP R1 K_VCO/N at the operating point within +-15%, and the code nearest the
+       logic's own table entry.
+     - Not built yet.
+   * - CR-L1
+     - ``ring_start`` ran the common-mode start of even bands only at 0.5 V and their zero start
+       only at 0.2 V.
+     - low
+     - Every band starts from zero and with P and N equal at both 0.2 and 0.5 V (128 runs).
+     - Ring bench row ``ring_start`` at every corner; ``tests/test_ring.py``.
+   * - CR-L2
+     - ``tspc_margin_pct`` printed its 50% search ceiling at every corner and took band 0 as the
+       fastest.
+     - low
+     - The fastest of the candidate bands is measured at 0.5 V, and the search runs to four times
+       its frequency; a ceiling that passes prints no margin.
+     - Digital bench row ``tspc_speed`` at every corner; ``tests/test_digital.py``.
+   * - CR-L3
+     - A refused word in HALT overwrote the halt's error code, and an older word's error outlived a
+       newer word that locks.
+     - low
+     - Keep the halt's code; a word that locks clears an older error.
+     - Not built yet.
+   * - CR-L4
+     - RELOAD kept the old trim although N changes.
+     - low
+     - RELOAD takes the trim again.
+     - Not built yet.
+   * - CR-L5
+     - The recovery preset of 100 cycles is sized for VCTRL inside 0.2 to 0.5 V, not at a rail
+       (84 pF at 50 uA needs about 0.59 us at ss).
+     - low
+     - A recovery preset long enough from a rail.
+     - Not built yet.
+   * - CR-L6
+     - The tap formula in the logic reference divides by 20 GHz where the RTL uses 10.
+     - low
+     - Correct the reference.
+     - Not built yet.
+   * - CR-L7
+     - The Gray testbench's offset fit absorbs any constant latency.
+     - low
+     - Pin the crossing's latency.
+     - Not built yet.

@@ -16,8 +16,10 @@ devices).
 
 The ring bench runs every band at VCTRL 0.2 and 0.5 V with the output buffer into 50 fF, both
 prescalers with the clock-pin loads of their flip-flops, and VCTRL behind R3 and C3 of the filter.
-Even bands start from zero volts at 0.2 V and with P and N lines equal at 0.5 V, odd bands the other
-way, and every run must oscillate differentially in the fundamental mode. The band plates start at
+Every band starts from zero volts and with P and N lines equal, at both 0.2 and 0.5 V (128 runs):
+the sweep runs one start at each voltage (even bands from zero at 0.2 V, odd bands the other way),
+and a shorter run, judged from 1 ns over four periods, checks the other. Every run must oscillate
+differentially in the fundamental mode. The band plates start at
 their settled levels.
 
 | Figure | tt | ss | ff | Row |
@@ -69,6 +71,12 @@ through the off switches at 125 C. Fix: the keepers.
 10 to 20%, so K_VCO/N was 148 to 197 MHz/V. Fix: the decoded terms and a span of 3:1 at each corner.
 Weights from an additive fit gave 8.5% steps where 6.7% was predicted, so the terms were sized on
 the simulated ring.
+
+**The other start of each band was never run.** The sweep ran the common-mode start of even bands
+only at 0.5 V and their zero start only at 0.2 V, odd bands the other way, so half of the
+combinations were untried. Fix: the start that the sweep does not run is checked in a run of
+1 ns and five and a half periods, sized from the sweep's frequency (about 250 to 370 CPU seconds
+at tt); none of the 128 starts fails at tt.
 
 **Common-mode start.** From P and N lines equal, the first rings sometimes oscillated in phase (ss
 bands 14, 19 and 23, ff band 9, tt band 25 at 0.2 V), because nothing told the lines apart. Fix:
@@ -273,9 +281,18 @@ Open: a start of the ring from its settled state, and a first step of 20 ps at f
 ## Prescaler and count divider (`benches/digital.py`)
 
 Both prescalers hang on P and N as in `pll_core`, driven like the ring's restored outputs, with the
-EBRM and the count divider as their loads. They divide by two up to the search's ceiling, 1.5 times
-the fastest band at VCTRL 0.5 V, at every corner, so `tspc_margin_pct` reads 50 (at least). The
-fastest band is measured in the same run with the ring loaded as in `pll_core`.
+EBRM and the count divider as their loads. The bench measures the bands that can be the fastest at
+VCTRL 0.5 V with the ring loaded as in `pll_core` (codes 0, 8, 16 and 24, whose set bits all carry
+a tail share; any other bit only adds band capacitance) and searches the prescalers up to four
+times the fastest. At tt band 0 is the fastest (6.064 GHz), and CK's swing falls below 90% of the
+supply between 2.22 and 2.26 times it, so `tspc_margin_pct` reads 122.2% (`signoff sim` of the
+digital bench at tt, transistors); both prescalers still divide at four times.
+
+**The margin read its search ceiling.** `tspc_margin_pct` read 50 at every corner, because the
+search stopped at 1.5 times the fastest band, where both prescalers still divided, and band 0 was
+taken as the fastest without being measured. Fix: the candidate bands are measured and the search
+runs to four times the fastest; a ceiling that passes prints no margin, so the row cannot pass on
+it.
 
 **CK sagged under the EBRM's clock pins.** CK drove twelve flip-flop clock pins and a clock gate,
 CKB one clock gate. In the digital group of the blocks bench at tt (transistors), CK swung only
@@ -442,7 +459,7 @@ that waits on their rising edges, so no other process saw them fall. Fix: the de
 state with nonblocking writes. The same runs then rest at 0.02 ps, and every reset pulse equals
 the fitted one to 1 fs (`tests/test_model.py`).
 
-## Jitter estimate (`benches/noise.py`)
+## Jitter estimate (`dawrim/noise.py`)
 
 The estimate takes the ring's impulse sensitivity from 48 charge kicks of 3 fC in one transient,
 two periods apart, and its device noise from .noise at 16 frozen states of its cycle. The pump,
@@ -470,11 +487,31 @@ from 1 ns, 21 ns at 1 ps in 165 CPU seconds, with the same ring figure within 3%
 
 ## Loop bench
 
-The loop bench locks at tt and ss on the present blocks, and its model agrees with the transistors
-within 2% of the step, against the specification's 20% (figures in the README's loop-bench
-section). At ff every run of the core needs a 2 ps step, and the bench runs at that step to the
-end (the first entry below), where it meets its three rows. The other entries are failures met on the way, each with its cause
-and the fix that stands.
+The loop bench starts the closed loop with C1 0.15% of the target above the rest voltage and REF
+at the lead that holds the ring on target, and meets its rows at every corner (figures in the
+README's loop-bench section). At ff every run of the core needs a 2 ps step, and the bench runs at
+that step to the end (second entry below). The other entries are failures met on the way, each
+with its cause and the fix that stands.
+
+**A loop with its pump cut passed the lock rows.** The bench started the loop at rest with a 50 ps
+reference step, and its phase figure took the larger of the hold window's spread and its departure
+from the level before the step. A loop with its pump cut holds the preset frequency and a flat
+departure of the step, while a healthy one corrects only about a third of it in the run, so a run
+at tt with the pump's output cut read -0.0049% and 47.0 ps and passed both lock rows; only the
+model's agreement failed. That agreement was divided by the step, so a model with half or 1.5
+times the loop gain passed it. Fix: C1 is preset 0.15% of the target above rest, with ICP and
+VCTRL at rest and REF placed later than the predicted FB by the lead at which the pump's mean
+current carries C1's discharge through R1 (106.8 ps at tt). A healthy loop holds the ring on target
+while C1 discharges along the slow mode, and with the pump cut ICP and VCTRL settle at C1's level
+and the ring runs 0.147% fast. The phase figure is the hold window's spread alone, and the
+agreement is relative to the run's own correction after the step. At tt the healthy core read
+-0.0637%, 12.9 ps and 2.46%, and with `tests/faults/pump_open.patch` on a copy of the same tree it
+read +0.1412%, 28.2 ps and 160.6%, missing `lock_typical`, `lock_corners` and `model_agreement`
+(`signoff sim signoff/dawrim.toml loop --corner tt`, transistors, 1813 and 1835 CPU seconds). The
+offset and step were chosen with `model/linear.py`: a 0.25% offset gave more margin on the dead
+pump but made the agreement read 18 to 35% for a model 5% off in I_CP, and a 100 ps step left a
+healthy loop at 0.135% in the hold window. At 0.15% and 50 ps a healthy loop reads at most -0.070%
+over 0.8 to 1.25 times the gain and the passives at 0.8 to 1.2, and a dead pump 0.133 to 0.147%.
 
 **At ff the time step collapses at 3 ps.** Every run of the core at ff stopped with "timestep too
 small" at a 3 ps maximum step: the start run from zero volts and the open-loop runs from its
@@ -610,8 +647,21 @@ UP pulse then raises ICP by 3.8 mV.
 
 ## Cycles bench (`benches/cycles.py`)
 
-The cycles bench meets its three rows at tt, ss and ff (README, Cycles bench). Its
-time is over the 20 minutes planned for it at every corner, and furthest at ff (first entry below).
+The cycles bench meets its three rows at tt, ss and ff (README, Cycles bench), and runs in the
+sign-off. Its time is over the 20 minutes planned for it at every corner, and furthest at ff
+(second entry below).
+
+**A dead pump could score `correction_sign` 1.** The figure compared signs only: the filter's net
+charge and the move of VCTRL against the preset error. With the pump's output cut, the ring's
+coupling into VCTRL and leakage still move the filter by a few attocoulombs, with a sign that
+nothing in the design sets. Fix: the figure is 1 only when the net charge is at least half of what a
+linear pump gives for the run's own errors (I_CP of the chosen trim at the rest voltage times the
+summed FB - REF error of the ten cycles) and VCTRL moves the same way. At tt the healthy core
+delivers 9.01 fC against 9.06 fC expected (ratio 0.995), and with the pump's output cut
+(`tests/faults/pump_open.patch` on a copy of commit d484046) the charge is -0.003 fC against
+10.06 fC (ratio -0.0003), so the figure reads 0 and `cycles_sign` fails (`signoff sim
+signoff/dawrim.toml cycles --corner tt`, transistors, 1220 and 1195 CPU seconds). Under the former
+rule that pump-cut run would have read -1, as its charge and VCTRL move were both slightly negative.
 
 **Over its time (open).** The bench took 22.5 minutes at tt and 20.8 at ss (`signoff sim`, with
 other work on the machine), of which the ten-cycle run took 16.5 and 15.3 CPU minutes: about 14,000 points at

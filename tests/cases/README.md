@@ -9,4 +9,6 @@ build/venv/bin/python -m model.fit --corner CORNER --out tests/cases/model_CORNE
 ```
 
 They must be regenerated whenever a block that the fit measures changes (ring, pump, bias, filter,
-detector).
+detector). The model bench compares its own fit with the set of its corner at every corner of the
+sign-off (project row `model_committed_set`, at most 1%), so a set that falls behind the blocks
+fails CI.
