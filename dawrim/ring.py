@@ -249,8 +249,8 @@ RING_SETTLE = 0.3e-9
 RING_PERIODS = 2
 RING_FIRST_GUESS = 4e9
 RING_GUESS_FACTOR = 0.75
-RING_STEP = "2p"
-RING_STEP_RETRY = "1p"
+# 3 ps reads the table 0.06% below 2 ps at half the CPU time; a collapsed step is run finer
+RING_STEPS = ("3p", "2p", "1p")
 RING_EDGE = 50e-12
 
 
@@ -268,7 +268,7 @@ def staircase(plateau):
     return points, windows
 
 
-def ring_deck(includes, band, vdd, plateau, name, step=RING_STEP):
+def ring_deck(includes, band, vdd, plateau, name, step=RING_STEPS[0]):
     points, windows = staircase(plateau)
     pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
     initial = " ".join(f"v({node})={level:.4g}" for node, level in start_state(band, vdd).items())
@@ -300,15 +300,15 @@ def ring_row(includes, band, vdd, folder, guess):
     for _ in range(3):
         plateau = RING_SETTLE + (RING_PERIODS + 1.5) / guess
         name = f"ring_b{band}"
-        deck, windows = ring_deck(includes, band, vdd, plateau, name)
-        try:
-            spice.run(name, deck, folder)
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower():
-                raise
-            spice.note(f"ring band {band}: the time step collapsed, run again with a {RING_STEP_RETRY}s step")
-            deck, windows = ring_deck(includes, band, vdd, plateau, name, RING_STEP_RETRY)
-            spice.run(name, deck, folder)
+        for k, step in enumerate(RING_STEPS):
+            deck, windows = ring_deck(includes, band, vdd, plateau, name, step)
+            try:
+                spice.run(name, deck, folder)
+                break
+            except spice.SimulationError as error:
+                if "timestep too small" not in str(error).lower() or k == len(RING_STEPS) - 1:
+                    raise
+                spice.note(f"ring band {band}: the time step collapsed at {step}s, run again at {RING_STEPS[k + 1]}s")
         wave = spice.read_wrdata(Path(folder) / f"{name}.data", ["p"])
         t, v = wave["time"], wave["p"]
         row, short = [], False

@@ -426,3 +426,43 @@ def test_plates_of_a_product_term_need_both_bits():
     both = ring_netlist.plates(0b10001, VDD)
     assert only_low["p1t04"] == VDD / 2 and both["p1t04"] == 0.0
     assert only_low["p2t0"] == 0.0
+
+
+def _staircase_run(monkeypatch, collapse_at):
+    """ring_row with ngspice replaced: decks at a step in COLLAPSE_AT fail as a collapsed step,
+    the others give a 3.5 GHz square wave; returns the steps tried."""
+    tried = []
+
+    def run(name, deck, folder=None):
+        step = re.search(r"\.tran 1p \S+ 0 (\S+) uic", deck).group(1)
+        tried.append(step)
+        if step in collapse_at:
+            raise ring_runs.spice.SimulationError("doAnalyses: TRAN:  Timestep too small")
+        return ""
+
+    def read(path, columns):
+        t = np.arange(0, 12e-9, 0.5e-12)
+        return {"time": t, "p": np.where(np.sin(2 * np.pi * 3.5e9 * t) > 0, 0.7, 0.0)}
+
+    monkeypatch.setattr(ring_runs.spice, "run", run)
+    monkeypatch.setattr(ring_runs.spice, "read_wrdata", read)
+    monkeypatch.setattr(ring_runs.spice, "note", lambda text: None)
+    return tried
+
+
+def test_ring_table_runs_finer_only_after_a_collapsed_step(monkeypatch, tmp_path):
+    tried = _staircase_run(monkeypatch, set())
+    row = ring_runs.ring_row("", 3, 0.7, tmp_path, 3.5e9)
+    assert tried == ["3p"]
+    assert np.allclose(row, 3.5e9, rtol=2e-3)
+
+    tried = _staircase_run(monkeypatch, {"3p"})
+    ring_runs.ring_row("", 3, 0.7, tmp_path, 3.5e9)
+    assert tried == ["3p", "2p"]
+
+
+def test_ring_table_fails_when_every_step_collapses(monkeypatch, tmp_path):
+    tried = _staircase_run(monkeypatch, {"3p", "2p", "1p"})
+    with pytest.raises(ring_runs.spice.SimulationError):
+        ring_runs.ring_row("", 3, 0.7, tmp_path, 3.5e9)
+    assert tried == ["3p", "2p", "1p"]
