@@ -249,8 +249,9 @@ RING_SETTLE = 0.3e-9
 RING_PERIODS = 2
 RING_FIRST_GUESS = 4e9
 RING_GUESS_FACTOR = 0.75
-# 3 ps reads the table 0.06% below 2 ps at half the CPU time; a collapsed step is run finer
-RING_STEPS = ("3p", "2p", "1p")
+# a collapsed step is run again finer; 3 ps, at half the CPU time, read the table 0.06 to 0.12%
+# low and moved the logic's band choices at ss
+RING_STEPS = ("2p", "1p")
 RING_EDGE = 50e-12
 
 

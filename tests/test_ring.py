@@ -453,16 +453,16 @@ def _staircase_run(monkeypatch, collapse_at):
 def test_ring_table_runs_finer_only_after_a_collapsed_step(monkeypatch, tmp_path):
     tried = _staircase_run(monkeypatch, set())
     row = ring_runs.ring_row("", 3, 0.7, tmp_path, 3.5e9)
-    assert tried == ["3p"]
+    assert tried == ["2p"]
     assert np.allclose(row, 3.5e9, rtol=2e-3)
 
-    tried = _staircase_run(monkeypatch, {"3p"})
+    tried = _staircase_run(monkeypatch, {"2p"})
     ring_runs.ring_row("", 3, 0.7, tmp_path, 3.5e9)
-    assert tried == ["3p", "2p"]
+    assert tried == ["2p", "1p"]
 
 
 def test_ring_table_fails_when_every_step_collapses(monkeypatch, tmp_path):
-    tried = _staircase_run(monkeypatch, {"3p", "2p", "1p"})
+    tried = _staircase_run(monkeypatch, {"2p", "1p"})
     with pytest.raises(ring_runs.spice.SimulationError):
         ring_runs.ring_row("", 3, 0.7, tmp_path, 3.5e9)
-    assert tried == ["3p", "2p", "1p"]
+    assert tried == ["2p", "1p"]
