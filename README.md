@@ -35,20 +35,22 @@ this project's own, in `signoff/dawrim.toml`.
 | `ring_overlap` (%) | 7.26 | 7.22 | 7.05 | at least 3 | C | transistors |
 | `ring_steps`, largest step (%), project | 3.91 | 3.85 | 3.98 | at most 6 | C | transistors |
 | `ring_fine_range`, smallest (%), project | 11.34 | 11.24 | 11.24 | at least 10.5 | C | transistors |
-| `ring_start`, failed starts, project | 0 | 0 | 0 | 0 | C | transistors |
+| `ring_start`, failed starts of 128, project | 0 | 0 | 0 | 0 | C | transistors |
 | `ring_drift` (%), project | +0.0014 | -0.0044 | -0.0032 | within 0.05 | C | transistors |
 | `ebrm_against_rtl`, cycle errors, project | 0 | 0 | 0 | 0 | C | transistors against RTL |
 | `ebrm_pulse`, narrowest FB pulse (ps), project | 181.1 | 182.4 | 180.3 | at least 120 | C | transistors |
 | `pfd_reset_pulse` (ps), project | 41.0 | 54.7 | 32.6 | 30 to 70 | C | transistors |
 | `pfd_dead_zone` (ps), project | 0 | 0 | 0 | at most 2 | C | transistors |
-| `tspc_speed`, margin above the fastest band (%), project | 50 | 50 | 50 | at least 10 | C | transistors |
+| `tspc_speed`, margin above the fastest band (%), project | 122.2 | 111.1 | 125.9 | at least 10 | C | transistors |
+| `clkout_duty`, error at 4.8 GHz into 50 fF (%), project | -1.24 | -2.19 | -0.77 | within 5 | C | transistors |
 | `pump_match`, up against down (%), project | 0.51 | 0.97 | 0.51 | within 5 | C | transistors |
 | `pump_tracking`, I_CP R1 at code 8 (%), project | -1.08 | +1.78 | -1.89 | within 5 | C | transistors |
 | `pump_mismatch`, sigma over 32 seeds (%), project | 1.99 | | | at most 3, tt | C | transistors |
 | `preset_taps` (mV), project | -4.07 | +4.35 | -3.99 | within 10 | C | transistors |
 | `preset_leakage` (nA), project | 0.70 | 2.90 | 1.05 | at most 10 | C | transistors |
-| `clkout_duty`, error at 4.8 GHz into 50 fF (%), project | -1.24 | -2.19 | -0.77 | within 5 | C | transistors |
-| `static_phase_error`, worst over 32 mismatch seeds (ps) | 14.9 | 19.3 | 12.1 | at most 100 | P | transistors |
+| `filter_zero`, against the plan's 189.47 kHz scaled (%), project | -0.0001 | -0.0001 | -0.0002 | within 5 | C | filter netlist, AC |
+| `filter_poles`, against the plan's 7.97 and 27.83 MHz scaled (%), project | 0.0008 | 0.0008 | 0.0008 | within 5 | C | filter netlist, AC |
+| `static_phase_error`, worst over 32 mismatch seeds (ps) | 14.9 | 19.3 | 12.1 | at most 100 | C | transistors |
 | `bandwidth_low` (MHz) | 2.71 | 3.01 | 2.34 | at least 2 | C | model |
 | `bandwidth_high` (MHz) | 3.56 | 3.94 | 3.04 | at most 4 | C | model |
 | `peaking` (dB) | 0.73 | 0.59 | 1.08 | at most 1.5 | C | model |
@@ -56,51 +58,45 @@ this project's own, in `signoff/dawrim.toml`.
 | `relock_range` (us) | 2.43 | 2.83 | 3.45 | at most 6 | C | model |
 | `fractional_spur` (dBc) | -48.6 | -54.0 | -42.8 | at most -30 | C | model |
 | `model_assertions`, project | 0 | 0 | 0 | 0 | C | model |
-| `jitter` and `jitter_stretch`, random jitter at 4.8 GHz (ps) | 2.05 | | | at most 5, stretch 4, tt | C | estimate from transistor-level sensitivities and .noise |
+| `model_committed_set`, largest difference from `tests/cases/` (%), project | 2e-7 | 2e-7 | 2e-7 | at most 1 | C | model fit against the committed set |
+| `jitter` and `jitter_stretch`, random jitter at 4.8 GHz (ps) | 2.04 | | | at most 5, stretch 4, tt | C | estimate from transistor-level sensitivities and .noise |
 | `logic_bench`, failures | 0 | | | 0 | C | RTL around the model |
 | `logic_reset`, unknown outputs | 0 | | | 0 | C | RTL in Icarus |
-| `lock_typical` and `lock_corners`, frequency error (%) | -0.056 | -0.053 | -0.042 | within 0.1 | C, F at ff | transistors |
-| `lock_typical_phase` and `lock_corners_phase` (ps) | 32.2 | 38.7 | 34.9 | at most 50 | C, F at ff | transistors |
-| `model_agreement` (%) | 1.74 | 2.01 | 2.97 | at most 20 | C, F at ff | model against transistors |
-| `cycles_count`, EBRM cycles against the RTL | 0 | 0 | 0 | 0 | Y | transistors against RTL |
-| `cycles_sign` | 1 | 1 | 1 | at least 1 | Y | transistors |
-| `power` at 4.8 GHz (mW) | 3.07 | | | at most 32, tt | Y | transistors |
-| `settle_frequency`, frequency error (%) | +0.0175 | -0.0299 | +0.0140 | within 0.1 | S | transistors (detector, pump, bias, filter), behavioural ring and dividers |
-| `settle_phase` (ps) | 24.4 | 41.9 | 19.7 | at most 50 | S | same |
+| `lock_typical` and `lock_corners`, frequency error (%) | -0.0637 | -0.0570 | -0.0563 | within 0.1 | C | transistors |
+| `lock_typical_phase` and `lock_corners_phase` (ps) | 12.9 | 11.6 | 11.4 | at most 50 | C | transistors |
+| `model_agreement` (%) | 2.46 | 2.13 | 6.14 | at most 20 | C | model against transistors |
+| `loop_offset_removed`, share of the preset offset removed (%), project | 143.4 | 138.8 | 138.4 | at least 50 | C | transistors |
+| `cycles_count`, EBRM cycles against the RTL | 0 | 0 | 0 | 0 | C | transistors against RTL |
+| `cycles_sign` | 1 | 1 | 1 | at least 1 | C | transistors |
+| `power` at 4.8 GHz (mW) | 3.07 | | | at most 32, tt | C | transistors |
+| `settle_frequency`, frequency error (%) | +0.0176 | -0.0300 | +0.0141 | within 0.1 | C | transistors (detector, pump, bias, filter), behavioural ring and dividers |
+| `settle_phase` (ps) | 24.5 | 41.9 | 19.6 | at most 50 | C | same |
 
-Runs: C is the CI run recorded under CI time (`bash .ci/run` on a clean clone of commit f0714e4),
-whose figures equal those of the earlier `signoff sim` runs of the ring, model and logic benches
-and, but for the detector's rows, of the blocks bench. P is `make pfdcp-corners` (`signoff sim
-signoff/outside_ci.toml pfdcp --corner CORNER`) on commit 4f4e354, S the settle bench at tt on
-commit 366b753 (`signoff sim`, when it was in the configuration) and at ss and ff through `make
-settle-corners` (Settling bench), F the loop bench at ff on commit 716c0c4 (`signoff sim`), and Y
-the cycles bench (Cycles bench). S, Y and F ran with the former detector, whose reset path of the
-smallest cells gave a pulse 7 to 10 ps longer (Doubled wire loads); they have not been repeated on
-the present one (commit 4f4e354). In CI the loop bench at ff stops after its start run (Loop
-bench), and the pfdcp, settle and cycles benches are not in the sign-off yet.
-The rows of the specification that are not built yet stand in `signoff/pending`
-with their reasons, as does every figure not met. The ring's tuning curves at tt are
-`doc/plots/ring_tuning.png`, the lock transient at tt is `doc/plots/lock_tt.png`, and the phase
-noise by source at 4.8 GHz is `doc/plots/phase_noise.png`.
+Runs: C is the CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 70dfb10,
+with an empty HOME and nothing else running), in which every row above is judged at every corner
+it holds. The rows of the specification that are not built yet stand in `signoff/pending` with
+their reasons, as would any figure not met. The ring's tuning curves at tt are
+`doc/plots/ring_tuning.png`, the lock transient at tt is `doc/plots/lock_tt.png` (from the loop
+bench's run at tt in C), and the phase noise by source at 4.8 GHz is `doc/plots/phase_noise.png`.
 
 ## Blocks
 
 | Block | Netlist | Bench | Rows |
 |---|---|---|---|
-| Phase detector | `blocks/pfd.sp` | `blocks`, digital group (`benches/digital.py`) | `pfd_reset_pulse`, `pfd_dead_zone` |
-| Detector and pump with mismatch | `blocks/pfd.sp`, `blocks/cp.sp`, `blocks/bias.sp`, `blocks/lf.sp` | `pfdcp` (`benches/pfdcp.py`, run on its own) | `static_phase_error` |
-| Charge pump | `blocks/cp.sp`, from `tools/pump_netlist.py` | `pump` (`benches/cp.py`, the blocks bench's pump group run alone) | `pump_match`, `pump_tracking`, `pump_mismatch` |
+| Phase detector | `blocks/pfd.sp` | `digital` (`benches/digital.py`) | `pfd_reset_pulse`, `pfd_dead_zone` |
+| Detector and pump with mismatch | `blocks/pfd.sp`, `blocks/cp.sp`, `blocks/bias.sp`, `blocks/lf.sp` | `pfdcp` (`benches/pfdcp.py`) | `static_phase_error` |
+| Charge pump | `blocks/cp.sp`, from `tools/pump_netlist.py` | `pump` (`benches/cp.py`) | `pump_match`, `pump_tracking`, `pump_mismatch` |
 | Bias and preset | `blocks/bias.sp`, from `tools/pump_netlist.py` | `pump` | `preset_taps`, `preset_leakage` |
-| Loop filter | `blocks/lf.sp` | `model` (its values at each corner's spread), `ring` (R3 and C3 on VCTRL) | `bandwidth_low`, `bandwidth_high`, `peaking` |
+| Loop filter | `blocks/lf.sp` | `filter` (`benches/filter.py`), `model` (its values at each corner's spread), `ring` (R3 and C3 on VCTRL) | `filter_zero`, `filter_poles`, `bandwidth_low`, `bandwidth_high`, `peaking` |
 | Ring | `blocks/ring.sp`, from `tools/ring_netlist.py` | `ring` (`benches/ring.py`) | `ring_low`, `ring_high`, `ring_overlap`, `ring_steps`, `ring_fine_range`, `ring_start`, `ring_drift` |
-| Prescalers | `blocks/tspc.sp` | `blocks`, digital group | `tspc_speed` |
-| Count divider | `blocks/cntdiv.sp` | `blocks`, digital group | none (errors and power printed) |
-| EBRM | `blocks/ebrm.sp`, `rtl/ebrm.sv` | `blocks`, EBRM group (`benches/ebrm.py`) | `ebrm_against_rtl`, `ebrm_pulse` |
-| Output buffer | `blocks/outbuf.sp` | `blocks`, digital group | `clkout_duty` |
-| Core | `blocks/pll_core.sp` | `loop` (`benches/loop.py loop`), `cycles` (`benches/cycles.py`, run on its own) | `lock_typical`, `lock_typical_phase`, `lock_corners`, `lock_corners_phase`, `model_agreement`, `cycles_count`, `cycles_sign`, `power` |
-| Core, settling run | `blocks/pll_core.sp` (detector, pump, bias and filter), behavioural ring and dividers in the bench's deck | `settle` (`benches/settle.py`, run on its own) | `settle_frequency`, `settle_phase` |
+| Prescalers | `blocks/tspc.sp` | `digital` | `tspc_speed` |
+| Count divider | `blocks/cntdiv.sp` | `digital` | none (errors and power printed) |
+| EBRM | `blocks/ebrm.sp`, `rtl/ebrm.sv` | `ebrm` (`benches/ebrm.py`) | `ebrm_against_rtl`, `ebrm_pulse` |
+| Output buffer | `blocks/outbuf.sp` | `digital` | `clkout_duty` |
+| Core | `blocks/pll_core.sp` | `loop` (`benches/loop.py`), `cycles` (`benches/cycles.py`) | `lock_typical`, `lock_typical_phase`, `lock_corners`, `lock_corners_phase`, `model_agreement`, `loop_offset_removed`, `cycles_count`, `cycles_sign`, `power` |
+| Core, settling run | `blocks/pll_core.sp` (detector, pump, bias and filter), behavioural ring and dividers in the bench's deck | `settle` (`benches/settle.py`) | `settle_frequency`, `settle_phase` |
 | Control logic | `rtl/pll_ctrl.sv` and its parts (`rtl/pll_ctrl.f`) | `logic` (`benches/logic.py`) | `logic_bench`, `logic_reset` |
-| Real-number model | `model/*.sv` | `model` (`benches/loop.py model`) | `bandwidth_low`, `bandwidth_high`, `peaking`, `relock_band`, `relock_range`, `fractional_spur`, `model_assertions` |
+| Real-number model | `model/*.sv` | `model` (`benches/model.py`) | `bandwidth_low`, `bandwidth_high`, `peaking`, `relock_band`, `relock_range`, `fractional_spur`, `jitter`, `model_committed_set`, `model_assertions` |
 
 Each block bench loads its block with the next stage's netlist and drives control inputs through a
 kit inverter. The ring bench's loads are the output buffer into 50 fF and both prescalers with the
@@ -108,50 +104,37 @@ clock-pin loads of their flip-flops, and VCTRL comes through R3 and C3.
 
 ## CI time
 
-The last CI run was `bash .ci/run` on a clean clone of commit f0714e4, with an empty HOME and
-`../shared` beside it, on eight cores: 70.6 minutes (4233 s), exit 0, SIGNOFF OPEN, with every
-item that failed on the pending list and all three planted faults caught. The sign-off's spec
-stage took 2639 s and its fault stage 1471 s.
+The last CI run was `bash .ci/run` on a clean clone of commit 70dfb10, with an empty HOME,
+`../shared` beside it and nothing else running, on eight cores: 71.4 minutes (4283 s, 524 CPU
+minutes), exit 0, SIGNOFF OPEN, with every item that failed on the pending list and all three
+planted faults caught. Set-up and the unit tests took about 1.5 minutes (384 tests in 53 s), the
+sign-off's spec stage 4065 s and its fault stage 132 s. The ring bench at ff ends the spec stage,
+alone on the machine for its last six minutes.
 
-The sign-off runs at most as many bench runs at a time as it has cores, in the order of the rows
-they serve, so the loop bench at ff, the blocks and the pump bench start when the first runs end.
-The loop bench is the longest run, one ngspice run for most of its time, so the other benches run
-under `nice`. The fault stage gives each planted fault an equal share of the cores: in that run
-the model fault had two of eight, and its ff rerun started when its ss rerun ended, 13.5 minutes
-in. `make test` therefore now runs `signoff run -j` with one core more than the machine has, which
-gives the model fault three; in a run of the fault stage alone at `-j 9` on commit f0714e4 all
-seven reruns started at once (stopped after 45 s). A CI run of commit 43b4277 with it, on a clean
-clone, took 2507 s for the spec stage with the same 30 of 43 items passed and the same open ones,
-and started all seven fault reruns together; that run had not ended when this was written.
+The sign-off starts bench runs in the order of the rows they serve, at most one more at a time
+than the machine has cores (`make test`), so the nine runs of the loop, settle and cycles benches
+start together and the others, under `nice`, as they end. The table gives each run's start and end
+in minutes from the first run's start, and the CPU seconds that each bench printed (`python -m
+tools.ci_times build/signoff/dawrim`, generated from that run's folder):
 
-| Step | tt | ss | ff | CPU |
+| Bench | tt | ss | ff | CPU (s) |
 |---|---|---|---|---|
-| Set-up and unit tests | about 2 | | | 335 tests in 64 s |
-| Sign-off, benches side by side | | | | 2639 s wall |
-| `loop` | 35.1 | 33.9 | 6.0 (stopped) | 2303, 2199 s |
-| `model` (jitter estimate at tt) | 32.0 | 30.2 | 28.4 | 1765, 1698, 1596 s |
-| `ring` | 25.0 | 25.6 | 36.3 | 1272, 1286, 2214 s |
-| `blocks` | 14.6 | 14.8 | 13.8 | 842, 897, 848 s |
-| `pump` | 4.9 | 3.7 | 3.0 | 336, 221, 262 s |
-| `logic` | 2.5 | | | 75 s |
-| Faults, side by side | | | | 1471 s wall |
-| `model` with R1 a decade low | 15.3 | 13.5 | 11.0, after ss | 1832, 1729, 1622 s |
-| `pump` with the down sink's resistor halved | 4.5 | 3.4 | 2.6, after ss | 351, 230, 273 s |
-| `logic` with the wide lock window | 2.7 | | | 102 s |
+| `settle` | 0.0 to 38.5 | 0.0 to 25.0 | 0.0 to 37.3 | 2078, 1271, 2021 |
+| `cycles` | 0.0 to 19.5 | 0.0 to 19.0 | 0.0 to 25.4 | 1028, 999, 1393 |
+| `loop` | 0.0 to 31.7 | 0.0 to 33.3 | 0.0 to 45.4 | 1871, 1945, 2699 |
+| `model` | 19.0 to 52.6 | 19.5 to 50.1 | 25.0 to 49.3 | 1447, 1373, 1274 |
+| `ring` | 25.4 to 52.6 | 31.7 to 56.1 | 33.3 to 67.7 | 1376, 1429, 2684 |
+| `pfdcp` | 37.3 to 46.7 | 38.5 to 47.7 | 45.4 to 56.8 | 421, 418, 666 |
+| `logic` | 46.7 to 50.0 |  |  | 103 |
+| `ebrm` | 47.7 to 58.4 | 49.3 to 60.2 | 50.0 to 61.1 | 363, 383, 411 |
+| `digital` | 50.2 to 62.0 | 52.6 to 64.7 | 52.6 to 63.3 | 749, 899, 769 |
+| `pump` | 56.1 to 60.6 | 56.8 to 59.6 | 58.4 to 61.6 | 297, 163, 240 |
+| `filter` | 59.6 to 59.6 | 59.6 to 59.6 | 59.6 to 59.6 | 0, 0, 0 |
+| All runs | | | | 30771 (513 minutes) |
 
-Times are wall minutes of each bench run, from its start to its last line; CPU is what each bench
-printed (`cpu_s`, or the loop bench's sum of its parts). On a machine with two cores the benches
-would queue, and CI would take about 3.8 hours.
-
-The settle, cycles and pfdcp benches are built but are not in the sign-off yet. Alone the settle bench
-takes 27.5 to 49 minutes and 1623 to 2929 CPU seconds a corner, one ngspice run for all but a few
-minutes (Settling bench), and the cycles bench 1350 to 1780 CPU seconds a corner (Cycles bench).
-Added to the run above they would take CI past its 75 minutes, so their rows stand in
-`signoff/pending` with the figures of their own runs. The pfdcp bench takes 6 to 12 CPU minutes a
-corner, but the sign-off starts its runs in the order of the rows they serve, and its row comes
-before the model and loop rows. In a CI run of commit b344b70 its three runs took slots ahead of
-the loop bench, the longest, which started at tt 14 minutes in and had not started at ss after 18,
-so that run was stopped on its way past 75 minutes.
+A machine with two cores would take about 4.3 hours. The CPU time is spent mostly on the
+transistor core (loop and cycles benches), the settling run and the ring's 32 bands, which the
+ring bench sweeps at two control voltages and starts both ways, and the model bench fits at five.
 
 ## Commands
 
@@ -162,23 +145,21 @@ make loop     # main job: the transistor loop at tt, and doc/plots/lock_tt.png
 make test     # tests: unit tests, lint, then signoff run -j (cores + 1) signoff/dawrim.toml, whole
 ```
 
-`make loop CORNER=ss` runs another corner, and at ff it runs the closed loop to its end, which CI
-does not. `make settle CORNER=tt` and `make cycles CORNER=tt` run the settle and cycles benches,
-which are not in the sign-off yet. Three targets make the runs that are done once outside CI,
-each a set of `signoff sim` runs a few at a time into `build/batch/SET/` (`tools/batch.py`), with
-a table of every figure at the end: `make settle-corners` (the settle bench at ss and ff, through
-`signoff/outside_ci.toml`, which holds the benches CI has no room for), `make wireloads` (every
-bench at every corner with the wire loads doubled, the loop at tt; Doubled wire loads) and `make
-crossings` (Crossings). `python -m benches.NAME --corner CORNER` runs the ring, blocks
-or pfdcp bench on its own into `build/dev/NAME/CORNER` (`--only pump` and the like for one group of
-the blocks bench), and `python -m benches.loop model --corner tt` the model bench.
-`python -m benches.noise --corner tt --band 5 --trim 7 --vctrl 0.3606` runs the jitter estimate
-alone for a given setting, with the parameter set of `tests/cases/`.
-`python -m tools.plot_ring FOLDER` draws the tuning curves from a ring bench run at tt, and
-`python -m tools.plot_phase_noise RUN/jitter/phase_noise.txt OUT.png` the phase noise of a model
-bench run at tt. `make logic`
-lints the control logic, reads it in Yosys, runs its testbenches and compares Icarus with
-Verilator, and `python -m benches.logic` runs the logic bench. `bash .ci/run` is what CI runs.
+`make loop CORNER=ss` runs another corner. `make bench BENCH=NAME CORNER=CORNER` runs any
+corner bench on its own into `build/dev/NAME/CORNER` (`python -m benches.NAME --corner CORNER`),
+and `signoff sim signoff/dawrim.toml NAME --corner CORNER` runs it as the sign-off does. Two
+targets make the runs that are done once outside CI, each a set of `signoff sim` runs a few at a
+time into `build/batch/SET/` (`tools/batch.py`), with a table of every figure at the end: `make
+wireloads` (every bench at every corner with the wire loads doubled, the loop at tt; Doubled wire
+loads) and `make crossings` (Crossings). `python -m dawrim.noise --corner tt --band 5 --trim 7
+--vctrl 0.3606` runs the jitter estimate alone for a given setting, with the parameter set of
+`tests/cases/`, and `python -m model.fit --corner CORNER --out tests/cases/model_CORNER.txt`
+regenerates a committed parameter set. `python -m tools.plot_ring FOLDER` draws the tuning
+curves from a ring bench run at tt, `python -m tools.plot_phase_noise RUN/jitter/phase_noise.txt
+OUT.png` the phase noise of a model bench run at tt, and `python -m tools.plot_lock
+RUN/loop.npz OUT.png` the lock transient of a loop bench run. `make logic` lints the control
+logic, reads it in Yosys, runs its testbenches and compares Icarus with Verilator, and `python -m
+benches.logic` runs the logic bench. `bash .ci/run` is what CI runs.
 
 The project needs ngspice 45 with OSDI, Icarus Verilog, Verilator, Yosys, Python 3.11 with venv (the
 Makefile installs numpy, scipy, matplotlib and pytest into `build/venv`), the ASAP7 kit under
@@ -188,21 +169,22 @@ failed is listed in `signoff/pending`.
 
 ## Loop bench
 
-`benches/loop.py` holds two command benches, `loop` and `model` (below). The loop bench
-(`python -m benches.loop loop`) fits the blocks for one setting through the netlist that signoff
-supplies, runs the whole core on transistors at 2.4 GHz (S = 5, R = -19) through a reference phase
-step, and runs the real-number model from the run's own state beside it. Every control input of
-the core is driven through a kit inverter, and REF, RSTB_PFD and RSTB_EBRM through the stimulus
-drivers.
+`benches/loop.py` is the command bench `loop`. It fits the blocks for one setting through the
+netlist that signoff supplies, runs the whole core on transistors at 2.4 GHz (S = 5, R = -19) from
+a preset frequency offset and through a reference phase step, and runs the real-number model from
+the run's own state beside it. Every control input of the core is driven through a kit inverter,
+and REF, RSTB_PFD and RSTB_EBRM through the stimulus drivers. The core's deck, the setting and the
+start run are `dawrim/core.py`, which the cycles bench shares.
 
 1. Setting. The pump bench gives the preset taps, the detector bench the reset pulse, and the ring
    bench the frequency at the middle tap of the bands that a bisection over the code needs, and
    of the codes on either side of its bracket (six runs at tt, two at a time; every band if the
-   measured codes do not fall in frequency). The band nearest 2.4 GHz is then measured with its own loads at 0.2, 0.3, 0.35, 0.4 and 0.5 V. The trim follows
-   the logic's rule: K_VCO/N is the frequency step between the outer taps over a nominal 0.2 V,
-   and the code whose nominal current 10.5 uA x 2^((2 code - 15)/15) is nearest 10.5 uA x
-   95 MHz/V / (K_VCO/N) is taken. The pump is measured at that code at five control voltages,
-   and the filter values come from the `lf` netlist at the corner's spread.
+   measured codes do not fall in frequency). The band nearest 2.4 GHz is then measured with its
+   own loads at 0.2, 0.3, 0.35, 0.4 and 0.5 V. The trim follows the logic's rule: K_VCO/N is the
+   frequency step between the outer taps over a nominal 0.2 V, and the code whose nominal current
+   10.5 uA x 2^((2 code - 15)/15) is nearest 10.5 uA x 95 MHz/V / (K_VCO/N) is taken. The pump is
+   measured at that code at five control voltages, and the filter values come from the `lf`
+   netlist at the corner's spread.
 2. Start. The core starts from zero volts (uic) with the filter at the fitted rest voltage, the
    pump and bias at their operating point, the band plates at the ring bench's start state and the
    detector held in reset. The EBRM is released at 1.5 ns, and every node is written on a 0.25 ns
@@ -211,76 +193,70 @@ drivers.
    side of the estimate. The ring keeps running, so no start-up kick moves VCTRL, and frequency and
    VCTRL are averaged over the same cycles after 0.8 ns. The pair gives the ring's gain under the
    core's load, the rest voltage and the time of the next FB edge at 2.4 GHz.
-4. Closed loop. The run carries on from the same state with the filter at the rest voltage and the
-   pump and bias solved again there. REF follows the predicted FB train, EBRM pattern included,
-   the detector is released 0.25 ns before the first FB edge, and REF is delayed by 50 ps from its
-   sixth edge on. The run lasts 100 ns at a 3 ps maximum step. A run whose step collapses is
-   repeated at 2 ps, and the bench's later runs keep that step, as every run at ff does.
+4. Closed loop. The run carries on from the same state with C1 preset above the rest voltage by
+   0.15% of 2.4 GHz over the gain under load (3.49 mV at tt), and ICP and VCTRL at the rest
+   voltage, so the ring starts on target. The pump and bias nodes are solved again at the rest
+   voltage. REF follows the predicted FB train, EBRM pattern included, placed later by the lead at
+   which the pump's mean current carries C1's discharge through R1, delta/(I_CP f_ref R1), with
+   the fitted current of the chosen trim and the corner's R1 (106.8 ps at tt). From its sixth edge
+   on REF is delayed by a further 50 ps. A healthy loop then holds the ring on target while C1
+   discharges along the slow mode (about 0.8 us); with its pump cut, ICP and VCTRL settle at C1's
+   level and the ring runs 0.147% fast. The detector is released 0.25 ns before the first FB edge,
+   and the run lasts 100 ns at a 3 ps maximum step. A run whose step collapses is repeated at
+   2 ps, and the bench's later runs keep that step, as every run at ff does.
 5. Model. The model starts 1 ns before the first REF edge from the run's C1, ICP and VCTRL, with its
    ring corrected so that the run's frequency and VCTRL over the five cycles before the step agree.
    A first model run gives its EBRM pattern, and a second shifts its reference by whole periods and
    by the mean error, so that pattern and static error match the run's before the step.
 
-The hold window is the last ten REF cycles (40 ns). `freq_error_pct` is the mean CLKOUT frequency
-there against 2.4 GHz. `phase_error_ps` is the larger of the spread of the two five-cycle means of
-the detector's time error in the window and their largest departure from the five-cycle mean
-before the step, so a loop that never corrects the step fails. `step_error_pct` is the largest
-difference between the sliding five-cycle means of the run and of the model from the step to the
-end, relative to the step.
+The hold window is the last ten REF cycles (40 ns).
 
-### Run length, step and hold window
+| Figure | Definition |
+|---|---|
+| `freq_error_pct` | Mean CLKOUT frequency over the hold window against 2.4 GHz |
+| `phase_error_ps` | Peak-to-peak of the five-cycle means of the detector's time error over the hold window. Every REF edge of the run is paired with an FB edge, so a slip anywhere fails the bench |
+| `step_error_pct` | Largest difference between the sliding five-cycle means of the run and of the model from the step to the end, relative to the run's own correction over the same cycles: the largest departure of its sliding means from the first one after the step. A correction under a tenth of the step fails the bench |
+| `offset_removed_pct` | 100 (1 - freq_error_pct / 0.147%), the share of the preset offset that the hold window no longer shows; about 0 with the pump cut, and about 140 in a healthy loop, because the step's recovery slows the ring in the window |
+| `offset_removed_linear_pct` | The linear loop's prediction of the same from the run's state, as information |
 
-The step must be large enough that the model comparison is not set by preset residues, and small
-enough that a healthy loop has settled in the hold window of a run that fits the time. With the
-present filter the closed loop has modes of 5.6 ns, 45 ns (a complex pair) and 760 ns at
-nominal gain, so the recovery from a step still has a slope when the window opens 40 ns after it.
-`model/linear.py` gives these figures for a healthy loop with a 50 ps step at the sixth REF edge
-and a 100 ns run, from rest (`healthy_lock` in the bench, which prints the same for every run at
-its fitted gains):
+### Preset, step and hold window
 
-| Passives | I_CP K_VCO/N at 0.8, 1 and 1.25 x 11 uA x 100 MHz/V | freq_error_pct | phase_error_ps |
-|---|---|---|---|
-| tt | bandwidth 2.42, 3.14, 4.07 MHz | -0.041, -0.049, -0.057 | 37.5, 34.6, 31.0 |
-| ss (+20%) | 3.15, 3.96, 4.83 MHz | -0.044, -0.054, -0.064 | 38.6, 35.9, 32.6 |
-| ff (-20%) | 1.84, 2.31, 2.94 MHz | -0.035, -0.041, -0.047 | 37.2, 34.3, 30.8 |
-
-The phase figure is the step's residue against the level before the step, so a 100 ps step would
-read about 70 ps, and a 150 ns run would take past 45 minutes.
+The offset and the step were chosen together with `model/linear.py` over the bench's own schedule
+(25 REF edges, the step at the sixth, 100 ns, 40 ns hold). Over 0.8 to 1.25 times the loop gain
+and the passives at 0.8 to 1.2, a healthy loop reads at most -0.070% and 14.1 ps, and a loop with
+its pump cut 0.133 to 0.147%. The model comparison weighs the pump current more than the ring's
+gain, because the lead follows I_CP R1: a model 3% off in I_CP reads 8 to 13%, 5% off 13 to 23%,
+and 5% off in K_VCO 4 to 5%; half or 1.5 times either reads 37% or more. A 0.25% offset gives the
+dead pump more margin but reads 18 to 35% for a model 5% off in I_CP, and a 100 ps step leaves a
+healthy loop at 0.135% in the hold window. With the pump's output cut (`tests/faults/pump_open.patch`
+on a copy of the tree), `signoff sim signoff/dawrim.toml loop --corner tt` read +0.1412%, 28.2 ps
+and 160.6%, missing `lock_typical`, `lock_corners` and `model_agreement`, with 3.8% of the offset
+removed against 143.6% predicted (1835 CPU seconds). The same command on the healthy core read
+-0.0637%, 12.9 ps and 2.46%.
 
 ### Figures and CPU time
 
-Figures of the CI run of commit f0714e4 at tt and ss (`bash .ci/run`, schematic netlists of every
-block, transistors, one ngspice thread a run, with every other bench of the sign-off on the same
-eight cores), and of a `signoff sim` run at ff on commit 716c0c4, with the former detector (below):
+Results of the CI run (C, commit 70dfb10; schematic netlists of every block, transistors, and the
+model fitted in the same run):
 
-| Corner | Band, trim | Rest voltage, gain under load | freq_error_pct | phase_error_ps | step_error_pct | Linear model from rest |
-|---|---|---|---|---|---|---|
-| tt | 27, 8 | 366.14 mV, 1.032 GHz/V (fit 1.070) | -0.056 | 32.2 | 1.74 | -0.052 %, 33.1 ps |
-| ss | 21, 8 | 364.01 mV, 1.046 GHz/V (fit 1.059) | -0.053 | 38.7 | 2.01 | -0.051 %, 36.8 ps |
-| ff | 31, 6 | 314.859 mV, 0.9360 GHz/V (fit 0.9593) | -0.042 | 34.9 | 2.97 | -0.041 %, 34.0 ps |
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Band, trim | 27, 8 | 21, 8 | 31, 6 | |
+| Ring gain under the core's load (GHz/V) | 1.032 | 1.046 | 0.950 | |
+| C1 above rest (mV), REF after the predicted FB (ps) | +3.49, 106.8 | +3.44, 102.4 | +3.79, 140.8 | |
+| `freq_error_pct` | -0.0637 | -0.0570 | -0.0563 | within 0.1 |
+| `phase_error_ps` | 12.9 | 11.6 | 11.4 | at most 50 |
+| `step_error_pct` | 2.46 | 2.13 | 6.14 | at most 20 |
+| `offset_removed_pct` (project) | 143.4 | 138.8 | 138.4 | at least 50 |
+| `offset_removed_linear_pct` | 142.6 | 137.9 | 139.1 | |
+| The run's own correction after the step (ps) | +32.6 | +25.1 | +30.8 | |
+| Maximum step | 3 ps | 3 ps | 2 ps | |
+| Closed loop, time points and points a CPU second | 33665, 23.7 | 33662, 22.6 | 50323, 24.3 | |
+| CPU seconds: fit, start run, open loop, closed loop | 208, 133, 155, 1375 | 203, 125, 159, 1458 | 266, 183, 184, 2066 | |
 
-| Part (CPU seconds) | tt | ss | ff, 2 ps |
-|---|---|---|---|
-| Fit, two runs at a time | 250 | 238 | 379 |
-| Start run, 9 ns | 165 | 149 | 320 |
-| Open-loop runs, 2 x 3.5 ns side by side | 145 | 133 | 246 |
-| Closed loop, 100 ns (with the model's build) | 1743 | 1679 | 2616 |
-| Model runs and judging | under 1 | under 1 | under 1 |
-| Wall time of the bench | 35.1 min | 33.9 min | 55.1 min |
-
-At tt the closed loop ran 33,664 time points at 19.9 points per CPU second in that run (16.1 in the
-CI run of commit 01517ba, 20.5 in a `signoff sim` of commit b481328 beside three other ngspice
-runs). The bench's time-out in `signoff/dawrim.toml` is 70
-minutes.
-
-The ff row is from `signoff sim signoff/dawrim.toml loop --corner ff` on commit 716c0c4, with the
-cycles bench at ff running beside it. At ff every run of the core collapses its time step at 3 ps,
-because the ring's edges at the FF corner and -40 C take 3 ps, so the start run is repeated at 2 ps
-and the later runs keep that step (failure notes, Loop bench). The 100 ns closed loop then makes
-about 50,000 points, half as many again as at 3 ps. In CI the bench stops at ff after its start run
-with an estimate of the closed loop's time, because the whole bench takes past 45 minutes there;
-`make loop CORNER=ff` runs it to its end.
-
+The closed loop is about 80% of the bench's time, and its 100 ns cost 15 to 21 CPU seconds a
+nanosecond. With the pump's output cut the same bench at tt read +0.1412%, 28.2 ps, 160.6% and 3.8%
+(Preset, step and hold window).
 
 The tolerances were last checked against a tight run (1 ps, reltol 1e-4, `make tolerance`) on the
 first loop, where the five-cycle mean error differed by up to 14.7 ps over 60 ns. That check has
@@ -288,10 +264,8 @@ not been repeated on the present blocks.
 
 ## Settling bench
 
-`benches/settle.py` is the specification's settling run with a behavioural ring and dividers, a
-command bench that is not in `signoff/dawrim.toml` yet, as it would take CI past its time (CI
-time). `make settle CORNER=tt` runs it on its own; the figures below are from `signoff sim` while
-it was in the configuration. It runs at R = -31 (3.6 GHz, S = 5), where the EBRM's pattern is
+`benches/settle.py` is the command bench `settle`, the specification's settling run with a
+behavioural ring and dividers. It runs at R = -31 (3.6 GHz, S = 5), where the EBRM's pattern is
 fractional. The detector, pump, bias and filter are transistors: the bench takes `pll_core` and
 keeps those four instances and the wire loads of their nets, so a change of the core's wiring
 reaches the run. The ring's VCTRL devices, with every other terminal on VSS, load the filter as the
@@ -337,12 +311,9 @@ seconds a corner. On this kit every run at a maximum step above 5 ps stopped wit
 small" (failure notes, Settling bench), so the run costs about 800 time points a reference cycle,
 and 1.2 us is what a corner's run can hold.
 
-Results of `signoff sim` of the `settle` bench at each corner (schematic netlists of the detector,
-pump, bias and filter, with the behavioural ring and dividers): tt on commit 366b753, when the
-bench was in `signoff/dawrim.toml`; ss and ff through `make settle-corners` (`signoff sim
-signoff/outside_ci.toml settle --corner CORNER`), ss on commit 1669a5f and ff on commit 94544a4,
-each beside other runs on the same eight cores. At ff the FB check collapsed its step at 5 ps, as
-the loop bench's runs do there, and both runs went to 3 ps (failure notes, Settling bench).
+Results of the CI run (C, commit 70dfb10; schematic netlists of the detector, pump, bias and
+filter, with the behavioural ring and dividers). At ff the FB check collapses its step at 5 ps, and
+at tt the settling run does, so both corners run at 3 ps (failure notes, Settling bench).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -351,27 +322,26 @@ the loop bench's runs do there, and both runs went to 3 ps (failure notes, Settl
 | Pump current at the middle tap (uA) | 10.03 | 8.50 | 12.48 |
 | Start, band-mid against the target (%) | -0.80 | +0.97 | -0.89 |
 | `fb_pattern_ps`, FB against the pattern | 0.733 | 0.168 | 0.193 |
-| `freq_error_pct` (within 0.1) | +0.0175 | -0.0299 | +0.0140 |
-| `phase_error_ps` (at most 50) | 24.4 | 41.9 | 19.7 |
-| Maximum step | 5 ps | 5 ps | 3 ps |
-| Time points of the settling run | 243810, 164 a CPU second | 243810, 140 a CPU second | 404142, 148 a CPU second |
-| CPU seconds (`cpu_s`), wall minutes | 1623, 27.5 | 1861, 31.2 | 2929, 49.0 |
+| `freq_error_pct` (within 0.1) | +0.0176 | -0.0300 | +0.0141 |
+| `phase_error_ps` (at most 50) | 24.5 | 41.9 | 19.6 |
+| Maximum step | 3 ps | 5 ps | 3 ps |
+| Time points of the settling run, a CPU second | 404142, 197 | 243810, 184 | 404142, 203 |
+| CPU seconds (`cpu_s`) | 2078 | 1271 | 2021 |
 
-At tt the run reads 24.4 ps where the linear model gives about 25. The phase figure is the tail
+At tt the run reads 24.5 ps where the linear model gives about 25. The phase figure is the tail
 of the acquisition from the band's middle, so it follows the start error and the loop's bandwidth
-at each corner: ss starts furthest off and has the most left at 1.2 us. The setting takes 120 to
-190 CPU seconds and the FB check 3 to 10. With the pump's output cut
+at each corner: ss starts furthest off and has the most left at 1.2 us. The setting takes 95 to
+151 CPU seconds and the FB check 3 to 10. With the pump's output cut
 (`tests/faults/pump_open.patch` on a copy of commit 366b753, the run shortened to 60 cycles), the
 bench at tt reads `freq_error_pct` = -0.804, the band's middle frequency against the target, and
 exits with an error, because REF and FB slip in the hold window (512 CPU seconds, 9.0 minutes).
 
 ## Cycles bench
 
-`python -m benches.cycles` is the command bench `cycles`, which is not in `signoff/dawrim.toml` yet,
-as it would take CI past its time (CI time); `make cycles CORNER=tt` runs it on its own. It runs the whole core on transistors for
+`benches/cycles.py` is the command bench `cycles`. It runs the whole core on transistors for
 ten reference cycles at 4.8 GHz (S = 5, R = -43), started in lock with a phase error, and judges the
 EBRM's pulse train against `rtl/ebrm.sv` and the sign of the loop's correction. It takes its
-setting, deck and start run from the loop bench (`benches/loop.py`) with the word R = -43.
+setting, deck and start run from `dawrim/core.py`, as the loop bench does, with the word R = -43.
 
 1. Setting. As in the loop bench, for 4.8 GHz: the band search at the middle tap, the chosen band
    at five control voltages, and the trim by the logic's rule.
@@ -388,31 +358,31 @@ setting, deck and start run from the loop bench (`benches/loop.py`) with the wor
 | Figure | Definition |
 |---|---|
 | `count_errors` | CK cycles, from the one in which the EBRM's reset is released to the end of the ten cycles, whose FB pulse or its phase (CK or CKB) differs from the RTL's. The start run and the ten-cycle run are joined at the snapshot. The RTL leaves reset on the CK edge after the release at the EBRM's pin, or, for a release within 30 ps of a CK edge, on the edge that the EBRM's own synchroniser took |
-| `correction_sign` | 1 when the filter's net charge over the ten cycles (each capacitor's voltage change times its value, 0.25 ns means at both ends) and VCTRL (mean over the last five cycles against the value before the detector's release) both have the sign of the mean time error of the first five cycles, -1 when both have the other sign, otherwise 0 |
+| `correction_sign` | 1 when the filter's net charge over the ten cycles (each capacitor's voltage change times its value, 0.25 ns means at both ends) has the sign of the time error and at least half the charge that a linear tri-state pump delivers for the run's own errors (I_CP of the chosen trim at the rest voltage times the sum of FB - REF over the ten REF edges), and VCTRL (mean over the last five cycles against the value before the detector's release) moves the same way; -1 when both go the other way with that size, otherwise 0 |
+| `charge_expected_fc`, `charge_ratio` | The linear pump's charge for the run's errors, and the measured charge over it, as information |
 | `power_mw` | Mean power of the core's supply over the ten cycles, CLKOUT into 50 fF included |
 | `preset_error_ps`, `final_error_ps` | Mean time error FB - REF over the first and the last five cycles, as information |
 | `charge_fc`, `vctrl_move_mv`, `band`, `trim`, `compared_cycles` | As information |
 
-Results of `signoff sim signoff/dawrim.toml cycles --corner CORNER` (schematic netlists of every
-block, transistors) at tt and ss. At ff the same bench ran on its own (`python -m benches.cycles
---corner ff`, commit 716c0c4) with the fit's runs one at a time, beside the loop bench's ff run:
+Results of the CI run (C, commit 70dfb10; schematic netlists of every block, transistors):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | Band, trim | 5, 7 | 0, 9 | 10, 6 | |
 | `count_errors` (of `compared_cycles`) | 0 (108) | 0 (108) | 0 (108) | at most 0 |
 | `correction_sign` | 1 | 1 | 1 | at least 1 |
-| `preset_error_ps`, `final_error_ps` | 96.8, 84.0 | 98.4, 87.9 | 95.9, 77.6 | |
-| `charge_fc`, `vctrl_move_mv` | +9.03, +2.10 | +9.35, +2.03 | +9.76, +2.18 | |
+| `charge_fc` against `charge_expected_fc` | 9.01 of 9.06 | 9.33 of 9.51 | 9.91 of 9.92 | |
+| `preset_error_ps`, `final_error_ps` | 96.7, 83.8 | 98.6, 88.6 | 96.5, 79.5 | |
+| `vctrl_move_mv` | +2.09 | +2.02 | +2.22 | |
 | `power_mw` | 3.07 | 2.25 | 4.66 | at most 32, tt |
 | Maximum step | 3 ps | 3 ps | 2 ps | |
-| CPU seconds: fit, start run, ten cycles | 266, 200, 990 | 238, 193, 918 | 267, 329, 1186 | |
-| `cpu_s` | 1457 | 1350 | 1783 | |
-| Wall time of the bench | 22.5 min | 20.8 min | 30.0 min | |
+| CPU seconds: fit, start run, ten cycles | 196, 147, 686 | 181, 140, 677 | 232, 215, 946 | |
+| `cpu_s` | 1028 | 999 | 1393 | |
 
-The wall times were taken while other work ran on the same eight cores. The
-ten-cycle run makes about 14,000 points at 3 ps, at 14 to 15 points per CPU second, as the ring and
-the EBRM switch twice as often as at 2.4 GHz.
+The ten-cycle run makes about 14,000 points at 3 ps, as the ring and the EBRM switch twice as often
+as at 2.4 GHz. With the pump's output cut (`tests/faults/pump_open.patch` on a copy of commit
+d484046), `signoff sim signoff/dawrim.toml cycles --corner tt` read a charge of -0.003 fC against
+10.06 fC expected and `correction_sign` 0 (1195 CPU seconds).
 
 ## Real-number model
 
@@ -471,7 +441,7 @@ start-up to the step at a fractional R.
 
 ### Model bench
 
-`python -m benches.loop model` is the command bench `model`. At its corner it runs the fit into its
+`benches/model.py` is the command bench `model`. At its corner it runs the fit into its
 run folder, builds `model/sweep_tb.sv` around `dawrim_model` from source into the same folder, and
 runs it once. The testbench resets the logic, writes WORD (R = -19) and sets ENABLE, so the logic
 calibrates from cold and closes the loop. It then writes every R from -20 to -43 in turn, and after
@@ -486,6 +456,7 @@ CLKOUT edges and VCTRL for 400 ns. BAND, TRIM and STATUS are read through the re
 | `relock_range_us` | The same over the two full-range writes |
 | `spur_dbc` | Worst 50 MHz spur over the fractional settings, from the CLKOUT edges after lock |
 | `assertion_failures` | The model's assertion count |
+| `committed_set_pct` | Largest relative difference of any value of the bench's own fit from the committed parameter set of its corner in `tests/cases/`, which the logic bench runs with |
 | `band_rNN`, `trim_rNN`, `vctrl_rNN_mv` | Band, trim and mean VCTRL after lock at R = -NN, as information |
 | `rj_ps`, and `rj_SOURCE_ps` and `ring_pn_1mhz_dbc` as information | At tt only: random jitter at 4.8 GHz from 10 kHz to 100 MHz (Random jitter estimate) |
 
@@ -493,8 +464,8 @@ A write that brings no LOCKED within 100 µs, or whose frequency has not settled
 record ends, is given 100 µs. A sweep with no in-band write, no full-range write or no fractional
 setting fails the figure, and the bench exits non-zero.
 
-Results of `signoff sim signoff/dawrim.toml model --corner CORNER` on commit b5ed625, model fitted to
-the schematic (transistors) of the present blocks:
+Results of the CI run (C, commit 70dfb10), model fitted in the same run to the schematic
+(transistors) of the present blocks:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -505,11 +476,12 @@ the schematic (transistors) of the present blocks:
 | `relock_range_us` | 2.43 | 2.83 | 3.45 | at most 6 |
 | `spur_dbc` | -48.6 | -54.0 | -42.8 | at most -30 |
 | `assertion_failures` | 0 | 0 | 0 | 0 |
+| `committed_set_pct` | 2.3e-7 | 2.3e-7 | 1.9e-7 | at most 1 |
 | Trim codes chosen | 6 to 8 | 7 and 8 | 6 and 7 | 2 to 13 planned |
-| Wall time, CPU time | 13.9 min, 1562 s | 14.9 min, 1685 s | 13.7 min, 1530 s | 15 min |
+| CPU seconds | 1447 | 1373 | 1274 | |
 
-Every write locked at every corner. The three runs shared the eight cores with each other, and the
-fit takes all but about 40 s of each, most of it the ring's 32 bands at five control voltages. The
+Every write locked at every corner. The fit takes all but about 40 s of each run (the jitter
+estimate adds about 150 s at tt), most of it the ring's 32 bands at five control voltages. The
 greatest bandwidth at ss sits 1.5% under its row: the trim's steps are 9.7%, and the logic reads
 K_VCO/N 5% low at 0.665 V because the taps scale with the supply (failure notes, Real-number
 model). Each run's parameter file equals the committed one of its
@@ -608,32 +580,35 @@ in the control logic's reference (`doc/logic.md`, Verification).
 
 Three `[[fault]]` entries in `signoff/dawrim.toml` apply a patch from `tests/faults/` to a copy of
 the project, and the sign-off runs the named row on the copy at every corner it holds: one in the
-logic, one in a circuit that moves a row of the model, and one in a circuit that a short bench
-catches. Figures of these three are from the CI run of commit f0714e4, where all three were caught. The patch `pump_replica_narrow` was run once, on a copy of commit
-8c54259 with the patch applied, by `signoff sim signoff/dawrim.toml pfdcp --corner ff`, the corner
-with the shortest reset pulse and so the least error for a given mismatch of the currents; it is
-not a `[[fault]]`, because the pfdcp bench is not in the sign-off (CI time).
+logic, one in the filter that moves the model's bandwidth, and one in the pump that a short bench
+catches. The other patches are run by hand on a copy of the tree.
 
-| Fault | Slip | Row | With the patch | Clean |
-|---|---|---|---|---|
-| `lock_window_wide` | The lock detector accepts a reading two counts off | `logic_bench` | 3 failed checks | 0 |
-| `filter_r1_low` | R1 of the filter a decade low | `bandwidth_low` | 0.94, 0.79, 1.11 MHz at tt, ss, ff (peaking 11.7 to 13.8 dB) | 2.71, 3.01, 2.34 MHz |
-| `pump_down_resistor` | The down sink given the source resistor of the replica sink, twice its width | `pump_match` | -24.8, -23.0, -26.3% at tt, ss, ff | 0.51, 0.97, 0.51% |
-| `pump_replica_narrow` | The up source's replica stack at 18 fins for 108, in the generator and its netlist, so the up current is about six times the down current | `static_phase_error` | 416.9 ps at ff (FB leading), nominal -381.2 ps | 12.7 ps |
+| Fault | Patch | Row that fails | In the CI run (C) |
+|---|---|---|---|
+| `lock_window_wide` | `tests/faults/lock_window_wide.patch`, a lock window of ±2 counts for ±1 | `logic_bench` | 3 failed checks |
+| `filter_r1_low` | `tests/faults/filter_r1_low.patch`, R1 a decade low | `filter_zero` | +900% at every corner |
+| `pump_down_resistor` | `tests/faults/pump_down_resistor.patch`, the down sink given the replica sink's resistor (half its value) | `pump_match` | -23.0 to -26.3% at the three corners |
 
-The C2 that was first planned for the circuit fault does not fail the spur row (failure notes,
-Real-number model). With the replica patch at ff, 16 of the bench's 35 transient decks collapsed
-their step at 50 ps and were repeated finer (29 repeats in all), so the run took 1253 CPU seconds
-and 659 s of wall time. The filter patch edits the present R1 line of `blocks/lf.sp`, so it must
-be remade when the filter's values change. The open-pump patch (`tests/faults/pump_open.patch`) cuts
-the pump from the filter in `blocks/pll_core.sp`, which the settle bench reads. With it the settle
-bench at tt reads -0.804% and exits with an error (Settling bench). It is not a `[[fault]]`
-entry, because the settle bench is not in the sign-off yet.
+The fault stage took 132 s.
+
+The filter fault ran the model bench again at three corners, about 80 CPU minutes, until the
+filter got a bench of its own; the same patch made the model bench read `bandwidth_low` 0.94, 0.79
+and 1.11 MHz at tt, ss and ff (peaking 11.7 to 13.8 dB) in the CI run of commit f0714e4, and
+`filter_zero` catches it in under a second of CPU. The
+filter patch edits the present R1 line of `blocks/lf.sp`, so it must be remade when the filter's
+values change. `pump_replica_narrow` (the up source's replica stack at 18 fins for 108, so the up
+current is about six times the down current) was run once, on a copy of commit 8c54259, by
+`signoff sim signoff/dawrim.toml pfdcp --corner ff`: 416.9 ps, FB leading, against 12.7 ps
+clean, in 1253 CPU seconds, as 16 of the bench's 35 transient decks collapsed their step. It is
+not a `[[fault]]`, because it would rerun the pfdcp bench at every corner. The open-pump patch
+(`tests/faults/pump_open.patch`) cuts the pump from the filter in `blocks/pll_core.sp`: the loop
+bench at tt then reads +0.1412% and fails (Loop bench), the cycles bench reads `correction_sign`
+0 (Cycles bench), and the settle bench at tt reads -0.804% and exits with an error (Settling
+bench).
 
 ## Static phase error bench
 
-`python -m benches.pfdcp` is the command bench `pfdcp`, which is not in `signoff/dawrim.toml` yet
-(CI time); `make pfdcp CORNER=tt` runs it on its own. It holds ICP at 0.2, 0.35 and 0.5 V and
+`benches/pfdcp.py` is the command bench `pfdcp`. It holds ICP at 0.2, 0.35 and 0.5 V and
 drives the detector, pump, bias and filter (with the preset disabled, so its leakage reaches C1)
 through kit inverters, and finds for every control voltage and trim code the offset of FB against
 REF at which the pump's net charge over a 4 ns reference cycle is zero. Positive means that FB
@@ -659,32 +634,31 @@ after them; the current at the operating point over a whole reference period is 
 `static_error_ps` is the largest magnitude over seeds, levels and codes, and
 `static_error_signed_ps` the same error with its sign.
 
-With the present detector, whose reset path has x1 cells (failure notes, Phase detector), `make
-pfdcp-corners` on commit 4f4e354 (`signoff sim signoff/outside_ci.toml pfdcp`, schematic,
-transistors) gave `static_error_ps` 14.9, 19.3 and 12.1 ps at tt, ss and ff, FB leading, worst at
-seed 3032 and code 0 (0.2 V at tt and ss, 0.35 V at ff), in 436, 382 and 697 CPU seconds. The
-table below is of the former detector, on commit 8c54259, one corner at a time on two workers:
+Results of the CI run (C, commit 70dfb10; schematic netlists, transistors), with the present
+detector, whose reset path has x1 cells (failure notes, Phase detector):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| `static_error_ps` (at most 100) | 13.4 | 18.9 | 12.7 |
-| `static_error_signed_ps` | -13.4 | -18.9 | -12.7 |
-| Worst seed, control voltage, code | 3032, 0.2 V, 0 | 3032, 0.35 V, 0 | 3032, 0.2 V, 0 |
-| Sigma over the seeds at that voltage and code (ps) | 4.4 | 5.2 | 3.5 |
-| Worst nominal error, no mismatch (ps) | -4.0 | -9.6 | -4.6 |
+| `static_error_ps` (at most 100) | 14.9 | 19.3 | 12.1 |
+| `static_error_signed_ps` | -14.9 | -19.3 | -12.1 |
+| Worst seed, control voltage, code | 3032, 0.2 V, 0 | 3032, 0.2 V, 0 | 3032, 0.35 V, 0 |
+| Sigma over the seeds at that voltage and code (ps) | 3.7 | 4.7 | 3.6 |
+| Worst nominal error, no mismatch (ps) | +3.7 | -9.8 | -2.0 |
 | Largest idle current into the filter (nA) | -1.24 | +4.30 | -1.53 |
 | Logic's band and code at 2.4 GHz | 27, 7 | 21, 8 | 31, 6 |
 | Logic's band and code at 4.8 GHz | 5, 7 | 0, 8 | 10, 6 |
 | K_VCO/N at 2.4 and 4.8 GHz (MHz/V) | 96.9, 103.3 | 89.9, 87.5 | 108.0, 107.3 |
-| CPU time, of which ring and taps (s) | 618, 251 | 467, 233 | 890, 394 |
-| Wall time (s) | 342 | 253 | 505 |
+| CPU seconds: setting, nominal curves, in all | 156, 191, 421 | 157, 193, 418 | 320, 365, 666 |
+
+FB leads REF at the worst point at every corner. K_VCO/N here is the logic's reading, the step
+between the supply-scaled outer taps over a nominal 0.2 V, so it reads about 5% low at ss; the ring
+bench's own local K_VCO/N at the slowest and fastest bands' middle lies within 106 to 115 MHz/V
+at every corner, inside the plan's 88 to 120, and the logic's codes lie within 6 to 9.
 
 The crossing from one event and the nominal slope agreed within 1.3 ps with the seed's own
 three-point curve and with a run at a 1 ps step and reltol 1e-4 (seed 3001, code 8, a development
-run at tt, failure notes). Commit 8c54259 ran one ring point twice at each corner; on commit
-bb104f5, which runs it once, the same command at tt gave the same figures in 532 CPU seconds and
-295 s of wall time (212 s for the ring and taps). The other corners were not run again on bb104f5.
-Most of the bench's time at ff goes to the ring runs for the logic's codes (failure notes).
+run at tt, failure notes). About half of the bench's time at ff goes to its setting, the ring runs
+for the logic's codes (failure notes).
 
 ## EBRM reset and word loading
 
@@ -730,11 +704,11 @@ must be zero and R[6] one. This covers the frequency plan (S = 5, R = -19 to -43
 | Folder | Contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a block, `pll_core.sp` on top |
-| `benches/` | command benches: `ring`, `blocks` (with `cp`, `digital` and `ebrm`), `loop` (loop and model, with the jitter estimate of `noise`), `logic`; `pfdcp`, `settle` and `cycles`, run on their own |
-| `dawrim/` | code the benches share: ngspice runs and corners, measurements, stimulus |
-| `tools/` | netlist generators (`ring_netlist`, `pump_netlist`, `kitcells`) and plotters |
+| `benches/` | one command bench a file: `loop`, `settle`, `cycles`, `model`, `ring`, `pfdcp`, `logic`, `filter`, `digital`, `ebrm`, `pump` (`cp.py`) |
+| `dawrim/` | decks and measurements that several benches share: ngspice runs and corners (`spice`), measurements (`measure`), stimulus, the whole core's deck, setting and start run (`core`), ring, pump, filter, detector and EBRM runs, the jitter estimate's decks (`noise`) |
+| `tools/` | netlist generators (`ring_netlist`, `pump_netlist`, `kitcells`), plotters, the batch runner and its tables, and `ci_times` for the CI time table |
 | `rtl/` | `ebrm.sv`, the control logic `pll_ctrl.sv` and its parts |
-| `model/` | real-number model, its fit and testbenches, linear loop model, jitter estimate, EBRM pulse pattern |
+| `model/` | real-number model, its fit and testbenches, linear loop model, jitter equations, EBRM pulse pattern; it imports no bench |
 | `tb/` | RTL testbenches |
 | `signoff/` | `dawrim.toml`, the locked limits, `pending` |
 | `tests/` | unit tests, `cases/`, `faults/` |

@@ -538,9 +538,8 @@ The small step is therefore needed on every ring edge and not only after a start
 whose first run collapses, the bench repeats it at 2 ps and keeps that step for its later runs.
 Run to its end, the `signoff sim` run of commit 716c0c4 at ff met its three rows (-0.042 %,
 34.9 ps, 2.97 %) and took 55.1 minutes with the cycles bench at ff beside it, against 45 planned for
-the bench alone. Present state: in CI the bench stops at such a corner after its start run, with
-an estimate of the closed loop's time, so that CI stays within its 75 minutes, and `make loop
-CORNER=ff` (option `--full`) runs it to its end. The ff rows stay open.
+the bench alone. Present state: the bench runs to its end at ff in CI, its runs there at a 2 ps
+step, and meets its rows there (CI run of commit 70dfb10: -0.0563%, 11.4 ps and 6.14%, 2699 CPU seconds and 45.4 minutes).
 
 **pbias 0.48 V above the supply in the start run.** The start run of the whole core begins from
 zero volts (uic) with the pump and bias nodes preset to their operating point. The supply node had
@@ -611,8 +610,8 @@ and only the chosen band fitted over its tuning curve.
 
 The settling bench runs the core's detector, pump, bias and filter on transistors, with a
 behavioural ring and dividers in its own deck, from a band-mid preset at R = -31 (README, Settling
-bench). At tt it reads +0.0175% and 24.4 ps, both met (`signoff sim` of commit 366b753); ss and ff
-have not run to their end, and with the pump's output cut the bench fails as it must.
+bench). It meets both rows at every corner in CI (CI run of commit 70dfb10: +0.0176%, 24.5 ps at tt, -0.0300%, 41.9 ps at ss, +0.0141%, 19.6 ps at ff), and with the pump's output cut
+the bench fails as it must.
 
 **Time steps above 5 ps collapse on the kit's devices (open, CPU time).** The bench was planned to
 step at up to 50 ps between the reference-rate edges, for about 900 CPU seconds a corner. Every
@@ -635,7 +634,8 @@ through its two driver inverters at the preset tap, stopped with "timestep too s
 the first driver's drain at ff (`signoff sim signoff/outside_ci.toml settle --corner ff`, commit
 1669a5f), as the loop bench's runs do at 3 ps there. Only the settling run was repeated at a
 shorter step. Fix: the check run is repeated at 3 ps too, and the settling run keeps the step that
-the check needed (commit 94544a4); at 3 ps the ff run takes about 50 minutes.
+the check needed (commit 94544a4). At tt the settling run itself collapses at 5 ps and is run
+again at 3 ps, so tt and ff take about half as long again as ss (2078, 1271 and 2021 CPU seconds at tt, ss and ff in the CI run of commit 70dfb10).
 
 **The pump gave no up current after a `uic` start.** With the filter, pump and bias nodes set by
 `.ic` and every other node at zero, the first UP pulses (0.9 ns each, FB lagging) left ICP flat,
@@ -647,9 +647,8 @@ UP pulse then raises ICP by 3.8 mV.
 
 ## Cycles bench (`benches/cycles.py`)
 
-The cycles bench meets its three rows at tt, ss and ff (README, Cycles bench), and runs in the
-sign-off. Its time is over the 20 minutes planned for it at every corner, and furthest at ff
-(second entry below).
+The cycles bench meets its three rows at tt, ss and ff in CI (README, Cycles bench). Its time is
+over the 20 minutes planned for it at every corner, and furthest at ff (second entry below).
 
 **A dead pump could score `correction_sign` 1.** The figure compared signs only: the filter's net
 charge and the move of VCTRL against the preset error. With the pump's output cut, the ring's
@@ -663,14 +662,12 @@ delivers 9.01 fC against 9.06 fC expected (ratio 0.995), and with the pump's out
 signoff/dawrim.toml cycles --corner tt`, transistors, 1220 and 1195 CPU seconds). Under the former
 rule that pump-cut run would have read -1, as its charge and VCTRL move were both slightly negative.
 
-**Over its time (open).** The bench took 22.5 minutes at tt and 20.8 at ss (`signoff sim`, with
-other work on the machine), of which the ten-cycle run took 16.5 and 15.3 CPU minutes: about 14,000 points at
-3 ps, at 14 to 15 points per CPU second, as the ring and the EBRM switch twice as often as in the
-loop bench at 2.4 GHz. At ff every run of the core needs a 2 ps step (Loop bench, first entry), so
-the bench makes half as many points again, and it took 30.0 minutes and 1783 CPU seconds there
-(on its own, with the fit's runs one at a time, beside the loop bench's ff run). What remains to gain lies
-outside the ten cycles: the start run of 9 ns (about 200 CPU seconds at 3 ps), which could stop
-once the second FB pulse is seen, and the band search, whose six ring runs follow one another.
+**Over its time (open).** The ten-cycle run makes about 14,000 points at 3 ps, at 14 to 15 points
+per CPU second, as the ring and the EBRM switch twice as often as in the loop bench at 2.4 GHz, and
+at ff every run of the core needs a 2 ps step (Loop bench). In the CI run of commit 70dfb10 the
+bench took 19.5, 19.0 and 25.4 minutes and 1028, 999 and 1393 CPU seconds at tt, ss and ff, against the 20 minutes planned. What remains to gain lies outside the ten
+cycles: the start run of 9 ns (about 170 to 220 CPU seconds), which could stop once the second FB
+pulse is seen, and the band search, whose six ring runs follow one another.
 
 ## CPU time of the transistor loop
 
@@ -697,28 +694,33 @@ Fix: the fit finds the band by bisection over the code and measures the codes be
 run under `nice`, and the model fit runs three ngspice runs at a time. The CI run of commit 01517ba
 took 67.9 minutes, with the loop bench at 43 minutes.
 
-**The benches added for the corners do not fit in CI's time yet (open).** The CI run of commit
-01517ba used 451 CPU minutes in 67.9 minutes on eight cores. The settle bench takes about 27 CPU
-minutes a corner, the cycles bench 23 to 30, the loop bench at ff about 25 more when it runs to its
-end, and the planted replica fault would rerun the static phase error bench at three corners for
-about 21 CPU minutes each. Together they would take CI well past its 75 minutes. The static phase
-error bench takes only 9 to 15 CPU minutes a corner, but the sign-off starts its runs, at most
-eight at a time, in the order of the rows they serve, and its row comes before the model and loop
-rows: in the CI run of commit b344b70 its three runs took slots ahead of the loop bench, which
-started at tt 14 minutes in and had not started at ss after 18, and that run was stopped on its
-way past 75 minutes. Present state: the jitter estimate (3 CPU minutes at tt) is in the sign-off;
-the static phase error, settle and cycles benches run on their own (`make pfdcp`, `make settle`,
-`make cycles`), the loop bench stops at ff after its start run, and their rows stand in
-`signoff/pending` with the figures of their own runs. Most of CI's CPU goes to the ring's 32 bands, which the model bench
-fits at five control voltages and runs again in the filter fault's reruns, and the ring bench
-sweeps at two.
+**With every binding row in the sign-off, CI took 85.5 minutes.** The CI run of commit 19d46cf,
+the first with the settle, cycles and static phase error benches and the loop bench at ff in the
+sign-off, used 571 CPU minutes and ended after 85.5 minutes, with other work on the machine from
+44 minutes on. Its benches' own CPU time alone, 561 minutes, is 70 minutes of eight cores: the loop
+bench took 121 CPU minutes over its three corners, the settle bench 107, the ring bench 93, the
+model bench 75 and the cycles bench 66. The nine runs of the loop, settle and cycles benches take
+the first nine slots, and the ring bench at ff, the costliest ring run, started 39 minutes in and
+ended last. Present state: the run of commit 70dfb10, with nothing else on the machine, took
+71.4 minutes and 524 CPU minutes, its spec stage 4065 s (CI time in the README). The ring bench at ff still ends last, alone for its last
+minutes, and at ff the model fit's 32 band runs need 2 ps (next entry), so a larger worker pool
+for the ring bench when cores fall idle, and one ring sweep a corner where one bench can print
+both its rows and the model's table, are what would shorten CI further.
+
+**The model's ring table at 3 ps moved the logic's choices (reverted).** A ring-table run at a
+3 ps step took 14.9 CPU seconds against 27.4 at 2 ps (band 15 at tt) and read 0.06% lower, and 4
+ps collapsed. With the table at 3 ps (commit 583aae9), CI took 68.5 minutes and 503 CPU minutes,
+but at ff 23 of the 32 band runs collapsed at 3 ps and ran again at 2 ps, and at ss the fit read
+the ring 0.12% below the committed set. The logic then chose band 19 at 0.294 V for R = -20, whose
+loop gain gave 1.57 MHz (`bandwidth_low`, at least 2), and the full-range write from R = -19 to
+-43 stopped with ERROR 1 (`relock_range` 100 us), because band 0 reaches 4.8 GHz at ss only near
+0.44 V and the rescaled table put it out of reach. Fix: the table is back at 2 ps. The two rows
+show how little margin the fastest band has at ss (`ring_high` 4.901 GHz against 4.8) and how
+much the loop gain falls below 0.3 V; both stand as they are in this tree.
 
 **The fault stage doubled with a third planted fault.** In the CI run of commit f0714e4 the fault
 stage took 1471 s against 858 s in the run of commit 1d96961, and CI 70.6 minutes. The sign-off
 gives each fault an equal share of its cores: with three faults on eight cores the filter fault
 had two, so its model reruns at tt and ss ran first and the one at ff started when ss ended, 13.5
-minutes in; the pump fault's reruns took under 5 minutes each. Fix: `make test` runs `signoff run
--j` with one core more than the machine has, which gives each fault three; a run of the fault stage
-alone at `-j 9` started all seven reruns at once (stopped after 45 s). No whole CI run has been
-made with it. Making the model bench's fit cheaper, most of it the ring's 32 bands, is what would
-shorten the stage further.
+minutes in. Fix: the filter fault is caught by the filter bench (seconds of CPU), and the fault
+stage took 119 s in the CI run of commit 19d46cf and 132 s in that of commit 70dfb10.
