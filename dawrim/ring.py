@@ -269,7 +269,7 @@ def staircase(plateau):
     return points, windows
 
 
-def ring_deck(includes, band, vdd, plateau, name, step=RING_STEPS[0]):
+def ring_deck(includes, band, vdd, plateau, name, step):
     points, windows = staircase(plateau)
     pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
     initial = " ".join(f"v({node})={level:.4g}" for node, level in start_state(band, vdd).items())
