@@ -229,10 +229,10 @@ gain, because the lead follows I_CP R1: a model 3% off in I_CP reads 8 to 13%, 5
 and 5% off in K_VCO 4 to 5%; half or 1.5 times either reads 37% or more. A 0.25% offset gives the
 dead pump more margin but reads 18 to 35% for a model 5% off in I_CP, and a 100 ps step leaves a
 healthy loop at 0.135% in the hold window. With the pump's output cut (`tests/faults/pump_open.patch`
-on a copy of the tree), `signoff sim signoff/dawrim.toml loop --corner tt` read +0.1412%, 28.2 ps
-and 160.6%, missing `lock_typical`, `lock_corners` and `model_agreement`, with 3.8% of the offset
-removed against 143.6% predicted (1835 CPU seconds). The same command on the healthy core read
--0.0637%, 12.9 ps and 2.46%.
+on a copy of the tree of commit 5edee8e), `signoff sim signoff/dawrim.toml loop --corner tt` read
++0.1412%, 28.2 ps and 160.6%, missing `lock_typical`, `lock_corners` and `model_agreement`, with
+3.8% of the offset removed against 143.6% predicted (transistors, 1835 CPU seconds). The same
+command on the healthy core read -0.0637%, 12.9 ps and 2.46%.
 
 ### Figures and CPU time
 
