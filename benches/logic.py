@@ -21,7 +21,7 @@ CASES = ROOT / "tests/cases"
 
 # case of tb/dawrim_model_tb.sv and the corner of its parameter set
 MODEL_CASES = [("sequence", "tt"), ("unlockable", "tt"), ("trim_limits", "tt"), ("slow_ring", "ss"),
-               ("supply_move", "ff")]
+               ("supply_move", "ff"), ("closings", "ss"), ("hold", "ff"), ("keep", "tt"), ("recalibrate", "ss")]
 
 
 class LogicError(RuntimeError):
@@ -103,8 +103,24 @@ def reset_unknowns(folder, replace=None):
     return value(text, "reset_unknowns")
 
 
+def loop_gain_error(text):
+    """Checks of I_CP R1 K_VCO/N at LOCKED and their largest error (%) printed by one case."""
+    checks = value(text, "loop_gain_checks")
+    found = re.findall(r"^loop_gain_error_pct = (.*)$", text, re.M)
+    if len(found) != 1:
+        raise LogicError(f"loop_gain_error_pct printed {len(found)} times")
+    try:
+        error = float(found[0])
+    except ValueError:
+        raise LogicError(f"loop_gain_error_pct = {found[0]!r} is not a number") from None
+    if not 0 <= error < 1e3 or (checks == 0 and error != 0):
+        raise LogicError(f"loop_gain_error_pct = {error} over {checks} checks")
+    return checks, error
+
+
 def model_failures(folder):
-    """Failed checks of every case of the testbench around the model, summed."""
+    """Failed checks of every case of the testbench around the model, summed, and the largest
+    loop-gain error (%) at any LOCKED of any case."""
     for _, corner in MODEL_CASES:
         if not (CASES / f"model_{corner}.txt").is_file():
             raise LogicError(f"{CASES / f'model_{corner}.txt'} is missing")
@@ -113,6 +129,7 @@ def model_failures(folder):
     except sim.ModelError as error:
         raise LogicError(str(error)) from None
     total = 0
+    checks, worst = 0, 0.0
     for case, corner in MODEL_CASES:
         params = CASES / f"model_{corner}.txt"
         run = subprocess.run([str(binary), f"+params={params}", f"+case={case}"], cwd=folder,
@@ -122,9 +139,15 @@ def model_failures(folder):
         if run.returncode != 0 or "$finish" not in run.stdout:
             raise LogicError(f"case {case} at {corner} did not finish (exit {run.returncode}); log in {log}")
         failures = value(run.stdout, "failures")
-        print(f"case {case} at {corner}: {failures} failed checks", file=sys.stderr)
+        case_checks, error = loop_gain_error(run.stdout)
+        print(f"case {case} at {corner}: {failures} failed checks, loop gain within {error:.1f}% of nominal "
+              f"at {case_checks} LOCKED", file=sys.stderr)
         total += failures
-    return total
+        checks += case_checks
+        worst = max(worst, error)
+    if checks == 0:
+        raise LogicError("no case checked the loop gain at a LOCKED")
+    return total, worst
 
 
 def transcript(text):
@@ -157,7 +180,9 @@ def main(argv=None):
         print(f"pll_ctrl_tb: the same {len(first)} lines in Icarus and Verilator")
         return
 
-    spice.figure("failures", model_failures(folder), "{:d}")
+    failures, gain_error = model_failures(folder)
+    spice.figure("failures", failures, "{:d}")
+    spice.figure("loop_gain_error_pct", gain_error)
     spice.figure("reset_unknowns", reset_unknowns(folder), "{:d}")
     spice.figure("cpu_s", spice.cpu_seconds())
 

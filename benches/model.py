@@ -15,8 +15,12 @@ from model.params import ModelParameters, ParameterError
 CELLS = spice.CORE_CELLS
 # parameter sets that the logic bench runs with, one a corner
 CASES = spice.ROOT / "tests/cases"
-MODEL_WORDS = list(range(-19, -44, -1)) + [-19, -43]
-RELOCK_WAIT = 100e-6
+# every R up and back, then the two full-range steps
+UPWARD = list(range(-19, -44, -1))
+MODEL_WORDS = UPWARD + UPWARD[-2::-1] + [-43, -19]
+# LOCKED follows a write by 87 to 108 us. A kept band that falls short is recovered when the lock
+# sum leaves its span, as late as ERROR 4 at 200 us, and the new closing needs up to 112 us more.
+RELOCK_WAIT = 330e-6
 
 
 def model_bench(args):
@@ -38,14 +42,17 @@ def model_bench(args):
         problems.append(f"committed set: {error}")
     note(f"fit at {corner['name']}: {time.time() - started:.0f} s wall, {spice.cpu_seconds():.0f} s CPU")
     binary = sim.build("sweep_tb", folder / "model")
+    before = spice.cpu_seconds()
     run = sim.run_sweep(binary, path, folder / "sweep", MODEL_WORDS, wait=RELOCK_WAIT)
+    note(f"sweep of {len(MODEL_WORDS)} words: {spice.cpu_seconds() - before:.0f} s CPU")
     note(f"model built and run: {time.time() - started:.0f} s wall, {spice.cpu_seconds():.0f} s CPU in all")
 
     for setting in run.settings:
         lock = setting["lock_time"]
-        note(f"R {setting['r']}: band {setting['band']}, trim {setting['trim']}, "
+        note(f"R {setting['r']}: band {setting['band_before']} to {setting['band']}, trim {setting['trim']}, "
              f"VCTRL {setting['vctrl'] * 1e3:.1f} mV, STATUS {setting['status']:04x}, "
-             + (f"LOCKED {lock * 1e6:.2f} us after the write" if lock is not None else "never LOCKED"))
+             + (f"LOCKED {lock * 1e6:.2f} us after the write" if lock is not None else "never LOCKED")
+             + (f", loop open until {setting['last_open'] * 1e6:.2f} us" if setting["reopened"] else ""))
     unlocked = [x["r"] for x in run.settings if not x["locked"]]
     if unlocked:
         note(f"no LOCKED within the time allowed for R {unlocked}; their relock times are "
@@ -58,18 +65,25 @@ def model_bench(args):
         spice.figure("peaking_db", peaking)
     except MeasureError as error:
         problems.append(f"bandwidth: {error}")
-    writes = {"relock_band_us": (figures.in_band_writes(run.settings), "100 MHz write inside a band"),
-              "relock_range_us": (figures.full_range_writes(run.settings), "full-range write")}
-    for name, (indices, what) in writes.items():
-        try:
-            spice.figure(name, figures.relock_figure(run, indices, RELOCK_WAIT, what) * 1e6)
-        except MeasureError as error:
-            problems.append(f"{name}: {error}")
+    try:
+        band_relock(run, path)
+    except (MeasureError, ParameterError) as error:
+        problems.append(f"relock_band_us: {error}")
+    try:
+        spice.figure("relock_range_us", figures.relock_figure(run, figures.full_range_writes(run.settings),
+                                                              RELOCK_WAIT, "full-range write") * 1e6)
+    except MeasureError as error:
+        problems.append(f"relock_range_us: {error}")
     try:
         spice.figure("spur_dbc", figures.spur_figure(run))
     except MeasureError as error:
         problems.append(f"spur_dbc: {error}")
     spice.figure("assertion_failures", int(run.summary["assertion_failures"]), "{:d}")
+    if not run.summary.get("loop_gain_checks", 0) > 0:
+        problems.append("loop gain: no LOCKED was checked")
+    else:
+        spice.figure("loop_gain_error_pct", 100 * run.summary["loop_gain_error"])
+        spice.figure("loop_gain_misses", int(run.summary["loop_gain_misses"]), "{:d}")
 
     # random jitter, an estimate at tt only, where its row holds
     if corner["name"] == "tt":
@@ -82,7 +96,7 @@ def model_bench(args):
             problems.append(f"jitter: {error}")
 
     # band, trim and control voltage of every R, as information
-    for setting in run.settings[:len(MODEL_WORDS) - 2]:
+    for setting in run.settings[:len(UPWARD)]:
         name = f"r{-setting['r']}"
         spice.figure(f"band_{name}", setting["band"], "{:d}")
         spice.figure(f"trim_{name}", setting["trim"], "{:d}")
@@ -90,6 +104,36 @@ def model_bench(args):
     spice.figure("cpu_s", spice.cpu_seconds())
     if problems:
         raise MeasureError("; ".join(problems))
+
+
+def band_relock(run, parameter_file):
+    """Print the in-band relock row over the writes judged on the sweep's own ring table, and their count."""
+    try:
+        table = ModelParameters.read(parameter_file)
+    except (OSError, ParameterError) as error:
+        raise MeasureError(f"no fitted ring table to judge the writes by: {error}") from None
+    judged = figures.judged_band_writes(table, run.settings)
+    spice.figure("relock_band_writes", len(judged), "{:d}")
+    judged_low, judged_high = figures.judged_window(table)
+    if not judged:
+        raise MeasureError(f"no 100 MHz write has a new target that the band in use reaches between "
+                           f"{judged_low:.3f} and {judged_high:.3f} V on the fitted ring table")
+
+    steps = sum(abs(run.settings[k]["r"] - run.settings[k - 1]["r"]) == 1 for k in range(1, len(run.settings)))
+    low, high = figures.keep_window(table)
+    note(f"relock_band_us judged over {len(judged)} of {steps} 100 MHz writes, between {judged_low:.3f} "
+         f"and {judged_high:.3f} V, {figures.JUDGED_LOW} and {figures.JUDGED_HIGH} V at nominal taps "
+         f"(the logic keeps its band from {low:.3f} to {high:.3f} V at these taps):")
+    times = []
+    for k in judged:
+        setting = run.settings[k]
+        band = setting["band_before"]
+        vctrl = table.rest_voltage(band, figures.target_frequency(5, setting["r"]))
+        times.append(figures.write_relock(setting, run.traces.get(k), RELOCK_WAIT))
+        note(f"  R {run.settings[k - 1]['r']} to {setting['r']} in band {band} at {vctrl:.3f} V: "
+             f"{times[-1] * 1e6:.2f} us"
+             + (f", loop open until {setting['last_open'] * 1e6:.2f} us" if setting["reopened"] else ""))
+    spice.figure("relock_band_us", figures.highest(times) * 1e6)
 
 
 def main():

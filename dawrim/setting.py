@@ -1,10 +1,12 @@
 """The logic's rules for band and pump trim, as the benches apply them."""
 
+import re
 import sys
 
 import numpy as np
 
 from dawrim.measure import MeasureError
+from dawrim.spice import ROOT
 from model.params import BANDS, CODES, F_REF
 
 # pump trim
@@ -16,13 +18,47 @@ TAP_STEP = 0.2
 
 S_WORD = 5
 
+# the logic's tuning-curve shape, by predicted offset from the middle tap in hundredths of a tap step
+SHAPE_SOURCE = ROOT / "rtl/pll_shape.sv"
+SHAPE_ENTRY = re.compile(r"^\s*(-?)6'sd(\d+):\s*shape = 9'd(\d+);\s*$")
 
-def trim_code(kvco_over_n):
-    """The pump code whose nominal current sets I_CP K_VCO/N nearest to nominal."""
+
+def read_shape(path=SHAPE_SOURCE):
+    """The shape table of the logic, bin to ratio, from its case statement."""
+    table = {}
+    for line in path.read_text().splitlines():
+        found = SHAPE_ENTRY.match(line)
+        if found:
+            table[int(found[2]) * (-1 if found[1] else 1)] = int(found[3]) / 256
+    if not table or sorted(table) != list(range(min(table), max(table) + 1)):
+        raise MeasureError(f"{path.name} holds no contiguous shape table")
+    return table
+
+
+def shape_factor(offset, table=None):
+    """The shape at a predicted OFFSET (V) from the middle tap, rounded to a bin as the logic does."""
+    table = read_shape() if table is None else table
+    position = int(np.floor(100 * offset + 0.5))
+    return table[min(max(position, min(table)), max(table))]
+
+
+def trim_code(kvco_over_n, offset=0.0):
+    """The pump code whose nominal current sets I_CP K_VCO/N nearest to nominal.
+
+    KVCO_OVER_N is the secant between the outer taps, taken times the shape at the control voltage
+    that the secant predicts, OFFSET (V) from the middle tap.
+    """
     if not kvco_over_n > 0:
         raise MeasureError(f"no trim code for a gain of {kvco_over_n:g} Hz/V")
-    code = np.floor((15 * np.log2(KVN_NOMINAL / kvco_over_n) + 15) / 2 + 0.5)
+    local = kvco_over_n * shape_factor(offset)
+    code = np.floor((15 * np.log2(KVN_NOMINAL / local) + 15) / 2 + 0.5)
     return int(np.clip(code, 0, CODES - 1))
+
+
+def predicted_offset(target, middle, kvco_over_n, ratio):
+    """Control voltage (V) from the middle tap at which the secant puts TARGET, from the band's
+    frequency MIDDLE at the middle tap."""
+    return (target - middle) / (kvco_over_n * ratio)
 
 
 def search_bands(measure, target, bands):
@@ -82,4 +118,5 @@ def choose(measure, ratio, taps, bands=BANDS, f_ref=F_REF):
     if not (np.isfinite(low) and np.isfinite(high) and high > low):
         raise MeasureError(f"band {band} does not rise from the low tap to the high tap")
     kvco_over_n = (high - low) / TAP_STEP / ratio
-    return band, kvco_over_n, trim_code(kvco_over_n)
+    offset = predicted_offset(target, scan[band], kvco_over_n, ratio)
+    return band, kvco_over_n, trim_code(kvco_over_n, offset)

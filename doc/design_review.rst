@@ -293,26 +293,34 @@ until then.
        in turn, so LOCKED was declared and never dropped.
      - high
      - Contiguous windows and the signed sum of count errors from an origin (architecture, Logic).
-     - Not built yet.
+     - ``tb/pll_lock_tb.sv`` through ``tests/test_logic.py`` (railed 0.04%, 0.02% and 0.01% never
+       locked over 40 or more windows at 8 phases, LOCKED held over 100 windows, a window with a gap
+       caught); logic bench cases ``unlockable`` (0.12, 0.08, 0.04 and 0.02% at R = -19, 0.01% at
+       R = -43, never locked, ERROR 4) and ``hold``.
    * - CR-5
      - Every 100 MHz write from R = -19 to -31 changed band and reopened the loop (2.2 us), and
        ``relock_band_us`` was judged only over the writes the logic kept in band.
      - high
      - Keep the band while its own table entries reach the target within 0.23 to 0.47 V; judge the
        row over every write the fitted table puts in one band's reach.
-     - Not built yet.
+     - Model bench ``relock_band_us`` and ``relock_band_writes`` at every corner; logic bench case
+       ``keep`` (BAND unchanged); ``tb/pll_pick_tb.sv`` keep edges and their planted faults.
    * - CR-6
      - RECALIBRATE left the calibration window running, and its stale count was written into the
        band table.
      - high
      - Stop the window and restart it with the cold preset.
-     - Not built yet.
+     - Logic bench case ``recalibrate`` (RECALIBRATE on the last cycle of a band window, a gain window
+       and a remeasure, tables within one count of a clean calibration);
+       ``test_stale_count_after_recalibrate_caught``.
    * - CR-7
      - The model's Select, band and trim assertions could not fail.
      - medium
      - Select against a checker accumulator, the band's reach and the trim's gain at the operating
        point.
-     - Not built yet.
+     - ``tests/test_assertions.py`` (each check fails on a wrong EBRM, band or code); planted logic
+       fault ``trim_centre_high`` (trim centred on 104 MHz/V), which only the model's trim assertion
+       catches, on the logic bench.
    * - CR-8
      - The settle, cycles and static phase error benches and the loop at ff ran outside the
        sign-off, so five binding rows were judged only by their own runs.
@@ -333,31 +341,37 @@ until then.
      - Two lock windows within +-1 accept a loop railed 0.02% slow at R = -19.
      - high
      - Four windows within +-1.
-     - Not built yet.
+     - ``tb/pll_lock_tb.sv`` (railed 0.02% at S+|R| = 24 and 0.01% at 48 never locked; planted two
+       windows and a span of +-2 caught); logic bench case ``unlockable``.
    * - CR-11
      - A lock sum whose origin is the closing keeps the acquisition's phase, so 1.6% of closings at
        R = -43 never lock.
      - high
      - Origin at the first window boundary 1280 REF cycles after a closing or a new word.
-     - Not built yet.
+     - ``tb/pll_lock_tb.sv`` (closings at 16 phases and words at 8 places in the window all lock;
+       an origin 128 cycles on caught); logic bench case ``closings`` (16 closings at R = -43 with
+       REF stepped from -0.9 to +0.9 period).
    * - CR-12
      - A kept write can need more than the band reaches, and nothing starts recovery.
      - high
      - The loss rule and ERROR 4 after every write; a band change ends by measuring the new band.
-     - Not built yet.
+     - Logic bench case ``keep`` (a kept write whose need lies past the band's reach, and a ring
+       scaled 8% after a kept write, both recover and lock).
    * - CR-13
      - A bench that judges every write whose targets share a band judges writes the logic must
        reopen.
      - high
      - Judge the writes the band in use reaches between 0.25 and 0.45 V on the fitted table, and
        print how many.
-     - Not built yet.
+     - Model bench ``relock_band_writes`` at every corner; ``tests/test_model.py`` (writes judged
+       up and down by the band before the write, at nominal and at supply-scaled taps).
    * - CR-14
      - A trim assertion of I_CP K_VCO/N within +-8% fails a correct design.
      - medium
      - Assert I_CP R1 K_VCO/N at the operating point within +-15%, and the code nearest the
        logic's own table entry.
-     - Not built yet.
+     - ``tests/test_assertions.py``; rows ``model_loop_gain`` and ``logic_loop_gain``. The model
+       bench's row is not met, with its figure in ``signoff/pending`` (see the failure notes).
    * - CR-L1
      - ``ring_start`` ran the common-mode start of even bands only at 0.5 V and their zero start
        only at 0.2 V.
@@ -376,25 +390,28 @@ until then.
        newer word that locks.
      - low
      - Keep the halt's code; a word that locks clears an older error.
-     - Not built yet.
+     - ``tb/pll_ctrl_tb.sv`` (a word refused in HALT after ERROR 2 or ERROR 4 leaves that code; the
+       lock that follows ERROR 4 reads ERROR 0), run by ``test_sequencer``.
    * - CR-L4
      - RELOAD kept the old trim although N changes.
      - low
      - RELOAD takes the trim again.
-     - Not built yet.
+     - ``test_sequencer`` (a kept word that moves the trim) and
+       ``test_kept_word_on_the_old_trim_caught``.
    * - CR-L5
      - The recovery preset of 100 cycles is sized for VCTRL inside 0.2 to 0.5 V, not at a rail
        (84 pF at 50 uA needs about 0.59 us at ss).
      - low
-     - A recovery preset long enough from a rail.
-     - Not built yet.
+     - A recovery preset long enough from a rail: 200 cycles at a cold start, after a loss and from
+       HALT.
+     - Logic bench case ``unlockable`` (a word from HALT with VCTRL at the rail locks).
    * - CR-L6
      - The tap formula in the logic reference divides by 20 GHz where the RTL uses 10.
      - low
      - Correct the reference.
-     - Not built yet.
+     - The control logic reference, Band, tap and trim (d in volts is the offset over 100 G).
    * - CR-L7
      - The Gray testbench's offset fit absorbs any constant latency.
      - low
      - Pin the crossing's latency.
-     - Not built yet.
+     - ``test_gray_crossing_holds_its_latency`` and ``test_extra_crossing_stage_caught``.

@@ -67,17 +67,11 @@ module dawrim_core (
   tspc_model tspc_count (.CLK(P), .Q(CKC), .QB(CKCB));
   cntdiv_model count (.CLK(CKC), .RSTB(RSTB_CNT), .CNTCLK(CNTCLK));
 
-  // checks
-  always @(posedge CK) begin
-    assert (sel == ($signed(acc) < 0))
-      else dawrim_params::failed("Select differs from the accumulator's sign");
-  end
+  // select checker
+  dawrim_params::select_checker select_check = new("Select");
 
-  always @(BAND or TRIM) begin
-    assert (!$isunknown(BAND) && int'(BAND) < dawrim_params::BANDS)
-      else dawrim_params::failed("band code out of range");
-    assert (!$isunknown(TRIM) && int'(TRIM) < dawrim_params::CODES)
-      else dawrim_params::failed("pump trim out of range");
-  end
+  always @(negedge RSTB_EBRM) select_check.clear();
+
+  always @(posedge CK) select_check.clock_edge(sel, acc, S, R, LOAD, RSTB_EBRM);
 
 endmodule

@@ -60,21 +60,57 @@ module dawrim_model (
                      / ((time_history[0] - time_history[WINDOW]) * 1e-12);
   end
 
-  // lock declared only within 0.1% of the target
+  // the logic's entries of the band in use, and the shape at the control
+  // voltage they predict, rounded to hundredths of a tap step
+  logic [9:0]        table_gain, table_band;
+  logic signed [5:0] shape_bin;
+  logic [8:0]        table_shape;
+
+  assign table_gain = control.tables.gain_table[band];
+  assign table_band = control.tables.band_table[band];
+  assign shape_bin  = predicted_bin(int'(ebrm_s) + 128 - int'(ebrm_r), int'(table_band), int'(table_gain));
+
+  function automatic logic signed [5:0] predicted_bin(int turns, int count, int gain);
+    real offset;
+    int  bin;
+
+    if (gain <= 0) return 6'sd0;
+    offset = real'(1024 * turns - 160 * count) / real'(gain);
+    bin = $rtoi($floor(offset + 0.5));
+    if (bin < -12) bin = -12;
+    if (bin > 15) bin = 15;
+    return 6'(bin);
+  endfunction
+
+  pll_shape curve (
+    .bin   (shape_bin),
+    .shape (table_shape)
+  );
+
+  // checks when LOCKED rises
   // LOCKED is judged when it rises. A loop that drifts away afterwards
-  // keeps it for up to two lock windows by design.
+  // keeps it for up to two lock windows by design. The band's reach is
+  // judged again whenever the band changes while LOCKED stands.
   logic locked_before;
+  logic [4:0] locked_band;
   real target;
 
   initial locked_before = 1'b0;
 
   always @(posedge REF) begin
-    if (control.locked && !locked_before) begin
+    if (control.locked) begin
       target = 2.0 * dawrim_params::F_REF * real'(int'(ebrm_s) + 128 - int'(ebrm_r))
              / real'(int'(ebrm_s));
-      assert (filled > WINDOW && mean_frequency > 0.999 * target && mean_frequency < 1.001 * target)
-        else dawrim_params::failed($sformatf("LOCKED at %.6f GHz against %.6f GHz",
-                                             mean_frequency / 1e9, target / 1e9));
+      if (!locked_before) begin
+        assert (filled > WINDOW && mean_frequency > 0.999 * target && mean_frequency < 1.001 * target)
+          else dawrim_params::failed($sformatf("LOCKED at %.6f GHz against %.6f GHz",
+                                               mean_frequency / 1e9, target / 1e9));
+        dawrim_params::check_trim(int'(trim), int'(table_gain), target / dawrim_params::F_REF,
+                                  real'(table_shape) / 256.0);
+        dawrim_params::check_loop_gain(int'(band), int'(trim), VCTRL, target / dawrim_params::F_REF);
+      end
+      if (!locked_before || band != locked_band) dawrim_params::check_reach(int'(band), target);
+      locked_band = band;
     end
     locked_before = control.locked;
   end

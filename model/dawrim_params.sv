@@ -31,6 +31,11 @@ package dawrim_params;
   real pump_step = 250.0;
   int  assertion_failures = 0;
 
+  // I_CP R1 K_VCO/N against nominal at each LOCKED check, a figure of its own row
+  int  loop_gain_checks = 0;
+  int  loop_gain_misses = 0;
+  real loop_gain_error = 0.0;
+
   // filter modes of each network: 0 without preset, 1 + PRESET_SEL with it
   real mode_rate [NETWORKS][3];
   real mode_shape [NETWORKS][3][3];
@@ -222,6 +227,160 @@ package dawrim_params;
     b = down ? pump_dn[code][k + 1] : pump_up[code][k + 1];
     return a + frac * (b - a);
   endfunction
+
+  // checks of the locked loop
+  // nominal loop gain: code 7.5 current, R1 and K_VCO/N of the design
+  localparam real PUMP_NOMINAL = 10.5e-6;
+  localparam real R1_NOMINAL = 12e3;
+  localparam real KVN_NOMINAL = 95e6;
+  localparam real GAIN_TOLERANCE = 0.15;
+  localparam real REACH_LOW = 0.2;
+  localparam real REACH_HIGH = 0.5;
+  localparam int  REACH_STEPS = 300;
+
+  // The logic's thresholds are integers, good to about 3e-4 of a step, so a position within
+  // this much of a half code is a tie and both neighbours are accepted.
+  localparam real TRIM_TIE = 0.005;
+
+  // The reach is taken as the lowest and highest frequency over the range, so a band whose
+  // frequency does not rise with VCTRL is judged as fairly as one that does.
+  function automatic bit band_reaches(int band, real target);
+    real value, lowest, highest;
+
+    lowest = ring_output(band, REACH_LOW);
+    highest = lowest;
+    for (int step = 1; step <= REACH_STEPS; step++) begin
+      value = ring_output(band, REACH_LOW + (REACH_HIGH - REACH_LOW) * step / REACH_STEPS);
+      if (value < lowest) lowest = value;
+      if (value > highest) highest = value;
+    end
+    return target >= lowest && target <= highest;
+  endfunction
+
+  // K_VCO/N as the logic reads a gain-table entry: CNTCLK (f/16) over 2048 REF cycles, at
+  // taps taken as 0.2 V apart
+  function automatic real table_kvn(int gain, real ratio);
+    return real'(gain) * 16.0 * F_REF / 2048.0 / 0.2 / ratio;
+  endfunction
+
+  // code in real arithmetic where I_1x 2^((2 code - 15)/15) K_VCO/N is nominal, held to the codes
+  function automatic real trim_position(real kvn);
+    real position;
+
+    if (!(kvn > 0.0)) return real'(CODES - 1);
+    position = 7.5 + 7.5 * $ln(KVN_NOMINAL / kvn) / $ln(2.0);
+    if (position < 0.0) position = 0.0;
+    if (position > real'(CODES - 1)) position = real'(CODES - 1);
+    return position;
+  endfunction
+
+  function automatic bit trim_nearest(int code, real kvn);
+    real distance;
+
+    distance = trim_position(kvn) - real'(code);
+    if (distance < 0.0) distance = -distance;
+    return distance <= 0.5 + TRIM_TIE;
+  endfunction
+
+  // I_CP R1 K_VCO/N over its nominal, with the mean of the up and down current and the local
+  // slope of the ring as the model runs it
+  function automatic real loop_gain(int band, int code, real vctrl, real ratio);
+    real current, slope;
+
+    current = 0.5 * (pump_current(code, vctrl, 1'b0) + pump_current(code, vctrl, 1'b1));
+    slope = (ring_output(band, vctrl + 1e-4) - ring_output(band, vctrl - 1e-4)) / 2e-4;
+    return current * r1 * slope / ratio / (PUMP_NOMINAL * R1_NOMINAL * KVN_NOMINAL);
+  endfunction
+
+  function automatic void check_reach(int band, real target);
+    if (!band_reaches(band, target))
+      failed($sformatf("band %0d does not reach %0.6f GHz between %0.1f and %0.1f V", band,
+                       target / 1e9, REACH_LOW, REACH_HIGH));
+  endfunction
+
+  // SHAPE is the logic's tuning-curve factor at its predicted control voltage
+  function automatic void check_trim(int code, int gain, real ratio, real shape);
+    real kvn;
+
+    kvn = table_kvn(gain, ratio) * shape;
+    if (!trim_nearest(code, kvn))
+      failed($sformatf("trim %0d for a gain entry of %0d at N %0.2f (%0.1f MHz/V), nearest code %0.3f",
+                       code, gain, ratio, kvn / 1e6, trim_position(kvn)));
+  endfunction
+
+  function automatic void check_loop_gain(int band, int code, real vctrl, real ratio);
+    real gain, error;
+
+    gain = loop_gain(band, code, vctrl, ratio);
+    error = gain > 1.0 ? gain - 1.0 : 1.0 - gain;
+    loop_gain_checks++;
+    if (error > loop_gain_error) loop_gain_error = error;
+    if (error > GAIN_TOLERANCE) begin
+      loop_gain_misses++;
+      $display("loop gain outside %0.0f%% at %0.3f ps: I_CP R1 K_VCO/N %0.3f of nominal at band %0d, trim %0d, %0.1f mV, N %0.2f",
+               100 * GAIN_TOLERANCE, $realtime, gain, band, code, vctrl * 1e3, ratio);
+    end
+  endfunction
+
+  // Select checker
+  // The word is taken from the buses while LOAD, two CK edges late, is high, and adds start on
+  // the third CK edge after the reset rises. After a mismatch the checker takes the EBRM's
+  // accumulator and keeps quiet until the next word or reset, so a broken EBRM reports once a word.
+  class select_checker;
+    string name;
+    int failures;
+    int edges;
+    logic [6:0] sum, s_word, r_word;
+    logic [1:0] load_retimed;
+    bit latch_open, quiet;
+    int since_reset;
+
+    function new(string label);
+      name = label;
+      failures = 0;
+      edges = 0;
+      sum = '0;
+      s_word = '0;
+      r_word = '0;
+      load_retimed = '0;
+      latch_open = 1'b0;
+      quiet = 1'b0;
+      since_reset = 0;
+    endfunction
+
+    function void clear();
+      sum = '0;
+      since_reset = 0;
+      quiet = 1'b0;
+    endfunction
+
+    // at a rising CK edge, before the EBRM's registers take their new values
+    function void clock_edge(logic select, logic [6:0] ebrm_acc, logic [6:0] s, logic [6:0] r,
+                             logic load_word, logic rst_n);
+      edges++;
+      if (select !== sum[6]) begin
+        if (!quiet) begin
+          failures++;
+          failed($sformatf("%0s is %b where the checker's accumulator holds %0d", name, select,
+                           $signed(sum)));
+        end
+        quiet = 1'b1;
+        sum = ebrm_acc;
+      end
+
+      if (rst_n !== 1'b1) clear();
+      else if (since_reset < 2) since_reset++;
+      else sum += sum[6] ? s_word : r_word;
+
+      load_retimed = {load_retimed[0], load_word};
+      if (load_retimed[1] === 1'b1) begin
+        if (!latch_open) quiet = 1'b0;
+        s_word = s;
+        r_word = r;
+      end
+      latch_open = load_retimed[1] === 1'b1;
+    endfunction
+  endclass
 
   // filter modes
   // C dv/dt = -G v + u is made symmetric as M = C^-1/2 G C^-1/2 and

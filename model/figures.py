@@ -10,6 +10,13 @@ SPUR = 50e6
 LOCK_TOLERANCE = 1e-3
 PATTERN = 5
 FULL_RANGE = 24
+# The logic keeps a band from 0.23 to 0.47 V of its preset taps, which divide the supply, and the
+# writes are judged 0.02 V inside that, which allows for its one-count band entry. Both are given
+# at taps of 0.25, 0.35 and 0.45 V and move with the corner's taps.
+KEEP_LOW = 0.23
+KEEP_HIGH = 0.47
+JUDGED_LOW = 0.25
+JUDGED_HIGH = 0.45
 
 
 class Unsettled(MeasureError):
@@ -128,7 +135,9 @@ def write_relock(setting, trace, allowed):
     """Relock time of one write (s), from the write.
 
     A write that never brought LOCKED, or whose frequency had not settled
-    when its trace ended, is given ALLOWED, the time the sweep waited.
+    when its trace ended, is given ALLOWED, the time the sweep waited. A
+    write whose loop was open again after the trace ended is given the time
+    of its LOCKED.
     """
     if trace is None:
         raise MeasureError(f"no trace after the write of R = {setting['r']}")
@@ -137,14 +146,63 @@ def write_relock(setting, trace, allowed):
         settled = relock_time(ends, frequency, target_frequency(5, setting["r"]), 0.0)
     except Unsettled:
         return allowed
-    return settled if setting["locked"] else allowed
+    if not setting["locked"]:
+        return allowed
+
+    # LOCKED comes at least 87 us after a write, so a late LOCKED alone does not void the settling
+    # time. A loop railed in a band that falls short can hold within 0.1% over the whole record
+    # and be recovered only later, so a loop opened after the record is given its LOCKED time.
+    if setting["last_open"] is not None and setting["last_open"] > trace[0][-1]:
+        return setting["lock_time"]
+    return settled
 
 
-def in_band_writes(settings):
-    """Indices of the 100 MHz writes that kept the band, without reopening the loop."""
-    return [k for k in range(1, len(settings))
-            if abs(settings[k]["r"] - settings[k - 1]["r"]) == 1 and not settings[k]["reopened"]
-            and settings[k]["band"] == settings[k]["band_before"]]
+def band_reach(params, band, low=JUDGED_LOW, high=JUDGED_HIGH):
+    """Frequencies (Hz) of BAND at LOW and HIGH on the fitted ring table, which must rise between them."""
+    if params is None:
+        raise MeasureError("no fitted ring table")
+    if not 0 <= band < params.ring.shape[0]:
+        raise MeasureError(f"band {band} is not in the fitted ring table")
+    curve = np.array([params.ring_frequency(band, v) for v in np.linspace(low, high, 21)])
+    if not np.all(np.isfinite(curve)) or np.any(np.diff(curve) <= 0):
+        raise MeasureError(f"the fitted ring table of band {band} does not rise from {low} to {high} V")
+    return curve[0], curve[-1]
+
+
+def at_taps(params, vctrl):
+    """Control voltage (V) at the corner's preset taps of VCTRL given at taps of 0.25, 0.35 and 0.45 V."""
+    low, middle, high = params.preset_tap[:3]
+    return middle + (vctrl - 0.35) * (high - low) / 0.2
+
+
+def keep_window(params):
+    """Control voltages (V) between which the logic keeps its band, at the corner's preset taps."""
+    return at_taps(params, KEEP_LOW), at_taps(params, KEEP_HIGH)
+
+
+def judged_window(params):
+    """Control voltages (V) between which a write's target must be reached to be judged."""
+    return at_taps(params, JUDGED_LOW), at_taps(params, JUDGED_HIGH)
+
+
+def judged_band_writes(params, settings):
+    """Indices of the 100 MHz writes, up and down, whose new target the band in use at the write
+    reaches inside the judged window on the fitted ring table of PARAMS.
+
+    The band is the one read before the write, so the logic's own choice to keep or change it has
+    no say in which writes are judged.
+    """
+    if params is None:
+        raise MeasureError("no fitted ring table")
+    low, high = judged_window(params)
+    judged = []
+    for k in range(1, len(settings)):
+        if abs(settings[k]["r"] - settings[k - 1]["r"]) != 1:
+            continue
+        slowest, fastest = band_reach(params, settings[k]["band_before"], low, high)
+        if slowest <= target_frequency(5, settings[k]["r"]) <= fastest:
+            judged.append(k)
+    return judged
 
 
 def full_range_writes(settings):

@@ -7,13 +7,15 @@ MODEL_TOP_SOURCES := $(MODEL_SOURCES) $(shell cat rtl/pll_ctrl.f) model/dawrim_m
 MODEL_VERILATOR_FLAGS := --binary --timing --assert -j 1 -Wall -Wno-DECLFILENAME -Wno-BLKSEQ \
 	-Wno-UNUSED -Wno-ZERODLY -Wno-SYNCASYNCNET
 
-.PHONY: model model-lint model-sweep model-logic
+.PHONY: model model-lint model-sweep model-logic model-assert
 
 model: $(MODEL_BUILD)/loop_tb/loop_tb
 
 model-sweep: $(MODEL_BUILD)/sweep_tb/sweep_tb
 
 model-logic: $(MODEL_BUILD)/dawrim_model_tb/dawrim_model_tb
+
+model-assert: $(MODEL_BUILD)/assert_tb/assert_tb
 
 $(MODEL_BUILD)/loop_tb/loop_tb: $(MODEL_SOURCES) model/loop_tb.sv
 	$(call model_build,loop_tb,$^)
@@ -23,6 +25,11 @@ $(MODEL_BUILD)/sweep_tb/sweep_tb: $(MODEL_TOP_SOURCES) model/sweep_tb.sv
 
 $(MODEL_BUILD)/dawrim_model_tb/dawrim_model_tb: $(MODEL_TOP_SOURCES) tb/dawrim_model_tb.sv
 	$(call model_build,dawrim_model_tb,$^)
+
+# built unoptimised, since the unit tests build it and it runs for milliseconds
+$(MODEL_BUILD)/assert_tb/assert_tb: MODEL_VERILATOR_FLAGS += -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"
+$(MODEL_BUILD)/assert_tb/assert_tb: model/dawrim_params.sv rtl/ebrm.sv model/assert_tb.sv
+	$(call model_build,assert_tb,$^)
 
 define model_build
 	mkdir -p $(MODEL_BUILD)

@@ -133,7 +133,7 @@ def run_loop(params, folder, band, trim, vctrl, stop, s=5, r=-19, c1=None, icp=N
 # calibration and every word of a plan, through the logic's registers
 
 SETTING_COLUMNS = ("index", "r", "band_before", "band", "trim", "status", "locked", "reopened",
-                   "write_time", "lock_time", "vctrl")
+                   "write_time", "lock_time", "last_open", "vctrl")
 
 
 @dataclass
@@ -144,13 +144,14 @@ class SweepRun:
     summary: dict
 
 
-def run_sweep(binary, params, folder, words, cold_wait=1000e-6, wait=100e-6, record=12e-6,
+def run_sweep(binary, params, folder, words, cold_wait=1000e-6, wait=330e-6, record=12e-6,
               edges=400e-9, timeout=1800):
     """Calibrate from cold at WORDS[0], then write every later word of WORDS in turn.
 
-    Each word waits for LOCKED or WAIT (COLD_WAIT from ENABLE for the
-    first). The output phase is recorded over RECORD from each write, and
-    the CLKOUT edges over EDGES from lock, or from the end of the wait.
+    Each word waits for LOCKED to rise after its write, or for WAIT
+    (COLD_WAIT from ENABLE for the first). The output phase is recorded over
+    RECORD from each write, and the CLKOUT edges over EDGES from lock, or
+    from the end of the wait.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -183,6 +184,7 @@ def read_sweep(prefix, count):
             setting[key] = int(setting[key])
         setting["write_time"] *= PS
         setting["lock_time"] = setting["lock_time"] * PS if setting["locked"] else None
+        setting["last_open"] = setting["last_open"] * PS if setting["reopened"] else None
         settings.append(setting)
     trace = _table(prefix.with_suffix(".trace"), 3)
     edge_rows = _table(prefix.with_suffix(".edges"), 2)

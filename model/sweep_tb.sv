@@ -8,7 +8,6 @@ module sweep_tb;
   localparam logic [2:0] STATUS = 3'd2;
   localparam logic [2:0] BAND = 3'd3;
   localparam logic [2:0] TRIM = 3'd4;
-  localparam int REOPEN = 9;
 
   logic REF, rst_n, reg_we, CLKOUT;
   logic [2:0] reg_addr;
@@ -74,7 +73,7 @@ module sweep_tb;
   // output phase at every REF edge after a write
   bit recording, collecting, watching, reopened;
   int setting;
-  real phase_origin, edge_origin, vctrl_sum;
+  real phase_origin, edge_origin, vctrl_sum, open_time;
   int vctrl_count;
 
   always @(posedge REF) begin
@@ -85,7 +84,10 @@ module sweep_tb;
       vctrl_sum += VCTRL;
       vctrl_count++;
     end
-    if (watching && int'(dut.control.state_code) == REOPEN) reopened = 1'b1;
+    if (watching && !dut.pfd_rst_n) begin
+      reopened = 1'b1;
+      open_time = $realtime;
+    end
   end
 
   always @(posedge CLKOUT) begin
@@ -105,6 +107,21 @@ module sweep_tb;
     seen_time = $realtime;
   endtask
 
+  // LOCKED must read low after the write before its rise counts, so that a flag left over from
+  // the old word, or cleared a cycle late, is never taken for the new lock
+  task automatic wait_lock(real limit, output bit seen, output real seen_time);
+    real stop = $realtime + limit;
+    bit cleared = 1'b0;
+
+    seen = 1'b0;
+    while (!seen && $realtime < stop) begin
+      @(negedge REF);
+      if (!reg_rdata[0]) cleared = 1'b1;
+      seen = cleared && reg_rdata[0];
+    end
+    seen_time = $realtime;
+  endtask
+
   // calibration from cold, then every word of the plan in turn
   initial begin
     string plan_path;
@@ -115,7 +132,7 @@ module sweep_tb;
     if (!$value$plusargs("plan=%s", plan_path)) $fatal(1, "sweep_tb: +plan= is required");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "sweep_tb: +out= is required");
     if (!$value$plusargs("cold_wait=%f", cold_wait)) cold_wait = 1000e6;
-    if (!$value$plusargs("wait=%f", relock_wait)) relock_wait = 100e6;
+    if (!$value$plusargs("wait=%f", relock_wait)) relock_wait = 330e6;
     if (!$value$plusargs("record=%f", record_span)) record_span = 12e6;
     if (!$value$plusargs("edges=%f", edge_span)) edge_span = 400e3;
     read_plan(plan_path);
@@ -142,13 +159,13 @@ module sweep_tb;
       setting = k;
       read_register(BAND, band_before);
       reopened = 1'b0;
-      watching = 1'b1;
+      watching = k > 0;
       write_register(WORD, word(words[k]));
       if (k == 0) begin
         write_register(CTRL, 16'h0001);
         wait_status(1, cold_wait, calibrated, calibrated_time);
         calibrated_time -= write_time;
-        wait_status(0, cold_wait - calibrated_time, locked, locked_time);
+        wait_lock(cold_wait - calibrated_time, locked, locked_time);
       end else begin
         phase_origin = output_phase();
         recording = 1'b1;
@@ -158,7 +175,7 @@ module sweep_tb;
             recording = 1'b0;
           end
         join_none
-        wait_status(0, relock_wait, locked, locked_time);
+        wait_lock(relock_wait, locked, locked_time);
         wait (!recording);
       end
       watching = 1'b0;
@@ -175,9 +192,10 @@ module sweep_tb;
       #(edge_span);
       collecting = 1'b0;
 
-      $fwrite(settings_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0.4f %0.4f %0.9f\n", k, words[k],
+      $fwrite(settings_file, "%0d %0d %0d %0d %0d %0d %0d %0d %0.4f %0.4f %0.4f %0.9f\n", k, words[k],
               band_before[4:0], band_after[4:0], trim_code[3:0], status, locked, reopened,
-              write_time, locked ? locked_time - write_time : -1.0, vctrl_sum / vctrl_count);
+              write_time, locked ? locked_time - write_time : -1.0,
+              reopened ? open_time - write_time : -1.0, vctrl_sum / vctrl_count);
       $display("R %0d: band %0d, trim %0d, STATUS %h, %0s %0.2f us after the write", words[k],
                band_after[4:0], trim_code[3:0], status, locked ? "locked" : "not locked",
                (locked_time - write_time) / 1e6);
@@ -189,6 +207,9 @@ module sweep_tb;
       if (summary == 0) $fatal(1, "sweep_tb: cannot write %s.summary", out_path);
       $fwrite(summary, "calibrated %0.4f\n", calibrated ? calibrated_time : -1.0);
       $fwrite(summary, "assertion_failures %0d\n", dawrim_params::assertion_failures);
+      $fwrite(summary, "loop_gain_checks %0d\n", dawrim_params::loop_gain_checks);
+      $fwrite(summary, "loop_gain_misses %0d\n", dawrim_params::loop_gain_misses);
+      $fwrite(summary, "loop_gain_error %0.6f\n", dawrim_params::loop_gain_error);
       $fwrite(summary, "done 1\n");
       $fclose(summary);
     end

@@ -3,10 +3,10 @@
 module pll_ctrl #(
   parameter int KVN_NOMINAL = 95,
   parameter int TRIM_TOLERANCE_PCT = 8,
-  parameter int COLD_PRESET_CYCLES = 150,
   parameter int TAP_PRESET_CYCLES = 75,
   parameter int WIDE_PRESET_CYCLES = 100,
   parameter int RETURN_PRESET_CYCLES = 100,
+  parameter int RAIL_PRESET_CYCLES = 200,
   parameter int BAND_SETTLE_CYCLES = 8,
   parameter int LOCK_TIMEOUT_CYCLES = 50000
 ) (
@@ -96,6 +96,7 @@ module pll_ctrl #(
     .rst_n     (rst_n),
     .enable    (window_enable),
     .start     (window_start),
+    .chain     (1'b0),
     .cycles    (window_cycles),
     .count_now (count_now),
     // the sequencer waits on done alone
@@ -130,7 +131,7 @@ module pll_ctrl #(
   );
 
   // band pick and tap
-  logic       pick_start, pick_busy, pick_done, pick_out_of_reach;
+  logic       pick_start, pick_check, pick_busy, pick_done, pick_out_of_reach, pick_keep;
   logic [4:0] pick_band;
   logic [1:0] pick_tap;
   logic [5:0] turns;
@@ -141,6 +142,8 @@ module pll_ctrl #(
     .clk          (clk),
     .rst_n        (rst_n),
     .start        (pick_start),
+    .check        (pick_check),
+    .present      (band),
     .turns        (turns),
     .read_index   (pick_index),
     .band_count   (band_count),
@@ -149,7 +152,8 @@ module pll_ctrl #(
     .done         (pick_done),
     .band         (pick_band),
     .tap          (pick_tap),
-    .out_of_reach (pick_out_of_reach)
+    .out_of_reach (pick_out_of_reach),
+    .keep         (pick_keep)
   );
 
   // pump trim
@@ -161,6 +165,7 @@ module pll_ctrl #(
     .rst_n        (rst_n),
     .start        (trim_start),
     .gain         (gain),
+    .band_count   (band_count),
     .turns        (turns),
     .done         (trim_done),
     .code         (trim_code),
@@ -201,12 +206,13 @@ module pll_ctrl #(
   );
 
   // lock detector
-  logic lock_enable, lock_locked, lock_lost;
+  logic lock_enable, lock_restart, lock_locked, lock_lost;
 
   pll_lock #(.WIDTH(COUNT_WIDTH)) lock (
     .clk        (clk),
     .rst_n      (rst_n),
     .enable     (lock_enable),
+    .restart    (lock_restart),
     .turns      (turns),
     .count_now  (count_now),
     .locked     (lock_locked),
@@ -216,10 +222,10 @@ module pll_ctrl #(
 
   // sequencer
   pll_sequencer #(
-    .COLD_PRESET_CYCLES   (COLD_PRESET_CYCLES),
     .TAP_PRESET_CYCLES    (TAP_PRESET_CYCLES),
     .WIDE_PRESET_CYCLES   (WIDE_PRESET_CYCLES),
     .RETURN_PRESET_CYCLES (RETURN_PRESET_CYCLES),
+    .RAIL_PRESET_CYCLES   (RAIL_PRESET_CYCLES),
     .BAND_SETTLE_CYCLES   (BAND_SETTLE_CYCLES),
     .LOCK_TIMEOUT_CYCLES  (LOCK_TIMEOUT_CYCLES)
   ) sequencer (
@@ -243,10 +249,12 @@ module pll_ctrl #(
     .write_index       (write_index),
     .write_data        (write_data),
     .pick_start        (pick_start),
+    .pick_check        (pick_check),
     .pick_done         (pick_done),
     .pick_band         (pick_band),
     .pick_tap          (pick_tap),
     .pick_out_of_reach (pick_out_of_reach),
+    .pick_keep         (pick_keep),
     .trim_start        (trim_start),
     .trim_done         (trim_done),
     .trim_code         (trim_code),
@@ -262,6 +270,7 @@ module pll_ctrl #(
     .turns             (turns),
     .word_ready        (word_ready),
     .lock_enable       (lock_enable),
+    .lock_restart      (lock_restart),
     .lock_locked       (lock_locked),
     .lock_lost         (lock_lost),
     .bias_en           (bias_en),

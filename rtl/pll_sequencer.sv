@@ -1,16 +1,20 @@
 `timescale 1ps / 1fs
 
 module pll_sequencer #(
-  // C1 is 70 pF (84 pF at ss) and the preset buffer gives at least 50 uA:
-  // 0 V to 0.35 V is slew limited, and a 0.1 V step settles to 2 mV in 0.3 us
-  parameter int COLD_PRESET_CYCLES = 150,
+  // C1 is 70 pF (84 pF at ss) and the preset buffer gives at least 50 uA, so
+  // a 0.1 V tap step settles to 2 mV in 0.3 us
   parameter int TAP_PRESET_CYCLES = 75,
   // 0.25 V to 0.45 V, and from the loop's control voltage back to 0.35 V
   parameter int WIDE_PRESET_CYCLES = 100,
   parameter int RETURN_PRESET_CYCLES = 100,
+  // C1 from a rail (0 V or 0.7 V) to 0.35 V slews for 0.35 V * 84 pF / 50 uA
+  // = 0.59 us (147 cycles) at ss, and then settles as a tap step does; used
+  // at a cold start, after a lost lock and from HALT, where VCTRL can sit at
+  // a rail
+  parameter int RAIL_PRESET_CYCLES = 200,
   // ring, divide-by-eight and the gray crossing after a band change
   parameter int BAND_SETTLE_CYCLES = 8,
-  // 200 us from closing the loop
+  // 200 us from closing the loop or loading a word
   parameter int LOCK_TIMEOUT_CYCLES = 50000
 ) (
   input  logic        clk,
@@ -33,10 +37,12 @@ module pll_sequencer #(
   output logic [4:0]  write_index,
   output logic [9:0]  write_data,
   output logic        pick_start,
+  output logic        pick_check,
   input  logic        pick_done,
   input  logic [4:0]  pick_band,
   input  logic [1:0]  pick_tap,
   input  logic        pick_out_of_reach,
+  input  logic        pick_keep,
   output logic        trim_start,
   input  logic        trim_done,
   input  logic [3:0]  trim_code,
@@ -52,6 +58,7 @@ module pll_sequencer #(
   output logic [5:0]  turns,
   input  logic        word_ready,
   output logic        lock_enable,
+  output logic        lock_restart,
   input  logic        lock_locked,
   input  logic        lock_lost,
   output logic        bias_en,
@@ -81,7 +88,8 @@ module pll_sequencer #(
     REMEASURE   = 4'd10,
     RESCALE     = 4'd11,
     RELOAD      = 4'd12,
-    HALT        = 4'd13
+    HALT        = 4'd13,
+    CONFIRM     = 4'd14
   } state_t;
 
   localparam logic [2:0] NO_ERROR = 3'd0;
@@ -100,14 +108,16 @@ module pll_sequencer #(
   state_t      state;
   logic [1:0]  step, next_tap;
   logic [15:0] timer;
-  logic        second;
+  logic        second, tracked, recovering, scaled;
+  logic [4:0]  fresh_band;
   logic [13:0] first_count;
 
-  assign state_code  = state;
-  assign turns       = 6'(7'd5 - target_r);
-  assign lock_enable = loop_closed && (state == ACQUIRE || state == TRACK);
-  assign locked      = state == TRACK && !word_pending;
-  assign busy        = state != OFF && (!(state == TRACK || state == HALT) || word_pending);
+  assign state_code   = state;
+  assign turns        = 6'(7'd5 - target_r);
+  assign lock_enable  = loop_closed;
+  assign lock_restart = loop_closed && (word_pending || state == PICK || state == RELOAD);
+  assign locked       = state == TRACK && !word_pending;
+  assign busy         = state != OFF && (!(state == TRACK || state == HALT) || word_pending);
 
   function automatic logic [9:0] held(logic [13:0] count);
     return count > 14'd1023 ? 10'd1023 : count[9:0];
@@ -131,6 +141,10 @@ module pll_sequencer #(
       step          <= '0;
       timer         <= '0;
       second        <= 1'b0;
+      tracked       <= 1'b0;
+      recovering    <= 1'b0;
+      scaled        <= 1'b0;
+      fresh_band    <= '0;
       first_count   <= '0;
       next_tap      <= TAP_MID;
       word_take     <= 1'b0;
@@ -142,6 +156,7 @@ module pll_sequencer #(
       write_index   <= '0;
       write_data    <= '0;
       pick_start    <= 1'b0;
+      pick_check    <= 1'b0;
       trim_start    <= 1'b0;
       ratio_start   <= 1'b0;
       measured      <= '0;
@@ -163,6 +178,7 @@ module pll_sequencer #(
       band_write   <= 1'b0;
       gain_write   <= 1'b0;
       pick_start   <= 1'b0;
+      pick_check   <= 1'b0;
       trim_start   <= 1'b0;
       ratio_start  <= 1'b0;
       scale_start  <= 1'b0;
@@ -170,8 +186,9 @@ module pll_sequencer #(
 
       if (timer != '0) timer <= timer - 1'b1;
 
-      if (word_accepted)     error <= NO_ERROR;
-      else if (word_refused) error <= REFUSED;
+      // a refusal in HALT leaves the code that stopped the sequencer
+      if (word_accepted)                      error <= NO_ERROR;
+      else if (word_refused && state != HALT) error <= REFUSED;
 
       if (!enable) begin
         state         <= OFF;
@@ -181,24 +198,30 @@ module pll_sequencer #(
         window_enable <= 1'b0;
         calibrated    <= 1'b0;
 
-      // cold start: bias on, detector held, C1 preset to 0.35 V
+      // Cold start: bias on, detector held, C1 preset to 0.35 V. The
+      // calibration window is stopped, so a count it was taking is dropped.
       end else if (recalibrate || state == OFF) begin
         state         <= COLD_PRESET;
         bias_en       <= 1'b1;
         preset_en     <= 1'b1;
         preset_sel    <= TAP_MID;
         loop_closed   <= 1'b0;
-        window_enable <= 1'b1;
+        window_enable <= 1'b0;
         calibrated    <= 1'b0;
         band          <= '0;
         step          <= '0;
-        timer         <= 16'(COLD_PRESET_CYCLES);
+        recovering    <= 1'b0;
+        scaled        <= 1'b0;
+        timer         <= 16'(RAIL_PRESET_CYCLES);
         if (!word_refused) error <= NO_ERROR;
 
       end else begin
         case (state)
           COLD_PRESET: begin
-            if (timer == '0) state <= BAND_SCAN;
+            if (timer == '0) begin
+              state         <= BAND_SCAN;
+              window_enable <= 1'b1;
+            end
           end
 
           // band table, every band at 0.35 V over 256 cycles
@@ -213,7 +236,7 @@ module pll_sequencer #(
               band_write  <= 1'b1;
               write_index <= band;
               write_data  <= held(window_count);
-              step       <= 2'd0;
+              step        <= 2'd0;
               if (band == 5'd31) begin
                 state      <= GAIN_SCAN;
                 band       <= '0;
@@ -247,7 +270,7 @@ module pll_sequencer #(
                 gain_write  <= 1'b1;
                 write_index <= band;
                 write_data  <= rise < 0 ? 10'd0 : held(14'(rise));
-                second     <= 1'b0;
+                second      <= 1'b0;
                 if (band == 5'd31) begin
                   calibrated <= 1'b1;
                   state      <= PICK;
@@ -259,7 +282,9 @@ module pll_sequencer #(
             end
           end
 
-          // band nearest the target; with the loop closed only a search
+          // With the loop closed only the present band is tested: it is kept
+          // if its own entries place the target within 0.23 to 0.47 V. With
+          // the loop open every band is searched.
           PICK: begin
             case (step)
               2'd0: begin
@@ -267,32 +292,77 @@ module pll_sequencer #(
                 target_s  <= word_s;
                 target_r  <= word_r;
                 step      <= 2'd1;
+                if (word_pending) recovering <= 1'b0;
               end
               2'd1: begin
-                pick_start <= 1'b1;
+                pick_check <= loop_closed;
+                pick_start <= !loop_closed;
                 step       <= 2'd2;
               end
               default: begin
                 if (pick_done) begin
                   step <= 2'd0;
                   if (loop_closed) begin
-                    if (!pick_out_of_reach && pick_band == band) begin
-                      state        <= RELOAD;
-                      word_request <= 1'b1;
+                    if (pick_keep) begin
+                      state <= RELOAD;
                     end else begin
                       state       <= REOPEN;
                       loop_closed <= 1'b0;
                       preset_en   <= 1'b1;
                       preset_sel  <= TAP_MID;
-                      timer       <= 16'(RETURN_PRESET_CYCLES);
+                      timer       <= tracked ? 16'(RETURN_PRESET_CYCLES) : 16'(RAIL_PRESET_CYCLES);
                     end
                   end else if (pick_out_of_reach) begin
                     state      <= HALT;
                     error      <= NO_BAND;
                     preset_sel <= TAP_MID;
+                  end else if (scaled && pick_band != fresh_band) begin
+                    state      <= CONFIRM;
+                    band       <= pick_band;
+                    preset_sel <= TAP_MID;
+                    timer      <= preset_sel == TAP_MID ? 16'(BAND_SETTLE_CYCLES) : 16'(TAP_PRESET_CYCLES);
                   end else begin
                     state    <= TRIM;
                     band     <= pick_band;
+                    next_tap <= pick_tap;
+                  end
+                end
+              end
+            endcase
+          end
+
+          // A new band's entry after a rescale is only an estimate: it is
+          // measured at 0.35 V and written before the tap is chosen.
+          CONFIRM: begin
+            case (step)
+              2'd0: begin
+                if (timer == '0) begin
+                  window_start  <= 1'b1;
+                  window_cycles <= BAND_WINDOW;
+                  step          <= 2'd1;
+                end
+              end
+              2'd1: begin
+                if (window_done) begin
+                  band_write  <= 1'b1;
+                  write_index <= band;
+                  write_data  <= held(window_count);
+                  fresh_band  <= band;
+                  step        <= 2'd2;
+                end
+              end
+              2'd2: begin
+                pick_check <= 1'b1;
+                step       <= 2'd3;
+              end
+              default: begin
+                if (pick_done) begin
+                  step <= 2'd0;
+                  if (pick_out_of_reach) begin
+                    state <= HALT;
+                    error <= NO_BAND;
+                  end else begin
+                    state    <= TRIM;
                     next_tap <= pick_tap;
                   end
                 end
@@ -334,29 +404,45 @@ module pll_sequencer #(
             end
           end
 
+          // A loss before lock is declared starts one recovery; a second
+          // loss without a lock between them stops with ERROR 4.
           ACQUIRE: begin
             if (word_pending) begin
-              state <= PICK;
+              state   <= PICK;
+              tracked <= 1'b0;
             end else if (lock_locked) begin
-              state <= TRACK;
-            end else if (timer == '0) begin
+              state      <= TRACK;
+              recovering <= 1'b0;
+              // a lock clears every error but a refusal, which can only have
+              // come after the locking word was accepted
+              if (error != REFUSED && !word_refused) error <= NO_ERROR;
+            end else if (timer == '0 || (lock_lost && recovering)) begin
               state       <= HALT;
               error       <= NO_LOCK;
               loop_closed <= 1'b0;
               preset_en   <= 1'b1;
               preset_sel  <= TAP_MID;
+            end else if (lock_lost) begin
+              state       <= REOPEN;
+              recovering  <= 1'b1;
+              loop_closed <= 1'b0;
+              preset_en   <= 1'b1;
+              preset_sel  <= TAP_MID;
+              timer       <= 16'(RAIL_PRESET_CYCLES);
             end
           end
 
           TRACK: begin
             if (word_pending) begin
-              state <= PICK;
+              state   <= PICK;
+              tracked <= 1'b1;
             end else if (lock_lost) begin
               state       <= REOPEN;
+              recovering  <= 1'b1;
               loop_closed <= 1'b0;
               preset_en   <= 1'b1;
               preset_sel  <= TAP_MID;
-              timer       <= 16'(RETURN_PRESET_CYCLES);
+              timer       <= 16'(RAIL_PRESET_CYCLES);
             end
           end
 
@@ -388,24 +474,51 @@ module pll_sequencer #(
                 step        <= 2'd1;
               end
             end else if (scale_done) begin
-              state <= PICK;
-              step  <= 2'd0;
+              state      <= PICK;
+              step       <= 2'd0;
+              scaled     <= 1'b1;
+              fresh_band <= band;
             end
           end
 
-          // in-band change: the word alone, lock counted again
+          // kept band: trim for the new N, then the word, with the loop closed
           RELOAD: begin
-            if (word_ready && !word_request) begin
-              state <= ACQUIRE;
-              timer <= 16'(LOCK_TIMEOUT_CYCLES);
-            end
+            case (step)
+              2'd0: begin
+                trim_start <= 1'b1;
+                step       <= 2'd1;
+              end
+              2'd1: begin
+                if (trim_done) begin
+                  if (trim_out_of_range) begin
+                    state       <= HALT;
+                    error       <= NO_TRIM;
+                    step        <= 2'd0;
+                    loop_closed <= 1'b0;
+                    preset_en   <= 1'b1;
+                    preset_sel  <= TAP_MID;
+                  end else begin
+                    trim         <= trim_code;
+                    word_request <= 1'b1;
+                    step         <= 2'd2;
+                  end
+                end
+              end
+              default: begin
+                if (word_ready && !word_request) begin
+                  state <= ACQUIRE;
+                  step  <= 2'd0;
+                  timer <= 16'(LOCK_TIMEOUT_CYCLES);
+                end
+              end
+            endcase
           end
 
           // stopped with the loop open until the next word
           HALT: begin
             if (word_pending) begin
               state <= REOPEN;
-              timer <= 16'(RETURN_PRESET_CYCLES);
+              timer <= 16'(RAIL_PRESET_CYCLES);
             end
           end
 

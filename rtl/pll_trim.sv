@@ -8,6 +8,7 @@ module pll_trim #(
   input  logic       rst_n,
   input  logic       start,
   input  logic [9:0] gain,
+  input  logic [9:0] band_count,
   input  logic [5:0] turns,
   output logic       done,
   output logic [3:0] code,
@@ -15,9 +16,12 @@ module pll_trim #(
 );
 
   // The pump gives I_1x * 2^((2 code - 15) / 15). Gain is the count step
-  // from the 0.25 V tap to the 0.45 V tap over 2048 REF cycles, so
-  // K_VCO/N = 24.414 * gain / (S+|R|) MHz/V. Every bound below is a K_VCO/N
-  // in units of 1/256 count per turn, and is compared with 1280 * gain.
+  // from the 0.25 V tap to the 0.45 V tap over 2048 REF cycles, so the
+  // secant's K_VCO/N is 24.414 * gain / (S+|R|) MHz/V. The ring's local
+  // slope departs from the secant by up to a factor of two inside the keep
+  // window, so the gain is taken times the shape at the predicted control
+  // voltage. Every bound below is a K_VCO/N in units of 1/256 count per turn,
+  // and is compared with 5 * shape * gain.
 
   // 65536 * 2^((14 - 2c) / 15), the inverse pump factor half a code above c
   function automatic int inverse_step(int c);
@@ -54,12 +58,32 @@ module pll_trim #(
     assign bound[c] = 16'(step_bound(c));
   end
 
+  // Predicted offset from the middle tap in hundredths of a tap step,
+  // rounded: offset / gain with offset = 1024 (S+|R|) - 160 count. The bin
+  // counts the half-bin thresholds (2k + 1) gain that 2 offset reaches, one
+  // a cycle, from k = -12 up.
+  localparam int LOW_BIN = -12;
+  localparam int BIN_STEPS = 27;
+
+  logic signed [20:0] doubled_offset, threshold;
+  logic signed [5:0]  bin;
+  logic [8:0]         shape;
+  logic [4:0]         bin_index;
+  logic               binning;
+
+  assign doubled_offset = 21'(turns) * 21'sd2048 - 21'(band_count) * 21'sd320;
+
+  pll_shape curve (
+    .bin   (bin),
+    .shape (shape)
+  );
+
   // one threshold a cycle, the code counts those above the gain
   logic [23:0] scaled_gain, limit, high_limit, low_limit;
   logic [3:0]  index, final_code;
   logic        busy, below;
 
-  assign scaled_gain = 24'(gain) * 24'd1280;
+  assign scaled_gain = 24'(gain) * 24'(shape) * 24'd5;
   assign limit       = 24'(bound[index]) * 24'(turns);
   assign high_limit  = 24'(HIGH_BOUND) * 24'(turns);
   assign low_limit   = 24'(LOW_BOUND) * 24'(turns);
@@ -69,16 +93,31 @@ module pll_trim #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy         <= 1'b0;
+      binning      <= 1'b0;
       done         <= 1'b0;
       index        <= '0;
+      bin_index    <= '0;
+      bin          <= '0;
+      threshold    <= '0;
       code         <= '0;
       out_of_range <= 1'b0;
     end else begin
       done <= 1'b0;
       if (start) begin
-        busy  <= 1'b1;
-        index <= '0;
-        code  <= '0;
+        binning   <= 1'b1;
+        bin_index <= '0;
+        bin       <= 6'(LOW_BIN);
+        threshold <= -21'(gain) * 21'sd23;
+      end else if (binning) begin
+        if (doubled_offset >= threshold) bin <= bin + 1'b1;
+        threshold <= threshold + 21'(gain) * 21'sd2;
+        bin_index <= bin_index + 1'b1;
+        if (bin_index == 5'(BIN_STEPS - 1)) begin
+          binning <= 1'b0;
+          busy    <= 1'b1;
+          index   <= '0;
+          code    <= '0;
+        end
       end else if (busy) begin
         code  <= final_code;
         index <= index + 1'b1;

@@ -8,6 +8,7 @@ module pll_window #(
   input  logic                   rst_n,
   input  logic                   enable,
   input  logic                   start,
+  input  logic                   chain,
   input  logic [TIMER_WIDTH-1:0] cycles,
   input  logic [WIDTH-1:0]       count_now,
   output logic                   running,
@@ -18,7 +19,8 @@ module pll_window #(
   logic [WIDTH-1:0]       snapshot;
   logic [TIMER_WIDTH-1:0] remaining;
 
-  // count_now is sampled at the start and after exactly `cycles` clocks
+  // count_now is sampled at the start and after exactly `cycles` clocks; with
+  // chain set, the sample that ends one window also starts the next
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       running   <= 1'b0;
@@ -36,9 +38,11 @@ module pll_window #(
         remaining <= cycles - 1'b1;
       end else if (running) begin
         if (remaining == '0) begin
-          running <= 1'b0;
-          done    <= 1'b1;
-          count   <= count_now - snapshot;
+          running   <= chain;
+          done      <= 1'b1;
+          count     <= count_now - snapshot;
+          snapshot  <= count_now;
+          remaining <= cycles - 1'b1;
         end else begin
           remaining <= remaining - 1'b1;
         end

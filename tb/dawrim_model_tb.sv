@@ -24,7 +24,12 @@ module dawrim_model_tb;
   localparam int GAIN_SCAN = 3;
   localparam int TRACK = 8;
   localparam int REOPEN = 9;
+  localparam int REMEASURE = 10;
   localparam int HALT = 13;
+
+  // LOCKED comes 87 to 108 us after a write: origin 5.1 us on, then four 20.48 us windows
+  localparam real LOCK_WAIT_US = 150.0;
+  localparam int LOCK_WINDOW = 5120;
 
   logic REF, rst_n, reg_we, CLKOUT;
   logic [2:0] reg_addr;
@@ -35,8 +40,24 @@ module dawrim_model_tb;
 
   typedef class Steps;
 
-  initial REF = 1'b0;
-  always #(REF_PERIOD / 2) REF = ~REF;
+  // REF, whose next four half periods can be stretched or shortened to step its phase
+  real ref_shift;
+  int shift_left;
+
+  initial begin
+    REF = 1'b0;
+    ref_shift = 0.0;
+    shift_left = 0;
+    forever begin
+      if (shift_left > 0) begin
+        #(REF_PERIOD / 2 + ref_shift);
+        shift_left--;
+      end else begin
+        #(REF_PERIOD / 2);
+      end
+      REF = ~REF;
+    end
+  end
 
   longint cycle;
   always @(posedge REF) cycle++;
@@ -145,24 +166,16 @@ module dawrim_model_tb;
   // band and gain tables as the logic holds them, and its band search
   int table_band [32], table_gain [32];
 
-  function automatic int search(int r, output bit reach);
-    int turns, best, miss, least, offset;
-    turns = 5 - r;
-    best = 0;
-    least = 1 << 30;
-    /*verilator unroll_disable*/
-    for (int code = 0; code < 32; code++) begin
-      miss = 5 * table_band[code] - 32 * turns;
-      if (miss < 0) miss = -miss;
-      if (miss < least) begin
-        least = miss;
-        best = code;
-      end
-    end
-    offset = 1024 * turns - 160 * table_band[best];
-    if (offset < 0) offset = -offset;
-    reach = offset <= 15 * table_gain[best];
-    return best;
+  // the logic's tuning-curve shape where the secant puts the target at the middle tap
+  logic [8:0] middle_shape;
+
+  pll_shape curve (.bin(6'sd0), .shape(middle_shape));
+
+  // control voltage at which the logic's own tables put the target of R in band CODE: the band
+  // entry counts 256 cycles at 0.35 V, the gain entry 2048 cycles from 0.25 to 0.45 V
+  function automatic real table_voltage(int code, int r);
+    if (table_gain[code] <= 0) return 1.0;
+    return 0.35 + real'(1024 * (5 - r) - 160 * table_band[code]) / (100.0 * real'(table_gain[code]));
   endfunction
 
   // the ring's own gain count between the outer taps, as the gain table takes it
@@ -267,7 +280,7 @@ module dawrim_model_tb;
       wait_status(CALIBRATED, CALIBRATED, 700.0, {name, ", calibration"});
       $display("%0s: calibrated %0.1f us after ENABLE", name, ($realtime - enabled) / US);
       if ($realtime - enabled < 570.0 * US) fail({name, ": calibration shorter than a whole one"});
-      wait_status(LOCKED, LOCKED, 100.0, {name, ", first lock"});
+      wait_status(LOCKED, LOCKED, LOCK_WAIT_US, {name, ", first lock"});
       check_locked(r, name);
     endtask
 
@@ -281,6 +294,32 @@ module dawrim_model_tb;
       expect_status(LOCKED | CALIBRATED | BUSY | STATE, 16'h0000, name);
       read_register(CTRL, data);
       if (data[0]) fail({name, ": ENABLE still reads 1"});
+    endtask
+
+    // the loop opened and closed again after a write
+    static task automatic wait_closing(string name);
+      real stop = $realtime + 20.0 * US;
+      while (dut.pfd_rst_n && $realtime < stop) @(negedge REF);
+      while (!dut.pfd_rst_n && $realtime < stop) @(negedge REF);
+      if (!dut.pfd_rst_n) fail($sformatf("%0s: loop not closed again, state %0d", name, state_now()));
+    endtask
+
+    // calibration window of the logic, ending and about to end
+    static task automatic wait_window_end();
+      @(posedge REF iff dut.control.window.done);
+    endtask
+
+    // RECALIBRATE written so that it reaches the sequencer with the window's done
+    static task automatic land_recalibrate(string name);
+      real stop = $realtime + 50.0 * US;
+      while (!(dut.control.window.running && dut.control.window.remaining == 1) && $realtime < stop)
+        @(negedge REF);
+      if (!dut.control.window.running) begin
+        fail({name, ": no calibration window running"});
+        return;
+      end
+      write_register(CTRL, 16'h0003);
+      if (!dut.control.window.done) fail({name, ": RECALIBRATE missed the window's last cycle"});
     endtask
 
     static task automatic read_tables();
@@ -301,13 +340,13 @@ module dawrim_model_tb;
       logic [15:0] refused [3] = '{16'h0762, 16'h056e, 16'h0554};
       logic [15:0] data, band_before;
       real settled, locked_at, started;
-      bit reach_next, found;
+      bit found;
       int r_now, band_now;
+      real kept_at;
 
       cold_start(-19, "cold start at R -19");
 
-      // a 100 MHz word that the logic's own tables keep in the band
-      // Bands are about 100 MHz apart near 2.4 GHz, so the pairs lie mostly higher up.
+      // a 100 MHz word that the logic's own tables keep in the band, 0.02 V inside its window
       r_now = -19;
       found = 1'b0;
       for (int attempt = 0; attempt < 12 && !found; attempt++) begin
@@ -315,31 +354,35 @@ module dawrim_model_tb;
         band_now = int'(dut.band);
         for (int step = -1; step <= 1 && !found; step += 2) begin
           if (r_now + step > -19 || r_now + step < -43) continue;
-          if (search(r_now + step, reach_next) == band_now && reach_next) begin
+          kept_at = table_voltage(band_now, r_now + step);
+          if (kept_at >= 0.25 && kept_at <= 0.45) begin
             band_before = 16'(dut.band);
             reopened = 1'b0;
             watch_reopen = 1'b1;
-            relock(r_now + step, 60.0, "100 MHz word in the band", settled, locked_at);
+            relock(r_now + step, LOCK_WAIT_US, "100 MHz word in the band", settled, locked_at);
             watch_reopen = 1'b0;
+            $display("100 MHz word in the band: R %0d to %0d at %0.3f V by the tables", r_now, r_now + step,
+                     kept_at);
             if (reopened) fail("in-band word reopened the loop");
             if (16'(dut.band) != band_before) fail("in-band word changed the band");
+            if (settled > 2.0) fail($sformatf("in-band word within 0.1%% only after %0.2f us", settled));
             r_now += step;
             found = 1'b1;
           end
         end
         if (!found) begin
           r_now = r_now - 2 < -43 ? -19 : r_now - 2;
-          relock(r_now, 100.0, "word on the way to a band pair", settled, locked_at);
+          relock(r_now, LOCK_WAIT_US, "word on the way to a band pair", settled, locked_at);
         end
       end
       if (!found) fail("no 100 MHz word stayed in its band");
 
       // full range both ways
-      if (r_now != -19) relock(-19, 100.0, "back to R -19", settled, locked_at);
+      if (r_now != -19) relock(-19, LOCK_WAIT_US, "back to R -19", settled, locked_at);
       band_before = 16'(dut.band);
-      relock(-43, 100.0, "full range up", settled, locked_at);
+      relock(-43, LOCK_WAIT_US, "full range up", settled, locked_at);
       if (16'(dut.band) == band_before) fail("full-range word kept the band");
-      relock(-19, 100.0, "full range down", settled, locked_at);
+      relock(-19, LOCK_WAIT_US, "full range down", settled, locked_at);
 
       // the last of two words in consecutive cycles
       @(negedge REF);
@@ -353,7 +396,7 @@ module dawrim_model_tb;
       reg_we = 1'b0;
       reg_addr = STATUS;
       expect_status(ERROR, 16'h0000, "two words back to back");
-      wait_status(LOCKED, LOCKED, 100.0, "two words back to back");
+      wait_status(LOCKED, LOCKED, LOCK_WAIT_US, "two words back to back");
       check_locked(-37, "two words back to back");
 
       // refused words: the old word and the loop stay
@@ -366,7 +409,7 @@ module dawrim_model_tb;
         if (int'($signed(dut.ebrm_r)) != -37 || 16'(dut.band) != band_before)
           fail($sformatf("word %h refused: the loop moved", refused[i]));
       end
-      relock(-30, 100.0, "accepted word after refused ones", settled, locked_at);
+      relock(-30, LOCK_WAIT_US, "accepted word after refused ones", settled, locked_at);
 
       // RECALIBRATE while locked, and a word during that calibration
       write_register(CTRL, 16'h0003);
@@ -382,7 +425,7 @@ module dawrim_model_tb;
       wait_status(CALIBRATED, CALIBRATED, 700.0, "calibration with a word waiting");
       if ($realtime - started > 590.0 * US) fail("word during calibration restarted it");
       expect_status(BUSY, BUSY, "word during calibration, calibrated");
-      wait_status(LOCKED, LOCKED, 100.0, "word during calibration");
+      wait_status(LOCKED, LOCKED, LOCK_WAIT_US, "word during calibration");
       check_locked(-40, "word during calibration");
 
       // ENABLE dropped while locked, a word while disabled, then a cold start
@@ -404,34 +447,39 @@ module dawrim_model_tb;
       disturbed = 1'b1;
       dawrim_params::ring_scale = 0.92;
       wait_status(LOCKED, 16'h0000, 60.0, "supply drop, lock lost");
-      wait_status(LOCKED, LOCKED, 100.0, "supply drop, lock regained");
+      wait_status(LOCKED, LOCKED, LOCK_WAIT_US, "supply drop, lock regained");
       check_locked(-43, "supply drop");
       dawrim_params::ring_scale = 1.0;
     endtask
 
-    // lock that can never come: the ring capped under the target
-    // closed loop with the ring capped under the target: VCTRL to the rail,
-    // ERROR 4 200 us after closing, and never LOCKED
-    static task automatic railed_to_halt(string name);
-      real closed_at, highest;
+    // closed loop with the ring capped under the target: VCTRL to the rail, never LOCKED, and
+    // ERROR 4 with the loop open at the second loss, or 200 us after the last closing
+    static task automatic railed_to_halt(string name, bit from_write);
+      real start, highest;
 
-      wait (dut.pfd_rst_n);
-      closed_at = $realtime;
+      if (from_write) begin
+        start = write_time;
+      end else begin
+        wait (dut.pfd_rst_n);
+        start = $realtime;
+      end
       highest = 0.0;
-      while (state_now() != HALT && $realtime < closed_at + 220.0 * US) begin
+      while (state_now() != HALT && $realtime < start + 400.0 * US) begin
         @(negedge REF);
         if (VCTRL > highest) highest = VCTRL;
       end
       expect_status(ERROR | LOCKED | BUSY | STATE, 16'h0040 | 16'(HALT << 8), name);
-      $display("%0s: ERROR 4 %0.1f us after closing the loop, VCTRL up to %0.3f V", name,
-               ($realtime - closed_at) / US, highest);
-      if ($realtime - closed_at < 199.0 * US) fail({name, ": ERROR 4 before 200 us"});
+      $display("%0s: ERROR 4 %0.1f us after the %0s, VCTRL up to %0.3f V", name, ($realtime - start) / US,
+               from_write ? "write" : "first closing", highest);
       if (highest < dawrim_params::vdd - 0.1) fail({name, ": VCTRL short of the rail"});
       if (dut.pfd_rst_n) fail({name, ": loop left closed in HALT"});
     endtask
 
+    // rings railed slow by a fraction of the target, at R -19 and -43, where a lock window of
+    // 5120 cycles gains 0.3 counts a window at 0.01%
     static task automatic unlockable_case();
-      real short_by [2] = '{0.0012, 0.0008};
+      real short_by [5] = '{0.0012, 0.0008, 0.0004, 0.0002, 0.0001};
+      int short_r [5] = '{-19, -19, -19, -19, -43};
 
       forbid_lock = 1'b1;
 
@@ -440,15 +488,13 @@ module dawrim_model_tb;
       write_register(CTRL, 16'h0001);
       wait_status(CALIBRATED, CALIBRATED, 700.0, "calibration");
       dawrim_params::ring_ceiling = 0.99 * target(-25);
-      railed_to_halt("ring 1% short, first lock");
+      railed_to_halt("ring 1% short, first lock", 1'b0);
 
-      // a ring 0.12% and 0.08% short at 2.4 GHz, where the window is narrowest
       foreach (short_by[i]) begin
-        dawrim_params::ring_ceiling = (1.0 - short_by[i]) * target(-19);
-        write_register(WORD, word(-19));
+        dawrim_params::ring_ceiling = (1.0 - short_by[i]) * target(short_r[i]);
+        write_register(WORD, word(short_r[i]));
         expect_status(ERROR, 16'h0000, "accepted word clears ERROR 4");
-        wait_state(REOPEN, 1.0, "word in HALT");
-        railed_to_halt($sformatf("ring %0.2f%% short", 100.0 * short_by[i]));
+        railed_to_halt($sformatf("ring %0.2f%% short at R %0d", 100.0 * short_by[i], short_r[i]), 1'b1);
       end
 
       // the ring restored, a word brings the loop back from HALT
@@ -456,8 +502,159 @@ module dawrim_model_tb;
       disturbed = 1'b1;
       dawrim_params::ring_ceiling = 0.0;
       write_register(WORD, word(-30));
-      wait_status(LOCKED, LOCKED, 100.0, "from HALT");
+      wait_status(LOCKED, LOCKED, LOCK_WAIT_US, "from HALT");
       check_locked(-30, "from HALT");
+    endtask
+
+    // closings at R -43 with REF stepped by -0.9 to +0.9 of its period early in the acquisition,
+    // each a few cycles later than the last, so that the lock windows meet every phase
+    static task automatic closings_case();
+      real settled, locked_at, step;
+
+      cold_start(-43, "cold start at R -43");
+      for (int k = 0; k < 16; k++) begin
+        step = -0.9 + 1.8 * real'(k) / 15.0;
+        write_register(WORD, word(-19));
+        wait_closing("R -19 on the way");
+        write_register(WORD, word(-43));
+        wait_closing($sformatf("closing %0d", k));
+        repeat (1 + (k * 7) % 40) @(posedge REF);
+        ref_shift = step * REF_PERIOD / 4.0;
+        shift_left = 4;
+        wait_status(LOCKED, LOCKED, LOCK_WAIT_US, $sformatf("closing with REF stepped %0.2f period", step));
+        locked_at = ($realtime - write_time) / US;
+        check_locked(-43, $sformatf("closing with REF stepped %0.2f period", step));
+        $display("closing %0d at %0.1f us: REF stepped %0.2f period, LOCKED %0.1f us after the write", k,
+                 write_time / US, step, locked_at);
+      end
+    endtask
+
+    // a locked loop keeps LOCKED over 100 lock windows
+    static task automatic hold_case();
+      longint first;
+      int drops;
+
+      cold_start(-31, "cold start at R -31");
+      first = cycle;
+      drops = 0;
+      while (cycle < first + 100 * LOCK_WINDOW) begin
+        @(negedge REF);
+        if (!dut.control.locked) drops++;
+      end
+      if (drops != 0) fail($sformatf("LOCKED low for %0d cycles over 100 windows", drops));
+      check_locked(-31, "after 100 windows");
+    endtask
+
+    // from R_NOW, walking down the range, a word whose 100 MHz neighbour NEXT the tables keep
+    // in the band in use at LOW to HIGH volts
+    static task automatic find_kept_write(inout int r_now, input int direction, input real low, input real high,
+                                          output int next, output real volts);
+      real settled, locked_at;
+
+      next = 0;
+      for (int attempt = 0; attempt < 25 && next == 0; attempt++) begin
+        read_tables();
+        volts = table_voltage(int'(dut.band), r_now + direction);
+        if (r_now + direction <= -19 && r_now + direction >= -43 && volts >= low && volts <= high) begin
+          next = r_now + direction;
+        end else begin
+          r_now = r_now - 1 < -42 ? -20 : r_now - 1;
+          relock(r_now, LOCK_WAIT_US, "word on the way to a kept write", settled, locked_at);
+        end
+      end
+      if (next == 0) fail($sformatf("no word with a neighbour kept at %0.2f to %0.2f V", low, high));
+    endtask
+
+    // writes that the tables keep in the band: one that the ring cannot follow, and one under
+    // which the ring moves, both recovered by the loss rule without any LOCKED before
+    static task automatic keep_case();
+      real volts, scale;
+      int r_now, r_next, code;
+
+      cold_start(-19, "cold start at R -19");
+
+      // the ring lowered after calibration so that the band in use needs more than 0.5 V
+      r_now = -20;
+      find_kept_write(r_now, -1, 0.40, 0.45, r_next, volts);
+      if (r_next == 0) return;
+      code = int'(dut.band);
+      disturbed = 1'b1;
+      scale = 0.995 * target(r_next) / dawrim_params::ring_frequency(code, 0.5);
+      dawrim_params::ring_scale = scale;
+      $display("kept write past the reach: R %0d to %0d in band %0d, %0.3f V by the tables, ring scaled %0.4f",
+               r_now, r_next, code, volts, scale);
+      reopened = 1'b0;
+      watch_reopen = 1'b1;
+      write_register(WORD, word(r_next));
+      #(2.0 * US);
+      if (int'(dut.band) != code || !dut.pfd_rst_n || reopened)
+        fail("kept write past the reach: the loop did not keep its band and stay closed");
+      wait_status(LOCKED, LOCKED, 2.0 * LOCK_WAIT_US, "kept write past the reach");
+      watch_reopen = 1'b0;
+      if (!reopened) fail("kept write past the reach: locked without a recovery");
+      check_locked(r_next, "kept write past the reach");
+      $display("kept write past the reach: LOCKED %0.1f us after the write, band %0d", ($realtime - write_time) / US,
+               dut.band);
+
+      // the ring 8% down 0.4 us after a kept write
+      r_now = r_next;
+      find_kept_write(r_now, r_now > -31 ? -1 : 1, 0.25, 0.45, r_next, volts);
+      if (r_next == 0) return;
+      reopened = 1'b0;
+      watch_reopen = 1'b1;
+      write_register(WORD, word(r_next));
+      repeat (100) @(posedge REF);
+      dawrim_params::ring_scale = 0.92 * scale;
+      wait_status(LOCKED, LOCKED, 2.0 * LOCK_WAIT_US, "ring scaled after a kept write");
+      watch_reopen = 1'b0;
+      if (!reopened) fail("ring scaled after a kept write: locked without a recovery");
+      check_locked(r_next, "ring scaled after a kept write");
+      $display("ring scaled after a kept write, R %0d to %0d: LOCKED %0.1f us after the write", r_now, r_next,
+               ($realtime - write_time) / US);
+    endtask
+
+    // RECALIBRATE on the last cycle of a band window, a gain window and a remeasure: the tables
+    // afterwards match a clean calibration's within one count
+    static task automatic recalibrate_case();
+      int clean_band [32], clean_gain [32];
+      string where;
+
+      cold_start(-31, "cold start at R -31");
+      read_tables();
+      foreach (clean_band[i]) begin
+        clean_band[i] = table_band[i];
+        clean_gain[i] = table_gain[i];
+      end
+      for (int k = 0; k < 3; k++) begin
+        disturbed = 1'b1;
+        if (k == 0) begin
+          where = "band window";
+          write_register(CTRL, 16'h0003);
+          wait_state(BAND_SCAN, 2.0, "band scan");
+          repeat (3) wait_window_end();
+        end else if (k == 1) begin
+          where = "gain window";
+          write_register(CTRL, 16'h0003);
+          wait_state(GAIN_SCAN, 300.0, "gain scan");
+          repeat (3) wait_window_end();
+        end else begin
+          where = "remeasure";
+          write_register(WORD, word(-19));
+          wait_state(REMEASURE, 20.0, "remeasure");
+        end
+        land_recalibrate(where);
+        wait_status(CALIBRATED, 16'h0000, 2.0, {where, ", recalibration"});
+        wait_status(CALIBRATED, CALIBRATED, 700.0, {where, ", calibration"});
+        read_tables();
+        for (int i = 0; i < 32; i++) begin
+          if (table_band[i] - clean_band[i] > 1 || clean_band[i] - table_band[i] > 1
+              || table_gain[i] - clean_gain[i] > 2 || clean_gain[i] - table_gain[i] > 2)
+            fail($sformatf("RECALIBRATE on the last cycle of a %0s: entry %0d reads %0d and %0d, clean %0d and %0d",
+                           where, i, table_band[i], table_gain[i], clean_band[i], clean_gain[i]));
+        end
+        wait_status(LOCKED, LOCKED, LOCK_WAIT_US, {where, ", lock"});
+        check_locked(k == 2 ? -19 : -31, {"RECALIBRATE on the last cycle of a ", where});
+      end
     endtask
 
     static task automatic slow_ring_case();
@@ -483,11 +680,12 @@ module dawrim_model_tb;
       // the supply moves from 0.735 to 0.665 V after calibration, then a full-range word
       disturbed = 1'b1;
       dawrim_params::ring_scale = 0.93;
-      relock(-43, 100.0, "full range on a stale table", settled, locked_at);
+      relock(-43, LOCK_WAIT_US, "full range on a stale table", settled, locked_at);
       if (settled > 6.0) fail($sformatf("full range on a stale table: within 0.1%% only after %0.2f us", settled));
     endtask
 
-    // pump trim at both ends: the ring's slope set for K_VCO/N of 49 and 203 MHz/V
+    // pump trim at both ends: the ring's slope set for K_VCO/N of 49 and 203 MHz/V as the
+    // logic takes it, its secant times the shape at the middle tap
     static task automatic trim_limits_case();
       real least, miss, kvn;
       int r_best, code;
@@ -507,8 +705,8 @@ module dawrim_model_tb;
           end
         end
       end
-      kvn = 24.414 * gain_count(code) / real'(5 - r_best);
-      $display("trim limits at R %0d, band %0d, %0.1f MHz/V as fitted", r_best, code, kvn);
+      kvn = 24.414 * gain_count(code) / real'(5 - r_best) * middle_shape / 256.0;
+      $display("trim limits at R %0d, band %0d, %0.1f MHz/V as the logic takes it", r_best, code, kvn);
 
       dawrim_params::ring_slope = 49.0 / kvn;
       cold_start(r_best, "low gain");
@@ -519,7 +717,7 @@ module dawrim_model_tb;
       write_register(CTRL, 16'h0003);
       wait_status(CALIBRATED, 16'h0000, 2.0, "high gain, recalibration");
       wait_status(CALIBRATED, CALIBRATED, 700.0, "high gain, calibration");
-      wait_status(LOCKED, LOCKED, 100.0, "high gain, lock");
+      wait_status(LOCKED, LOCKED, LOCK_WAIT_US, "high gain, lock");
       check_locked(r_best, "high gain");
       if (dut.trim != 4'd0) fail($sformatf("high gain: trim %0d, not 0", dut.trim));
       dawrim_params::ring_slope = 1.0;
@@ -530,6 +728,8 @@ module dawrim_model_tb;
       $display("%0d windows checked against CNTCLK at %0.1f to %0.1f MHz", windows_checked,
                cntclk_lowest / 1e6, cntclk_highest / 1e6);
       $display("failures = %0d", failures + dawrim_params::assertion_failures);
+      $display("loop_gain_checks = %0d", dawrim_params::loop_gain_checks);
+      $display("loop_gain_error_pct = %0.3f", 100.0 * dawrim_params::loop_gain_error);
       $finish;
     endtask
 
@@ -562,6 +762,10 @@ module dawrim_model_tb;
       "slow_ring": Steps::slow_ring_case();
       "supply_move": Steps::supply_move_case();
       "trim_limits": Steps::trim_limits_case();
+      "closings": Steps::closings_case();
+      "hold": Steps::hold_case();
+      "keep": Steps::keep_case();
+      "recalibrate": Steps::recalibrate_case();
       default: $fatal(1, "dawrim_model_tb: no case %0s", scenario);
     endcase
     Steps::report();

@@ -2,6 +2,9 @@
 
 module pll_ctrl_tb;
 
+  // set when a planted fault is run: the first failure ends the run
+  parameter bit STOP_AT_FAILURE = 1'b0;
+
   localparam logic [2:0] CTRL = 3'd0;
   localparam logic [2:0] WORD = 3'd1;
   localparam logic [2:0] STATUS = 3'd2;
@@ -15,6 +18,10 @@ module pll_ctrl_tb;
   localparam logic [15:0] STATE = 16'h0f00;
 
   localparam real F_REF = 250.0e6;
+
+  // a word or a closing to LOCKED: the origin up to 6400 cycles on, then
+  // four windows of 5120 cycles
+  localparam real LOCK_US = 130.0;
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;
@@ -42,14 +49,17 @@ module pll_ctrl_tb;
   // linear in the control voltage with K_VCO/f = slope; a closed loop sits
   // on the EBRM's target, or at the end of the band's 0.2 to 0.5 V range
   real slowest = 1.2e9;
-  real slope = 0.4;
+  real slope = 0.42;
   real supply = 1.0;
+  real tilt = 0.0;
   real loop_error = 0.0;
   real vco = 0.0;
   real control = 0.35;
 
+  // tilt moves the fast bands against the slow ones, as a drift that a
+  // rescale by one band's ratio cannot follow
   function automatic real centre(int code);
-    return slowest * supply * 1.052 ** (31 - code);
+    return slowest * supply * (1.0 + tilt * (16 - code) / 16.0) * 1.052 ** (31 - code);
   endfunction
 
   function automatic real target(logic [6:0] r);
@@ -61,13 +71,28 @@ module pll_ctrl_tb;
     return 0.35 + (f / centre(code) - 1.0) / slope;
   endfunction
 
+  // CNTCLK; `slip` edges are added (positive) or left out (negative), each
+  // inside a low half period so that every other edge keeps its time. The
+  // idle wait is off the REF grid, so that CNTCLK edges do not line up with
+  // REF edges, where the two simulators may order them differently.
+  int slip = 0;
+  real half = 0.0;
+
   initial begin
     forever begin
-      if (vco == 0.0 || !cnt_rst_n) begin
+      if (half == 0.0 || !cnt_rst_n) begin
         cntclk = 1'b0;
-        #(1000);
+        #(1000.001);
+      end else if (!cntclk && slip > 0) begin
+        #(half / 4.0) cntclk = 1'b1;
+        #(half / 4.0) cntclk = 1'b0;
+        #(half / 2.0) cntclk = 1'b1;
+        slip--;
+      end else if (!cntclk && slip < 0) begin
+        #(2.0 * half);
+        slip++;
       end else begin
-        #(8.0e12 / vco) cntclk = ~cntclk;
+        #(half) cntclk = ~cntclk;
       end
     end
   end
@@ -80,6 +105,10 @@ module pll_ctrl_tb;
   task automatic fail(string text);
     $display("FAIL %0.3f us: %s", $realtime / 1e6, text);
     failures++;
+    if (STOP_AT_FAILURE) begin
+      $display("pll_ctrl_tb: stopped at the first failure");
+      $finish;
+    end
   endtask
 
   // register port
@@ -119,6 +148,13 @@ module pll_ctrl_tb;
   task automatic expect_status(logic [15:0] mask, logic [15:0] value, string name);
     @(negedge clk);
     if ((reg_rdata & mask) != value) fail($sformatf("%s: STATUS %h", name, reg_rdata));
+    #1;
+  endtask
+
+  task automatic wait_state(int code, real timeout_us, string name);
+    longint limit = cycle + longint'(timeout_us * 250.0);
+    while (int'(dut.state_code) != code && cycle < limit) @(negedge clk);
+    if (int'(dut.state_code) != code) fail($sformatf("%s: state %0d, not %0d", name, dut.state_code, code));
     #1;
   endtask
 
@@ -164,17 +200,19 @@ module pll_ctrl_tb;
 
   // lock declared only with the loop closed and within 0.1% of the target
   bit loop_opened = 1'b0, lock_seen = 1'b0, was_locked = 1'b0, off_target;
-  int off_cycles = 0;
+  int off_cycles = 0, closings = 0;
   longint closed_at = 0;
   logic [1:0] closing_tap;
 
-  // ring first, recomputed only when its inputs move, then the checks
+  // Ring first, recomputed only when its inputs move, then the checks. The
+  // main thread moves a knob only after a falling edge, never on it, so that
+  // both simulators see the change at the same edge.
   logic [16:0] ring_inputs, last_inputs = '0;
   real last_knobs = 0.0, wanted = 0.0;
 
   always @(negedge clk) begin
     ring_inputs = {bias_en, preset_en, preset_sel, pfd_rst_n, band, ebrm_r};
-    if (ring_inputs != last_inputs || supply + 3.0 * slope + 7.0 * loop_error != last_knobs) begin
+    if (ring_inputs != last_inputs || supply + 3.0 * slope + 7.0 * loop_error + 11.0 * tilt != last_knobs) begin
       wanted = target(ebrm_r);
       if (!bias_en) begin
         vco = 0.0;
@@ -188,8 +226,9 @@ module pll_ctrl_tb;
         vco = centre(band) * (1.0 + slope * (control - 0.35));
         if (pfd_rst_n && !preset_en) vco = vco * (1.0 + loop_error);
       end
+      half = vco == 0.0 ? 0.0 : 8.0e12 / vco;
       last_inputs = ring_inputs;
-      last_knobs = supply + 3.0 * slope + 7.0 * loop_error;
+      last_knobs = supply + 3.0 * slope + 7.0 * loop_error + 11.0 * tilt;
     end
 
     if (!pfd_rst_n) loop_opened = 1'b1;
@@ -199,7 +238,7 @@ module pll_ctrl_tb;
       if (off_target && !was_locked)
         fail($sformatf("LOCKED at %0.2f MHz for %0.2f MHz", vco / 1e6, wanted / 1e6));
       off_cycles = off_target ? off_cycles + 1 : 0;
-      if (off_cycles == 3 * 5121 + 10) fail("LOCKED held over three windows off the target");
+      if (off_cycles == 3 * 5120 + 10) fail("LOCKED held over three windows off the target");
       lock_seen = 1'b1;
     end else begin
       off_cycles = 0;
@@ -219,12 +258,24 @@ module pll_ctrl_tb;
   always @(posedge pfd_rst_n) begin
     closed_at = cycle;
     closing_tap = preset_sel;
+    closings++;
+  end
+
+  // slips of two CNTCLK edges, out in one lock window and back in the next
+  bit slipping = 1'b0;
+  int slip_sign = 1;
+
+  always @(negedge clk) begin
+    if (slipping && dut.lock.window.running && dut.lock.window.remaining == 13'd2560) begin
+      slip = 2 * slip_sign;
+      slip_sign = -slip_sign;
+    end
   end
 
   // the chosen band, trim and tap against the ring: band nearest within
   // `slack` of the target, pump product within 8%, the tap nearest the
   // voltage needed
-  task automatic check_setting(int r, real slack, string name);
+  task automatic check_setting(int r, real slack, bit kept, string name);
     real f, miss, best, kvn, product, volts;
     f = target(7'(r));
     miss = f > centre(band) ? f - centre(band) : centre(band) - f;
@@ -233,17 +284,19 @@ module pll_ctrl_tb;
       real other = f > centre(code) ? f - centre(code) : centre(code) - f;
       if (other < best) best = other;
     end
-    if (miss > best + slack * f + F_REF / 16.0)
+    if (!kept && miss > best + slack * f + F_REF / 16.0)
       fail($sformatf("%s: band %0d is %0.1f MHz off, another %0.1f MHz", name, band, miss / 1e6, best / 1e6));
 
-    kvn = slope * centre(band) * F_REF / f / 1e6;
-    product = 2.0 ** ((2.0 * trim - 15.0) / 15.0) * kvn / 100.0;
+    // the ring here is linear, so the logic's shape factor is its own choice
+    kvn = slope * centre(band) * F_REF / f / 1e6 * table_shape(band, r);
+    product = 2.0 ** ((2.0 * trim - 15.0) / 15.0) * kvn / real'(dut.KVN_NOMINAL);
     if (product < 0.92 || product > 1.08)
       fail($sformatf("%s: trim %0d at %0.1f MHz/V gives %0.3f of nominal", name, trim, kvn, product));
 
     volts = needed(band, f);
-    if ((closing_tap == 2'd0 && volts > 0.31) || (closing_tap == 2'd2 && volts < 0.39)
-        || (closing_tap == 2'd1 && (volts < 0.29 || volts > 0.41)))
+    if (kept ? volts < 0.2 || volts > 0.5
+             : (closing_tap == 2'd0 && volts > 0.31) || (closing_tap == 2'd2 && volts < 0.39)
+               || (closing_tap == 2'd1 && (volts < 0.29 || volts > 0.41)))
       fail($sformatf("%s: preset tap %0d for %0.3f V", name, closing_tap, volts));
 
     if (ebrm_r != 7'(r) || ebrm_s != 7'd5)
@@ -253,33 +306,99 @@ module pll_ctrl_tb;
              r, band, trim, kvn, product, closing_tap, volts);
   endtask
 
-  // a word in the present band, with the code that the ring says
-  function automatic int in_band_word(int from);
-    int best;
-    real miss, least;
+  // the logic's own view of the present band: the control voltage its
+  // entries predict, and the trim code its gain entry asks for
+  function automatic real table_volts(int code, int r);
+    int n = 5 - r;
+    return 0.35 + (1024.0 * n - 160.0 * dut.tables.band_table[code]) / (100.0 * dut.tables.gain_table[code]);
+  endfunction
+
+  // tuning-curve shape at the predicted voltage, from the shape table read
+  // out at time zero
+  real shape_by_bin [-12:15];
+  logic signed [5:0] probe_bin = '0;
+  logic [8:0] probe_shape;
+
+  pll_shape curve (.bin(probe_bin), .shape(probe_shape));
+
+  initial
+    for (int b = -12; b <= 15; b++) begin
+      probe_bin = 6'(b);
+      #1;
+      shape_by_bin[b] = probe_shape / 256.0;
+    end
+
+  function automatic real table_shape(int code, int r);
+    int bin;
+    if (dut.tables.gain_table[code] == 0) return 1.0;
+    bin = $rtoi($floor((1024.0 * (5 - r) - 160.0 * dut.tables.band_table[code]) / dut.tables.gain_table[code] + 0.5));
+    return shape_by_bin[bin < -12 ? -12 : bin > 15 ? 15 : bin];
+  endfunction
+
+  function automatic int table_trim(int code, int r);
+    real kvn = 24.414 * dut.tables.gain_table[code] / (5 - r) * table_shape(code, r);
+    real error, least = 1e9;
+    int best = 0;
+    for (int c = 0; c < 16; c++) begin
+      error = $ln(2.0 ** ((2.0 * c - 15.0) / 15.0) * kvn / real'(dut.KVN_NOMINAL));
+      if (error < 0) error = -error;
+      if (error < least) begin
+        least = error;
+        best = c;
+      end
+    end
+    return best;
+  endfunction
+
+  // a neighbouring word that the present band keeps, 0.02 V inside its
+  // window; one whose trim moves if there is one
+  function automatic int kept_word(int from);
+    int found = 0;
+    real volts;
     for (int r = from + 1; r >= from - 1; r -= 2) begin
       if (r > -19 || r < -43) continue;
-      best = 0;
-      least = 1e12;
-      for (int code = 0; code < 32; code++) begin
-        miss = target(7'(r)) - centre(code);
-        if (miss < 0) miss = -miss;
-        if (miss < least) begin
-          least = miss;
-          best = code;
-        end
-      end
-      if (best == band && needed(band, target(7'(r))) > 0.22 && needed(band, target(7'(r))) < 0.48)
-        return r;
+      volts = table_volts(band, r);
+      if (volts >= 0.25 && volts <= 0.45 && (found == 0 || table_trim(band, r) != trim)) found = r;
     end
-    return 0;
+    return found;
   endfunction
+
+  // tables of a clean calibration, read through the register port
+  int clean_band [32], clean_gain [32];
+
+  task automatic compare_tables(int bands, int gains, string name);
+    int bad = 0;
+    for (int i = 0; i < bands; i++)
+      if (dut.tables.band_table[i] < clean_band[i] - 1 || dut.tables.band_table[i] > clean_band[i] + 1) begin
+        fail($sformatf("%s: band entry %0d reads %0d, %0d clean", name, i, dut.tables.band_table[i], clean_band[i]));
+        bad++;
+      end
+    for (int i = 0; i < gains; i++)
+      if (dut.tables.gain_table[i] < clean_gain[i] - 2 || dut.tables.gain_table[i] > clean_gain[i] + 2) begin
+        fail($sformatf("%s: gain entry %0d reads %0d, %0d clean", name, i, dut.tables.gain_table[i], clean_gain[i]));
+        bad++;
+      end
+    if (bad == 0) $display("%s: %0d band and %0d gain entries as in a clean calibration", name, bands, gains);
+  endtask
+
+  // RECALIBRATE written when the calibration window has `remaining` cycles
+  // to run: at 1 it reaches the sequencer with the window's count, at 0 one
+  // cycle after the sequencer took the count
+  task automatic land_recalibrate(int remaining, string name);
+    longint limit = cycle + 10000;
+    while (!(dut.window.running && dut.window.remaining == 13'(remaining)) && cycle < limit) @(negedge clk);
+    if (cycle >= limit) fail($sformatf("%s: no calibration window", name));
+    write(CTRL, 16'h0003);
+    $display("%s: RECALIBRATE in state %0d at %0.3f us", name, last_state, $realtime / 1e6);
+    wait_state(1, 1.0, name);
+  endtask
 
   logic [15:0] data;
   logic [4:0] old_band;
+  logic [3:0] old_trim;
   longint start, took;
-  int r_now, table_band [32], table_gain [32];
-  real factor, volts;
+  int r_now, r_next, prior, table_band [32];
+  real factor, volts, follows;
   bit reachable;
 
   initial begin
@@ -312,57 +431,96 @@ module pll_ctrl_tb;
       fail("cold start outputs");
     expect_status(BUSY | CALIBRATED | LOCKED, BUSY, "calibrating");
     repeat (25000) @(negedge clk);
-    write(WORD, word(-36));
-    write(WORD, word(-37));
+    write(WORD, word(-25));
+    write(WORD, word(-26));
     expect_status(BUSY | ERROR, BUSY, "words during calibration");
     wait_status(CALIBRATED, CALIBRATED, 1000.0, "calibration");
     took = cycle - start;
     $display("cold calibration: %0.1f us", took / 250.0);
     if (took < 125000 || took > 162500) fail("cold calibration outside 0.5 to 0.65 ms");
-    wait_status(LOCKED | BUSY, LOCKED, 100.0, "first lock");
+    wait_status(LOCKED | BUSY, LOCKED, LOCK_US, "first lock");
     $display("lock %0.1f us after closing the loop", (cycle - closed_at) / 250.0);
     expect_status(ERROR | CALIBRATED, CALIBRATED, "locked after calibration");
-    check_setting(-37, 0.0, "cold start");
+    check_setting(-26, 0.0, 1'b0, "cold start");
 
-    // tables against the ring
+    // tables against the ring, kept as a clean calibration's
     for (int i = 0; i < 64; i++) begin
       write(TABLE_INDEX, 16'(i));
       read(TABLE_DATA, data);
       if (i < 32) begin
-        table_band[i] = data;
+        clean_band[i] = data;
         if (data < int'($floor(16.0 * centre(i) / F_REF)) - 1 || data > int'($floor(16.0 * centre(i) / F_REF)) + 1)
           fail($sformatf("band table %0d reads %0d for %0.1f MHz", i, data, centre(i) / 1e6));
       end else begin
-        table_gain[i - 32] = data;
+        clean_gain[i - 32] = data;
         if (data < int'(25.6 * slope * centre(i - 32) / F_REF) - 2
             || data > int'(25.6 * slope * centre(i - 32) / F_REF) + 2)
           fail($sformatf("gain table %0d reads %0d", i - 32, data));
       end
     end
 
-    // a word in the present band: the word alone, lock cleared
-    r_now = in_band_word(-37);
-    if (r_now == 0) fail("no word in the present band");
+    // A word that the present band keeps: the word and the trim for its N,
+    // the loop closed throughout, lock cleared and counted again
+    r_now = kept_word(-26);
+    if (r_now == 0) fail("no word that the present band keeps");
     loop_opened = 1'b0;
     old_band = band;
+    old_trim = trim;
     write(WORD, word(r_now));
     expect_status(LOCKED, 16'h0000, "lock cleared by a word");
     start = cycle;
-    wait_status(LOCKED | BUSY, LOCKED, 60.0, "lock after an in-band word");
-    $display("in-band word R %0d: locked %0.1f us after the write", r_now, (cycle - start) / 250.0);
-    if (loop_opened) fail("loop opened for an in-band word");
-    if (band != old_band) fail("band changed for an in-band word");
+    wait_status(LOCKED | BUSY, LOCKED, LOCK_US, "lock after a kept word");
+    $display("kept word R %0d at %0.3f V: locked %0.1f us after the write, trim %0d to %0d", r_now,
+             table_volts(band, r_now), (cycle - start) / 250.0, old_trim, trim);
+    if (loop_opened) fail("loop opened for a kept word");
+    if (band != old_band) fail("band changed for a kept word");
+    if (int'(trim) != table_trim(band, r_now)) fail($sformatf("trim %0d kept, %0d for the new N", trim, table_trim(band, r_now)));
+    if (trim == old_trim) fail("no kept word that moves the trim");
+    check_setting(r_now, 0.0, 1'b1, "kept word");
 
-    // a word across the range: present band measured, loop reopened
-    loop_opened = 1'b0;
+    // RECALIBRATE with a remeasure's count, with a band window's count, as an
+    // old band window would end on the new scan's first start, with the first
+    // gain window's count and a cycle after it: no stale count reaches a table
     write(WORD, word(-19));
+    wait_state(10, 10.0, "remeasure");
+    land_recalibrate(1, "remeasure");
+    wait_state(2, 10.0, "band scan after RECALIBRATE");
+    while (band != 5'd2) @(negedge clk);
+    compare_tables(2, 0, "after the remeasure");
+    land_recalibrate(1, "band window");
+    while (band != 5'd3) @(negedge clk);
+    compare_tables(3, 0, "after the band window");
+    land_recalibrate(dut.RAIL_PRESET_CYCLES + 4, "old band window over the new start");
+    wait_state(3, 100.0, "gain scan after RECALIBRATE");
+    compare_tables(32, 0, "band scan after the old window");
+    while (band != 5'd1 || dut.sequencer.second) @(negedge clk);
+    land_recalibrate(1, "first gain window");
+    wait_state(3, 100.0, "gain scan after RECALIBRATE");
+    compare_tables(32, 0, "band scan after the gain window");
+    while (band != 5'd1 || dut.sequencer.second) @(negedge clk);
+    land_recalibrate(0, "first gain window, a cycle later");
+    wait_state(3, 100.0, "gain scan after RECALIBRATE");
+    while (band != 5'd2) @(negedge clk);
+    compare_tables(32, 2, "first gain entries after the gain window");
+    wait_status(CALIBRATED, CALIBRATED, 1000.0, "calibration after RECALIBRATE");
+    compare_tables(32, 32, "calibration after the gain windows");
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US, "lock after RECALIBRATE");
+    check_setting(-19, 0.0, 1'b0, "after RECALIBRATE");
+
+    // a word across the range: present band measured, loop reopened, the new
+    // band measured before the tap preset
+    loop_opened = 1'b0;
+    write(WORD, word(-30));
     start = cycle;
-    wait_status(LOCKED | BUSY, LOCKED, 60.0, "lock across the range");
-    $display("R -19: loop closed %0.2f us and locked %0.1f us after the write", (closed_at - start) / 250.0,
+    wait_status(LOCKED | BUSY, LOCKED, LOCK_US, "lock across the range");
+    $display("R -30: loop closed %0.2f us and locked %0.1f us after the write", (closed_at - start) / 250.0,
              (cycle - start) / 250.0);
     if (!loop_opened) fail("loop not reopened for a band change");
-    if (closed_at - start > 1000) fail("loop closed over 4 us after the write");
-    check_setting(-19, 0.0, "across the range");
+    if (closed_at - start > 1100) fail("loop closed over 4.4 us after the write");
+    if (dut.tables.band_table[band] < int'($floor(16.0 * centre(band) / F_REF))
+        || dut.tables.band_table[band] > int'($floor(16.0 * centre(band) / F_REF)) + 1)
+      fail($sformatf("new band %0d entry %0d, not measured", band, dut.tables.band_table[band]));
+    check_setting(-30, 0.0, 1'b0, "across the range");
 
     // refused words leave everything in place
     loop_opened = 1'b0;
@@ -381,18 +539,24 @@ module pll_ctrl_tb;
       write(WORD, bad);
       expect_status(ERROR | LOCKED | BUSY, 16'h0031, $sformatf("word %h refused", bad));
       read(WORD, data);
-      if (data != word(-19)) fail($sformatf("word %h replaced WORD, now %h", bad, data));
+      if (data != word(-30)) fail($sformatf("word %h replaced WORD, now %h", bad, data));
     end
-    if (loop_opened || ebrm_r != 7'(-19)) fail("a refused word reached the loop");
-    write(WORD, word(-20));
+    if (loop_opened || ebrm_r != 7'(-30)) fail("a refused word reached the loop");
+    write(WORD, word(-29));
     expect_status(ERROR, 16'h0000, "error cleared by an accepted word");
-    wait_status(LOCKED | BUSY, LOCKED, 60.0, "lock after R -20");
+    wait_status(LOCKED | BUSY, LOCKED, LOCK_US, "lock after R -29");
+
+    // a refusal after the locking word was accepted stands through the lock
+    write(WORD, word(-28));
+    write(WORD, word(-44));
+    wait_status(LOCKED | BUSY, LOCKED, LOCK_US, "lock after R -28");
+    expect_status(ERROR, 16'h0030, "refusal after the accepted word");
 
     // back to back, the last word wins
     write(WORD, word(-25));
     write(WORD, word(-26));
-    wait_status(LOCKED | BUSY | ERROR, LOCKED, 60.0, "lock after two words");
-    check_setting(-26, 0.0, "two words back to back");
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US, "lock after two words");
+    check_setting(-26, 0.0, 1'b0, "two words back to back");
     if (dut.word_pending) fail("a word left pending");
 
     // supply drop: lock lost, present band measured, the table scaled
@@ -402,14 +566,17 @@ module pll_ctrl_tb;
     start = cycle;
     wait_status(LOCKED, 16'h0000, 60.0, "lock lost after the supply drop");
     $display("lock lost %0.1f us after the supply drop", (cycle - start) / 250.0);
-    wait_status(LOCKED | BUSY | ERROR, LOCKED, 100.0, "lock regained after the supply drop");
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US, "lock regained after the supply drop");
     if (!loop_opened) fail("recovery did not reopen the loop");
-    check_setting(-26, 0.015, "recovery");
+    check_setting(-26, 0.015, 1'b0, "recovery");
     for (int i = 0; i < 32; i++)
-      if (dut.tables.band_table[i] < int'(table_band[i] * 0.9) - 2 || dut.tables.band_table[i] > int'(table_band[i] * 0.9) + 2)
+      if (i != band && (dut.tables.band_table[i] < int'(table_band[i] * 0.9) - 2
+                        || dut.tables.band_table[i] > int'(table_band[i] * 0.9) + 2))
         fail($sformatf("band %0d not scaled: %0d from %0d", i, dut.tables.band_table[i], table_band[i]));
 
-    // a band change after a small supply move, which the loop follows
+    // a band change after a small supply move and a tilt, which the loop
+    // follows: the new band's entry is measured, not the rescaled estimate
+    tilt = 0.03;
     reachable = 1'b0;
     for (int i = 0; i < 4 && !reachable; i++) begin
       factor = i == 0 ? 1.04 : i == 1 ? 0.96 : i == 2 ? 1.03 : 0.97;
@@ -422,30 +589,83 @@ module pll_ctrl_tb;
     expect_status(LOCKED, LOCKED, "lock held through the supply move");
     loop_opened = 1'b0;
     write(WORD, word(-40));
-    wait_status(LOCKED | BUSY | ERROR, LOCKED, 60.0, "lock after the stale-table word");
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US, "lock after the stale-table word");
     if (!loop_opened) fail("band-changing word did not reopen the loop");
-    check_setting(-40, 0.015, "band change on a stale table");
+    check_setting(-40, 0.015, 1'b0, "band change on a stale table");
+    if (dut.tables.band_table[band] < int'($floor(16.0 * centre(band) / F_REF))
+        || dut.tables.band_table[band] > int'($floor(16.0 * centre(band) / F_REF)) + 1)
+      fail($sformatf("new band %0d entry %0d for %0.1f MHz, not measured", band, dut.tables.band_table[band],
+                     centre(band) / 1e6));
+    tilt = 0.0;
     supply = 0.90;
     write(WORD, word(-26));
-    wait_status(LOCKED | BUSY | ERROR, LOCKED, 100.0, "lock at the supply drop");
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US, "lock at the supply drop");
 
-    // a loop 0.12% off never locks: ERROR 4, loop opened
+    // A kept word whose need lies past the band's reach: the ring moved
+    // since the band was measured, so the loop rails and recovers.
+    r_next = 0;
+    for (int i = 0; i < 6 && r_next == 0; i++) begin
+      factor = i == 0 ? 0.95 : i == 1 ? 1.05 : i == 2 ? 0.96 : i == 3 ? 1.04 : i == 4 ? 0.97 : 1.03;
+      follows = 0.35 + (target(ebrm_r) / (centre(band) * factor) - 1.0) / slope;
+      for (int r = -25; r >= -27; r -= 2) begin
+        volts = 0.35 + (target(7'(r)) / (centre(band) * factor) - 1.0) / slope;
+        if (table_volts(band, r) >= 0.25 && table_volts(band, r) <= 0.45 && (volts < 0.19 || volts > 0.51)
+            && follows > 0.21 && follows < 0.49)
+          r_next = r;
+      end
+    end
+    if (r_next == 0) fail("no kept word past the band's reach");
+    supply = supply * factor;
+    repeat (1000) @(negedge clk);
+    expect_status(LOCKED, LOCKED, "lock held through the supply move");
+    loop_opened = 1'b0;
+    old_band = band;
+    write(WORD, word(r_next));
+    start = cycle;
+    wait_state(9, 100.0, "recovery of a kept word past the reach");
+    $display("kept word R %0d at %0.3f V on the table, %0.3f V needed: recovery %0.1f us after the write", r_next,
+             table_volts(old_band, r_next), needed(old_band, target(7'(r_next))), (cycle - start) / 250.0);
+    if (old_band != band || cycle - start < 5120) fail("a word past the reach not kept, or reopened before a lock window");
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US + 20.0, "lock after a kept word past the reach");
+    check_setting(r_next, 0.015, 1'b0, "kept word past the reach");
+
+    // the ring moves while a kept word acquires: the loss rule recovers it
+    r_now = kept_word(r_next);
+    if (r_now == 0) fail("no word that the present band keeps");
+    old_band = band;
+    write(WORD, word(r_now));
+    repeat (2500) @(negedge clk);
+    #1;
+    if (band != old_band || int'(dut.state_code) != 7) fail("kept word not acquiring with the loop closed");
+    loop_opened = 1'b0;
+    supply = supply * 0.92;
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US + 60.0, "lock after the ring moved under a kept word");
+    if (!loop_opened) fail("ring moved under a kept word: no recovery");
+    check_setting(r_now, 0.015, 1'b0, "ring moved under a kept word");
+    supply = 0.90;
+    write(WORD, word(-26));
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US + 60.0, "lock at the supply drop again");
+
+    // a loop 0.12% off never locks: lost twice, ERROR 4, loop opened
     loop_error = 0.0012;
     write(WORD, word(-34));
     expect_status(LOCKED, 16'h0000, "lock cleared by R -34");
     lock_seen = 1'b0;
+    prior = closings;
     wait_status(ERROR, 16'h0040, 250.0, "no lock");
     took = cycle - closed_at;
-    $display("ERROR 4 %0.1f us after closing the loop", took / 250.0);
-    if (took < 49900 || took > 50200) fail("ERROR 4 not at 200 us");
+    $display("ERROR 4 %0.1f us after the last of %0d closings", took / 250.0, closings - prior);
+    if (took < 10240 || took > 10260 || closings - prior != 2) fail("ERROR 4 not at the second loss");
     if (lock_seen) fail("lock declared 0.12% off");
     if (pfd_rst_n || !preset_en) fail("loop left closed after ERROR 4");
     expect_status(BUSY | LOCKED, 16'h0000, "stopped after ERROR 4");
+    write(WORD, word(-18));
+    expect_status(ERROR | STATE, 16'h0d40, "refused word in HALT after ERROR 4");
 
     // a new word after the stop
     loop_error = 0.0;
     write(WORD, word(-34));
-    wait_status(LOCKED | BUSY | ERROR, LOCKED, 100.0, "lock after ERROR 4");
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US, "lock after ERROR 4");
 
     // lock lost and not regained
     loop_opened = 1'b0;
@@ -456,7 +676,23 @@ module pll_ctrl_tb;
     if (!loop_opened || lock_seen) fail("recovery did not reopen the loop, or locked 1% off");
     loop_error = 0.0;
     write(WORD, word(-34));
-    wait_status(LOCKED | BUSY | ERROR, LOCKED, 100.0, "lock after lock lost");
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US, "lock after lock lost");
+
+    // two edges out and back in alternate windows: neither lock nor loss,
+    // ERROR 4 200 us after the closing
+    slipping = 1'b1;
+    write(WORD, word(-38));
+    lock_seen = 1'b0;
+    prior = closings;
+    wait_status(ERROR, 16'h0040, 300.0, "no lock while slipping");
+    took = cycle - closed_at;
+    $display("slipping: ERROR 4 %0.1f us after closing the loop", took / 250.0);
+    if (took < 49900 || took > 50200 || closings - prior != 1) fail("ERROR 4 not 200 us after the one closing");
+    if (lock_seen) fail("lock declared while slipping");
+    slipping = 1'b0;
+    slip = 0;
+    write(WORD, word(-38));
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US, "lock after slipping");
 
     // no band reaches: ERROR 1, loop open, no lock
     supply = 0.35;
@@ -467,10 +703,23 @@ module pll_ctrl_tb;
     repeat (100) @(negedge clk);
     if (pfd_rst_n || !preset_en || lock_seen) fail("loop closed without a band");
     expect_status(BUSY | LOCKED | STATE, 16'h0d00, "stopped without a band");
+    write(WORD, 16'h066d);
+    expect_status(ERROR | STATE, 16'h0d10, "refused word in HALT after ERROR 1");
     supply = 1.0;
     write(WORD, word(-30));
-    wait_status(LOCKED | BUSY | ERROR, LOCKED, 100.0, "lock after ERROR 1");
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US, "lock after ERROR 1");
     if (!lock_seen) fail("lock not declared after ERROR 1");
+
+    // An older word's error set after a newer word was accepted: the ring
+    // cannot reach 4.8 GHz, and a 2.4 GHz word comes during the search.
+    write(WORD, word(-43));
+    wait_state(9, 10.0, "older word reopens the loop");
+    supply = 0.7;
+    while (!(int'(dut.state_code) == 4 && !pfd_rst_n && dut.pick.busy)) @(negedge clk);
+    write(WORD, word(-19));
+    wait_status(ERROR, 16'h0010, 10.0, "older word out of reach");
+    wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US + 10.0, "lock after an older word's error");
+    check_setting(-19, 0.015, 1'b0, "newer word");
 
     // ENABLE low opens the loop and clears CALIBRATED and LOCKED
     write(CTRL, 16'h0000);
@@ -481,11 +730,12 @@ module pll_ctrl_tb;
 
     // ENABLE high calibrates from cold, and RECALIBRATE starts again; the
     // ring's gain is above the trim range, so it ends in ERROR 2
+    supply = 1.0;
     slope = 1.0;
     lock_seen = 1'b0;
     write(CTRL, 16'h0001);
     expect_status(STATE, 16'h0100, "cold start after ENABLE");
-    repeat (25000) @(negedge clk);
+    repeat (5000) @(negedge clk);
     write(CTRL, 16'h0003);
     start = cycle;
     expect_status(CALIBRATED | STATE | ERROR, 16'h0100, "recalibrating");
@@ -497,6 +747,8 @@ module pll_ctrl_tb;
     repeat (100) @(negedge clk);
     if (pfd_rst_n || lock_seen) fail("loop closed outside the trim range");
     expect_status(CALIBRATED | BUSY | STATE, 16'h0d02, "stopped outside the trim range");
+    write(WORD, 16'h0d6d);
+    expect_status(ERROR | STATE, 16'h0d20, "refused word in HALT after ERROR 2");
 
     $display("simulated %0.1f us", $realtime / 1e6);
     if (failures == 0) $display("pll_ctrl_tb: PASS");
@@ -505,7 +757,7 @@ module pll_ctrl_tb;
   end
 
   initial begin
-    #(4.0e9);
+    #(12.0e9);
     fail("testbench timed out");
     $display("pll_ctrl_tb: %0d failures", failures);
     $finish;

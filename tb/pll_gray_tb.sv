@@ -39,8 +39,8 @@ module pll_gray_tb;
 
   pll_gray_sync #(.WIDTH(WIDTH)) crossing (.clk(clk), .rst_n(rst_n), .gray(skewed), .count(count));
 
-  // edges counted by the testbench
-  int unsigned edges = 0;
+  // edges counted by the testbench, also 200 ps before each REF edge
+  int unsigned edges = 0, early = 0;
   real half_period = 50000.0;
   bit running = 1'b0;
 
@@ -55,10 +55,21 @@ module pll_gray_tb;
     end
   end
 
+  always @(negedge clk) begin
+    #(1800);
+    early = edges;
+  end
+
+  // The count read after REF edge k holds every CNTCLK edge up to REF edge
+  // k - 2, less the two edges of the counter's reset release. An edge within
+  // the bus skew (170 ps) of REF edge k - 2 may come a cycle later.
+  localparam int LATENCY = 2;
+  localparam int RELEASE_EDGES = 2;
+
   int failures = 0;
-  int unsigned history [4];
-  int unsigned offset, first_edges;
-  int deviation, worst;
+  int unsigned low [LATENCY + 1], high [LATENCY + 1];
+  int unsigned first_edges, low_bound, high_bound;
+  int late, early_reads, edge_cycles;
 
   initial begin
     for (int f = 0; f < FREQUENCIES; f++) begin
@@ -68,31 +79,34 @@ module pll_gray_tb;
       #(10000);
       rst_n = 1'b1;
       running = 1'b1;
+      first_edges = edges;
       repeat (20) @(posedge clk);
 
-      // the synchronised count trails the edges by two REF cycles
-      worst = 0;
+      late = 0;
+      early_reads = 0;
+      edge_cycles = 0;
       for (int k = 0; k < CYCLES; k++) begin
         @(posedge clk);
-        history[k % 4] = edges;
         #1;
-        if (k == 2) begin
-          offset = history[0] - count;
-          first_edges = history[0];
-        end
-        if (k >= 2) begin
-          deviation = int'(WIDTH'(history[(k - 2) % 4] - offset - count));
-          if (deviation >= 1 << (WIDTH - 1)) deviation -= 1 << WIDTH;
-          if (deviation < 0 ? -deviation > worst : deviation > worst)
-            worst = deviation < 0 ? -deviation : deviation;
+        low[k % (LATENCY + 1)] = early - first_edges;
+        high[k % (LATENCY + 1)] = edges - first_edges;
+        if (k >= LATENCY) begin
+          low_bound = low[(k - LATENCY) % (LATENCY + 1)] - RELEASE_EDGES;
+          high_bound = high[(k - LATENCY) % (LATENCY + 1)] - RELEASE_EDGES;
+          if (WIDTH'(count - WIDTH'(low_bound)) > WIDTH'(high_bound - low_bound)) begin
+            if (WIDTH'(count - WIDTH'(low_bound)) >= 1 << (WIDTH - 1)) late++;
+            else early_reads++;
+          end
+          if (high_bound != low_bound) edge_cycles++;
         end
       end
-      if (worst > 1) begin
-        $display("FAIL cntclk %0.1f MHz: count off by %0d", cntclk_mhz(f), worst);
+      if (late != 0 || early_reads != 0) begin
+        $display("FAIL cntclk %0.1f MHz: %0d reads late, %0d early against a latency of %0d REF cycles",
+                 cntclk_mhz(f), late, early_reads, LATENCY);
         failures++;
       end else begin
-        $display("cntclk %0.1f MHz: %0d edges in %0d REF cycles, count within %0d", cntclk_mhz(f),
-                 history[(CYCLES - 3) % 4] - first_edges, CYCLES - 4, worst);
+        $display("cntclk %0.1f MHz: %0d edges, every read %0d REF cycles behind (%0d edges near a REF edge)",
+                 cntclk_mhz(f), high[(CYCLES - 1) % (LATENCY + 1)] - RELEASE_EDGES, LATENCY, edge_cycles);
       end
     end
 

@@ -9,16 +9,32 @@ module pll_trim_tb;
   logic rst_n = 1'b0;
   logic start = 1'b0;
   logic [9:0] gain = '0;
+  logic [9:0] band_count = '0;
   logic [5:0] turns = 6'd24;
   logic done, out_of_range;
   logic [3:0] code;
+  logic signed [5:0] expected_bin = '0;
+  logic [8:0] expected_shape;
 
   always #2000 clk = ~clk;
 
   pll_trim #(.KVN_NOMINAL(KVN), .TOLERANCE_PCT(8)) dut (
-    .clk(clk), .rst_n(rst_n), .start(start), .gain(gain), .turns(turns),
+    .clk(clk), .rst_n(rst_n), .start(start), .gain(gain), .band_count(band_count), .turns(turns),
     .done(done), .code(code), .out_of_range(out_of_range)
   );
+
+  pll_shape curve (.bin(expected_bin), .shape(expected_shape));
+
+  // predicted offset from the middle tap in hundredths of a tap step, rounded, within the table
+  function automatic int bin_of(int step, int n, int count);
+    real offset;
+    int position;
+
+    offset = 1024.0 * n - 160.0 * count;
+    if (step == 0) return offset >= 0.0 ? 15 : -12;
+    position = $rtoi($floor(offset / step + 0.5));
+    return position < -12 ? -12 : position > 15 ? 15 : position;
+  endfunction
 
   // pump factor of a code, and K_VCO/N in MHz/V from the gain-table step
   function automatic real factor(int c);
@@ -34,6 +50,7 @@ module pll_trim_tb;
     return x < 0 ? -x : x;
   endfunction
 
+  int step, count;
   int failures = 0;
   int in_range = 0, high = 0, low = 0;
   bit used [16];
@@ -45,17 +62,25 @@ module pll_trim_tb;
     repeat (3) @(posedge clk);
     rst_n = 1'b1;
 
+    // each gain with the target at the band's middle-tap count and at a count up to
+    // 40 away, so that every bin is met
     for (int n = 24; n <= 48; n += 4) begin
-      for (int step = 0; step < 1024; step++) begin
+      for (int trial = 0; trial < 2048; trial++) begin
+        step = trial / 2;
+        count = (32 * n + 2) / 5 + (trial % 2 == 0 ? 0 : (step * 7) % 81 - 40);
+
         @(negedge clk);
         gain = 10'(step);
+        band_count = 10'(count);
         turns = 6'(n);
+        expected_bin = 6'(bin_of(step, n, count));
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
         while (!done) @(negedge clk);
 
-        k = kvn(step, n);
+        // the secant taken times the shape at the predicted voltage
+        k = kvn(step, n) * expected_shape / 256.0;
         reachable = k * 0.5 <= KVN * (1.0 + TOLERANCE) && k * 2.0 >= KVN * (1.0 - TOLERANCE);
         if (out_of_range) begin
           if (reachable) begin

@@ -8,12 +8,18 @@ ROOT = logic.ROOT
 TB = ROOT / "tb"
 
 
-def patched(tmp_path, name, old, new):
-    """A copy of rtl/NAME with OLD replaced by NEW, for the sources() REPLACE map."""
+def patched(tmp_path, name, old, new, fault="planted fault"):
+    """A copy of rtl/NAME with OLD replaced by NEW, for the sources() REPLACE map.
+
+    OLD and NEW may also be lists of equal length, replaced pair by pair.
+    """
     text = (ROOT / "rtl" / name).read_text()
-    assert old in text
+    olds, news = (old, new) if isinstance(old, list) else ([old], [new])
+    for before, after in zip(olds, news, strict=True):
+        assert text.count(before) == 1, before
+        text = text.replace(before, after)
     path = tmp_path / name
-    path.write_text(text.replace(old, new))
+    path.write_text(f"// deliberate test bug: {fault}\n{text}")
     return {name: path}
 
 
@@ -23,37 +29,71 @@ def run(tmp_path, tb, replace=None, parameters=None):
 
 # gray counter and its crossing, CNTCLK from 10 to 600 MHz against REF
 
-def test_gray_crossing(tmp_path):
+def test_gray_crossing_holds_its_latency(tmp_path):
     out = run(tmp_path, "pll_gray_tb")
     assert "pll_gray_tb: PASS" in out, out
-    assert len(re.findall(r"count within [01]$", out, re.M)) == 9
+    assert len(re.findall(r"every read 2 REF cycles behind", out)) == 9
 
 
 def test_binary_crossing_caught(tmp_path):
     replace = patched(tmp_path, "pll_gray_counter.sv", "gray   <= binary_next ^ (binary_next >> 1);",
-                      "gray   <= binary_next;")
+                      "gray   <= binary_next;", "binary count on the crossing")
     replace.update(patched(tmp_path, "pll_gray_sync.sv", "assign binary[i] = ^gray_stable[WIDTH-1:i];",
-                           "assign binary[i] = gray_stable[i];"))
+                           "assign binary[i] = gray_stable[i];", "binary count on the crossing"))
     out = run(tmp_path, "pll_gray_tb", replace)
     assert "FAIL" in out and "PASS" not in out
 
 
-# lock detector: 5120 cycles, 128 (S+|R|) +-1, lost after two missed windows
+def test_extra_crossing_stage_caught(tmp_path):
+    replace = patched(tmp_path, "pll_gray_sync.sv",
+                      ["logic [WIDTH-1:0] gray_meta, gray_stable, binary;",
+                       "      gray_stable <= '0;", "      gray_stable <= gray_meta;"],
+                      ["logic [WIDTH-1:0] gray_meta, gray_extra, gray_stable, binary;",
+                       "      gray_extra  <= '0;\n      gray_stable <= '0;",
+                       "      gray_extra  <= gray_meta;\n      gray_stable <= gray_extra;"],
+                      "a third flip-flop on the crossing")
+    out = run(tmp_path, "pll_gray_tb", replace)
+    assert "FAIL" in out and "PASS" not in out
+    assert "reads late" in out
+
+
+# lock detector: contiguous 5120-cycle windows, the sum of (count - 128 (S+|R|)) within +-1 over four
+# windows declares lock, the sum past +-2 or one window past 2 loses it
 
 def test_lock_detector(tmp_path):
     out = run(tmp_path, "pll_lock_tb")
     assert "pll_lock_tb: PASS" in out, out
+    railed = re.findall(r"^railed (-?0\.0[124]0)% at S\+\|R\| = (24|48): (\d+) windows from 8 phases, every closing "
+                        r"lost, never locked$", out, re.M)
+    assert len(railed) == 6 and all(int(windows) >= 40 for _, _, windows in railed)
+    assert "at 16 phases: 16 locked at the fourth summed window" in out
+    assert "words at 8 places in the window: 8 locked at the fourth summed window" in out
+    assert "LOCKED held over 100 windows" in out
 
 
-@pytest.mark.parametrize("old, new", [
-    ("localparam int TOLERANCE = 1;", "localparam int TOLERANCE = 2;"),
-    ("localparam int MISSES_TO_LOSE = 2;", "localparam int MISSES_TO_LOSE = 1;"),
-    ("localparam int MISSES_TO_LOSE = 2;", "localparam int MISSES_TO_LOSE = 3;"),
-    ("localparam int WINDOW = 5120;", "localparam int WINDOW = 2560;"),
+# The testbench stops at its first failure here; its cases run cheapest first.
+@pytest.mark.parametrize("old, new, fault, caught_by", [
+    ("localparam int WINDOWS_TO_LOCK = 4;", "localparam int WINDOWS_TO_LOCK = 2;", "lock after two windows",
+     "railed 0.020% at S+|R| = 24: declared locked"),
+    ("localparam int LOCK_SPAN = 1;", "localparam int LOCK_SPAN = 2;", "lock with the sum within +-2",
+     "railed 0.020% at S+|R| = 24: declared locked"),
+    ("localparam int LOSS_SPAN = 2;", "localparam int LOSS_SPAN = 1;", "loss when the sum leaves +-1",
+     "two counts out and back lost lock"),
+    ("localparam int LOSS_SPAN = 2;", "localparam int LOSS_SPAN = 3;", "loss when the sum leaves +-3",
+     "sum at three counts, no window over two: lock held"),
+    ("localparam int MISS_LIMIT = 2;", "localparam int MISS_LIMIT = 3;", "a window may miss by 3",
+     "window three counts back: lock held"),
+    ("localparam int WINDOW = 5120;", "localparam int WINDOW = 2560;", "2560-cycle windows",
+     "not locked five windows after closing"),
+    ("localparam int SETTLE_CYCLES = 1280;", "localparam int SETTLE_CYCLES = 128;", "origin 128 cycles on",
+     "word 300 cycles before a boundary"),
+    (".chain     (1'b1),", ".chain     (1'b0),", "a cycle between windows", "not lost"),
 ])
-def test_lock_detector_faults_caught(tmp_path, old, new):
-    out = run(tmp_path, "pll_lock_tb", patched(tmp_path, "pll_lock.sv", old, new))
+def test_lock_detector_faults_caught(tmp_path, old, new, fault, caught_by):
+    out = run(tmp_path, "pll_lock_tb", patched(tmp_path, "pll_lock.sv", old, new, fault),
+              parameters={"pll_lock_tb.STOP_AT_FAILURE": 1})
     assert "FAIL" in out and "PASS" not in out
+    assert caught_by in out, out
 
 
 # pump trim at both ends of its range and outside it
@@ -74,9 +114,11 @@ def test_trim(tmp_path, nominal):
     ("assign below       = scaled_gain < limit;", "assign below       = scaled_gain > limit;"),
     ("  localparam int LOW_BOUND  = (KVN_NOMINAL * (100 - TOLERANCE_PCT) * 4096 + 7812) / 15625;",
      "  localparam int LOW_BOUND  = (KVN_NOMINAL * (100 - TOLERANCE_PCT) * 2048 + 7812) / 15625;"),
+    ("assign scaled_gain = 24'(gain) * 24'(shape) * 24'd5;", "assign scaled_gain = 24'(gain) * 24'd1280;"),
+    ("if (doubled_offset >= threshold) bin <= bin + 1'b1;", "if (doubled_offset <= threshold) bin <= bin + 1'b1;"),
 ])
 def test_trim_faults_caught(tmp_path, old, new):
-    out = run(tmp_path, "pll_trim_tb", patched(tmp_path, "pll_trim.sv", old, new))
+    out = run(tmp_path, "pll_trim_tb", patched(tmp_path, "pll_trim.sv", old, new, "trim arithmetic"))
     assert "FAIL" in out and "PASS" not in out
 
 
@@ -91,10 +133,22 @@ def test_band_pick(tmp_path):
     ("15'(turns) * 15'sd32", "15'(turns) * 15'sd16"),
     ("if (index == '0 || miss < best_miss) begin", "if (index == '0 || miss > best_miss) begin"),
     ("20'(band_count) * 20'sd160", "20'(band_count) * 20'sd80"),
+    ("keep         <= scaled_offset >= -$signed(21'(gain) * 21'd21)",
+     "keep         <= scaled_offset >= -$signed(21'(gain) * 21'd22)"),
+    ("&& offset <= $signed(20'(gain) * 20'd13);", "&& offset <= $signed(20'(gain) * 20'd12);"),
+    ("offset < -$signed(20'(gain) * 20'd12);", "offset < -$signed(20'(gain) * 20'd15);"),
 ])
 def test_band_pick_faults_caught(tmp_path, old, new):
-    out = run(tmp_path, "pll_pick_tb", patched(tmp_path, "pll_pick.sv", old, new))
+    out = run(tmp_path, "pll_pick_tb", patched(tmp_path, "pll_pick.sv", old, new, "search or keep arithmetic"))
     assert "FAIL" in out and "PASS" not in out
+
+
+def test_keep_window_edges(tmp_path):
+    out = run(tmp_path, "pll_pick_tb")
+    assert "pll_pick_tb: PASS" in out, out
+    for volts, keep in [("0.2441", 0), ("0.2450", 1), ("0.4794", 1), ("0.4808", 0), ("0.4965", 0), ("0.2340", 0)]:
+        assert re.search(rf"^{volts} V.*: keep {keep}, in reach 1$", out, re.M), volts
+    assert re.search(r"^0\.2279 V.*: keep 0, in reach 0$", out, re.M)
 
 
 # sequencer with a stand-in ring: calibration, words, refused words, errors
@@ -104,6 +158,30 @@ def test_sequencer(tmp_path):
     assert "pll_ctrl_tb: PASS" in out, "\n".join(line for line in out.splitlines() if "FAIL" in line)
     calibration = float(re.search(r"cold calibration: ([\d.]+) us", out).group(1))
     assert 500 < calibration < 650
+    assert len(re.findall(r"as in a clean calibration$", out, re.M)) == 6
+    assert re.search(r"^kept word R -\d+ at 0\.\d+ V: locked [\d.]+ us after the write, trim (\d+) to (?!\1)\d+$",
+                     out, re.M)
+
+
+def test_stale_count_after_recalibrate_caught(tmp_path):
+    # the calibration window left running through the cold preset
+    replace = patched(tmp_path, "pll_sequencer.sv",
+                      "        window_enable <= 1'b0;\n        calibrated    <= 1'b0;\n        band          <= '0;",
+                      "        window_enable <= 1'b1;\n        calibrated    <= 1'b0;\n        band          <= '0;",
+                      "calibration window kept running at a cold start")
+    out = run(tmp_path, "pll_ctrl_tb", replace, parameters={"pll_ctrl_tb.STOP_AT_FAILURE": 1})
+    assert "FAIL" in out and "PASS" not in out
+    assert "band scan after the old window: band entry 0 reads" in out, out
+
+
+def test_kept_word_on_the_old_trim_caught(tmp_path):
+    replace = patched(tmp_path, "pll_sequencer.sv",
+                      "                    trim         <= trim_code;\n                    word_request <= 1'b1;",
+                      "                    word_request <= 1'b1;",
+                      "kept word loaded with the old trim")
+    out = run(tmp_path, "pll_ctrl_tb", replace, parameters={"pll_ctrl_tb.STOP_AT_FAILURE": 1})
+    assert "FAIL" in out and "PASS" not in out
+    assert "for the new N" in out, out
 
 
 # reset test of the logic with the EBRM
@@ -114,7 +192,7 @@ def test_reset_known(tmp_path):
 
 def test_reset_fault_caught(tmp_path):
     # TRIM left without a reset: four output bits and four bits of the TRIM register
-    replace = patched(tmp_path, "pll_sequencer.sv", "      trim          <= 4'd8;\n", "")
+    replace = patched(tmp_path, "pll_sequencer.sv", "      trim          <= 4'd8;\n", "", "TRIM without reset")
     assert logic.reset_unknowns(tmp_path, replace) == 8
 
 
@@ -140,9 +218,28 @@ def test_missing_source_fails(tmp_path, monkeypatch):
 
 
 def test_compile_error_fails(tmp_path):
-    replace = patched(tmp_path, "pll_lock.sv", "endmodule", "")
+    replace = patched(tmp_path, "pll_lock.sv", "endmodule", "", "module left open")
     with pytest.raises(logic.LogicError):
         run(tmp_path, "pll_lock_tb", replace)
+
+
+def test_loop_gain_error_known_answer():
+    text = "failures = 0\nloop_gain_checks = 12\nloop_gain_error_pct = 16.200\n"
+    assert logic.loop_gain_error(text) == (12, pytest.approx(16.2))
+    assert logic.loop_gain_error("loop_gain_checks = 0\nloop_gain_error_pct = 0.000\n") == (0, 0.0)
+
+
+@pytest.mark.parametrize("text", [
+    "loop_gain_checks = 12\n",
+    "loop_gain_error_pct = 3.0\n",
+    "loop_gain_checks = 12\nloop_gain_error_pct = nan\n",
+    "loop_gain_checks = 12\nloop_gain_error_pct = -1.0\n",
+    "loop_gain_checks = 0\nloop_gain_error_pct = 4.0\n",
+    "loop_gain_checks = 2\nloop_gain_error_pct = 4.0\nloop_gain_error_pct = 5.0\n",
+])
+def test_loop_gain_error_missing_or_garbled(text):
+    with pytest.raises(logic.LogicError):
+        logic.loop_gain_error(text)
 
 
 def test_transcript_ignores_order_and_simulator_lines():

@@ -3,6 +3,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from benches import model as model_bench
 from dawrim.measure import MeasureError
 from model import figures, sim
 from model.linear import phase_step
@@ -320,10 +321,12 @@ def settling_trace(f_target, step, tau, stop=12e-6, pattern=0.0):
     return times, phases
 
 
-def setting(r, band, trim, vctrl=0.35, locked=True, reopened=False, band_before=None, index=0):
+def setting(r, band, trim, vctrl=0.35, locked=True, reopened=False, band_before=None, index=0, last_open=None):
+    if reopened and last_open is None:
+        last_open = 3e-6
     return {"index": index, "r": r, "band_before": band if band_before is None else band_before,
             "band": band, "trim": trim, "status": 0x803, "locked": int(locked), "reopened": int(reopened),
-            "write_time": 0.0, "lock_time": 21e-6 if locked else None, "vctrl": vctrl}
+            "write_time": 0.0, "lock_time": 102e-6 if locked else None, "last_open": last_open, "vctrl": vctrl}
 
 
 def test_pattern_frequency_of_a_known_clock():
@@ -355,6 +358,21 @@ def test_write_relock_of_a_known_settling():
     assert figures.write_relock(setting(-30, 3, 8), slower, 100e-6) == pytest.approx(2 * expected, abs=0.1e-6)
 
 
+def test_write_relock_gives_the_lock_time_after_a_late_recovery():
+    target = figures.target_frequency(5, -29)
+    # railed 0.033% off, inside 0.1% over the whole record, then reopened at 61 us
+    times = np.arange(1, 3000) * PERIOD
+    railed = times, target * 1.00033 * times
+    late = setting(-29, 15, 7, reopened=True, last_open=61e-6)
+    late["lock_time"] = 167e-6
+    assert figures.write_relock(late, railed, 330e-6) == 167e-6
+    # a loop reopened inside the record keeps the settling seen there
+    trace = settling_trace(target, 0.02, 0.4e-6)
+    early = setting(-29, 17, 7, reopened=True, last_open=2.5e-6)
+    early["lock_time"] = 160e-6
+    assert figures.write_relock(early, trace, 330e-6) == pytest.approx(0.4e-6 * np.log(20), abs=0.1e-6)
+
+
 def test_write_relock_gives_the_time_allowed_without_lock():
     target = figures.target_frequency(5, -30)
     settled = settling_trace(target, 0.02, 0.4e-6)
@@ -365,13 +383,84 @@ def test_write_relock_gives_the_time_allowed_without_lock():
         figures.write_relock(setting(-30, 3, 8), None, 100e-6)
 
 
-def test_writes_inside_a_band_and_across_the_range():
-    settings = [setting(-19, 20, 8), setting(-20, 20, 8), setting(-21, 18, 8, band_before=20),
-                setting(-22, 18, 8, reopened=True), setting(-23, 18, 8), setting(-43, 3, 8, band_before=18),
-                setting(-19, 20, 8, band_before=3)]
-    assert figures.in_band_writes(settings) == [1, 4]
-    assert figures.full_range_writes(settings) == [6]
-    assert figures.in_band_writes(settings[:1]) == []
+def reaching(points):
+    """The synthetic set with band B reaching F (Hz) at V (volts), 40% a volt, for each (B, F, V) of POINTS."""
+    params = synthetic_parameters()
+    ring = params.ring.copy()
+    for band, frequency, vctrl in points:
+        ring[band] = frequency * (1 + 0.4 * (params.ring_vctrl - vctrl))
+    return replace(params, ring=ring)
+
+
+# bands in use before each write, and where each reaches that write's target
+JUDGED_TABLE = [(3, 3.1e9, 0.44), (4, 3.2e9, 0.46), (5, 3.1e9, 0.26), (6, 3.0e9, 0.46), (7, 2.9e9, 0.24),
+                (11, 3.2e9, 0.35), (12, 3.0e9, 0.35), (13, 2.9e9, 0.35), (14, 2.7e9, 0.35)]
+
+
+def test_judged_writes_of_a_known_table_up_and_down():
+    params = reaching(JUDGED_TABLE)
+    # the band after each write would give the opposite answer
+    settings = [setting(-25, 3, 8),
+                setting(-26, 20, 8, band_before=3),
+                setting(-27, 11, 8, band_before=4),
+                setting(-26, 20, 8, band_before=5),
+                setting(-25, 12, 8, band_before=6),
+                setting(-24, 13, 8, band_before=7),
+                setting(-22, 14, 8, band_before=14),
+                setting(-22, 14, 8, band_before=14),
+                setting(-43, 3, 8, band_before=14)]
+    assert figures.judged_band_writes(params, settings) == [1, 3]
+    assert figures.judged_band_writes(params, settings[:1]) == []
+    assert figures.full_range_writes(settings) == []
+
+    # down writes first, then up
+    settings = [setting(-27, 11, 8),
+                setting(-26, 20, 8, band_before=5),
+                setting(-25, 12, 8, band_before=6),
+                setting(-26, 20, 8, band_before=3),
+                setting(-27, 11, 8, band_before=4)]
+    assert figures.judged_band_writes(params, settings) == [1, 3]
+
+
+def test_judged_writes_refuse_a_garbled_table():
+    settings = [setting(-25, 3, 8), setting(-26, 3, 8, band_before=3)]
+    params = reaching(JUDGED_TABLE)
+    falling = params.ring.copy()
+    falling[3] = falling[3, ::-1]
+    with pytest.raises(MeasureError):
+        figures.judged_band_writes(replace(params, ring=falling), settings)
+    with pytest.raises(MeasureError):
+        figures.judged_band_writes(None, settings)
+    with pytest.raises(MeasureError):
+        figures.judged_band_writes(params, [setting(-25, 3, 8), setting(-26, 3, 8, band_before=32)])
+
+
+def test_keep_window_moves_with_the_taps():
+    params = synthetic_parameters()
+    assert figures.keep_window(params) == pytest.approx((0.23, 0.47))
+    # taps that scale with a 0.665 V supply
+    low = replace(params, preset_tap=[0.2375, 0.3325, 0.4275, 0.4275])
+    assert figures.keep_window(low) == pytest.approx((0.2185, 0.4465))
+    assert figures.judged_window(low) == pytest.approx((0.2375, 0.4275))
+    high = replace(params, preset_tap=[0.2625, 0.3675, 0.4725, 0.4725])
+    assert figures.judged_window(high) == pytest.approx((0.2625, 0.4725))
+
+
+def test_judged_writes_follow_the_taps():
+    # band 3 reaches the write's target at 0.44 V and band 7 at 0.24 V: judged at nominal taps,
+    # not at taps of a 0.665 V supply (0.2375 to 0.4275 V) for band 3, and at them for band 7
+    params = reaching(JUDGED_TABLE)
+    settings = [setting(-25, 3, 8), setting(-26, 20, 8, band_before=3), setting(-43, 7, 8, band_before=20),
+                setting(-25, 7, 8, band_before=7), setting(-24, 13, 8, band_before=7)]
+    assert figures.judged_band_writes(params, settings) == [1]
+    low = replace(params, preset_tap=[0.2375, 0.3325, 0.4275, 0.4275])
+    assert figures.judged_band_writes(low, settings) == [4]
+
+
+def test_full_range_writes_both_ways():
+    settings = [setting(-19, 20, 8), setting(-43, 3, 8, band_before=20), setting(-42, 3, 8),
+                setting(-43, 3, 8), setting(-19, 20, 8, band_before=3)]
+    assert figures.full_range_writes(settings) == [1, 4]
 
 
 def sweep_run(settings, traces=None, edges=None):
@@ -421,6 +510,42 @@ def test_spur_figure_over_fractional_settings_only():
         figures.spur_figure(sweep_run(settings[1:2], edges={0: weak}))
 
 
+def test_bench_prints_the_judged_count_and_keeps_reopened_writes(tmp_path, capsys):
+    path = reaching(JUDGED_TABLE).write(tmp_path / "params.txt")
+
+    def trace(r, tau):
+        return settling_trace(figures.target_frequency(5, r), 0.02, tau)
+
+    settings = [setting(-25, 3, 8),
+                setting(-26, 3, 8, band_before=3),
+                setting(-27, 11, 8, band_before=4, reopened=True),
+                setting(-26, 20, 8, band_before=5, reopened=True)]
+    # the judged write that reopened its loop is the slow one, and it sets the row
+    traces = {1: trace(-26, 0.3e-6), 2: trace(-27, 2e-6), 3: trace(-26, 1e-6)}
+    model_bench.band_relock(sweep_run(settings, traces), path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["relock_band_writes"] == "2"
+    assert float(printed["relock_band_us"]) == pytest.approx(1e-6 * np.log(20) * 1e6, abs=0.1)
+
+    # none judged: the count is printed and the row fails
+    with pytest.raises(MeasureError, match="no 100 MHz write"):
+        model_bench.band_relock(sweep_run(settings[1:3], traces), path)
+    assert capsys.readouterr().out.strip() == "relock_band_writes = 0"
+
+
+def test_bench_fails_without_a_readable_table(tmp_path, capsys):
+    settings = [setting(-25, 3, 8), setting(-26, 3, 8, band_before=3)]
+    run = sweep_run(settings, {1: settling_trace(figures.target_frequency(5, -26), 0.02, 0.3e-6)})
+    with pytest.raises(MeasureError):
+        model_bench.band_relock(run, tmp_path / "missing.txt")
+    path = reaching(JUDGED_TABLE).write(tmp_path / "params.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("ring 3 ")))
+    with pytest.raises(MeasureError):
+        model_bench.band_relock(run, garbled)
+    assert "relock_band" not in capsys.readouterr().out
+
+
 def write_sweep(prefix, settings_text, summary="calibrated 573900000.0\nassertion_failures 0\ndone 1\n"):
     prefix.with_suffix(".settings").write_text(settings_text)
     prefix.with_suffix(".trace").write_text("1 4000.0 9.6\n1 8000.0 19.2\n")
@@ -430,12 +555,14 @@ def write_sweep(prefix, settings_text, summary="calibrated 573900000.0\nassertio
 
 def test_sweep_files_read_and_garbled_fail(tmp_path):
     prefix = tmp_path / "sweep"
-    rows = ("0 -19 0 24 5 2051 1 0 40302.0 595000000.0 0.3687\n"
-            "1 -20 24 24 5 2051 1 0 600000000.0 20670000.0 0.40\n")
+    rows = ("0 -19 0 24 5 2051 1 0 40302.0 595000000.0 -1.0 0.3687\n"
+            "1 -20 24 23 5 2051 1 1 600000000.0 105570000.0 2700000.0 0.40\n")
     write_sweep(prefix, rows)
     run = sim.read_sweep(prefix, 2)
-    assert run.settings[1]["r"] == -20 and run.settings[1]["band"] == 24
-    assert run.settings[1]["lock_time"] == pytest.approx(20.67e-6)
+    assert run.settings[1]["r"] == -20 and run.settings[1]["band"] == 23
+    assert run.settings[1]["lock_time"] == pytest.approx(105.57e-6)
+    assert run.settings[1]["last_open"] == pytest.approx(2.7e-6)
+    assert run.settings[0]["last_open"] is None
     assert run.traces[1][0] == pytest.approx([4e-9, 8e-9])
     assert run.edges[0] == pytest.approx([0.0, 416.6667e-12])
     with pytest.raises(sim.ModelError):

@@ -6,19 +6,53 @@ from dawrim.measure import MeasureError
 
 
 def test_trim_code_of_the_logic():
-    # K_VCO/N that each code's nominal current makes nominal, and the rounding between codes
+    # K_VCO/N that each code's nominal current makes nominal, and the rounding between codes, with
+    # the secant given for the local slope at the middle tap
+    middle = setting.shape_factor(0.0)
     for code in (0, 2, 8, 13, 15):
-        assert setting.trim_code(setting.KVN_NOMINAL / 2 ** ((2 * code - 15) / 15)) == code
-    assert setting.trim_code(setting.KVN_NOMINAL / 2 ** ((2 * 8.4 - 15) / 15)) == 8
-    assert setting.trim_code(setting.KVN_NOMINAL / 2 ** ((2 * 8.6 - 15) / 15)) == 9
+        assert setting.trim_code(setting.KVN_NOMINAL / 2 ** ((2 * code - 15) / 15) / middle) == code
+    assert setting.trim_code(setting.KVN_NOMINAL / 2 ** ((2 * 8.4 - 15) / 15) / middle) == 8
+    assert setting.trim_code(setting.KVN_NOMINAL / 2 ** ((2 * 8.6 - 15) / 15) / middle) == 9
     # twice the gain is half the current, about seven codes down
-    assert setting.trim_code(160e6) == 2
-    assert setting.trim_code(80e6) == 9
+    assert setting.trim_code(160e6 / middle) == 2
+    assert setting.trim_code(80e6 / middle) == 9
     assert setting.trim_code(1e9) == 0 and setting.trim_code(10e6) == 15
     with pytest.raises(MeasureError):
         setting.trim_code(-1.0)
     with pytest.raises(MeasureError):
         setting.trim_code(np.nan)
+
+
+def test_trim_code_takes_the_shape_at_the_predicted_voltage():
+    table = setting.read_shape()
+    assert min(table) == -12 and max(table) == 15
+    # the ring is steeper than its secant at the middle tap and far flatter near 0.23 V
+    assert 1.05 < table[0] < 1.25 and 0.5 < table[-10] < 0.75
+    secant = setting.KVN_NOMINAL / 2 ** ((2 * 7 - 15) / 15)
+    assert setting.trim_code(secant / table[-10], -0.10) == 7
+    assert setting.trim_code(secant / table[-10], -0.0951) == 7
+    assert setting.trim_code(secant / table[-10], -0.0949) == setting.trim_code(secant / table[-10], -0.09)
+    assert setting.trim_code(secant, -0.10) > setting.trim_code(secant, 0.0) + 4
+    # beyond the table the end bins hold
+    assert setting.shape_factor(-0.5) == table[-12] and setting.shape_factor(0.5) == table[15]
+
+
+def test_shape_table_fails_when_garbled(tmp_path):
+    path = tmp_path / "pll_shape.sv"
+    path.write_text("      -6'sd1:  shape = 9'd250;\n      6'sd1:   shape = 9'd260;\n")
+    with pytest.raises(MeasureError):
+        setting.read_shape(path)
+    path.write_text("module pll_shape;\nendmodule\n")
+    with pytest.raises(MeasureError):
+        setting.read_shape(path)
+
+
+def test_shape_table_is_what_its_generator_writes():
+    from model.params import ModelParameters
+    from tools import shape_table
+
+    sets = [ModelParameters.read(setting.ROOT / f"tests/cases/model_{name}.txt") for name in shape_table.CORNERS]
+    assert setting.SHAPE_SOURCE.read_text() == shape_table.module_text(shape_table.shape_table(sets))
 
 
 TT_BANDS = 5.7e9 * 0.963 ** np.arange(32)
