@@ -353,10 +353,23 @@ case instead of an error.
 ## Logic (`rtl/pll_ctrl.sv`)
 
 Every unit testbench of the logic passes in Icarus, the sequencer testbench prints the same transcript in
-Verilator, and the reset test finds no unknown output bit. Open: the trim error at the supply's ends,
-which the tap scaling adds, and the 2.2 us from a cross-band write to the closing of the loop against
-1.35 us in the relock budget (both in Control logic, section Limitations). The logic bench around the
-model passes every case at the three corners' parameter sets.
+Verilator, and the reset test finds no unknown output bit. The logic bench around the model passes every
+case at the three corners' parameter sets. Open: the loop gain at LOCKED (next section).
+
+**A kept band could need less than 0.2 V.** With the keep test on the secant's prediction (0.23 to
+0.47 V as if the band were linear between the outer taps), a write predicted at 0.23 V needed about
+0.21 V, because the ring's slope falls below the middle tap and the curve lies above the secant there.
+At tt the write from R = -30 to -29 in band 15 railed 0.033% off and was recovered by the loss rule,
+LOCKED 167 us after the write (model runs with the committed parameter sets on the tree of commit
+4a6f522, since folded into 0d446b8). Fix: the keep and reach limits are set where the fitted tuning
+curves put 0.23, 0.47 and 0.2 V (d from -0.105 to +0.13 V, and from -0.12 V), and the sweep's wait is
+330 us so that a kept band that falls short is recovered within the record.
+
+**Writes at the top of the judged window were reopened at ss.** The logic's keep window is set on its
+taps, which scale with VDD/0.7, so at ss it reached only 0.443 V while the model bench judged writes up
+to 0.45 V: two writes whose targets needed 0.443 to 0.45 V were reopened and took 3.41 and 2.70 us
+(same runs). Fix: the judged window is 0.25 to 0.45 V at nominal taps, scaled to the corner's taps like
+the logic's own (0.243 to 0.425 V at ss).
 
 **The logic bench found no 100 MHz word that kept its band.** On the present ring, whose bands lie
 about 100 MHz apart near 2.4 GHz, the sequence case tried six words from R = -19 down to -31 and
@@ -385,7 +398,36 @@ crossing took 7.3 s for 500 us of REF. Fix: one `assign` a bit, 1.3 s.
 ## Real-number model
 
 The model runs with `pll_ctrl` in the model bench and in the logic bench. On the present ring, pump
-and filter every model row is met at every corner (README, Results).
+and filter every model row is met at every corner except the loop gain at LOCKED (README, Results).
+
+**I_CP R1 K_VCO/N at LOCKED is outside +-15% (three attempts, row unmet).** The model checks at
+every LOCKED that the loop gain, with the fitted current of the code in use, the corner's R1 and the
+ring's local slope at the operating VCTRL, is within 15% of 10.5 uA x 12 kOhm x 95 MHz/V. Three
+designs of the trim were run through the model bench's 51 writes with the committed parameter sets:
+
+- Secant trim (commit 4a6f522, since folded into 0d446b8). The trim took the slope between the outer
+  taps. Near the middle tap the ring's local slope is 1.06 to 1.12 times that secant, and below it the
+  slope falls to 0.85 of it at 0.06 V under the middle tap, 0.53 to 0.62 at 0.12 V and 0.35 to 0.45 at
+  0.14 V, within 0.01 over the bands of a corner and about 0.1 between corners. The loop gain read 1.17
+  to 1.23 of nominal near the middle tap and down to 0.35 at 0.21 V, the check failed 26, 38 and 9
+  times at tt, ss and ff, and `bandwidth_low` read 1.13, 1.69 and 1.15 MHz, with 1.86 dB of peaking at
+  ff.
+- Shape trim (commit 0d446b8). The secant is taken times the fitted curves' mean local slope at the
+  predicted voltage, and the keep window follows the curves (Logic, above). The loop gain reads 0.808
+  to 1.056 at tt, 0.896 to 1.162 at ss and 0.881 to 1.045 at ff, with 1, 6 and 0 of 51 LOCKED outside
+  15% (figure 19.2, 16.2 and 11.9%), while the bandwidth is 2.19 to 2.99, 2.62 to 3.47 and 2.31 to
+  2.77 MHz with at most 1.09 dB of peaking.
+- Shape trim centred at 93 MHz/V in place of 95 (a scratch tree of 0d446b8). The misses fall to 1, 0
+  and 1 (0.808 at tt, 0.847 at ff), the worst unchanged, and the centre would be fitted to three
+  parameter sets, so it was not kept.
+
+The spread comes from three sources that add at the corners. The taps scale with the supply while
+the logic takes them as 0.2 V apart, so ss reads K_VCO/N about 6% low and ff 5% high. The codes are
+9.7% apart. Near the bottom of the keep window one band-table count (0.65% at 2.4 GHz) moves the
+predicted voltage by up to 17 mV, over which the shape falls by 8 to 14%. The worst at tt is band 12 at
+0.240 V, R = -32 (trim 10, 0.808). Taps made from the bias current through resistors would remove the
+supply's share, and a longer band count after a band change (8 us for 2048 cycles) would remove most of
+the count's, at the cost of the range relock. The row stays in `signoff/pending` with its figure.
 
 **Ring table 17% under the ring's local gain.** The loop bench found the fit's quadratics through
 0.2, 0.35 and 0.5 V 17% under the ring's own gain near 0.36 V (Loop bench), because the present
