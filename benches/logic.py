@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from dawrim import spice
@@ -19,9 +20,12 @@ RESET_TB = ROOT / "tb/pll_ctrl_reset_tb.sv"
 CTRL_TB = ROOT / "tb/pll_ctrl_tb.sv"
 CASES = ROOT / "tests/cases"
 
+# cases run side by side, each a single-threaded Verilator binary, longest first
+WORKERS = 3
+
 # case of tb/dawrim_model_tb.sv and the corner of its parameter set
-MODEL_CASES = [("sequence", "tt"), ("unlockable", "tt"), ("trim_limits", "tt"), ("slow_ring", "ss"),
-               ("supply_move", "ff"), ("closings", "ss"), ("hold", "ff"), ("keep", "tt"), ("recalibrate", "ss")]
+MODEL_CASES = [("sequence", "tt"), ("hold", "ff"), ("closings", "ss"), ("recalibrate", "ss"), ("unlockable", "tt"),
+               ("trim_limits", "tt"), ("supply_move", "ff"), ("keep", "tt"), ("slow_ring", "ss")]
 
 
 class LogicError(RuntimeError):
@@ -128,18 +132,26 @@ def model_failures(folder):
         binary = sim.build("dawrim_model_tb", Path(folder) / "model")
     except sim.ModelError as error:
         raise LogicError(str(error)) from None
+
+    def run(case, corner):
+        params = CASES / f"model_{corner}.txt"
+        result = subprocess.run([str(binary), f"+params={params}", f"+case={case}"], cwd=folder,
+                                capture_output=True, text=True, timeout=900)
+        log = Path(folder) / f"model_{case}_{corner}.log"
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "$finish" not in result.stdout:
+            raise LogicError(f"case {case} at {corner} did not finish (exit {result.returncode}); log in {log}")
+        return result.stdout
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        outputs = [pool.submit(run, case, corner) for case, corner in MODEL_CASES]
+        texts = [output.result() for output in outputs]
+
     total = 0
     checks, worst = 0, 0.0
-    for case, corner in MODEL_CASES:
-        params = CASES / f"model_{corner}.txt"
-        run = subprocess.run([str(binary), f"+params={params}", f"+case={case}"], cwd=folder,
-                             capture_output=True, text=True, timeout=900)
-        log = Path(folder) / f"model_{case}_{corner}.log"
-        log.write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or "$finish" not in run.stdout:
-            raise LogicError(f"case {case} at {corner} did not finish (exit {run.returncode}); log in {log}")
-        failures = value(run.stdout, "failures")
-        case_checks, error = loop_gain_error(run.stdout)
+    for (case, corner), text in zip(MODEL_CASES, texts):
+        failures = value(text, "failures")
+        case_checks, error = loop_gain_error(text)
         print(f"case {case} at {corner}: {failures} failed checks, loop gain within {error:.1f}% of nominal "
               f"at {case_checks} LOCKED", file=sys.stderr)
         total += failures

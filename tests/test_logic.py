@@ -251,5 +251,5 @@ def test_transcript_ignores_order_and_simulator_lines():
 def test_model_cases_need_every_parameter_set(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "CASES", tmp_path)
     (tmp_path / "model_tt.txt").write_text("vdd 0 1 0.7\n")
-    with pytest.raises(logic.LogicError, match="model_ss.txt is missing"):
+    with pytest.raises(logic.LogicError, match=r"model_(ss|ff)\.txt is missing"):
         logic.model_failures(tmp_path)
