@@ -18,7 +18,7 @@ TAP_STEP = 0.2
 
 S_WORD = 5
 
-# the logic's tuning-curve shape, by predicted offset from the middle tap in hundredths of a tap step
+# the logic's tuning-curve shape, by predicted offset from the middle tap in 10 mV steps
 SHAPE_SOURCE = ROOT / "rtl/pll_shape.sv"
 SHAPE_ENTRY = re.compile(r"^\s*(-?)6'sd(\d+):\s*shape = 9'd(\d+);\s*$")
 

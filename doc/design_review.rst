@@ -6,7 +6,8 @@ changed it. A second reading of the plan added R-1 to R-3. The first closed loop
 then reviewed with its benches and runs (LR-1 to LR-10), and the revised plan once more (P-1 to P-5).
 The runs with doubled wire loads, which stand in for layout, added W-1. The landing with every
 transistor row at three corners was reviewed with its runs, benches and logic (CR-1 to CR-14 and
-CR-L1 to CR-L7, the lesser findings).
+CR-L1 to CR-L7, the lesser findings). The pump trim taken from the ring's tuning-curve shape, which
+changed the architecture's trim rule, was reviewed by cases on commit 0d446b8 (ST-1 to ST-5).
 Each row names the failing case, its severity, the fix, and the test or run that covers it. "Not
 built yet" means the part that carries the fix comes later, and the row stays in ``signoff/pending``
 until then.
@@ -415,3 +416,38 @@ until then.
      - low
      - Pin the crossing's latency.
      - ``test_gray_crossing_holds_its_latency`` and ``test_extra_crossing_stage_caught``.
+   * - ST-1
+     - Near the bottom of the keep window one band-table count moves the shape's index by two bins
+       and the shape by 24%. At ff, band 26 kept from R = -23 to -22 (0.2585 V) reads its entry one
+       count low in about 9% of count phases: trim 9 for 11, loop gain 0.750 of nominal, 1.96 MHz
+       against the 2 MHz row (calculation on the committed parameter sets).
+     - high
+     - A band entry with a half-count bit, counted over 512 cycles at calibration and after a band
+       change (1 us more on a change across bands). Not built yet.
+     - ``signoff/pending`` (``trim_band_resolution``); the model bench's own sweep does not reach
+       this count phase.
+   * - ST-2
+     - The keep and reach limits lie less than one count inside the ring's 0.2 and 0.5 V for the
+       bands with the least gain, so a ring 0.3% off its tables can keep a band that rails.
+     - medium
+     - The finer band entry of ST-1 gives four times the margin. Until then the loss rule recovers
+       such a write.
+     - Logic bench case ``keep`` (a kept write past the band's reach recovers).
+   * - ST-3
+     - The judged window lies 0.76 to 0.85 counts inside the keep limit at the bottom for the bands
+       with the least gain, not the full count the 0.02 V margin was meant to cover.
+     - low
+     - The finer band entry of ST-1.
+     - Model bench ``relock_band_writes``; with the committed sets no judged write is reopened.
+   * - ST-4
+     - No gating check covered the low bins of the shape table: a generator slip that shifts every
+       bin by 10 mV left the logic bench at 0 failures and 13.4%.
+     - medium
+     - A known-answer test of the generator on an analytic tuning curve.
+     - ``tests/test_setting.py`` (``test_shape_table_of_a_known_curve``; the shifted bins fail it).
+   * - ST-5
+     - Comments called the shape's bin a hundredth of a tap step, and the logic reference gave one
+       count as 17 mV of d.
+     - low
+     - 10 mV bins, and 18 mV.
+     - The control logic reference, Limitations.

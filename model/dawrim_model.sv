@@ -61,7 +61,7 @@ module dawrim_model (
   end
 
   // the logic's entries of the band in use, and the shape at the control
-  // voltage they predict, rounded to hundredths of a tap step
+  // voltage they predict, rounded to 10 mV
   logic [9:0]        table_gain, table_band;
   logic signed [5:0] shape_bin;
   logic [8:0]        table_shape;

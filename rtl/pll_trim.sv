@@ -58,7 +58,7 @@ module pll_trim #(
     assign bound[c] = 16'(step_bound(c));
   end
 
-  // Predicted offset from the middle tap in hundredths of a tap step,
+  // Predicted offset from the middle tap in 10 mV steps,
   // rounded: offset / gain with offset = 1024 (S+|R|) - 160 count. The bin
   // counts the half-bin thresholds (2k + 1) gain that 2 offset reaches, one
   // a cycle, from k = -12 up.

@@ -47,6 +47,31 @@ def test_shape_table_fails_when_garbled(tmp_path):
         setting.read_shape(path)
 
 
+def test_shape_table_of_a_known_curve():
+    # every band f0 (1 + 1.2 x + x^2), x = VCTRL - 0.35 V, on taps at 0.25, 0.35 and 0.45 V: the
+    # secant is 1.2 f0 a volt, so d = x + x^2 / 1.2 and the shape is 1 + 2 x / 1.2
+    from dataclasses import replace
+
+    from model.params import ModelParameters
+    from tools import shape_table
+
+    base = ModelParameters.read(setting.ROOT / "tests/cases/model_tt.txt")
+    x = np.asarray(base.ring_vctrl) - 0.35
+    curve = 1 + 1.2 * x + x ** 2
+    ring = np.array([f0 * curve for f0 in 5.5e9 * 0.97 ** np.arange(base.ring.shape[0])])
+    params = replace(base, preset_tap=[0.25, 0.35, 0.45, 0.45], ring=ring)
+    table = shape_table.shape_table([params] * 3)
+    assert len(table) == shape_table.HIGH_BIN - shape_table.LOW_BIN + 1
+    for k, value in zip(range(shape_table.LOW_BIN, shape_table.HIGH_BIN + 1), table):
+        d = k / 100
+        position = (-1.2 + np.sqrt(1.44 + 4 * 1.2 * d)) / 2
+        assert value == pytest.approx(1 + 2 * position / 1.2, rel=2e-3), k
+    # a corner whose ring falls with VCTRL is refused
+    falling = replace(params, ring=ring[:, ::-1])
+    with pytest.raises(ValueError):
+        shape_table.shape_table([params, falling, params])
+
+
 def test_shape_table_is_what_its_generator_writes():
     from model.params import ModelParameters
     from tools import shape_table

@@ -403,10 +403,14 @@ The ring table can be scaled at run time (`dawrim_params::ring_scale`, a supply 
 so that a given control voltage gives the target (`ring_correction`), capped (`ring_ceiling`, in
 Hz), and its tuning slope scaled about the middle preset tap (`ring_slope`, which moves the gain
 table and leaves the band table). Assertions count their failures in
-`dawrim_params::assertion_failures`: Select must follow the accumulator's sign, the band code and
-trim must be known and in range, and when LOCKED rises the mean output frequency over the last five
-reference periods must lie within 0.1% of the target. LOCKED is judged when it rises and not while
-it stays, because a loop that drifts off keeps LOCKED for up to two lock windows by design.
+`dawrim_params::assertion_failures`. On every CK edge Select must equal the sign of a checker
+accumulator kept from the word sampled at LOAD. When LOCKED rises the mean output frequency over the
+last five reference periods must lie within 0.1% of the target, the band must reach the target
+between 0.2 and 0.5 V on the fitted ring table (again whenever the band changes while LOCKED
+stands), and the trim must be the code nearest for the logic's own band and gain entries, shape
+included. Also at LOCKED, I_CP R1 K_VCO/N is compared with 15% of nominal and counted on its own
+(`loop_gain_error`, `loop_gain_misses`). LOCKED is judged when it rises and not while it stays,
+because a loop that drifts off keeps LOCKED until the lock sum leaves its span by design.
 
 `model/fit.py` measures the blocks at a corner through the sign-off netlist and writes
 `model_parameters.txt` into the run folder. The ring runs every band over a staircase of VCTRL
@@ -444,24 +448,29 @@ start-up to the step at a fractional R.
 `benches/model.py` is the command bench `model`. At its corner it runs the fit into its
 run folder, builds `model/sweep_tb.sv` around `dawrim_model` from source into the same folder, and
 runs it once. The testbench resets the logic, writes WORD (R = -19) and sets ENABLE, so the logic
-calibrates from cold and closes the loop. It then writes every R from -20 to -43 in turn, and after
-them R = -19 and R = -43, the two full-range steps. Each write waits for LOCKED or 100 µs. From each
-write the output phase is kept at every REF edge for 12 µs, and after LOCKED (or the 100 µs) the
-CLKOUT edges and VCTRL for 400 ns. BAND, TRIM and STATUS are read through the register port.
+calibrates from cold and closes the loop. It then writes every R from -20 to -43 in turn, back from
+-42 to -19, and then R = -43 and R = -19, the two full-range steps (51 words). Each write waits for
+LOCKED or 330 µs, because LOCKED follows a write by 87 to 108 µs and a kept band that falls short is
+recovered as late as 200 µs after it. From each write the output phase is kept at every REF edge
+for 12 µs, and after LOCKED (or the 330 µs) the CLKOUT edges and VCTRL for 400 ns. BAND, TRIM and
+STATUS are read through the register port.
 
 | Figure | Definition |
 |---|---|
 | `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | -3 dB bandwidth and peaking of `model/linear.py` at every write, least, greatest and greatest, with the band and trim that the logic chose, K_VCO of that band at the setting's mean VCTRL from the fitted ring table, the mean up and down current of that trim code at that VCTRL, and the filter at the corner's spread |
-| `relock_band_us` | Worst time from the write until the output frequency, averaged over five reference periods, stays within 0.1% of the target, over the 100 MHz writes that kept the band and did not reopen the loop |
+| `relock_band_us` | Worst time from the write until the output frequency, averaged over five reference periods, stays within 0.1% of the target, over every 100 MHz write, up and down, whose new target the band in use before the write reaches between 0.25 and 0.45 V on the fitted ring table (taps at nominal; the window scales with the corner's taps, as the logic's own keep window does). The bench does not ask whether the logic kept the band |
+| `relock_band_writes` | How many writes `relock_band_us` was judged over |
 | `relock_range_us` | The same over the two full-range writes |
 | `spur_dbc` | Worst 50 MHz spur over the fractional settings, from the CLKOUT edges after lock |
-| `assertion_failures` | The model's assertion count |
+| `assertion_failures` | The model's assertion count: Select against a checker accumulator, band reach between 0.2 and 0.5 V while LOCKED, trim code nearest for the logic's own entries, LOCKED within 0.1% |
+| `loop_gain_error_pct`, `loop_gain_misses` | Largest departure of I_CP R1 K_VCO/N from nominal at any LOCKED, with the fitted current of the code in use, the corner's R1 and the ring's local slope at the operating VCTRL, and how many LOCKED were beyond 15% |
 | `committed_set_pct` | Largest relative difference of any value of the bench's own fit from the committed parameter set of its corner in `tests/cases/`, which the logic bench runs with |
 | `band_rNN`, `trim_rNN`, `vctrl_rNN_mv` | Band, trim and mean VCTRL after lock at R = -NN, as information |
 | `rj_ps`, and `rj_SOURCE_ps` and `ring_pn_1mhz_dbc` as information | At tt only: random jitter at 4.8 GHz from 10 kHz to 100 MHz (Random jitter estimate) |
 
-A write that brings no LOCKED within 100 µs, or whose frequency has not settled when its 12 µs
-record ends, is given 100 µs. A sweep with no in-band write, no full-range write or no fractional
+A write that brings no LOCKED within 330 µs, or whose frequency has not settled when its 12 µs
+record ends, is given 330 µs, and a write whose loop was reopened after its record ended is given
+the time of its LOCKED. A sweep with no in-band write, no full-range write or no fractional
 setting fails the figure, and the bench exits non-zero.
 
 Results of the CI run (C, commit 70dfb10), model fitted in the same run to the schematic
@@ -572,8 +581,9 @@ noise.
 ### Logic bench
 
 `python -m benches.logic` builds `tb/dawrim_model_tb.sv`, a self-checking testbench of `pll_ctrl`
-around the model, runs its cases with the parameter sets of the three corners in `tests/cases/`, and
-prints `failures`, then runs the Icarus reset test and prints `reset_unknowns`. The cases are listed
+around the model, runs its cases with the parameter sets of the three corners in `tests/cases/`
+three at a time, and prints `failures` and `loop_gain_error_pct`, then runs the Icarus reset test
+and prints `reset_unknowns`. The cases are listed
 in the control logic's reference (`doc/logic.md`, Verification).
 
 ### Planted faults

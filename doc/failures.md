@@ -424,7 +424,7 @@ designs of the trim were run through the model bench's 51 writes with the commit
 The spread comes from three sources that add at the corners. The taps scale with the supply while
 the logic takes them as 0.2 V apart, so ss reads K_VCO/N about 6% low and ff 5% high. The codes are
 9.7% apart. Near the bottom of the keep window one band-table count (0.65% at 2.4 GHz) moves the
-predicted voltage by up to 17 mV, over which the shape falls by 8 to 14%. The worst at tt is band 12 at
+predicted voltage by up to 18 mV, over which the shape changes by up to 24% near the bottom of the keep window. The worst at tt is band 12 at
 0.240 V, R = -32 (trim 10, 0.808). Taps made from the bias current through resistors would remove the
 supply's share, and a longer band count after a band change (8 us for 2048 cycles) would remove most of
 the count's, at the cost of the range relock. The row stays in `signoff/pending` with its figure.

@@ -228,11 +228,23 @@ constrain as a maximum delay between the two clocks.
 
 The preset taps scale with VDD/0.7 while the logic takes the outer taps as 0.2 V apart, so a gain entry
 reads K_VCO/N about 5% low at 0.665 V and 5% high at 0.735 V, and the trim moves the loop gain the other
-way. The trim's codes are 9.7% apart, and one band-table count (0.65% at 2.4 GHz over 256 cycles) moves d
-by up to 17 mV, over which the shape falls by 8 to 14% near the bottom of the keep range. With the pump's
-own spread, I_CP · R1 · K_VCO/N at LOCKED reads FIGURE_GAIN in the model bench, against the ±15% that the
-model's assertion allows. The bandwidth and peaking rows hold over that spread (FIGURE_BW). Taps made from
-the bias current through resistors, which would not scale with VDD, would remove the largest part.
+way. The trim's codes are 9.7% apart. One band-table count (0.65% at 2.4 GHz over 256 cycles) moves d by
+up to 18 mV, and near the bottom of the keep range the shape changes by up to 24% over that. With the
+pump's own spread, I_CP · R1 · K_VCO/N at LOCKED reads FIGURE_GAIN in the model bench, against the ±15%
+that the model's assertion allows, and the bandwidth and peaking rows hold there (FIGURE_BW). Over every
+kept setting and every phase of the band count, a calculation on the committed parameter sets gives 0.793
+to 1.120 at tt, 0.927 to 1.184 at ss and 0.750 to 1.111 at ff. The worst is a kept write at ff (band 26,
+R = -23 to -22, 0.2585 V) whose band entry reads one count low in about 9% of count phases: trim 9 in
+place of 11, 1.96 MHz of bandwidth against the 2 MHz row. A band entry with a half-count bit, counted
+over 512 cycles at calibration and after a band change, would halve this and add 1 µs to a change across
+bands. Taps made from the bias current through resistors, which would not scale with VDD, would remove
+the supply's share.
+
+The keep and reach limits lie less than one band-table count inside the ring's 0.2 and 0.5 V for the
+bands with the least gain, and the model bench's judged window lies 0.76 to 0.85 counts inside the keep
+limit there. A ring 0.3% off its tables can therefore keep a band that rails, which the loss rule then
+recovers (about 150 µs to LOCKED), and a ring 1.5% off can reopen a write that the bench judges (about
+3.4 µs). The committed parameter sets, at every count phase and every word, do neither.
 
 The band table is known to one count in 150 to 600 over 256 cycles. Near the middle between two bands, and
 more so after a rescale, the search can take the neighbour of the band whose true 0.35 V frequency is
