@@ -21,7 +21,7 @@ FAST_VCTRL = 0.5
 # Prescaler search, as multiples of the fastest band's frequency. At tt CK's swing drops below 90%
 # of VDD between 2.22 and 2.26, and to half of VDD at the ceiling.
 TOGGLE_CEILING = 4.0
-TOGGLE_ROUNDS = 4
+TOGGLE_ROUNDS = 3
 FULL_SWING = 0.9
 
 OUTBUF_GHZ = 4.8

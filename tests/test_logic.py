@@ -1,4 +1,6 @@
 import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
@@ -23,8 +25,31 @@ def patched(tmp_path, name, old, new, fault="planted fault"):
     return {name: path}
 
 
+# The longest simulations start together when the module is entered, and each test takes the
+# result of the run with its own testbench, sources and parameters.
+_pool = ThreadPoolExecutor(4)
+_started = {}
+
+
+def _key(tb, replace, parameters):
+    files = tuple(sorted((name, Path(path).read_text() if Path(path).is_file() else str(path))
+                         for name, path in (replace or {}).items()))
+    return tb, files, tuple(sorted((parameters or {}).items()))
+
+
+def _simulate(folder, tb, replace, parameters):
+    return logic.icarus(folder, tb, logic.sources(replace) + [TB / f"{tb}.sv"], parameters)
+
+
 def run(tmp_path, tb, replace=None, parameters=None):
-    return logic.icarus(tmp_path, tb, logic.sources(replace) + [TB / f"{tb}.sv"], parameters)
+    future = _started.pop(_key(tb, replace, parameters), None)
+    if future is not None:
+        return future.result()
+    return _simulate(tmp_path, tb, replace, parameters)
+
+
+def start(folder, tb, replace=None, parameters=None):
+    _started[_key(tb, replace, parameters)] = _pool.submit(_simulate, folder, tb, replace, parameters)
 
 
 # gray counter and its crossing, CNTCLK from 10 to 600 MHz against REF
@@ -72,7 +97,7 @@ def test_lock_detector(tmp_path):
 
 
 # The testbench stops at its first failure here; its cases run cheapest first.
-@pytest.mark.parametrize("old, new, fault, caught_by", [
+LOCK_FAULTS = [
     ("localparam int WINDOWS_TO_LOCK = 4;", "localparam int WINDOWS_TO_LOCK = 2;", "lock after two windows",
      "railed 0.020% at S+|R| = 24: declared locked"),
     ("localparam int LOCK_SPAN = 1;", "localparam int LOCK_SPAN = 2;", "lock with the sum within +-2",
@@ -88,7 +113,10 @@ def test_lock_detector(tmp_path):
     ("localparam int SETTLE_CYCLES = 1280;", "localparam int SETTLE_CYCLES = 128;", "origin 128 cycles on",
      "word 300 cycles before a boundary"),
     (".chain     (1'b1),", ".chain     (1'b0),", "a cycle between windows", "not lost"),
-])
+]
+
+
+@pytest.mark.parametrize("old, new, fault, caught_by", LOCK_FAULTS)
 def test_lock_detector_faults_caught(tmp_path, old, new, fault, caught_by):
     out = run(tmp_path, "pll_lock_tb", patched(tmp_path, "pll_lock.sv", old, new, fault),
               parameters={"pll_lock_tb.STOP_AT_FAILURE": 1})
@@ -98,7 +126,10 @@ def test_lock_detector_faults_caught(tmp_path, old, new, fault, caught_by):
 
 # pump trim at both ends of its range and outside it
 
-@pytest.mark.parametrize("nominal", [100, 75])
+TRIM_NOMINALS = [100, 75]
+
+
+@pytest.mark.parametrize("nominal", TRIM_NOMINALS)
 def test_trim(tmp_path, nominal):
     out = run(tmp_path, "pll_trim_tb", parameters={"pll_trim_tb.KVN": nominal})
     assert "pll_trim_tb: PASS" in out, out
@@ -109,14 +140,17 @@ def test_trim(tmp_path, nominal):
     assert refused_low < low and refused_high > high
 
 
-@pytest.mark.parametrize("old, new", [
+TRIM_FAULTS = [
     ("assign limit       = 24'(bound[index]) * 24'(turns);", "assign limit       = 24'(bound[index]) * 24'd36;"),
     ("assign below       = scaled_gain < limit;", "assign below       = scaled_gain > limit;"),
     ("  localparam int LOW_BOUND  = (KVN_NOMINAL * (100 - TOLERANCE_PCT) * 4096 + 7812) / 15625;",
      "  localparam int LOW_BOUND  = (KVN_NOMINAL * (100 - TOLERANCE_PCT) * 2048 + 7812) / 15625;"),
     ("assign scaled_gain = 24'(gain) * 24'(shape) * 24'd5;", "assign scaled_gain = 24'(gain) * 24'd1280;"),
     ("if (doubled_offset >= threshold) bin <= bin + 1'b1;", "if (doubled_offset <= threshold) bin <= bin + 1'b1;"),
-])
+]
+
+
+@pytest.mark.parametrize("old, new", TRIM_FAULTS)
 def test_trim_faults_caught(tmp_path, old, new):
     out = run(tmp_path, "pll_trim_tb", patched(tmp_path, "pll_trim.sv", old, new, "trim arithmetic"))
     assert "FAIL" in out and "PASS" not in out
@@ -163,23 +197,26 @@ def test_sequencer(tmp_path):
                      out, re.M)
 
 
+# the calibration window left running through the cold preset
+STALE_COUNT = ("        window_enable <= 1'b0;\n        calibrated    <= 1'b0;\n        band          <= '0;",
+               "        window_enable <= 1'b1;\n        calibrated    <= 1'b0;\n        band          <= '0;",
+               "calibration window kept running at a cold start")
+OLD_TRIM = ("                    trim         <= trim_code;\n                    word_request <= 1'b1;",
+            "                    word_request <= 1'b1;",
+            "kept word loaded with the old trim")
+STOP_AT_FAILURE = {"pll_ctrl_tb.STOP_AT_FAILURE": 1}
+
+
 def test_stale_count_after_recalibrate_caught(tmp_path):
-    # the calibration window left running through the cold preset
-    replace = patched(tmp_path, "pll_sequencer.sv",
-                      "        window_enable <= 1'b0;\n        calibrated    <= 1'b0;\n        band          <= '0;",
-                      "        window_enable <= 1'b1;\n        calibrated    <= 1'b0;\n        band          <= '0;",
-                      "calibration window kept running at a cold start")
-    out = run(tmp_path, "pll_ctrl_tb", replace, parameters={"pll_ctrl_tb.STOP_AT_FAILURE": 1})
+    replace = patched(tmp_path, "pll_sequencer.sv", *STALE_COUNT)
+    out = run(tmp_path, "pll_ctrl_tb", replace, parameters=STOP_AT_FAILURE)
     assert "FAIL" in out and "PASS" not in out
     assert "band scan after the old window: band entry 0 reads" in out, out
 
 
 def test_kept_word_on_the_old_trim_caught(tmp_path):
-    replace = patched(tmp_path, "pll_sequencer.sv",
-                      "                    trim         <= trim_code;\n                    word_request <= 1'b1;",
-                      "                    word_request <= 1'b1;",
-                      "kept word loaded with the old trim")
-    out = run(tmp_path, "pll_ctrl_tb", replace, parameters={"pll_ctrl_tb.STOP_AT_FAILURE": 1})
+    replace = patched(tmp_path, "pll_sequencer.sv", *OLD_TRIM)
+    out = run(tmp_path, "pll_ctrl_tb", replace, parameters=STOP_AT_FAILURE)
     assert "FAIL" in out and "PASS" not in out
     assert "for the new N" in out, out
 
@@ -253,3 +290,25 @@ def test_model_cases_need_every_parameter_set(tmp_path, monkeypatch):
     (tmp_path / "model_tt.txt").write_text("vdd 0 1 0.7\n")
     with pytest.raises(logic.LogicError, match=r"model_(ss|ff)\.txt is missing"):
         logic.model_failures(tmp_path)
+
+
+@pytest.fixture(scope="module", autouse=True)
+def longest_first(tmp_path_factory):
+    start(tmp_path_factory.mktemp("sequencer"), "pll_ctrl_tb")
+    for name, fault in (("stale", STALE_COUNT), ("old_trim", OLD_TRIM)):
+        folder = tmp_path_factory.mktemp(name)
+        start(folder, "pll_ctrl_tb", patched(folder, "pll_sequencer.sv", *fault), STOP_AT_FAILURE)
+    start(tmp_path_factory.mktemp("lock"), "pll_lock_tb")
+    for old, new, fault, _ in LOCK_FAULTS:
+        folder = tmp_path_factory.mktemp("lock_fault")
+        start(folder, "pll_lock_tb", patched(folder, "pll_lock.sv", old, new, fault),
+              {"pll_lock_tb.STOP_AT_FAILURE": 1})
+    for nominal in TRIM_NOMINALS:
+        start(tmp_path_factory.mktemp("trim"), "pll_trim_tb", parameters={"pll_trim_tb.KVN": nominal})
+    for old, new in TRIM_FAULTS:
+        folder = tmp_path_factory.mktemp("trim_fault")
+        start(folder, "pll_trim_tb", patched(folder, "pll_trim.sv", old, new, "trim arithmetic"))
+    yield
+    for future in _started.values():
+        future.cancel()
+    _started.clear()

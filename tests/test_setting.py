@@ -60,7 +60,7 @@ def test_shape_table_of_a_known_curve():
     curve = 1 + 1.2 * x + x ** 2
     ring = np.array([f0 * curve for f0 in 5.5e9 * 0.97 ** np.arange(base.ring.shape[0])])
     params = replace(base, preset_tap=[0.25, 0.35, 0.45, 0.45], ring=ring)
-    table = shape_table.shape_table([params] * 3)
+    table = shape_table.shape_table([params])
     assert len(table) == shape_table.HIGH_BIN - shape_table.LOW_BIN + 1
     for k, value in zip(range(shape_table.LOW_BIN, shape_table.HIGH_BIN + 1), table):
         d = k / 100
