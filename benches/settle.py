@@ -35,7 +35,8 @@ F_TARGET = F_REF * RATIO
 EDGE = core.EDGE
 EDGE_WIDTHS = 2.2
 TMAX = 5e-12
-TMAX_RETRY = 3e-12
+# finer steps for a run whose step collapses, in turn
+TMAX_RETRIES = (4e-12, 3e-12)
 FIRST_REF = 3e-9
 PFD_RELEASE = 2e-9
 START_ERROR = 1e-9
@@ -320,16 +321,19 @@ def check_run(inc, folder, setup, tmax):
 
 
 def run_stepped(name, deck, folder, tmax):
-    """Run DECK(tmax); a run whose time step collapses is repeated once at TMAX_RETRY.
+    """Run DECK(tmax); a run whose time step collapses is repeated at each finer step of
+    TMAX_RETRIES in turn.
 
     Returns the run's log and the step it used, which the bench's later runs keep."""
-    try:
-        return spice.run(name, deck(tmax), folder), tmax
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower() or tmax <= TMAX_RETRY:
-            raise
-    note(f"{name} run: time step collapsed at {tmax * 1e12:.0f} ps, run again at {TMAX_RETRY * 1e12:.0f} ps")
-    return spice.run(name, deck(TMAX_RETRY), folder), TMAX_RETRY
+    steps = [tmax] + [step for step in TMAX_RETRIES if step < tmax]
+    for k, step in enumerate(steps):
+        try:
+            return spice.run(name, deck(step), folder), step
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or k == len(steps) - 1:
+                raise
+            note(f"{name} run: time step collapsed at {step * 1e12:.0f} ps, run again at "
+                 f"{steps[k + 1] * 1e12:.0f} ps")
 
 
 def settle_run(inc, folder, setup, cycles, tmax):

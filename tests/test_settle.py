@@ -221,23 +221,33 @@ def test_behavioural_deck_text():
     assert "v(advance) + 3.25)" in settle.behavioural(table, 3.25, 0.7)
 
 
-def test_a_collapsed_step_is_run_again_at_the_retry_step_and_kept(monkeypatch, tmp_path):
+def collapsing(monkeypatch, collapses):
+    """spice.run stand-in whose first COLLAPSES runs stop with a collapsed step; it records the decks."""
     from dawrim import spice as spice_module
     calls = []
 
     def run(name, deck, folder):
         calls.append(deck)
-        if len(calls) == 1:
+        if len(calls) <= collapses:
             raise spice_module.SimulationError("doAnalyses: TRAN:  Timestep too small; trouble with node x")
         return "log"
 
     monkeypatch.setattr(spice_module, "run", run)
-    log, step = settle.run_stepped("check", lambda tmax: f"tmax {tmax}", tmp_path, settle.TMAX)
-    assert (log, step) == ("log", settle.TMAX_RETRY)
-    assert calls == [f"tmax {settle.TMAX}", f"tmax {settle.TMAX_RETRY}"]
+    return calls
 
 
-def test_other_errors_and_a_second_collapse_are_not_retried(monkeypatch, tmp_path):
+@pytest.mark.parametrize("start, collapses, used", [(5e-12, 1, 4e-12), (5e-12, 2, 3e-12), (4e-12, 1, 3e-12),
+                                                    (5e-12, 0, 5e-12)])
+def test_a_collapsed_step_is_run_again_at_the_finer_steps_and_kept(monkeypatch, tmp_path, start, collapses,
+                                                                   used):
+    calls = collapsing(monkeypatch, collapses)
+    log, step = settle.run_stepped("check", lambda tmax: f"tmax {tmax}", tmp_path, start)
+    assert (log, step) == ("log", used)
+    steps = [start] + [s for s in settle.TMAX_RETRIES if s < start]
+    assert calls == [f"tmax {s}" for s in steps[:collapses + 1]]
+
+
+def test_other_errors_and_a_collapse_at_the_finest_step_are_not_retried(monkeypatch, tmp_path):
     from dawrim import spice as spice_module
 
     def run(name, deck, folder):
@@ -247,4 +257,8 @@ def test_other_errors_and_a_second_collapse_are_not_retried(monkeypatch, tmp_pat
     with pytest.raises(spice_module.SimulationError):
         settle.run_stepped("check", lambda tmax: "no such model", tmp_path, settle.TMAX)
     with pytest.raises(spice_module.SimulationError):
-        settle.run_stepped("check", lambda tmax: "timestep too small", tmp_path, settle.TMAX_RETRY)
+        settle.run_stepped("check", lambda tmax: "timestep too small", tmp_path, settle.TMAX_RETRIES[-1])
+    calls = collapsing(monkeypatch, 3)
+    with pytest.raises(spice_module.SimulationError):
+        settle.run_stepped("check", lambda tmax: f"tmax {tmax}", tmp_path, settle.TMAX)
+    assert len(calls) == 3
