@@ -15,9 +15,9 @@ the kit's predictive FinFET models, and is pre-layout.
                   +--------------------------- FB <------- EBRM, 7 b, SLVT cells <------------------+
 ```
 
-`pll_ctrl` (`rtl/`) calibrates the ring's bands and gains from cold, picks a band, a pump trim and
-a preset tap for every word, and declares lock from a CNTCLK count. Its reference is
-`doc/logic.md`.
+`pll_ctrl` (`rtl/`) calibrates the ring's bands and gains from cold, keeps the band for a word that
+the band still reaches or picks a new one, sets a pump trim from the ring's tuning-curve shape and a
+preset tap, and declares lock from a running sum of CNTCLK counts. Its reference is `doc/logic.md`.
 
 ## Results
 
@@ -41,7 +41,7 @@ this project's own, in `signoff/dawrim.toml`.
 | `ebrm_pulse`, narrowest FB pulse (ps), project | 181.1 | 182.4 | 180.3 | at least 120 | C | transistors |
 | `pfd_reset_pulse` (ps), project | 41.0 | 54.7 | 32.6 | 30 to 70 | C | transistors |
 | `pfd_dead_zone` (ps), project | 0 | 0 | 0 | at most 2 | C | transistors |
-| `tspc_speed`, margin above the fastest band (%), project | 122.2 | 111.1 | 125.9 | at least 10 | C | transistors |
+| `tspc_speed`, margin above the fastest band (%), project | 122.2 | 111.1 | 122.2 | at least 10, found to 11% of the band | C | transistors |
 | `clkout_duty`, error at 4.8 GHz into 50 fF (%), project | -1.24 | -2.19 | -0.77 | within 5 | C | transistors |
 | `pump_match`, up against down (%), project | 0.51 | 0.97 | 0.51 | within 5 | C | transistors |
 | `pump_tracking`, I_CP R1 at code 8 (%), project | -1.08 | +1.78 | -1.89 | within 5 | C | transistors |
@@ -51,28 +51,30 @@ this project's own, in `signoff/dawrim.toml`.
 | `filter_zero`, against the plan's 189.47 kHz scaled (%), project | -0.0001 | -0.0001 | -0.0002 | within 5 | C | filter netlist, AC |
 | `filter_poles`, against the plan's 7.97 and 27.83 MHz scaled (%), project | 0.0008 | 0.0008 | 0.0008 | within 5 | C | filter netlist, AC |
 | `static_phase_error`, worst over 32 mismatch seeds (ps) | 14.9 | 19.3 | 12.1 | at most 100 | C | transistors |
-| `bandwidth_low` (MHz) | 2.71 | 3.01 | 2.34 | at least 2 | C | model |
-| `bandwidth_high` (MHz) | 3.56 | 3.94 | 3.04 | at most 4 | C | model |
-| `peaking` (dB) | 0.73 | 0.59 | 1.08 | at most 1.5 | C | model |
-| `relock_band` (us) | 1.03 | 0.92 | 1.10 | at most 2 | C | model |
-| `relock_range` (us) | 2.43 | 2.83 | 3.45 | at most 6 | C | model |
-| `fractional_spur` (dBc) | -48.6 | -54.0 | -42.8 | at most -30 | C | model |
+| `bandwidth_low` (MHz) | 2.19 | 2.62 | 2.31 | at least 2 | C | model |
+| `bandwidth_high` (MHz) | 2.99 | 3.47 | 2.77 | at most 4 | C | model |
+| `peaking` (dB) | 0.84 | 0.61 | 1.09 | at most 1.5 | C | model |
+| `relock_band` (us) | 1.44 | 1.60 | 1.39 | at most 2 | C | model |
+| `relock_range` (us) | 3.53 | 3.90 | 4.43 | at most 6 | C | model |
+| `fractional_spur` (dBc) | -50.3 | -54.6 | -43.7 | at most -30 | C | model |
 | `model_assertions`, project | 0 | 0 | 0 | 0 | C | model |
+| `model_loop_gain`, largest departure of I_CP R1 K_VCO/N from nominal at LOCKED (%), project | 19.2 | 16.2 | 11.9 | at most 15, not met (pending) | C | model |
 | `model_committed_set`, largest difference from `tests/cases/` (%), project | 2e-7 | 2e-7 | 2e-7 | at most 1 | C | model fit against the committed set |
-| `jitter` and `jitter_stretch`, random jitter at 4.8 GHz (ps) | 2.04 | | | at most 5, stretch 4, tt | C | estimate from transistor-level sensitivities and .noise |
+| `jitter` and `jitter_stretch`, random jitter at 4.8 GHz (ps) | 2.08 | | | at most 5, stretch 4, tt | C | estimate from transistor-level sensitivities and .noise |
 | `logic_bench`, failures | 0 | | | 0 | C | RTL around the model |
 | `logic_reset`, unknown outputs | 0 | | | 0 | C | RTL in Icarus |
-| `lock_typical` and `lock_corners`, frequency error (%) | -0.0637 | -0.0570 | -0.0563 | within 0.1 | C | transistors |
-| `lock_typical_phase` and `lock_corners_phase` (ps) | 12.9 | 11.6 | 11.4 | at most 50 | C | transistors |
-| `model_agreement` (%) | 2.46 | 2.13 | 6.14 | at most 20 | C | model against transistors |
-| `loop_offset_removed`, share of the preset offset removed (%), project | 143.4 | 138.8 | 138.4 | at least 50 | C | transistors |
+| `logic_loop_gain`, largest departure at LOCKED in the logic bench (%), project | 13.4 | | | at most 15, tt | C | RTL around the model |
+| `lock_typical` and `lock_corners`, frequency error (%) | -0.0561 | -0.0526 | -0.0587 | within 0.1 | C | transistors |
+| `lock_typical_phase` and `lock_corners_phase` (ps) | 11.4 | 10.7 | 11.8 | at most 50 | C | transistors |
+| `model_agreement` (%) | 5.66 | 1.52 | 4.57 | at most 20 | C | model against transistors |
+| `loop_offset_removed`, share of the preset offset removed (%), project | 138.2 | 135.8 | 139.9 | at least 50 | C | transistors |
 | `cycles_count`, EBRM cycles against the RTL | 0 | 0 | 0 | 0 | C | transistors against RTL |
 | `cycles_sign` | 1 | 1 | 1 | at least 1 | C | transistors |
-| `power` at 4.8 GHz (mW) | 3.07 | | | at most 32, tt | C | transistors |
-| `settle_frequency`, frequency error (%) | +0.0176 | -0.0300 | +0.0141 | within 0.1 | C | transistors (detector, pump, bias, filter), behavioural ring and dividers |
-| `settle_phase` (ps) | 24.5 | 41.9 | 19.6 | at most 50 | C | same |
+| `power` at 4.8 GHz (mW) | 3.05 | | | at most 32, tt | C | transistors |
+| `settle_frequency`, frequency error (%) | +0.0223 | -0.0300 | +0.0174 | within 0.1 | C | transistors (detector, pump, bias, filter), behavioural ring and dividers |
+| `settle_phase` (ps) | 31.2 | 41.9 | 24.3 | at most 50 | C | same |
 
-Runs: C is the CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 70dfb10,
+Runs: C is the CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 848dff9,
 with an empty HOME and nothing else running), in which every row above is judged at every corner
 it holds. The rows of the specification that are not built yet stand in `signoff/pending` with
 their reasons, as would any figure not met. The ring's tuning curves at tt are
@@ -95,8 +97,8 @@ bench's run at tt in C), and the phase noise by source at 4.8 GHz is `doc/plots/
 | Output buffer | `blocks/outbuf.sp` | `digital` | `clkout_duty` |
 | Core | `blocks/pll_core.sp` | `loop` (`benches/loop.py`), `cycles` (`benches/cycles.py`) | `lock_typical`, `lock_typical_phase`, `lock_corners`, `lock_corners_phase`, `model_agreement`, `loop_offset_removed`, `cycles_count`, `cycles_sign`, `power` |
 | Core, settling run | `blocks/pll_core.sp` (detector, pump, bias and filter), behavioural ring and dividers in the bench's deck | `settle` (`benches/settle.py`) | `settle_frequency`, `settle_phase` |
-| Control logic | `rtl/pll_ctrl.sv` and its parts (`rtl/pll_ctrl.f`) | `logic` (`benches/logic.py`) | `logic_bench`, `logic_reset` |
-| Real-number model | `model/*.sv` | `model` (`benches/model.py`) | `bandwidth_low`, `bandwidth_high`, `peaking`, `relock_band`, `relock_range`, `fractional_spur`, `jitter`, `model_committed_set`, `model_assertions` |
+| Control logic | `rtl/pll_ctrl.sv` and its parts (`rtl/pll_ctrl.f`), the trim's shape table from `tools/shape_table.py` | `logic` (`benches/logic.py`) | `logic_bench`, `logic_reset`, `logic_loop_gain` |
+| Real-number model | `model/*.sv` | `model` (`benches/model.py`) | `bandwidth_low`, `bandwidth_high`, `peaking`, `relock_band`, `relock_range`, `fractional_spur`, `jitter`, `model_committed_set`, `model_assertions`, `model_loop_gain` |
 
 Each block bench loads its block with the next stage's netlist and drives control inputs through a
 kit inverter. The ring bench's loads are the output buffer into 50 fF and both prescalers with the
@@ -104,12 +106,15 @@ clock-pin loads of their flip-flops, and VCTRL comes through R3 and C3.
 
 ## CI time
 
-The last CI run was `bash .ci/run` on a clean clone of commit 70dfb10, with an empty HOME,
-`../shared` beside it and nothing else running, on eight cores: 71.4 minutes (4283 s, 524 CPU
+The last CI run was `bash .ci/run` on a clean clone of commit 848dff9, with an empty HOME,
+`../shared` beside it and nothing else running, on eight cores: 75.8 minutes (4546 s, 575 CPU
 minutes), exit 0, SIGNOFF OPEN, with every item that failed on the pending list and all three
-planted faults caught. Set-up and the unit tests took about 1.5 minutes (384 tests in 53 s), the
-sign-off's spec stage 4065 s and its fault stage 132 s. The ring bench at ff ends the spec stage,
-alone on the machine for its last six minutes.
+planted faults caught. That is 0.8 minutes over the 75 that CI must stay under. Set-up and the
+unit tests took about 2.5 minutes (429 tests in 103 s), the sign-off's spec stage 4262 s and its
+fault stage 129 s. The ring bench at ff ends the spec stage. The benches whose inputs did not change
+took 7 to 12% more CPU than in the run of commit 70dfb10 (71.4 minutes), so the machine ran slower
+that day, and the present design needs a real cut in CPU time, not only a better order, to hold 75
+minutes on such a day (failure notes, CPU time of the transistor loop).
 
 The sign-off starts bench runs in the order of the rows they serve, at most one more at a time
 than the machine has cores (`make test`), so the nine runs of the loop, settle and cycles benches
@@ -119,20 +124,20 @@ tools.ci_times build/signoff/dawrim`, generated from that run's folder):
 
 | Bench | tt | ss | ff | CPU (s) |
 |---|---|---|---|---|
-| `settle` | 0.0 to 38.5 | 0.0 to 25.0 | 0.0 to 37.3 | 2078, 1271, 2021 |
-| `cycles` | 0.0 to 19.5 | 0.0 to 19.0 | 0.0 to 25.4 | 1028, 999, 1393 |
-| `loop` | 0.0 to 31.7 | 0.0 to 33.3 | 0.0 to 45.4 | 1871, 1945, 2699 |
-| `model` | 19.0 to 52.6 | 19.5 to 50.1 | 25.0 to 49.3 | 1447, 1373, 1274 |
-| `ring` | 25.4 to 52.6 | 31.7 to 56.1 | 33.3 to 67.7 | 1376, 1429, 2684 |
-| `pfdcp` | 37.3 to 46.7 | 38.5 to 47.7 | 45.4 to 56.8 | 421, 418, 666 |
-| `logic` | 46.7 to 50.0 |  |  | 103 |
-| `ebrm` | 47.7 to 58.4 | 49.3 to 60.2 | 50.0 to 61.1 | 363, 383, 411 |
-| `digital` | 50.2 to 62.0 | 52.6 to 64.7 | 52.6 to 63.3 | 749, 899, 769 |
-| `pump` | 56.1 to 60.6 | 56.8 to 59.6 | 58.4 to 61.6 | 297, 163, 240 |
-| `filter` | 59.6 to 59.6 | 59.6 to 59.6 | 59.6 to 59.6 | 0, 0, 0 |
-| All runs | | | | 30771 (513 minutes) |
+| `settle` | 0.0 to 36.0 | 0.0 to 27.3 | 0.0 to 45.8 | 1931, 1408, 2509 |
+| `cycles` | 0.0 to 20.2 | 0.0 to 18.9 | 0.0 to 27.8 | 1070, 1014, 1519 |
+| `loop` | 0.0 to 35.5 | 0.0 to 35.4 | 0.0 to 50.4 | 2089, 2083, 2985 |
+| `model` | 18.9 to 62.4 | 20.2 to 59.3 | 27.3 to 59.8 | 1709, 1618, 1551 |
+| `ring` | 27.8 to 54.7 | 35.4 to 58.2 | 35.5 to 70.6 | 1538, 1533, 2907 |
+| `pfdcp` | 36.0 to 50.8 | 45.8 to 58.0 | 50.4 to 65.0 | 563, 538, 805 |
+| `logic` | 50.8 to 55.5 |  |  | 237 |
+| `ebrm` | 54.7 to 66.2 | 55.5 to 67.5 | 58.0 to 69.3 | 376, 395, 399 |
+| `digital` | 58.2 to 69.4 | 59.3 to 71.0 | 59.8 to 70.3 | 651, 788, 693 |
+| `pump` | 62.4 to 67.4 | 65.0 to 68.2 | 66.2 to 69.4 | 292, 183, 225 |
+| `filter` | 67.4 to 67.4 | 67.4 to 67.4 | 67.4 to 67.4 | 0, 0, 0 |
+| All runs | | | | 33609 (560 minutes) |
 
-A machine with two cores would take about 4.3 hours. The CPU time is spent mostly on the
+A machine with two cores would take about 4.7 hours. The CPU time is spent mostly on the
 transistor core (loop and cycles benches), the settling run and the ring's 32 bands, which the
 ring bench sweeps at two control voltages and starts both ways, and the model bench fits at five.
 
@@ -198,7 +203,7 @@ start run are `dawrim/core.py`, which the cycles bench shares.
    voltage, so the ring starts on target. The pump and bias nodes are solved again at the rest
    voltage. REF follows the predicted FB train, EBRM pattern included, placed later by the lead at
    which the pump's mean current carries C1's discharge through R1, delta/(I_CP f_ref R1), with
-   the fitted current of the chosen trim and the corner's R1 (106.8 ps at tt). From its sixth edge
+   the fitted current of the chosen trim and the corner's R1 (128.3 ps at tt in run C). From its sixth edge
    on REF is delayed by a further 50 ps. A healthy loop then holds the ring on target while C1
    discharges along the slow mode (about 0.8 us); with its pump cut, ICP and VCTRL settle at C1's
    level and the ring runs 0.147% fast. The detector is released 0.25 ns before the first FB edge,
@@ -236,23 +241,23 @@ command on the healthy core read -0.0637%, 12.9 ps and 2.46%.
 
 ### Figures and CPU time
 
-Results of the CI run (C, commit 70dfb10; schematic netlists of every block, transistors, and the
-model fitted in the same run):
+Results of the CI run (C; schematic netlists of every block, transistors, and the model fitted in
+the same run):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band, trim | 27, 8 | 21, 8 | 31, 6 | |
-| Ring gain under the core's load (GHz/V) | 1.032 | 1.046 | 0.950 | |
-| C1 above rest (mV), REF after the predicted FB (ps) | +3.49, 106.8 | +3.44, 102.4 | +3.79, 140.8 | |
-| `freq_error_pct` | -0.0637 | -0.0570 | -0.0563 | within 0.1 |
-| `phase_error_ps` | 12.9 | 11.6 | 11.4 | at most 50 |
-| `step_error_pct` | 2.46 | 2.13 | 6.14 | at most 20 |
-| `offset_removed_pct` (project) | 143.4 | 138.8 | 138.4 | at least 50 |
-| `offset_removed_linear_pct` | 142.6 | 137.9 | 139.1 | |
-| The run's own correction after the step (ps) | +32.6 | +25.1 | +30.8 | |
+| Band, trim | 27, 6 | 21, 7 | 31, 7 | |
+| Ring gain under the core's load (GHz/V) | 1.031 | 1.046 | 0.951 | |
+| C1 above rest (mV), REF after the predicted FB (ps) | +3.49, 128.3 | +3.44, 112.2 | +3.79, 126.9 | |
+| `freq_error_pct` | -0.0561 | -0.0526 | -0.0587 | within 0.1 |
+| `phase_error_ps` | 11.4 | 10.7 | 11.8 | at most 50 |
+| `step_error_pct` | 5.66 | 1.52 | 4.57 | at most 20 |
+| `offset_removed_pct` (project) | 138.2 | 135.8 | 139.9 | at least 50 |
+| `offset_removed_linear_pct` | 138.6 | 135.3 | 140.7 | |
+| The run's own correction after the step (ps) | +28.2 | +22.9 | +32.9 | |
 | Maximum step | 3 ps | 3 ps | 2 ps | |
-| Closed loop, time points and points a CPU second | 33665, 23.7 | 33662, 22.6 | 50323, 24.3 | |
-| CPU seconds: fit, start run, open loop, closed loop | 208, 133, 155, 1375 | 203, 125, 159, 1458 | 266, 183, 184, 2066 | |
+| Closed loop, time points and points a CPU second | 33673, 21.1 | 33662, 21.0 | 50314, 21.7 | |
+| CPU seconds: fit, start run, open loop, closed loop | 232, 135, 163, 1559 | 221, 135, 164, 1563 | 293, 210, 182, 2300 | |
 
 The closed loop is about 80% of the bench's time, and its 100 ns cost 15 to 21 CPU seconds a
 nanosecond. With the pump's output cut the same bench at tt read +0.1412%, 28.2 ps, 160.6% and 3.8%
@@ -288,7 +293,7 @@ inputs through one.
    frequency and not at the target, and FB starts 1 ns after REF over the first pattern period. The
    run starts from an operating point with these presets held, the detector is released 1 ns
    before the first REF edge, and the run lasts 300 reference cycles (1.2 us) at a 5 ps maximum
-   step, repeated at 3 ps if the step collapses.
+   step, repeated at 4 ps and then at 3 ps if the step collapses.
 
 The hold window is the last 40 reference cycles. `freq_error_pct` is the mean output frequency
 there against 3.6 GHz, from the phase node's whole cycles, and `phase_error_ps` is the
@@ -311,24 +316,26 @@ seconds a corner. On this kit every run at a maximum step above 5 ps stopped wit
 small" (failure notes, Settling bench), so the run costs about 800 time points a reference cycle,
 and 1.2 us is what a corner's run can hold.
 
-Results of the CI run (C, commit 70dfb10; schematic netlists of the detector, pump, bias and
-filter, with the behavioural ring and dividers). At ff the FB check collapses its step at 5 ps, and
-at tt the settling run does, so both corners run at 3 ps (failure notes, Settling bench).
+Results of the CI run (C; schematic netlists of the detector, pump, bias and filter, with the
+behavioural ring and dividers). At tt the settling run collapses its step at 5 ps and holds at 4 ps.
+At ff the FB check collapses at 5 ps and the settling run at 4 ps, so ff runs at 3 ps (failure
+notes, Settling bench).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, trim | 15, 7 | 7, 7 | 19, 7 |
+| Band, trim | 15, 5 | 7, 7 | 19, 5 |
 | K_VCO/N between the outer taps (MHz/V) | 99.4 | 95.3 | 102.9 |
-| Pump current at the middle tap (uA) | 10.03 | 8.50 | 12.48 |
+| Pump current at the middle tap (uA) | 8.27 | 8.50 | 10.26 |
 | Start, band-mid against the target (%) | -0.80 | +0.97 | -0.89 |
-| `fb_pattern_ps`, FB against the pattern | 0.733 | 0.168 | 0.193 |
-| `freq_error_pct` (within 0.1) | +0.0176 | -0.0300 | +0.0141 |
-| `phase_error_ps` (at most 50) | 24.5 | 41.9 | 19.6 |
-| Maximum step | 3 ps | 5 ps | 3 ps |
-| Time points of the settling run, a CPU second | 404142, 197 | 243810, 184 | 404142, 203 |
-| CPU seconds (`cpu_s`) | 2078 | 1271 | 2021 |
+| `fb_pattern_ps`, FB against the pattern | 0.733 | 0.168 | 0.517 |
+| `freq_error_pct` (within 0.1) | +0.0222 | -0.0300 | +0.0174 |
+| `phase_error_ps` (at most 50) | 30.9 | 41.9 | 24.3 |
+| Maximum step | 4 ps | 5 ps | 3 ps |
+| Time points of the settling run, a CPU second | 303859, 164 | 243810, 170 | 404142, 164 |
+| CPU seconds (`cpu_s`) | 1931 | 1408 | 2509 |
 
-At tt the run reads 24.5 ps where the linear model gives about 25. The phase figure is the tail
+The run-length table was made with the former trim, code 7 at tt. The trim now takes the ring's
+local slope, so the loop at tt runs at 2.61 MHz with code 5 and reads 30.9 ps. The phase figure is the tail
 of the acquisition from the band's middle, so it follows the start error and the loop's bandwidth
 at each corner: ss starts furthest off and has the most left at 1.2 us. The setting takes 95 to
 151 CPU seconds and the FB check 3 to 10. With the pump's output cut
@@ -364,20 +371,20 @@ setting, deck and start run from `dawrim/core.py`, as the loop bench does, with 
 | `preset_error_ps`, `final_error_ps` | Mean time error FB - REF over the first and the last five cycles, as information |
 | `charge_fc`, `vctrl_move_mv`, `band`, `trim`, `compared_cycles` | As information |
 
-Results of the CI run (C, commit 70dfb10; schematic netlists of every block, transistors):
+Results of the CI run (C; schematic netlists of every block, transistors):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band, trim | 5, 7 | 0, 9 | 10, 6 | |
+| Band, trim | 5, 5 | 0, 8 | 10, 5 | |
 | `count_errors` (of `compared_cycles`) | 0 (108) | 0 (108) | 0 (108) | at most 0 |
 | `correction_sign` | 1 | 1 | 1 | at least 1 |
-| `charge_fc` against `charge_expected_fc` | 9.01 of 9.06 | 9.33 of 9.51 | 9.91 of 9.92 | |
-| `preset_error_ps`, `final_error_ps` | 96.7, 83.8 | 98.6, 88.6 | 96.5, 79.5 | |
-| `vctrl_move_mv` | +2.09 | +2.02 | +2.22 | |
-| `power_mw` | 3.07 | 2.25 | 4.66 | at most 32, tt |
+| `charge_fc` against `charge_expected_fc` | 7.62 of 7.61 | 8.67 of 8.83 | 9.19 of 9.15 | |
+| `preset_error_ps`, `final_error_ps` | 97.2, 86.8 | 98.8, 89.5 | 96.9, 81.3 | |
+| `vctrl_move_mv` | +1.75 | +1.88 | +2.05 | |
+| `power_mw` | 3.05 | 2.25 | 4.64 | at most 32, tt |
 | Maximum step | 3 ps | 3 ps | 2 ps | |
-| CPU seconds: fit, start run, ten cycles | 196, 147, 686 | 181, 140, 677 | 232, 215, 946 | |
-| `cpu_s` | 1028 | 999 | 1393 | |
+| CPU seconds: fit, start run, ten cycles | 216, 151, 703 | 213, 139, 661 | 267, 224, 1027 | |
+| `cpu_s` | 1070 | 1014 | 1519 | |
 
 The ten-cycle run makes about 14,000 points at 3 ps, as the ring and the EBRM switch twice as often
 as at 2.4 GHz. With the pump's output cut (`tests/faults/pump_open.patch` on a copy of commit
@@ -473,40 +480,44 @@ record ends, is given 330 µs, and a write whose loop was reopened after its rec
 the time of its LOCKED. A sweep with no in-band write, no full-range write or no fractional
 setting fails the figure, and the bench exits non-zero.
 
-Results of the CI run (C, commit 70dfb10), model fitted in the same run to the schematic
-(transistors) of the present blocks:
+Results of the CI run (C), model fitted in the same run to the schematic (transistors) of the
+present blocks:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `bw_min_mhz` | 2.71 | 3.01 | 2.34 | at least 2 |
-| `bw_max_mhz` | 3.56 | 3.94 | 3.04 | at most 4 |
-| `peaking_db` | 0.73 | 0.59 | 1.08 | at most 1.5 |
-| `relock_band_us` | 1.03 | 0.92 | 1.10 | at most 2 |
-| `relock_range_us` | 2.43 | 2.83 | 3.45 | at most 6 |
-| `spur_dbc` | -48.6 | -54.0 | -42.8 | at most -30 |
+| `bw_min_mhz` | 2.19 | 2.62 | 2.31 | at least 2 |
+| `bw_max_mhz` | 2.99 | 3.47 | 2.77 | at most 4 |
+| `peaking_db` | 0.84 | 0.61 | 1.09 | at most 1.5 |
+| `relock_band_us` | 1.44 | 1.60 | 1.39 | at most 2 |
+| `relock_band_writes` | 22 | 23 | 22 | of 48 100 MHz writes |
+| `relock_range_us` | 3.53 | 3.90 | 4.43 | at most 6 |
+| `spur_dbc` | -50.3 | -54.6 | -43.7 | at most -30 |
 | `assertion_failures` | 0 | 0 | 0 | 0 |
+| `loop_gain_error_pct` | 19.2 | 16.2 | 11.9 | at most 15 (not met, pending) |
+| `loop_gain_misses`, of 51 LOCKED | 1 | 6 | 0 | |
 | `committed_set_pct` | 2.3e-7 | 2.3e-7 | 1.9e-7 | at most 1 |
-| Trim codes chosen | 6 to 8 | 7 and 8 | 6 and 7 | 2 to 13 planned |
-| CPU seconds | 1447 | 1373 | 1274 | |
+| Trim codes chosen | 5 to 12 | 6 to 11 | 5 to 11 | 0 to 15 |
+| CPU seconds | 1709 | 1618 | 1551 | |
 
-Every write locked at every corner. The fit takes all but about 40 s of each run (the jitter
-estimate adds about 150 s at tt), most of it the ring's 32 bands at five control voltages. The
-greatest bandwidth at ss sits 1.5% under its row: the trim's steps are 9.7%, and the logic reads
-K_VCO/N 5% low at 0.665 V because the taps scale with the supply (failure notes, Real-number
-model). Each run's parameter file equals the committed one of its
-corner in `tests/cases/`. Band, trim and VCTRL after lock at tt:
+Every write locked at every corner. The fit takes all but about 100 s of each run (the jitter
+estimate adds about 420 s at tt), most of it the ring's 32 bands at five control voltages. The
+loop gain at LOCKED misses its 15% where the supply-scaled taps, the trim's 9.7% steps and one
+band-table count add up: at tt band 12 at 0.240 V (R = -32, 0.808 of nominal), at ss six writes
+near the middle tap at 1.150 to 1.162 (failure notes, Real-number model). The bandwidth rows hold
+there. Each run's parameter file equals the committed one of its corner in `tests/cases/`. Band,
+trim and VCTRL after lock at tt, on the way up from R = -19 (the way back keeps other bands):
 
 | R | -19 | -20 | -21 | -22 | -23 | -24 | -25 | -26 | -27 | -28 | -29 | -30 | -31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Band | 27 | 25 | 24 | 23 | 22 | 21 | 20 | 19 | 18 | 17 | 16 | 16 | 15 |
-| Trim | 8 | 8 | 8 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
-| VCTRL (mV) | 365 | 329 | 354 | 350 | 361 | 365 | 366 | 355 | 348 | 330 | 312 | 379 | 367 |
+| Band | 27 | 25 | 25 | 23 | 23 | 21 | 21 | 19 | 19 | 17 | 17 | 16 | 16 |
+| Trim | 6 | 7 | 7 | 5 | 6 | 5 | 7 | 6 | 6 | 6 | 6 | 6 | 7 |
+| VCTRL (mV) | 365 | 329 | 420 | 350 | 432 | 365 | 443 | 355 | 427 | 330 | 399 | 379 | 447 |
 
 | R | -32 | -33 | -34 | -35 | -36 | -37 | -38 | -39 | -40 | -41 | -42 | -43 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Band | 14 | 12 | 12 | 11 | 10 | 9 | 8 | 7 | 7 | 6 | 5 | 5 |
-| Trim | 7 | 7 | 7 | 7 | 7 | 7 | 7 | 6 | 6 | 7 | 7 | 7 |
-| VCTRL (mV) | 374 | 318 | 376 | 367 | 363 | 354 | 344 | 310 | 360 | 341 | 314 | 361 |
+| Band | 14 | 14 | 12 | 12 | 10 | 10 | 8 | 8 | 8 | 6 | 6 | 6 |
+| Trim | 5 | 6 | 5 | 6 | 5 | 6 | 6 | 6 | 7 | 5 | 5 | 6 |
+| VCTRL (mV) | 374 | 434 | 376 | 434 | 363 | 417 | 344 | 394 | 447 | 341 | 386 | 434 |
 
 ### Random jitter estimate
 
@@ -595,11 +606,11 @@ catches. The other patches are run by hand on a copy of the tree.
 
 | Fault | Patch | Row that fails | In the CI run (C) |
 |---|---|---|---|
-| `lock_window_wide` | `tests/faults/lock_window_wide.patch`, a lock window of ±2 counts for ±1 | `logic_bench` | 3 failed checks |
+| `trim_centre_high` | `tests/faults/trim_centre_high.patch`, the pump trim centred on 104 MHz/V for 95, so the code is one above the nearest at almost every setting while the loop still locks | `logic_bench` | 41 failed checks, every one the model's trim assertion |
 | `filter_r1_low` | `tests/faults/filter_r1_low.patch`, R1 a decade low | `filter_zero` | +900% at every corner |
 | `pump_down_resistor` | `tests/faults/pump_down_resistor.patch`, the down sink given the replica sink's resistor (half its value) | `pump_match` | -23.0 to -26.3% at the three corners |
 
-The fault stage took 132 s.
+The fault stage took 129 s.
 
 The filter fault ran the model bench again at three corners, about 80 CPU minutes, until the
 filter got a bench of its own; the same patch made the model bench read `bandwidth_low` 0.94, 0.79
@@ -644,7 +655,7 @@ after them; the current at the operating point over a whole reference period is 
 `static_error_ps` is the largest magnitude over seeds, levels and codes, and
 `static_error_signed_ps` the same error with its sign.
 
-Results of the CI run (C, commit 70dfb10; schematic netlists, transistors), with the present
+Results of the CI run (C; schematic netlists, transistors), with the present
 detector, whose reset path has x1 cells (failure notes, Phase detector):
 
 | Figure | tt | ss | ff |
@@ -655,10 +666,10 @@ detector, whose reset path has x1 cells (failure notes, Phase detector):
 | Sigma over the seeds at that voltage and code (ps) | 3.7 | 4.7 | 3.6 |
 | Worst nominal error, no mismatch (ps) | +3.7 | -9.8 | -2.0 |
 | Largest idle current into the filter (nA) | -1.24 | +4.30 | -1.53 |
-| Logic's band and code at 2.4 GHz | 27, 7 | 21, 8 | 31, 6 |
-| Logic's band and code at 4.8 GHz | 5, 7 | 0, 8 | 10, 6 |
+| Logic's band and code at 2.4 GHz | 27, 6 | 21, 7 | 31, 6 |
+| Logic's band and code at 4.8 GHz | 5, 5 | 0, 8 | 10, 5 |
 | K_VCO/N at 2.4 and 4.8 GHz (MHz/V) | 96.9, 103.3 | 89.9, 87.5 | 108.0, 107.3 |
-| CPU seconds: setting, nominal curves, in all | 156, 191, 421 | 157, 193, 418 | 320, 365, 666 |
+| CPU seconds: setting, nominal curves, in all | 184, 239, 563 | 191, 253, 538 | 325, 385, 805 |
 
 FB leads REF at the worst point at every corner. K_VCO/N here is the logic's reading, the step
 between the supply-scaled outer taps over a nominal 0.2 V, so it reads about 5% low at ss; the ring

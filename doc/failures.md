@@ -652,7 +652,7 @@ and only the chosen band fitted over its tuning curve.
 
 The settling bench runs the core's detector, pump, bias and filter on transistors, with a
 behavioural ring and dividers in its own deck, from a band-mid preset at R = -31 (README, Settling
-bench). It meets both rows at every corner in CI (CI run of commit 70dfb10: +0.0176%, 24.5 ps at tt, -0.0300%, 41.9 ps at ss, +0.0141%, 19.6 ps at ff), and with the pump's output cut
+bench). It meets both rows at every corner in CI (CI run of commit 848dff9: +0.0222%, 30.9 ps at tt, -0.0300%, 41.9 ps at ss, +0.0174%, 24.3 ps at ff), and with the pump's output cut
 the bench fails as it must.
 
 **Time steps above 5 ps collapse on the kit's devices (open, CPU time).** The bench was planned to
@@ -748,6 +748,19 @@ ended last. Present state: the run of commit 70dfb10, with nothing else on the m
 minutes, and at ff the model fit's 32 band runs need 2 ps (next entry), so a larger worker pool
 for the ring bench when cores fall idle, and one ring sweep a corner where one bench can print
 both its rows and the model's table, are what would shorten CI further.
+
+**CI took 78.6 minutes with the logic rework.** The CI run of commit 9e90e6b (clean clone, empty
+HOME, nothing else running) used 579 CPU minutes and ended after 78.6 minutes, against 75. The new
+row `logic_loop_gain` had no corner list, so the logic bench ran at all three corners (472 CPU s more,
+late in the run), the unit tests took 153 s, and the ring bench, whose inputs had not changed, took
+7% more CPU than in the run of commit 70dfb10, so the machine was slower that day. Fix: the row is held
+at tt like the bench's other rows, the unit tests start their longest logic simulations together,
+the ring bench runs three workers, and the prescaler margin search takes three rounds for four
+(commits 0992c0a and 848dff9), and the settle bench holds at 4 ps at tt. The CI run of commit
+848dff9 then took 75.8 minutes and 575 CPU minutes, still 0.8 minutes over: the benches whose inputs
+had not changed took 7 to 12% more CPU than in the run of commit 70dfb10, and 560 CPU minutes of
+benches are 70 minutes of eight cores before set-up, unit tests and faults. Open: a cut of CPU time,
+for example one sweep of the ring's bands a corner that both the ring rows and the model's table use.
 
 **The model's ring table at 3 ps moved the logic's choices (reverted).** A ring-table run at a
 3 ps step took 14.9 CPU seconds against 27.4 at 2 ps (band 15 at tt) and read 0.06% lower, and 4
