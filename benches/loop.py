@@ -2,7 +2,6 @@
 against it."""
 
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,9 +29,6 @@ OFFSET = 1.5e-3
 
 # the model's testbench sets the filter and releases its detector this long before its first REF edge
 MODEL_LEAD = 1e-9
-
-
-# the setting, by the logic's rules
 
 
 # the whole loop
@@ -154,11 +150,7 @@ def model_response(binary, params_path, folder, setup, wave, ref_edges, error, v
 
 
 def run_label(args, corner):
-    try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=spice.ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit = "no commit"
+    commit = spice.commit()
     command = (f"benches.loop --corner {args.corner}" + (f" --tag {args.tag}" if args.tag else "")
                if args.corner else "signoff bench loop")
     return f"{command}, {commit}, {corner['name']}"

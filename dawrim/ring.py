@@ -15,6 +15,7 @@ START = 2e-9
 PERIODS = 6
 STEPS_PER_PERIOD = 64
 STEP_MIN, STEP_MAX = 1e-12, 3e-12
+RETRY_SHARE = 2 / 3
 STAGES = ["p0", "p1", "p2", "p3", "p4"]
 
 # loads: the output buffer drives 50 fF; the EBRM prescaler drives ten flip-flop and one
@@ -158,7 +159,7 @@ Vfilter icp 0 {vctrl}
 {band_bits(band)}xlf icp preset vctrl 0 lf
 X1 vctrl band4 band3 band2 band1 band0 p n vring 0 ring
 {loads()}.ic {initial}
-.option method=trap
+.option method=trap klu
 .tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p uic
 .control
 run
@@ -179,7 +180,7 @@ def simulate(includes, band, vctrl, folder, vdd, start, stop=None, f_guess=None,
 
     The step is a 64th of a period. A run that ends too early is repeated
     long enough, one whose step proves too coarse is repeated finer, and one
-    that aborts is repeated at half the step. PRESET is VCTRL's initial
+    that aborts is repeated at two thirds of the step. PRESET is VCTRL's initial
     voltage when it differs from VCTRL, the filter's input.
     """
     name = f"ring_{start}_{band}_{vctrl:.3f}{tag}"
@@ -193,10 +194,12 @@ def simulate(includes, band, vctrl, folder, vdd, start, stop=None, f_guess=None,
             spice.run(name, deck(includes + cells, band, vctrl, length, step, start, vdd, "wave.data", preset),
                       folder)
         except spice.SimulationError:
-            # the kit's models abort now and then at a large step
+            # the kit's models abort now and then at a large step: at ff every run aborted within
+            # its first half nanosecond at 2.5 and 3 ps and ran at 2 ps, so the retry takes two
+            # thirds of the step, where half took a third more points than needed
             if attempt == 3 or step <= STEP_MIN:
                 raise
-            step = max(STEP_MIN, step / 2)
+            step = max(STEP_MIN, step * RETRY_SHARE)
             continue
         wave = spice.read_wrdata(folder / "wave.data", ["p", "n", "i", "vctrl"] + STAGES)
         edges = edge_times(wave["time"], wave["p"], vdd / 2)
@@ -280,7 +283,7 @@ Vss VSS 0 0
 Vctrl vctrl 0 pwl({pwl})
 {band_bits(band)}x1 vctrl band4 band3 band2 band1 band0 p n VDD 0 ring
 {loads()}.ic {initial}
-.option method=trap
+.option method=trap klu
 .tran 1p {windows[-1][1]:.6e} 0 {step} uic
 .control
 run

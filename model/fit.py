@@ -24,17 +24,6 @@ CELLS = spice.CORE_CELLS
 WORKERS = 4
 
 
-# filter values from the netlist
-
-
-# ring: every band over a staircase of control voltages
-
-
-# detector
-
-
-# the fit
-
 def fit(folder, includes, corner, netlist):
     """Measure every block and return the model's parameters."""
     folder = Path(folder)

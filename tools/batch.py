@@ -22,6 +22,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from dawrim import spice
+
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build/batch"
 CONFIG = "signoff/dawrim.toml"
@@ -73,14 +75,9 @@ def runs(name):
     raise SystemExit(f"no set named {name}; the sets are wireloads and crossings")
 
 
-def commit():
-    found = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return found.stdout.strip() or "no commit"
-
-
 def run_one(run, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    tree = commit()
+    tree = spice.commit()
     started = time.time()
     with open(folder.with_suffix(".log"), "w") as log:
         process = subprocess.Popen(run.command(folder), cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
