@@ -30,13 +30,13 @@ this project's own, in `signoff/dawrim.toml`.
 
 | Row | tt | ss | ff | Limit | Run | Source |
 |---|---|---|---|---|---|---|
-| `ring_low`, slowest band at 0.2 V (GHz) | 2.045 | 1.696 | 2.331 | at most 2.4 | C | transistors |
-| `ring_high`, fastest band at 0.5 V (GHz) | 6.064 | 4.901 | 7.145 | at least 4.8 | C | transistors |
+| `ring_low`, slowest band at 0.2 V (GHz) | 2.045 | 1.696 | 2.330 | at most 2.4 | C | transistors |
+| `ring_high`, fastest band at 0.5 V (GHz) | 6.064 | 4.901 | 7.141 | at least 4.8 | C | transistors |
 | `ring_overlap` (%) | 7.26 | 7.22 | 7.05 | at least 3 | C | transistors |
 | `ring_steps`, largest step (%), project | 3.91 | 3.85 | 3.98 | at most 6 | C | transistors |
 | `ring_fine_range`, smallest (%), project | 11.34 | 11.24 | 11.24 | at least 10.5 | C | transistors |
 | `ring_start`, failed starts of 128, project | 0 | 0 | 0 | 0 | C | transistors |
-| `ring_drift` (%), project | +0.0014 | -0.0044 | -0.0032 | within 0.05 | C | transistors |
+| `ring_drift` (%), project | +0.0014 | -0.0044 | -0.0057 | within 0.05 | C | transistors |
 | `ebrm_against_rtl`, cycle errors, project | 0 | 0 | 0 | 0 | C | transistors against RTL |
 | `ebrm_pulse`, narrowest FB pulse (ps), project | 181.1 | 182.4 | 180.3 | at least 120 | C | transistors |
 | `pfd_reset_pulse` (ps), project | 41.0 | 54.7 | 32.6 | 30 to 70 | C | transistors |
@@ -46,7 +46,7 @@ this project's own, in `signoff/dawrim.toml`.
 | `pump_match`, up against down (%), project | 0.51 | 0.97 | 0.51 | within 5 | C | transistors |
 | `pump_tracking`, I_CP R1 at code 8 (%), project | -1.08 | +1.78 | -1.89 | within 5 | C | transistors |
 | `pump_mismatch`, sigma over 32 seeds (%), project | 1.99 | | | at most 3, tt | C | transistors |
-| `preset_taps` (mV), project | -4.07 | +4.35 | -3.99 | within 10 | C | transistors |
+| `preset_taps` (mV), project | -4.07 | +4.34 | -3.99 | within 10 | C | transistors |
 | `preset_leakage` (nA), project | 0.70 | 2.90 | 1.05 | at most 10 | C | transistors |
 | `filter_zero`, against the plan's 189.47 kHz scaled (%), project | -0.0001 | -0.0001 | -0.0002 | within 5 | C | filter netlist, AC |
 | `filter_poles`, against the plan's 7.97 and 27.83 MHz scaled (%), project | 0.0008 | 0.0008 | 0.0008 | within 5 | C | filter netlist, AC |
@@ -59,27 +59,27 @@ this project's own, in `signoff/dawrim.toml`.
 | `fractional_spur` (dBc) | -50.3 | -54.6 | -43.7 | at most -30 | C | model |
 | `model_assertions`, project | 0 | 0 | 0 | 0 | C | model |
 | `model_loop_gain`, largest departure of I_CP R1 K_VCO/N from nominal at LOCKED (%), project | 19.2 | 16.2 | 11.9 | at most 15, not met (pending) | C | model |
-| `model_committed_set`, largest difference from `tests/cases/` (%), project | 2e-7 | 2e-7 | 2e-7 | at most 1 | C | model fit against the committed set |
+| `model_committed_set`, largest difference from `tests/cases/` (%), project | 5e-6 | 4e-7 | 3e-7 | at most 1 | C | model fit against the committed set |
 | `jitter` and `jitter_stretch`, random jitter at 4.8 GHz (ps) | 2.08 | | | at most 5, stretch 4, tt | C | estimate from transistor-level sensitivities and .noise |
 | `logic_bench`, failures | 0 | | | 0 | C | RTL around the model |
 | `logic_reset`, unknown outputs | 0 | | | 0 | C | RTL in Icarus |
 | `logic_loop_gain`, largest departure at LOCKED in the logic bench (%), project | 13.4 | | | at most 15, tt | C | RTL around the model |
-| `lock_typical` and `lock_corners`, frequency error (%) | -0.0561 | -0.0526 | -0.0587 | within 0.1 | C | transistors |
-| `lock_typical_phase` and `lock_corners_phase` (ps) | 11.4 | 10.7 | 11.8 | at most 50 | C | transistors |
-| `model_agreement` (%) | 5.66 | 1.52 | 4.57 | at most 20 | C | model against transistors |
-| `loop_offset_removed`, share of the preset offset removed (%), project | 138.2 | 135.8 | 139.9 | at least 50 | C | transistors |
+| `lock_typical` and `lock_corners`, frequency error (%) | -0.0561 | -0.0526 | -0.0598 | within 0.1 | C | transistors |
+| `lock_typical_phase` and `lock_corners_phase` (ps) | 11.4 | 10.7 | 12.1 | at most 50 | C | transistors |
+| `model_agreement` (%) | 5.66 | 1.52 | 4.36 | at most 20 | C | model against transistors |
+| `loop_offset_removed`, share of the preset offset removed (%), project | 138.2 | 135.8 | 140.7 | at least 50 | C | transistors |
 | `cycles_count`, EBRM cycles against the RTL | 0 | 0 | 0 | 0 | C | transistors against RTL |
 | `cycles_sign` | 1 | 1 | 1 | at least 1 | C | transistors |
 | `power` at 4.8 GHz (mW) | 3.05 | | | at most 32, tt | C | transistors |
-| `settle_frequency`, frequency error (%) | +0.0223 | -0.0300 | +0.0174 | within 0.1 | C | transistors (detector, pump, bias, filter), behavioural ring and dividers |
-| `settle_phase` (ps) | 31.2 | 41.9 | 24.3 | at most 50 | C | same |
+| `settle_frequency`, frequency error (%) | +0.0222 | -0.0300 | +0.0176 | within 0.1 | C | transistors (detector, pump, bias, filter), behavioural ring and dividers |
+| `settle_phase` (ps) | 30.9 | 41.9 | 24.7 | at most 50 | C | same |
 
-Runs: C is the CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 848dff9,
+Runs: C is the CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 0929dc3,
 with an empty HOME and nothing else running), in which every row above is judged at every corner
 it holds. The rows of the specification that are not built yet stand in `signoff/pending` with
 their reasons, as would any figure not met. The ring's tuning curves at tt are
 `doc/plots/ring_tuning.png`, the lock transient at tt is `doc/plots/lock_tt.png` (from the loop
-bench's run at tt in C), and the phase noise by source at 4.8 GHz is `doc/plots/phase_noise.png`.
+bench's run at tt in the CI run of commit 848dff9, whose loop bench inputs C shares), and the phase noise by source at 4.8 GHz is `doc/plots/phase_noise.png`.
 
 ## Blocks
 
@@ -106,15 +106,14 @@ clock-pin loads of their flip-flops, and VCTRL comes through R3 and C3.
 
 ## CI time
 
-The last CI run was `bash .ci/run` on a clean clone of commit 848dff9, with an empty HOME,
-`../shared` beside it and nothing else running, on eight cores: 75.8 minutes (4546 s, 575 CPU
+The last CI run was `bash .ci/run` on a clean clone of commit 0929dc3, with an empty HOME,
+`../shared` beside it and nothing else running, on eight cores: 68.6 minutes (4118 s, 519 CPU
 minutes), exit 0, SIGNOFF OPEN, with every item that failed on the pending list and all three
-planted faults caught. That is 0.8 minutes over the 75 that CI must stay under. Set-up and the
-unit tests took about 2.5 minutes (429 tests in 103 s), the sign-off's spec stage 4262 s and its
-fault stage 129 s. The ring bench at ff ends the spec stage. The benches whose inputs did not change
-took 7 to 12% more CPU than in the run of commit 70dfb10 (71.4 minutes), so the machine ran slower
-that day, and the present design needs a real cut in CPU time, not only a better order, to hold 75
-minutes on such a day (failure notes, CPU time of the transistor loop).
+planted faults caught. Set-up and the unit tests took about 2.5 minutes (429 tests in 91 s), the
+sign-off's spec stage 3864 s and its fault stage 128 s. The ring bench at ff ends the spec stage.
+The run before it, of commit 848dff9, took 75.8 minutes; the KLU solver in the ring, model-fit,
+impulse-sensitivity and EBRM runs and a smaller step cut on an aborted ring run took 56 CPU
+minutes off (failure notes, CPU time of the transistor loop).
 
 The sign-off starts bench runs in the order of the rows they serve, at most one more at a time
 than the machine has cores (`make test`), so the nine runs of the loop, settle and cycles benches
@@ -124,20 +123,20 @@ tools.ci_times build/signoff/dawrim`, generated from that run's folder):
 
 | Bench | tt | ss | ff | CPU (s) |
 |---|---|---|---|---|
-| `settle` | 0.0 to 36.0 | 0.0 to 27.3 | 0.0 to 45.8 | 1931, 1408, 2509 |
-| `cycles` | 0.0 to 20.2 | 0.0 to 18.9 | 0.0 to 27.8 | 1070, 1014, 1519 |
-| `loop` | 0.0 to 35.5 | 0.0 to 35.4 | 0.0 to 50.4 | 2089, 2083, 2985 |
-| `model` | 18.9 to 62.4 | 20.2 to 59.3 | 27.3 to 59.8 | 1709, 1618, 1551 |
-| `ring` | 27.8 to 54.7 | 35.4 to 58.2 | 35.5 to 70.6 | 1538, 1533, 2907 |
-| `pfdcp` | 36.0 to 50.8 | 45.8 to 58.0 | 50.4 to 65.0 | 563, 538, 805 |
-| `logic` | 50.8 to 55.5 |  |  | 237 |
-| `ebrm` | 54.7 to 66.2 | 55.5 to 67.5 | 58.0 to 69.3 | 376, 395, 399 |
-| `digital` | 58.2 to 69.4 | 59.3 to 71.0 | 59.8 to 70.3 | 651, 788, 693 |
-| `pump` | 62.4 to 67.4 | 65.0 to 68.2 | 66.2 to 69.4 | 292, 183, 225 |
-| `filter` | 67.4 to 67.4 | 67.4 to 67.4 | 67.4 to 67.4 | 0, 0, 0 |
-| All runs | | | | 33609 (560 minutes) |
+| `settle` | 0.0 to 36.0 | 0.0 to 26.7 | 0.0 to 38.4 | 1930, 1367, 2078 |
+| `cycles` | 0.0 to 20.9 | 0.0 to 19.0 | 0.0 to 26.3 | 1108, 1002, 1439 |
+| `loop` | 0.0 to 33.1 | 0.0 to 32.1 | 0.0 to 47.0 | 1950, 1884, 2768 |
+| `model` | 19.0 to 57.0 | 20.9 to 54.7 | 26.3 to 54.5 | 1523, 1457, 1299 |
+| `ring` | 26.7 to 49.5 | 32.1 to 52.8 | 33.1 to 60.2 | 1274, 1358, 2127 |
+| `pfdcp` | 36.0 to 48.7 | 38.4 to 50.7 | 47.0 to 59.9 | 507, 502, 732 |
+| `logic` | 48.7 to 52.3 |  |  | 211 |
+| `ebrm` | 49.5 to 59.9 | 50.7 to 60.5 | 52.3 to 61.7 | 349, 342, 345 |
+| `digital` | 52.8 to 62.9 | 54.5 to 64.4 | 54.7 to 63.8 | 647, 729, 656 |
+| `pump` | 57.0 to 61.2 | 59.9 to 62.2 | 59.9 to 62.3 | 278, 173, 215 |
+| `filter` | 60.2 to 60.2 | 60.2 to 60.2 | 60.2 to 60.2 | 0, 0, 0 |
+| All runs | | | | 30253 (504 minutes) |
 
-A machine with two cores would take about 4.7 hours. The CPU time is spent mostly on the
+A machine with two cores would take about 4.2 hours. The CPU time is spent mostly on the
 transistor core (loop and cycles benches), the settling run and the ring's 32 bands, which the
 ring bench sweeps at two control voltages and starts both ways, and the model bench fits at five.
 

@@ -743,8 +743,8 @@ sign-off, used 571 CPU minutes and ended after 85.5 minutes, with other work on 
 bench took 121 CPU minutes over its three corners, the settle bench 107, the ring bench 93, the
 model bench 75 and the cycles bench 66. The nine runs of the loop, settle and cycles benches take
 the first nine slots, and the ring bench at ff, the costliest ring run, started 39 minutes in and
-ended last. Present state: the run of commit 70dfb10, with nothing else on the machine, took
-71.4 minutes and 524 CPU minutes, its spec stage 4065 s (CI time in the README). The ring bench at ff still ends last, alone for its last
+ended last. Present state: the run of commit 0929dc3, with nothing else on the machine, took
+68.6 minutes and 504 CPU minutes of benches, its spec stage 3864 s (CI time in the README). The ring bench at ff still ends last, alone for its last
 minutes, and at ff the model fit's 32 band runs need 2 ps (next entry), so a larger worker pool
 for the ring bench when cores fall idle, and one ring sweep a corner where one bench can print
 both its rows and the model's table, are what would shorten CI further.
@@ -761,6 +761,17 @@ the ring bench runs three workers, and the prescaler margin search takes three r
 had not changed took 7 to 12% more CPU than in the run of commit 70dfb10, and 560 CPU minutes of
 benches are 70 minutes of eight cores before set-up, unit tests and faults. Open: a cut of CPU time,
 for example one sweep of the ring's bands a corner that both the ring rows and the model's table use.
+
+**The ring, model-fit, impulse-sensitivity and EBRM runs used ngspice's default solver.** Their
+decks had no `klu` option, where the core runs had it. The same ring run (band 0 at 0.2 V, tt) took
+7.1 CPU seconds with KLU against 10.3, with the same waveform to every printed digit; the EBRM
+deck over 3 ns took 45.7 against 53.9 s, within 12 nV. At ff every ring run aborted at 2.5 or 3 ps
+within its first half nanosecond and was repeated at half the step, 1.5 ps, while 2 ps runs
+(band 10 at 0.2 V: 1831 points against 2435). Fix (commit 0929dc3): KLU in those four decks (not
+in the pump's, which also serve .noise), and the retry at two thirds of the step. The ring bench
+at ff then took 2127 CPU seconds against 2907 and the model bench 1299 against 1551, the ring's
+figures at ff moved by at most 0.06% (`ring_high` 7.141 against 7.145 GHz), and CI took 68.6
+minutes (CI time in the README).
 
 **The model's ring table at 3 ps moved the logic's choices (reverted).** A ring-table run at a
 3 ps step took 14.9 CPU seconds against 27.4 at 2 ps (band 15 at tt) and read 0.06% lower, and 4
