@@ -194,9 +194,10 @@ def simulate(includes, band, vctrl, folder, vdd, start, stop=None, f_guess=None,
             spice.run(name, deck(includes + cells, band, vctrl, length, step, start, vdd, "wave.data", preset),
                       folder)
         except spice.SimulationError:
-            # the kit's models abort now and then at a large step: at ff every run aborted within
-            # its first half nanosecond at 2.5 and 3 ps and ran at 2 ps, so the retry takes two
-            # thirds of the step, where half took a third more points than needed
+            # the kit's models abort now and then at a large step: at ff nearly every run of the
+            # CI run of commit 848dff9 was repeated at half its first step (2.3 to 3 ps), and band
+            # 10 at 0.2 V aborted within 0.3 ns at 2.5 and 3 ps but ran whole at 2 ps, so the retry
+            # takes two thirds of the step, where half took a third more points
             if attempt == 3 or step <= STEP_MIN:
                 raise
             step = max(STEP_MIN, step * RETRY_SHARE)

@@ -765,9 +765,9 @@ for example one sweep of the ring's bands a corner that both the ring rows and t
 **The ring, model-fit, impulse-sensitivity and EBRM runs used ngspice's default solver.** Their
 decks had no `klu` option, where the core runs had it. The same ring run (band 0 at 0.2 V, tt) took
 7.1 CPU seconds with KLU against 10.3, with the same waveform to every printed digit; the EBRM
-deck over 3 ns took 45.7 against 53.9 s, within 12 nV. At ff every ring run aborted at 2.5 or 3 ps
-within its first half nanosecond and was repeated at half the step, 1.5 ps, while 2 ps runs
-(band 10 at 0.2 V: 1831 points against 2435). Fix (commit 0929dc3): KLU in those four decks (not
+deck over 3 ns took 45.7 against 53.9 s, within 12 nV. At ff nearly every ring run of the CI run
+of commit 848dff9 was repeated at half its first step (2.3 to 3 ps), mostly at 1.5 ps; band 10 at
+0.2 V aborted within 0.3 ns at 2.5 and 3 ps and ran whole at 2 ps (1831 points against 2435 at 1.5). Fix (commit 0929dc3): KLU in those four decks (not
 in the pump's, which also serve .noise), and the retry at two thirds of the step. The ring bench
 at ff then took 2127 CPU seconds against 2907 and the model bench 1299 against 1551, the ring's
 figures at ff moved by at most 0.06% (`ring_high` 7.141 against 7.145 GHz), and CI took 68.6
