@@ -159,7 +159,7 @@ def levels_pwl(initial, changes, vdd, invert=False):
 # At -40 C the operating point fails unless every node has a path to ground, which rshunt
 # gives. 10 GOhm (70 pA a node), as in the detector deck: with 1 TOhm the operating point at ff
 # failed once the detector that loads FB had x1 cells in its reset path.
-OPTIONS = ".option abstol=1e-10 rshunt=1e10 klu method=trap\n"
+OPTIONS = spice.transient_options("abstol=1e-10", "rshunt=1e10") + "\n"
 
 
 def deck(includes, schedule, vdd, period, cycles, data_file):

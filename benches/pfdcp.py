@@ -40,7 +40,7 @@ STEPS = (50e-12, 20e-12, 5e-12, 2e-12)
 # The kit cells' parasitic nodes hold charges near 1e-19 C, which the default chgtol leaves out of
 # the step control; the step then grows until Newton fails at a driver's inner node, so chgtol is
 # lowered to keep them in.
-OPTIONS = ".option rshunt=1e10 abstol=1e-10 klu method=trap chgtol=1e-16\n"
+OPTIONS = spice.transient_options("rshunt=1e10", "abstol=1e-10", "chgtol=1e-16") + "\n"
 
 
 # measurement

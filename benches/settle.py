@@ -209,7 +209,7 @@ Vctrl vctrl 0 {vctrl:.9g}
 .ic v(advance)=0
 .tran {EDGE / 2:.3e} {stop:.6e} 0 {tmax:.3e}
 .control
-option method=trap
+{spice.transient_options(control=True)}
 save v(fb) v(advance)
 run
 wrdata check.dat v(fb) v(advance)
@@ -249,7 +249,7 @@ Vss vss 0 0
 {core['gates']}{behavioural(setup['table'], offset, vdd)}{initial}
 .tran {EDGE / 2:.3e} {stop:.6e} 0 {tmax:.3e}
 .control
-option method=trap klu
+{spice.transient_options(control=True)}
 save {probes}
 run
 wrdata settle.dat {probes}

@@ -176,7 +176,7 @@ Cload clkout vss 50f
 {chr(10).join(initial)}
 .tran {GRID:.4e} {stop:.4e} 0 {tmax:.1e}{' uic' if state is None else ''}
 .control
-option method=trap klu {options}
+{spice.transient_options(options, control=True)}
 {saving}run
 wrdata core.dat {probes}
 {writing}rusage trantime tranpoints

@@ -178,7 +178,7 @@ Vfilter icp 0 {vctrl}
 {ring.band_bits(band)}xlf icp preset vctrl 0 lf
 X1 vctrl band4 band3 band2 band1 band0 p n VDD 0 {' '.join(HELD)} ring_probe
 {ring.loads()}{kicks}.ic {initial}
-.option method=trap klu
+{spice.transient_options()}
 .tran {STEP:.1e} {stop:.6e} 0 {STEP:.1e} uic
 .control
 run

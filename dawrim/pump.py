@@ -19,7 +19,9 @@ TEST_CURRENT = 2e-6
 
 # OSDI devices that carry no current get no gmin at -40 C, and the
 # operating point then fails at random codes. 10 GOhm on every node
-# removes that and moves the figures by picoamps.
+# removes that and moves the figures by picoamps. These decks leave out
+# the transient solver default, because the noise estimate runs .noise
+# through them and KLU breaks .noise on this kit.
 OPTIONS = ".option rshunt=1e10\n"
 
 

@@ -159,7 +159,7 @@ Vfilter icp 0 {vctrl}
 {band_bits(band)}xlf icp preset vctrl 0 lf
 X1 vctrl band4 band3 band2 band1 band0 p n vring 0 ring
 {loads()}.ic {initial}
-.option method=trap klu
+{spice.transient_options()}
 .tran {step * 1e12:.3f}p {stop * 1e9:.4f}n 0 {step * 1e12:.3f}p uic
 .control
 run
@@ -284,7 +284,7 @@ Vss VSS 0 0
 Vctrl vctrl 0 pwl({pwl})
 {band_bits(band)}x1 vctrl band4 band3 band2 band1 band0 p n VDD 0 ring
 {loads()}.ic {initial}
-.option method=trap klu
+{spice.transient_options()}
 .tran 1p {windows[-1][1]:.6e} 0 {step} uic
 .control
 run

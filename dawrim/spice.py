@@ -94,6 +94,18 @@ def bench_folder(name, corner_name, cells):
     return workdir(), includes()
 
 
+# Transient decks step by the trapezoidal rule on the KLU solver. A deck that runs .noise must
+# keep ngspice's default solver, because KLU breaks .noise on this kit.
+SOLVER = ("method=trap", "klu")
+
+
+def transient_options(*extra, control=False):
+    """The option line of a transient deck: the solver default and then the deck's own EXTRA
+    options. With CONTROL it is the option command of a .control block."""
+    words = " ".join([*SOLVER, *(word for word in extra if word)])
+    return f"{'option' if control else '.option'} {words}"
+
+
 def run(name, deck, folder=None):
     """Write DECK as NAME.sp, run it in batch mode and return its log.
 

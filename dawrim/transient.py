@@ -10,7 +10,7 @@ def deck(title, includes, body, stop, vectors, output, step, options="", initial
     # source stepping fails with the default one. A second rshunt on the same .option
     # line did not take effect at ff, so a deck that needs another value passes SHUNT.
     return (f"* {title}\n{includes}"
-            f".option abstol=1e-10 rshunt={shunt} klu method=trap {options}\n"
+            f"{spice.transient_options('abstol=1e-10', f'rshunt={shunt}', options)}\n"
             "Vdd VDD 0 {vdd}\nVss VSS 0 0\n"
             f"{body}{initial}"
             ".control\n"
