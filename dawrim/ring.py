@@ -243,8 +243,9 @@ def measure(includes, band, vctrl, folder, vdd, start="zero", f_guess=None):
     return f, power
 
 
-# The tuning curve bends between 0.2 and 0.5 V, and quadratics through 0.2, 0.35 and 0.5 V alone
-# missed the local gain near the middle by up to 17%.
+# The tuning curve bends between 0.2 and 0.5 V: quadratics through 0.2, 0.35 and 0.5 V alone missed
+# the local gain near the middle by up to 17%, and a spline through these five points follows it
+# within 3.2% from 0.23 to 0.47 V.
 RING_VCTRL = (0.2, 0.3, 0.35, 0.4, 0.5)
 
 # ring staircase (s)

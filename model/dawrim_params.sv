@@ -17,6 +17,7 @@ package dawrim_params;
   int  ring_points;
   real ring_vctrl [MAX_POINTS];
   real ring_table [BANDS][MAX_POINTS];
+  real ring_spline [BANDS][MAX_POINTS][3];
   int  pump_points;
   real pump_vctrl [MAX_POINTS];
   real pump_up [CODES][MAX_POINTS];
@@ -151,40 +152,89 @@ package dawrim_params;
              3 + 4 + 2 + BANDS + 2 * CODES);
     if (ring_points < 3) $fatal(1, "model parameters: the ring needs three control voltages");
     if (pump_points < 2) $fatal(1, "model parameters: the pump needs two control voltages");
+    for (int band = 0; band < BANDS; band++) spline_coefficients(band);
     for (int k = 0; k < NETWORKS; k++) filter_modes(k);
     loaded = 1'b1;
   endfunction
 
   // ring table
-  // Each interval uses the quadratic through its own two points and the next
-  // one (the last interval looks back). Outside the grid the frequency holds
-  // its end value: the ring is measured and specified over that range only,
-  // and a straight extension let a loop lock at VCTRL up to 0.69 V.
-  function automatic real quadratic(real x0, real x1, real x2, real y0, real y1, real y2,
-                                    real x, output real slope);
-    real l0, l1, l2;
-    l0 = (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2));
-    l1 = (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2));
-    l2 = (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1));
-    slope = y0 * (2 * x - x1 - x2) / ((x0 - x1) * (x0 - x2))
-          + y1 * (2 * x - x0 - x2) / ((x1 - x0) * (x1 - x2))
-          + y2 * (2 * x - x0 - x1) / ((x2 - x0) * (x2 - x1));
-    return y0 * l0 + y1 * l1 + y2 * l2;
+  // Each band is a not-a-knot cubic spline through all of its points, the
+  // same curve as scipy's CubicSpline (three points give their parabola).
+  // Outside the grid the frequency holds its end value: the ring is measured
+  // and specified over that range only, and a straight extension let a loop
+  // lock at VCTRL up to 0.69 V.
+  // ring_spline holds, for the piece that starts at each point, the slope
+  // there and the square and cube coefficients in VCTRL from that point.
+  function automatic void spline_coefficients(int band);
+    real h [MAX_POINTS], secant [MAX_POINTS], slope [MAX_POINTS];
+    real lower [MAX_POINTS], diagonal [MAX_POINTS], upper [MAX_POINTS], rhs [MAX_POINTS];
+    real span, weight;
+    int last;
+
+    last = ring_points - 1;
+    for (int i = 0; i < last; i++) begin
+      h[i] = ring_vctrl[i + 1] - ring_vctrl[i];
+      secant[i] = (ring_table[band][i + 1] - ring_table[band][i]) / h[i];
+    end
+
+    // second derivative continuous at inner points
+    for (int i = 1; i < last; i++) begin
+      lower[i] = h[i];
+      diagonal[i] = 2.0 * (h[i - 1] + h[i]);
+      upper[i] = h[i - 1];
+      rhs[i] = 3.0 * (h[i] * secant[i - 1] + h[i - 1] * secant[i]);
+    end
+
+    if (ring_points == 3) begin
+      diagonal[0] = 1.0;
+      upper[0] = 1.0;
+      rhs[0] = 2.0 * secant[0];
+      lower[2] = 1.0;
+      diagonal[2] = 1.0;
+      rhs[2] = 2.0 * secant[1];
+    end else begin
+      // third derivative continuous at the second and the last but one point
+      span = ring_vctrl[2] - ring_vctrl[0];
+      diagonal[0] = h[1];
+      upper[0] = span;
+      rhs[0] = ((h[0] + 2.0 * span) * h[1] * secant[0] + h[0] * h[0] * secant[1]) / span;
+      span = ring_vctrl[last] - ring_vctrl[last - 2];
+      lower[last] = span;
+      diagonal[last] = h[last - 2];
+      rhs[last] = (h[last - 1] * h[last - 1] * secant[last - 2]
+                   + (2.0 * span + h[last - 1]) * h[last - 2] * secant[last - 1]) / span;
+    end
+
+    // Thomas elimination: every pivot stays positive on a rising grid, so
+    // none is needed
+    for (int i = 1; i <= last; i++) begin
+      weight = lower[i] / diagonal[i - 1];
+      diagonal[i] -= weight * upper[i - 1];
+      rhs[i] -= weight * rhs[i - 1];
+    end
+    slope[last] = rhs[last] / diagonal[last];
+    for (int i = last - 1; i >= 0; i--) slope[i] = (rhs[i] - upper[i] * slope[i + 1]) / diagonal[i];
+
+    for (int i = 0; i < last; i++) begin
+      ring_spline[band][i][0] = slope[i];
+      ring_spline[band][i][1] = (3.0 * secant[i] - 2.0 * slope[i] - slope[i + 1]) / h[i];
+      ring_spline[band][i][2] = (slope[i] + slope[i + 1] - 2.0 * secant[i]) / (h[i] * h[i]);
+    end
   endfunction
 
   function automatic real ring_frequency(int band, real vctrl);
-    int last, first;
-    real x, slope;
+    int last, k;
+    real t;
 
     last = ring_points - 1;
-    x = vctrl;
-    if (x < ring_vctrl[0]) x = ring_vctrl[0];
-    if (x > ring_vctrl[last]) x = ring_vctrl[last];
-    first = 0;
-    while (first < last - 2 && x > ring_vctrl[first + 1]) first++;
-    return quadratic(ring_vctrl[first], ring_vctrl[first + 1], ring_vctrl[first + 2],
-                     ring_table[band][first], ring_table[band][first + 1],
-                     ring_table[band][first + 2], x, slope);
+    t = vctrl;
+    if (t < ring_vctrl[0]) t = ring_vctrl[0];
+    if (t > ring_vctrl[last]) t = ring_vctrl[last];
+    k = 0;
+    while (k < last - 1 && t >= ring_vctrl[k + 1]) k++;
+    t -= ring_vctrl[k];
+    return ring_table[band][k]
+         + t * (ring_spline[band][k][0] + t * (ring_spline[band][k][1] + t * ring_spline[band][k][2]));
   endfunction
 
   // ring_slope scales the tuning about the middle preset tap, so that the

@@ -144,9 +144,9 @@ class ModelParameters:
         """Frequency of BAND at VCTRL from the table (no scale or correction), in Hz."""
         return tuning_frequency(self.ring_vctrl, self.ring[band], vctrl)
 
-    def ring_gain(self, band, vctrl, step=1e-4):
-        """Slope of the ring's frequency at VCTRL, in Hz/V."""
-        return (self.ring_frequency(band, vctrl + step) - self.ring_frequency(band, vctrl - step)) / (2 * step)
+    def ring_gain(self, band, vctrl):
+        """Slope of the ring's frequency at VCTRL, in Hz/V, zero outside the grid."""
+        return tuning_slope(self.ring_vctrl, self.ring[band], vctrl)
 
     def rest_voltage(self, band, frequency):
         """Control voltage at which BAND runs at FREQUENCY, by bisection over the grid."""
@@ -180,32 +180,70 @@ class ModelParameters:
 
 
 def tuning_frequency(grid, row, vctrl):
-    """One band's frequency at VCTRL from its ROW on GRID: quadratics through three points, the end
-    values held outside the grid."""
+    """One band's frequency at VCTRL from its ROW on GRID: a not-a-knot cubic spline through every
+    point, the end values held outside the grid."""
     grid = np.asarray(grid, dtype=float)
-    row = np.asarray(row, dtype=float)
-    last = grid.size - 1
-    x = min(max(vctrl, grid[0]), grid[last])
-    first = 0
-    while first < last - 2 and x > grid[first + 1]:
-        first += 1
-    points = slice(first, first + 3)
-    value, _ = _quadratic(grid[points], row[points], x)
+    value, _ = _spline(grid, row, min(max(vctrl, grid[0]), grid[-1]))
     return value
+
+
+def tuning_slope(grid, row, vctrl):
+    """Slope of tuning_frequency at VCTRL in Hz/V, zero outside the grid."""
+    grid = np.asarray(grid, dtype=float)
+    if not grid[0] <= vctrl <= grid[-1]:
+        return 0.0
+    _, slope = _spline(grid, row, vctrl)
+    return slope
+
+
+def _spline_slopes(grid, row):
+    """Slopes at the points of the not-a-knot cubic spline through ROW on GRID.
+
+    Three points give the one parabola through them, as scipy's CubicSpline does.
+    """
+    x = np.asarray(grid, dtype=float)
+    y = np.asarray(row, dtype=float)
+    n = x.size
+    h = np.diff(x)
+    secant = np.diff(y) / h
+    matrix = np.zeros((n, n))
+    rhs = np.zeros(n)
+
+    # second derivative continuous at inner points
+    for i in range(1, n - 1):
+        matrix[i, i - 1:i + 2] = h[i], 2 * (h[i - 1] + h[i]), h[i - 1]
+        rhs[i] = 3 * (h[i] * secant[i - 1] + h[i - 1] * secant[i])
+
+    if n == 3:
+        matrix[0, :2] = 1, 1
+        rhs[0] = 2 * secant[0]
+        matrix[2, 1:] = 1, 1
+        rhs[2] = 2 * secant[1]
+    else:
+        # third derivative continuous at the second and the last but one point
+        span = x[2] - x[0]
+        matrix[0, :2] = h[1], span
+        rhs[0] = ((h[0] + 2 * span) * h[1] * secant[0] + h[0] ** 2 * secant[1]) / span
+        span = x[-1] - x[-3]
+        matrix[-1, -2:] = span, h[-2]
+        rhs[-1] = (h[-1] ** 2 * secant[-2] + (2 * span + h[-1]) * h[-2] * secant[-1]) / span
+    return np.linalg.solve(matrix, rhs)
+
+
+def _spline(grid, row, x):
+    """Value and slope of the spline at X, which must lie within the grid."""
+    row = np.asarray(row, dtype=float)
+    slopes = _spline_slopes(grid, row)
+    k = min(int(np.searchsorted(grid, x, side="right")) - 1, grid.size - 2)
+    h = grid[k + 1] - grid[k]
+    secant = (row[k + 1] - row[k]) / h
+    square = (3 * secant - 2 * slopes[k] - slopes[k + 1]) / h
+    cube = (slopes[k] + slopes[k + 1] - 2 * secant) / h**2
+    t = x - grid[k]
+    return (float(row[k] + t * (slopes[k] + t * (square + t * cube))),
+            float(slopes[k] + t * (2 * square + 3 * t * cube)))
 
 
 def _row(key, index, values):
     values = np.asarray(values, dtype=float)
     return f"{key} {index} {values.size} " + " ".join(f"{v:.9g}" for v in values)
-
-
-def _quadratic(x, y, at):
-    x0, x1, x2 = x
-    y0, y1, y2 = y
-    value = (y0 * (at - x1) * (at - x2) / ((x0 - x1) * (x0 - x2))
-             + y1 * (at - x0) * (at - x2) / ((x1 - x0) * (x1 - x2))
-             + y2 * (at - x0) * (at - x1) / ((x2 - x0) * (x2 - x1)))
-    slope = (y0 * (2 * at - x1 - x2) / ((x0 - x1) * (x0 - x2))
-             + y1 * (2 * at - x0 - x2) / ((x1 - x0) * (x1 - x2))
-             + y2 * (2 * at - x0 - x1) / ((x2 - x0) * (x2 - x1)))
-    return value, slope

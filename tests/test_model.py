@@ -2,12 +2,13 @@ from dataclasses import replace
 
 import numpy as np
 import pytest
+from scipy.interpolate import CubicSpline
 
 from benches import model as model_bench
 from dawrim.measure import MeasureError
 from model import figures, sim
 from model.linear import phase_step
-from model.params import ModelParameters, ParameterError
+from model.params import ModelParameters, ParameterError, tuning_frequency, tuning_slope
 
 F_REF = 250e6
 PERIOD = 1 / F_REF
@@ -27,6 +28,19 @@ def synthetic_parameters():
                            c3=0.3e-12, preset_tap=[0.25, 0.35, 0.45, 0.45],
                            preset_resistance=[1.9e3, 2.6e3, 3.4e3, 3.4e3], ring_vctrl=ring_vctrl,
                            ring=ring, pump_vctrl=pump_vctrl, pump_up=up, pump_dn=down)
+
+
+FIT_GRID = (0.2, 0.3, 0.35, 0.4, 0.5)
+BETWEEN = (0.23, 0.27, 0.32, 0.37, 0.43, 0.47)
+
+
+def spline_parameters(grid=FIT_GRID):
+    """The synthetic set on GRID, each band bending like a logarithm so that no cubic passes
+    through its points."""
+    params = synthetic_parameters()
+    ring_vctrl = np.array(grid)
+    ring = params.ring[:, 1:2] * (1 + 0.4 * np.log(ring_vctrl / 0.35))[None, :]
+    return replace(params, ring_vctrl=ring_vctrl, ring=ring)
 
 
 def modulated_edges(f_out, phase_peak, spur=50e6, stop=400e-9, extra=None):
@@ -184,6 +198,56 @@ def test_ring_table_interpolates_through_its_points():
     assert params.ring_gain(5, 0.55) == 0.0
 
 
+def test_ring_spline_reproduces_a_cubic():
+    # not-a-knot ends leave a cubic through the points unchanged, slope included
+    grid = np.array(FIT_GRID)
+    coefficients = (2.1e9, 4.3e9, -5.5e9, 3.2e9)
+    row = np.polynomial.polynomial.polyval(grid, coefficients)
+    slope = np.polynomial.polynomial.polyder(coefficients)
+    for vctrl in (*BETWEEN, *FIT_GRID):
+        assert tuning_frequency(grid, row, vctrl) == pytest.approx(
+            np.polynomial.polynomial.polyval(vctrl, coefficients), rel=1e-9)
+        assert tuning_slope(grid, row, vctrl) == pytest.approx(
+            np.polynomial.polynomial.polyval(vctrl, slope), rel=1e-9)
+
+    # the ends are held outside the grid
+    for outside, end in ((0.1, 0), (0.15, 0), (0.55, -1), (0.69, -1)):
+        assert tuning_frequency(grid, row, outside) == pytest.approx(row[end], rel=1e-12)
+        assert tuning_slope(grid, row, outside) == 0.0
+
+
+def test_ring_spline_of_three_points_is_their_parabola():
+    grid = np.array([0.2, 0.3, 0.5])
+    coefficients = (3.1e9, 2.2e9, -1.7e9)
+    row = np.polynomial.polynomial.polyval(grid, coefficients)
+    slope = np.polynomial.polynomial.polyder(coefficients)
+    for vctrl in (0.22, 0.29, 0.31, 0.46):
+        assert tuning_frequency(grid, row, vctrl) == pytest.approx(
+            np.polynomial.polynomial.polyval(vctrl, coefficients), rel=1e-9)
+        assert tuning_slope(grid, row, vctrl) == pytest.approx(
+            np.polynomial.polynomial.polyval(vctrl, slope), rel=1e-9)
+
+
+@pytest.mark.parametrize("points", range(3, 9))
+def test_ring_spline_is_scipys_not_a_knot_spline(points):
+    generator = np.random.default_rng(points)
+    grid = np.sort(generator.uniform(0.15, 0.55, points))
+    row = np.sort(generator.uniform(2.0e9, 5.0e9, points))
+    reference = CubicSpline(grid, row, bc_type="not-a-knot")
+    for vctrl in generator.uniform(grid[0], grid[-1], 20):
+        assert tuning_frequency(grid, row, vctrl) == pytest.approx(reference(vctrl), rel=1e-12)
+        assert tuning_slope(grid, row, vctrl) == pytest.approx(reference(vctrl, 1), rel=1e-9,
+                                                               abs=1e-12 * np.ptp(row) / np.ptp(grid))
+
+
+def test_ring_gain_is_the_spline_slope():
+    params = spline_parameters()
+    reference = CubicSpline(params.ring_vctrl, params.ring[9], bc_type="not-a-knot")
+    for vctrl in BETWEEN:
+        assert params.ring_gain(9, vctrl) == pytest.approx(reference(vctrl, 1), rel=1e-9)
+    assert params.ring_gain(9, 0.19) == params.ring_gain(9, 0.51) == 0.0
+
+
 # the model in Verilator
 
 @pytest.fixture(scope="module")
@@ -200,6 +264,22 @@ def test_ring_model_runs_at_its_table(model):
         run = sim.run_loop(path, folder / f"ring_{vctrl}", 16, 8, vctrl, 100e-9, edges=(0, 100e-9))
         measured = (run.edges.size - 1) / (run.edges[-1] - run.edges[0])
         assert measured == pytest.approx(params.ring_frequency(16, vctrl), rel=1e-7)
+
+
+@pytest.mark.parametrize("grid", [(0.2, 0.3, 0.4, 0.5), FIT_GRID,
+                                  (0.2, 0.25, 0.3, 0.33, 0.36, 0.4, 0.45, 0.5)], ids=len)
+def test_ring_model_runs_on_the_spline_between_points(model, grid):
+    _, _, folder = model
+    params = spline_parameters(grid)
+    path = params.write(folder / f"spline_{len(grid)}.txt")
+    for vctrl in BETWEEN:
+        expected = params.ring_frequency(16, vctrl)
+        # far enough from a straight line between the points to tell the curves apart
+        assert abs(expected / np.interp(vctrl, params.ring_vctrl, params.ring[16]) - 1) > 1e-4
+        run = sim.run_loop(path, folder / f"spline_{len(grid)}_{vctrl}", 16, 8, vctrl, 100e-9,
+                           edges=(0, 100e-9))
+        measured = (run.edges.size - 1) / (run.edges[-1] - run.edges[0])
+        assert measured == pytest.approx(expected, rel=1e-7)
 
 
 def test_ring_scale_and_ceiling(model):

@@ -282,7 +282,7 @@ inputs through one.
    between the outer taps. The pump's current at that code and its operating point at the middle
    tap come from the pump bench.
 2. Behavioural ring and dividers. A B-source integrates the band's tuning curve (the model's
-   quadratics, tabulated every 5 mV) into a phase node, counted in output cycles from a ring at the
+   not-a-knot spline, tabulated every 5 mV) into a phase node, counted in output cycles from a ring at the
    target. FB is drawn from that phase in the EBRM's pattern (`model/pulses.py`): each pulse rises
    at its position, two output cycles a clock period, and stays high for one output cycle, with
    20 ps edges. A 20-cycle run with VCTRL held at the middle tap checks the FB edges against the
@@ -421,7 +421,7 @@ because a loop that drifts off keeps LOCKED until the lock sum leaves its span b
 `model/fit.py` measures the blocks at a corner through the sign-off netlist and writes
 `model_parameters.txt` into the run folder. The ring runs every band over a staircase of VCTRL
 (0.2, 0.3, 0.35, 0.4 and 0.5 V) with the ring bench's loads, band inputs and plate presets, and the model
-interpolates each band by quadratics through these points and holds the end values outside them. The pump gives the up and down
+interpolates each band by a not-a-knot cubic spline through these points and holds the end values outside them. The pump gives the up and down
 current of every code at 0.1, 0.2, 0.35, 0.5 and 0.6 V, falling linearly to zero at the rail beyond
 them. The detector bench gives the reset pulse, the bias a Thevenin source for each preset code,
 and the filter values come from the `lf` subcircuit at the corner's spread. The format of the file
