@@ -125,7 +125,7 @@ def loop_gain_error(text):
 def model_failures(folder):
     """Failed checks of every case of the testbench around the model, summed, and the largest
     loop-gain error (%) at any LOCKED of any case."""
-    for _, corner in MODEL_CASES:
+    for _, corner, _ in MODEL_CASES:
         if not (CASES / f"model_{corner}.txt").is_file():
             raise LogicError(f"{CASES / f'model_{corner}.txt'} is missing")
     try:
@@ -133,27 +133,35 @@ def model_failures(folder):
     except sim.ModelError as error:
         raise LogicError(str(error)) from None
 
-    def run(case, corner):
+    def label(case, phase):
+        return case if phase is None else f"{case} at phase {phase}/8"
+
+    def run(case, corner, phase):
         params = CASES / f"model_{corner}.txt"
-        result = subprocess.run([str(binary), f"+params={params}", f"+case={case}"], cwd=folder,
-                                capture_output=True, text=True, timeout=900)
-        log = Path(folder) / f"model_{case}_{corner}.log"
+        command = [str(binary), f"+params={params}", f"+case={case}"]
+        name = f"{case}_{corner}"
+        if phase is not None:
+            command.append(f"+phase={phase}")
+            name += f"_phase{phase}"
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=900)
+        log = Path(folder) / f"model_{name}.log"
         log.write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "$finish" not in result.stdout:
-            raise LogicError(f"case {case} at {corner} did not finish (exit {result.returncode}); log in {log}")
+            raise LogicError(f"case {label(case, phase)} at {corner} did not finish (exit {result.returncode}); "
+                             f"log in {log}")
         return result.stdout
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        outputs = [pool.submit(run, case, corner) for case, corner in MODEL_CASES]
+        outputs = [pool.submit(run, case, corner, phase) for case, corner, phase in MODEL_CASES]
         texts = [output.result() for output in outputs]
 
     total = 0
     checks, worst = 0, 0.0
-    for (case, corner), text in zip(MODEL_CASES, texts):
+    for (case, corner, phase), text in zip(MODEL_CASES, texts):
         failures = value(text, "failures")
         case_checks, error = loop_gain_error(text)
-        print(f"case {case} at {corner}: {failures} failed checks, loop gain within {error:.1f}% of nominal "
-              f"at {case_checks} LOCKED", file=sys.stderr)
+        print(f"case {label(case, phase)} at {corner}: {failures} failed checks, loop gain within {error:.1f}% "
+              f"of nominal at {case_checks} LOCKED", file=sys.stderr)
         total += failures
         checks += case_checks
         worst = max(worst, error)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 from dawrim import noise, spice
 from dawrim.measure import MeasureError
+from dawrim.setting import curve_of, keep_bins
 from dawrim.spice import note
 from model import figures, fit, sim
 from model.params import ModelParameters, ParameterError
@@ -114,16 +115,19 @@ def band_relock(run, parameter_file):
         raise MeasureError(f"no fitted ring table to judge the writes by: {error}") from None
     judged = figures.judged_band_writes(table, run.settings)
     spice.figure("relock_band_writes", len(judged), "{:d}")
-    judged_low, judged_high = figures.judged_window(table)
     if not judged:
-        raise MeasureError(f"no 100 MHz write has a new target that the band in use reaches between "
-                           f"{judged_low:.3f} and {judged_high:.3f} V on the fitted ring table")
+        raise MeasureError("no 100 MHz write has a new target that the band in use reaches "
+                           f"{figures.JUDGED_MARGIN} V inside the logic's keep window on the fitted ring table")
 
     steps = sum(abs(run.settings[k]["r"] - run.settings[k - 1]["r"]) == 1 for k in range(1, len(run.settings)))
-    low, high = figures.keep_window(table)
-    note(f"relock_band_us judged over {len(judged)} of {steps} 100 MHz writes, between {judged_low:.3f} "
-         f"and {judged_high:.3f} V, {figures.JUDGED_LOW} and {figures.JUDGED_HIGH} V at nominal taps "
-         f"(the logic keeps its band from {low:.3f} to {high:.3f} V at these taps):")
+    curve = curve_of(table)
+    bins = keep_bins()[curve]
+    windows = [figures.keep_window(table, band, bins) for band in range(table.ring.shape[0])
+               if any(s["band_before"] == band for s in run.settings)]
+    note(f"relock_band_us judged over {len(judged)} of {steps} 100 MHz writes, {figures.JUDGED_MARGIN} V inside "
+         f"the logic's keep window (curve {curve}, bins {bins[0]} to {bins[1]} of 5 mV, "
+         f"{min(w[0] for w in windows):.3f} to {max(w[0] for w in windows):.3f} V at its low end and "
+         f"{min(w[1] for w in windows):.3f} to {max(w[1] for w in windows):.3f} V at its high end over the bands in use):")
     times = []
     for k in judged:
         setting = run.settings[k]

@@ -164,7 +164,7 @@ def worst_case(errors):
 
 # logic's codes
 
-def logic_codes(includes, folder, vdd, taps):
+def logic_codes(includes, folder, vdd, taps, curve):
     """{R: (band, K_VCO/N, code)} as the logic sets them, from the ring under its loads."""
     cache, lock = {}, threading.Lock()
 
@@ -184,7 +184,7 @@ def logic_codes(includes, folder, vdd, taps):
                 pending = [cache[point] for point in points]
             return [job.result() for job in pending]
 
-        chosen = {r: searches.submit(setting.choose, measure, setting.total_ratio(r), taps) for r in R_WORDS}
+        chosen = {r: searches.submit(setting.choose, measure, setting.total_ratio(r), taps, curve) for r in R_WORDS}
         return {r: job.result() for r, job in chosen.items()}
 
 
@@ -402,7 +402,8 @@ def main():
     cells = spice.bench_cells(folder, ["INVx1"])
 
     taps, _ = pump.preset_taps(includes, folder / "taps", vdd)
-    chosen = logic_codes(includes, spice.spiceinit(folder / "ring"), vdd, taps)
+    curve = setting.corner_curve(spice.corner()["name"])
+    chosen = logic_codes(includes, spice.spiceinit(folder / "ring"), vdd, taps, curve)
     for r, (band, gain, code) in chosen.items():
         spice.figure(f"band_r{abs(r)}", band)
         spice.figure(f"kvco_n_r{abs(r)}_mhz_v", gain / 1e6)

@@ -277,7 +277,8 @@ def choose_setting(inc, folder, corner, netlist):
         return tuning_frequency(ring.RING_VCTRL, row, vctrl)
 
     kvco_over_n = (tuning(taps[2]) - tuning(taps[0])) / setting.TAP_STEP / RATIO
-    trim = setting.trim_code(kvco_over_n, setting.predicted_offset(F_TARGET, tuning(taps[1]), kvco_over_n, RATIO))
+    offset = setting.predicted_offset(F_TARGET, tuning(taps[1]), kvco_over_n, RATIO)
+    trim = setting.trim_code(kvco_over_n, offset, setting.corner_curve(corner["name"]))
     with ThreadPoolExecutor(WORKERS) as pool:
         currents = pool.submit(pump.trim_currents, inc, folder / "pump", vdd, [taps[1]], [trim], 1)
         analog = pool.submit(pump.operating_point, inc, folder / "state", vdd, taps[1], trim)

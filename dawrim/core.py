@@ -90,7 +90,7 @@ def fit_setting(inc, folder, corner, netlist, r=R_WORD):
         ring_vctrl=ring.RING_VCTRL, ring=table, pump_vctrl=pump.PUMP_VCTRL, pump_up=nominal, pump_dn=nominal)
     kvco_over_n = (params.ring_frequency(band, taps[2]) - params.ring_frequency(band, taps[0])) / setting.TAP_STEP / ratio
     offset = setting.predicted_offset(target, params.ring_frequency(band, taps[1]), kvco_over_n, ratio)
-    trim = setting.trim_code(kvco_over_n, offset)
+    trim = setting.trim_code(kvco_over_n, offset, setting.corner_curve(corner["name"]))
     up, down = pump.trim_currents(inc, folder / "pump", vdd, pump.PUMP_VCTRL, [trim], 1)
     params = replace(params, pump_up=np.outer(ratios / ratios[trim], up[0]),
                      pump_dn=np.outer(ratios / ratios[trim], down[0]))

@@ -7,7 +7,7 @@ import numpy as np
 
 from dawrim.measure import MeasureError
 from dawrim.spice import ROOT
-from model.params import BANDS, CODES, F_REF
+from model.params import BANDS, CODES, F_REF, ModelParameters
 
 # pump trim
 # I_1X * 2^((2 code - 15)/15) nearest I_1X * KVN_NOMINAL / (K_VCO/N), where K_VCO/N is the
@@ -18,39 +18,100 @@ TAP_STEP = 0.2
 
 S_WORD = 5
 
-# the logic's tuning-curve shape, by predicted offset from the middle tap in 10 mV steps
+# the logic's tuning-curve shapes, by curve and predicted offset from the middle tap in 5 mV bins
 SHAPE_SOURCE = ROOT / "rtl/pll_shape.sv"
-SHAPE_ENTRY = re.compile(r"^\s*(-?)6'sd(\d+):\s*shape = 9'd(\d+);\s*$")
+SHAPE_BIN = 0.005
+SHAPE_ENTRY = re.compile(r"^\s*\{2'd(\d), (-?)7'sd(\d+)\}:\s*return 9'd(\d+);\s*$")
+SHAPE_LIMIT = re.compile(r"^\s*localparam int LIMIT_(\d) = (\d+);\s*$")
+# the limits compare 4096 times the gain sum with LIMIT times the band sum, the gain entries
+# counting 8 times as many cycles as the band entries and the band entries counting both edges
+LIMIT_SCALE = 4 * 4096
 
 
 def read_shape(path=SHAPE_SOURCE):
-    """The shape table of the logic, bin to ratio, from its case statement."""
-    table = {}
+    """The logic's curves, each a dict of bin to ratio, and the limits between them, from the
+    generated package."""
+    curves, limits = {}, {}
     for line in path.read_text().splitlines():
         found = SHAPE_ENTRY.match(line)
         if found:
-            table[int(found[2]) * (-1 if found[1] else 1)] = int(found[3]) / 256
-    if not table or sorted(table) != list(range(min(table), max(table) + 1)):
-        raise MeasureError(f"{path.name} holds no contiguous shape table")
-    return table
+            curves.setdefault(int(found[1]), {})[int(found[3]) * (-1 if found[2] else 1)] = int(found[4]) / 256
+        found = SHAPE_LIMIT.match(line)
+        if found:
+            limits[int(found[1])] = int(found[2])
+    if not curves or sorted(curves) != list(range(len(curves))) or sorted(limits) != list(range(len(curves) - 1)):
+        raise MeasureError(f"{path.name} holds no curves with their limits")
+    for table in curves.values():
+        if sorted(table) != list(range(min(table), max(table) + 1)) or len(table) != len(curves[0]):
+            raise MeasureError(f"{path.name} holds a curve that is not contiguous")
+    return [curves[k] for k in sorted(curves)], [limits[k] for k in sorted(limits)]
 
 
-def shape_factor(offset, table=None):
-    """The shape at a predicted OFFSET (V) from the middle tap, rounded to a bin as the logic does."""
-    table = read_shape() if table is None else table
-    position = int(np.floor(100 * offset + 0.5))
+def keep_bins(path=SHAPE_SOURCE):
+    """The keep window of each curve, (lowest, highest) in 5 mV bins of the linear prediction, from the
+    generated package's keep_low and keep_high."""
+    bounds, which = {"keep_low": {}, "keep_high": {}}, None
+    for line in path.read_text().splitlines():
+        found = re.match(r"^\s*function automatic logic signed \[6:0\] (keep_low|keep_high)\(", line)
+        if found:
+            which = found[1]
+            continue
+        if "endfunction" in line:
+            which = None
+        found = re.match(r"^\s*2'd(\d):\s*return (-?)7'sd(\d+);\s*$", line)
+        if which and found:
+            bounds[which][int(found[1])] = int(found[3]) * (-1 if found[2] else 1)
+    low, high = bounds["keep_low"], bounds["keep_high"]
+    if not low or sorted(low) != sorted(high) or sorted(low) != list(range(len(low))):
+        raise MeasureError(f"{path.name} holds no keep window for every curve")
+    return [(low[k], high[k]) for k in sorted(low)]
+
+
+def mean_gain(params):
+    """The tables' mean gain as the logic sums it: f_high - f_low over f_middle at the preset
+    taps, each summed over the bands before the division."""
+    low, middle, high = params.preset_tap[:3]
+    rise = sum(params.ring_frequency(b, high) - params.ring_frequency(b, low) for b in range(BANDS))
+    return rise / sum(params.ring_frequency(b, middle) for b in range(BANDS))
+
+
+def curve_of(params, path=SHAPE_SOURCE):
+    """The curve that the logic chooses for a ring whose fitted table is PARAMS."""
+    _, limits = read_shape(path)
+    gain = LIMIT_SCALE * mean_gain(params)
+    return sum(gain >= limit for limit in limits)
+
+
+def corner_curve(name):
+    """The curve the logic chooses at corner NAME, from the committed parameter set of that corner.
+
+    A transistor bench measures only the bands it needs, so it takes the curve of the corner's
+    whole fitted table, which the model bench holds within 1% of the blocks.
+    """
+    path = ROOT / f"tests/cases/model_{name}.txt"
+    if not path.is_file():
+        raise MeasureError(f"no parameter set for corner {name}")
+    return curve_of(ModelParameters.read(path))
+
+
+def shape_factor(offset, curve, tables=None):
+    """The shape of CURVE at a predicted OFFSET (V) from the middle tap, rounded to a bin as the logic
+    does."""
+    tables = read_shape()[0] if tables is None else tables
+    table = tables[curve]
+    position = int(np.floor(offset / SHAPE_BIN + 0.5))
     return table[min(max(position, min(table)), max(table))]
 
 
-def trim_code(kvco_over_n, offset=0.0):
+def trim_code(kvco_over_n, offset, curve):
     """The pump code whose nominal current sets I_CP K_VCO/N nearest to nominal.
 
-    KVCO_OVER_N is the secant between the outer taps, taken times the shape at the control voltage
-    that the secant predicts, OFFSET (V) from the middle tap.
+    KVCO_OVER_N is the secant between the outer taps, taken times the shape of CURVE at the control
+    voltage that the secant predicts, OFFSET (V) from the middle tap.
     """
     if not kvco_over_n > 0:
         raise MeasureError(f"no trim code for a gain of {kvco_over_n:g} Hz/V")
-    local = kvco_over_n * shape_factor(offset)
+    local = kvco_over_n * shape_factor(offset, curve)
     code = np.floor((15 * np.log2(KVN_NOMINAL / local) + 15) / 2 + 0.5)
     return int(np.clip(code, 0, CODES - 1))
 
@@ -102,12 +163,12 @@ def total_ratio(r_word, s_word=S_WORD):
     return 2 * (s_word + abs(r_word)) / s_word
 
 
-def choose(measure, ratio, taps, bands=BANDS, f_ref=F_REF):
+def choose(measure, ratio, taps, curve, bands=BANDS, f_ref=F_REF):
     """Band, K_VCO/N (Hz/V) and pump code that the logic sets for the total ratio RATIO.
 
     MEASURE takes a list of (band, control voltage) pairs and returns their frequencies, NaN for a
     run that failed. The band is searched at the middle preset tap, and its gain is counted between
-    the outer taps of TAPS, as the logic does.
+    the outer taps of TAPS, as the logic does; the trim takes the logic's CURVE.
     """
     target = f_ref * ratio
     scan = search_bands(lambda codes: measure([(code, taps[1]) for code in codes]), target, bands)
@@ -119,4 +180,4 @@ def choose(measure, ratio, taps, bands=BANDS, f_ref=F_REF):
         raise MeasureError(f"band {band} does not rise from the low tap to the high tap")
     kvco_over_n = (high - low) / TAP_STEP / ratio
     offset = predicted_offset(target, scan[band], kvco_over_n, ratio)
-    return band, kvco_over_n, trim_code(kvco_over_n, offset)
+    return band, kvco_over_n, trim_code(kvco_over_n, offset, curve)

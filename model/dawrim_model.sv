@@ -60,32 +60,32 @@ module dawrim_model (
                      / ((time_history[0] - time_history[WINDOW]) * 1e-12);
   end
 
-  // the logic's entries of the band in use, and the shape at the control
-  // voltage they predict, rounded to 10 mV
-  logic [9:0]        table_gain, table_band;
-  logic signed [5:0] shape_bin;
+  // the logic's entries of the band in use, its target over the table's
+  // scale, and the shape of its chosen curve at the control voltage they
+  // predict, rounded to 5 mV
+  logic [9:0]        table_gain;
+  logic [10:0]       table_band;
+  logic [15:0]       scaled_turns;
+  logic signed [6:0] shape_bin;
   logic [8:0]        table_shape;
 
-  assign table_gain = control.tables.gain_table[band];
-  assign table_band = control.tables.band_table[band];
-  assign shape_bin  = predicted_bin(int'(ebrm_s) + 128 - int'(ebrm_r), int'(table_band), int'(table_gain));
+  assign table_gain   = control.tables.gain_table[band];
+  assign table_band   = control.tables.band_table[band];
+  assign scaled_turns = control.scaled_turns;
+  assign shape_bin    = predicted_bin(int'(scaled_turns), int'(table_band), int'(table_gain));
+  assign table_shape  = pll_shape::shape(control.curve, shape_bin);
 
-  function automatic logic signed [5:0] predicted_bin(int turns, int count, int gain);
+  function automatic logic signed [6:0] predicted_bin(int scaled, int edges, int gain);
     real offset;
     int  bin;
 
-    if (gain <= 0) return 6'sd0;
-    offset = real'(1024 * turns - 160 * count) / real'(gain);
+    if (gain <= 0) return 7'sd0;
+    offset = (1024.0 * real'(scaled) - 20480.0 * real'(edges)) / (128.0 * real'(gain));
     bin = $rtoi($floor(offset + 0.5));
-    if (bin < -12) bin = -12;
-    if (bin > 15) bin = 15;
-    return 6'(bin);
+    if (bin < pll_shape::LOW_BIN) bin = pll_shape::LOW_BIN;
+    if (bin > pll_shape::HIGH_BIN) bin = pll_shape::HIGH_BIN;
+    return 7'(bin);
   endfunction
-
-  pll_shape curve (
-    .bin   (shape_bin),
-    .shape (table_shape)
-  );
 
   // checks when LOCKED rises
   // LOCKED is judged when it rises. A loop that drifts away afterwards
@@ -105,7 +105,8 @@ module dawrim_model (
         assert (filled > WINDOW && mean_frequency > 0.999 * target && mean_frequency < 1.001 * target)
           else dawrim_params::failed($sformatf("LOCKED at %.6f GHz against %.6f GHz",
                                                mean_frequency / 1e9, target / 1e9));
-        dawrim_params::check_trim(int'(trim), int'(table_gain), target / dawrim_params::F_REF,
+        dawrim_params::check_trim(int'(trim), int'(table_gain),
+                                  2.0 * real'(scaled_turns) / 256.0 / real'(int'(ebrm_s)),
                                   real'(table_shape) / 256.0);
         dawrim_params::check_loop_gain(int'(band), int'(trim), VCTRL, target / dawrim_params::F_REF);
       end

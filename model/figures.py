@@ -2,21 +2,20 @@
 
 import numpy as np
 
+from dawrim import setting
 from dawrim.measure import MeasureError
 from model.linear import Loop
-from model.params import F_REF
+from model.params import F_REF, ParameterError
 
 SPUR = 50e6
 LOCK_TOLERANCE = 1e-3
 PATTERN = 5
 FULL_RANGE = 24
-# The logic keeps a band from 0.23 to 0.47 V of its preset taps, which divide the supply, and the
-# writes are judged 0.02 V inside that, which allows for its one-count band entry. Both are given
-# at taps of 0.25, 0.35 and 0.45 V and move with the corner's taps.
-KEEP_LOW = 0.23
-KEEP_HIGH = 0.47
-JUDGED_LOW = 0.25
-JUDGED_HIGH = 0.45
+# The logic keeps a band while the secant between its outer taps puts the target within its curve's
+# keep bins, and the writes are judged 0.02 V inside that window on the fitted ring table.
+JUDGED_MARGIN = 0.02
+KEEP_BIN = setting.SHAPE_BIN
+TAP_STEP = setting.TAP_STEP
 
 
 class Unsettled(MeasureError):
@@ -157,7 +156,7 @@ def write_relock(setting, trace, allowed):
     return settled
 
 
-def band_reach(params, band, low=JUDGED_LOW, high=JUDGED_HIGH):
+def band_reach(params, band, low, high):
     """Frequencies (Hz) of BAND at LOW and HIGH on the fitted ring table, which must rise between them."""
     if params is None:
         raise MeasureError("no fitted ring table")
@@ -169,20 +168,33 @@ def band_reach(params, band, low=JUDGED_LOW, high=JUDGED_HIGH):
     return curve[0], curve[-1]
 
 
-def at_taps(params, vctrl):
-    """Control voltage (V) at the corner's preset taps of VCTRL given at taps of 0.25, 0.35 and 0.45 V."""
+def keep_window(params, band, bins=None):
+    """Control voltages (V) between which the logic keeps BAND on the fitted ring table: where the
+    secant between the corner's outer taps puts the target at the keep bins of the logic's curve."""
+    if params is None:
+        raise MeasureError("no fitted ring table")
+    if not 0 <= band < params.ring.shape[0]:
+        raise MeasureError(f"band {band} is not in the fitted ring table")
+    if bins is None:
+        bins = setting.keep_bins()[setting.curve_of(params)]
     low, middle, high = params.preset_tap[:3]
-    return middle + (vctrl - 0.35) * (high - low) / 0.2
+    f_middle = params.ring_frequency(band, middle)
+    secant = (params.ring_frequency(band, high) - params.ring_frequency(band, low)) / TAP_STEP
+    if not secant > 0:
+        raise MeasureError(f"the fitted ring table of band {band} does not rise between the taps")
+    window = []
+    for k in bins:
+        try:
+            window.append(params.rest_voltage(band, f_middle + k * KEEP_BIN * secant))
+        except ParameterError:
+            raise MeasureError(f"band {band} does not reach its keep bin {k} on the fitted ring table") from None
+    return tuple(window)
 
 
-def keep_window(params):
-    """Control voltages (V) between which the logic keeps its band, at the corner's preset taps."""
-    return at_taps(params, KEEP_LOW), at_taps(params, KEEP_HIGH)
-
-
-def judged_window(params):
-    """Control voltages (V) between which a write's target must be reached to be judged."""
-    return at_taps(params, JUDGED_LOW), at_taps(params, JUDGED_HIGH)
+def judged_window(params, band, bins=None):
+    """Control voltages (V) between which a write's target must be reached by BAND to be judged."""
+    low, high = keep_window(params, band, bins)
+    return low + JUDGED_MARGIN, high - JUDGED_MARGIN
 
 
 def judged_band_writes(params, settings):
@@ -194,11 +206,12 @@ def judged_band_writes(params, settings):
     """
     if params is None:
         raise MeasureError("no fitted ring table")
-    low, high = judged_window(params)
+    bins = setting.keep_bins()[setting.curve_of(params)]
     judged = []
     for k in range(1, len(settings)):
         if abs(settings[k]["r"] - settings[k - 1]["r"]) != 1:
             continue
+        low, high = judged_window(params, settings[k]["band_before"], bins)
         slowest, fastest = band_reach(params, settings[k]["band_before"], low, high)
         if slowest <= target_frequency(5, settings[k]["r"]) <= fastest:
             judged.append(k)

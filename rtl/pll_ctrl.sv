@@ -41,7 +41,7 @@ module pll_ctrl #(
   logic [2:0]  error;
   logic [3:0]  state_code;
   logic [13:0] lock_count;
-  logic [9:0]  table_data;
+  logic [10:0] table_data;
 
   pll_regs regs (
     .clk           (clk),
@@ -70,23 +70,20 @@ module pll_ctrl #(
     .table_data    (table_data)
   );
 
-  // CNTCLK count, crossed into REF in gray code
-  logic [COUNT_WIDTH-1:0] gray, count_now;
+  // CNTCLK count, and its rising and falling edges, crossed into REF in gray
+  // code; the longest calibration window (2048 cycles at 450 MHz) holds 7400
+  // edges, well inside the counters' width
+  logic [COUNT_WIDTH-1:0] count_now, edges_now;
 
-  pll_gray_counter #(.WIDTH(COUNT_WIDTH)) counter (
-    .cntclk (cntclk),
+  pll_edges #(.WIDTH(COUNT_WIDTH)) counters (
+    .clk    (clk),
     .rst_n  (rst_n),
-    .gray   (gray)
+    .cntclk (cntclk),
+    .count  (count_now),
+    .edges  (edges_now)
   );
 
-  pll_gray_sync #(.WIDTH(COUNT_WIDTH)) crossing (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .gray  (gray),
-    .count (count_now)
-  );
-
-  // calibration windows
+  // calibration windows, in CNTCLK edges
   logic                   window_enable, window_start, window_done;
   logic [12:0]            window_cycles;
   logic [COUNT_WIDTH-1:0] window_count;
@@ -98,7 +95,7 @@ module pll_ctrl #(
     .start     (window_start),
     .chain     (1'b0),
     .cycles    (window_cycles),
-    .count_now (count_now),
+    .count_now (edges_now),
     // the sequencer waits on done alone
     /* verilator lint_off PINCONNECTEMPTY */
     .running   (),
@@ -108,14 +105,17 @@ module pll_ctrl #(
   );
 
   // band and gain tables
-  logic       band_write, gain_write, scale_start, scale_done;
-  logic [9:0] write_data, band_count, gain;
-  logic [4:0] write_index, read_index, pick_index;
-  logic [11:0] ratio;
+  logic        band_write, gain_write;
+  logic [10:0] write_data, band_count;
+  logic [9:0]  gain;
+  logic [4:0]  write_index, read_index, pick_index;
+  logic [1:0]  curve;
+  logic        ratio_clear;
 
   pll_tables tables (
     .clk         (clk),
     .rst_n       (rst_n),
+    .clear       (ratio_clear),
     .band_write  (band_write),
     .gain_write  (gain_write),
     .write_index (write_index),
@@ -125,16 +125,35 @@ module pll_ctrl #(
     .gain        (gain),
     .probe_index (table_index),
     .probe_data  (table_data),
-    .scale_start (scale_start),
-    .ratio       (ratio),
-    .scale_done  (scale_done)
+    .curve       (curve)
   );
+
+  // The table's scale is the calibrated entry of the band last measured over
+  // its new count (Q2.14). It is applied to the target rather than to each
+  // entry read, which is the same comparison with one product a write.
+  logic        ratio_start, ratio_done;
+  logic [10:0] measured;
+  logic [15:0] ratio;
+  logic [5:0]  turns;
+  logic [15:0] scaled_turns;
+
+  pll_ratio divider (
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .clear       (ratio_clear),
+    .start       (ratio_start),
+    .numerator   (band_count),
+    .denominator (measured),
+    .done        (ratio_done),
+    .ratio       (ratio)
+  );
+
+  assign scaled_turns = 16'((22'(turns) * 22'(ratio) + 22'd32) >> 6);
 
   // band pick and tap
   logic       pick_start, pick_check, pick_busy, pick_done, pick_out_of_reach, pick_keep;
   logic [4:0] pick_band;
   logic [1:0] pick_tap;
-  logic [5:0] turns;
 
   assign read_index = pick_busy ? pick_index : band;
 
@@ -144,7 +163,8 @@ module pll_ctrl #(
     .start        (pick_start),
     .check        (pick_check),
     .present      (band),
-    .turns        (turns),
+    .scaled_turns (scaled_turns),
+    .curve        (curve),
     .read_index   (pick_index),
     .band_count   (band_count),
     .gain         (gain),
@@ -166,24 +186,11 @@ module pll_ctrl #(
     .start        (trim_start),
     .gain         (gain),
     .band_count   (band_count),
-    .turns        (turns),
+    .scaled_turns (scaled_turns),
+    .curve        (curve),
     .done         (trim_done),
     .code         (trim_code),
     .out_of_range (trim_out_of_range)
-  );
-
-  // new-to-old ratio of the present band
-  logic       ratio_start, ratio_done;
-  logic [9:0] measured;
-
-  pll_ratio divider (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .start     (ratio_start),
-    .measured  (measured),
-    .reference (band_count),
-    .done      (ratio_done),
-    .ratio     (ratio)
   );
 
   // EBRM word protocol
@@ -259,11 +266,10 @@ module pll_ctrl #(
     .trim_done         (trim_done),
     .trim_code         (trim_code),
     .trim_out_of_range (trim_out_of_range),
+    .ratio_clear       (ratio_clear),
     .ratio_start       (ratio_start),
     .measured          (measured),
     .ratio_done        (ratio_done),
-    .scale_start       (scale_start),
-    .scale_done        (scale_done),
     .word_request      (word_request),
     .target_s          (target_s),
     .target_r          (target_r),

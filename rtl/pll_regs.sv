@@ -24,7 +24,7 @@ module pll_regs (
   input  logic [4:0]  band,
   input  logic [3:0]  trim,
   input  logic [13:0] count,
-  input  logic [9:0]  table_data
+  input  logic [10:0] table_data
 );
 
   localparam logic [2:0] ADDR_CTRL        = 3'd0;
@@ -92,7 +92,7 @@ module pll_regs (
       ADDR_TRIM:        reg_rdata = {12'b0, trim};
       ADDR_COUNT:       reg_rdata = {2'b0, count};
       ADDR_TABLE_INDEX: reg_rdata = {10'b0, table_index};
-      default:          reg_rdata = {6'b0, table_data};
+      default:          reg_rdata = {5'b0, table_data};
     endcase
   end
 

@@ -35,7 +35,7 @@ module pll_sequencer #(
   output logic        band_write,
   output logic        gain_write,
   output logic [4:0]  write_index,
-  output logic [9:0]  write_data,
+  output logic [10:0] write_data,
   output logic        pick_start,
   output logic        pick_check,
   input  logic        pick_done,
@@ -47,11 +47,10 @@ module pll_sequencer #(
   input  logic        trim_done,
   input  logic [3:0]  trim_code,
   input  logic        trim_out_of_range,
+  output logic        ratio_clear,
   output logic        ratio_start,
-  output logic [9:0]  measured,
+  output logic [10:0] measured,
   input  logic        ratio_done,
-  output logic        scale_start,
-  input  logic        scale_done,
   output logic        word_request,
   output logic [2:0]  target_s,
   output logic [6:0]  target_r,
@@ -119,15 +118,20 @@ module pll_sequencer #(
   assign locked       = state == TRACK && !word_pending;
   assign busy         = state != OFF && (!(state == TRACK || state == HALT) || word_pending);
 
-  function automatic logic [9:0] held(logic [13:0] count);
-    return count > 14'd1023 ? 10'd1023 : count[9:0];
+  // Windows count CNTCLK edges, both rising and falling, so a band entry
+  // carries a half count at no cost in time.
+  function automatic logic [10:0] held(logic [13:0] edges);
+    return edges > 14'd2047 ? 11'd2047 : edges[10:0];
   endfunction
 
-  // gain over the two gain-scan windows, the 0.45 V count less the 0.25 V one
-  logic signed [14:0] rise;
+  // gain over the two gain-scan windows, the 0.45 V count less the 0.25 V
+  // one, rounded to whole counts
+  logic signed [15:0] rise;
+  logic [13:0]        rise_counts;
 
-  assign rise = preset_sel == TAP_HIGH ? 15'(window_count) - 15'(first_count)
-                                       : 15'(first_count) - 15'(window_count);
+  assign rise = preset_sel == TAP_HIGH ? 16'(window_count) - 16'(first_count)
+                                       : 16'(first_count) - 16'(window_count);
+  assign rise_counts = 14'((rise + 16'sd1) >>> 1);
 
   function automatic logic [15:0] preset_wait(logic [1:0] from, logic [1:0] to);
     if (from == to)                           return 16'd0;
@@ -158,9 +162,9 @@ module pll_sequencer #(
       pick_start    <= 1'b0;
       pick_check    <= 1'b0;
       trim_start    <= 1'b0;
+      ratio_clear   <= 1'b0;
       ratio_start   <= 1'b0;
       measured      <= '0;
-      scale_start   <= 1'b0;
       word_request  <= 1'b0;
       target_s      <= 3'd5;
       target_r      <= 7'b1101101;
@@ -180,8 +184,8 @@ module pll_sequencer #(
       pick_start   <= 1'b0;
       pick_check   <= 1'b0;
       trim_start   <= 1'b0;
+      ratio_clear  <= 1'b0;
       ratio_start  <= 1'b0;
-      scale_start  <= 1'b0;
       word_request <= 1'b0;
 
       if (timer != '0) timer <= timer - 1'b1;
@@ -212,6 +216,7 @@ module pll_sequencer #(
         step          <= '0;
         recovering    <= 1'b0;
         scaled        <= 1'b0;
+        ratio_clear   <= 1'b1;
         timer         <= 16'(RAIL_PRESET_CYCLES);
         if (!word_refused) error <= NO_ERROR;
 
@@ -269,7 +274,7 @@ module pll_sequencer #(
               end else begin
                 gain_write  <= 1'b1;
                 write_index <= band;
-                write_data  <= rise < 0 ? 10'd0 : held(14'(rise));
+                write_data  <= rise < 0 ? 11'd0 : {1'b0, rise_counts > 14'd1023 ? 10'd1023 : rise_counts[9:0]};
                 second      <= 1'b0;
                 if (band == 5'd31) begin
                   calibrated <= 1'b1;
@@ -331,8 +336,8 @@ module pll_sequencer #(
             endcase
           end
 
-          // A new band's entry after a rescale is only an estimate: it is
-          // measured at 0.35 V and written before the tap is chosen.
+          // A new band's place after a rescale is only an estimate: it is
+          // measured at 0.35 V and sets the scale before the tap is chosen.
           CONFIRM: begin
             case (step)
               2'd0: begin
@@ -344,16 +349,17 @@ module pll_sequencer #(
               end
               2'd1: begin
                 if (window_done) begin
-                  band_write  <= 1'b1;
-                  write_index <= band;
-                  write_data  <= held(window_count);
+                  measured    <= held(window_count);
+                  ratio_start <= 1'b1;
                   fresh_band  <= band;
                   step        <= 2'd2;
                 end
               end
               2'd2: begin
-                pick_check <= 1'b1;
-                step       <= 2'd3;
+                if (ratio_done) begin
+                  pick_check <= 1'b1;
+                  step       <= 2'd3;
+                end
               end
               default: begin
                 if (pick_done) begin
@@ -446,7 +452,8 @@ module pll_sequencer #(
             end
           end
 
-          // present band at 0.35 V, then every entry scaled by new over old
+          // present band at 0.35 V, whose calibrated entry over the new count
+          // sets the scale
           REOPEN: begin
             if (timer == '0) begin
               state <= REMEASURE;
@@ -468,12 +475,7 @@ module pll_sequencer #(
           end
 
           RESCALE: begin
-            if (step == 2'd0) begin
-              if (ratio_done) begin
-                scale_start <= 1'b1;
-                step        <= 2'd1;
-              end
-            end else if (scale_done) begin
+            if (ratio_done) begin
               state      <= PICK;
               step       <= 2'd0;
               scaled     <= 1'b1;

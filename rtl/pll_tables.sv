@@ -3,40 +3,39 @@
 module pll_tables (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        clear,
   input  logic        band_write,
   input  logic        gain_write,
   input  logic [4:0]  write_index,
-  input  logic [9:0]  write_data,
+  input  logic [10:0] write_data,
   input  logic [4:0]  read_index,
-  output logic [9:0]  band_count,
+  output logic [10:0] band_count,
   output logic [9:0]  gain,
   input  logic [5:0]  probe_index,
-  output logic [9:0]  probe_data,
-  input  logic        scale_start,
-  input  logic [11:0] ratio,
-  output logic        scale_done
+  output logic [10:0] probe_data,
+  output logic [1:0]  curve
 );
 
-  logic [9:0] band_table [32];
-  logic [9:0] gain_table [32];
+  // Entries are written at calibration alone. A remeasure moves the one
+  // scale that the logic applies to its target, never the entries, so no
+  // sequence of rescales can walk the tables.
+  logic [10:0] band_table [32];
+  logic [9:0]  gain_table [32];
 
   assign band_count = band_table[read_index];
   assign gain       = gain_table[read_index];
-  assign probe_data = probe_index[5] ? gain_table[probe_index[4:0]] : band_table[probe_index[4:0]];
+  assign probe_data = probe_index[5] ? {1'b0, gain_table[probe_index[4:0]]} : band_table[probe_index[4:0]];
 
-  // ratio is Q2.10, results rounded and held to the entry width
-  logic [9:0]  entry;
-  logic [11:0] rounded;
-  logic [9:0]  scaled;
+  // The tuning-curve shape is chosen by the tables' mean gain, the gain sum
+  // over four times the band sum, which sets the corners apart where one
+  // shape for all of them missed the slope by 6% at the middle tap.
+  logic [15:0] band_sum;
+  logic [14:0] gain_sum;
+  logic [27:0] gain_scaled;
 
-  assign rounded = 12'((22'(entry) * 22'(ratio) + 22'd512) >> 10);
-  assign scaled  = rounded > 12'd1023 ? 10'd1023 : rounded[9:0];
-
-  // scaling rotates each table once through entry 0, band table first
-  logic [4:0] scale_index;
-  logic       scale_busy, gain_pass;
-
-  assign entry = gain_pass ? gain_table[0] : band_table[0];
+  assign gain_scaled = 28'(gain_sum) * 28'd4096;
+  assign curve       = 2'(gain_scaled >= 28'(band_sum) * 28'(pll_shape::LIMIT_0))
+                     + 2'(gain_scaled >= 28'(band_sum) * 28'(pll_shape::LIMIT_1));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -44,35 +43,19 @@ module pll_tables (
         band_table[i] <= '0;
         gain_table[i] <= '0;
       end
-      scale_busy  <= 1'b0;
-      scale_done  <= 1'b0;
-      scale_index <= '0;
-      gain_pass   <= 1'b0;
+      band_sum <= '0;
+      gain_sum <= '0;
+    end else if (clear) begin
+      band_sum <= '0;
+      gain_sum <= '0;
     end else begin
-      scale_done <= 1'b0;
-      if (scale_start) begin
-        scale_busy  <= 1'b1;
-        scale_index <= '0;
-        gain_pass   <= 1'b0;
-      end else if (scale_busy) begin
-        if (gain_pass) begin
-          for (int i = 0; i < 31; i++) gain_table[i] <= gain_table[i + 1];
-          gain_table[31] <= scaled;
-        end else begin
-          for (int i = 0; i < 31; i++) band_table[i] <= band_table[i + 1];
-          band_table[31] <= scaled;
-        end
-        scale_index <= scale_index + 1'b1;
-        if (scale_index == 5'd31) begin
-          gain_pass <= 1'b1;
-          if (gain_pass) begin
-            scale_busy <= 1'b0;
-            scale_done <= 1'b1;
-          end
-        end
-      end else begin
-        if (band_write) band_table[write_index] <= write_data;
-        if (gain_write) gain_table[write_index] <= write_data;
+      if (band_write) begin
+        band_table[write_index] <= write_data[10:0];
+        band_sum                <= band_sum + 16'(write_data[10:0]);
+      end
+      if (gain_write) begin
+        gain_table[write_index] <= write_data[9:0];
+        gain_sum                <= gain_sum + 15'(write_data[9:0]);
       end
     end
   end

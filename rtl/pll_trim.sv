@@ -4,24 +4,26 @@ module pll_trim #(
   parameter int KVN_NOMINAL = 100,
   parameter int TOLERANCE_PCT = 8
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       start,
-  input  logic [9:0] gain,
-  input  logic [9:0] band_count,
-  input  logic [5:0] turns,
-  output logic       done,
-  output logic [3:0] code,
-  output logic       out_of_range
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic [9:0]  gain,
+  input  logic [10:0] band_count,
+  input  logic [15:0] scaled_turns,
+  input  logic [1:0]  curve,
+  output logic        done,
+  output logic [3:0]  code,
+  output logic        out_of_range
 );
 
   // The pump gives I_1x * 2^((2 code - 15) / 15). Gain is the count step
   // from the 0.25 V tap to the 0.45 V tap over 2048 REF cycles, so the
-  // secant's K_VCO/N is 24.414 * gain / (S+|R|) MHz/V. The ring's local
-  // slope departs from the secant by up to a factor of two inside the keep
-  // window, so the gain is taken times the shape at the predicted control
-  // voltage. Every bound below is a K_VCO/N in units of 1/256 count per turn,
-  // and is compared with 5 * shape * gain.
+  // secant's K_VCO/N is 24.414 * gain / (S+|R|) MHz/V, where S+|R| is taken
+  // over the table's scale (scaled_turns, in 1/256). The ring's local slope
+  // departs from the secant by up to a factor of two inside the keep window,
+  // so the gain is taken times the shape at the predicted control voltage.
+  // Every bound below is a K_VCO/N in units of 1/256 count per turn; bound
+  // times scaled_turns is compared with 1280 * shape * gain.
 
   // 65536 * 2^((14 - 2c) / 15), the inverse pump factor half a code above c
   function automatic int inverse_step(int c);
@@ -58,35 +60,30 @@ module pll_trim #(
     assign bound[c] = 16'(step_bound(c));
   end
 
-  // Predicted offset from the middle tap in 10 mV steps,
-  // rounded: offset / gain with offset = 1024 (S+|R|) - 160 count. The bin
-  // counts the half-bin thresholds (2k + 1) gain that 2 offset reaches, one
-  // a cycle, from k = -12 up.
-  localparam int LOW_BIN = -12;
-  localparam int BIN_STEPS = 27;
+  // Predicted offset from the middle tap in 5 mV bins, rounded: offset /
+  // (128 gain) with offset = 1024 scaled_turns - 20480 edges. The bin counts
+  // the half-bin thresholds (2k + 1) 128 gain that 2 offset reaches, one a
+  // cycle, from the lowest bin up.
+  localparam int BIN_STEPS = pll_shape::HIGH_BIN - pll_shape::LOW_BIN;
 
-  logic signed [20:0] doubled_offset, threshold;
-  logic signed [5:0]  bin;
+  logic signed [29:0] doubled_offset, threshold;
+  logic signed [6:0]  bin;
   logic [8:0]         shape;
-  logic [4:0]         bin_index;
+  logic [5:0]         bin_index;
   logic               binning;
 
-  assign doubled_offset = 21'(turns) * 21'sd2048 - 21'(band_count) * 21'sd320;
-
-  pll_shape curve (
-    .bin   (bin),
-    .shape (shape)
-  );
+  assign doubled_offset = 30'(scaled_turns) * 30'sd2048 - 30'(band_count) * 30'sd40960;
+  assign shape          = pll_shape::shape(curve, bin);
 
   // one threshold a cycle, the code counts those above the gain
-  logic [23:0] scaled_gain, limit, high_limit, low_limit;
+  logic [31:0] scaled_gain, limit, high_limit, low_limit;
   logic [3:0]  index, final_code;
   logic        busy, below;
 
-  assign scaled_gain = 24'(gain) * 24'(shape) * 24'd5;
-  assign limit       = 24'(bound[index]) * 24'(turns);
-  assign high_limit  = 24'(HIGH_BOUND) * 24'(turns);
-  assign low_limit   = 24'(LOW_BOUND) * 24'(turns);
+  assign scaled_gain = 32'(gain) * 32'(shape) * 32'd1280;
+  assign limit       = 32'(bound[index]) * 32'(scaled_turns);
+  assign high_limit  = 32'(HIGH_BOUND) * 32'(scaled_turns);
+  assign low_limit   = 32'(LOW_BOUND) * 32'(scaled_turns);
   assign below       = scaled_gain < limit;
   assign final_code  = code + 4'(below);
 
@@ -106,13 +103,13 @@ module pll_trim #(
       if (start) begin
         binning   <= 1'b1;
         bin_index <= '0;
-        bin       <= 6'(LOW_BIN);
-        threshold <= -21'(gain) * 21'sd23;
+        bin       <= 7'(pll_shape::LOW_BIN);
+        threshold <= 30'(gain) * 30'(256 * pll_shape::LOW_BIN + 128);
       end else if (binning) begin
         if (doubled_offset >= threshold) bin <= bin + 1'b1;
-        threshold <= threshold + 21'(gain) * 21'sd2;
+        threshold <= threshold + 30'(gain) * 30'sd256;
         bin_index <= bin_index + 1'b1;
-        if (bin_index == 5'(BIN_STEPS - 1)) begin
+        if (bin_index == 6'(BIN_STEPS - 1)) begin
           binning <= 1'b0;
           busy    <= 1'b1;
           index   <= '0;

@@ -60,7 +60,14 @@ module dawrim_model_tb;
   end
 
   longint cycle;
-  always @(posedge REF) cycle++;
+  real last_ref_rise, last_cntclk_rise;
+
+  always @(posedge REF) begin
+    cycle++;
+    last_ref_rise = $realtime;
+  end
+
+  always @(posedge dut.CNTCLK) last_cntclk_rise = $realtime;
 
   int failures;
   string scenario;
@@ -81,28 +88,33 @@ module dawrim_model_tb;
   // every calibration and lock window against the CNTCLK edges of the model
   // A window that ends at REF edge E counts the crossed count from edge
   // E - cycles - 4 to E - 4, three cycles of gray crossing behind CNTCLK.
+  // Calibration windows count rising and falling edges, lock windows rising
+  // edges alone.
   localparam longint HISTORY = 8192;
-  longint cntclk_edges;
+  longint cntclk_edges, cntclk_falls;
   longint edge_history [HISTORY];
+  longint both_history [HISTORY];
   int windows_checked;
   real cntclk_lowest, cntclk_highest;
 
   always @(posedge dut.CNTCLK) cntclk_edges++;
+  always @(negedge dut.CNTCLK) cntclk_falls++;
 
   function automatic logic [12:0] slot(longint edge_number);
     return 13'(edge_number % HISTORY);
   endfunction
 
-  task automatic check_window(int span, longint reading, string name);
+  task automatic check_window(int span, longint reading, bit both, string name);
     longint counted;
     real rate;
 
     if (cycle <= longint'(span) + 8) return;
-    counted = edge_history[slot(cycle - 4)] - edge_history[slot(cycle - 4 - longint'(span))];
+    if (both) counted = both_history[slot(cycle - 4)] - both_history[slot(cycle - 4 - longint'(span))];
+    else counted = edge_history[slot(cycle - 4)] - edge_history[slot(cycle - 4 - longint'(span))];
     if (counted - reading > 1 || reading - counted > 1)
-      Steps::fail($sformatf("%0s window of %0d cycles read %0d CNTCLK cycles, the model gave %0d", name,
-                            span, reading, counted));
-    rate = real'(counted) * dawrim_params::F_REF / span;
+      Steps::fail($sformatf("%0s window of %0d cycles read %0d CNTCLK %0s, the model gave %0d", name, span,
+                            reading, both ? "edges" : "cycles", counted));
+    rate = real'(counted) * dawrim_params::F_REF / span / (both ? 2.0 : 1.0);
     if (rate < cntclk_lowest) cntclk_lowest = rate;
     if (rate > cntclk_highest) cntclk_highest = rate;
     windows_checked++;
@@ -110,10 +122,11 @@ module dawrim_model_tb;
 
   always @(posedge REF) begin
     edge_history[slot(cycle)] = cntclk_edges;
+    both_history[slot(cycle)] = cntclk_edges + cntclk_falls;
     if (dut.control.window.done)
-      check_window(int'(dut.control.window.cycles), longint'(dut.control.window.count), "calibration");
+      check_window(int'(dut.control.window.cycles), longint'(dut.control.window.count), 1'b1, "calibration");
     if (dut.control.lock.window.done)
-      check_window(5120, longint'(dut.control.lock.window.count), "lock");
+      check_window(5120, longint'(dut.control.lock.window.count), 1'b0, "lock");
   end
 
   // LOCKED against the frequency of the model
@@ -126,6 +139,7 @@ module dawrim_model_tb;
     cycle = 0;
     failures = 0;
     cntclk_edges = 0;
+    cntclk_falls = 0;
     windows_checked = 0;
     cntclk_lowest = 1e12;
     cntclk_highest = 0.0;
@@ -163,25 +177,73 @@ module dawrim_model_tb;
     if (watch_reopen && state_now() == REOPEN) reopened = 1'b1;
   end
 
-  // band and gain tables as the logic holds them, and its band search
+  // band and gain tables as the logic holds them: band entries in CNTCLK edges over 256 cycles at
+  // 0.35 V, gain entries in whole counts over 2048 cycles from 0.25 to 0.45 V
   int table_band [32], table_gain [32];
 
-  // the logic's tuning-curve shape where the secant puts the target at the middle tap
-  logic [8:0] middle_shape;
+  // S+|R| of R over the logic's present scale, in 1/256, rounded as pll_ctrl does
+  function automatic longint target_scaled(int r);
+    int turns = 5 - r;
+    return (longint'(turns) * longint'(dut.control.ratio) + 64'sd32) >>> 6;
+  endfunction
 
-  pll_shape curve (.bin(6'sd0), .shape(middle_shape));
+  // the target of R against band CODE as pll_pick takes it; the secant puts the control voltage
+  // offset / (25600 gain) from 0.35 V
+  function automatic longint table_offset(int code, int r);
+    return 1024 * target_scaled(r) - 20480 * longint'(table_band[code]);
+  endfunction
 
-  // control voltage at which the logic's own tables put the target of R in band CODE: the band
-  // entry counts 256 cycles at 0.35 V, the gain entry 2048 cycles from 0.25 to 0.45 V
   function automatic real table_voltage(int code, int r);
     if (table_gain[code] <= 0) return 1.0;
-    return 0.35 + real'(1024 * (5 - r) - 160 * table_band[code]) / (100.0 * real'(table_gain[code]));
+    return 0.35 + real'(table_offset(code, r)) / (25600.0 * real'(table_gain[code]));
+  endfunction
+
+  // keep test of pll_pick on the tables, and its window in volts of the secant
+  function automatic bit table_keeps(int code, int r);
+    longint unit, doubled;
+
+    unit = 256 * longint'(table_gain[code]);
+    doubled = 2 * table_offset(code, r);
+    return doubled >= unit * longint'(pll_shape::keep_low(dut.control.curve))
+        && doubled <= unit * longint'(pll_shape::keep_high(dut.control.curve));
+  endfunction
+
+  function automatic real keep_edge(bit high);
+    if (high) return 0.35 + 0.005 * real'(pll_shape::keep_high(dut.control.curve));
+    return 0.35 + 0.005 * real'(pll_shape::keep_low(dut.control.curve));
   endfunction
 
   // the ring's own gain count between the outer taps, as the gain table takes it
   function automatic real gain_count(int code);
     return (dawrim_params::ring_frequency(code, dawrim_params::preset_tap[2])
           - dawrim_params::ring_frequency(code, dawrim_params::preset_tap[0])) * 2048.0 / (16.0 * dawrim_params::F_REF);
+  endfunction
+
+  // the ring's own CNTCLK edges over 256 cycles at the middle tap, as the band table takes them
+  function automatic real band_edges(int code);
+    return 32.0 * dawrim_params::ring_output(code, dawrim_params::preset_tap[1]) / dawrim_params::F_REF;
+  endfunction
+
+  // K_VCO/N as the logic will take it for R in band CODE from the ring's own counts, with the
+  // ring's slope scaled by SLOPE: the curve chosen by the mean gain, the secant's gain and the
+  // shape at the bin of its prediction, all before the entries are rounded
+  function automatic real predicted_kvn(int code, int r, real slope, output int curve);
+    real band_sum, gain_sum, gain;
+    int bin;
+
+    band_sum = 0.0;
+    gain_sum = 0.0;
+    for (int b = 0; b < 32; b++) begin
+      band_sum += band_edges(b);
+      gain_sum += slope * gain_count(b);
+    end
+    curve = int'(4096.0 * gain_sum >= real'(pll_shape::LIMIT_0) * band_sum)
+          + int'(4096.0 * gain_sum >= real'(pll_shape::LIMIT_1) * band_sum);
+    gain = slope * gain_count(code);
+    bin = $rtoi($floor((262144.0 * real'(5 - r) - 20480.0 * band_edges(code)) / (128.0 * gain) + 0.5));
+    if (bin < pll_shape::LOW_BIN) bin = pll_shape::LOW_BIN;
+    if (bin > pll_shape::HIGH_BIN) bin = pll_shape::HIGH_BIN;
+    return 24.414 * gain / real'(5 - r) * real'(pll_shape::shape(2'(curve), 7'(bin))) / 256.0;
   endfunction
 
   // steps of the cases, as class methods so that Verilator builds each once
@@ -355,7 +417,8 @@ module dawrim_model_tb;
         for (int step = -1; step <= 1 && !found; step += 2) begin
           if (r_now + step > -19 || r_now + step < -43) continue;
           kept_at = table_voltage(band_now, r_now + step);
-          if (kept_at >= 0.25 && kept_at <= 0.45) begin
+          if (table_keeps(band_now, r_now + step) && kept_at >= keep_edge(1'b0) + 0.02
+              && kept_at <= keep_edge(1'b1) - 0.02) begin
             band_before = 16'(dut.band);
             reopened = 1'b0;
             watch_reopen = 1'b1;
@@ -555,7 +618,8 @@ module dawrim_model_tb;
       for (int attempt = 0; attempt < 25 && next == 0; attempt++) begin
         read_tables();
         volts = table_voltage(int'(dut.band), r_now + direction);
-        if (r_now + direction <= -19 && r_now + direction >= -43 && volts >= low && volts <= high) begin
+        if (r_now + direction <= -19 && r_now + direction >= -43 && table_keeps(int'(dut.band), r_now + direction)
+            && volts >= low && volts <= high) begin
           next = r_now + direction;
         end else begin
           r_now = r_now - 1 < -42 ? -20 : r_now - 1;
@@ -614,7 +678,8 @@ module dawrim_model_tb;
     endtask
 
     // RECALIBRATE on the last cycle of a band window, a gain window and a remeasure: the tables
-    // afterwards match a clean calibration's within one count
+    // afterwards match a clean calibration's within two edges (one count) of a band entry and two
+    // counts of a gain entry
     static task automatic recalibrate_case();
       int clean_band [32], clean_gain [32];
       string where;
@@ -647,7 +712,7 @@ module dawrim_model_tb;
         wait_status(CALIBRATED, CALIBRATED, 700.0, {where, ", calibration"});
         read_tables();
         for (int i = 0; i < 32; i++) begin
-          if (table_band[i] - clean_band[i] > 1 || clean_band[i] - table_band[i] > 1
+          if (table_band[i] - clean_band[i] > 2 || clean_band[i] - table_band[i] > 2
               || table_gain[i] - clean_gain[i] > 2 || clean_gain[i] - table_gain[i] > 2)
             fail($sformatf("RECALIBRATE on the last cycle of a %0s: entry %0d reads %0d and %0d, clean %0d and %0d",
                            where, i, table_band[i], table_gain[i], clean_band[i], clean_gain[i]));
@@ -684,11 +749,21 @@ module dawrim_model_tb;
       if (settled > 6.0) fail($sformatf("full range on a stale table: within 0.1%% only after %0.2f us", settled));
     endtask
 
-    // pump trim at both ends: the ring's slope set for K_VCO/N of 49 and 203 MHz/V as the
-    // logic takes it, its secant times the shape at the middle tap
+    // K_VCO/N as the logic took it at the band in use: gain entry, shape and scaled target
+    static task automatic show_kvn(string name);
+      $display("%0s: band %0d, curve %0d, gain entry %0d, shape %0d/256, %0.1f MHz/V as the logic takes it, trim %0d",
+               name, dut.band, dut.control.curve, dut.table_gain, dut.table_shape,
+               24.414 * real'(dut.table_gain) * real'(dut.table_shape) / real'(dut.scaled_turns), dut.trim);
+    endtask
+
+    // pump trim at both ends: the ring's slope set for K_VCO/N of 46.6 and 193 MHz/V as the
+    // logic takes it, its secant times the shape of its curve at the predicted control voltage
+    // Both lie at the geometric middle of the span that gives TRIM 15 (43.7 to 49.8 MHz/V) and
+    // TRIM 0 (181.4 to 205.2 MHz/V), because the logic's own entries move its figure by up to 4%
+    // at the low end (a gain entry near 46 counts, and 1.7 bins of shape a band edge).
     static task automatic trim_limits_case();
-      real least, miss, kvn;
-      int r_best, code;
+      real least, miss, low_slope, high_slope;
+      int r_best, code, low_curve, high_curve;
 
       // the word whose target lies nearest the middle tap of a band
       least = 1.0;
@@ -705,22 +780,124 @@ module dawrim_model_tb;
           end
         end
       end
-      kvn = 24.414 * gain_count(code) / real'(5 - r_best) * middle_shape / 256.0;
-      $display("trim limits at R %0d, band %0d, %0.1f MHz/V as the logic takes it", r_best, code, kvn);
 
-      dawrim_params::ring_slope = 49.0 / kvn;
+      // The curve follows the gain table, so the slope is found by a few fixed-point steps.
+      low_slope = 1.0;
+      high_slope = 1.0;
+      repeat (4) begin
+        low_slope *= 46.6 / predicted_kvn(code, r_best, low_slope, low_curve);
+        high_slope *= 193.0 / predicted_kvn(code, r_best, high_slope, high_curve);
+      end
+      $display("trim limits at R %0d, band %0d: ring slope %0.3f on curve %0d and %0.3f on curve %0d", r_best, code,
+               low_slope, low_curve, high_slope, high_curve);
+
+      dawrim_params::ring_slope = low_slope;
       cold_start(r_best, "low gain");
+      show_kvn("low gain");
+      if (int'(dut.control.curve) != low_curve)
+        fail($sformatf("low gain: curve %0d, not %0d", dut.control.curve, low_curve));
       if (dut.trim != 4'd15) fail($sformatf("low gain: trim %0d, not 15", dut.trim));
 
       disturbed = 1'b1;
-      dawrim_params::ring_slope = 203.0 / kvn;
+      dawrim_params::ring_slope = high_slope;
       write_register(CTRL, 16'h0003);
       wait_status(CALIBRATED, 16'h0000, 2.0, "high gain, recalibration");
       wait_status(CALIBRATED, CALIBRATED, 700.0, "high gain, calibration");
       wait_status(LOCKED, LOCKED, LOCK_WAIT_US, "high gain, lock");
       check_locked(r_best, "high gain");
+      show_kvn("high gain");
+      if (int'(dut.control.curve) != high_curve)
+        fail($sformatf("high gain: curve %0d, not %0d", dut.control.curve, high_curve));
       if (dut.trim != 4'd0) fail($sformatf("high gain: trim %0d, not 0", dut.trim));
       dawrim_params::ring_slope = 1.0;
+    endtask
+
+    // every R from -19 to -43 and back, twice, after a cold start whose calibration windows open
+    // at a count phase stepped by +phase=K eighths of a CNTCLK period: every write locks with
+    // ERROR 0, the tables stay within a count of the calibration's (two edges of a band entry),
+    // and the band in use over the scale is within a count of its own 0.35 V edges
+    static task automatic sweep_case();
+      int phase, r, code, band_moved, gain_moved, worst_band, worst_gain, changes, last_band;
+      int start_band [32], start_gain [32];
+      real settled, locked_at, slowest, effective, miss, worst_miss, opened, rise_before, rise_after;
+      string name;
+
+      if (!$value$plusargs("phase=%d", phase)) phase = 0;
+
+      // REF stepped late in the cold preset, where the ring sits near its band 0 count
+      write_register(WORD, word(-19));
+      write_register(CTRL, 16'h0001);
+      repeat (160) @(negedge REF);
+      ref_shift = real'(phase) * 0.5e12 / dawrim_params::ring_output(0, VCTRL);
+      shift_left = 4;
+      wait (dut.control.window.running);
+      opened = last_ref_rise;
+      rise_before = last_cntclk_rise;
+      @(posedge dut.CNTCLK);
+      rise_after = $realtime;
+      $display("sweep: REF stepped %0d/8 of a CNTCLK period, first band window opened %0.3f of a period after a rise",
+               phase, (opened - rise_before) / (rise_after - rise_before));
+      wait_status(CALIBRATED, CALIBRATED, 700.0, "sweep, calibration");
+      wait_status(LOCKED, LOCKED, LOCK_WAIT_US, "sweep, first lock");
+      check_locked(-19, "sweep, first lock");
+      read_tables();
+      foreach (start_band[i]) begin
+        start_band[i] = table_band[i];
+        start_gain[i] = table_gain[i];
+      end
+
+      worst_band = 0;
+      worst_gain = 0;
+      worst_miss = 0.0;
+      slowest = 0.0;
+      changes = 0;
+      last_band = int'(dut.band);
+      /*verilator unroll_disable*/
+      for (int i = 0; i < 98; i++) begin
+        r = i % 49 <= 24 ? -19 - i % 49 : -67 + i % 49;
+        name = $sformatf("sweep write %0d", i);
+        relock(r, LOCK_WAIT_US, name, settled, locked_at);
+        if (!dut.control.locked)
+          $display("%0s: R %0d not locked, ERROR %0d, state %0d, band %0d", name, r, dut.control.error,
+                   dut.control.state_code, dut.band);
+        if (locked_at > slowest) slowest = locked_at;
+        if (int'(dut.band) != last_band) changes++;
+        last_band = int'(dut.band);
+
+        // tables against the calibration
+        read_tables();
+        band_moved = 0;
+        gain_moved = 0;
+        for (int k = 0; k < 32; k++) begin
+          if (table_band[k] - start_band[k] > band_moved || start_band[k] - table_band[k] > band_moved) begin
+            band_moved = table_band[k] > start_band[k] ? table_band[k] - start_band[k]
+                                                       : start_band[k] - table_band[k];
+            code = k;
+          end
+          if (table_gain[k] - start_gain[k] > gain_moved || start_gain[k] - table_gain[k] > gain_moved)
+            gain_moved = table_gain[k] > start_gain[k] ? table_gain[k] - start_gain[k]
+                                                       : start_gain[k] - table_gain[k];
+        end
+        if (band_moved > 2)
+          fail($sformatf("%0s: band entry %0d reads %0d edges, %0d at calibration", name, code, table_band[code],
+                         start_band[code]));
+        if (gain_moved > 1) fail($sformatf("%0s: a gain entry moved %0d counts from calibration", name, gain_moved));
+        if (band_moved > worst_band) worst_band = band_moved;
+        if (gain_moved > worst_gain) worst_gain = gain_moved;
+
+        // the entry of the band in use as the logic compares it, against the ring
+        code = int'(dut.band);
+        effective = real'(table_band[code]) * 256.0 * real'(5 - r) / real'(dut.control.scaled_turns);
+        miss = effective - band_edges(code);
+        if (miss > 2.0 || miss < -2.0)
+          fail($sformatf("%0s: band %0d over the scale holds %0.2f edges, the ring gives %0.2f", name, code,
+                         effective, band_edges(code)));
+        if (miss > worst_miss || -miss > worst_miss) worst_miss = miss < 0.0 ? -miss : miss;
+      end
+      $display("sweep at phase %0d/8: 98 writes, %0d band changes, LOCKED at most %0.1f us after a write", phase,
+               changes, slowest);
+      $display("sweep at phase %0d/8: entries moved %0d edges and %0d counts, band in use %0.2f edges off the ring",
+               phase, worst_band, worst_gain, worst_miss);
     endtask
 
     static task automatic report();
@@ -735,11 +912,14 @@ module dawrim_model_tb;
 
   endclass
 
-  // one case a run, the model's own assertions counted with the failures
+  // one case a run, the model's own assertions counted with the failures; the sweep's 98 writes
+  // take about 10.5 ms
   initial begin
     real limit_us;
+    string name;
 
-    if (!$value$plusargs("limit=%f", limit_us)) limit_us = 5000.0;
+    if (!$value$plusargs("limit=%f", limit_us))
+      limit_us = $value$plusargs("case=%s", name) && name == "sweep" ? 13000.0 : 5000.0;
     #(limit_us * US);
     Steps::fail($sformatf("case still running after %0.0f us", limit_us));
     Steps::report();
@@ -766,6 +946,7 @@ module dawrim_model_tb;
       "hold": Steps::hold_case();
       "keep": Steps::keep_case();
       "recalibrate": Steps::recalibrate_case();
+      "sweep": Steps::sweep_case();
       default: $fatal(1, "dawrim_model_tb: no case %0s", scenario);
     endcase
     Steps::report();

@@ -57,7 +57,7 @@ module pll_ctrl_tb;
   real control = 0.35;
 
   // tilt moves the fast bands against the slow ones, as a drift that a
-  // rescale by one band's ratio cannot follow
+  // scale from one band's ratio cannot follow
   function automatic real centre(int code);
     return slowest * supply * (1.0 + tilt * (16 - code) / 16.0) * 1.052 ** (31 - code);
   endfunction
@@ -251,7 +251,7 @@ module pll_ctrl_tb;
 
   always @(negedge clk) begin
     if (rst_n === 1'b1 && (^{reg_rdata, bias_en, preset_en, preset_sel, pfd_rst_n, cnt_rst_n, band, trim, ebrm_s,
-                              ebrm_r, ebrm_load, ebrm_rst_n, dut.count_now}) === 1'bx)
+                              ebrm_r, ebrm_load, ebrm_rst_n, dut.count_now, dut.edges_now}) === 1'bx)
       fail("unknown output");
   end
 
@@ -306,37 +306,29 @@ module pll_ctrl_tb;
              r, band, trim, kvn, product, closing_tap, volts);
   endtask
 
-  // the logic's own view of the present band: the control voltage its
-  // entries predict, and the trim code its gain entry asks for
-  function automatic real table_volts(int code, int r);
-    int n = 5 - r;
-    return 0.35 + (1024.0 * n - 160.0 * dut.tables.band_table[code]) / (100.0 * dut.tables.gain_table[code]);
+  // the logic's own view of the present band: S+|R| over its scale (in
+  // 1/256), the control voltage that its entries predict, and the trim
+  // code that its gain entry asks for
+  function automatic int table_turns(int r);
+    return ((5 - r) * int'(dut.ratio) + 32) / 64;
   endfunction
 
-  // tuning-curve shape at the predicted voltage, from the shape table read
-  // out at time zero
-  real shape_by_bin [-12:15];
-  logic signed [5:0] probe_bin = '0;
-  logic [8:0] probe_shape;
+  function automatic real table_volts(int code, int r);
+    return 0.35 + (0.04 * table_turns(r) - 0.8 * dut.tables.band_table[code]) / dut.tables.gain_table[code];
+  endfunction
 
-  pll_shape curve (.bin(probe_bin), .shape(probe_shape));
-
-  initial
-    for (int b = -12; b <= 15; b++) begin
-      probe_bin = 6'(b);
-      #1;
-      shape_by_bin[b] = probe_shape / 256.0;
-    end
-
+  // the chosen curve's shape at the predicted voltage, in 5 mV bins
   function automatic real table_shape(int code, int r);
     int bin;
     if (dut.tables.gain_table[code] == 0) return 1.0;
-    bin = $rtoi($floor((1024.0 * (5 - r) - 160.0 * dut.tables.band_table[code]) / dut.tables.gain_table[code] + 0.5));
-    return shape_by_bin[bin < -12 ? -12 : bin > 15 ? 15 : bin];
+    bin = $rtoi($floor((8.0 * table_turns(r) - 160.0 * dut.tables.band_table[code]) / dut.tables.gain_table[code]
+                       + 0.5));
+    bin = bin < pll_shape::LOW_BIN ? pll_shape::LOW_BIN : bin > pll_shape::HIGH_BIN ? pll_shape::HIGH_BIN : bin;
+    return pll_shape::shape(dut.curve, 7'(bin)) / 256.0;
   endfunction
 
   function automatic int table_trim(int code, int r);
-    real kvn = 24.414 * dut.tables.gain_table[code] / (5 - r) * table_shape(code, r);
+    real kvn = 24.414 * 256.0 * dut.tables.gain_table[code] / table_turns(r) * table_shape(code, r);
     real error, least = 1e9;
     int best = 0;
     for (int c = 0; c < 16; c++) begin
@@ -350,24 +342,50 @@ module pll_ctrl_tb;
     return best;
   endfunction
 
-  // a neighbouring word that the present band keeps, 0.02 V inside its
+  // the present curve's keep window, 0.02 V inside its bounds
+  function automatic bit well_kept(real volts);
+    return volts >= 0.35 + 0.005 * pll_shape::keep_low(dut.curve) + 0.02
+        && volts <= 0.35 + 0.005 * pll_shape::keep_high(dut.curve) - 0.02;
+  endfunction
+
+  // a neighbouring word that the present band keeps well inside its
   // window; one whose trim moves if there is one
   function automatic int kept_word(int from);
     int found = 0;
-    real volts;
     for (int r = from + 1; r >= from - 1; r -= 2) begin
       if (r > -19 || r < -43) continue;
-      volts = table_volts(band, r);
-      if (volts >= 0.25 && volts <= 0.45 && (found == 0 || table_trim(band, r) != trim)) found = r;
+      if (well_kept(table_volts(band, r)) && (found == 0 || table_trim(band, r) != trim)) found = r;
     end
     return found;
   endfunction
 
+  // a band measured at 0.35 V against the ring, and the scale that its
+  // calibrated entry over the new count gives
+  function automatic int edges_of(int code);
+    return int'($floor(32.0 * centre(code) / F_REF));
+  endfunction
+
+  task automatic check_measured(string name);
+    int measured = dut.sequencer.measured;
+    int expected_ratio = (dut.tables.band_table[band] * 16384 + measured / 2) / measured;
+    if (dut.sequencer.fresh_band != band || measured < edges_of(band) - 1 || measured > edges_of(band) + 1)
+      fail($sformatf("%s: new band %0d measured %0d edges for %0.1f MHz, band %0d last measured", name, band,
+                     measured, centre(band) / 1e6, dut.sequencer.fresh_band));
+    if (dut.ratio != 16'(expected_ratio))
+      fail($sformatf("%s: scale %0d, %0d from entry %0d over %0d edges", name, dut.ratio, expected_ratio,
+                     dut.tables.band_table[band], measured));
+  endtask
+
   // tables of a clean calibration, read through the register port
   int clean_band [32], clean_gain [32];
+  int clean_band_sum = 0, clean_gain_sum = 0;
+  logic [1:0] clean_curve;
 
+  // The last entry is written a cycle after the sequencer moves on, so
+  // the comparison waits for it.
   task automatic compare_tables(int bands, int gains, string name);
-    int bad = 0;
+    int bad = 0, band_sum = 0, gain_sum = 0;
+    @(negedge clk);
     for (int i = 0; i < bands; i++)
       if (dut.tables.band_table[i] < clean_band[i] - 1 || dut.tables.band_table[i] > clean_band[i] + 1) begin
         fail($sformatf("%s: band entry %0d reads %0d, %0d clean", name, i, dut.tables.band_table[i], clean_band[i]));
@@ -378,6 +396,17 @@ module pll_ctrl_tb;
         fail($sformatf("%s: gain entry %0d reads %0d, %0d clean", name, i, dut.tables.gain_table[i], clean_gain[i]));
         bad++;
       end
+    if (bands == 32 && gains == 32) begin
+      for (int i = 0; i < 32; i++) begin
+        band_sum += dut.tables.band_table[i];
+        gain_sum += dut.tables.gain_table[i];
+      end
+      if (int'(dut.tables.band_sum) != band_sum || int'(dut.tables.gain_sum) != gain_sum || dut.curve != clean_curve) begin
+        fail($sformatf("%s: sums %0d and %0d of entries that sum to %0d and %0d, curve %0d, %0d clean", name,
+                       dut.tables.band_sum, dut.tables.gain_sum, band_sum, gain_sum, dut.curve, clean_curve));
+        bad++;
+      end
+    end
     if (bad == 0) $display("%s: %0d band and %0d gain entries as in a clean calibration", name, bands, gains);
   endtask
 
@@ -431,8 +460,8 @@ module pll_ctrl_tb;
       fail("cold start outputs");
     expect_status(BUSY | CALIBRATED | LOCKED, BUSY, "calibrating");
     repeat (25000) @(negedge clk);
-    write(WORD, word(-25));
-    write(WORD, word(-26));
+    write(WORD, word(-30));
+    write(WORD, word(-31));
     expect_status(BUSY | ERROR, BUSY, "words during calibration");
     wait_status(CALIBRATED, CALIBRATED, 1000.0, "calibration");
     took = cycle - start;
@@ -441,7 +470,7 @@ module pll_ctrl_tb;
     wait_status(LOCKED | BUSY, LOCKED, LOCK_US, "first lock");
     $display("lock %0.1f us after closing the loop", (cycle - closed_at) / 250.0);
     expect_status(ERROR | CALIBRATED, CALIBRATED, "locked after calibration");
-    check_setting(-26, 0.0, 1'b0, "cold start");
+    check_setting(-31, 0.0, 1'b0, "cold start");
 
     // tables against the ring, kept as a clean calibration's
     for (int i = 0; i < 64; i++) begin
@@ -449,19 +478,27 @@ module pll_ctrl_tb;
       read(TABLE_DATA, data);
       if (i < 32) begin
         clean_band[i] = data;
-        if (data < int'($floor(16.0 * centre(i) / F_REF)) - 1 || data > int'($floor(16.0 * centre(i) / F_REF)) + 1)
+        clean_band_sum += data;
+        if (data < edges_of(i) - 1 || data > edges_of(i) + 1)
           fail($sformatf("band table %0d reads %0d for %0.1f MHz", i, data, centre(i) / 1e6));
       end else begin
         clean_gain[i - 32] = data;
+        clean_gain_sum += data;
         if (data < int'(25.6 * slope * centre(i - 32) / F_REF) - 2
             || data > int'(25.6 * slope * centre(i - 32) / F_REF) + 2)
           fail($sformatf("gain table %0d reads %0d", i - 32, data));
       end
     end
 
+    // curve of the tables' mean gain
+    clean_curve = 2'(int'(4096 * longint'(clean_gain_sum) >= longint'(pll_shape::LIMIT_0) * clean_band_sum)
+                     + int'(4096 * longint'(clean_gain_sum) >= longint'(pll_shape::LIMIT_1) * clean_band_sum));
+    $display("mean gain %0.5f: curve %0d", clean_gain_sum / (4.0 * clean_band_sum), dut.curve);
+    if (dut.curve != clean_curve) fail($sformatf("curve %0d, %0d for the tables", dut.curve, clean_curve));
+
     // A word that the present band keeps: the word and the trim for its N,
     // the loop closed throughout, lock cleared and counted again
-    r_now = kept_word(-26);
+    r_now = kept_word(-31);
     if (r_now == 0) fail("no word that the present band keeps");
     loop_opened = 1'b0;
     old_band = band;
@@ -508,7 +545,7 @@ module pll_ctrl_tb;
     check_setting(-19, 0.0, 1'b0, "after RECALIBRATE");
 
     // a word across the range: present band measured, loop reopened, the new
-    // band measured before the tap preset
+    // band measured for the scale before the tap preset
     loop_opened = 1'b0;
     write(WORD, word(-30));
     start = cycle;
@@ -517,9 +554,7 @@ module pll_ctrl_tb;
              (cycle - start) / 250.0);
     if (!loop_opened) fail("loop not reopened for a band change");
     if (closed_at - start > 1100) fail("loop closed over 4.4 us after the write");
-    if (dut.tables.band_table[band] < int'($floor(16.0 * centre(band) / F_REF))
-        || dut.tables.band_table[band] > int'($floor(16.0 * centre(band) / F_REF)) + 1)
-      fail($sformatf("new band %0d entry %0d, not measured", band, dut.tables.band_table[band]));
+    check_measured("across the range");
     check_setting(-30, 0.0, 1'b0, "across the range");
 
     // refused words leave everything in place
@@ -559,7 +594,8 @@ module pll_ctrl_tb;
     check_setting(-26, 0.0, 1'b0, "two words back to back");
     if (dut.word_pending) fail("a word left pending");
 
-    // supply drop: lock lost, present band measured, the table scaled
+    // supply drop: lock lost, present band measured, the target scaled and
+    // the entries left as calibrated
     loop_opened = 1'b0;
     for (int i = 0; i < 32; i++) table_band[i] = dut.tables.band_table[i];
     supply = 0.90;
@@ -570,12 +606,14 @@ module pll_ctrl_tb;
     if (!loop_opened) fail("recovery did not reopen the loop");
     check_setting(-26, 0.015, 1'b0, "recovery");
     for (int i = 0; i < 32; i++)
-      if (i != band && (dut.tables.band_table[i] < int'(table_band[i] * 0.9) - 2
-                        || dut.tables.band_table[i] > int'(table_band[i] * 0.9) + 2))
-        fail($sformatf("band %0d not scaled: %0d from %0d", i, dut.tables.band_table[i], table_band[i]));
+      if (dut.tables.band_table[i] != table_band[i])
+        fail($sformatf("band %0d entry moved: %0d from %0d", i, dut.tables.band_table[i], table_band[i]));
+    if (dut.ratio < 16'(int'(16384 / 0.9 * 0.995)) || dut.ratio > 16'(int'(16384 / 0.9 * 1.005)))
+      fail($sformatf("scale %0.4f after a 10%% supply drop", dut.ratio / 16384.0));
 
     // a band change after a small supply move and a tilt, which the loop
-    // follows: the new band's entry is measured, not the rescaled estimate
+    // follows: the new band is measured and sets the scale, not the
+    // present band's
     tilt = 0.03;
     reachable = 1'b0;
     for (int i = 0; i < 4 && !reachable; i++) begin
@@ -592,10 +630,7 @@ module pll_ctrl_tb;
     wait_status(LOCKED | BUSY | ERROR, LOCKED, LOCK_US, "lock after the stale-table word");
     if (!loop_opened) fail("band-changing word did not reopen the loop");
     check_setting(-40, 0.015, 1'b0, "band change on a stale table");
-    if (dut.tables.band_table[band] < int'($floor(16.0 * centre(band) / F_REF))
-        || dut.tables.band_table[band] > int'($floor(16.0 * centre(band) / F_REF)) + 1)
-      fail($sformatf("new band %0d entry %0d for %0.1f MHz, not measured", band, dut.tables.band_table[band],
-                     centre(band) / 1e6));
+    check_measured("band change on a stale table");
     tilt = 0.0;
     supply = 0.90;
     write(WORD, word(-26));
@@ -609,7 +644,7 @@ module pll_ctrl_tb;
       follows = 0.35 + (target(ebrm_r) / (centre(band) * factor) - 1.0) / slope;
       for (int r = -25; r >= -27; r -= 2) begin
         volts = 0.35 + (target(7'(r)) / (centre(band) * factor) - 1.0) / slope;
-        if (table_volts(band, r) >= 0.25 && table_volts(band, r) <= 0.45 && (volts < 0.19 || volts > 0.51)
+        if (well_kept(table_volts(band, r)) && (volts < 0.19 || volts > 0.51)
             && follows > 0.21 && follows < 0.49)
           r_next = r;
       end

@@ -102,7 +102,7 @@ def test_trim_code_is_the_nearest_for_the_gain_entry(results):
     for turns, gain, accepted in rows:
         kvn = table_kvn(gain, turns)
         # the model's check is given the shaped K_VCO/N, so the secant is taken at the middle tap
-        nearest = trim_code(kvn / shape_factor(0.0))
+        nearest = trim_code(kvn / shape_factor(0.0, 1), 0.0, 1)
         half = position(kvn) % 1
         if abs(half - 0.5) <= TIE:
             ties += 1

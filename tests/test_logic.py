@@ -69,6 +69,19 @@ def test_binary_crossing_caught(tmp_path):
     assert "FAIL" in out and "PASS" not in out
 
 
+def test_edge_count_holds_across_wraps(tmp_path):
+    out = run(tmp_path, "pll_edges_tb")
+    assert "pll_edges_tb: PASS" in out, out
+    assert len(re.findall(r"every reading within the edges counted, over [1-9]\d* wraps", out)) == 5
+
+
+def test_edge_count_of_rising_edges_alone_caught(tmp_path):
+    replace = patched(tmp_path, "pll_edges.sv", "  assign edges = count + count_falling;",
+                      "  assign edges = count + count;", "falling edges left out of the edge count")
+    out = run(tmp_path, "pll_edges_tb", replace)
+    assert "FAIL" in out and "PASS" not in out
+
+
 def test_extra_crossing_stage_caught(tmp_path):
     replace = patched(tmp_path, "pll_gray_sync.sv",
                       ["logic [WIDTH-1:0] gray_meta, gray_stable, binary;",
@@ -141,11 +154,14 @@ def test_trim(tmp_path, nominal):
 
 
 TRIM_FAULTS = [
-    ("assign limit       = 24'(bound[index]) * 24'(turns);", "assign limit       = 24'(bound[index]) * 24'd36;"),
+    ("assign limit       = 32'(bound[index]) * 32'(scaled_turns);", "assign limit       = 32'(bound[index]) * 32'd9216;"),
+    ("assign limit       = 32'(bound[index]) * 32'(scaled_turns);",
+     "assign limit       = 32'(bound[index]) * 32'({scaled_turns[15:8], 8'd0});"),
     ("assign below       = scaled_gain < limit;", "assign below       = scaled_gain > limit;"),
     ("  localparam int LOW_BOUND  = (KVN_NOMINAL * (100 - TOLERANCE_PCT) * 4096 + 7812) / 15625;",
      "  localparam int LOW_BOUND  = (KVN_NOMINAL * (100 - TOLERANCE_PCT) * 2048 + 7812) / 15625;"),
-    ("assign scaled_gain = 24'(gain) * 24'(shape) * 24'd5;", "assign scaled_gain = 24'(gain) * 24'd1280;"),
+    ("assign scaled_gain = 32'(gain) * 32'(shape) * 32'd1280;", "assign scaled_gain = 32'(gain) * 32'd327680;"),
+    ("assign shape          = pll_shape::shape(curve, bin);", "assign shape          = pll_shape::shape(2'd1, bin);"),
     ("if (doubled_offset >= threshold) bin <= bin + 1'b1;", "if (doubled_offset <= threshold) bin <= bin + 1'b1;"),
 ]
 
@@ -164,25 +180,74 @@ def test_band_pick(tmp_path):
 
 
 @pytest.mark.parametrize("old, new", [
-    ("15'(turns) * 15'sd32", "15'(turns) * 15'sd16"),
+    ("25'(scaled_turns) * 25'sd64", "25'(scaled_turns) * 25'sd32"),
     ("if (index == '0 || miss < best_miss) begin", "if (index == '0 || miss > best_miss) begin"),
-    ("20'(band_count) * 20'sd160", "20'(band_count) * 20'sd80"),
-    ("keep         <= scaled_offset >= -$signed(21'(gain) * 21'd21)",
-     "keep         <= scaled_offset >= -$signed(21'(gain) * 21'd22)"),
-    ("&& offset <= $signed(20'(gain) * 20'd13);", "&& offset <= $signed(20'(gain) * 20'd12);"),
-    ("offset < -$signed(20'(gain) * 20'd12);", "offset < -$signed(20'(gain) * 20'd15);"),
+    ("29'(band_count) * 29'sd20480", "29'(band_count) * 29'sd10240"),
+    ("29'(scaled_turns) * 29'sd1024", "29'({scaled_turns[15:8], 8'd0}) * 29'sd1024"),
+    ("keep         <= doubled_offset >= unit * 29'(pll_shape::keep_low(curve))",
+     "keep         <= doubled_offset >= unit * 29'(pll_shape::keep_low(curve) - 7'sd1)"),
+    ("&& doubled_offset <= unit * 29'(pll_shape::keep_high(curve));",
+     "&& doubled_offset <= unit * 29'(pll_shape::keep_high(curve) - 7'sd1);"),
+    ("unit * 29'(pll_shape::keep_low(curve))", "unit * 29'(pll_shape::keep_low(2'd1))"),
+    ("offset < -(unit * 29'sd12);", "offset < -(unit * 29'sd15);"),
 ])
 def test_band_pick_faults_caught(tmp_path, old, new):
     out = run(tmp_path, "pll_pick_tb", patched(tmp_path, "pll_pick.sv", old, new, "search or keep arithmetic"))
     assert "FAIL" in out and "PASS" not in out
 
 
+# Each bound met exactly from inside and missed by 1/256 of a turn from outside, at 383 edges and a
+# gain of 120: keep windows of curves 0, 1 and 2 from 0.255, 0.26 and 0.27 V to 0.5, 0.48 and 0.455 V,
+# reach 0.23 to 0.5 V, taps switched at 0.3 and 0.4 V.
+KEEP_EDGES = [
+    ("0.2550", "keep low, inside", 0, 1, 1, 0), ("0.2547", "keep low, outside", 0, 0, 1, 0),
+    ("0.5000", "keep high, inside", 0, 1, 1, 2), ("0.5003", "keep high, outside", 0, 0, 0, 2),
+    ("0.2600", "keep low, inside", 1, 1, 1, 0), ("0.2597", "keep low, outside", 1, 0, 1, 0),
+    ("0.4800", "keep high, inside", 1, 1, 1, 2), ("0.4803", "keep high, outside", 1, 0, 1, 2),
+    ("0.2700", "keep low, inside", 2, 1, 1, 0), ("0.2697", "keep low, outside", 2, 0, 1, 0),
+    ("0.4550", "keep high, inside", 2, 1, 1, 2), ("0.4553", "keep high, outside", 2, 0, 1, 2),
+    ("0.2300", "reach low, inside", 1, 0, 1, 0), ("0.2297", "reach low, outside", 1, 0, 0, 0),
+    ("0.5000", "reach high, inside", 1, 0, 1, 2), ("0.5003", "reach high, outside", 1, 0, 0, 2),
+    ("0.3000", "tap 0.30 V, inside", 1, 1, 1, 1), ("0.2997", "tap 0.30 V, outside", 1, 1, 1, 0),
+    ("0.4000", "tap 0.40 V, inside", 1, 1, 1, 1), ("0.4003", "tap 0.40 V, outside", 1, 1, 1, 2),
+]
+
+
 def test_keep_window_edges(tmp_path):
     out = run(tmp_path, "pll_pick_tb")
     assert "pll_pick_tb: PASS" in out, out
-    for volts, keep in [("0.2441", 0), ("0.2450", 1), ("0.4794", 1), ("0.4808", 0), ("0.4965", 0), ("0.2340", 0)]:
-        assert re.search(rf"^{volts} V.*: keep {keep}, in reach 1$", out, re.M), volts
-    assert re.search(r"^0\.2279 V.*: keep 0, in reach 0$", out, re.M)
+    edges = re.findall(r"^(\d\.\d{4}) V, ((?:keep|reach|tap) [^:]*): curve (\d), S\+\|R\| = ([\d.]+), 383 edges, "
+                       r"gain 120: keep (\d), in reach (\d), tap (\d)$", out, re.M)
+    assert [(volts, case, int(curve), int(keep), int(reach), int(tap))
+            for volts, case, curve, _, keep, reach, tap in edges] == KEEP_EDGES
+    # targets over a scale, not whole turns
+    assert any(float(turns) % 1 for _, _, _, turns, _, _, _ in edges)
+
+
+# curve chosen from the sums of the calibrated entries
+
+def test_curve_choice(tmp_path):
+    out = run(tmp_path, "pll_tables_tb")
+    assert "pll_tables_tb: PASS" in out, out
+    curves = re.findall(r"^(just below|at) limit (\d): band sum \d+, gain sum \d+, mean gain [\d.]+: curve (\d)$",
+                        out, re.M)
+    assert sorted(set(curves)) == [("at", "0", "1"), ("at", "1", "2"), ("just below", "0", "0"),
+                                   ("just below", "1", "1")]
+    assert len(curves) == 12
+    assert re.search(r"^after the set far above limit 1: .*: curve 0$", out, re.M)
+
+
+@pytest.mark.parametrize("old, new, fault", [
+    ("+ 2'(gain_scaled >= 28'(band_sum) * 28'(pll_shape::LIMIT_1));",
+     "+ 2'(gain_scaled >= 28'(band_sum) * 28'(pll_shape::LIMIT_0));", "LIMIT_0 used twice"),
+    ("assign curve       = 2'(gain_scaled >= 28'(band_sum)", "assign curve       = 2'(gain_scaled > 28'(band_sum)",
+     "first limit not reached at equality"),
+    ("    end else if (clear) begin\n      band_sum <= '0;\n      gain_sum <= '0;\n", "    end else if (clear) begin\n",
+     "sums kept through clear"),
+])
+def test_curve_choice_faults_caught(tmp_path, old, new, fault):
+    out = run(tmp_path, "pll_tables_tb", patched(tmp_path, "pll_tables.sv", old, new, fault))
+    assert "FAIL" in out and "PASS" not in out
 
 
 # sequencer with a stand-in ring: calibration, words, refused words, errors

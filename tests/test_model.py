@@ -473,7 +473,7 @@ def reaching(points):
 
 
 # bands in use before each write, and where each reaches that write's target
-JUDGED_TABLE = [(3, 3.1e9, 0.44), (4, 3.2e9, 0.46), (5, 3.1e9, 0.26), (6, 3.0e9, 0.46), (7, 2.9e9, 0.24),
+JUDGED_TABLE = [(3, 3.1e9, 0.45), (4, 3.2e9, 0.47), (5, 3.1e9, 0.30), (6, 3.0e9, 0.47), (7, 2.9e9, 0.27),
                 (11, 3.2e9, 0.35), (12, 3.0e9, 0.35), (13, 2.9e9, 0.35), (14, 2.7e9, 0.35)]
 
 
@@ -516,19 +516,40 @@ def test_judged_writes_refuse_a_garbled_table():
 
 
 def test_keep_window_moves_with_the_taps():
+    from dawrim import setting as logic
+
+    # every band c (1 + 0.4 o - 0.2 o^2), o = VCTRL - 0.35 V: the secant over taps at 0.25 and 0.45 V
+    # is 0.4 c a volt, so a linear prediction x lies at o = 1 - sqrt(1 - 2 x); the synthetic set
+    # takes the typical curve, whose keep bins are -18 and 26 of 5 mV
     params = synthetic_parameters()
-    assert figures.keep_window(params) == pytest.approx((0.23, 0.47))
-    # taps that scale with a 0.665 V supply
+    assert logic.curve_of(params) == 1
+    assert logic.keep_bins()[1] == (-18, 26)
+    expected = tuple(0.35 + 1 - np.sqrt(1 - 2 * 0.005 * k) for k in (-18, 26))
+    assert figures.keep_window(params, 3) == pytest.approx(expected, abs=1e-6)
+    assert figures.judged_window(params, 3) == pytest.approx((expected[0] + 0.02, expected[1] - 0.02), abs=1e-6)
+
+    # taps of a 0.665 V supply are 0.19 V apart, which the logic takes as 0.2 V
     low = replace(params, preset_tap=[0.2375, 0.3325, 0.4275, 0.4275])
-    assert figures.keep_window(low) == pytest.approx((0.2185, 0.4465))
-    assert figures.judged_window(low) == pytest.approx((0.2375, 0.4275))
-    high = replace(params, preset_tap=[0.2625, 0.3675, 0.4725, 0.4725])
-    assert figures.judged_window(high) == pytest.approx((0.2625, 0.4725))
+
+    def shape(v):
+        o = v - 0.35
+        return 1 + 0.4 * o - 0.2 * o ** 2
+
+    secant = (shape(0.4275) - shape(0.2375)) / 0.2
+    bins = logic.keep_bins()[logic.curve_of(low)]
+    for v, k in zip(figures.keep_window(low, 3), bins):
+        assert (shape(v) - shape(0.3325)) / secant == pytest.approx(0.005 * k, abs=1e-6)
+    assert figures.keep_window(low, 3)[0] < expected[0]
+
+    # a band that does not reach its window is refused
+    with pytest.raises(MeasureError):
+        figures.keep_window(params, 3, (-18, 200))
 
 
 def test_judged_writes_follow_the_taps():
-    # band 3 reaches the write's target at 0.44 V and band 7 at 0.24 V: judged at nominal taps,
-    # not at taps of a 0.665 V supply (0.2375 to 0.4275 V) for band 3, and at them for band 7
+    # band 3 reaches the write's target at 0.45 V and band 7 at 0.27 V: band 3 is judged at nominal
+    # taps (0.28 to 0.46 V) and not at taps of a 0.665 V supply (0.2375 to 0.4275 V, judged from
+    # about 0.262 to 0.442 V), band 7 the other way round
     params = reaching(JUDGED_TABLE)
     settings = [setting(-25, 3, 8), setting(-26, 20, 8, band_before=3), setting(-43, 7, 8, band_before=20),
                 setting(-25, 7, 8, band_before=7), setting(-24, 13, 8, band_before=7)]

@@ -232,20 +232,22 @@ def test_logic_setting_of_a_known_ring():
 
     ratio = setting.total_ratio(-19)
     assert ratio == pytest.approx(9.6)
-    band, gain, code = setting.choose(measure, ratio, taps)
+    band, gain, code = setting.choose(measure, ratio, taps, 1)
     assert band == int(np.argmin([abs(ring(b, 0.35) - 2.4e9) for b in range(32)]))
     assert gain == pytest.approx(ring(band, 0.35) / 2.4e9 * 1e9 / 9.6)
-    assert code == setting.trim_code(gain)
+    offset = setting.predicted_offset(setting.F_REF * ratio, ring(band, 0.35), gain, ratio)
+    assert code == setting.trim_code(gain, offset, 1)
+    assert setting.trim_code(gain, offset, 0) != setting.trim_code(gain, offset, 2)
     assert (band, 0.25) in runs and (band, 0.45) in runs
     assert {vctrl for _, vctrl in runs} == set(taps)
 
 
 def test_logic_setting_fails_without_a_ring():
     with pytest.raises(MeasureError):
-        setting.choose(lambda points: [np.nan] * len(points), 9.6, (0.25, 0.35, 0.45))
+        setting.choose(lambda points: [np.nan] * len(points), 9.6, (0.25, 0.35, 0.45), 1)
     flat = lambda points: [ring(band, 0.35) for band, _ in points]
     with pytest.raises(MeasureError):
-        setting.choose(flat, 9.6, (0.25, 0.35, 0.45))
+        setting.choose(flat, 9.6, (0.25, 0.35, 0.45), 1)
 
 
 def test_event_charges_fail_without_their_waveforms(tmp_path):

@@ -1,10 +1,17 @@
-"""Writes rtl/pll_shape.sv, the ring's tuning-curve shape that the logic's pump trim applies.
+"""Writes rtl/pll_shape.sv, the ring's tuning-curve shape that the logic's pump trim applies and the
+keep window of its band test.
 
 The logic predicts the control voltage of a target from a band's 0.35 V entry and its gain entry
-as if the band tuned linearly between the outer taps. Bin k of the table holds the ring's local
-slope over that secant where the linear prediction lies k times 10 mV from the
-middle tap: the geometric mean over every band at each corner, then over the corners, of the fitted
-ring tables in tests/cases.
+as if the band tuned linearly between the outer taps. Bin k of a curve holds the ring's local
+slope over that secant where the linear prediction lies k times 5 mV from the middle tap: the
+ratio halfway between the lowest and highest over every band of one corner's fitted ring table in
+tests/cases, so that the worst error of the bin is as small as one value allows. The corners'
+curves differ by more than the bands of one corner do (about 10% at the middle tap between ss and
+ff), so the logic chooses a curve from the mean gain of its own tables, the gain entries' sum over
+four times the band entries' sum, which orders the three corners. The keep window of a curve is
+the run of bins around the middle tap where that value follows every band's slope within
+KEEP_ERROR and every band's control voltage stays within KEEP_VOLTS, away from the ends of the
+tuning range.
 
     build/venv/bin/python -m tools.shape_table > rtl/pll_shape.sv
 """
@@ -13,83 +20,148 @@ import sys
 
 import numpy as np
 
+from dawrim.setting import LIMIT_SCALE, mean_gain
 from dawrim.spice import ROOT
 from model.params import BANDS, ModelParameters
 
 CORNERS = ("tt", "ss", "ff")
-LOW_BIN = -12
-HIGH_BIN = 15
+LOW_BIN = -24
+HIGH_BIN = 30
+BIN = 0.005
 TAP_STEP = 0.2
-# samples within half a bin of its centre, away from the table's ends where the slope is held
-HALF_BIN = 0.005
+KEEP_ERROR = 0.05
+KEEP_VOLTS = (0.23, 0.47)
+# samples away from the table's ends, where the slope is held
 EDGE = 2e-3
-SAMPLES = 1201
+SAMPLES = 2401
+
+
+class ShapeError(ValueError):
+    pass
 
 
 def corner_slopes(params):
-    """Predicted offset (V) and local slope over the logic's secant, for samples of every band."""
+    """Predicted offset (V), local slope over the logic's secant and control voltage, for samples of
+    every band."""
     low, middle, high = params.preset_tap[:3]
     grid = params.ring_vctrl
     vctrl = np.linspace(grid[0] + EDGE, grid[-1] - EDGE, SAMPLES)
-    offsets, ratios = [], []
+    offsets, ratios, volts = [], [], []
     for band in range(BANDS):
         f_low, f_middle, f_high = (params.ring_frequency(band, v) for v in (low, middle, high))
         secant = (f_high - f_low) / TAP_STEP
         if not secant > 0:
-            raise ValueError(f"band {band} does not rise from the low tap to the high tap")
+            raise ShapeError(f"band {band} does not rise from the low tap to the high tap")
         offsets += [(params.ring_frequency(band, v) - f_middle) / secant for v in vctrl]
         ratios += [params.ring_gain(band, v) / secant for v in vctrl]
-    return np.array(offsets), np.array(ratios)
+        volts += list(vctrl)
+    return np.array(offsets), np.array(ratios), np.array(volts)
 
 
-def shape_table(parameter_sets):
-    """Shape of each bin from LOW_BIN to HIGH_BIN, as a ratio."""
-    slopes = [corner_slopes(params) for params in parameter_sets]
-    table = []
+def curve(params):
+    """Shape and worst error of each bin from LOW_BIN to HIGH_BIN, and the keep window's bins."""
+    offsets, ratios, volts = corner_slopes(params)
+    shapes, errors, inside = [], [], []
     for k in range(LOW_BIN, HIGH_BIN + 1):
-        means = []
-        for offsets, ratios in slopes:
-            near = np.abs(offsets - k / 100) < HALF_BIN
-            if np.any(ratios[near] <= 0):
-                raise ValueError(f"a band falls in frequency near bin {k}")
-            # a corner whose bands do not reach the bin is left out of its mean
-            if np.any(near):
-                means.append(np.mean(np.log(ratios[near])))
-        if not means:
-            raise ValueError(f"no corner reaches bin {k}")
-        table.append(float(np.exp(np.mean(means))))
-    return table
+        near = np.abs(offsets - k * BIN) <= BIN / 2
+        if not np.any(near):
+            # past the reach of every band: the nearest bin's value is held
+            shapes.append(None)
+            errors.append(np.inf)
+            inside.append(False)
+            continue
+        if np.any(ratios[near] <= 0):
+            raise ShapeError(f"a band falls in frequency near bin {k}")
+        lowest, highest = ratios[near].min(), ratios[near].max()
+        shapes.append(float(np.sqrt(lowest * highest)))
+        errors.append(float(np.sqrt(highest / lowest) - 1))
+        inside.append(bool(np.all((volts[near] >= KEEP_VOLTS[0]) & (volts[near] <= KEEP_VOLTS[1]))))
+    reached = [k for k, value in enumerate(shapes) if value is not None]
+    if not reached:
+        raise ShapeError("no band reaches any bin")
+    for k, value in enumerate(shapes):
+        if value is None:
+            shapes[k] = shapes[min(reached, key=lambda j: abs(j - k))]
+    centre = -LOW_BIN
+    if errors[centre] > KEEP_ERROR:
+        raise ShapeError(f"the shape misses the slope by {100 * errors[centre]:.1f}% at the middle tap")
+    kept = [error <= KEEP_ERROR and held for error, held in zip(errors, inside)]
+    low = high = centre
+    while low > 0 and kept[low - 1]:
+        low -= 1
+    while high < len(kept) - 1 and kept[high + 1]:
+        high += 1
+    return shapes, errors, (low + LOW_BIN, high + LOW_BIN)
 
 
-def module_text(table):
+def curves(parameter_sets):
+    """Curves in rising order of mean gain, with the class limits between them."""
+    ordered = sorted(parameter_sets, key=mean_gain)
+    gains = [mean_gain(params) for params in ordered]
+    if np.any(np.diff(gains) <= 0):
+        raise ShapeError("two corners share a mean gain")
+    limits = [round(LIMIT_SCALE * np.sqrt(a * b)) for a, b in zip(gains, gains[1:])]
+    return [curve(params) for params in ordered], gains, limits
+
+
+def module_text(table, gains, limits, names):
     lines = ["`timescale 1ps / 1fs",
              "",
              "// Generated by tools/shape_table.py from the fitted ring tables of tests/cases; do not edit.",
              "// Local slope of the ring over the secant between the outer taps, in 1/256, against the",
-             "// predicted offset from the middle tap in 10 mV steps.",
+             "// predicted offset from the middle tap in 5 mV bins, for curves chosen by mean gain:",
+             *(f"// curve {k}: mean gain {gain:.5f}, from the {name} set" for k, (gain, name)
+               in enumerate(zip(gains, names))),
              "",
-             "module pll_shape (",
-             "  input  logic signed [5:0] bin,",
-             "  output logic [8:0]        shape",
-             ");",
+             "package pll_shape;",
              "",
-             "  always_comb begin",
-             "    case (bin)"]
-    for k, value in zip(range(LOW_BIN, HIGH_BIN + 1), table):
-        literal = f"-6'sd{-k}" if k < 0 else f"6'sd{k}"
-        lines.append(f"      {literal + ':':8s} shape = 9'd{round(256 * value)};")
-    lines += ["      default: shape = 9'd256;",
+             f"  localparam int LOW_BIN = {LOW_BIN};",
+             f"  localparam int HIGH_BIN = {HIGH_BIN};",
+             "",
+             "  // curve k + 1 when 4096 times the gain sum reaches LIMIT[k] times the band sum",
+             *(f"  localparam int LIMIT_{k} = {value};" for k, value in enumerate(limits)),
+             "",
+             "  function automatic logic signed [6:0] keep_low(logic [1:0] curve);",
+             "    case (curve)"]
+    keep = [window for _, _, window in table]
+    for k, (low, _) in enumerate(keep):
+        lines.append(f"      2'd{k}:    return -7'sd{-low};" if low < 0 else f"      2'd{k}:    return 7'sd{low};")
+    lines += [f"      default: return -7'sd{-keep[-1][0]};" if keep[-1][0] < 0 else f"      default: return 7'sd{keep[-1][0]};",
               "    endcase",
-              "  end",
+              "  endfunction",
               "",
-              "endmodule",
+              "  function automatic logic signed [6:0] keep_high(logic [1:0] curve);",
+              "    case (curve)"]
+    for k, (_, high) in enumerate(keep):
+        lines.append(f"      2'd{k}:    return 7'sd{high};")
+    lines += [f"      default: return 7'sd{keep[-1][1]};",
+              "    endcase",
+              "  endfunction",
+              "",
+              "  function automatic logic [8:0] shape(logic [1:0] curve, logic signed [6:0] bin);",
+              "    case ({curve, bin})"]
+    for k, (shapes, _, _) in enumerate(table):
+        for b, value in zip(range(LOW_BIN, HIGH_BIN + 1), shapes):
+            literal = f"{{2'd{k}, -7'sd{-b}}}" if b < 0 else f"{{2'd{k}, 7'sd{b}}}"
+            lines.append(f"      {literal + ':':16s} return 9'd{round(256 * value)};")
+    lines += ["      default:         return 9'd256;",
+              "    endcase",
+              "  endfunction",
+              "",
+              "endpackage",
               ""]
     return "\n".join(lines)
 
 
+def read_sets():
+    return {name: ModelParameters.read(ROOT / f"tests/cases/model_{name}.txt") for name in CORNERS}
+
+
 def main():
-    sets = [ModelParameters.read(ROOT / f"tests/cases/model_{name}.txt") for name in CORNERS]
-    sys.stdout.write(module_text(shape_table(sets)))
+    sets = read_sets()
+    names = sorted(sets, key=lambda name: mean_gain(sets[name]))
+    table, gains, limits = curves([sets[name] for name in names])
+    sys.stdout.write(module_text(table, gains, limits, names))
 
 
 if __name__ == "__main__":
