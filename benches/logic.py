@@ -10,7 +10,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from dawrim import spice
+from dawrim import spice, trimsweep
 from model import sim
 
 ROOT = spice.ROOT
@@ -18,14 +18,19 @@ FILE_LIST = ROOT / "rtl/pll_ctrl.f"
 EBRM = ROOT / "rtl/ebrm.sv"
 RESET_TB = ROOT / "tb/pll_ctrl_reset_tb.sv"
 CTRL_TB = ROOT / "tb/pll_ctrl_tb.sv"
+TRIM_SWEEP_TB = ROOT / "tb/pll_trim_sweep_tb.sv"
 CASES = ROOT / "tests/cases"
 
 # cases run side by side, each a single-threaded Verilator binary, longest first
 WORKERS = 3
 
-# case of tb/dawrim_model_tb.sv and the corner of its parameter set
-MODEL_CASES = [("sequence", "tt"), ("hold", "ff"), ("closings", "ss"), ("recalibrate", "ss"), ("unlockable", "tt"),
-               ("trim_limits", "tt"), ("supply_move", "ff"), ("keep", "tt"), ("slow_ring", "ss")]
+# case of tb/dawrim_model_tb.sv, the corner of its parameter set, and for the sweep the count
+# phase of its calibration in eighths of a CNTCLK period (+phase=); both edges are counted, so
+# four eighths span every phase of a band entry
+MODEL_CASES = [("sweep", "ss", 0), ("sweep", "ss", 1), ("sweep", "ss", 2), ("sweep", "ss", 3),
+               ("sequence", "tt", None), ("hold", "ff", None), ("closings", "ss", None), ("recalibrate", "ss", None),
+               ("unlockable", "tt", None), ("trim_limits", "tt", None), ("supply_move", "ff", None),
+               ("keep", "tt", None), ("slow_ring", "ss", None)]
 
 
 class LogicError(RuntimeError):
@@ -170,6 +175,20 @@ def model_failures(folder):
     return total, worst
 
 
+def trim_figures(folder, replace=None, corners=trimsweep.CORNERS):
+    """Lowest and highest loop bandwidth (MHz) and highest peaking (dB) that the RTL's keep test
+    and pump trim set over the sweep of R at every count phase, with the committed parameter set
+    of each of CORNERS."""
+    paths = {corner: CASES / f"model_{corner}.txt" for corner in corners}
+    try:
+        summaries = trimsweep.sweep(Path(folder) / "trim_sweep", sources(replace), TRIM_SWEEP_TB, paths)
+    except trimsweep.SweepError as error:
+        raise LogicError(str(error)) from None
+    for summary in summaries:
+        print("\n".join(summary.lines()), file=sys.stderr)
+    return trimsweep.trim_figures(summaries)
+
+
 def transcript(text):
     """Lines of a testbench's own output, sorted, so that two simulators can be compared.
 
@@ -204,6 +223,10 @@ def main(argv=None):
     spice.figure("failures", failures, "{:d}")
     spice.figure("loop_gain_error_pct", gain_error)
     spice.figure("reset_unknowns", reset_unknowns(folder), "{:d}")
+    low, high, peaking = trim_figures(folder)
+    spice.figure("trim_bandwidth_low_mhz", low)
+    spice.figure("trim_bandwidth_high_mhz", high)
+    spice.figure("trim_peaking_db", peaking)
     spice.figure("cpu_s", spice.cpu_seconds())
 
 

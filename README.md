@@ -592,9 +592,13 @@ noise.
 
 `python -m benches.logic` builds `tb/dawrim_model_tb.sv`, a self-checking testbench of `pll_ctrl`
 around the model, runs its cases with the parameter sets of the three corners in `tests/cases/`
-three at a time, and prints `failures` and `loop_gain_error_pct`, then runs the Icarus reset test
-and prints `reset_unknowns`. The cases are listed
-in the control logic's reference (`doc/logic.md`, Verification).
+three at a time, and prints `failures` and `loop_gain_error_pct`. It then runs the trim sweep, the
+logic's own search, keep test, scale and trim (`tb/pll_trim_sweep_tb.sv` in Icarus, driven by
+`dawrim/trimsweep.py`) over every setting of a sweep of every R both ways and after a recovery, with
+every count that a setting reads stepped across its quantization interval in eighths, and prints the
+linear loop's `trim_bandwidth_low_mhz`, `trim_bandwidth_high_mhz` and `trim_peaking_db`. Last it runs
+the Icarus reset test and prints `reset_unknowns`. The cases are listed in the control logic's
+reference (`doc/logic.md`, Verification).
 
 ### Planted faults
 
