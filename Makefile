@@ -2,7 +2,7 @@ PYTHON_VENV := build/venv
 PY := $(PYTHON_VENV)/bin/python
 CORNER ?= tt
 
-.PHONY: all venv loop bench wireloads crossings tolerance unit signoff test clean
+.PHONY: all venv loop bench wireloads crossings ring-slope tolerance unit signoff test clean
 
 all: loop
 
@@ -37,6 +37,11 @@ crossings: $(PY)
 	$(PY) -m tools.batch run crossings; status=$$?; $(PY) -m tools.batch table crossings; \
 	$(PY) -m tools.wire_table --crossings doc/wire_loads_base.csv build/batch/crossings > build/batch/crossings/margins.md; \
 	exit $$status
+
+# the ring's local slope at 10 mV steps over three bands a corner against the model's spline, into
+# build/dev/ring_slope/CORNER; about 400 CPU seconds a corner on three workers
+ring-slope: $(PY)
+	for corner in tt ss ff; do $(PY) -m tools.ring_slope --corner $$corner || exit 1; done
 
 # the loop's tolerances: a tight run over the first 60 ns, every transistor run at 1 ps and reltol 1e-4
 tolerance: $(PY)

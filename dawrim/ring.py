@@ -260,22 +260,22 @@ RING_STEPS = ("2p", "1p")
 RING_EDGE = 50e-12
 
 
-def staircase(plateau):
-    """PWL points of VCTRL and the (start, stop) of each plateau's measurement."""
-    points = [(0.0, RING_VCTRL[0])]
+def staircase(plateau, volts=RING_VCTRL):
+    """PWL points of VCTRL over VOLTS and the (start, stop) of each plateau's measurement."""
+    points = [(0.0, volts[0])]
     windows = []
     start = RING_START
-    for k, vctrl in enumerate(RING_VCTRL):
+    for k, vctrl in enumerate(volts):
         if k:
-            points += [(start, RING_VCTRL[k - 1]), (start + RING_EDGE, vctrl)]
+            points += [(start, volts[k - 1]), (start + RING_EDGE, vctrl)]
             start += RING_EDGE
         windows.append((start, start + plateau))
         start += plateau
     return points, windows
 
 
-def ring_deck(includes, band, vdd, plateau, name, step):
-    points, windows = staircase(plateau)
+def ring_deck(includes, band, vdd, plateau, name, step, volts=RING_VCTRL):
+    points, windows = staircase(plateau, volts)
     pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
     initial = " ".join(f"v({node})={level:.4g}" for node, level in start_state(band, vdd).items())
     deck = f"""* ring band {band} over its control staircase, with its own loads
@@ -297,6 +297,20 @@ echo DECK_DONE
     return deck, windows
 
 
+def staircase_run(includes, band, vdd, plateau, name, folder, volts=RING_VCTRL):
+    """Run BAND over the staircase of VOLTS, again at a finer step where the step collapses; the
+    measurement windows and the step that ran."""
+    for k, step in enumerate(RING_STEPS):
+        deck, windows = ring_deck(includes, band, vdd, plateau, name, step, volts)
+        try:
+            spice.run(name, deck, folder)
+            return windows, step
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or k == len(RING_STEPS) - 1:
+                raise
+            spice.note(f"ring band {band}: the time step collapsed at {step}s, run again at {RING_STEPS[k + 1]}s")
+
+
 def ring_row(includes, band, vdd, folder, guess):
     """Frequency of BAND at every staircase voltage.
 
@@ -306,15 +320,7 @@ def ring_row(includes, band, vdd, folder, guess):
     for _ in range(3):
         plateau = RING_SETTLE + (RING_PERIODS + 1.5) / guess
         name = f"ring_b{band}"
-        for k, step in enumerate(RING_STEPS):
-            deck, windows = ring_deck(includes, band, vdd, plateau, name, step)
-            try:
-                spice.run(name, deck, folder)
-                break
-            except spice.SimulationError as error:
-                if "timestep too small" not in str(error).lower() or k == len(RING_STEPS) - 1:
-                    raise
-                spice.note(f"ring band {band}: the time step collapsed at {step}s, run again at {RING_STEPS[k + 1]}s")
+        windows, _ = staircase_run(includes, band, vdd, plateau, name, folder)
         wave = spice.read_wrdata(Path(folder) / f"{name}.data", ["p"])
         t, v = wave["time"], wave["p"]
         row, short = [], False
