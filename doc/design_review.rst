@@ -7,7 +7,10 @@ then reviewed with its benches and runs (LR-1 to LR-10), and the revised plan on
 The runs with doubled wire loads, which stand in for layout, added W-1. The landing with every
 transistor row at three corners was reviewed with its runs, benches and logic (CR-1 to CR-14 and
 CR-L1 to CR-L7, the lesser findings). The pump trim taken from the ring's tuning-curve shape, which
-changed the architecture's trim rule, was reviewed by cases on commit 0d446b8 (ST-1 to ST-5).
+changed the architecture's trim rule, was reviewed by cases on commit 0d446b8 (ST-1 to ST-5). The
+landing of the lock detector, band keeping and shaped trim was reviewed with a clean-clone CI run, two
+behavioural loops around the logic and a transistor sweep of the ring at 10 mV steps on commit 4f3c555
+(FR-1 to FR-3), and its revised plan by cases and arithmetic (FR-4 to FR-8).
 Each row names the failing case, its severity, the fix, and the test or run that covers it. "Not
 built yet" means the part that carries the fix comes later, and the row stays in ``signoff/pending``
 until then.
@@ -422,22 +425,24 @@ until then.
        count low in about 9% of count phases: trim 9 for 11, loop gain 0.750 of nominal, 1.96 MHz
        against the 2 MHz row (calculation on the committed parameter sets).
      - high
-     - A band entry with a half-count bit, counted over 512 cycles at calibration and after a band
-       change (1 us more on a change across bands). Not built yet.
-     - ``signoff/pending`` (``trim_band_resolution``); the model bench's own sweep does not reach
-       this count phase.
+     - Every band-table count carries a half count (CNTCLK counted on both edges over the same 256
+       cycles), the keep window starts where the curve follows the ring within 5% (0.281 V at ff),
+       and the shape is taken in 5 mV bins. The 512-cycle count first proposed was not built
+       (FR-5, FR-6).
+     - Logic bench trim sweep, project rows ``trim_bandwidth_low``, ``trim_bandwidth_high`` and
+       ``trim_peaking`` (every count phase in eighths).
    * - ST-2
      - The keep and reach limits lie less than one count inside the ring's 0.2 and 0.5 V for the
        bands with the least gain, so a ring 0.3% off its tables can keep a band that rails.
      - medium
-     - The finer band entry of ST-1 gives four times the margin. Until then the loss rule recovers
-       such a write.
+     - The half-count entry of ST-1 and the keep windows of FR-3, which start 0.038 to 0.081 V above
+       0.2 V on the corners' fitted tables; the loss rule recovers what is left.
      - Logic bench case ``keep`` (a kept write past the band's reach recovers).
    * - ST-3
      - The judged window lies 0.76 to 0.85 counts inside the keep limit at the bottom for the bands
        with the least gain, not the full count the 0.02 V margin was meant to cover.
      - low
-     - The finer band entry of ST-1.
+     - The half-count entry of ST-1, which halves the count's share of the margin.
      - Model bench ``relock_band_writes``; with the committed sets no judged write is reopened.
    * - ST-4
      - No gating check covered the low bins of the shape table: a generator slip that shifts every
@@ -451,3 +456,66 @@ until then.
      - low
      - 10 mV bins, and 18 mV.
      - The control logic reference, Limitations.
+   * - FR-1
+     - Each rescale multiplied the stored band and gain tables by a quantized new-to-old ratio and
+       rounded them, so the tables walked: a sweep of every R both ways at ss left the slow bands
+       2.5 to 3.3% low, picked a band that could not be trimmed (ERROR 2) and refused the next two
+       writes. The logic bench's sweep case, pasted into a copy of commit 4f3c555, failed at all
+       eight count phases at ss with entries 4 to 8 counts off.
+     - high
+     - Entries written at calibration alone. A remeasure sets one scale, the band's calibrated
+       entry over its new count, which the logic applies to the target.
+     - Logic bench case ``sweep`` (every R both ways twice, four count phases at ss: every write
+       LOCKED with ERROR 0, entries unchanged, the band in use within one count of the model).
+   * - FR-2
+     - Quadratics through three of the ring table's five points missed the transistor ring's local
+       slope by -5.4 to +6.5% over 0.23 to 0.47 V.
+     - high
+     - A not-a-knot cubic spline through the five points, in ``model/params.py``, in the
+       SystemVerilog model and in the shape generator.
+     - ``tests/test_model.py`` (a cubic reproduced exactly, value and slope, in Python and in the
+       Verilator model); one recorded transistor sweep of three bands a corner (failure notes,
+       Real-number model): the spline's worst departure from the transistor slope over 0.23 to
+       0.47 V is +1.5 to +3.2% a band, against -5.9 to +7.1% for the quadratics.
+   * - FR-3
+     - The keep test put the target on the straight line between the taps, and one mean shape over
+       every band and corner set the trim: a write at ff was kept in band 27 at 0.212 V (1.14 MHz,
+       1.86 dB), and at tt R = -34 at 0.227 V (1.997 MHz).
+     - high
+     - Three curves, one for each corner's fitted table, chosen at calibration by the tables' mean
+       gain (the three counts of one band do not tell the corners apart); each keep window is the
+       run of 5 mV bins of the secant's prediction where its curve follows every band within 5%
+       and every band stays within 0.23 to 0.47 V, so the curve's bend is in its bounds.
+     - Logic bench trim sweep, with every band once in use written to every R; on the RTL of commit
+       4f3c555 the same sweep read 1.988 MHz at tt.
+   * - FR-4
+     - A prediction anchored on the 2048-cycle tap counts holds only until the first rescale.
+     - high
+     - Not used; the half count comes from counting both edges.
+     - Logic bench trim sweep.
+   * - FR-5
+     - 512-cycle counts at calibration and confirm leave the remeasure at 256 cycles, so a recovery
+       that picks the same band keeps a one-count entry.
+     - high
+     - Every band-table count (calibration, remeasure, confirm) counts both edges over 256 cycles.
+     - Logic bench trim sweep, which recovers every band in use and steps its remeasure.
+   * - FR-6
+     - The budget across the range did not match the sequencer; with 512-cycle confirms a write
+       during ACQUIRE settled at 5.9 to 6.3 us.
+     - high
+     - No count lengthened; the budget is rebuilt from the sequencer's cycle counts.
+     - Model bench ``relock_range_us`` at every corner.
+   * - FR-7
+     - No bench judged every phase of the band count: a design that repeats ST-1 passed CI.
+     - high
+     - A logic-bench case that steps every count a setting reads across its quantization interval
+       in eighths, through the RTL's own search, keep test, scale and trim, and judges the linear
+       loop at the spline's slope and the fitted current of the chosen code.
+     - Project rows ``trim_bandwidth_low``, ``trim_bandwidth_high`` and ``trim_peaking``; with the
+       trim's shape left out (a planted copy) the sweep reads 1.83 to 3.84 MHz.
+   * - FR-8
+     - A maximum delay of one CNTCLK period keeps a Gray reading coherent but not its moment: an
+       arrival spread s moves a window's length by s.
+     - medium
+     - Gray buses held between a maximum and a minimum delay, their spread printed by the flow bench.
+     - Flow bench, not built yet.

@@ -279,7 +279,8 @@ inputs through one.
 1. Setting, by the logic's rules. The pump bench gives the preset taps, the band search of
    `dawrim.setting` measures bands at the middle tap with the ring bench, the chosen band is
    measured with its own loads at 0.2, 0.3, 0.35, 0.4 and 0.5 V, and the trim comes from K_VCO/N
-   between the outer taps. The pump's current at that code and its operating point at the middle
+   between the outer taps, taken times the curve that the logic chooses from the corner's
+   committed parameter set. The pump's current at that code and its operating point at the middle
    tap come from the pump bench.
 2. Behavioural ring and dividers. A B-source integrates the band's tuning curve (the model's
    not-a-knot spline, tabulated every 5 mV) into a phase node, counted in output cycles from a ring at the

@@ -354,7 +354,52 @@ case instead of an error.
 
 Every unit testbench of the logic passes in Icarus, the sequencer testbench prints the same transcript in
 Verilator, and the reset test finds no unknown output bit. The logic bench around the model passes every
-case at the three corners' parameter sets. Open: the loop gain at LOCKED (next section).
+case at the three corners' parameter sets, the sweep of every R both ways twice included, and its trim
+sweep reads 2.37 to 3.26 MHz with at most 1.07 dB of peaking over every count phase
+(`python -m benches.logic` on this tree, model with the committed parameter sets).
+
+**Rescaled tables walked.** Each remeasure multiplied every stored band and gain entry by the
+quantized ratio of the new count to the old entry and rounded it, so the errors of many rescales added
+up (design review, FR-1). The logic bench's sweep case (every R from -19 to -43 and back, twice, each
+write waited to LOCKED), pasted into a throwaway copy of commit 4f3c555, failed at all eight count
+phases at ss: the band entries ended 4 to 8 counts off and the gain entries 2 to 8 (band 21 from 152 to
+144 counts), 130 to 193 failed checks a phase, and the loop gain at LOCKED reached 27.3% off nominal.
+Every write there still locked; the ERROR 2 of the review's own behavioural loop did not recur with the
+model. Fix: the entries are written at calibration alone, and a remeasure or confirm sets one scale,
+the band's calibrated entry over its new count (Q2.14), which divides the target. The same case on this
+tree at four count phases at ss: entries unchanged, every write LOCKED with ERROR 0.
+
+**One band-table count moved the trim by two codes near the bottom of the keep window.** At ff a kept
+write whose 256-cycle entry read one count low took trim 9 for 11, 1.96 MHz (design review, ST-1), and
+no bench stepped the count phase (FR-7). A 512-cycle count at calibration and confirm would have left
+the remeasure at one count and cost 1 us on a change across bands (FR-5, FR-6). Fix: every band-table
+count counts CNTCLK on both edges over the same 256 cycles, and the trim sweep of the logic bench steps
+every count a setting reads in eighths of its quantization interval. On the RTL of commit 4f3c555,
+through an adapter for its ports, that sweep read 1.988 MHz at tt (band 10 kept at 0.227 V), and a
+write to every R from every band at ff found band 27 kept at 0.212 V, 1.14 MHz and 1.87 dB.
+
+**One shape for every corner missed the ring's slope by 6% at the middle tap.** With the model's ring
+as a spline, the local slope over the secant at the middle tap is 1.165 at ss, 1.109 at tt and 1.060 at
+ff, the same within about 2% over the bands of a corner, so no value follows all three within the 5%
+that the keep window needs, anywhere (fitted tables of tests/cases, `tools/shape_table.py`). The three
+counts that the logic holds for a band do not tell the corners apart: their curvature
+(f(0.45) + f(0.25) - 2 f(0.35)) / (f(0.45) - f(0.25)) spans 0.072 to 0.082 at ss and 0.067 to 0.084 at
+ff. The tables' mean gain does: 0.0734, 0.0806 and 0.0857. Fix: three curves in the shape table, chosen
+by the gain sum over four times the band sum, each with its own keep window where it follows every band
+of its corner within 5% (0.238, 0.253 and 0.281 V at the bottom at ss, tt and ff) in 5 mV bins.
+
+**The edge count read 16384 short between the counters' wraps.** The first form of the half count added
+the two 14-bit counts into a 15-bit sum. The counters wrap half a CNTCLK cycle apart, so a window
+boundary sampled between the two wraps read n + 16384 edges, which a band entry saturates and a gain
+entry turns into ERROR 1 or 2, about once in 170 calibrations (found by reading, and shown in Icarus at
+6 bits). Fix: the sum keeps the counters' own width (`rtl/pll_edges.sv`); `tb/pll_edges_tb.sv` reads
+the count at 6 bits over 24 to 299 wraps a frequency.
+
+**The trim-limit case asked for a code at its edge.** The case `trim_limits` set the ring for a shaped
+K_VCO/N of 49 and 203 MHz/V, 1.5% and 1.1% inside the ranges of codes 15 and 0. With the curves and the
+half counts the logic's own entries read 50.1 MHz/V there (gain entry 47, shape 302/256), code 14,
+which the model's trim assertion accepts as the nearest. The case now aims at the middles of those
+ranges, 46.6 and 193 MHz/V, and checks the curve that its tables choose.
 
 **A kept band could need less than 0.2 V.** With the keep test on the secant's prediction (0.23 to
 0.47 V as if the band were linear between the outer taps), a write predicted at 0.23 V needed about
@@ -388,9 +433,8 @@ fail. Fix: testbenches start with rst_n unknown and assert it later, as the rese
 sequencer testbench fails on any unknown output bit.
 
 **Table scaling took 8,141 generic cells.** Scaling the entry chosen by a running index put a read
-multiplexer and a multiplier in the update path of every entry. Fix: each table rotates once through
-entry 0 past one 10 by 12 bit multiplier (64 cycles for both), with the ratio in Q2.10. The tables
-now take 5,664 cells (Yosys `synth` on generic cells).
+multiplexer and a multiplier in the update path of every entry. Fix: each table rotated once through
+entry 0 past one multiplier; the tables are no longer scaled at all (rescaled tables walked, above).
 
 **The Gray decoder was slow in Icarus.** Written as a loop in `always_comb`, the counter and its
 crossing took 7.3 s for 500 us of REF. Fix: one `assign` a bit, 1.3 s.
@@ -398,12 +442,32 @@ crossing took 7.3 s for 500 us of REF. Fix: one `assign` a bit, 1.3 s.
 ## Real-number model
 
 The model runs with `pll_ctrl` in the model bench and in the logic bench. On the present ring, pump
-and filter every model row is met at every corner except the loop gain at LOCKED (README, Results).
+and filter every model row is met at every corner (README, Results).
 
-**I_CP R1 K_VCO/N at LOCKED is outside +-15% (three attempts, row unmet).** The model checks at
+**The ring's quadratics missed its local slope by up to 7%.** Each band's frequency was taken from the
+quadratic through three of its five table points, and the bandwidth rows and the trim's shape rest on
+its slope. One sweep of three bands a corner (those nearest 2.4, 3.6 and 4.8 GHz at 0.35 V) at 10 mV
+steps from 0.2 to 0.5 V, eight periods a point at 2 ps, against the committed parameter sets
+(`tools/ring_slope.py` through a temporary bench of `signoff sim` at tt, ss and ff, blocks of commit
+4f3c555, 393 to 408 CPU s a corner; transistors): the worst departure of the model's slope from the
+transistor slope over 0.23 to 0.47 V, a band at a time, was
+
+| Corner, bands | Quadratics (%) | Not-a-knot spline (%) |
+|---|---|---|
+| tt, 27, 15, 5 | +5.57, +4.48, -4.95 | +2.01, +2.05, +2.12 |
+| ss, 21, 7, 0 | +4.81, -4.15, -4.19 | +2.64, +1.53, +2.34 |
+| ff, 31, 19, 9 | +7.07, +5.36, -5.91 | +2.57, +2.83, +3.20 |
+
+with the sweep within 0.024% of the set at the five table voltages. The central differences scatter by
+0.24 to 1.2% rms. Below 0.23 V both miss by far more (the spline by up to -34% at 0.2 V at ff), so
+nothing is kept there. Fix: a not-a-knot cubic spline through the five points, in `model/params.py`
+and in `model/dawrim_params.sv`, which the shape generator reads.
+
+**I_CP R1 K_VCO/N at LOCKED was outside +-15% (three attempts, then met).** The model checks at
 every LOCKED that the loop gain, with the fitted current of the code in use, the corner's R1 and the
 ring's local slope at the operating VCTRL, is within 15% of 10.5 uA x 12 kOhm x 95 MHz/V. Three
-designs of the trim were run through the model bench's 51 writes with the committed parameter sets:
+designs of the trim were run through the model bench's 51 writes with the committed parameter sets,
+and missed:
 
 - Secant trim (commit 4a6f522, since folded into 0d446b8). The trim took the slope between the outer
   taps. Near the middle tap the ring's local slope is 1.06 to 1.12 times that secant, and below it the
@@ -427,7 +491,13 @@ the logic takes them as 0.2 V apart, so ss reads K_VCO/N about 6% low and ff 5% 
 predicted voltage by up to 18 mV, over which the shape changes by up to 24% near the bottom of the keep window. The worst at tt is band 12 at
 0.240 V, R = -32 (trim 10, 0.808). Taps made from the bias current through resistors would remove the
 supply's share, and a longer band count after a band change (8 us for 2048 cycles) would remove most of
-the count's, at the cost of the range relock. The row stays in `signoff/pending` with its figure.
+the count's, at the cost of the range relock.
+
+The fourth design removes the first and third shares without a longer count: the shape comes from one
+of three curves chosen by the tables' own mean gain, which follows the supply's taps as well as the
+devices, the band entries carry a half count, and the shape is taken in 5 mV bins of the spline's slope.
+The model sweep of the 51 writes with the committed parameter sets reads 10.8, 6.7 and 9.7% at tt, ss
+and ff (this tree), and the logic bench's sweep case 12.9% at ss.
 
 **Ring table 17% under the ring's local gain.** The loop bench found the fit's quadratics through
 0.2, 0.35 and 0.5 V 17% under the ring's own gain near 0.36 V (Loop bench), because the present
