@@ -51,35 +51,39 @@ this project's own, in `signoff/dawrim.toml`.
 | `filter_zero`, against the plan's 189.47 kHz scaled (%), project | -0.0001 | -0.0001 | -0.0002 | within 5 | C | filter netlist, AC |
 | `filter_poles`, against the plan's 7.97 and 27.83 MHz scaled (%), project | 0.0008 | 0.0008 | 0.0008 | within 5 | C | filter netlist, AC |
 | `static_phase_error`, worst over 32 mismatch seeds (ps) | 14.9 | 19.3 | 12.1 | at most 100 | C | transistors |
-| `bandwidth_low` (MHz) | 2.19 | 2.62 | 2.31 | at least 2 | C | model |
-| `bandwidth_high` (MHz) | 2.99 | 3.47 | 2.77 | at most 4 | C | model |
-| `peaking` (dB) | 0.84 | 0.61 | 1.09 | at most 1.5 | C | model |
-| `relock_band` (us) | 1.44 | 1.60 | 1.39 | at most 2 | C | model |
-| `relock_range` (us) | 3.53 | 3.90 | 4.43 | at most 6 | C | model |
-| `fractional_spur` (dBc) | -50.3 | -54.6 | -43.7 | at most -30 | C | model |
+| `bandwidth_low` (MHz) | 2.46 | 2.74 | 2.37 | at least 2 | C | model |
+| `bandwidth_high` (MHz) | 2.97 | 3.14 | 2.74 | at most 4 | C | model |
+| `peaking` (dB) | 0.78 | 0.59 | 1.07 | at most 1.5 | C | model |
+| `relock_band` (us) | 1.52 | 1.72 | 1.44 | at most 2 | C | model |
+| `relock_range` (us) | 3.50 | 3.88 | 4.42 | at most 6 | C | model |
+| `fractional_spur` (dBc) | -49.8 | -55.7 | -43.8 | at most -30 | C | model |
 | `model_assertions`, project | 0 | 0 | 0 | 0 | C | model |
-| `model_loop_gain`, largest departure of I_CP R1 K_VCO/N from nominal at LOCKED (%), project | 19.2 | 16.2 | 11.9 | at most 15, not met (pending) | C | model |
+| `model_loop_gain`, largest departure of I_CP R1 K_VCO/N from nominal at LOCKED (%), project | 10.8 | 6.7 | 9.7 | at most 15 | C | model |
 | `model_committed_set`, largest difference from `tests/cases/` (%), project | 5e-6 | 4e-7 | 3e-7 | at most 1 | C | model fit against the committed set |
-| `jitter` and `jitter_stretch`, random jitter at 4.8 GHz (ps) | 2.08 | | | at most 5, stretch 4, tt | C | estimate from transistor-level sensitivities and .noise |
+| `jitter` and `jitter_stretch`, random jitter at 4.8 GHz (ps) | 2.21 | | | at most 5, stretch 4, tt | C | estimate from transistor-level sensitivities and .noise |
 | `logic_bench`, failures | 0 | | | 0 | C | RTL around the model |
 | `logic_reset`, unknown outputs | 0 | | | 0 | C | RTL in Icarus |
-| `logic_loop_gain`, largest departure at LOCKED in the logic bench (%), project | 13.4 | | | at most 15, tt | C | RTL around the model |
-| `lock_typical` and `lock_corners`, frequency error (%) | -0.0561 | -0.0526 | -0.0598 | within 0.1 | C | transistors |
-| `lock_typical_phase` and `lock_corners_phase` (ps) | 11.4 | 10.7 | 12.1 | at most 50 | C | transistors |
-| `model_agreement` (%) | 5.66 | 1.52 | 4.36 | at most 20 | C | model against transistors |
-| `loop_offset_removed`, share of the preset offset removed (%), project | 138.2 | 135.8 | 140.7 | at least 50 | C | transistors |
+| `logic_loop_gain`, largest departure at LOCKED in the logic bench (%), project | 12.9 | | | at most 15, tt | C | RTL around the model |
+| `trim_bandwidth_low` and `trim_bandwidth_high`, the logic's trim over every setting and count phase (MHz), project | 2.37 to 3.26 | | | 2 to 4, tt | C | RTL's trim, linear loop on the three parameter sets |
+| `trim_peaking`, same cases (dB), project | 1.07 | | | at most 1.5, tt | C | same |
+| `lock_typical` and `lock_corners`, frequency error (%) | -0.0552 | -0.0492 | -0.0590 | within 0.1 | C | transistors |
+| `lock_typical_phase` and `lock_corners_phase` (ps) | 11.2 | 10.0 | 11.9 | at most 50 | C | transistors |
+| `model_agreement` (%) | 3.49 | 1.73 | 3.35 | at most 20 | C | model against transistors |
+| `loop_offset_removed`, share of the preset offset removed (%), project | 137.6 | 133.5 | 140.2 | at least 50 | C | transistors |
 | `cycles_count`, EBRM cycles against the RTL | 0 | 0 | 0 | 0 | C | transistors against RTL |
 | `cycles_sign` | 1 | 1 | 1 | at least 1 | C | transistors |
 | `power` at 4.8 GHz (mW) | 3.05 | | | at most 32, tt | C | transistors |
-| `settle_frequency`, frequency error (%) | +0.0222 | -0.0300 | +0.0176 | within 0.1 | C | transistors (detector, pump, bias, filter), behavioural ring and dividers |
-| `settle_phase` (ps) | 30.9 | 41.9 | 24.7 | at most 50 | C | same |
+| `settle_frequency`, frequency error (%) | +0.0232 | -0.0331 | +0.0159 | within 0.1 | C | transistors (detector, pump, bias, filter), behavioural ring and dividers |
+| `settle_phase` (ps) | 32.4 | 46.4 | 22.2 | at most 50 | C | same |
 
-Runs: C is the CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 0929dc3,
+Runs: C is the CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 0316ddb,
 with an empty HOME and nothing else running), in which every row above is judged at every corner
-it holds. The rows of the specification that are not built yet stand in `signoff/pending` with
-their reasons, as would any figure not met. The ring's tuning curves at tt are
-`doc/plots/ring_tuning.png`, the lock transient at tt is `doc/plots/lock_tt.png` (from the loop
-bench's run at tt in the CI run of commit 848dff9, whose loop bench inputs C shares), and the phase noise by source at 4.8 GHz is `doc/plots/phase_noise.png`.
+it holds. Of the rows this change moved, the settling run's phase at ss came nearest its limit,
+46.4 ps against 50 (41.9 ps before), where the trim took code 6 in place of 7. The rows of the
+specification that are not built yet stand in `signoff/pending` with their reasons, as would any
+figure not met. The ring's tuning curves at tt are `doc/plots/ring_tuning.png`, the lock transient
+at tt is `doc/plots/lock_tt.png` (from the loop bench's run at tt in C, by `python -m
+tools.plot_lock`), and the phase noise by source at 4.8 GHz is `doc/plots/phase_noise.png`.
 
 ## Blocks
 
@@ -106,14 +110,15 @@ clock-pin loads of their flip-flops, and VCTRL comes through R3 and C3.
 
 ## CI time
 
-The last CI run was `bash .ci/run` on a clean clone of commit 0929dc3, with an empty HOME,
-`../shared` beside it and nothing else running, on eight cores: 68.6 minutes (4118 s, 519 CPU
+The last CI run was `bash .ci/run` on a clean clone of commit 0316ddb, with an empty HOME,
+`../shared` beside it and nothing else running, on eight cores: 33.5 minutes (2010 s, 240 CPU
 minutes), exit 0, SIGNOFF OPEN, with every item that failed on the pending list and all three
-planted faults caught. Set-up and the unit tests took about 2.5 minutes (429 tests in 91 s), the
-sign-off's spec stage 3864 s and its fault stage 128 s. The ring bench at ff ends the spec stage.
-The run before it, of commit 848dff9, took 75.8 minutes; the KLU solver in the ring, model-fit,
-impulse-sensitivity and EBRM runs and a smaller step cut on an aborted ring run took 56 CPU
-minutes off (failure notes, CPU time of the transistor loop).
+planted faults caught. Set-up and the unit tests took about 2.5 minutes (483 tests in 116 s), the
+sign-off's spec stage 1745 s and its fault stage 129 s. The digital bench at ss ends the spec
+stage. This machine ran the transistor loop about 2.3 times as fast as the one of the run before,
+of commit 0929dc3 (68.6 minutes, 519 CPU minutes), so the two times do not compare. The logic
+bench, which runs no transistors, grew from 211 to 305 CPU seconds with its sweep case and trim
+sweep.
 
 The sign-off starts bench runs in the order of the rows they serve, at most one more at a time
 than the machine has cores (`make test`), so the nine runs of the loop, settle and cycles benches
@@ -123,20 +128,21 @@ tools.ci_times build/signoff/dawrim`, generated from that run's folder):
 
 | Bench | tt | ss | ff | CPU (s) |
 |---|---|---|---|---|
-| `settle` | 0.0 to 36.0 | 0.0 to 26.7 | 0.0 to 38.4 | 1930, 1367, 2078 |
-| `cycles` | 0.0 to 20.9 | 0.0 to 19.0 | 0.0 to 26.3 | 1108, 1002, 1439 |
-| `loop` | 0.0 to 33.1 | 0.0 to 32.1 | 0.0 to 47.0 | 1950, 1884, 2768 |
-| `model` | 19.0 to 57.0 | 20.9 to 54.7 | 26.3 to 54.5 | 1523, 1457, 1299 |
-| `ring` | 26.7 to 49.5 | 32.1 to 52.8 | 33.1 to 60.2 | 1274, 1358, 2127 |
-| `pfdcp` | 36.0 to 48.7 | 38.4 to 50.7 | 47.0 to 59.9 | 507, 502, 732 |
-| `logic` | 48.7 to 52.3 |  |  | 211 |
-| `ebrm` | 49.5 to 59.9 | 50.7 to 60.5 | 52.3 to 61.7 | 349, 342, 345 |
-| `digital` | 52.8 to 62.9 | 54.5 to 64.4 | 54.7 to 63.8 | 647, 729, 656 |
-| `pump` | 57.0 to 61.2 | 59.9 to 62.2 | 59.9 to 62.3 | 278, 173, 215 |
-| `filter` | 60.2 to 60.2 | 60.2 to 60.2 | 60.2 to 60.2 | 0, 0, 0 |
-| All runs | | | | 30253 (504 minutes) |
+| `loop` | 0.0 to 15.1 | 0.0 to 14.7 | 0.0 to 20.6 | 887, 864, 1224 |
+| `settle` | 0.0 to 14.3 | 0.0 to 11.3 | 0.0 to 17.2 | 763, 580, 931 |
+| `cycles` | 0.0 to 9.0 | 0.0 to 8.4 | 0.0 to 11.7 | 476, 444, 637 |
+| `model` | 8.4 to 25.8 | 9.0 to 24.8 | 11.3 to 24.5 | 692, 665, 616 |
+| `ring` | 11.7 to 22.1 | 14.3 to 23.8 | 14.7 to 26.7 | 610, 634, 931 |
+| `pfdcp` | 15.1 to 21.1 | 17.2 to 22.8 | 20.6 to 26.2 | 231, 227, 297 |
+| `logic` | 21.1 to 25.6 |  |  | 305 |
+| `ebrm` | 22.1 to 27.2 | 22.8 to 27.4 | 23.8 to 27.8 | 160, 157, 154 |
+| `digital` | 24.5 to 28.5 | 24.8 to 29.1 | 25.6 to 29.0 | 275, 334, 282 |
+| `pump` | 25.8 to 27.5 | 26.2 to 27.4 | 26.7 to 27.7 | 119, 73, 89 |
+| `filter` | 27.2 to 27.2 | 27.2 to 27.2 | 27.2 to 27.2 | 0, 0, 0 |
+| All runs | | | | 13656 (228 minutes) |
 
-A machine with two cores would take about 4.2 hours. The CPU time is spent mostly on the
+A machine with two cores as fast as this one would take about two hours, and one as slow as that
+of the run before about four and a half. The CPU time is spent mostly on the
 transistor core (loop and cycles benches), the settling run and the ring's 32 bands, which the
 ring bench sweeps at two control voltages and starts both ways, and the model bench fits at five.
 
@@ -245,21 +251,21 @@ the same run):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band, trim | 27, 6 | 21, 7 | 31, 7 | |
-| Ring gain under the core's load (GHz/V) | 1.031 | 1.046 | 0.951 | |
-| C1 above rest (mV), REF after the predicted FB (ps) | +3.49, 128.3 | +3.44, 112.2 | +3.79, 126.9 | |
-| `freq_error_pct` | -0.0561 | -0.0526 | -0.0587 | within 0.1 |
-| `phase_error_ps` | 11.4 | 10.7 | 11.8 | at most 50 |
-| `step_error_pct` | 5.66 | 1.52 | 4.57 | at most 20 |
-| `offset_removed_pct` (project) | 138.2 | 135.8 | 139.9 | at least 50 |
-| `offset_removed_linear_pct` | 138.6 | 135.3 | 140.7 | |
-| The run's own correction after the step (ps) | +28.2 | +22.9 | +32.9 | |
+| Band, trim | 27, 6 | 21, 6 | 31, 7 | |
+| Ring gain under the core's load (GHz/V) | 1.087 | 1.044 | 0.947 | |
+| C1 above rest (mV), REF after the predicted FB (ps) | +3.31, 121.7 | +3.45, 123.7 | +3.80, 127.4 | |
+| `freq_error_pct` | -0.0552 | -0.0492 | -0.0590 | within 0.1 |
+| `phase_error_ps` | 11.2 | 10.0 | 11.9 | at most 50 |
+| `step_error_pct` | 3.49 | 1.73 | 3.35 | at most 20 |
+| `offset_removed_pct` (project) | 137.6 | 133.5 | 140.2 | at least 50 |
+| `offset_removed_linear_pct` | 137.2 | 132.9 | 139.9 | |
+| The run's own correction after the step (ps) | +27.2 | +21.7 | +32.8 | |
 | Maximum step | 3 ps | 3 ps | 2 ps | |
-| Closed loop, time points and points a CPU second | 33673, 21.1 | 33662, 21.0 | 50314, 21.7 | |
-| CPU seconds: fit, start run, open loop, closed loop | 232, 135, 163, 1559 | 221, 135, 164, 1563 | 293, 210, 182, 2300 | |
+| Closed loop, time points and points a CPU second | 33671, 47.8 | 33661, 49.8 | 50313, 52.5 | |
+| CPU seconds: fit, start run, open loop, closed loop | 87, 61, 58, 681 | 85, 60, 62, 657 | 98, 99, 77, 950 | |
 
-The closed loop is about 80% of the bench's time, and its 100 ns cost 15 to 21 CPU seconds a
-nanosecond. With the pump's output cut the same bench at tt read +0.1412%, 28.2 ps, 160.6% and 3.8%
+The closed loop is about 80% of the bench's time, and its 100 ns cost 7 to 10 CPU seconds a
+nanosecond on the machine of run C, which ran about 2.3 times as fast as that of the run before it. With the pump's output cut the same bench at tt read +0.1412%, 28.2 ps, 160.6% and 3.8%
 (Preset, step and hold window).
 
 The tolerances were last checked against a tight run (1 ps, reltol 1e-4, `make tolerance`) on the
@@ -323,19 +329,21 @@ notes, Settling bench).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band, trim | 15, 5 | 7, 7 | 19, 5 |
-| K_VCO/N between the outer taps (MHz/V) | 99.4 | 95.3 | 102.9 |
-| Pump current at the middle tap (uA) | 8.27 | 8.50 | 10.26 |
-| Start, band-mid against the target (%) | -0.80 | +0.97 | -0.89 |
-| `fb_pattern_ps`, FB against the pattern | 0.733 | 0.168 | 0.517 |
-| `freq_error_pct` (within 0.1) | +0.0222 | -0.0300 | +0.0174 |
-| `phase_error_ps` (at most 50) | 30.9 | 41.9 | 24.3 |
+| Band, trim | 15, 5 | 7, 6 | 19, 6 |
+| K_VCO/N between the outer taps (MHz/V) | 101.3 | 96.7 | 104.9 |
+| Pump current at the middle tap (uA) | 8.27 | 7.72 | 11.26 |
+| Start, band-mid against the target (%) | -0.80 | +0.96 | -0.91 |
+| `fb_pattern_ps`, FB against the pattern | 0.744 | 0.227 | 0.844 |
+| `freq_error_pct` (within 0.1) | +0.0232 | -0.0331 | +0.0159 |
+| `phase_error_ps` (at most 50) | 32.4 | 46.4 | 22.2 |
 | Maximum step | 4 ps | 5 ps | 3 ps |
-| Time points of the settling run, a CPU second | 303859, 164 | 243810, 170 | 404142, 164 |
-| CPU seconds (`cpu_s`) | 1931 | 1408 | 2509 |
+| Time points of the settling run, a CPU second | 303859, 430 | 243810, 404 | 404142, 431 |
+| CPU seconds (`cpu_s`) | 763 | 580 | 931 |
 
 The run-length table was made with the former trim, code 7 at tt. The trim now takes the ring's
-local slope, so the loop at tt runs at 2.61 MHz with code 5 and reads 30.9 ps. The phase figure is the tail
+local slope, so the loop at tt runs at 2.58 MHz with code 5 and reads 32.4 ps. At ss the curve of
+the slow corner takes code 6 (3.11 MHz, 0.55 dB in the linear loop), and the phase reads 46.4 ps,
+3.6 ps inside its row. The phase figure is the tail
 of the acquisition from the band's middle, so it follows the start error and the loop's bandwidth
 at each corner: ss starts furthest off and has the most left at 1.2 us. The setting takes 95 to
 151 CPU seconds and the FB check 3 to 10. With the pump's output cut
@@ -375,16 +383,16 @@ Results of the CI run (C; schematic netlists of every block, transistors):
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Band, trim | 5, 5 | 0, 8 | 10, 5 | |
+| Band, trim | 5, 5 | 0, 7 | 10, 5 | |
 | `count_errors` (of `compared_cycles`) | 0 (108) | 0 (108) | 0 (108) | at most 0 |
 | `correction_sign` | 1 | 1 | 1 | at least 1 |
-| `charge_fc` against `charge_expected_fc` | 7.62 of 7.61 | 8.67 of 8.83 | 9.19 of 9.15 | |
-| `preset_error_ps`, `final_error_ps` | 97.2, 86.8 | 98.8, 89.5 | 96.9, 81.3 | |
-| `vctrl_move_mv` | +1.75 | +1.88 | +2.05 | |
-| `power_mw` | 3.05 | 2.25 | 4.64 | at most 32, tt |
+| `charge_fc` against `charge_expected_fc` | 7.44 of 7.43 | 7.94 of 8.06 | 9.08 of 9.06 | |
+| `preset_error_ps`, `final_error_ps` | 96.5, 83.2 | 98.4, 90.0 | 96.7, 79.9 | |
+| `vctrl_move_mv` | +1.72 | +1.72 | +2.02 | |
+| `power_mw` | 3.05 | 2.28 | 4.64 | at most 32, tt |
 | Maximum step | 3 ps | 3 ps | 2 ps | |
-| CPU seconds: fit, start run, ten cycles | 216, 151, 703 | 213, 139, 661 | 267, 224, 1027 | |
-| `cpu_s` | 1070 | 1014 | 1519 | |
+| CPU seconds: fit, start run, ten cycles | 80, 70, 326 | 78, 64, 302 | 90, 102, 444 | |
+| `cpu_s` | 476 | 444 | 637 | |
 
 The ten-cycle run makes about 14,000 points at 3 ps, as the ring and the EBRM switch twice as often
 as at 2.4 GHz. With the pump's output cut (`tests/faults/pump_open.patch` on a copy of commit
@@ -465,7 +473,7 @@ STATUS are read through the register port.
 | Figure | Definition |
 |---|---|
 | `bw_min_mhz`, `bw_max_mhz`, `peaking_db` | -3 dB bandwidth and peaking of `model/linear.py` at every write, least, greatest and greatest, with the band and trim that the logic chose, K_VCO of that band at the setting's mean VCTRL from the fitted ring table, the mean up and down current of that trim code at that VCTRL, and the filter at the corner's spread |
-| `relock_band_us` | Worst time from the write until the output frequency, averaged over five reference periods, stays within 0.1% of the target, over every 100 MHz write, up and down, whose new target the band in use before the write reaches between 0.25 and 0.45 V on the fitted ring table (taps at nominal; the window scales with the corner's taps, as the logic's own keep window does). The bench does not ask whether the logic kept the band |
+| `relock_band_us` | Worst time from the write until the output frequency, averaged over five reference periods, stays within 0.1% of the target, over every 100 MHz write, up and down, whose new target the band in use before the write reaches 0.02 V inside the logic's own keep window for that band on the fitted ring table (where the secant between the corner's outer taps puts the target at the keep bins of the curve that the logic chooses for the table). The bench does not ask whether the logic kept the band |
 | `relock_band_writes` | How many writes `relock_band_us` was judged over |
 | `relock_range_us` | The same over the two full-range writes |
 | `spur_dbc` | Worst 50 MHz spur over the fractional settings, from the CLKOUT edges after lock |
@@ -485,39 +493,39 @@ present blocks:
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| `bw_min_mhz` | 2.19 | 2.62 | 2.31 | at least 2 |
-| `bw_max_mhz` | 2.99 | 3.47 | 2.77 | at most 4 |
-| `peaking_db` | 0.84 | 0.61 | 1.09 | at most 1.5 |
-| `relock_band_us` | 1.44 | 1.60 | 1.39 | at most 2 |
-| `relock_band_writes` | 22 | 23 | 22 | of 48 100 MHz writes |
-| `relock_range_us` | 3.53 | 3.90 | 4.43 | at most 6 |
-| `spur_dbc` | -50.3 | -54.6 | -43.7 | at most -30 |
+| `bw_min_mhz` | 2.46 | 2.74 | 2.37 | at least 2 |
+| `bw_max_mhz` | 2.97 | 3.14 | 2.74 | at most 4 |
+| `peaking_db` | 0.78 | 0.59 | 1.07 | at most 1.5 |
+| `relock_band_us` | 1.52 | 1.72 | 1.44 | at most 2 |
+| `relock_band_writes` | 19 | 18 | 14 | of 48 100 MHz writes |
+| `relock_range_us` | 3.50 | 3.88 | 4.42 | at most 6 |
+| `spur_dbc` | -49.8 | -55.7 | -43.8 | at most -30 |
 | `assertion_failures` | 0 | 0 | 0 | 0 |
-| `loop_gain_error_pct` | 19.2 | 16.2 | 11.9 | at most 15 (not met, pending) |
-| `loop_gain_misses`, of 51 LOCKED | 1 | 6 | 0 | |
-| `committed_set_pct` | 2.3e-7 | 2.3e-7 | 1.9e-7 | at most 1 |
-| Trim codes chosen | 5 to 12 | 6 to 11 | 5 to 11 | 0 to 15 |
-| CPU seconds | 1709 | 1618 | 1551 | |
+| `loop_gain_error_pct` | 10.8 | 6.7 | 9.7 | at most 15 |
+| `loop_gain_misses`, of 51 LOCKED | 0 | 0 | 0 | |
+| `committed_set_pct` | 5.1e-6 | 3.7e-7 | 3.2e-7 | at most 1 |
+| Trim codes chosen | 5 to 9 | 5 to 10 | 5 to 9 | 0 to 15 |
+| CPU seconds | 692 | 665 | 616 | |
 
-Every write locked at every corner. The fit takes all but about 100 s of each run (the jitter
-estimate adds about 420 s at tt), most of it the ring's 32 bands at five control voltages. The
-loop gain at LOCKED misses its 15% where the supply-scaled taps, the trim's 9.7% steps and one
-band-table count add up: at tt band 12 at 0.240 V (R = -32, 0.808 of nominal), at ss six writes
-near the middle tap at 1.150 to 1.162 (failure notes, Real-number model). The bandwidth rows hold
-there. Each run's parameter file equals the committed one of its corner in `tests/cases/`. Band,
-trim and VCTRL after lock at tt, on the way up from R = -19 (the way back keeps other bands):
+Every write locked at every corner, LOCKED 102.0 µs after a kept write and 105.7 µs after a change
+of band. The fit takes all but about 40 s of each run (the jitter estimate adds about 60 s at tt),
+most of it the ring's 32 bands at five control voltages, and the sweep of 51 words 27 CPU seconds.
+The judged writes are fewer than before because each curve's keep window ends where its shape stops
+following the ring within 5%, 0.238 to 0.281 V at the bottom. Each run's parameter file equals the
+committed one of its corner in `tests/cases/`. Band, trim and VCTRL after lock at tt, on the way up
+from R = -19 (the way back keeps other bands):
 
 | R | -19 | -20 | -21 | -22 | -23 | -24 | -25 | -26 | -27 | -28 | -29 | -30 | -31 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Band | 27 | 25 | 25 | 23 | 23 | 21 | 21 | 19 | 19 | 17 | 17 | 16 | 16 |
-| Trim | 6 | 7 | 7 | 5 | 6 | 5 | 7 | 6 | 6 | 6 | 6 | 6 | 7 |
-| VCTRL (mV) | 365 | 329 | 420 | 350 | 432 | 365 | 443 | 355 | 427 | 330 | 399 | 379 | 447 |
+| Band | 27 | 27 | 24 | 24 | 22 | 22 | 20 | 20 | 18 | 18 | 16 | 16 | 16 |
+| Trim | 6 | 7 | 6 | 7 | 6 | 6 | 6 | 6 | 6 | 6 | 7 | 6 | 7 |
+| VCTRL (mV) | 366 | 462 | 354 | 442 | 362 | 440 | 367 | 440 | 348 | 417 | 312 | 380 | 445 |
 
 | R | -32 | -33 | -34 | -35 | -36 | -37 | -38 | -39 | -40 | -41 | -42 | -43 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| Band | 14 | 14 | 12 | 12 | 10 | 10 | 8 | 8 | 8 | 6 | 6 | 6 |
-| Trim | 5 | 6 | 5 | 6 | 5 | 6 | 6 | 6 | 7 | 5 | 5 | 6 |
-| VCTRL (mV) | 374 | 434 | 376 | 434 | 363 | 417 | 344 | 394 | 447 | 341 | 386 | 434 |
+| Band | 13 | 13 | 13 | 11 | 11 | 9 | 9 | 9 | 7 | 7 | 7 | 5 |
+| Trim | 7 | 5 | 6 | 5 | 6 | 6 | 6 | 7 | 5 | 5 | 6 | 5 |
+| VCTRL (mV) | 316 | 376 | 433 | 368 | 422 | 354 | 406 | 459 | 360 | 406 | 454 | 361 |
 
 ### Random jitter estimate
 
@@ -557,21 +565,25 @@ run uses ngspice's default sparse solver, as KLU breaks .noise on this kit. Whit
 its mean of g^2 W over the states, and slow noise, mostly flicker, the square of its mean of
 g sqrt(F), since it changes little within a cycle.
 
-Results of run J (tt, schematic of every block, model fitted in the same run):
+Results of run J and of the CI run C (tt, schematic of every block, model fitted in the same run;
+in C the setting at 4.8 GHz is band 5, trim 5, 361.0 mV, after the trim's curves, where J had trim 7):
 
-| Figure | Estimate | Budget (Dawrim architecture, Budgets) |
-|---|---|---|
-| `rj_ps`, all sources | 2.05 ps | 4.4 ps |
-| Ring | 1.04 ps | 2.4 ps |
-| Pump | 0.23 ps | 2.0 ps |
-| R1 | 0.92 ps | 1.5 ps |
-| R3 | 1.48 ps | 2.2 ps |
-| R1 and R3 | 1.75 ps | 2.65 ps |
-| Detector and EBRM | 0.10 ps | 1.5 ps |
-| Ring alone at 1 MHz (`ring_pn_1mhz_dbc`) | -92.8 dBc/Hz | about -86 dBc/Hz |
-| Loop bandwidth at this setting, model | 3.49 MHz | |
-| Ring sensitivity, stage and tail means | -2.0 and -3.8 mrad/fC | |
-| Gate stage edge noise, pump duty | 142 fs, 1.22% | |
+| Figure | Run J | Run C | Budget (Dawrim architecture, Budgets) |
+|---|---|---|---|
+| `rj_ps`, all sources | 2.05 ps | 2.21 ps | 4.4 ps |
+| Ring | 1.04 ps | 1.15 ps | 2.4 ps |
+| Pump | 0.23 ps | 0.20 ps | 2.0 ps |
+| R1 | 0.92 ps | 1.00 ps | 1.5 ps |
+| R3 | 1.48 ps | 1.59 ps | 2.2 ps |
+| R1 and R3 | 1.75 ps | 1.87 ps | 2.65 ps |
+| Detector and EBRM | 0.10 ps | 0.09 ps | 1.5 ps |
+| Ring alone at 1 MHz (`ring_pn_1mhz_dbc`) | -92.8 dBc/Hz | -92.7 dBc/Hz | about -86 dBc/Hz |
+| Loop bandwidth at this setting, model | 3.49 MHz | 2.70 MHz | |
+| Ring sensitivity, stage and tail means | -2.0 and -3.8 mrad/fC | | |
+| Gate stage edge noise, pump duty | 142 fs, 1.22% | 1.03% | |
+
+The setting of C has the lower bandwidth (2.70 against 3.49 MHz), and its ring and resistor shares
+read higher, its pump and detector shares lower.
 
 The ring alone turns from 1/f^3 to 1/f^2 near 1 MHz, so its flicker shows below the loop
 bandwidth and the loop removes most of it. The ring's sensitivity has a large negative mean,
@@ -610,7 +622,7 @@ catches. The other patches are run by hand on a copy of the tree.
 
 | Fault | Patch | Row that fails | In the CI run (C) |
 |---|---|---|---|
-| `trim_centre_high` | `tests/faults/trim_centre_high.patch`, the pump trim centred on 104 MHz/V for 95, so the code is one above the nearest at almost every setting while the loop still locks | `logic_bench` | 41 failed checks, every one the model's trim assertion |
+| `trim_centre_high` | `tests/faults/trim_centre_high.patch`, the pump trim centred on 104 MHz/V for 95, so the code is one above the nearest at almost every setting while the loop still locks | `logic_bench` | 442 failed checks over the 13 cases, 437 of them the model's trim assertion and 5 the trim-limit case; `logic_loop_gain` also reads 17.1% against 15, and the trim sweep, which judges only the bandwidth, still passes (2.59 to 3.55 MHz) |
 | `filter_r1_low` | `tests/faults/filter_r1_low.patch`, R1 a decade low | `filter_zero` | +900% at every corner |
 | `pump_down_resistor` | `tests/faults/pump_down_resistor.patch`, the down sink given the replica sink's resistor (half its value) | `pump_match` | -23.0 to -26.3% at the three corners |
 
