@@ -8,6 +8,7 @@ rtl/pll_trim.sv
 rtl/pll_pick.sv
 rtl/pll_tables.sv
 rtl/pll_ratio.sv
+rtl/pll_scale.sv
 rtl/pll_word.sv
 rtl/pll_regs.sv
 rtl/pll_sequencer.sv

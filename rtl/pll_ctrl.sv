@@ -110,12 +110,12 @@ module pll_ctrl #(
   logic [9:0]  gain;
   logic [4:0]  write_index, read_index, pick_index;
   logic [1:0]  curve;
-  logic        ratio_clear;
+  logic        cold_start;
 
   pll_tables tables (
     .clk         (clk),
     .rst_n       (rst_n),
-    .clear       (ratio_clear),
+    .clear       (cold_start),
     .band_write  (band_write),
     .gain_write  (gain_write),
     .write_index (write_index),
@@ -140,7 +140,7 @@ module pll_ctrl #(
   pll_ratio divider (
     .clk         (clk),
     .rst_n       (rst_n),
-    .clear       (ratio_clear),
+    .clear       (cold_start),
     .start       (ratio_start),
     .numerator   (band_count),
     .denominator (measured),
@@ -148,7 +148,11 @@ module pll_ctrl #(
     .ratio       (ratio)
   );
 
-  assign scaled_turns = 16'((22'(turns) * 22'(ratio) + 22'd32) >> 6);
+  pll_scale scale (
+    .turns        (turns),
+    .ratio        (ratio),
+    .scaled_turns (scaled_turns)
+  );
 
   // band pick and tap
   logic       pick_start, pick_check, pick_busy, pick_done, pick_out_of_reach, pick_keep;
@@ -266,7 +270,7 @@ module pll_ctrl #(
     .trim_done         (trim_done),
     .trim_code         (trim_code),
     .trim_out_of_range (trim_out_of_range),
-    .ratio_clear       (ratio_clear),
+    .cold_start        (cold_start),
     .ratio_start       (ratio_start),
     .measured          (measured),
     .ratio_done        (ratio_done),

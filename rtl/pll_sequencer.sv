@@ -47,7 +47,7 @@ module pll_sequencer #(
   input  logic        trim_done,
   input  logic [3:0]  trim_code,
   input  logic        trim_out_of_range,
-  output logic        ratio_clear,
+  output logic        cold_start,
   output logic        ratio_start,
   output logic [10:0] measured,
   input  logic        ratio_done,
@@ -162,7 +162,7 @@ module pll_sequencer #(
       pick_start    <= 1'b0;
       pick_check    <= 1'b0;
       trim_start    <= 1'b0;
-      ratio_clear   <= 1'b0;
+      cold_start    <= 1'b0;
       ratio_start   <= 1'b0;
       measured      <= '0;
       word_request  <= 1'b0;
@@ -184,7 +184,7 @@ module pll_sequencer #(
       pick_start   <= 1'b0;
       pick_check   <= 1'b0;
       trim_start   <= 1'b0;
-      ratio_clear  <= 1'b0;
+      cold_start   <= 1'b0;
       ratio_start  <= 1'b0;
       word_request <= 1'b0;
 
@@ -216,7 +216,7 @@ module pll_sequencer #(
         step          <= '0;
         recovering    <= 1'b0;
         scaled        <= 1'b0;
-        ratio_clear   <= 1'b1;
+        cold_start    <= 1'b1;
         timer         <= 16'(RAIL_PRESET_CYCLES);
         if (!word_refused) error <= NO_ERROR;
 

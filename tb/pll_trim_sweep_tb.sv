@@ -50,7 +50,7 @@ module pll_trim_sweep_tb;
   logic [15:0] scale = 16'd16384;
   logic [15:0] scaled_turns;
 
-  assign scaled_turns = 16'((22'(turns) * 22'(scale) + 22'd32) >> 6);
+  pll_scale scaling (.turns(turns), .ratio(scale), .scaled_turns(scaled_turns));
 
   logic       pick_start = 1'b0;
   logic       pick_check = 1'b0;
