@@ -88,8 +88,9 @@ def fit_setting(inc, folder, corner, netlist, r=R_WORD):
         vdd=vdd, pfd_reset=reset, r1=lf["r1"], c1=lf["c1"], c2=lf["c2"], r3=lf["r3"], c3=lf["c3"],
         preset_tap=taps, preset_resistance=[r + lf["rpreset"] for r in resistances],
         ring_vctrl=ring.RING_VCTRL, ring=table, pump_vctrl=pump.PUMP_VCTRL, pump_up=nominal, pump_dn=nominal)
-    kvco_over_n = (params.ring_frequency(band, taps[2]) - params.ring_frequency(band, taps[0])) / setting.TAP_STEP / ratio
-    offset = setting.predicted_offset(target, params.ring_frequency(band, taps[1]), kvco_over_n, ratio)
+    f_middle, secant = setting.tap_secant(params, band)
+    kvco_over_n = secant / ratio
+    offset = setting.predicted_offset(target, f_middle, kvco_over_n, ratio)
     trim = setting.trim_code(kvco_over_n, offset, setting.corner_curve(corner["name"]))
     up, down = pump.trim_currents(inc, folder / "pump", vdd, pump.PUMP_VCTRL, [trim], 1)
     params = replace(params, pump_up=np.outer(ratios / ratios[trim], up[0]),

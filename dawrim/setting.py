@@ -67,6 +67,14 @@ def keep_bins(path=SHAPE_SOURCE):
     return [(low[k], high[k]) for k in sorted(low)]
 
 
+def tap_secant(params, band):
+    """Frequency (Hz) of BAND at the middle preset tap of PARAMS, and its slope (Hz/V) between the
+    outer taps taken as TAP_STEP apart, as the logic counts them."""
+    low, middle, high = params.preset_tap[:3]
+    return (params.ring_frequency(band, middle),
+            (params.ring_frequency(band, high) - params.ring_frequency(band, low)) / TAP_STEP)
+
+
 def mean_gain(params):
     """The tables' mean gain as the logic sums it: f_high - f_low over f_middle at the preset
     taps, each summed over the bands before the division."""

@@ -15,7 +15,6 @@ FULL_RANGE = 24
 # keep bins, and the writes are judged 0.02 V inside that window on the fitted ring table.
 JUDGED_MARGIN = 0.02
 KEEP_BIN = setting.SHAPE_BIN
-TAP_STEP = setting.TAP_STEP
 
 
 class Unsettled(MeasureError):
@@ -177,9 +176,7 @@ def keep_window(params, band, bins=None):
         raise MeasureError(f"band {band} is not in the fitted ring table")
     if bins is None:
         bins = setting.keep_bins()[setting.curve_of(params)]
-    low, middle, high = params.preset_tap[:3]
-    f_middle = params.ring_frequency(band, middle)
-    secant = (params.ring_frequency(band, high) - params.ring_frequency(band, low)) / TAP_STEP
+    f_middle, secant = setting.tap_secant(params, band)
     if not secant > 0:
         raise MeasureError(f"the fitted ring table of band {band} does not rise between the taps")
     window = []

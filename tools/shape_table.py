@@ -20,7 +20,7 @@ import sys
 
 import numpy as np
 
-from dawrim.setting import LIMIT_SCALE, mean_gain
+from dawrim.setting import LIMIT_SCALE, mean_gain, tap_secant
 from dawrim.spice import ROOT
 from model.params import BANDS, ModelParameters
 
@@ -28,7 +28,6 @@ CORNERS = ("tt", "ss", "ff")
 LOW_BIN = -24
 HIGH_BIN = 30
 BIN = 0.005
-TAP_STEP = 0.2
 KEEP_ERROR = 0.05
 KEEP_VOLTS = (0.23, 0.47)
 # samples away from the table's ends, where the slope is held
@@ -43,13 +42,11 @@ class ShapeError(ValueError):
 def corner_slopes(params):
     """Predicted offset (V), local slope over the logic's secant and control voltage, for samples of
     every band."""
-    low, middle, high = params.preset_tap[:3]
     grid = params.ring_vctrl
     vctrl = np.linspace(grid[0] + EDGE, grid[-1] - EDGE, SAMPLES)
     offsets, ratios, volts = [], [], []
     for band in range(BANDS):
-        f_low, f_middle, f_high = (params.ring_frequency(band, v) for v in (low, middle, high))
-        secant = (f_high - f_low) / TAP_STEP
+        f_middle, secant = tap_secant(params, band)
         if not secant > 0:
             raise ShapeError(f"band {band} does not rise from the low tap to the high tap")
         offsets += [(params.ring_frequency(band, v) - f_middle) / secant for v in vctrl]
