@@ -356,7 +356,7 @@ Every unit testbench of the logic passes in Icarus, the sequencer testbench prin
 Verilator, and the reset test finds no unknown output bit. The logic bench around the model passes every
 case at the three corners' parameter sets, the sweep of every R both ways twice included, and its trim
 sweep reads 2.37 to 3.26 MHz with at most 1.07 dB of peaking over every count phase
-(`python -m benches.logic` on this tree, model with the committed parameter sets).
+(logic bench in the CI run of commit 0316ddb, model with the committed parameter sets).
 
 **Rescaled tables walked.** Each remeasure multiplied every stored band and gain entry by the
 quantized ratio of the new count to the old entry and rounded it, so the errors of many rescales added
@@ -497,7 +497,8 @@ The fourth design removes the first and third shares without a longer count: the
 of three curves chosen by the tables' own mean gain, which follows the supply's taps as well as the
 devices, the band entries carry a half count, and the shape is taken in 5 mV bins of the spline's slope.
 The model sweep of the 51 writes with the committed parameter sets reads 10.8, 6.7 and 9.7% at tt, ss
-and ff (this tree), and the logic bench's sweep case 12.9% at ss.
+and ff (model bench in the CI run of commit 0316ddb, which fits its own sets within 5e-6 of the
+committed ones), and the logic bench's sweep case 12.9% at ss.
 
 **Ring table 17% under the ring's local gain.** The loop bench found the fit's quadratics through
 0.2, 0.35 and 0.5 V 17% under the ring's own gain near 0.36 V (Loop bench), because the present

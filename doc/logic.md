@@ -23,7 +23,7 @@ whose values cross into REF in Gray code through two flip-flops. No REF flip-flo
 | `rtl/pll_word.sv` | EBRM word protocol and reset |
 
 The compile order is in `rtl/pll_ctrl.f`. The design contains 1,320 flip-flops and 13,487 generic cells, and
-no latch (Yosys `synth`, `make logic-yosys` on the tree of the band-table and trim rework).
+no latch (Yosys `synth`, `make logic-yosys` on commit 00849e8).
 
 ## Ports
 
@@ -257,7 +257,7 @@ corners takes the nearer curve, and one outside them the outer curve. With the p
 I_CP · R1 · K_VCO/N at LOCKED reads within 10.8% of nominal over the model sweep of every R with the
 committed parameter sets, and within 12.9% in the logic bench's sweep case at ss. Over every setting, every
 band once in use and every count phase in eighths, the trim sweep gives 2.37 to 3.26 MHz and at most
-1.07 dB (logic bench on this tree).
+1.07 dB (logic bench in the CI run of commit 0316ddb).
 
 The keep windows start 0.038 to 0.081 V above 0.2 V on the corners' fitted tables and end at 0.462 to
 0.467 V, and the model bench's judged window lies 0.02 V inside them. A ring 1% off its tables can still
@@ -301,7 +301,7 @@ swapped or not cleared, the calibration window left running at a cold start, a k
 old trim, and TRIM left without reset. `tests/test_trimsweep.py` runs the trim sweep at ss with the
 shape left out of the trim, which reads 1.91 to 3.84 MHz.
 
-Results of the sequencer testbench in Icarus on the tree of the band-table and trim rework (RTL; `make
+Results of the sequencer testbench in Icarus on the RTL of commit 0316ddb (`make
 logic` gives the same 261 lines in Verilator):
 
 | Figure | Value |
@@ -351,7 +351,7 @@ accumulator of the word sampled at LOAD on every CK, the band's reach of the tar
 0.5 V on the fitted table while LOCKED, and the trim code nearest for the logic's own entries. The
 loop-gain check at LOCKED is reported as its own figure.
 
-Results of `python -m benches.logic` on the tree of the band-table and trim rework (model, committed
+Results of the logic bench in the CI run of commit 0316ddb (model, committed
 parameter sets fitted to the schematic):
 
 | Figure | Value |
