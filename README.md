@@ -42,7 +42,7 @@ this project's own, in `signoff/dawrim.toml`.
 | `pfd_reset_pulse` (ps), project | 41.0 | 54.7 | 32.6 | 30 to 70 | C | transistors |
 | `pfd_dead_zone` (ps), project | 0 | 0 | 0 | at most 2 | C | transistors |
 | `tspc_speed`, margin above the fastest band (%), project | 122.2 | 111.1 | 122.2 | at least 10, found to 11% of the band | C | transistors |
-| `clkout_duty`, error at 4.8 GHz into 50 fF (%), project | -1.24 | -2.19 | -0.77 | within 5 | C | transistors |
+| `clkout_duty`, output buffer alone with P and N at 50 % duty, error at 4.8 GHz into 50 fF (%), project | -1.24 | -2.19 | -0.77 | within 5 | C | transistors |
 | `pump_match`, up against down (%), project | 0.51 | 0.97 | 0.51 | within 5 | C | transistors |
 | `pump_tracking`, I_CP R1 at code 8 (%), project | -1.08 | +1.78 | -1.89 | within 5 | C | transistors |
 | `pump_mismatch`, sigma over 32 seeds (%), project | 1.99 | | | at most 3, tt | C | transistors |
@@ -77,8 +77,9 @@ this project's own, in `signoff/dawrim.toml`.
 | `settle_phase` (ps) | 32.4 | 46.4 | 22.2 | at most 50 | C | same |
 
 Runs: C is the CI run recorded under CI time (`bash .ci/run` on a clean clone of commit 0316ddb,
-with an empty HOME and nothing else running), in which every row above is judged at every corner
-it holds. Of the rows this change moved, the settling run's phase at ss came nearest its limit,
+with an empty HOME and nothing else running), in which every row above is judged at every corner it
+holds. CLKOUT's duty in the core also carries the ring's own P and N duty, which `clkout_duty` does
+not include. Of the rows this change moved, the settling run's phase at ss came nearest its limit,
 46.4 ps against 50 (41.9 ps before), where the trim took code 6 in place of 7. The rows of the
 specification that are not built yet stand in `signoff/pending` with their reasons, as would any
 figure not met. The ring's tuning curves at tt are `doc/plots/ring_tuning.png`, the lock transient
